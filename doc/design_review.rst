@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed by reading before any design work. Each finding below was worked from the plan's
+own numbers. The table keeps the failing case, its severity, the fix, and the test or run that covers
+it. Where the covering part is not built yet, the row names that part and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - Phase margin falls to 53 degrees nominal, 47 worst, once vctrl's own capacitance (2.6 to 3.4 pF)
+       and the half-cycle sampling delay are counted; a model that reads C2 from the kit reports 62.
+     - serious
+     - No drawn C2; vctrl's measured capacitance is C2. R 2.0 kohm, C1 100 pF, Icp 2.0 mA,
+       Kvco about 200 MHz/V. The loop is sized from measured C2 and Kvco with the delay counted.
+     - ``tests/test_loop.py`` (known loop: 3.95 MHz, 62.7 degrees, 57.0 with 4 ns);
+       ``benches/vctrl_cap.py`` measures C2 with the ring running; ``pm_deg`` waits for the model
+       bench (pending).
+   * - DR-2
+     - A DC-coupled varactor follows its raw C-V step, so the local gain runs from 1.2 to 0.26 of the
+       secant over the lock span, and the loop can run out of window.
+     - serious
+     - Varactor groups with staggered bias, coupled through cap_cmim and biased through rppd.
+     - ``osc`` bench prints the local gain in 20 mV steps and ``gain_spread_pct`` over mid
+       +-0.15 V at every corner; the model's two-ended figures wait for the model bench (pending).
+   * - DR-3
+     - With no enable, the ring starts from noise in either sense long before the kick, and each retry
+       meets a running wave.
+     - serious
+     - ``hold`` on ``rtwo_cell`` stops the pairs; it is released with the kick on one edge.
+     - ``lock`` bench starts the ring by hold and kick with no initial conditions; the seeded
+       wrong-way state of the ``kick`` bench is pending.
+   * - DR-4
+     - A four-count binary search can leave 48 MHz at ss where half the window pulls in only 38 MHz.
+     - serious
+     - One extra count of the neighbouring band; Kvco about 200 MHz/V for 2.5 steps of fine range.
+     - ``osc`` bench prints each band's fine range and the least overlap; the model's cold-start
+       cases wait for the logic and model (pending).
+   * - DR-5
+     - The lock counter reads 31, 32 or 33 with aligned edges, and accepts a 14 MHz error.
+     - serious
+     - Counter on the falling edge of ``fb_clk``; ``win`` from the PFD; 256 clean cycles.
+     - ``pfd`` bench checks ``win`` for 1 ns of lead and of lag and none at 0 and +-100 ps
+       (row ``pfd_win``); the logic bench is pending.
+   * - DR-6
+     - The loop closed from a frozen divider state starts up to 8 ns off and from a rail.
+     - moderate
+     - ``div2`` has ``clr``; ``div_run`` and ``pfd_en`` release together.
+     - ``lock`` bench clears the divider and closes the loop on one edge; model cases pending.
+   * - DR-7
+     - Force steps settle through R and C1 (247 ns against 76 ns of waiting), biasing the gain count.
+     - moderate
+     - Force switches drive both ``vctrl`` and ``vc1`` from a stiff ladder.
+     - ``pump`` bench prints vctrl's error 76 ns after a force step.
+   * - DR-8
+     - "Loop bandwidth" read as crossover or as closed-loop -3 dB (6.0 to 6.8 MHz).
+     - moderate
+     - ``bw_mhz`` is the open-loop crossover; the -3 dB bandwidth and peaking go in the datasheet.
+     - ``tests/test_loop.py`` checks that the -3 dB bandwidth exceeds the crossover and that both
+       are in Hz.
+   * - DR-9
+     - CI time undercounted (``agree`` 17 to 25 minutes a corner).
+     - moderate
+     - ``agree`` starts in lock and compares 20 to 40 cycles; ``minutes`` set on long benches.
+     - Bench CPU times recorded in the README; ``agree`` pending.
+   * - DR-10
+     - A reversed three-front mode reads as the intended sense.
+     - moderate
+     - The first band count must fall between 3.3 and 4.8 GHz, else hold and kick again.
+     - Logic and a seeded three-front state at ff (pending with the ``kick`` bench).
+   * - DR-11
+     - Calibration end cases undefined (code 0 unmeasured, zero gain difference, trim wrap).
+     - moderate
+     - Final-band distance check, clamped trim, ``cal_fail``.
+     - Logic bench (pending).
+   * - DR-12
+     - The first TSPC stage at the top band at ss was not shown.
+     - moderate
+     - The first stage must divide 4.6 GHz at ss.
+     - ``divider`` bench prints ``div_fmax_ghz`` at every corner (row ``divider_speed``).

@@ -1,0 +1,84 @@
+import math
+import re
+
+import numpy as np
+
+_NAME = r"[A-Za-z_][A-Za-z0-9_.]*"
+_FIGURE = re.compile(rf"^\s*({_NAME})\s*=\s*(.*?)\s*$")
+# ngspice .meas lines trail the value with fields such as "targ= 1e-9 trig= 2e-9"
+_VALUE = re.compile(r"^(\S+)((?:\s+[A-Za-z_]\w*=\s*\S+)*)$")
+
+
+# WAVEFORMS
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+    names, rows = lines[0], lines[1:]
+    if all(_is_number(field) for field in names):
+        raise ValueError(f"{path}: no header of vector names (set wr_vecnames)")
+    if not rows:
+        raise ValueError(f"{path}: header but no rows")
+    for number, row in enumerate(rows, start=2):
+        if len(row) != len(names):
+            raise ValueError(f"{path}: row {number} has {len(row)} fields, header has {len(names)}")
+        bad = [field for field in row if not _is_number(field)]
+        if bad:
+            raise ValueError(f"{path}: row {number} has non-numeric field {bad[0]!r}")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    return _columns(path, names, data)
+
+
+def _columns(path, names, data):
+    """Name each column; a complex vector comes as two columns of one name (real, imaginary)."""
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in columns:
+            raise ValueError(f"{path}: vector {name!r} appears twice apart")
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# FIGURES
+
+def read_figures(text):
+    """Every `name = number` line of a run's output; other lines are ignored."""
+    figures = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        name, rest = match.groups()
+        value = _VALUE.match(rest)
+        if not value or not _is_number(value.group(1)):
+            raise ValueError(f"figure {name!r}: {rest!r} is not a number")
+        number = float(value.group(1))
+        if not math.isfinite(number):
+            raise ValueError(f"figure {name!r}: {rest!r} is not finite")
+        if name in figures and figures[name] != number:
+            raise ValueError(f"figure {name!r} given twice ({figures[name]:g} and {number:g})")
+        figures[name] = number
+    return figures

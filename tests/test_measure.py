@@ -1,0 +1,283 @@
+import numpy as np
+import pytest
+
+from eisrot.measure import (band_overlap, crossings, edge_delay, fine_range, frequency,
+                            gain_spread, local_gain, phase_errors, residual)
+
+F_OSC = 4.0e9
+T_OSC = 1 / F_OSC
+T_REF = 8e-9
+
+
+def sine(f, cycles=10.3, points=50, phase=0.0):
+    t = np.arange(0, cycles / f, 1 / (f * points))
+    return t, np.sin(2 * np.pi * f * t + phase)
+
+
+def square(f, duty=0.5, delay=0.0, cycles=10, edge=10e-12, step=1e-12):
+    """0 to 1.2 V square wave with linear edges, rising at delay + k/f."""
+    t = np.arange(0, cycles / f, step)
+    phase = np.mod(t - delay, 1 / f)
+    high = duty / f
+    v = np.clip(np.minimum(phase / edge, (high - phase) / edge + 1), 0, 1)
+    return t, 1.2 * v
+
+
+# CROSSINGS
+
+def test_crossings_interpolate_linearly():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 2.0, 4.0, 0.0]
+    assert crossings(t, v, 1.0, "rise") == pytest.approx([0.5])
+    assert crossings(t, v, 1.0, "fall") == pytest.approx([2.75])
+
+
+def test_crossings_of_sine():
+    t, v = sine(F_OSC, phase=0.3)
+    rise = crossings(t, v, 0.0, "rise")
+    fall = crossings(t, v, 0.0, "fall")
+    first = (2 * np.pi - 0.3) / (2 * np.pi * F_OSC)
+    assert rise == pytest.approx(first + np.arange(rise.size) * T_OSC, abs=1e-3 * T_OSC)
+    assert fall == pytest.approx(first - T_OSC / 2 + np.arange(fall.size) * T_OSC, abs=1e-3 * T_OSC)
+
+
+def test_crossings_sample_on_level_counted_once():
+    assert crossings([0, 1, 2, 3], [0, 1, 1, 2], 1.0) == pytest.approx([1.0])
+
+
+@pytest.mark.parametrize("t, v, edge, message", [
+    ([], [], "rise", "empty"),
+    ([0, 1, 2], [0, 1], "rise", "3 points"),
+    ([0, 1, 2], [0, np.nan, 1], "rise", "NaN"),
+    ([0, 2, 1], [0, 1, 2], "rise", "increasing"),
+    ([0, 1, 1], [0, 1, 2], "rise", "increasing"),
+    ([0, 1, 2], [0, 1, 2], "rising", "edge"),
+])
+def test_crossings_reject(t, v, edge, message):
+    with pytest.raises(ValueError, match=message):
+        crossings(t, v, 0.5, edge)
+
+
+def test_crossings_reject_nan_level():
+    with pytest.raises(ValueError, match="level"):
+        crossings([0, 1], [0, 1], np.nan)
+
+
+# FREQUENCY
+
+def test_frequency_of_sine():
+    t, v = sine(F_OSC)
+    assert frequency(t, v, 0.0) == pytest.approx(F_OSC, rel=1e-6)
+
+
+def test_frequency_of_narrow_square():
+    t, v = square(F_OSC, duty=0.3, delay=20e-12)
+    assert frequency(t, v, 0.6) == pytest.approx(F_OSC, rel=1e-6)
+
+
+def test_frequency_after_start():
+    t1, v1 = sine(3.0e9, cycles=5, points=200)
+    t2, v2 = sine(F_OSC, cycles=6, points=200)
+    t = np.concatenate([t1, t1[-1] + 1e-13 + t2])
+    v = np.concatenate([v1, v2])
+    assert frequency(t, v, 0.0, start=t1[-1]) == pytest.approx(F_OSC, rel=1e-3)
+    assert frequency(t, v, 0.0) < 3.7e9
+
+
+def test_frequency_needs_three_crossings():
+    t, v = sine(F_OSC, cycles=2.5)
+    with pytest.raises(ValueError, match="need 3"):
+        frequency(t, v, 0.0, start=T_OSC / 2)
+
+
+# PHASE ERRORS
+
+REF = np.arange(10) * T_REF
+
+
+@pytest.mark.parametrize("offset", [10e-12, -10e-12, 0.3 * T_REF, -0.3 * T_REF])
+def test_phase_errors_sign(offset):
+    errors = phase_errors(REF, REF + offset, T_REF)
+    assert errors == pytest.approx(np.full(10, offset), abs=1e-18)
+    assert phase_errors(REF + offset, REF, T_REF) == pytest.approx(-errors, abs=1e-18)
+
+
+def test_phase_errors_nearest_edge():
+    # fb 0.6 T late is 0.4 T early for the next reference edge
+    errors = phase_errors(REF, REF + 0.6 * T_REF, T_REF)
+    assert errors == pytest.approx(np.full(9, -0.4 * T_REF))
+
+
+def test_phase_errors_skip_unmatched():
+    errors = phase_errors(REF, REF[:5] + 25e-12, T_REF)
+    assert errors == pytest.approx(np.full(5, 25e-12))
+
+
+def test_phase_errors_from_waveforms():
+    t, ref = square(1 / T_REF, cycles=4, step=5e-12)
+    _, fb = square(1 / T_REF, cycles=4, delay=40e-12, step=5e-12)
+    errors = phase_errors(crossings(t, ref, 0.6), crossings(t, fb, 0.6), T_REF)
+    assert errors == pytest.approx(np.full(4, 40e-12), abs=1e-15)
+
+
+@pytest.mark.parametrize("ref, fb, period, message", [
+    ([], [1e-9], T_REF, "ref_edges: empty"),
+    ([1e-9], [], T_REF, "fb_edges: empty"),
+    ([2e-9, 1e-9], [1e-9], T_REF, "time order"),
+    ([1e-9], [1e-9], 0.0, "period"),
+    ([1e-9], [np.nan], T_REF, "NaN"),
+])
+def test_phase_errors_reject(ref, fb, period, message):
+    with pytest.raises(ValueError, match=message):
+        phase_errors(ref, fb, period)
+
+
+# EDGE DELAY
+
+def test_edge_delay_rise_and_fall():
+    t, a = square(1e9, delay=100e-12, cycles=4)
+    _, b = square(1e9, delay=137e-12, cycles=4)
+    assert edge_delay(t, a, b, 0.6) == pytest.approx(np.full(4, 37e-12), abs=1e-15)
+    assert edge_delay(t, a, b, 0.6, "fall", "fall") == pytest.approx(np.full(4, 37e-12), abs=1e-15)
+    assert edge_delay(t, a, b, 0.6, "rise", "fall") == pytest.approx(np.full(4, 537e-12), abs=1e-15)
+
+
+def test_edge_delay_divider():
+    t, clock = square(1e9, delay=100e-12, cycles=8)
+    _, half = square(0.5e9, delay=150e-12, cycles=4)
+    assert edge_delay(t, clock, half, 0.6) == pytest.approx(np.full(4, 50e-12), abs=1e-15)
+
+
+def test_edge_delay_without_edges():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="no rise edge"):
+        edge_delay(t, np.zeros(11), np.linspace(0, 1, 11), 0.5)
+
+
+# RESIDUAL
+
+@pytest.mark.parametrize("errors, count, expected", [
+    ([5, -1, 3, -7, 2], 2, 7),
+    ([5, -1, 3, 2, -7], 2, 7),
+    ([5, -1, 3, -7, 2], 1, 2),
+    ([5, -1, 3, -7, 2], 5, 7),
+    ([-9, 1, 4], 3, 9),
+    ([1, 4, -9], 3, 9),
+])
+def test_residual(errors, count, expected):
+    assert residual(errors, count) == expected
+
+
+@pytest.mark.parametrize("errors, count, message", [
+    ([1, 2], 3, "need the last 3"),
+    ([], 1, "empty"),
+    ([1, np.nan], 1, "NaN"),
+    ([1, 2], 0, "count"),
+])
+def test_residual_reject(errors, count, message):
+    with pytest.raises(ValueError, match=message):
+        residual(errors, count)
+
+
+# FINE RANGE AND OVERLAP
+
+def test_fine_range():
+    assert fine_range([4.00e9, 4.10e9, 3.95e9]) == pytest.approx(150e6)
+    assert fine_range([4.10e9, 3.95e9, 4.00e9]) == pytest.approx(150e6)
+
+
+@pytest.mark.parametrize("frequencies, message", [([4e9], "at least 2"), ([], "empty"), ([4e9, np.nan], "NaN")])
+def test_fine_range_reject(frequencies, message):
+    with pytest.raises(ValueError, match=message):
+        fine_range(frequencies)
+
+
+@pytest.mark.parametrize("bands, expected", [
+    ([(1.0, 3.0), (2.0, 5.0), (4.5, 6.0)], 0.5),
+    ([(1.0, 3.0), (2.5, 5.0), (3.0, 6.0)], 0.5),
+    ([(4.5, 6.0), (2.0, 5.0), (1.0, 3.0)], 0.5),
+    ([(1.0, 2.0), (3.0, 4.0), (3.5, 5.0)], -1.0),
+    ([(3.5, 5.0), (3.0, 4.0), (1.0, 2.0)], -1.0),
+])
+def test_band_overlap(bands, expected):
+    assert band_overlap(np.array(bands) * 1e9) == pytest.approx(expected * 1e9)
+
+
+@pytest.mark.parametrize("bands, message", [
+    ([(1.0, 2.0)], "need at least 2"),
+    ([], "pairs"),
+    ([(1.0, 2.0), (3.0, 2.5)], "band 1"),
+    ([(1.0, 2.0), (np.nan, 3.0)], "NaN"),
+])
+def test_band_overlap_reject(bands, message):
+    with pytest.raises(ValueError, match=message):
+        band_overlap(bands)
+
+
+# GAIN
+
+VCTRL = np.round(np.arange(0.30, 0.9001, 0.02), 10)
+
+
+def test_local_gain_of_quadratic():
+    k, a = 200e6, 50e6
+    v_mid, gain = local_gain(VCTRL, 3.9e9 + k * VCTRL + a * VCTRL**2)
+    assert v_mid == pytest.approx(VCTRL[:-1] + 0.01)
+    assert gain == pytest.approx(k + 2 * a * v_mid, rel=1e-9)
+
+
+@pytest.mark.parametrize("vctrl, frequency, message", [
+    ([0.5, 0.4], [4.0e9, 4.1e9], "increasing"),
+    ([0.5], [4.0e9], "at least 2"),
+    ([0.4, 0.5], [4.0e9], "2 points"),
+])
+def test_local_gain_reject(vctrl, frequency, message):
+    with pytest.raises(ValueError, match=message):
+        local_gain(vctrl, frequency)
+
+
+def stepped_sweep(gains):
+    """Sweep over VCTRL with the given gain in each 20 mV step."""
+    return 4.0e9 + np.concatenate([[0.0], np.cumsum(np.asarray(gains) * 0.02)])
+
+
+def bumps(first, second, at_first=10, at_second=18):
+    gains = np.full(VCTRL.size - 1, 200e6)
+    gains[at_first], gains[at_second] = first, second
+    return gains
+
+
+def test_gain_spread_linear_is_zero():
+    assert gain_spread(VCTRL, 4e9 + 200e6 * VCTRL, 0.6, 0.15) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    (260e6, 180e6, 260e6),
+    (180e6, 260e6, 260e6),
+    (130e6, 230e6, 130e6),
+    (230e6, 130e6, 130e6),
+])
+def test_gain_spread_picks_worst(first, second, worst):
+    secant = 200e6 + (first + second - 400e6) * 0.02 / 0.30
+    spread = gain_spread(VCTRL, stepped_sweep(bumps(first, second)), 0.6, 0.15)
+    assert spread == pytest.approx(abs(worst / secant - 1), rel=1e-6)
+
+
+def test_gain_spread_ignores_outside_window():
+    gains = bumps(400e6, 210e6, at_first=2, at_second=12)
+    spread = gain_spread(VCTRL, stepped_sweep(gains), 0.6, 0.15)
+    assert spread == pytest.approx(210e6 / (200e6 + 10e6 * 0.02 / 0.30) - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("centre, half_width, message", [
+    (0.8, 0.15, "outside the sweep"),
+    (0.6, 0.0, "half_width"),
+])
+def test_gain_spread_reject(centre, half_width, message):
+    with pytest.raises(ValueError, match=message):
+        gain_spread(VCTRL, 4e9 + 200e6 * VCTRL, centre, half_width)
+
+
+def test_gain_spread_flat_sweep():
+    with pytest.raises(ValueError, match="secant"):
+        gain_spread(VCTRL, np.full(VCTRL.size, 4e9), 0.6, 0.15)
