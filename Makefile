@@ -33,7 +33,7 @@ osc divider pfd pump:
 # RECORDED RUNS
 # The full settling from the low end of the control window, whole loop in transistors.
 settle-full: deps
-	$(PYTHON) benches/lock.py --preset low --cycles 200 --out build/settle_full
+	EISROT_PRESET=low EISROT_CYCLES=80 $(SIM) lock --corner tt
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 import argparse
 import os
 import sys
-import time
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -33,7 +33,7 @@ def constant(name, value):
 def deck(band, trim, preset, cycles, folder):
     header, netlist, _ = ngspice.signoff_environment()
     release = FIRST_EDGE + PERIOD                 # hold for one cycle, then kick
-    close = FIRST_EDGE + 5 * PERIOD               # loop closes on this reference edge
+    close = FIRST_EDGE + 2 * PERIOD               # loop closes on this reference edge
     enable = close + PERIOD / 2                   # the first compared edge is the next one
     stop = close + cycles * PERIOD
     f1, f0 = PRESETS[preset]
@@ -53,9 +53,10 @@ def deck(band, trim, preset, cycles, folder):
     lines.append(constant("long", 0))
     lines.append(step("f1", 0, close) if f1 else constant("f1", 0))
     lines.append(step("f0", 0, close) if f0 else constant("f0", 0))
-    lines.append(step("div_clr", 0, close))
-    # The divider starts 0.8 ns after the closing edge, so the loop starts with fb lagging.
-    lines.append(step("div_run", 1, close + 0.8e-9))
+    # div_in passes run two input cycles late and the chain adds about 0.9 ns, so a divider
+    # started 0.8 ns before the closing edge leaves fb about 0.6 ns behind ref.
+    lines.append(step("div_clr", 0, close - 1.0e-9))
+    lines.append(step("div_run", 1, close - 0.8e-9))
     lines.append(step("pfd_en", 1, enable))
     lines.append(constant("det_en", 0))
     lines.append(constant("bias_en", 1))
@@ -67,11 +68,18 @@ def deck(band, trim, preset, cycles, folder):
     # LOOP
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
                  "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
-    lines.append(".option method=trap\n")
+    lines.append(".option method=trap klu\n")
     lines.append(f".tran 5p {stop:.6g} 0 5p\n")
-    lines.append(".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-                 "save v(ref) v(fb) v(vctrl) v(p0) v(win) i(vdd)\nrun\n"
-                 "wrdata lock.txt v(ref) v(fb) v(vctrl) v(p0) v(win) i(vdd)\n.endc\n.end\n")
+    # The run pauses every 40 ns to rewrite its waveforms, so a long run can be watched.
+    vectors = "v(ref) v(fb) v(vctrl) v(p0) v(win) i(vdd)"
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"save {vectors}"]
+    pauses = np.arange(40e-9, stop, 40e-9)
+    for index, pause in enumerate(pauses):
+        control += [f"stop when time > {pause:.4g}", "run" if index == 0 else "resume",
+                    f"wrdata lock.txt {vectors}", "delete all"]
+    control += ["resume" if pauses.size else "run", f"wrdata lock.txt {vectors}", ".endc", ".end"]
+    lines.append("\n".join(control) + "\n")
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
     return path, enable
@@ -79,19 +87,17 @@ def deck(band, trim, preset, cycles, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=int(os.environ.get("EISROT_LOCK_BAND", "8")))
+    parser.add_argument("--band", type=int, default=6)
     parser.add_argument("--trim", type=int, default=8)
-    parser.add_argument("--preset", choices=sorted(PRESETS), default="mid")
-    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--preset", choices=sorted(PRESETS), default=os.environ.get("EISROT_PRESET", "mid"))
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("EISROT_CYCLES", "64")))
     args = parser.parse_args()
 
     _, _, folder = ngspice.signoff_environment()
     vdd = ngspice.corner_parameter("vdd")
     path, enable = deck(args.band, args.trim, args.preset, args.cycles, folder)
-    started = time.process_time()
-    began = time.time()
     ngspice.run(path, folder)
-    elapsed = time.time() - began
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     wave = spice_io.read_wrdata(Path(folder) / "lock.txt")
     t = wave["time"]
@@ -100,10 +106,12 @@ def main():
     errors = measure.phase_errors(ref[ref > enable], fb, PERIOD)
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")
 
+    # positive errors: fb lags ref
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
+    print(f"start_lag_ps = {errors[0] * 1e12:.1f}")
     print(f"residual_ps = {measure.residual(errors, 20) * 1e12:.2f}")
     print(f"lock_vctrl_v = {wave['v(vctrl)'][-1]:.4f}")
-    print(f"lock_cpu_s = {elapsed:.0f}")
+    print(f"lock_cpu_s = {cpu:.0f}")
     return 0
 
 

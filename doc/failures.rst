@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and its fix. Runs are schematic runs of
+``signoff sim`` at the corner named.
+
+PFD and direction detector
+--------------------------
+
+- **PFD pulses of 434 to 449 ps at tt.** The plain kit flip-flop (``sg13g2_dfrbp_1``) resets through its
+  master stage, and the reset chain added four gates and a heavily loaded buffer. We use
+  ``sg13g2_sdfbbp_1``, whose reset is three stages, reset it from one gate driven by Q, and split the
+  loads. The pulse is now 247 ps.
+- **win set at zero offset.** The 0.36 ns delay cell was shorter than the 0.45 ns pulse. Two delay cells
+  (0.49 ns at tt) and the narrower pulse fixed it.
+- **Bench flags never read 0 or 1.** In an ngspice ``.control`` block, ``let x = a > b`` redirects to a
+  file named ``b``. Comparisons use ``gt``.
+- **dirdet read the wrong sense.** Its sense amplifier took 66 ps to decide while the data moved, and the
+  clock and data paths were skewed. A single-clock TSPC flip-flop, with an inverter and a NAND gate on
+  each path, replaced it.
+- **Two other dirdet samplers failed.** The dual-rail one had its rails one stage apart (setup and hold
+  failed at 4.4 GHz); the pass-gate one opened early on ``ckb``. We kept a single rail followed by a
+  static hold latch gated by ``en``.
+
+Divider
+-------
+
+- **Second div2 stage stuck at 4.6 GHz at ss.** A 0.5/0.75 um buffer into 14 fF left ``qb0`` swinging
+  0.75 V. The buffers are now 1/1.5 um and 1.5/2.2 um.
+- **First count lost when run rose with the input high.** The bare NAND of ``div_in`` passed a runt
+  pulse. A small flip-flop now passes ``run`` on the input's falling edge. Its first version lost to its
+  own keeper at ss, so the stack was widened and the keeper weakened (0.15/1 um).
+- **The first fb edge came 4 ns after release.** With every ``q`` cleared low, the last stage's ``q``
+  rises on count 16. The divider's output is the last stage's ``qb``, which rises on count 32, so the
+  loop closes on the next reference edge.
+
+Bias, pump and filter
+---------------------
+
+- **Bias core dead.** The drain of the 4x core transistor was on an unconnected net. It now goes to
+  ``vbp``.
+- **Up and down currents 10 to 18% apart.** The matching loop drove a diode-loaded gate, a loop gain of
+  about 2. The gate is now a high-impedance node with 15 pF as the dominant pole; mismatch is under 1%.
+- **Matching amplifier with no output.** Its PMOS cascode gate sat at 0.24 V. A w=2u l=1u bias diode
+  moved it to 0.51 V.
+- **Static phase offset of 35 to 53 ps in the closed loop.** The pump loaded ``up`` and ``upb``
+  unequally and its NAND and NOR drivers switched asymmetrically. Each switch now has a gate and a skewed
+  inverter, equal on both sides, making before breaking. The offset is 2 to 11 ps.
+- **22 ps runt on the up switch gate.** A kit ``nor2_1`` can't drive 30 fF. The drivers are
+  transistor-level gates.
+- **Pump currents read zero.** The PFD's flip-flops left the operating point metastable. ``pfd_en``
+  starts low for 3 ns in the benches.
+- **0.45 to 1.1 mA drawn with the bias off.** The class-AB output gates floated. A detector on ``vbn``
+  now holds the output stage and the matching gate off.
+- **Force taps 5 to 6 mV off, and 1.11 mV of force error at ss.** The end segments of the ladder were
+  over-compensated and the tap switches too weak at ss. End segments 2.0 to 2.4 um, ``vc1`` switches
+  doubled.
+- **Timestep too small on the slow ramp at ff.** The maximum step of ramp/500 was too coarse for the
+  ramp's corner; ramp/1000 runs.
+
+Whole loop
+----------
+
+- **The whole-loop run took over an hour of CPU at typical.** The ring alone costs about 3 s of CPU
+  for each simulated ns; with the PFD (222 transistors of kit flip-flops and delay cells), the pump
+  (183) and the divider (92), each Newton iteration costs 7 ms, and the first deck had no KLU, so the
+  factoring added a third. The deck now uses KLU, closes the loop on the second reference edge after
+  the kick, and runs 50 cycles, which the loop's step response needs for 50 ps over the last 20.

@@ -1,0 +1,41 @@
+.subckt loop ref vdd vss pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr
++ det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7
+* BIAS
+xbias bias_en iref vbn vbp vdd vss bias
+
+* PFD, PUMP AND FILTER
+xpfd ref fb pfd_en up upb dn dnb win vdd vss pfd
+xcp up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss cp
+xlpf vctrl vc1 vss lpf
+
+* OSCILLATOR
+xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd vss ring
+
+* FEEDBACK AND DIRECTION
+xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd vss divider
+xdirdet p0 p2 det_en cw vdd vss dirdet
+
+* SPINE LOADS
+* spine_buf is not built yet; each phase carries its estimated input and 50 um of wire.
+cs0 p0 vss 20f
+cs1 p1 vss 20f
+cs2 p2 vss 20f
+cs3 p3 vss 20f
+cs4 p4 vss 20f
+cs5 p5 vss 20f
+cs6 p6 vss 20f
+cs7 p7 vss 20f
+
+* WIRE LOAD
+cw_fb fb vss 20f       ; 100 um
+cw_up up vss 10f       ; 50 um
+cw_upb upb vss 10f     ; 50 um
+cw_dn dn vss 10f       ; 50 um
+cw_dnb dnb vss 10f     ; 50 um
+cw_iref iref vss 40f   ; 200 um
+cw_vbn vbn vss 40f     ; 200 um
+cw_vbp vbp vss 40f     ; 200 um
+cw_vc1 vc1 vss 20f     ; 100 um
+cw_win win vss 20f     ; 100 um to the logic
+cw_cw cw vss 20f       ; 100 um to the logic
+.ends loop
