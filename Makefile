@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/eisrot.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps test unit signoff pending lock osc divider pfd pump settle-full plots clean
+.PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump behavioural settle-full clean
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 
 # TESTS
 # Unit tests, then the whole sign-off; the pending list is printed either way.
@@ -27,13 +27,13 @@ pending:
 lock: deps
 	$(SIM) lock --corner tt
 
-osc divider pfd pump:
+osc divider pfd dirdet pump behavioural:
 	$(SIM) $@ --corner tt
 
 # RECORDED RUNS
-# The full settling from the low end of the control window, whole loop in transistors.
+# The full settling from the upper force level, 0.625 of the supply, about 50 MHz above the target.
 settle-full: deps
-	EISROT_PRESET=low EISROT_CYCLES=80 $(SIM) lock --corner tt
+	EISROT_PRESET=high $(SIM) lock --corner tt
 
 clean:
 	rm -rf build

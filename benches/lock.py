@@ -13,8 +13,17 @@ PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 
-# Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply.
+# Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply. At
+# typical the lock point of band 7 lies between the low and mid levels, nearer the low one.
 PRESETS = {"mid": (1, 0), "low": (0, 1), "high": (1, 1)}
+
+# The run pauses every 5 reference cycles and ends once the last 20 compared cycles all lie
+# within SETTLED, or after MOST_CYCLES.
+CHECK_CYCLES = 5
+LAST = 20
+SETTLED = 40e-12
+MOST_CYCLES = 90
+VECTORS = "v(ref) v(fb) v(vctrl) v(p0) v(win) i(vdd)"
 
 
 def step(name, value, at):
@@ -30,12 +39,12 @@ def constant(name, value):
     return f"v{name} {name}_source 0 {level}\nr{name} {name}_source {name} 50\n"
 
 
-def deck(band, trim, preset, cycles, folder):
+def deck(band, trim, preset, folder):
     header, netlist, _ = ngspice.signoff_environment()
     release = FIRST_EDGE + PERIOD                 # hold for one cycle, then kick
     close = FIRST_EDGE + 2 * PERIOD               # loop closes on this reference edge
     enable = close + PERIOD / 2                   # the first compared edge is the next one
-    stop = close + cycles * PERIOD
+    stop = close + MOST_CYCLES * PERIOD
     f1, f0 = PRESETS[preset]
     lines = [f"whole loop, band {band}, preset {preset}\n",
              f".include {header}\n", f".include {netlist}\n"]
@@ -54,9 +63,9 @@ def deck(band, trim, preset, cycles, folder):
     lines.append(step("f1", 0, close) if f1 else constant("f1", 0))
     lines.append(step("f0", 0, close) if f0 else constant("f0", 0))
     # div_in passes run two input cycles late and the chain adds about 0.9 ns, so a divider
-    # started 0.8 ns before the closing edge leaves fb about 0.6 ns behind ref.
-    lines.append(step("div_clr", 0, close - 1.0e-9))
-    lines.append(step("div_run", 1, close - 0.8e-9))
+    # started 0.55 ns before the closing edge leaves fb about 0.65 ns behind ref.
+    lines.append(step("div_clr", 0, close - 0.75e-9))
+    lines.append(step("div_run", 1, close - 0.55e-9))
     lines.append(step("pfd_en", 1, enable))
     lines.append(constant("det_en", 0))
     lines.append(constant("bias_en", 1))
@@ -70,46 +79,56 @@ def deck(band, trim, preset, cycles, folder):
                  "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     lines.append(".option method=trap klu\n")
     lines.append(f".tran 5p {stop:.6g} 0 5p\n")
-    # The run pauses every 40 ns to rewrite its waveforms, so a long run can be watched.
-    vectors = "v(ref) v(fb) v(vctrl) v(p0) v(win) i(vdd)"
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {vectors}"]
-    pauses = np.arange(40e-9, stop, 40e-9)
-    for index, pause in enumerate(pauses):
-        control += [f"stop when time > {pause:.4g}", "run" if index == 0 else "resume",
-                    f"wrdata lock.txt {vectors}", "delete all"]
-    control += ["resume" if pauses.size else "run", f"wrdata lock.txt {vectors}", ".endc", ".end"]
-    lines.append("\n".join(control) + "\n")
+    lines.append(".end\n")
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
-    return path, enable
+    return path, enable, close
+
+
+def phase_errors(path, vdd, enable):
+    wave = spice_io.read_wrdata(path)
+    t = wave["time"]
+    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
+    # the last reference edge may have no fb edge yet
+    return measure.phase_errors(ref[(ref > enable) & (ref < t[-1] - PERIOD / 2)], fb, PERIOD)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=6)
+    parser.add_argument("--band", type=int, default=7)
     parser.add_argument("--trim", type=int, default=8)
-    parser.add_argument("--preset", choices=sorted(PRESETS), default=os.environ.get("EISROT_PRESET", "mid"))
-    parser.add_argument("--cycles", type=int, default=int(os.environ.get("EISROT_CYCLES", "64")))
+    parser.add_argument("--preset", choices=sorted(PRESETS), default=os.environ.get("EISROT_PRESET", "low"))
+    parser.add_argument("--cycles", type=int, default=int(os.environ.get("EISROT_CYCLES", str(MOST_CYCLES))))
     args = parser.parse_args()
 
     _, _, folder = ngspice.signoff_environment()
     vdd = ngspice.corner_parameter("vdd")
-    path, enable = deck(args.band, args.trim, args.preset, args.cycles, folder)
-    ngspice.run(path, folder)
+    path, enable, close = deck(args.band, args.trim, args.preset, folder)
+    data = Path(folder) / "lock.txt"
+    session = ngspice.Session(path, folder)
+    for command in ("set wr_singlescale", "set wr_vecnames", f"save {VECTORS}"):
+        session.command(command)
+
+    limit = min(args.cycles, MOST_CYCLES)
+    cycles = 0
+    while cycles < limit:
+        cycles = min(cycles + CHECK_CYCLES, limit)
+        session.advance(close + cycles * PERIOD)
+        session.command(f"wrdata {data} {VECTORS}")
+        errors = phase_errors(data, vdd, enable)
+        if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
+            break
+    session.close()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    wave = spice_io.read_wrdata(Path(folder) / "lock.txt")
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref[ref > enable], fb, PERIOD)
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")
-
+    wave = spice_io.read_wrdata(data)
     # positive errors: fb lags ref
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"start_lag_ps = {errors[0] * 1e12:.1f}")
-    print(f"residual_ps = {measure.residual(errors, 20) * 1e12:.2f}")
+    print(f"residual_ps = {measure.residual(errors, LAST) * 1e12:.2f}")
+    print(f"lock_cycles = {errors.size}")
     print(f"lock_vctrl_v = {wave['v(vctrl)'][-1]:.4f}")
     print(f"lock_cpu_s = {cpu:.0f}")
     return 0

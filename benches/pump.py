@@ -205,7 +205,7 @@ def startup_deck(folder, ramp):
 # RING (times in ns)
 TARGET = 4.0e9
 RING_CELLS = ("rtwo_cell", "tap_buf", "kick")
-FIRST_BAND = {"tt": 7, "ss": 6, "ff": 10}  # last found; the search moves on from there
+FIRST_BAND = {"tt": 7, "ss": 6, "ff": 9}  # last found; the search moves on from there
 HOLD_END = 0.5        # hold falls and kick rises on one edge
 START = 3.0           # the kicked ring rotates steadily by then
 SEGMENT = 1.5         # one band code in the search
@@ -432,10 +432,12 @@ def spur_run(folder, c2, delay, number, vdd):
     period = 1 / F_REF
     window_t, window_v = spur.last_cycles(t, vctrl, F_REF, SPUR_WINDOW)
     ripple = spur.fundamental(window_t, window_v, F_REF)
-    halves = [spur.last_cycles(t, vctrl, F_REF, SPUR_WINDOW // 2, end) for end in (t[-1] - SPUR_WINDOW / 2 * period, t[-1])]
+    ends = (t[-1] - SPUR_WINDOW / 2 * period, t[-1])
+    halves = [spur.last_cycles(t, vctrl, F_REF, SPUR_WINDOW // 2, end) for end in ends]
     first, second = (spur.fundamental(*half, F_REF) for half in halves)
     if abs(first - second) > PERIODIC * ripple:
-        raise RuntimeError(f"spur run {number}: ripple {first * 1e3:.4f} then {second * 1e3:.4f} mV, not periodic")
+        raise RuntimeError(f"spur run {number}: ripple {first * 1e3:.4f} then {second * 1e3:.4f} mV, "
+                           "not periodic")
     # cycle means of vctrl over the window, fitted by a line
     means = []
     for k in range(SPUR_WINDOW):
@@ -470,7 +472,8 @@ def spur_figures(folder, c2, start, slope, vdd):
             if 1 / 3 < secant / held < 3:
                 rate = secant
         delay -= drift / rate
-    raise RuntimeError(f"spur: fb offset still {error * 1e12:.3f} ps from zero mean current after {SPUR_RUNS} runs")
+    raise RuntimeError(f"spur: fb offset still {error * 1e12:.3f} ps from zero mean current "
+                       f"after {SPUR_RUNS} runs")
 
 
 # LOOP
@@ -609,7 +612,7 @@ def main():
     print(f"loop_f3db_mhz = {f3db / 1e6:.4g}")
     print(f"loop_peaking_db = {peaking:.3g}")
     r, c1, icp_sized = loop.size_filter(kvco, c2, loop_delay, N, FC_TARGET, ZERO_RATIO, SIZED_UNITS)
-    fc_sized, margin_sized = loop.crossover_margin(r, c1, c2, icp_sized, kvco, N, loop_delay)
+    _, margin_sized = loop.crossover_margin(r, c1, c2, icp_sized, kvco, N, loop_delay)
     print(f"sized_r_kohm = {r / 1e3:.4g}")
     print(f"sized_c1_pf = {c1 * 1e12:.4g}")
     print(f"sized_icp_ma = {icp_sized * 1e3:.4g}")

@@ -89,3 +89,38 @@ First review
      - moderate
      - The first stage must divide 4.6 GHz at ss.
      - ``divider`` bench prints ``div_fmax_ghz`` at every corner (row ``divider_speed``).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two more cases. Each was checked with the
+shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - A loop calibrated at -40 C at the slow corner has about 28 MHz of window left, and heating the
+       junction to 125 C moves the ring by about 51 MHz, so lock is lost in operation. Every row
+       calibrates and measures at one temperature.
+     - serious
+     - Open. The fine range must cover the drift from one temperature extreme to the other, or the
+       logic must recalibrate without opening the loop; this needs the logic and the model.
+     - ``osc`` bench at ss at -40 C and at 125 C gives the ring's drift and each band's window
+       (see the README); the run calibrated at each extreme that holds lock at the other is pending
+       (``cold_hot_calibration``).
+   * - R2-2
+     - A PFD that flags a wide pulse only while the pulse lasts shows ``win`` low at the next
+       reference edge for lags from 0.5 ns to nearly a cycle, so lock is declared on a loop that is
+       not settled.
+     - serious
+     - Fixed in the PFD. Two flip-flops sample up and dn 0.5 ns after each rises, so ``win`` is a
+       level held for one full cycle, across the reference edge at which the logic samples it.
+     - ``pfd`` bench, transistors, at every corner: ``win`` read at the next reference edge is 1 for
+       1 ns of lead and of lag and 0 at 0 and +-100 ps (row ``pfd_win``, 5 of 5).

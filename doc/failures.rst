@@ -61,8 +61,18 @@ Bias, pump and filter
 Whole loop
 ----------
 
-- **The whole-loop run took over an hour of CPU at typical.** The ring alone costs about 3 s of CPU
-  for each simulated ns; with the PFD (222 transistors of kit flip-flops and delay cells), the pump
-  (183) and the divider (92), each Newton iteration costs 7 ms, and the first deck had no KLU, so the
+- **The first whole-loop run hit its 60 minute limit at typical.** The ring alone costs about 3 s of
+  CPU for each simulated ns; with the PFD (222 transistors of kit flip-flops and delay cells), the pump
+  (183) and the divider (92), each Newton iteration costs 7 ms, and the first deck had no KLU, so
   factoring added a third. The deck now uses KLU, closes the loop on the second reference edge after
-  the kick, and runs 50 cycles, which the loop's step response needs for 50 ps over the last 20.
+  the kick, and runs ngspice in pipe mode: it pauses every 5 reference cycles and ends once the last
+  20 compared cycles lie within 40 ps, or after 90 cycles.
+- **Start errors of 1627 ps and then 382 ps.** The first fb edge follows the divider's release by
+  32 input cycles plus two cycles of ``div_in`` retiming and about 0.9 ns through the chain, which the
+  first deck did not count. The divider now starts 0.55 ns before the closing edge, for about 0.65 ns.
+- **Overshoot of 254 ps from 631 ps with vctrl preset at mid-supply.** At typical the lock point of
+  band 7 is near 0.51 V, so the mid force level (0.6 V) starts the ring 19 MHz fast and the loop's
+  frequency step adds to its phase step. The low level (0.45 V, 12 MHz slow) starts with the two in
+  opposition; from 750 ps the error overshot by about 35 ps.
+- **A run stopped on "singular matrix".** ngspice prints it as a warning during the operating point
+  and recovers by gmin stepping; the runner no longer treats it as a failure.

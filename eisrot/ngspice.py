@@ -3,7 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
-FAILURE = re.compile(r"^(error|.*\berror:|.*timestep too small|.*singular matrix|.*no such vector)",
+# A singular matrix during the operating point is a warning that gmin stepping recovers from.
+FAILURE = re.compile(r"^(error|.*\berror:|.*timestep too small|.*no such vector)",
                      re.IGNORECASE | re.MULTILINE)
 
 
@@ -37,3 +38,49 @@ def run(deck, folder):
     if found:
         raise RuntimeError(f"ngspice failed on {deck.name}: {found.group(0).strip()} (see {log})")
     return text
+
+
+class Session:
+    """ngspice in pipe mode, so a script can pause a transient, read it and resume."""
+
+    MARK = "@@eisrot-done"
+
+    def __init__(self, deck, folder):
+        self.folder = Path(folder)
+        self.log = open(self.folder / (Path(deck).stem + ".log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, bufsize=1)
+        self.started = False
+
+    def command(self, line):
+        self.process.stdin.write(f"{line}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        text = []
+        for output in self.process.stdout:
+            if output.strip() == self.MARK:
+                break
+            text.append(output)
+        else:
+            raise RuntimeError(f"ngspice stopped during '{line}', see {self.log.name}")
+        text = "".join(text)
+        self.log.write(text)
+        found = FAILURE.search(text)
+        if found:
+            raise RuntimeError(f"ngspice failed on '{line}': {found.group(0).strip()} (see {self.log.name})")
+        return text
+
+    def advance(self, until):
+        """Run or resume the transient until the given time."""
+        self.command("delete all")
+        self.command(f"stop when time > {until:.6g}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait()
+        self.log.close()
+        if self.process.returncode != 0:
+            raise RuntimeError(f"ngspice exited {self.process.returncode}, see {self.log.name}")

@@ -19,7 +19,39 @@ intended sense.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (first-cut transistors, estimated wire loads, no layout). Each names the
+bench and corner of the `signoff sim` run that made it; the CI run repeats them at every corner.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| `lock_typical_start` | at least 500 ps | LOCK_START ps | `lock`, tt, whole loop in transistors |
+| `lock_typical` | at most 50 ps | LOCK_RESIDUAL ps over the last 20 cycles | `lock`, tt, whole loop in transistors |
+| `tuning_low` | at most 3.9 GHz | 3.646 GHz (tt), 3.568 GHz (ss at -40 C), 3.558 GHz (ss at 125 C) | `osc` |
+| `tuning_high` | at least 4.1 GHz | 4.442 GHz (tt), 4.390 GHz (ss at -40 C), 4.374 GHz (ss at 125 C) | `osc` |
+| `band_overlap` | at least 1 MHz | 68.3 MHz (tt), 47.9 MHz (ss at -40 C), 51.2 MHz (ss at 125 C) | `osc` |
+| `ref_spur` | at most -40 dBc | -81.2 (tt), -84.6 (ss), -82.0 (ff) dBc | `pump` |
+| `static_phase_error` (stretch) | at most 20 ps | 6.3 (tt), 11.3 (ss), 2.0 (ff) ps | `pump` |
+| `divider_speed` (project) | at least 4.6 GHz | 6.6 (tt), 5.2 (ss), above 8 (ff) GHz | `divider` |
+| `pfd_win` (project) | 5 of 5 | 5 at tt, ss and ff | `pfd` |
+| `dirdet_unit` (project) | 4 of 4 | 4 at tt and ss | `dirdet` |
+
+Other figures of the first cut, not rows yet:
+
+| Figure | Value | Run |
+|---|---|---|
+| Kvco in the lock band, secant over mid +-0.15 V | 204 MHz/V (tt) | `osc`, tt |
+| Local gain against the secant over mid +-0.15 V (DR-2) | within 3.2% (tt), 5.1% (ss at -40 C), 2.6% (ss at 125 C) | `osc` |
+| Least fine range of a band | 102.6 MHz (tt), 88.7 MHz (ss at -40 C) | `osc` |
+| Ring power | 23.5 mW (tt) | `osc`, tt |
+| vctrl's capacitance with the ring running (C2) | 5.89 pF (tt), 5.80 (ss), 6.30 (ff) | `pump` |
+| Loop as built at trim code 8: crossover, phase margin | 3.84 MHz, 55.9 deg (tt); 3.31, 56.7 (ss); 4.51, 53.4 (ff) | `pump`, `eisrot.loop` |
+| Closed loop on the behavioural oscillator and divider: start, residual | 647 ps, 5.3 ps (tt) | `behavioural`, tt |
+| Full settling from the upper force level | SETTLE_FULL | `make settle-full`, tt |
+
+The phase margin at ff misses the specification's 55 degrees in this first sizing: vctrl carries
+5.8 to 6.3 pF against the plan's 3.0 to 4.2 pF, and the divider adds 0.7 to 1.3 ns of loop delay.
+`doc/loop_design.rst` has the sizing and the model bench will own the row. Every row still open is
+in `signoff/pending`.
 
 ## Set-up and use
 
@@ -40,11 +72,47 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 ## Blocks
 
-BLOCKS_TABLE
+One block is one subcircuit in one file under `spice/`, sized for function against the plan's budgets
+(first cut, not yet drawn). Every device carries the reason for its size beside it, every internal net
+an estimated wire load of 0.2 fF per um, and every transistor its junction areas and perimeters, which
+the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.38 um).
+
+| Block | Ports | Design |
+|---|---|---|
+| `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
+| `tap_buf` | in out vdd vss | two inverters, small input on the tap |
+| `kick` | kick long tap_a tap_b vdd vss | RC one-shot (0.5 ns, 2 ns with long), two NMOS pull-downs, the second one buffer delay later |
+| `dirdet` | ph_a ph_b en cw vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en |
+| `pfd` | ref fb en up upb dn dnb win vdd vss | two kit flip-flops (sg13g2_sdfbbp_1) with delayed reset; win is held one full cycle by two flip-flops that sample up and dn 0.5 ns after they rise |
+| `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA, unity-gain replica buffer on the dump node, up/down matching loop, force ladder onto vctrl and vc1 |
+| `lpf` | vctrl vc1 vss | R 2.0 kohm in rppd, C1 100 pF in cap_cmim; vctrl's own capacitance is C2 |
+| `div_in` | in run out vdd vss | NAND gate with run retimed on the input's falling edge |
+| `div2` | clk clr q qb vdd vss | TSPC divide-by-2 with clear |
+| `bias` | en iref vbn vbp vdd vss | constant-gm core with start-up; iref is 5/18 of the supply across 4 kohm of the filter's rppd unit |
+
+The parent netlists are `line` (32 RLGC sections with the Moebius crossover, R scaled by `metal_r`
+and C by `metal_c`), `ring` (line, 16 cells at every second section, a tap buffer on each conductor of
+the four taps, the kick at taps 0 and 1 and dummy kicks at the others), `divider` (div_in and five div2,
+out is the last stage's qb) and `loop` (every block). `osc_behavioural` and `div_behavioural` are the
+bench models of the settling runs; they are not IP blocks. `spine_buf` is not built yet.
 
 ## Benches
 
-BENCHES_TABLE
+Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
+the project's own rows. CPU times are from `signoff sim` runs on this machine, schematic, one corner.
+
+| Bench | What it runs | Figures | Corners | CPU a corner |
+|---|---|---|---|---|
+| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 6.4 min (two decks at once) |
+| `lock` | whole loop in transistors, band preset, vctrl forced to mid-supply, ring started by hold and kick, loop closed with fb lagging | `start_error_ps` `residual_ps` | tt | LOCK_CPU |
+| `pump` | PFD, pump, filter and bias; the ring for C2 and Kvco; the reference spur; the loop as built | currents, mismatch, trim range, force settling, `static_error_ps`, `vctrl_cap_pf`, `kvco_mhz_per_v`, `spur_dbc`, `loop_fc_mhz`, `loop_pm_deg` | all | 7 to 8 min |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | 0.5 min |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | 0.2 min |
+| `divider` | div_in and five div2 stages, input swept to failure | `div_fmax_ghz` | all | 1.5 min |
+
+`benches/loop_behavioural.py` closes the loop on the behavioural oscillator and divider around the
+PFD, pump and filter in transistors, the first step towards the whole loop. `benches/ring_start.sp`
+checks by hand that hold and kick start the ring in the intended sense.
 
 ## Repository
 
