@@ -1,5 +1,4 @@
 """Oscillator bench: the ring in transistors, every band at both window ends, gain in the lock band."""
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,14 +13,14 @@ from eisrot import measure, ngspice, spice_io  # noqa: E402
 # TIMING (ns)
 HOLD_END = 0.5        # hold released and kick raised on one edge
 START = 3.0           # the kicked ring rotates steadily by then
-SEGMENT = 1.5         # one band code at one vctrl
+SEGMENT = 1.5         # one band code at one vctrl: settling and 3 to 4 cycles
 SETTLE = 0.5          # after a band switch, before the frequency window
 RAMP_LEAD = 0.5       # vctrl ramps from this long after START
 RAMP_TAIL = 1.0       # beyond the window at both ends
 RAMP_RATE = 0.05      # V/ns, up and down; their mean cancels bias lag and slow drift
 EDGE = 0.1            # source edges
-STEP = 3e-12          # fixed time step: trapezoidal frequency error is -1.2 MHz/ps^2, so the
-TRTOL = 30            # step must not wander with the truncation error, which a loose trtol stops
+STEP = 3e-12          # fixed: the trapezoidal frequency error goes as -1.2 MHz/ps^2,
+TRTOL = 30            # so the truncation error must not shorten the step
 
 TARGET = 4.0e9
 CODES = range(16)
@@ -112,18 +111,18 @@ def band_sweep(name, vctrl, env, vdd):
     ngspice.run(path, folder)
     wave = spice_io.read_wrdata(data)
     t = wave["time"]
-    frequencies, late = [], []
+    frequencies, late = [], []  # late: the window's last two thirds, a settling check
     for k in CODES:
         end = (START + (k + 1) * SEGMENT) * 1e-9
         begin = end - (SEGMENT - SETTLE) * 1e-9
         frequencies.append(window_frequency(t, wave["v(p0)"], vdd / 2, begin, end))
         try:
-            late.append(window_frequency(t, wave["v(p0)"], vdd / 2, (begin + end) / 2 - 0.15e-9, end))
+            late.append(window_frequency(t, wave["v(p0)"], vdd / 2, (2 * begin + end) / 3, end))
         except ValueError:
             late.append(float("nan"))
         sense_check(f"{name} code {k}", t, wave["v(p0)"], wave["v(p1)"], vdd, begin, end)
     with open(folder / f"{name}_settling.txt", "w") as table:
-        table.write("code f_window_ghz f_second_half_ghz\n")
+        table.write("code f_window_ghz f_late_ghz\n")
         for k in CODES:
             table.write(f"{k} {frequencies[k] / 1e9:.5f} {late[k] / 1e9:.5f}\n")
     return np.array(frequencies)
@@ -223,6 +222,8 @@ def main():
     spread = measure.gain_spread(grid, f_grid, mid, HALF_SPAN)
     if not np.all(np.diff(f_grid) > 0):
         raise RuntimeError("frequency not monotonic in vctrl in the lock band")
+    if not f_grid[0] <= TARGET <= f_grid[-1]:
+        raise RuntimeError(f"lock band {lock_band} spans {f_grid[0] / 1e9:.4f} to {f_grid[-1] / 1e9:.4f} GHz in the ramp")
     v_target = float(np.interp(TARGET, f_grid, grid))
     fine = [measure.fine_range([f_low[k], f_high[k]]) for k in CODES]
 

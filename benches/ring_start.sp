@@ -36,12 +36,13 @@ cload6 p6 0 10f  ; spine buffer input, not yet built
 cload7 p7 0 10f  ; spine buffer input, not yet built
 
 .option method=trap klu
+.csparam supply={vdd}
 .tran 3p 32n 0 3p
 .control
 run
-let level = vdd / 2
-* sense after each kick: phase of p1 after p0 at 4 ns and 7 ns after the kick
-foreach start 12n 15n 28n 31n
+let level = supply / 2
+* sense after each kick: phase of p1 after p0 from 2 to 7 ns after the kick
+foreach start 10n 12n 15n 26n 28n 31n
   meas tran edge0 when v(p0)=level rise=1 td=$start
   meas tran edge0b when v(p0)=level rise=2 td=$start
   meas tran edge1 when v(p1)=level rise=1 td=$&edge0
@@ -51,16 +52,17 @@ foreach start 12n 15n 28n 31n
   echo "frequency_ghz_at_$start = $&freq"
 end
 * quiet after one reference cycle of hold: differential swing in its last nanosecond
-meas tran held max par('abs(v(xring.la0) - v(xring.lb0))') from=23n to=24n
+let swing = abs(v(xring.la0) - v(xring.lb0))
+meas tran held max swing from=23n to=24n
 let held_mv = held * 1000
 echo "held_swing_mv = $&held_mv"
-meas tran running max par('abs(v(xring.la0) - v(xring.lb0))') from=14n to=16n
+meas tran running max swing from=14n to=16n
 let running_mv = running * 1000
 echo "running_swing_mv = $&running_mv"
 meas tran hold_current avg i(vdd) from=20n to=24n
 meas tran run_current avg i(vdd) from=12n to=16n
-let hold_mw = -hold_current * vdd * 1000
-let run_mw = -run_current * vdd * 1000
+let hold_mw = -hold_current * supply * 1000
+let run_mw = -run_current * supply * 1000
 echo "hold_power_mw = $&hold_mw"
 echo "running_power_mw = $&run_mw"
 .endc

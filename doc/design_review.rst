@@ -109,11 +109,15 @@ shortest run that could show it.
      - A loop calibrated at -40 C at the slow corner has about 28 MHz of window left, and heating the
        junction to 125 C moves the ring by about 51 MHz, so lock is lost in operation. Every row
        calibrates and measures at one temperature.
-     - serious
-     - Open. The fine range must cover the drift from one temperature extreme to the other, or the
-       logic must recalibrate without opening the loop; this needs the logic and the model.
-     - ``osc`` bench at ss at -40 C and at 125 C gives the ring's drift and each band's window
-       (see the README); the run calibrated at each extreme that holds lock at the other is pending
+     - serious in the plan; does not hold for the ring as built
+     - None needed so far. The rotary ring's frequency is set by the line's L and C, not by gate
+       delay, and drifts far less than the plan assumed. At the slow corner (ss, 1.14 V) band 6 holds
+       4.0 GHz at vctrl 0.587 V at -40 C and at 0.642 V at 125 C, a drift of about 12 MHz at
+       212 MHz/V, so a loop calibrated at either extreme stays inside the 0.3 to 0.84 V window at the
+       other. The line's R and C do not change with temperature in the model (``metal_r`` and
+       ``metal_c`` are process scalings), which this figure leaves out.
+     - ``osc`` bench at ss with ``--at temp=-40,125`` (schematic). The closed-loop run calibrated at
+       each extreme that holds lock at the other needs the logic and the model, and is pending
        (``cold_hot_calibration``).
    * - R2-2
      - A PFD that flags a wide pulse only while the pulse lasts shows ``win`` low at the next

@@ -58,6 +58,39 @@ Bias, pump and filter
 - **Timestep too small on the slow ramp at ff.** The maximum step of ramp/500 was too coarse for the
   ramp's corner; ramp/1000 runs.
 
+Ring
+----
+
+- **The ring ran backwards after the kick.** The second pull-down fired 100 to 150 ps late, because
+  1 mm of wire sat on its gate; a sweep with ideal gates works from 30 to 100 ps. Its gate is now
+  driven from the one-shot through its own inverter, 38 ps after the first at tt.
+- **The timestep collapsed to 0.6 ps at high vctrl.** A ladder of 32 sections with frequency-flat R
+  rings at its harmonics. A resistor across each section's inductor stands for skin and substrate
+  loss and damps them; ``rloop`` was retuned to keep Q at 11.
+- **Stiff runs at ff and high vctrl, with five times the time points.** The kit's RF varactor model
+  (non-quasi-static) at l = 0.5 um. The varactors are now l = 0.3 um with the same area.
+- **Domed varactor gain, 13 to 27% of spread.** Each group's gain bell is about 0.4 V wide with a long
+  upper tail. Each group was simulated alone and the widths and biases solved for: the low group
+  largest at 0.47 vdd, the middle at 0.80 vdd, the high at vdd. The spread is now 3 to 6%.
+- **The frequency drifted 2 to 3 MHz over 10 ns and broke the first gain ramp.** Varactor bias
+  decoupling capacitors and self-biased bank nodes settled slowly. The capacitors are gone, the bias
+  resistors are 10 kohm, and the bench averages an up and a down ramp.
+- **False gain bumps (18% of spread at ff, really about 6%).** The truncation error shortened the
+  timestep unevenly, and the trapezoidal frequency error goes as -1.2 MHz/ps^2. The oscillator bench
+  runs a fixed 3 ps step.
+
+Oscillator side of the pump bench
+---------------------------------
+
+- **C2 and Kvco read low.** A branch of the varactor bias settles with about 4 ns, and the ramp
+  started just before the window. The ramp now starts 12 ns early; a slower ramp agrees within 1%.
+- **The spur's zero-current offset did not converge.** The mean pump current is a small difference
+  of two charges of about 400 fC a cycle. The spur decks run at reltol 1e-4, and the offset search
+  stops at 0.25 ps, above the run-to-run scatter.
+- **C2 of 5.8 to 6.3 pF, above the plan's 3.0 to 4.2 pF.** The varactors and the 4 mm vctrl wire
+  around the ring. Not fixed yet: the phase margin at ff is 53.4 degrees in the first sizing and the
+  row stays pending.
+
 Whole loop
 ----------
 

@@ -12,11 +12,11 @@ xp2 pulseb kick vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4    ; NAND pull-up, ends 
 xp3 pulseb lateb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4   ; NAND pull-up, ends the pulse
 * DRIVERS
 xn4 gate_a pulseb vss vss sg13_lv_nmos w=8u l=0.13u ng=4   ; drives the 80 um pull-down gate
-xp4 gate_a pulseb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8  ; 10 ps rise into 100 fF
+xp4 gate_a pulseb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8  ; 40 ps rise into 100 fF
 xn5 gate_b pulseb vss vss sg13_lv_nmos w=8u l=0.13u ng=4   ; as xn4 with 1 mm of wire more, 40 ps later
 xp5 gate_b pulseb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8  ; 2.5x nmos
 * PULL-DOWNS
-xpa tap_a gate_a vss vss sg13_lv_nmos w=80u l=0.13u ng=16  ; 8 ohm against the 6 ohm tap, 0.25 V dip
+xpa tap_a gate_a vss vss sg13_lv_nmos w=80u l=0.13u ng=16  ; 8 ohm: a 6 ohm tap dips from 0.6 to 0.4 V
 xpb tap_b gate_b vss vss sg13_lv_nmos w=80u l=0.13u ng=16  ; as xpa
 * WIRE LOAD
 cw_slow slow vss 1f      ; 5 um

@@ -5,7 +5,7 @@ xpa b a vdd vdd sg13_lv_pmos w=30u l=0.13u ng=16    ; 2.5x nmos, trip point near
 xnb a b vss vss sg13_lv_nmos w=12u l=0.13u ng=8     ; as xna
 xpb a b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=16    ; as xpa
 * HOLD
-xnh a hold b vss sg13_lv_nmos w=48u l=0.13u ng=16   ; 4x the pair's gain at mid-supply
+xnh a hold b vss sg13_lv_nmos w=48u l=0.13u ng=16   ; 3x the pair's gain at mid-supply, quiet within 8 ns
 * PADDING
 xpada a vss cap_cmim w=11.7u l=11.7u                ; 205 fF, Z0 near 24 ohm
 xpadb b vss cap_cmim w=11.7u l=11.7u                ; as xpada
@@ -31,14 +31,15 @@ xrd2 vdd t1 vss rppd w=0.5u l=15.1u b=0               ; 8k, t1 at 0.80 vdd
 xrd1 t1 t0 vss rppd w=0.5u l=25.3u b=0                ; 13.3k, t0 at 0.47 vdd
 xrd0 t0 vss vss rppd w=0.5u l=35.7u b=0               ; 18.7k, 30 uA in the divider
 * VARACTORS
+* l=0.3u keeps the RF model's channel delay small at 4 GHz and its transient unstiff
 xcva0 a ga0 cap_cmim w=11.3u l=11.3u                ; 190 fF, gate swing about 0.4 V
 xrva0 ga0 t0 vss rppd w=0.5u l=19u b=0               ; 10k, 1 ns bias settling
-xva0 vctrl ga0 vctrl vss sg13_lv_nmos w=43u l=0.3u ng=8 rfmode=1 ; low group, widest: each group's gain tails off upwards
+xva0 vctrl ga0 vctrl vss sg13_lv_nmos w=43u l=0.3u ng=8 rfmode=1 ; low group, largest: each group's gain tails off upwards
 xcva1 a ga1 cap_cmim w=4.3u l=4.3u                  ; 28 fF, as xcva0
 xrva1 ga1 t1 vss rppd w=0.5u l=19u b=0               ; as xrva0
 xva1 vctrl ga1 vctrl vss sg13_lv_nmos w=6.2u l=0.3u ng=2 rfmode=1 ; middle group, fills the dip between the others
 xcva2 a ga2 cap_cmim w=8.7u l=8.7u                  ; 115 fF, as xcva0
-xrva2 ga2 vdd vss rppd w=0.5u l=19u b=0              ; as xrva0
+xrva2 ga2 vdd vss rppd w=0.5u l=19u b=0              ; as xrva0, biased at vdd
 xva2 vctrl ga2 vctrl vss sg13_lv_nmos w=25u l=0.3u ng=4 rfmode=1 ; high group, gain above mid-window
 xcvb0 b gb0 cap_cmim w=11.3u l=11.3u                ; as xcva0
 xrvb0 gb0 t0 vss rppd w=0.5u l=19u b=0               ; as xrva0

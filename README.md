@@ -104,7 +104,7 @@ the project's own rows. CPU times are from `signoff sim` runs on this machine, s
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
 | `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 6.4 min (two decks at once) |
-| `lock` | whole loop in transistors, band preset, vctrl forced to mid-supply, ring started by hold and kick, loop closed with fb lagging | `start_error_ps` `residual_ps` | tt | LOCK_CPU |
+| `lock` | whole loop in transistors: band 7 preset, vctrl and vc1 forced to 0.375 of the supply, the ring started by hold and kick with no initial conditions, the loop closed with fb lagging; it pauses every 5 cycles and ends once the last 20 lie within 40 ps (90 cycles at most) | `start_error_ps` `residual_ps` | tt | LOCK_CPU |
 | `pump` | PFD, pump, filter and bias; the ring for C2 and Kvco; the reference spur; the loop as built | currents, mismatch, trim range, force settling, `static_error_ps`, `vctrl_cap_pf`, `kvco_mhz_per_v`, `spur_dbc`, `loop_fc_mhz`, `loop_pm_deg` | all | 7 to 8 min |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | 0.5 min |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | 0.2 min |
