@@ -24,9 +24,10 @@ First review
      - serious
      - No drawn C2; vctrl's measured capacitance is C2. R 2.0 kohm, C1 100 pF, Icp 2.0 mA,
        Kvco about 200 MHz/V. The loop is sized from measured C2 and Kvco with the delay counted.
-     - ``tests/test_loop.py`` (known loop: 3.95 MHz, 62.7 degrees, 57.0 with 4 ns);
-       ``benches/vctrl_cap.py`` measures C2 with the ring running; ``pm_deg`` waits for the model
-       bench (pending).
+     - ``tests/test_loop.py`` (known loop: 3.95 MHz, 62.7 degrees, 57.0 with 4 ns); the ``pump``
+       bench measures C2 with the ring running and works out the loop as built. C2 came out at 5.8
+       to 6.3 pF and the margin at ff at 53.4 degrees, so the finding is open again; ``pm_deg``
+       waits for the model bench (pending).
    * - DR-2
      - A DC-coupled varactor follows its raw C-V step, so the local gain runs from 1.2 to 0.26 of the
        secant over the lock span, and the loop can run out of window.

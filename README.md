@@ -19,34 +19,46 @@ intended sense.
 
 ## Results
 
-Figures from the schematic (first-cut transistors, estimated wire loads, no layout). Each names the
-bench and corner of the `signoff sim` run that made it; the CI run repeats them at every corner.
+Figures from the schematic (first-cut transistors, estimated wire loads, no layout), from one run of
+`signoff run signoff/eisrot.toml` (the `make test` of `.ci/run`) unless the run is named. Each names
+its bench and corner.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| `lock_typical_start` | at least 500 ps | LOCK_START ps | `lock`, tt, whole loop in transistors |
-| `lock_typical` | at most 50 ps | LOCK_RESIDUAL ps over the last 20 cycles | `lock`, tt, whole loop in transistors |
-| `tuning_low` | at most 3.9 GHz | 3.646 GHz (tt), 3.568 GHz (ss at -40 C), 3.558 GHz (ss at 125 C) | `osc` |
-| `tuning_high` | at least 4.1 GHz | 4.442 GHz (tt), 4.390 GHz (ss at -40 C), 4.374 GHz (ss at 125 C) | `osc` |
-| `band_overlap` | at least 1 MHz | 68.3 MHz (tt), 47.9 MHz (ss at -40 C), 51.2 MHz (ss at 125 C) | `osc` |
-| `ref_spur` | at most -40 dBc | -81.2 (tt), -84.6 (ss), -82.0 (ff) dBc | `pump` |
-| `static_phase_error` (stretch) | at most 20 ps | 6.3 (tt), 11.3 (ss), 2.0 (ff) ps | `pump` |
-| `divider_speed` (project) | at least 4.6 GHz | 6.6 (tt), 5.2 (ss), above 8 (ff) GHz | `divider` |
-| `pfd_win` (project) | 5 of 5 | 5 at tt, ss and ff | `pfd` |
-| `dirdet_unit` (project) | 4 of 4 | 4 at tt and ss | `dirdet` |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| `lock_typical_start` | at least 500 ps | LOCK_START ps | | | `lock` |
+| `lock_typical` | at most 50 ps | LOCK_RESIDUAL ps | | | `lock` |
+| `tuning_low` | at most 3.9 GHz | 3.646 | 3.561 | 3.730 | `osc` |
+| `tuning_high` | at least 4.1 GHz | 4.440 | 4.377 | 4.488 | `osc` |
+| `band_overlap` | at least 1 MHz | 68.4 | 45.3 | 80.2 | `osc` |
+| `ref_spur` | at most -40 dBc | -81.2 | -84.6 | -82.0 | `pump` |
+| `static_phase_error` (stretch) | at most 20 ps | 6.3 | 11.3 | 2.0 | `pump` |
+| `divider_speed` (project) | at least 4.6 GHz | 6.6 | 5.2 | above 8 | `divider` |
+| `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd` |
+| `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet` |
 
-Other figures of the first cut, not rows yet:
+Other figures of the first cut, not rows:
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Band holding 4.0 GHz nearest mid-window, and its vctrl | 7, 0.507 V | 6, 0.631 V | 9, 0.600 V | `osc` |
+| Kvco, secant over mid +-0.15 V in that band, MHz/V | 203 | 211 | 186 | `osc` |
+| Local gain against the secant over mid +-0.15 V (DR-2) | within 3.0% | 4.6% | 5.6% | `osc` |
+| Least fine range of a band, MHz | 102.6 | 91.2 | 112.0 | `osc` |
+| Ring power with its tap buffers, mW | 23.5 | 18.5 | 28.6 | `osc` |
+| vctrl's capacitance with the ring running (C2), pF | 5.89 | 5.80 | 6.30 | `pump` |
+| Loop as built at trim code 8: crossover, MHz | 3.84 | 3.31 | 4.51 | `pump` |
+| Loop as built at trim code 8: phase margin, degrees | 55.9 | 56.7 | 53.4 | `pump` |
+| Closed loop: -3 dB bandwidth, MHz, and peaking, dB | 6.84, 1.56 | 5.78, 1.70 | 8.25, 1.49 | `pump` |
+
+Runs named apart:
 
 | Figure | Value | Run |
 |---|---|---|
-| Kvco in the lock band, secant over mid +-0.15 V | 204 MHz/V (tt) | `osc`, tt |
-| Local gain against the secant over mid +-0.15 V (DR-2) | within 3.2% (tt), 5.1% (ss at -40 C), 2.6% (ss at 125 C) | `osc` |
-| Least fine range of a band | 102.6 MHz (tt), 88.7 MHz (ss at -40 C) | `osc` |
-| Ring power | 23.5 mW (tt) | `osc`, tt |
-| vctrl's capacitance with the ring running (C2) | 5.89 pF (tt), 5.80 (ss), 6.30 (ff) | `pump` |
-| Loop as built at trim code 8: crossover, phase margin | 3.84 MHz, 55.9 deg (tt); 3.31, 56.7 (ss); 4.51, 53.4 (ff) | `pump`, `eisrot.loop` |
-| Closed loop on the behavioural oscillator and divider: start, residual | 647 ps, 5.3 ps (tt) | `behavioural`, tt |
-| Full settling from the upper force level | SETTLE_FULL | `make settle-full`, tt |
+| Ring at ss from -40 to 125 C: band 6 holds 4.0 GHz at vctrl | 0.587 V at -40 C, 0.642 V at 125 C (about 12 MHz of drift) | `signoff sim` of the osc bench at ss with `--at temp=-40,125`, on the tap buffer then on trial (1.5 um input) |
+| Loop closed on the behavioural oscillator and divider, pump side in transistors: start error, residual over the last 20 cycles | 647 ps, 5.3 ps at tt; 7.3 ps at ss and 3.9 ps at ff on the pump before its power-down devices | `signoff sim signoff/eisrot.toml behavioural` (no row uses it, so `signoff run` does not run it) |
+| Full settling from the upper force level (0.625 of the supply), tt | SETTLE_FULL | `make settle-full` |
+
+`doc/tuning.png` and `doc/lock.png` are made by `doc/plots.py` from the runs that their titles name.
 
 The phase margin at ff misses the specification's 55 degrees in this first sizing: vctrl carries
 5.8 to 6.3 pF against the plan's 3.0 to 4.2 pF, and the divider adds 0.7 to 1.3 ns of loop delay.
