@@ -9,8 +9,8 @@ loop at trim code 8, at mid-supply, before calibration.
 
 Every figure below comes from ``signoff sim CONFIG pump --corner X`` on the schematic, with ``bias``,
 ``cp``, ``lpf``, ``pfd``, ``rtwo_cell``, ``tap_buf`` and ``kick`` in the bench's cells, one run at each
-of tt, ss and ff. All three ran on the same state of ``rtwo_cell``, ``ring`` and ``line``; the ring is
-still being tuned, so the oscillator figures hold for that state only.
+of tt, ss and ff. The sign-off run of the committed blocks (``signoff run signoff/eisrot.toml``)
+gave the same C2, Kvco, spur and loop figures at all three corners.
 
 What the bench measures
 -----------------------
