@@ -87,11 +87,7 @@ def deck(band, trim, preset, folder):
 
 def phase_errors(path, vdd, enable):
     wave = spice_io.read_wrdata(path)
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    # the last reference edge may have no fb edge yet
-    return measure.phase_errors(ref[(ref > enable) & (ref < t[-1] - PERIOD / 2)], fb, PERIOD)
+    return measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, PERIOD, enable)[1]
 
 
 def main():

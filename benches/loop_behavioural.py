@@ -80,13 +80,10 @@ def main():
     ngspice.run(path, folder)
 
     wave = spice_io.read_wrdata(Path(folder) / "loop_behavioural.txt")
-    t = wave["time"]
-    ref = measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(t, wave["v(fb)"], vdd / 2, "rise")
-    errors = measure.phase_errors(ref[ref > run_at], fb, PERIOD)
+    edges, errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, PERIOD,
+                                              run_at)
     if errors.size < 40:
         raise RuntimeError(f"only {errors.size} compared cycles")
-    edges = ref[ref > run_at][:errors.size]
     np.savetxt(Path(folder) / "loop_phase_error.txt", np.column_stack([edges * 1e9, errors * 1e12]),
                fmt="%.4f", header="reference edge (ns), phase error fb - ref (ps)")
 

@@ -75,6 +75,24 @@ def phase_errors(ref_edges, fb_edges, period):
     return nearest[np.abs(nearest) < period / 2]
 
 
+def loop_phase_errors(t, ref, fb, level, period, after=0.0):
+    """(reference edges, fb minus ref in s) for the rising ref edges after a time.
+
+    The last reference edge is dropped when the run ends within half a period of it, since its fb
+    edge may not have come yet.
+    """
+    ref_edges = crossings(t, ref, level, "rise")
+    fb_edges = crossings(t, fb, level, "rise")
+    ref_edges = ref_edges[(ref_edges > after) & (ref_edges < t[-1] - period / 2)]
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise ValueError(f"no rising ref or fb edge after {after:g} s")
+    errors = phase_errors(ref_edges, fb_edges, period)
+    if errors.size != ref_edges.size:
+        raise ValueError(f"{ref_edges.size - errors.size} of {ref_edges.size} ref edges have no fb edge "
+                         "within half a period")
+    return ref_edges, errors
+
+
 def edge_delay(t, v_from, v_to, level, edge_from="rise", edge_to="rise"):
     """Delay from each v_from edge to the first v_to edge before the next v_from edge."""
     starts = crossings(t, v_from, level, edge_from)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from eisrot.measure import (band_overlap, crossings, edge_delay, fine_range, frequency,
-                            gain_spread, local_gain, phase_errors, residual)
+                            gain_spread, local_gain, loop_phase_errors, phase_errors,
+                            residual)
 
 F_OSC = 4.0e9
 T_OSC = 1 / F_OSC
@@ -281,3 +282,32 @@ def test_gain_spread_reject(centre, half_width, message):
 def test_gain_spread_flat_sweep():
     with pytest.raises(ValueError, match="secant"):
         gain_spread(VCTRL, np.full(VCTRL.size, 4e9), 0.6, 0.15)
+
+
+# LOOP PHASE ERRORS
+
+def test_loop_phase_errors_lag_and_lead():
+    t, ref = square(1 / T_REF, cycles=6, step=5e-12)
+    _, late = square(1 / T_REF, cycles=6, delay=300e-12, step=5e-12)
+    edges, errors = loop_phase_errors(t, ref, late, 0.6, T_REF)
+    assert errors == pytest.approx(np.full(edges.size, 300e-12), abs=1e-14)
+    _, errors = loop_phase_errors(t, late, ref, 0.6, T_REF)
+    assert errors == pytest.approx(np.full(errors.size, -300e-12), abs=1e-14)
+
+
+def test_loop_phase_errors_after_and_last_edge():
+    t, ref = square(1 / T_REF, cycles=6, step=5e-12)
+    _, fb = square(1 / T_REF, cycles=6, delay=50e-12, step=5e-12)
+    edges, _ = loop_phase_errors(t, ref, fb, 0.6, T_REF)
+    later, _ = loop_phase_errors(t, ref, fb, 0.6, T_REF, after=edges[2])
+    assert later.size == edges.size - 3
+    assert edges[-1] < t[-1] - T_REF / 2
+
+
+def test_loop_phase_errors_missing_fb():
+    t, ref = square(1 / T_REF, cycles=6, step=5e-12)
+    _, slow = square(0.5 / T_REF, cycles=3, delay=20e-12, step=5e-12)
+    with pytest.raises(ValueError, match="no fb edge"):
+        loop_phase_errors(t, ref, slow, 0.6, T_REF)
+    with pytest.raises(ValueError, match="no rising ref or fb edge"):
+        loop_phase_errors(t, ref, np.zeros_like(ref), 0.6, T_REF)
