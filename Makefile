@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/eisrot.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump behavioural settle-full clean
+.PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump model settle kick detect cycles logic \
+	settle-full clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -27,8 +28,12 @@ pending:
 lock: deps
 	$(SIM) lock --corner tt
 
-osc divider pfd dirdet pump behavioural:
+osc divider pfd dirdet pump model settle kick detect cycles:
 	$(SIM) $@ --corner tt
+
+# The logic bench has no corner.
+logic: deps
+	$(SIM) logic --corner tt
 
 # RECORDED RUNS
 # The full settling from the upper force level, 0.625 of the supply, about 50 MHz above the target.

@@ -26,9 +26,9 @@ rlong long_source long 50
 
 * RING AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
-cload0 p0 0 10f  ; divider input, not yet built
+cload0 p0 0 10f  ; divider input
 cload1 p1 0 10f  ; spine buffer input, not yet built
-cload2 p2 0 10f  ; direction detector input, not yet built
+cload2 p2 0 10f  ; direction detector input
 cload3 p3 0 10f  ; spine buffer input, not yet built
 cload4 p4 0 10f  ; spine buffer input, not yet built
 cload5 p5 0 10f  ; spine buffer input, not yet built

@@ -1,0 +1,246 @@
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from eisrot import measure, ngspice, spice_io, startup  # noqa: E402
+
+# TIMING (ns)
+HOLD = 8.0            # one reference cycle
+RUN_UP = 3.0          # a seeded wave turns the wrong way this long before the hold
+AFTER_KICK = 13.0     # the 10 ns limit and ten settled periods
+KICK_HIGH = 8.0       # the logic holds kick for one reference cycle
+EDGE = 0.1
+STEP = 5e-12
+TRTOL = 30            # steps stay at the maximum, as the oscillator bench
+
+CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet")
+LINE_Z_OHM = 11.7     # one conductor: its 2.924 nH over both laps times 4 GHz
+
+# SEEDED STATES
+# Each state kicks in its own band, so the kick is shown at both ends of the tuning range and in
+# the middle code, where the search starts.
+STATES = {
+    "tt": [("reverse", 8, 4), ("random1", 0, 1), ("random2", 15, 2)],
+    "ss": [("reverse", 8, 4), ("random1", 0, 1), ("random2", 15, 2)],
+    "ff": [("reverse", 8, 4), ("random1", 0, 1), ("mode3", 15, 3)],
+}
+
+
+def cell_includes(netlist, cells=CELLS):
+    """Leaf cells that signoff did not hand over come from their schematics."""
+    text = netlist.read_text().lower()
+    return "\n".join(f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in cells
+                     if f".subckt {cell} " not in text)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def driven(name, points):
+    """A control from a 50 ohm source with 100 ps edges; points are (ns, level) steps."""
+    wave = [(0.0, points[0][1])]
+    for at, level in points[1:]:
+        wave += [(at, wave[-1][1]), (at + EDGE, level)]
+    return f"v{name} {name}_source 0 {pwl(wave)}\nr{name} {name}_source {name} 50"
+
+
+def travelling_state(vdd, seed, fronts):
+    """A wave turning the wrong way on the line: node voltages and inductor currents for uic.
+
+    Position n of 64 runs a0 to a31, then b0 to b31 past the crossover. The given number of
+    periods fits the loop at a phase drawn from the seed, and a wave travelling towards lower n
+    carries current against the section direction.
+    """
+    rng = np.random.default_rng(seed)
+    offset = rng.uniform(0.0, 1.0)
+    position = np.arange(64)
+    node = np.where(((fronts * position / 64 + offset) % 1.0) < 0.5, vdd, 0.0)
+    middle = np.where(((fronts * (position + 0.5) / 64 + offset) % 1.0) < 0.5, vdd, 0.0)
+    current = -(middle - vdd / 2) / LINE_Z_OHM
+    return node, current
+
+
+def random_state(vdd, seed):
+    """Line node voltages drawn from a fixed seed, no current."""
+    rng = np.random.default_rng(seed)
+    return rng.uniform(0.0, vdd, 64), None
+
+
+def line_text(currents):
+    """The line netlist, with each section inductor's initial current where given."""
+    text = (ROOT / "spice" / "line.sp").read_text()
+    if currents is None:
+        return text
+    lines, found = [], 0
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0][:2] in ("la", "lb") and fields[3] == "{lsection}":
+            conductor, section = fields[0][1], int(fields[0][2:])
+            current = currents[section + (32 if conductor == "b" else 0)]
+            line = f"{line} ic={current:.6g}"
+            found += 1
+        lines.append(line)
+    if found != 64:
+        raise RuntimeError(f"line netlist: {found} section inductors found, expected 64")
+    return "\n".join(lines) + "\n"
+
+
+def deck(name, state, band, seed, env, vdd):
+    header, netlist, folder = env
+    if state == "reverse":
+        release = RUN_UP + HOLD
+        hold = [(0.0, 0), (RUN_UP, vdd), (release, 0)]
+        nodes, currents = travelling_state(vdd, seed, 1)
+    elif state == "mode3":
+        release = HOLD
+        hold = [(0.0, vdd), (release, 0)]
+        nodes, currents = travelling_state(vdd, seed, 3)
+    else:
+        release = HOLD
+        hold = [(0.0, vdd), (release, 0)]
+        nodes, currents = random_state(vdd, seed)
+    stop = release + AFTER_KICK
+    kick = [(0.0, 0), (release, vdd), (release + KICK_HIGH, 0)]
+
+    line_file = folder / f"{name}_line.sp"
+    line_file.write_text(line_text(currents))
+    waves = {"hold": hold, "kick": kick, "long": [(0.0, 0)], "det_en": [(0.0, 0)]}
+    for bit in range(4):
+        waves[f"b{bit}"] = [(0.0, vdd * ((band >> bit) & 1))]
+    controls = [driven(control, points) for control, points in waves.items()]
+    # Without the supply, vctrl and the controls at their levels, uic starts the varactors
+    # from 0 V and the time step collapses at ff.
+    start = {"vdd": vdd, "vctrl": vdd / 2}
+    start.update({control: points[0][1] for control, points in waves.items()})
+    line_nodes = [f"xring.l{conductor}{k}" for conductor in "ab" for k in range(32)]
+    start.update(zip(line_nodes, nodes))
+    initial = "\n".join(f".ic v({node})={value:.6g}" for node, value in start.items())
+    data = folder / f"{name}.dat"
+    vectors = "v(p0) v(p1) v(p2) v(p3) v(xring.la0) v(xring.lb0)"
+    text = f"""* kick {name}
+.include {header}
+.include {netlist}
+{cell_includes(netlist)}
+.include {line_file}
+.include {ROOT / 'spice' / 'ring.sp'}
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+vctrl vctrl_source 0 {vdd / 2}
+rctrl vctrl_source vctrl 50
+{chr(10).join(controls)}
+* RING AND LOADS
+xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
+xdetect p0 p2 det_en cw vdd 0 dirdet
+ccw cw 0 5f      ; logic input
+cload0 p0 0 10f  ; divider input
+cload2 p2 0 10f  ; spine buffer input
+cload1 p1 0 10f  ; spine buffer input
+cload3 p3 0 10f  ; spine buffer input
+cload4 p4 0 10f  ; spine buffer input
+cload5 p5 0 10f  ; spine buffer input
+cload6 p6 0 10f  ; spine buffer input
+cload7 p7 0 10f  ; spine buffer input
+{initial}
+.option method=trap klu trtol={TRTOL}
+.save {vectors}
+.tran {STEP * 1e12:g}p {stop:.6g}n 0 {STEP * 1e12:g}p uic
+.control
+set num_threads=1
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {vectors}
+.endc
+.end
+"""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path, data, release, stop
+
+
+def simulate(name, state, band, seed, env, vdd):
+    folder = env[2]
+    path, data, release, stop = deck(name, state, band, seed, env, vdd)
+    started = time.time()
+    log = ngspice.run(path, folder)
+    wave = spice_io.read_wrdata(data)
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))  # a breakpoint can repeat a time
+    wave = {key: value[keep] for key, value in wave.items()}
+    t = wave["time"]
+    taps = [wave[f"v(p{k})"] for k in range(4)]
+    line = wave["v(xring.la0)"] - wave["v(xring.lb0)"]
+    level = vdd / 2
+    kick = release * 1e-9
+
+    result = {"band": band, "seeded": True}
+    if state == "reverse":
+        # a state that was not made counts as a failed start, never as a pass
+        result["before"] = startup.sense(t, taps, level, (RUN_UP - 2.0) * 1e-9, RUN_UP * 1e-9)
+        result["seeded"] = result["before"] == "ccw"
+        result["running_swing_mv"] = np.ptp(line[(t >= (RUN_UP - 1.0) * 1e-9) & (t <= RUN_UP * 1e-9)]) * 1e3
+    held = (t >= kick - 1e-9) & (t <= kick)
+    result["held_swing_mv"] = np.max(np.abs(line[held])) * 1e3
+    result["sense"] = startup.sense(t, taps, level, stop * 1e-9 - 2.5e-9, stop * 1e-9)
+    rotate = startup.rotation_time(t, taps, level, kick, swing=line)
+    result["rotate"] = rotate
+    end = t >= stop * 1e-9 - 2.5e-9
+    result["frequency_ghz"] = 1e-9 / np.mean(np.diff(
+        measure.crossings(t[end], taps[0][end], level, "rise")))
+    cpu = [entry.strip() for entry in log.splitlines() if "Total analysis time" in entry]
+    with open(folder / "progress.txt", "a") as handle:
+        handle.write(f"{name}: {time.time() - started:.0f} s wall, sense {result['sense']}, "
+                     f"rotate {rotate}; {'; '.join(cpu)}\n")
+    return result
+
+
+def main():
+    env = ngspice.signoff_environment()
+    vdd = ngspice.corner_parameter("vdd")
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    process = os.environ.get("SIGNOFF_PROCESS", corner)
+    if process not in STATES:
+        raise RuntimeError(f"no seeded states for process {process!r}")
+    states = STATES[process]
+    (env[2] / "progress.txt").write_text("")
+
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(simulate, name, name if name in ("reverse", "mode3") else "random",
+                            band, seed, env, vdd) for name, band, seed in states]
+        results = {name: job.result() for (name, _, _), job in zip(states, jobs)}
+
+    correct = 0
+    for name, result in results.items():
+        intended = result["seeded"] and result["rotate"] is not None and result["sense"] == "cw"
+        if not result["seeded"]:
+            print(f"{name}: the seeded wave turned {result['before']} before the hold, not the wrong way")
+        correct += intended
+        print(f"intended_{name} = {int(intended)}")
+        print(f"band_{name} = {result['band']}")
+        print(f"held_swing_mv_{name} = {result['held_swing_mv']:.4g}")
+        print(f"frequency_ghz_{name} = {result['frequency_ghz']:.5g}")
+        if "running_swing_mv" in result:
+            print(f"running_swing_mv_{name} = {result['running_swing_mv']:.4g}")
+        if result["rotate"] is not None:
+            print(f"rotate_ns_{name} = {result['rotate'] * 1e9:.4g}")
+        else:
+            print(f"{name}: no steady rotation in the intended sense within {AFTER_KICK:g} ns "
+                  f"of the kick (ends turning {result['sense']})")
+    print(f"correct_starts = {correct}")
+    worst = startup.worst_rotation([result["rotate"] for result in results.values()])
+    if worst is not None:
+        print(f"rotate_ns = {worst * 1e9:.4g}")
+    else:
+        print("rotate_ns is not printed: a state never rotated steadily in the intended sense")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,359 @@
+import copy
+import json
+import os
+
+import cocotb
+
+from eisrot.plant import Plant, check_table, interpolate, load_table
+from harness import (BAND, BAND_OVERRIDE, CAL_FAILED, CLOSED, COMMAND, CONTROL, GAIN_LOW_STATE,
+                     SEARCH, SENSE_FAILED, STATUS, TRIM, TRIM_OVERRIDE, Bench, UnknownOutput, dither,
+                     expected_trim, nearest_band)
+
+TARGET_HZ = 4.0e9
+LOCK_LIMIT_US = 20.0
+
+
+# TABLE EDITS
+
+def middle_frequency(table, band):
+    return interpolate([float(v) for v in table["vctrl_v"]], table["band_hz"][band], table["vdd"] / 2)
+
+
+def edit_table(table, edits):
+    table = copy.deepcopy(table)
+    middles = [middle_frequency(table, band) for band in range(16)]
+    for edit in edits:
+        kind = edit["kind"]
+        if kind == "scale":
+            table["band_hz"] = [[f * edit["factor"] for f in band] for band in table["band_hz"]]
+        elif kind == "gain":
+            table["band_hz"] = [[middles[b] + edit["factor"] * (f - middles[b]) for f in band]
+                                for b, band in enumerate(table["band_hz"])]
+        elif kind == "flat":
+            table["band_hz"] = [[middles[b]] * len(band) for b, band in enumerate(table["band_hz"])]
+        elif kind == "band_top":
+            curve = table["band_hz"][edit["band"]]
+            shift = max(curve) - edit["hz"]
+            table["band_hz"][edit["band"]] = [f - shift for f in curve]
+        elif kind == "starts":
+            table["starts"] = edit["starts"]
+        elif kind == "target_step":
+            # place the target a fraction of the way from the nearest band to its neighbour
+            nearest = min(range(16), key=lambda band: abs(middles[band] - TARGET_HZ))
+            neighbour = nearest - 1 if edit["side"] == "upper" else nearest + 1
+            neighbour = min(15, max(0, neighbour))
+            point = middles[nearest] + edit["fraction"] * (middles[neighbour] - middles[nearest])
+            table["band_hz"] = [[f * TARGET_HZ / point for f in band] for band in table["band_hz"]]
+        else:
+            raise ValueError(f"unknown table edit {kind!r}")
+        middles = [middle_frequency(table, band) for band in range(16)]
+    return check_table(table)
+
+
+def make_plant(spec):
+    table = edit_table(load_table(spec["plant"]), spec.get("edits", []))
+    return Plant(table, start=spec.get("start", 0), divider_state=spec.get("divider_state", 0))
+
+
+# CHECKS
+
+class Checks:
+    def __init__(self):
+        self.items = {}
+
+    def add(self, name, passed):
+        self.items[name] = bool(passed)
+
+    def failed(self):
+        return [name for name, passed in self.items.items() if not passed]
+
+
+def done(bench):
+    return bench.value("lock") or bench.value("cal_fail") or bench.value("sense_fail")
+
+
+async def cold_start(bench, max_cycles):
+    await bench.start()
+    await bench.reset()
+    end = await bench.run(max_cycles, until=lambda: done(bench))
+    return end
+
+
+def start_figures(bench, end):
+    plant = bench.plant
+    locked = bool(bench.value("lock"))
+    figures = {
+        "locked": locked,
+        "lock_us": bench.time_us(end - bench.released_at) if locked else None,
+        "band": bench.value("band"),
+        "trim": bench.value("trim"),
+        "cal_fail": bool(bench.value("cal_fail")),
+        "sense_fail": bool(bench.value("sense_fail")),
+        "kicks": plant.kicks,
+        "band_count": int(bench.dut.sequencer.band_count.value),
+        "gain_difference": int(bench.dut.sequencer.gain_difference.value.to_signed()),
+    }
+    return figures
+
+
+async def settle_vctrl(bench, figures, cycles=64):
+    await bench.run(cycles)
+    figures["vctrl_v"] = bench.mean_vctrl(cycles)
+    figures["still_locked"] = bool(bench.value("lock")) and not bench.value("lol")
+
+
+def in_window(plant, vctrl):
+    return 0.3 <= vctrl <= plant.vdd - 0.3
+
+
+def lock_checks(checks, bench, figures, kicks=1):
+    plant = bench.plant
+    checks.add("locked", figures["locked"])
+    checks.add("lock_time", figures["locked"] and figures["lock_us"] <= LOCK_LIMIT_US)
+    checks.add("no_fail_flag", not figures["cal_fail"] and not figures["sense_fail"])
+    checks.add("kicks", figures["kicks"] == kicks)
+    order, distance = nearest_band(plant)
+    # the count resolves 3.9 MHz, so a band within one count of the best one is as good
+    checks.add("band", distance[figures["band"]] <= distance[order[0]] + 2 * 3.9e6)
+    trim = expected_trim(plant, figures["band"])
+    checks.add("trim", trim is not None and abs(figures["trim"] - max(0, min(31, trim))) <= 1)
+    figures["trim_expected"] = trim
+    if "vctrl_v" in figures:
+        checks.add("vctrl_in_window", in_window(plant, figures["vctrl_v"]))
+        checks.add("held_lock", figures["still_locked"])
+
+
+# CASES
+
+async def case_reset(dut, spec, checks):
+    plant = make_plant(spec)
+    bench = Bench(dut, plant)
+    await bench.start()
+    unknown = set()
+    bench.set("rst_n", 0)
+    for _ in range(4):
+        await bench.cycle()
+        unknown.update(bench.unknown_outputs())
+    reset_values = {"ring_hold": 1, "kick": 0, "det_en": 0, "pfd_en": 0, "div_run": 0, "lock": 0,
+                    "lol": 0, "cal_fail": 0, "sense_fail": 0, "force": 2}
+    for name, expected in reset_values.items():
+        checks.add(f"reset_{name}", not unknown and bench.value(name) == expected)
+    bench.set("rst_n", 1)
+    bench.released_at = bench.cycles
+    for _ in range(64):
+        await bench.cycle()
+        unknown.update(bench.unknown_outputs())
+    for address in range(16):
+        bench.set("reg_addr", address)
+        await bench.wait_until(bench.now_ps + 1)
+        unknown.update(bench.unknown_outputs())
+    checks.add("known_outputs", not unknown)
+    return {"unknown_outputs": len(unknown), "unknown": sorted(unknown)}
+
+
+async def case_cold_start(dut, spec, checks):
+    bench = Bench(dut, make_plant(spec))
+    end = await cold_start(bench, spec.get("max_cycles", 4000))
+    figures = start_figures(bench, end or bench.cycles)
+    expect = spec.get("expect", "lock")
+    if expect == "lock" and figures["locked"]:
+        await settle_vctrl(bench, figures)
+        status = await bench.read(STATUS)
+        checks.add("status_register", status & 0b11111 == 0b10001)
+        checks.add("band_register", await bench.read(BAND) == figures["band"])
+        checks.add("trim_register", await bench.read(TRIM) == figures["trim"])
+        figures["close_error_ps"] = close_error_ps(bench)
+        figures["vctrl_after_close"] = closure_extremes(bench)
+    if expect == "lock":
+        lock_checks(checks, bench, figures, spec.get("kicks", 1))
+        if "close_error_ps" in figures:
+            # the logic's own share: a clear, then run on the edge, from any frozen state
+            plant = bench.plant
+            expected = (float(plant.table["release_to_fb_s"]) - plant.period) * 1e12
+            checks.add("close_from_clear", abs(figures["close_error_ps"] - expected) <= 300)
+        if spec.get("closure_window"):
+            low, high = figures.get("vctrl_after_close", (0, 99))
+            checks.add("closure_in_window", in_window(bench.plant, low) and in_window(bench.plant, high))
+    elif expect == "cal_fail":
+        checks.add("ended", end is not None)
+        checks.add("cal_fail", figures["cal_fail"])
+        checks.add("no_lock", not figures["locked"])
+        checks.add("loop_open", not bench.value("pfd_en"))
+        checks.add("stays_failed", await stays(bench, CAL_FAILED))
+    elif expect == "sense_fail":
+        checks.add("ended", end is not None)
+        checks.add("sense_fail", figures["sense_fail"])
+        checks.add("kicks", figures["kicks"] == 4)
+        checks.add("ring_held", bench.value("ring_hold") == 1)
+        checks.add("stays_failed", await stays(bench, SENSE_FAILED))
+    return figures
+
+
+async def stays(bench, state, cycles=64):
+    await bench.run(cycles)
+    return bench.state() == state and not bench.value("lock")
+
+
+def close_error_ps(bench):
+    plant = bench.plant
+    if plant.closed_at is None or plant.first_fb_after_close is None:
+        return None
+    return (plant.first_fb_after_close - (plant.closed_at + plant.period)) * 1e12
+
+
+def closure_extremes(bench, cycles=16):
+    plant = bench.plant
+    first = round((plant.closed_at - 0.0) / plant.period)
+    window = bench.extremes[first:first + cycles]
+    return (min(low for low, _ in window), max(high for _, high in window))
+
+
+async def case_disturb(dut, spec, checks):
+    """Cold start to lock, then a disturbance while locked."""
+    bench = Bench(dut, make_plant(spec))
+    end = await cold_start(bench, 4000)
+    figures = start_figures(bench, end or bench.cycles)
+    checks.add("locked_first", figures["locked"])
+    if not figures["locked"]:
+        return figures
+    await bench.run(16)
+    kind = spec["disturb"]
+    plant = bench.plant
+
+    if kind == "sweep":
+        noise = dither(spec.get("seed", 1), 2e-12)
+        steps = [(-200 + 5 * k) * 1e-12 for k in range(81)]
+        hold = 16
+        plant.override_fb(lambda index: steps[min(len(steps) - 1, (index - sweep_from) // hold)] + noise())
+        sweep_from = plant.cycle_index
+        # a first lock on the moved edges, then the sweep
+        for _ in range(len(steps) * hold):
+            await bench.cycle()
+        figures["lol"] = bool(bench.value("lol"))
+        figures["lock_cycles"] = sum(bench.lock_history[-len(steps) * hold:])
+        checks.add("no_lol", not figures["lol"])
+        checks.add("stayed_locked", figures["lock_cycles"] == len(steps) * hold)
+
+    elif kind in ("slip", "excursion"):
+        if kind == "slip":
+            plant.slip()
+        else:
+            plant.jump(3e-9, bench.value("band"))
+        before = bench.cycles
+        reached = await bench.run(64, until=lambda: bench.value("lol"))
+        figures["lol_after_cycles"] = None if reached is None else reached - before
+        checks.add("lol", bool(bench.value("lol")))
+        checks.add("lock_dropped", not bench.lock_history[-1] or reached is not None)
+
+    elif kind == "override":
+        start_band = figures["band"]
+        for offset in spec["offsets"]:
+            for label, band, control in ((f"band_{offset:+d}", start_band + offset, 1),
+                                         (f"back_from_{offset:+d}", start_band, 0)):
+                bench.write(BAND_OVERRIDE, band)
+                bench.write(CONTROL, control)
+                step_at = len(bench.lock_history)
+                await bench.run(spec.get("cycles", 1500))
+                history = bench.lock_history[step_at:]
+                vctrl = bench.mean_vctrl(64)
+                relock = len(history) - history[::-1].index(0) if 0 in history else 0
+                figures[f"{label}_vctrl_v"] = vctrl
+                figures[f"{label}_relock_us"] = bench.time_us(relock)
+                checks.add(f"{label}_follows", bench.value("band") == band)
+                checks.add(f"{label}_locked", bool(history[-1]) and history[-64:].count(1) == 64)
+                checks.add(f"{label}_vctrl_in_window", in_window(plant, vctrl))
+                bench.write(COMMAND, 2)  # clear lol from the step
+    return figures
+
+
+async def case_railed(dut, spec, checks):
+    """A band forced whose top lies short of the target, so vctrl rails."""
+    bench = Bench(dut, make_plant(spec))
+    await bench.start()
+    bench.set("rst_n", 0)
+    await bench.cycle()
+    bench.set("rst_n", 1)
+    bench.released_at = bench.cycles
+    bench.write(BAND_OVERRIDE, spec["band"])
+    bench.write(TRIM_OVERRIDE, 16)
+    bench.write(CONTROL, 3)
+    closed = await bench.run(1500, until=lambda: bench.state() == CLOSED)
+    checks.add("closed", closed is not None)
+    await bench.run(spec.get("cycles", 3000))
+    figures = {
+        "lock_cycles": sum(bench.lock_history),
+        "vctrl_v": bench.mean_vctrl(64),
+        "cal_fail": bool(bench.value("cal_fail")),
+    }
+    checks.add("never_locked", figures["lock_cycles"] == 0)
+    checks.add("railed", bench.plant.vctrl > bench.plant.vdd - 0.3)
+    return figures
+
+
+async def case_reset_middle(dut, spec, checks):
+    bench = Bench(dut, make_plant(spec))
+    await bench.start()
+    await bench.reset()
+    await bench.run(spec.get("reset_at", 200))
+    checks.add("in_calibration", SEARCH <= bench.state() < CLOSED)
+    bench.set("rst_n", 0)
+    unknown = set()
+    for _ in range(3):
+        await bench.cycle()
+        unknown.update(bench.unknown_outputs())
+    checks.add("known_in_reset", not unknown)
+    checks.add("held_in_reset", not unknown and bench.value("ring_hold") == 1 and bench.value("pfd_en") == 0)
+    bench.set("rst_n", 1)
+    bench.released_at = bench.cycles
+    end = await bench.run(4000, until=lambda: done(bench))
+    figures = start_figures(bench, end or bench.cycles)
+    if figures["locked"]:
+        await settle_vctrl(bench, figures)
+    lock_checks(checks, bench, figures, kicks=2)
+    return figures
+
+
+
+async def case_sequencer(dut, spec, checks):
+    """Each start state through the sequencer, to the gain count or a failure."""
+    table = edit_table(load_table(spec["plant"]), spec.get("edits", []))
+    states = []
+    for index in range(len(table["starts"])):
+        plant = Plant(table, start=index)
+        bench = Bench(dut, plant)
+        await bench.start()
+        await bench.reset()
+        end = await bench.run(1200, until=lambda: bench.state() >= GAIN_LOW_STATE)
+        sense_fail = bool(bench.value("sense_fail"))
+        states.append({"sense": plant.last_outcome or "none",
+                       "correct": plant.mode == "cw" and not sense_fail,
+                       "retries": plant.kicks - 1, "sense_fail": sense_fail})
+        checks.add(f"state_{index}_ended", end is not None)
+        dut._log.info(f"start {index}: {states[-1]}")
+    return {"states": states}
+
+
+CASES = {
+    "reset": case_reset,
+    "cold_start": case_cold_start,
+    "disturb": case_disturb,
+    "railed": case_railed,
+    "reset_middle": case_reset_middle,
+    "sequencer": case_sequencer,
+}
+
+
+@cocotb.test()
+async def case(dut):
+    spec = json.loads(os.environ["EISROT_CASE"])
+    checks = Checks()
+    try:
+        figures = await CASES[spec["kind"]](dut, spec, checks)
+    except UnknownOutput as error:
+        checks.add("known_outputs", False)
+        figures = {"error": str(error)}
+    result = {"case": spec["name"], "figures": figures, "checks": checks.items,
+              "failed": checks.failed()}
+    with open(os.environ["EISROT_RESULT"], "w") as handle:
+        json.dump(result, handle, indent=1)
+    assert not result["failed"], f"failed checks: {result['failed']}"
