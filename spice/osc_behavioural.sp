@@ -1,18 +1,17 @@
-.subckt osc_behavioural vctrl out phase vdd vss f0=4e9 v0=0.6 kvco=200e6 c_in=3.6p
-* Bench model, to be fitted per corner. phase is in radians on a 1 pF integrator.
+.subckt osc_behavioural vctrl phase vss centre=0.6 f0=4e9 k1=200e6 k2=0 k3=0 f_nominal=4e9 c_in=6p
+* Bench model of the ring, not an IP block: frequency against vctrl as a polynomial about centre,
+* fitted to the ring's transistors at the corner. phase holds the oscillator's cycles ahead of a
+* clock at f_nominal, so the node stays small and keeps its precision over a long run.
 
 * CONTROL INPUT
-cin vctrl vss {c_in}
+* The ring's own vctrl capacitance (C2), as a kit capacitor of that value.
+.param side = '(sqrt(2.56e-32 + 4*cap_carea*c_in) - 1.6e-16)/(2*cap_carea)'
+xcin vctrl vss cap_cmim w={side*1e-6} l={side*1e-6}
 
 * PHASE
-* The integrator starts at zero: no current at the operating point, and a 10 Tohm leak gives
-* the node a dc path (under 1e-6 of the frequency at the end of a 2 us run).
-bfrequency vss phase i = {2*pi*1e-12} * max({0.1*f0}, {f0} + {kvco}*(v(vctrl) - {v0})) * (time > 0)
+* No current at the operating point, and a 10 Tohm leak gives the node a dc path.
+bfrequency vss phase i = 1e-12 * (max(0.1*f0, f0 + k1*(v(vctrl, vss) - centre)
++ + k2*(v(vctrl, vss) - centre)^2 + k3*(v(vctrl, vss) - centre)^3) - f_nominal) * (time > 0)
 cphase phase vss 1p
 rphase phase vss 1e13
-
-* OUTPUT
-* tanh of 3.5 sin gives 10-90% edges of about 25 ps at 4 GHz.
-bout drive vss v = v(vdd, vss) * 0.5 * (1 + tanh(3.5 * sin(v(phase))))
-rout drive out 50
 .ends osc_behavioural
