@@ -1,24 +1,34 @@
+import json
 import os
-import re
 import resource
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from eisrot import loop, measure, ngspice, spice_io, spur
+import pump_blocks as blocks
+from eisrot import loop, measure, ngspice, pump_measure, spice_io, spur
 
 ROOT = Path(os.getcwd())
 EDGE = 100e-12
-NOMINAL_CODE = 8
-FIGURE = re.compile(r"^FIGURE (\w+) (\S+)\s*$", re.MULTILINE)
+NOMINAL_CODE = 16
 SLOTS = threading.Semaphore(2)  # two ngspice runs at once
 
-# Force codes f1 f0 and the share of the supply that each holds.
-FORCE_LEVELS = {(0, 1): 0.375, (1, 0): 0.5, (1, 1): 0.625}
 
+def simulate(path, folder):
+    with SLOTS:
+        return ngspice.run(path, folder)
+
+
+def progress(folder, text):
+    with open(Path(folder) / "progress.txt", "a") as stream:
+        stream.write(f"{time.strftime('%H:%M:%S')} {text}\n")
+
+
+# DECKS WRITTEN HERE
 
 def header(title):
     netlist_header, netlist, _ = ngspice.signoff_environment()
@@ -36,170 +46,25 @@ def driven(name, points):
     return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
 
 
-def trim_lines(code):
-    return "".join(driven(f"t{bit}", [(0, (code >> bit) & 1)]) for bit in range(5))
-
-
-def pump_core(code, f1, f0):
-    """Bias, pfd and pump with the controls; the bench adds what drives vctrl and vc1."""
-    lines = ["vdd vdd 0 {vdd}\n", "vlogic vlogic 0 {vdd}\n"]
-    lines.append(driven("bias_en", [(0, 1)]))
-    lines.append(trim_lines(code))
-    lines.append(driven("f1", f1))
-    lines.append(driven("f0", f0))
-    lines.append("xbias bias_en iref_out vbn vbp vdd 0 bias\n")
-    lines.append("viref iref_out iref 0\n")
-    lines.append("xpfd ref fb pfd_en up upb dn dnb win vlogic 0 pfd\n")
-    lines.append("cwin win 0 5f  ; logic input, estimated\n")
-    lines.append("xcp up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd 0 cp\n")
-    return lines
-
-
-# CURRENTS
-
-def current_deck(folder, code, levels, vdd):
-    """Up, then down, held by the pfd while a source walks vctrl through the levels."""
-    dwell = 150e-9
-    lines = header(f"pump currents, code {code}")
-    lines += pump_core(code, [(0, 0)], [(0, 0)])
-    up_end = 20e-9 + dwell * len(levels)
-    start_down = up_end + 30e-9
-    # ref rises once: up stays high. pfd_en low clears it, then fb rises once: down stays high.
-    # pfd_en starts low, so the flip-flops leave the operating point cleared.
-    lines.append(driven("ref", [(0, 0), (8e-9, 1)]))
-    lines.append(driven("fb", [(0, 0), (start_down - 10e-9, 1)]))
-    lines.append(driven("pfd_en", [(0, 0), (3e-9, 1), (up_end, 0), (up_end + 10e-9, 1)]))
-    times, windows = [], []
-    for phase, begin in (("up", 20e-9), ("dn", start_down)):
-        for index, level in enumerate(levels):
-            t0 = begin + index * dwell
-            times.append((t0, level))
-            windows.append((phase, index, t0 + dwell - 50e-9, t0 + dwell - 5e-9))
-    wave = [f"0 {levels[0]:.4f}"]
-    for t0, level in times:
-        wave.append(f"{t0:.6g} {wave[-1].split()[-1]} {t0 + 5e-9:.6g} {level:.4f}")
-    # The sources stand in for the filter: vctrl is held at each level and vc1 follows it, so
-    # the current into vctrl is the pump's alone.
-    lines.append(f"vvctrl vctrl 0 pwl({' '.join(wave)})\n")
-    lines.append(f"vvc1 vc1 0 pwl({' '.join(wave)})\n")
-    stop = start_down + dwell * len(levels)
-    lines.append(".option method=trap\n")
-    lines.append(f".tran 20p {stop:.6g} 0 200p\n")
-    lines.append(".control\nset num_threads=1\nrun\n")
-    for phase, index, begin, end in windows:
-        name = f"{phase}_{index}"
-        lines.append(f"meas tran {name} avg i(vvctrl) from={begin:.6g} to={end:.6g}\n")
-        lines.append(f"meas tran leak_{name} avg i(vvc1) from={begin:.6g} to={end:.6g}\n")
-        lines.append(f'echo "FIGURE {name} $&{name}"\necho "FIGURE leak_{name} $&leak_{name}"\n')
-    lines.append(f"meas tran iref_avg avg i(viref) from={windows[0][2]:.6g} to={windows[0][3]:.6g}\n")
-    lines.append('echo "FIGURE iref $&iref_avg"\n')
-    lines.append(".endc\n.end\n")
-    path = Path(folder) / f"pump_currents_{code}.sp"
+def transient(lines, folder, name, vectors, step, stop, largest, options):
+    """Close a deck with a fixed save list and wrdata of those vectors; write it."""
+    data = Path(folder) / f"{name}.dat"
+    listed = " ".join(vectors)
+    lines.append(f".option {options}\n.save {listed}\n")
+    lines.append(f".tran {step:.6g} {stop:.6g} 0 {largest:.6g}\n")
+    lines.append(".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n")
+    lines.append(f"wrdata {data} {listed}\n.endc\n.end\n")
+    path = Path(folder) / f"{name}.sp"
     path.write_text("".join(lines))
-    return path
+    return path, data
 
 
-# STATIC PHASE ERROR
-
-def offset_deck(folder, delays):
-    """Average pump current in lock-like cycles for two fb delays; it is zero at the static error."""
-    period = 8e-9
-    lines = header("pump static phase error")
-    lines += pump_core(NOMINAL_CODE, [(0, 0)], [(0, 0)])
-    lines.append(".param fb_delay=0\n")
-    lines.append(f"vref ref_source 0 pulse(0 {{vdd}} {2e-9 - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} "
-                 f"{period / 2 - EDGE:.6g} {period:.6g})\nrref ref_source ref 50\n")
-    lines.append(f"vfb fb_source 0 pulse(0 {{vdd}} {{{2e-9 - EDGE / 2:.6g}+fb_delay}} {EDGE:.6g} {EDGE:.6g} "
-                 f"{period / 2 - EDGE:.6g} {period:.6g})\nrfb fb_source fb 100  ; divider output\n")
-    lines.append(driven("pfd_en", [(0, 0), (1e-9, 1)]))
-    # vctrl and vc1 held at mid-supply; the current into both is the net charge per cycle
-    lines.append("vvctrl vctrl 0 {vdd/2}\nvvc1 vc1 0 {vdd/2}\n")
-    lines.append(".option method=trap\n")
-    lines.append(".control\nset num_threads=1\n")
-    for index, delay in enumerate(delays):
-        lines.append(f"alterparam fb_delay={delay:.6g}\nreset\n")
-        lines.append("tran 5p 120n 0 50p\n")
-        lines.append(f"meas tran net_{index} avg i(vvctrl) from=40n to=120n\n")
-        lines.append(f"meas tran leak_{index} avg i(vvc1) from=40n to=120n\n")
-        lines.append(f'echo "FIGURE net_{index} $&net_{index}"\necho "FIGURE leak_{index} $&leak_{index}"\n')
-    lines.append(".endc\n.end\n")
-    path = Path(folder) / "pump_offset.sp"
-    path.write_text("".join(lines))
-    return path
-
-
-# FORCE SETTLING
-
-def force_deck(folder):
-    """Force steps 01 -> 11 -> 01 -> 10, then the loop; vctrl and vc1 carry the real filter."""
-    steps = [(0, (0, 1)), (400e-9, (1, 1)), (800e-9, (0, 1)), (1200e-9, (1, 0)), (1400e-9, (0, 0))]
-    stop = 1600e-9
-    lines = header("pump force settling")
-    lines += pump_core(NOMINAL_CODE, [(at, code[0]) for at, code in steps],
-                       [(at, code[1]) for at, code in steps])
-    lines.append(driven("ref", [(0, 0)]))
-    lines.append(driven("fb", [(0, 0)]))
-    lines.append(driven("pfd_en", [(0, 0)]))
-    lines.append("xlpf vctrl vc1 0 lpf\n")
-    # The ring's varactors and vctrl wire are not built yet: 3.6 pF of cap_cmim stands in for them.
-    lines.append("xcring vctrl 0 cap_cmim w=49u l=49u\n")
-    lines.append(".option method=trap\n")
-    lines.append(f".tran 50p {stop:.6g} 0 500p\n")
-    lines.append(".control\nset num_threads=1\nrun\n")
-    for number, (at, code) in enumerate(steps[1:4], start=1):
-        settled = steps[number + 1][0] - 10e-9
-        lines.append(f"meas tran early_{number} find v(vctrl) at={at + EDGE / 2 + 76e-9:.6g}\n")
-        lines.append(f"meas tran late_{number} find v(vctrl) at={settled:.6g}\n")
-        lines.append(f"meas tran early_c1_{number} find v(vc1) at={at + EDGE / 2 + 76e-9:.6g}\n")
-        for name in (f"early_{number}", f"late_{number}", f"early_c1_{number}"):
-            lines.append(f'echo "FIGURE {name} $&{name}"\n')
-    lines.append("meas tran supply_forced avg i(vdd) from=300n to=390n\n")
-    lines.append("meas tran supply_loop avg i(vdd) from=1500n to=1590n\n")
-    lines.append("meas tran iref_avg avg i(viref) from=1500n to=1590n\n")
-    for name in ("supply_forced", "supply_loop"):
-        lines.append(f'echo "FIGURE {name} $&{name}"\n')
-    lines.append('echo "FIGURE iref $&iref_avg"\n')
-    lines.append(".endc\n.end\n")
-    path = Path(folder) / "pump_force.sp"
-    path.write_text("".join(lines))
-    return path, steps
-
-
-# BIAS START-UP
-
-def startup_deck(folder, ramp):
-    """Supply ramp with the bias enabled from the start, then disabled; the pump is its load."""
-    off_at = ramp + 1.5e-6
-    stop = off_at + 1e-6
-    lines = header(f"bias start-up, {ramp:g} s ramp")
-    lines.append(f"vdd vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})\n")
-    # en follows the supply through 50 ohm, then falls
-    lines.append(f"vbias_en bias_en_source 0 pwl(0 0 {ramp:.9g} {{vdd}} {off_at:.9g} {{vdd}} "
-                 f"{off_at + EDGE:.9g} 0)\nrbias_en bias_en_source bias_en 50\n")
-    lines.append("xbias bias_en iref_out vbn vbp vdd 0 bias\n")
-    lines.append("viref iref_out iref 0\n")
-    for name in ("up", "dn", "f0", "f1", "t0", "t1", "t2", "t4"):
-        lines.append(f"r{name} {name} 0 50\n")
-    for name in ("upb", "dnb", "t3"):
-        lines.append(f"r{name} vdd {name} 50\n")
-    lines.append("xcp up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd 0 cp\n")
-    lines.append("xlpf vctrl vc1 0 lpf\n")
-    lines.append("xcring vctrl 0 cap_cmim w=49u l=49u  ; ring load, estimated\n")
-    lines.append(".option method=gear\n")
-    # A step of ramp/500 stalls at ff near 0.45 V of supply; ramp/1000 runs.
-    lines.append(f".tran {ramp / 2000:.3g} {stop:.6g} 0 {max(ramp / 1000, 1e-9):.3g}\n")
-    lines.append(".control\nset num_threads=1\nrun\n")
-    lines.append(f"meas tran iref_end find i(viref) at={off_at - 10e-9:.6g}\n")
-    lines.append("let half = iref_end/2\n")
-    lines.append("meas tran iref_half when i(viref)=half rise=1\n")
-    lines.append(f"meas tran iref_off find i(viref) at={stop:.6g}\n")
-    lines.append(f"meas tran supply_off find i(vdd) at={stop:.6g}\n")
-    for name in ("iref_end", "iref_half", "iref_off", "supply_off"):
-        lines.append(f'echo "FIGURE {name} $&{name}"\n')
-    lines.append(".endc\n.end\n")
-    path = Path(folder) / f"bias_startup_{ramp:g}.sp".replace("-", "m")
-    path.write_text("".join(lines))
-    return path
+def wave_of(path, data, folder):
+    simulate(path, folder)
+    wave = spice_io.read_wrdata(data)
+    # a breakpoint can print one time twice
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    return {name: values[keep] for name, values in wave.items()}
 
 
 # RING (times in ns)
@@ -212,14 +77,17 @@ SEGMENT = 1.5         # one band code in the search
 SETTLE = 0.5          # after a band switch, before the frequency window
 RING_STEP = 3e-12     # fixed step, as the oscillator bench: the trapezoidal frequency error must not wander
 # A branch of the varactor bias settles with about 4 ns: the ramp runs 12 ns before the
-# lower gain point, so that the current and the bias lag are near their steady state there.
+# first gain point, so that the current and the bias lag are near their steady state there.
 RAMP_LEAD = 12.0
 RAMP_RATE = 0.02      # V/ns
-GAIN_HALF = 0.05      # gain between mid-supply -+ 50 mV
+SPAN = 0.13           # lock span, mid-supply -+ 0.13 V
+CENTRES = (-SPAN, 0.0, SPAN)
+GAIN_HALF = 0.05      # gain and C2 between centre -+ 50 mV
 GAIN_WINDOW = 2.0     # frequency window centred where the ramp passes a gain point
+REACH = SPAN + GAIN_HALF
 
 
-def ring_deck(folder, name, vdd, vctrl, codes, stop):
+def ring_deck(folder, name, vctrl, codes, stop):
     """The ring started by hold and kick, vctrl straight from a source; codes as (ns, code) pairs."""
     netlist_text = ngspice.signoff_environment()[1].read_text().lower()
     missing = [cell for cell in RING_CELLS if f".subckt {cell} " not in netlist_text]
@@ -239,23 +107,8 @@ def ring_deck(folder, name, vdd, vctrl, codes, stop):
     lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
     for k in range(8):
         lines.append(f"cload{k} p{k} 0 10f  ; spine buffer or divider input, as the oscillator bench\n")
-    data = Path(folder) / f"{name}.dat"
-    lines.append(".option method=trap klu\n")
-    lines.append(".save v(p0) v(p1) v(vctrl) i(vvctrl)\n")
-    lines.append(f".tran {RING_STEP * 1e12:g}p {stop:.6g}n 0 {RING_STEP * 1e12:g}p\n")
-    lines.append(".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n")
-    lines.append(f"wrdata {data} v(p0) v(p1) v(vctrl) i(vvctrl)\n.endc\n.end\n")
-    path = Path(folder) / f"{name}.sp"
-    path.write_text("".join(lines))
-    return path, data
-
-
-def ring_wave(path, data, folder):
-    simulate(path, folder)
-    wave = spice_io.read_wrdata(data)
-    # a breakpoint can print one time twice
-    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
-    return {name: values[keep] for name, values in wave.items()}
+    return transient(lines, folder, name, ("v(p0)", "v(p1)", "v(vctrl)", "i(vvctrl)"),
+                     RING_STEP, stop * 1e-9, RING_STEP, "method=trap klu")
 
 
 def window_edges(wave, vdd, start, stop):
@@ -283,8 +136,7 @@ def band_frequencies(folder, vdd, codes, number):
     times = [0.0] + [START + index * SEGMENT for index in range(1, len(codes))]
     stop = START + len(codes) * SEGMENT
     name = f"ring_bands_{number}"
-    path, data = ring_deck(folder, name, vdd, [(0, vdd / 2)], list(zip(times, codes)), stop)
-    wave = ring_wave(path, data, folder)
+    wave = wave_of(*ring_deck(folder, name, [(0, vdd / 2)], list(zip(times, codes)), stop), folder)
     frequencies = {}
     for index, code in enumerate(codes):
         end = (START + (index + 1) * SEGMENT) * 1e-9
@@ -305,6 +157,7 @@ def lock_band(folder, vdd, corner):
     measured = {}
     codes = [first - 1, first, first + 1]
     for number in range(4):
+        progress(folder, f"band search {number}: codes {codes}")
         measured.update(band_frequencies(folder, vdd, [code for code in codes if 0 <= code <= 15], number))
         best = min(measured, key=lambda code: abs(measured[code] - TARGET))
         distance = abs(measured[best] - TARGET)
@@ -325,60 +178,74 @@ def lock_band(folder, vdd, corner):
 
 # VCTRL CAPACITANCE AND GAIN
 
+def gain_times(sign):
+    """{(centre, side): time in ns} where the ramp passes centre + side * GAIN_HALF; the run's end."""
+    times = {}
+    for centre in CENTRES:
+        for side in (-1, 1):
+            offset = centre + side * GAIN_HALF
+            times[(centre, side)] = RAMP_LEAD + (REACH + sign * offset) / RAMP_RATE
+    return times, max(times.values()) + GAIN_WINDOW / 2
+
+
 def ramp_deck(folder, vdd, band, sign):
-    """vctrl ramps through mid-supply from the start, up for sign +1 and down for -1."""
-    _, _, stop = gain_points()
-    start_level = vdd / 2 - sign * (GAIN_HALF + RAMP_LEAD * RAMP_RATE)
+    """vctrl ramps across the lock span from the start, up for sign +1 and down for -1."""
+    _, stop = gain_times(sign)
+    start_level = vdd / 2 - sign * (REACH + RAMP_LEAD * RAMP_RATE)
     points = [(0, start_level), (stop, start_level + sign * RAMP_RATE * stop)]
     name = "ring_ramp_" + ("up" if sign > 0 else "down")
-    return ring_deck(folder, name, vdd, points, [(0, band)], stop) + (name,)
+    return ring_deck(folder, name, points, [(0, band)], stop) + (name,)
 
 
-def gain_points():
-    """Times (ns) where the ramp passes mid-supply -+ GAIN_HALF, and the end of the run."""
-    first = RAMP_LEAD
-    second = first + 2 * GAIN_HALF / RAMP_RATE
-    return first, second, second + GAIN_WINDOW / 2
-
-
-def ramp_figures(wave, vdd, name):
-    """(C2 in F, mean current in A, ramp rate in V/s, ((v, f), (v, f)) at the gain points)."""
+def ramp_figures(wave, vdd, name, sign):
+    """Per centre: (C2 in F, mean current in A, Kvco in Hz/V); and every (vctrl, frequency) point."""
     t, vctrl = wave["time"], wave["v(vctrl)"]
-    first, second, _ = gain_points()
-    points = []
-    for centre in (first, second):
-        begin, end = (centre - GAIN_WINDOW / 2) * 1e-9, (centre + GAIN_WINDOW / 2) * 1e-9
+    times, _ = gain_times(sign)
+    points = {}
+    for key, centre_time in times.items():
+        begin, end = (centre_time - GAIN_WINDOW / 2) * 1e-9, (centre_time + GAIN_WINDOW / 2) * 1e-9
         inside = (t >= begin) & (t <= end)
         frequency = measure.frequency(t[inside], wave["v(p0)"][inside], vdd / 2)
         edges = window_edges(wave, vdd, begin, end)
-        points.append((float(np.interp((edges[0] + edges[-1]) / 2, t, vctrl)), frequency))
+        points[key] = (float(np.interp((edges[0] + edges[-1]) / 2, t, vctrl)), frequency)
         sense_check(name, wave, vdd, begin, end)
-    # mean current into vctrl over whole oscillator cycles between the gain points
-    edges = window_edges(wave, vdd, first * 1e-9, second * 1e-9)
-    if edges.size < 10:
-        raise RuntimeError(f"{name}: {edges.size} cycles between the gain points")
-    grid = np.concatenate(([edges[0]], t[(t > edges[0]) & (t < edges[-1])], [edges[-1]]))
-    current = -np.interp(grid, t, wave["i(vvctrl)"])
-    mean = np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid)) / (edges[-1] - edges[0])
-    rate = (np.interp(edges[-1], t, vctrl) - np.interp(edges[0], t, vctrl)) / (edges[-1] - edges[0])
-    return mean / rate, mean, rate, points
+    found = {}
+    for centre in CENTRES:
+        low, high = points[(centre, -1)], points[(centre, 1)]
+        # mean current into vctrl over whole oscillator cycles between the centre's gain points
+        first, second = sorted((times[(centre, -1)], times[(centre, 1)]))
+        edges = window_edges(wave, vdd, first * 1e-9, second * 1e-9)
+        if edges.size < 10:
+            raise RuntimeError(f"{name}: {edges.size} cycles between the gain points at {centre:+.2f} V")
+        current = -wave["i(vvctrl)"]
+        c2 = pump_measure.ramp_capacitance(t, current, vctrl, edges[0], edges[-1])
+        mean = c2 * (np.interp(edges[-1], t, vctrl) - np.interp(edges[0], t, vctrl)) / (edges[-1] - edges[0])
+        found[centre] = (c2, float(mean), (high[1] - low[1]) / (high[0] - low[0]))
+    return found, list(points.values())
 
 
 def ring_figures(folder, vdd, corner):
-    """Lock band, band frequencies, C2 (up, down), common current, Kvco, frequency at mid-supply."""
+    """Lock band, band table, per centre (C2 up, C2 down, common current, Kvco), calibration gain, f_mid."""
     band, table = lock_band(folder, vdd, corner)
+    progress(folder, f"lock band {band}, ramps")
+    decks = [ramp_deck(folder, vdd, band, sign) + (sign,) for sign in (1, -1)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        decks = [ramp_deck(folder, vdd, band, sign) for sign in (1, -1)]
-        waves = list(pool.map(lambda deck: ring_wave(deck[0], deck[1], folder), decks))
-    found = [ramp_figures(wave, vdd, deck[2]) for wave, deck in zip(waves, decks)]
-    c2_pair = (found[0][0], found[1][0])
-    # leakage and the ring's start-up drift flow the same way in both ramps
-    common = (found[0][1] + found[1][1]) / 2
-    gains, middles = [], []
-    for _, _, _, ((v_low, f_low), (v_high, f_high)) in found:
-        gains.append((f_high - f_low) / (v_high - v_low))
-        middles.append(f_low + (vdd / 2 - v_low) * gains[-1])
-    return band, table, c2_pair, common, float(np.mean(gains)), float(np.mean(middles))
+        waves = list(pool.map(lambda deck: wave_of(deck[0], deck[1], folder), decks))
+    results = [ramp_figures(wave, vdd, deck[2], deck[3]) for wave, deck in zip(waves, decks)]
+    centres = {}
+    for centre in CENTRES:
+        (c2_up, mean_up, gain_up), (c2_down, mean_down, gain_down) = (found[centre] for found, _ in results)
+        # leakage and the ring's start-up drift flow the same way in both ramps
+        centres[centre] = ((c2_up, c2_down), (mean_up + mean_down) / 2, (gain_up + gain_down) / 2)
+    # the calibration's gain: the secant between the low and high force levels
+    calibration = np.mean([pump_measure.secant_gain(*zip(*points), FORCE_SHARES[0] * vdd,
+                                                    FORCE_SHARES[1] * vdd) for _, points in results])
+    middles = []
+    for _, points in results:
+        v, f = zip(*points)
+        middles.append(float(np.interp(vdd / 2, sorted(v), np.array(f)[np.argsort(v)])))
+    progress(folder, "ramps done")
+    return band, table, centres, float(calibration), float(np.mean(middles))
 
 
 # REFERENCE SPUR
@@ -387,19 +254,21 @@ F_REF = 125e6
 SPUR_CYCLES = 14      # 6 to settle through R and C2, the last 8 measured
 SPUR_WINDOW = 8
 PERIODIC = 0.05       # largest change of the ripple between the window's halves
-SPUR_RUNS = 4
+SPUR_RUNS = 6
 # At reltol 1e-4 the net charge per cycle still scatters by about 0.5 fC from run to run, some
 # 0.2 ps of fb offset; within 0.25 ps of the zero the ripple moves by a few percent.
 SPUR_TOLERANCE = 0.25e-12
-C1_PLAN = 100e-12     # turns the drift into a current for the held pump's slope
 
 
 def spur_deck(folder, c2, delay, number, vdd):
     """pfd, pump and filter, with vctrl's measured capacitance; ref and fb at 125 MHz."""
     period = 1 / F_REF
-    stop = 2e-9 + SPUR_CYCLES * period
     lines = header("reference spur")
-    lines += pump_core(NOMINAL_CODE, [(0, 0)], [(0, 0)])
+    lines.append(f".include {ROOT / 'benches' / 'pump_core.sp'}\n")
+    lines.append("vdd vdd 0 {vdd}\n")
+    lines.append(driven("f0", [(0, 0)]))
+    lines.append(driven("f1", [(0, 0)]))
+    lines.append(f"xside ref fb pfd_en f0 f1 vctrl vc1 vdd pump_side code={NOMINAL_CODE}\n")
     for name, lag in (("ref", 0.0), ("fb", delay)):
         lines.append(f"v{name} {name}_source 0 pulse(0 {{vdd}} {2e-9 - EDGE / 2 + lag:.6g} {EDGE:.6g} "
                      f"{EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})\nr{name} {name}_source {name} 50\n")
@@ -409,26 +278,16 @@ def spur_deck(folder, c2, delay, number, vdd):
     lines.append(f".param c2_side='1e-6*(sqrt(2.56e-32 + 4*cap_carea*{c2:.6g}) - 1.6e-16)/(2*cap_carea)'\n")
     lines.append("xc2 vctrl 0 cap_cmim w={c2_side} l={c2_side}  ; the ring's vctrl capacitance, measured\n")
     lines.append(f".ic v(vctrl)={vdd / 2:.6g} v(vc1)={vdd / 2:.6g}\n")
-    data = Path(folder) / f"spur_{number}.dat"
     # The mean pump current is a small difference of two large charges: at the default reltol the
     # offset that nulls it moves by over a picosecond.
-    lines.append(".option method=trap reltol=1e-4\n")
-    lines.append(".save v(vctrl) v(vc1) v(ref) v(up)\n")
-    lines.append(f".tran 5p {stop:.6g} 0 50p\n")
-    lines.append(".control\nset num_threads=1\nrun\nset wr_singlescale\nset wr_vecnames\n")
-    lines.append(f"wrdata {data} v(vctrl) v(vc1) v(ref) v(up)\n.endc\n.end\n")
-    path = Path(folder) / f"spur_{number}.sp"
-    path.write_text("".join(lines))
-    return path, data
+    return transient(lines, folder, f"spur_{number}", ("v(vctrl)", "v(vc1)", "v(ref)", "v(xside.up)"),
+                     5e-12, 2e-9 + SPUR_CYCLES * period, 50e-12, "method=trap reltol=1e-4")
 
 
 def spur_run(folder, c2, delay, number, vdd):
     """(ripple A1 in V, drift of vctrl in V per cycle, ref-to-up delay in s) at one fb offset."""
-    path, data = spur_deck(folder, c2, delay, number, vdd)
-    simulate(path, folder)
-    wave = spice_io.read_wrdata(data)
-    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
-    t, vctrl = wave["time"][keep], wave["v(vctrl)"][keep]
+    wave = wave_of(*spur_deck(folder, c2, delay, number, vdd), folder)
+    t, vctrl = wave["time"], wave["v(vctrl)"]
     period = 1 / F_REF
     window_t, window_v = spur.last_cycles(t, vctrl, F_REF, SPUR_WINDOW)
     ripple = spur.fundamental(window_t, window_v, F_REF)
@@ -445,33 +304,40 @@ def spur_run(folder, c2, delay, number, vdd):
         cycle_t, cycle_v = window_t[inside], window_v[inside]
         means.append(np.sum((cycle_v[1:] + cycle_v[:-1]) / 2 * np.diff(cycle_t)) / (cycle_t[-1] - cycle_t[0]))
     drift = np.polyfit(np.arange(SPUR_WINDOW), means, 1)[0]
-    delays = measure.edge_delay(t, wave["v(ref)"][keep], wave["v(up)"][keep], vdd / 2)
+    delays = measure.edge_delay(t, wave["v(ref)"], wave["v(xside.up)"], vdd / 2)
     return ripple, drift, float(np.mean(delays[-SPUR_WINDOW:]))
 
 
-def spur_figures(folder, c2, start, slope, vdd):
+def spur_figures(folder, c1, c2, start, slope, vdd):
     """(fb offset, its error, runs, ripple A1, ref-to-up delay) with the pump's mean current at zero.
 
-    The drift is read as an offset error through the held pump's slope and the plan's C1. The next
-    offset comes from the secant through the last two runs, or from that slope when the secant
-    strays more than a factor of 3 from it.
+    The drift is read as an offset error through the held pump's slope and the filter's C1. The next
+    offset steps from the best run along a secant, or along that slope when the secant strays more
+    than a factor of 3 from it.
     """
-    held = slope / (F_REF * (C1_PLAN + c2))
+    held = slope / (F_REF * (c1 + c2))
     runs = []
     delay = start
     for number in range(SPUR_RUNS):
+        progress(folder, f"spur run {number} at {delay * 1e12:.3f} ps")
         ripple, drift, pfd_delay = spur_run(folder, c2, delay, number, vdd)
         runs.append((delay, drift))
         error = drift / held
         if abs(error) <= SPUR_TOLERANCE:
             return delay, error, len(runs), ripple, pfd_delay
         rate = held
+        best = min(runs, key=lambda run: abs(run[1]))
         if len(runs) > 1:
-            (delay_a, drift_a), (delay_b, drift_b) = runs[-2:]
+            # The drift bends near its zero, so the secant takes the best run and, once the zero is
+            # bracketed, the nearest run on the other side.
+            across = [run for run in runs if run[1] * best[1] < 0]
+            other = min(across, key=lambda run: abs(run[0] - best[0])) if across else \
+                min((run for run in runs if run is not best), key=lambda run: abs(run[0] - best[0]))
+            (delay_a, drift_a), (delay_b, drift_b) = other, best
             secant = (drift_b - drift_a) / (delay_b - delay_a)
             if 1 / 3 < secant / held < 3:
                 rate = secant
-        delay -= drift / rate
+        delay = best[0] - best[1] / rate
     raise RuntimeError(f"spur: fb offset still {error * 1e12:.3f} ps from zero mean current "
                        f"after {SPUR_RUNS} runs")
 
@@ -479,147 +345,127 @@ def spur_figures(folder, c2, start, slope, vdd):
 # LOOP
 
 N = 32
-R_BUILT = 2.0e3
-C1_BUILT = 100e-12
+KVCO_DESIGN = 215e6   # the gain the filter is sized for, at 32 units and the nominal supply
+DESIGN_UNITS = 32
+VDD_NOMINAL = 1.2
+# The gain count reads the frequency step between the low and high force levels, which are shares of
+# the supply, as is the pump's reference: the trim on that step cancels the supply from Icp R Kvco.
+FORCE_SHARES = (0.375, 0.625)
 # divider bench's div_delay_ps at each corner; the divider is not simulated here
 DIVIDER_DELAY = {"tt": 0.93e-9, "ss": 1.30e-9, "ff": 0.68e-9}
-FC_TARGET = 4.0e6
-ZERO_RATIO = 0.2
-SIZED_UNITS = 24      # 2.0 mA, the plan's pump
+GAIN_SPREAD = (0.8, 1.2)
+C2_MARGIN = 1.15
 
 
-def simulate(path, folder):
-    with SLOTS:
-        return ngspice.run(path, folder)
-
-
-def figures(text, deck):
-    found = {name: value for name, value in FIGURE.findall(text)}
-    values = {}
-    for name, value in found.items():
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise RuntimeError(f"{deck.name}: {name} was not measured ({value!r})") from None
-    return values
+def loop_figures(r, c1, cases, delay):
+    """Crossover and margin of each case (kvco, c2, icp), with the worst of them."""
+    found = {}
+    for name, (kvco, c2, icp) in cases.items():
+        fc, margin = loop.crossover_margin(r, c1, c2, icp, kvco, N, delay)
+        found[name] = (fc, margin)
+        print(f"loop_fc{name}_mhz = {fc / 1e6:.4g}")
+        print(f"loop_pm{name}_deg = {margin:.4g}")
+    return found
 
 
 def main():
     _, _, folder = ngspice.signoff_environment()
     vdd = ngspice.corner_parameter("vdd")
-    levels = [0.3, 0.6, vdd - 0.3, 0.45, 0.75]
-    decks = {
-        "nominal": current_deck(folder, NOMINAL_CODE, levels, vdd),
-        "lowest": current_deck(folder, 0, [0.6], vdd),
-        "highest": current_deck(folder, 31, [0.6], vdd),
-        "slow": startup_deck(folder, 100e-6),
-        "fast": startup_deck(folder, 10e-9),
-    }
-    delays = (-30e-12, 30e-12)
-    decks["offset"] = offset_deck(folder, delays)
-    force, steps = force_deck(folder)
-    decks["force"] = force
     corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in DIVIDER_DELAY:
+        raise RuntimeError(f"no divider delay for corner {corner!r}")
+    (Path(folder) / "progress.txt").write_text("")
+    decks = {name: blocks.prepare(name, folder) for name in blocks.DECKS}
+    progress(folder, "block decks and ring started")
     with ThreadPoolExecutor(max_workers=len(decks) + 1) as pool:
         ring = pool.submit(ring_figures, folder, vdd, corner)
-        runs = {key: pool.submit(simulate, path, folder) for key, path in decks.items()}
-        texts = {key: run.result() for key, run in runs.items()}
-        band, band_table, c2_pair, common, kvco, f_mid = ring.result()
-    results = {key: figures(texts[key], decks[key]) for key in decks}
+        runs = {name: pool.submit(simulate, path, folder) for name, path in decks.items()}
+        texts = {name: run.result() for name, run in runs.items()}
+        progress(folder, "block decks done")
+        band, band_table, centres, kvco_calibration, f_mid = ring.result()
+    values = {name: blocks.figures(texts[name], name) for name in decks}
 
-    nominal = results["nominal"]
-    up = [nominal[f"up_{index}"] for index in range(len(levels))]
-    down = [-nominal[f"dn_{index}"] for index in range(len(levels))]
-    mismatch = max(abs(a - b) / ((a + b) / 2) for a, b in zip(up, down)) * 100
-    for index, label in enumerate(("0v3", "0v6", "top")):
-        print(f"up_{label}_ma = {up[index] * 1e3:.4f}")
-        print(f"down_{label}_ma = {down[index] * 1e3:.4f}")
-    print(f"mismatch_pct = {mismatch:.3f}")
-    for key, code in (("lowest", 0), ("highest", 31)):
-        pair = (results[key]["up_0"], -results[key]["dn_0"])
-        print(f"up_code{code}_ma = {pair[0] * 1e3:.4f}")
-        print(f"down_code{code}_ma = {pair[1] * 1e3:.4f}")
-        print(f"mismatch_code{code}_pct = {abs(pair[0] - pair[1]) / (sum(pair) / 2) * 100:.3f}")
-    print(f"iref_ua = {nominal['iref'] * 1e6:.3f}")
-    # leakage of the force switches into vc1 in loop mode, worst over the window
-    leak = max(abs(value) for name, value in nominal.items() if name.startswith("leak_"))
-    print(f"leak_vc1_na = {leak * 1e9:.3f}")
-
-    # fb lag at which the net charge per cycle is zero
-    offset = results["offset"]
-    net = [offset[f"net_{index}"] + offset[f"leak_{index}"] for index in range(2)]
-    if net[0] == net[1]:
-        raise RuntimeError("static error: the net current does not move with the fb delay")
-    zero = delays[0] - net[0] * (delays[1] - delays[0]) / (net[1] - net[0])
-    print(f"static_offset_ps = {zero * 1e12:.2f}")
-    print(f"static_error_ps = {abs(zero) * 1e12:.2f}")
-
-    # vctrl 76 ns after each force step, against the value it settles to and the ladder's share
-    force_figures = results["force"]
-    settling, offset = [], []
-    for number, (at, code) in enumerate(steps[1:4], start=1):
-        settling.append(abs(force_figures[f"early_{number}"] - force_figures[f"late_{number}"]))
-        offset.append(abs(force_figures[f"late_{number}"] - FORCE_LEVELS[code] * vdd))
-    print(f"force_error_mv = {max(settling) * 1e3:.4f}")
-    print(f"force_level_error_mv = {max(offset) * 1e3:.3f}")
-    print(f"supply_loop_ma = {-force_figures['supply_loop'] * 1e3:.4f}")
-    print(f"supply_forced_ma = {-force_figures['supply_forced'] * 1e3:.4f}")
-
-    for key in ("slow", "fast"):
-        start = results[key]
-        print(f"bias_{key}_iref_ua = {start['iref_end'] * 1e6:.3f}")
-        print(f"bias_{key}_half_us = {start['iref_half'] * 1e6:.4f}")
-        print(f"bias_{key}_off_ua = {start['iref_off'] * 1e6:.4f}")
-        print(f"supply_{key}_off_ua = {-start['supply_off'] * 1e6:.3f}")
+    # BLOCKS
+    levels, up, down = blocks.currents(values["pump_currents"], vdd)
+    zero, slope = blocks.static_error(values["pump_offset"])
+    blocks.force(values["pump_force"], vdd)
+    blocks.bias(values["pump_bias"])
+    r, c1 = blocks.passives(values["pump_passives"])
 
     # VCTRL CAPACITANCE AND GAIN
-    c2 = sum(c2_pair) / 2
     print(f"lock_band = {band}")
     for code, frequency in sorted(band_table.items()):
         print(f"band{code}_mid_ghz = {frequency / 1e9:.5f}")
     print(f"f_mid_ghz = {f_mid / 1e9:.5f}")
-    print(f"vctrl_cap_pf = {c2 * 1e12:.4f}")
-    print(f"vctrl_cap_up_pf = {c2_pair[0] * 1e12:.4f}")
-    print(f"vctrl_cap_down_pf = {c2_pair[1] * 1e12:.4f}")
+    c2 = {centre: sum(pair) / 2 for centre, (pair, _, _) in centres.items()}
+    kvco = {centre: gain for centre, (_, _, gain) in centres.items()}
+    (c2_up, c2_down), common, _ = centres[0.0]
+    print(f"vctrl_cap_pf = {c2[0.0] * 1e12:.4f}")
+    print(f"vctrl_cap_up_pf = {c2_up * 1e12:.4f}")
+    print(f"vctrl_cap_down_pf = {c2_down * 1e12:.4f}")
+    print(f"vctrl_cap_low_pf = {c2[-SPAN] * 1e12:.4f}")
+    print(f"vctrl_cap_high_pf = {c2[SPAN] * 1e12:.4f}")
     print(f"vctrl_common_ua = {common * 1e6:.3f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.4g}")
+    print(f"kvco_mhz_per_v = {kvco[0.0] / 1e6:.4g}")
+    print(f"kvco_low_mhz_per_v = {kvco[-SPAN] / 1e6:.4g}")
+    print(f"kvco_high_mhz_per_v = {kvco[SPAN] / 1e6:.4g}")
+    print(f"kvco_calibration_mhz_per_v = {kvco_calibration / 1e6:.4g}")
 
     # REFERENCE SPUR
-    slope = (net[1] - net[0]) / (delays[1] - delays[0])
-    delay, error, count, ripple, pfd_delay = spur_figures(folder, c2, zero, slope, vdd)
+    delay, error, count, ripple, pfd_delay = spur_figures(folder, c1, c2[0.0], zero, slope, vdd)
     print(f"spur_offset_ps = {delay * 1e12:.3f}")
     print(f"spur_offset_error_ps = {error * 1e12:.4f}")
     print(f"spur_runs = {count}")
     print(f"spur_ripple_mv = {ripple * 1e3:.5f}")
-    print(f"spur_dbc = {spur.sideband_dbc(kvco, ripple, F_REF):.2f}")
+    print(f"spur_dbc = {spur.sideband_dbc(kvco[0.0], ripple, F_REF):.2f}")
+
+    # what the loop figures rest on, kept beside the run's decks
+    measured = {"corner": corner, "vdd": vdd, "r_ohm": r, "c1_f": c1, "levels_v": levels, "up_a": up,
+                "down_a": down, "c2_f": {f"{centre:+.2f}": c2[centre] for centre in CENTRES},
+                "kvco_hz_per_v": {f"{centre:+.2f}": kvco[centre] for centre in CENTRES},
+                "kvco_calibration_hz_per_v": kvco_calibration, "pfd_delay_s": pfd_delay,
+                "divider_delay_s": DIVIDER_DELAY[corner]}
+    (Path(folder) / "pump_measured.json").write_text(json.dumps(measured, indent=1) + "\n")
 
     # LOOP
-    mid = vdd / 2
+    # Icp of one unit along the window, from code 16's up and down currents
     order = np.argsort(levels)
-    icp = (np.interp(mid, np.array(levels)[order], np.array(up)[order])
-           + np.interp(mid, np.array(levels)[order], np.array(down)[order])) / 2
-    if corner not in DIVIDER_DELAY:
-        raise RuntimeError(f"no divider delay for corner {corner!r}")
+    unit = lambda v: (np.interp(v, np.array(levels)[order], np.array(up)[order])
+                      + np.interp(v, np.array(levels)[order], np.array(down)[order])) / 2 / DESIGN_UNITS
+    share = FORCE_SHARES[1] - FORCE_SHARES[0]
+    step = kvco_calibration * share * vdd
+    code = pump_measure.trim_code(step, KVCO_DESIGN * share * VDD_NOMINAL, DESIGN_UNITS)
+    units = pump_measure.TRIM_BASE + code
+    mid = vdd / 2
     loop_delay = 1 / (2 * F_REF) + pfd_delay + DIVIDER_DELAY[corner]
-    built = (R_BUILT, C1_BUILT, c2, icp, kvco, N, loop_delay)
-    fc, margin = loop.crossover_margin(*built)
-    f3db, peaking = loop.closed_loop_bandwidth(*built)
-    print(f"icp_ma = {icp * 1e3:.4f}")
+    print(f"calibration_step_mhz = {step / 1e6:.4g}")
+    print(f"trim_code = {code}")
+    print(f"icp_ma = {unit(mid) * DESIGN_UNITS * 1e3:.4f}")
+    print(f"icp_trim_ma = {unit(mid) * units * 1e3:.4f}")
+    print(f"icp_r_v = {unit(mid) * DESIGN_UNITS * r:.4f}")
     print(f"pfd_delay_ps = {pfd_delay * 1e12:.1f}")
     print(f"loop_delay_ns = {loop_delay * 1e9:.3f}")
-    print(f"loop_fc_mhz = {fc / 1e6:.4g}")
-    print(f"loop_pm_deg = {margin:.4g}")
+    cases = {
+        "": (kvco[0.0], c2[0.0], unit(mid) * units),
+        "_code16": (kvco[0.0], c2[0.0], unit(mid) * DESIGN_UNITS),
+        "_span_low": (kvco[-SPAN], c2[-SPAN], unit(mid - SPAN) * units),
+        "_span_high": (kvco[SPAN], c2[SPAN], unit(mid + SPAN) * units),
+        "_gain_low": (GAIN_SPREAD[0] * kvco[0.0], C2_MARGIN * c2[0.0], unit(mid) * units),
+        "_gain_high": (GAIN_SPREAD[1] * kvco[0.0], C2_MARGIN * c2[0.0], unit(mid) * units),
+    }
+    found = loop_figures(r, c1, cases, loop_delay)
+    trimmed = [value for name, value in found.items() if name != "_code16"]
+    print(f"loop_fc_min_mhz = {min(fc for fc, _ in trimmed) / 1e6:.4g}")
+    print(f"loop_fc_max_mhz = {max(fc for fc, _ in trimmed) / 1e6:.4g}")
+    print(f"loop_pm_min_deg = {min(margin for _, margin in trimmed):.4g}")
+    built = (r, c1, c2[0.0], unit(mid) * units, kvco[0.0], N, loop_delay)
+    f3db, peaking = loop.closed_loop_bandwidth(*built)
     print(f"loop_f3db_mhz = {f3db / 1e6:.4g}")
     print(f"loop_peaking_db = {peaking:.3g}")
-    r, c1, icp_sized = loop.size_filter(kvco, c2, loop_delay, N, FC_TARGET, ZERO_RATIO, SIZED_UNITS)
-    _, margin_sized = loop.crossover_margin(r, c1, c2, icp_sized, kvco, N, loop_delay)
-    print(f"sized_r_kohm = {r / 1e3:.4g}")
-    print(f"sized_c1_pf = {c1 * 1e12:.4g}")
-    print(f"sized_icp_ma = {icp_sized * 1e3:.4g}")
-    print(f"sized_pm_deg = {margin_sized:.4g}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    progress(folder, "done")
     return 0
 
 

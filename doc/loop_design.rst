@@ -1,177 +1,258 @@
 Loop design
 ===========
 
-This is the loop's first sizing from measured blocks. The pump bench (``benches/pump.py``) measures
-the oscillator's side of the loop with the ring in transistors, the reference spur with the PFD, pump
-and filter in transistors, and works out the loop as built with ``eisrot.loop``. The model bench will
-own ``bw_mhz`` and ``pm_deg``, after trim and at both ends of the lock span; the figures here are the
-loop at trim code 8, at mid-supply, before calibration.
+The loop is a charge-pump PLL with N = 32 and a passive second-order filter: R from ``vctrl`` to
+``vc1`` and C1 from ``vc1`` to ground, both in the kit's passives. No C2 is drawn. The varactors and
+the ``vctrl`` wire around the ring put about 6 pF on ``vctrl``, and that is C2. The trim sets Icp to
+(16 + code) units of about 83 uA, and the pump's reference is a share of the supply across a resistor
+of the filter's own rppd unit, so Icp R holds over process and temperature and the trim only has to
+correct the oscillator's gain.
 
-Every figure below comes from ``signoff sim CONFIG pump --corner X`` on the schematic, with ``bias``,
-``cp``, ``lpf``, ``pfd``, ``rtwo_cell``, ``tap_buf`` and ``kick`` in the bench's cells, one run at each
-of tt, ss and ff. The sign-off run of the committed blocks (``signoff run signoff/eisrot.toml``)
-gave the same C2, Kvco, spur and loop figures at all three corners.
+This note records the second sizing, which is the second of three attempts at the specification's
+phase margin of 55 degrees.
+
+Second sizing
+-------------
+
+The first sizing (R 2.0 kohm, C1 100 pF, code 8) was built for a C2 of 3.0 to 4.2 pF. The ring put
+5.8 to 6.3 pF on ``vctrl``, and the divider added 0.7 to 1.3 ns of loop delay, so the margin fell to
+53.4 degrees at ff. With C1/C2 near 16 the filter alone cannot give more than about 62 degrees, before
+the 5 to 7 degrees that the delay takes at 4 MHz. We doubled C1 and lowered R, which puts the zero at
+530 kHz and the pole at about 18 MHz, with the crossover near 3.9 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Item
+     - First sizing
+     - Second sizing
+   * - R
+     - 2.0 kohm, two 1 kohm rppd units, 2 um wide
+     - 1.5 kohm, three 500 ohm rppd units (w 4 um, l 7.45 um)
+   * - C1
+     - 100 pF, 16 cap_cmim plates
+     - 200 pF, 32 cap_cmim plates of 64.5 um, about 0.13 mm2
+   * - Design point of the trim
+     - code 8, 24 units, 2.0 mA
+     - code 16, 32 units, 2.6 mA at tt
+   * - Pump reference resistor
+     - 4 kohm, four 1 kohm units
+     - 4 kohm, eight units of the filter's 500 ohm resistor
+   * - Replica switches of the matching loop
+     - the switch drop of code 8
+     - the switch drop of code 16
+   * - Force ladder
+     - 300 ohm, 4 mA while forcing
+     - 150 ohm, 8 mA while forcing
+
+The unit stays at 83 uA, so 32 units give 2.6 mA and the trim still spans 16 to 47 units. The
+steering switches already carried 47 units. The ladder is halved because C1 doubled: ``vc1`` now settles
+through about 50 ohm with a 10 ns time constant, and the gain count starts 76 ns after a force step.
+
+Trim
+----
+
+The logic counts the ring's frequency at the low and high force levels (0.375 and 0.625 of the supply)
+and sets the code so that (16 + code) times the counted step stays at its design value. We take the
+design value as 32 units at 215 MHz/V and 1.2 V, a step of 64.5 MHz, rounded to the nearest code and
+clamped to 0 to 31. Because the force levels and the pump's reference are both shares of the supply,
+trimming on the counted step cancels the supply from Icp R Kvco. 215 MHz/V lies between the gains
+measured at the three corners and keeps the design point at code 16 at typical.
 
 What the bench measures
 -----------------------
 
-- **Lock band.** The ring runs at vctrl = mid-supply, one band code each 1.5 ns, starting from the last
-  band found at the corner and its neighbours. The band whose frequency lies nearest 4.0 GHz is the lock
-  band. A neighbour that was not run is taken one step on; it is run only when that guess is a close
-  call.
-- **C2, vctrl's capacitance with the ring running (DR-1).** In the lock band the ring starts by hold
-  and kick, and a source drives vctrl directly with a linear ramp of 20 mV/ns, once up and once down.
-  C2 is the mean current into vctrl over whole oscillator cycles, from mid-supply -50 mV to +50 mV,
-  over the ramp rate. The mean of the up and down values cancels what flows the same way in both
-  (leakage and the ring's start-up drift, ``vctrl_common_ua``).
-- **Kvco.** In the same two runs, the frequency of ``p0`` (``eisrot.measure.frequency``) over 2 ns
-  centred where the ramp passes mid-supply -50 mV and +50 mV; Kvco is the secant, averaged over both
-  runs.
-- **Reference spur.** PFD, pump (code 8, force 00), filter and a cap_cmim equal to the measured C2 on
-  vctrl, with bias from the bias block; ref and fb at 125 MHz from 50 ohm sources with 100 ps edges,
-  14 cycles, the last 8 measured. The fb offset starts from the static phase error of the held-pump
-  deck and is corrected by secant until the drift of vctrl, read as offset through the held pump's
-  slope, is within 0.25 ps of zero mean current. ``eisrot.spur`` takes the 125 MHz component A1 over
-  the last 8 whole cycles and gives the narrow-band FM sideband, 20 log10(Kvco A1 / (2 f_ref)).
-- **Loop as built.** R 2.0 kohm, C1 100 pF, Icp at code 8 (mean of up and down at mid-supply), the
-  measured Kvco and C2, N = 32, and a delay of T_ref/2 plus the PFD's ref-to-up delay (measured in the
-  spur run) plus the divider's delay (``div_delay_ps`` of the divider bench at the same corner, not
-  simulated in the pump bench). ``eisrot.loop`` gives the crossover, the phase margin there, the
-  closed-loop -3 dB bandwidth and its peaking, and ``size_filter`` proposes R, C1 and Icp (24 units)
-  for a 4.0 MHz crossover with the zero at 0.2 of it.
+The pump bench runs five plain decks (``pump_currents``, ``pump_offset``, ``pump_force``,
+``pump_bias``, ``pump_passives``) beside the ring, and Python writes only the decks that depend on an
+earlier run: the band search, the two ramps in the band it finds, and the spur runs.
 
-Two findings set the method.
-
-- A branch of the varactor bias (``rtwo_cell`` gate resistors and the ``t0``/``t1`` divider) settles
-  with about 4 ns. A ramp started just before the window reads C2 and Kvco low, so the ramp runs 12 ns
-  before the window. Checked at tt on the same ring state, 10 mV/ns with 20 ns of lead read C2
-  5.93 pF and Kvco 210 MHz/V, 0.7% and 0.9% above the bench. On an earlier state, 8 ns of lead read
-  C2 1% and Kvco 3% below 10 mV/ns with 16 ns of lead.
-- The pump's mean current is a small difference of two charges of about 400 fC per cycle. With the
-  default reltol and a 50 ps step limit the fb offset that nulls it moved by 1.3 ps at tt against
-  reltol 1e-4, and by 2.2 ps against a 10 ps step limit (reltol 1e-4 and the 10 ps limit still differ
-  by 0.9 ps). The spur decks run at reltol 1e-4, which costs half of the 10 ps limit's time. A1 at the
-  zero is less sensitive: 0.163, 0.145 and 0.142 mV for the three settings (earlier ring state, C2
-  4.2 pF).
+- **Pump currents.** Up and down at code 16 with ``vctrl`` held at 0.3, 0.45, 0.6, 0.75 V and
+  vdd - 0.3 V, and the same at codes 0 and 31. Icp of one unit along the window is the mean of up
+  and down at code 16, over 32.
+- **Filter.** R from its dc current and C1 from its admittance at 1 MHz, at the corner's models.
+- **C2 and Kvco across the lock span (DR-1, DR-4).** In the lock band a source ramps ``vctrl`` at
+  20 mV/ns, once up and once down, across mid-supply -0.18 to +0.18 V after 12 ns of lead. At each
+  of mid-supply and its -0.13 V and +0.13 V ends, C2 is the mean current into ``vctrl`` over whole
+  cycles between the centre -50 mV and +50 mV, over the ramp rate, and Kvco is the secant of the
+  frequencies there. Up and down are averaged. The calibration's gain is the secant between the
+  force levels on the same points.
+- **Force settling (DR-7).** The force levels are stepped 3/8, 5/8, 3/8, 1/2 on the real filter with
+  a 6.0 pF stand-in for C2. The error is ``vctrl`` (and ``vc1``) 76 ns after each step, when the gain
+  count starts, against the value it settles to.
+- **Static phase error and spur.** As in the first sizing, at code 16: the held-pump deck gives the
+  static offset, and the spur runs null the pump's mean current by secant and read the 125 MHz
+  ripple on ``vctrl``.
+- **Loop as built.** ``eisrot.loop`` on the measured R, C1, Icp at the trimmed code, Kvco and C2,
+  with a delay of T_ref/2 plus the PFD's ref-to-up delay from the spur run plus the divider bench's
+  delay at the corner. It is worked at mid-supply, at both ends of the lock span with their own Kvco,
+  C2 and Icp, and at the gain spread's ends (Kvco 0.8 and 1.2 times the mid-supply value, with C2
+  15% above it), R3-1.
 
 Results
 -------
 
+Every figure comes from ``signoff sim signoff/eisrot.toml pump --corner X`` on the schematic (bias,
+cp, lpf, pfd, rtwo_cell, tap_buf and kick in the bench's cells, on the PFD in its final form),
+one run at each of tt, ss and ff on the second sizing.
+
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 18 18 18
 
    * - Figure
      - tt
      - ss
      - ff
-   * - Lock band (``lock_band``)
-     - 7
-     - 6
-     - 9
-   * - Frequency at mid-supply in the lock band, GHz (``f_mid_ghz``)
-     - 4.020
-     - 3.988
-     - 4.008
-   * - C2, pF (``vctrl_cap_pf``), ramp up / down
-     - 5.89 (6.08 / 5.70)
-     - 5.80 (5.99 / 5.62)
-     - 6.30 (6.56 / 6.05)
-   * - Kvco, MHz/V (``kvco_mhz_per_v``)
-     - 208.2
-     - 215.9
-     - 206.3
-   * - Icp at code 8, mA (``icp_ma``)
-     - 1.988
-     - 1.628
-     - 2.425
-   * - PFD ref-to-up delay, ps (``pfd_delay_ps``)
-     - 386
-     - 530
-     - 284
-   * - Divider delay, ps (divider bench)
-     - 932
-     - 1300
-     - 684
-   * - Loop delay, ns (``loop_delay_ns``)
-     - 5.32
-     - 5.83
-     - 4.96
-   * - Crossover, MHz (``loop_fc_mhz``)
-     - 3.84
-     - 3.31
-     - 4.51
-   * - Phase margin, degrees (``loop_pm_deg``)
-     - 55.9
-     - 56.7
-     - 53.4
-   * - Closed-loop -3 dB bandwidth, MHz (``loop_f3db_mhz``)
-     - 6.84
-     - 5.78
-     - 8.25
-   * - Peaking, dB (``loop_peaking_db``)
-     - 1.56
-     - 1.70
-     - 1.49
-   * - fb offset at zero mean current, ps (``spur_offset_ps``); held-pump deck
-     - 7.78; 6.33
-     - 13.78; 11.31
-     - 5.92; 1.98
-   * - Ripple A1 at 125 MHz, mV (``spur_ripple_mv``)
-     - 0.105
-     - 0.068
-     - 0.097
+   * - Filter R, kohm (``filter_r_kohm``), and C1, pF (``filter_c1_pf``)
+     - 1.501, 200.0
+     - 1.674, 220.1
+     - 1.347, 180.0
+   * - Icp at code 16, mA (``icp_ma``), and Icp R, V (``icp_r_v``)
+     - 2.601, 3.903
+     - 2.129, 3.563
+     - 3.181, 4.285
+   * - Lock band, and frequency at mid-supply, GHz
+     - 7, 4.016
+     - 6, 3.986
+     - 9, 4.004
+   * - C2, pF, at mid-supply -0.13 V / mid / +0.13 V
+     - 7.18 / 5.98 / 5.19
+     - 6.96 / 5.87 / 5.11
+     - 7.63 / 6.39 / 5.35
+   * - Kvco, MHz/V, at mid-supply -0.13 V / mid / +0.13 V
+     - 218.5 / 212.9 / 209.5
+     - 233.8 / 220.8 / 216.2
+     - 190.8 / 210.1 / 206.0
+   * - Calibration gain, MHz/V, and counted step, MHz
+     - 213.1, 63.94
+     - 222.7, 63.48
+     - 203.1, 63.98
+   * - Trim code, and Icp there, mA
+     - 16, 2.601
+     - 17, 2.196
+     - 16, 3.181
+   * - PFD ref-to-up delay, ps, and loop delay, ns
+     - 159, 5.09
+     - 211, 5.51
+     - 120, 4.80
+   * - Crossover, MHz, and margin, degrees, at mid-supply
+     - 3.96, 62.9
+     - 3.85, 62.9
+     - 4.27, 61.3
+   * - The same at mid-supply -0.13 V
+     - 3.89, 60.9
+     - 3.92, 60.4
+     - 3.73, 60.6
+   * - The same at mid-supply +0.13 V
+     - 3.98, 64.4
+     - 3.86, 64.5
+     - 4.31, 63.2
+   * - The same at gain 0.8, C2 +15%
+     - 3.18, 63.4
+     - 3.09, 63.9
+     - 3.43, 61.7
+   * - The same at gain 1.2, C2 +15%
+     - 4.63, 58.8
+     - 4.51, 58.3
+     - 4.99, 57.3
+   * - Closed-loop -3 dB bandwidth, MHz, and peaking, dB, at mid-supply
+     - 6.68, 0.96
+     - 6.59, 0.82
+     - 7.32, 1.10
    * - Reference spur, dBc (``spur_dbc``), limit -40
-     - -81.2
-     - -84.6
-     - -82.0
-   * - ``size_filter``, 4.0 MHz, zero at 0.2: R kohm, C1 pF, Icp mA, margin
-     - 2.11, 94.5, 1.99, 54.7
-     - 2.01, 98.7, 1.99, 54.8
-     - 2.15, 92.5, 1.99, 53.8
-   * - Bench CPU time, s (``cpu_s``)
-     - 425
-     - 452
-     - 460
+     - -93.4
+     - -80.7
+     - -89.3
+   * - Static phase error, ps (``static_error_ps``), limit 20 (stretch)
+     - 5.1
+     - 11.1
+     - 3.3
+   * - Force error when the count starts, mV, ``vctrl`` / ``vc1``
+     - 0.23 / 0.25
+     - 1.44 / 1.56
+     - 0.018 / 0.020
+   * - Up and down mismatch, %, code 16 over the window; codes 0 and 31 over the window
+     - 1.83; 3.87
+     - 2.15; 4.08
+     - 1.49; 5.12
+   * - Supply current in loop mode and while forcing, mA
+     - 3.13, 11.0
+     - 2.64, 9.42
+     - 3.78, 12.9
+   * - Bench CPU time, s (``cpu_s``), and wall time, min
+     - 1108, 11.3
+     - 1063, 12.1
+     - 1296, 14.2
 
 What the figures say
 --------------------
 
-- **C2 is 5.8 to 6.3 pF, above the plan's 3.0 to 4.2 pF (DR-1 is open again).** The filter pole
-  moves from about 23 MHz to about 14 MHz. The loop as built keeps 53.4 degrees at ff, below the
-  55-degree limit, before any spread.
-- **The loop delay is about 1 ns longer than the plan's T_ref/2 + 0.4 ns.** The divider adds 0.7 to
-  1.3 ns and the PFD 0.3 to 0.5 ns. Over gain +-21% and R and C1 +-10% with the plan's 2.0 mA and
-  200 MHz/V, ``eisrot.loop`` gives a worst margin of about 51 degrees at each corner with the measured
-  C2 and delay. With the ss delay (5.83 ns) the same spread keeps 55 degrees only for C2 up to
-  4.2 pF.
-- **``size_filter`` cannot restore the margin at 4 MHz.** It keeps R near 2.1 kohm and C1 near
-  95 pF, with 53.8 to 54.8 degrees nominal. A lower zero helps little: at 0.1 of the crossover
-  (C1 190 pF) the worst case rises by 4 degrees. C2 has to come down toward the plan's range, or the
-  crossover or the delay has to.
-- **Kvco is 206 to 216 MHz/V**, within the plan's "about 200", so the gain side of the budget holds.
-- **The spur is -81 to -85 dBc**, far below the -40 dBc limit and the -55 dBc aim. Below about
-  -75 dBc the figure rests on a residual of about 0.5 fC per cycle, so it is good to a few dB only.
-- **The zero-current fb offset in the loop is 1.5 to 4 ps later than the held-pump deck reads**, mostly
-  from that deck's default tolerance; ``static_error_ps`` (held pump) reads 11.3 ps at ss where the
-  loop's offset is 13.8 ps, under the 20 ps limit either way.
+- **The loop meets the plan's targets at every corner after trim.** The crossover stays within
+  3.09 to 4.99 MHz and the margin at 57.3 degrees or more over both ends of the lock span and
+  the gain spread's ends. The tightest figure is the crossover at ff with the gain 20% high, 4.99 MHz
+  against 5.0. Attempt 1 gave 53.4 degrees at ff at code 8 and mid-supply alone.
+- **Icp R tracks the supply, but the pump's copy of ``iref`` does not hold exactly.** Icp at code 16
+  is 30.7 units of ``iref`` at ss, 31.3 at tt and 32.4 at ff, because the sinks and their diode see
+  different drain voltages, and ``iref`` R over the supply moves by -1.8% (ss) and +1.0% (ff). After
+  trim the crossover at mid-supply is 3% below typical at ss and 8% above it at ff. The counted
+  steps at ss and ff differ by under 1%, so the trim cannot tell the two apart, and that spread uses
+  most of the room between 3.0 and 5.0 MHz.
+- **C2 moves by 40% across the lock span**, from 7.0 to 7.6 pF at the low end to 5.1 to 5.4 pF at the
+  high end, and Kvco moves by up to 9% (ff, low end). The margin at the low end is the lower of the
+  two, 60.4 degrees at worst.
+- **The new PFD is faster**: 120 to 211 ps of ref-to-up delay against 284 to 530 ps before, which
+  shortens the loop delay by about 0.3 ns.
+- **The force ladder settles ``vctrl`` to within 1.44 mV (ss)** when the count starts, 0.5% of a
+  0.3 V step and 0.3 MHz of frequency, under the count's 0.98 MHz resolution, and 0.23 mV at tt.
+- **Up and down match within 2.2% at code 16 over the window, but at codes 0 and 31 over the window
+  they differ by up to 5.1% at ff** (3.9% at tt, 4.1% at ss), just past the 5% that the plan allows.
+  After trim the codes are 16 and 17 at these corners, far from the ends.
+- **The bias block draws 31 to 83 uA with ``en`` low** (``supply_slow_off_ua``), at every corner. The
+  operating point at tt with ``en`` low shows ``nouta`` at 1.10 V and ``ndio`` at 0.99 V: ``xmgoff``
+  holds ``nouta`` high, and the V/R amplifier's input pair conducts backwards from ``nouta`` into its
+  mirror diode. It is not fixed in this sizing.
+- **The spur is -81 to -93 dBc and the static phase error 3 to 11 ps**, as in the first sizing. Below
+  about -75 dBc the spur rests on a residual of about 0.5 fC a cycle, so it is good to a few dB only.
+
+Attempts at the phase margin
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Attempt
+     - Sizing
+     - Measured C2, Kvco and delay (schematic, pump bench)
+     - Loop figures
+   * - 1
+     - R 2.0 kohm, C1 100 pF, code 8
+     - 5.8 to 6.3 pF, 206 to 216 MHz/V, 4.96 to 5.83 ns
+     - 53.4 degrees at ff, mid-supply, no trim or spread; 3.31 to 4.51 MHz
+   * - 2
+     - R 1.5 kohm, C1 200 pF, code 16, trim on the counted step
+     - 5.1 to 7.6 pF across the lock span, 191 to 234 MHz/V, 4.80 to 5.51 ns
+     - 57.3 degrees or more and 3.09 to 4.99 MHz at every corner, after trim, over both ends of the
+       lock span and the gain spread's ends
 
 Run time
 --------
 
-The bench takes 7 to 8 CPU minutes a corner, against 3 in the plan's bench table: about 150 s for the
-pump decks that were there before, 30 s for the band search, 150 s for the two ramps and 85 to 110 s
-for three or four spur runs. A lead of 8 ns saves 30 s and reads Kvco about 3% low; a 0.5 ps spur
-tolerance saves one spur run and moves A1 by up to about 15%.
+The bench takes 1060 to 1300 CPU seconds a corner (11 to 15 minutes of wall time on a shared machine),
+against 425 to 460 s for the first sizing's bench. Timed by hand at tt, one thread each, two decks at
+once: 290 s for each
+31 ns ramp, 202 s for the currents deck (three trim codes across the window), 74 s for the static
+error deck, 30 s for force settling, 26 s for the bias start-up, 46 s for each of two or three spur
+runs, and about 60 s for the band search. The ramps cost most. They now reach the lock span's ends
+and cost 9 s of CPU a simulated ns, against about 4 s for the first sizing's 18 ns ramps. The bench's
+time limit is 35 minutes.
 
 Not run
 -------
 
-- The model bench: ``bw_mhz`` and ``pm_deg`` after trim, at both ends of the lock span, with the
-  bandwidth error budget. The figures here are at code 8 and mid-supply only.
-- C2 and Kvco at the ends of the lock span; C2 falls from about 4.4 to 3.9 pF over 0.55 to 0.65 V on
-  the earlier ring state, so it moves along the window.
-- Leakage in lock: the spur run nulls the pump's mean current, while in a loop the pump supplies the
-  ring's leakage into vctrl; that leakage was not separated from the start-up drift.
-- Layout: all runs are schematic; an extracted ring changes both C2 and Kvco.
-- Mismatch samples, supply ripple, and the closed loop in transistors.
+- The loop with the logic's own trim: the code here is the bench's rounding of the counted step, not
+  the 128-cycle count. The model bench owns ``bw_mhz`` and ``pm_deg``.
+- Mismatch samples, supply ripple, the crossings of the specification's ranges, and the closed loop
+  in transistors on this sizing.
+- Layout: every run is schematic; an extracted ring changes both C2 and Kvco.

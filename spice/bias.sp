@@ -27,7 +27,7 @@ xcvbn vbn vss cap_cmim w=15u l=15u                             ; 0.34 pF holds v
 xcvbp vdd vbp cap_cmim w=15u l=15u                             ; 0.34 pF holds vbp against pump coupling
 
 * SUPPLY FRACTION
-* vdd*5/18 across rref gives iref = vdd*5/(18*4 kohm), 83.3 uA at 1.2 V.
+* vdd*5/18 across rref (4 kohm) gives iref = vdd*5/(18*4 kohm), 83.3 uA at 1.2 V.
 xmdiv dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1          ; under 0.05% of the tap at 180 kohm
 xrd1 dtop d1 vss rppd w=1u l=38u b=0                           ; 18 equal 10 kohm units
 xrd2 d1 d2 vss rppd w=1u l=38u b=0
@@ -60,12 +60,16 @@ xmgoff nouta en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; turns the pass
 xcg vdd nouta cap_cmim w=25u l=25u                              ; 0.94 pF dominant pole
 
 * REFERENCE RESISTOR AND OUTPUT
-* rref is four units of the filter's resistor, so Icp*R holds over process and temperature.
+* rref is eight units of the filter's resistor, so Icp*R holds over process and temperature.
 xmpass vrref nouta vdd vdd sg13_lv_pmos w=24u l=1u ng=4        ; 83 uA, long so xmout copies it
-xrr1 vrref r1 vss rppd w=2u l=7.4u b=0                          ; filter resistor unit, 1 kohm
-xrr2 r1 r2 vss rppd w=2u l=7.5u b=0
-xrr3 r2 r3 vss rppd w=2u l=7.5u b=0
-xrr4 r3 vss vss rppd w=2u l=7.5u b=0
+xrr1 vrref r1 vss rppd w=4u l=7.45u b=0                         ; filter resistor unit, 500 ohm
+xrr2 r1 r2 vss rppd w=4u l=7.45u b=0
+xrr3 r2 r3 vss rppd w=4u l=7.45u b=0
+xrr4 r3 r4 vss rppd w=4u l=7.45u b=0
+xrr5 r4 r5 vss rppd w=4u l=7.45u b=0
+xrr6 r5 r6 vss rppd w=4u l=7.45u b=0
+xrr7 r6 r7 vss rppd w=4u l=7.45u b=0
+xrr8 r7 vss vss rppd w=4u l=7.45u b=0
 xmout iref nouta vdd vdd sg13_lv_pmos w=24u l=1u ng=4          ; copy of xmpass, one trim unit out
 
 * WIRE LOAD
@@ -95,6 +99,10 @@ cw_d17 d17 vss 1f  ; 5 um
 cw_r1 r1 vss 1f  ; 5 um
 cw_r2 r2 vss 1f  ; 5 um
 cw_r3 r3 vss 1f  ; 5 um
+cw_r4 r4 vss 1f  ; 5 um
+cw_r5 r5 vss 1f  ; 5 um
+cw_r6 r6 vss 1f  ; 5 um
+cw_r7 r7 vss 1f  ; 5 um
 cw_ntail ntail vss 2f  ; 10 um
 cw_nouta nouta vss 4f  ; 20 um
 cw_ndio ndio vss 2f    ; 10 um

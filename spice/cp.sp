@@ -102,11 +102,11 @@ xsdn vctrl dni dnsink vss sg13_lv_nmos w=60u l=0.13u ng=12      ; 0.1 V at 3.9 m
 xsdd dump dnbi dnsink vss sg13_lv_nmos w=60u l=0.13u ng=12      ; matches xsdn
 
 * MATCHING REPLICA
-* One unit of each source with the switch drop of code 8. The matching amplifier moves pgate
+* One unit of each source with the switch drop of code 16. The matching amplifier moves pgate
 * until the replica's middle sits at vctrl, so up equals down wherever vctrl is.
 xrp repup pgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8          ; one up unit
-xrps replica vss repup vdd sg13_lv_pmos w=5u l=0.13u ng=1       ; xsup over 24
-xrns replica vdd repdn vss sg13_lv_nmos w=2.5u l=0.13u ng=1     ; xsdn over 24
+xrps replica vss repup vdd sg13_lv_pmos w=3.75u l=0.13u ng=1    ; xsup over 32
+xrns replica vdd repdn vss sg13_lv_nmos w=1.875u l=0.13u ng=1   ; xsdn over 32
 xrn repdn iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4          ; one down unit
 
 * PMOS BIAS
@@ -182,21 +182,22 @@ xpdf bpgate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           ; output pmos of
 xpdg pgate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; up sources off
 
 * FORCE LADDER
-* About 300 ohm from vdd to vss while forcing, so C1 settles through about 100 ohm. The end segments
-* are short by the header and footer resistance, which keeps the taps at 3/8, 1/2 and 5/8.
+* About 150 ohm from vdd to vss while forcing (8 mA), so the 200 pF of C1 settles through about 50 ohm
+* with a 10 ns time constant. The end segments are short by the header and footer resistance, which
+* keeps the taps at 3/8, 1/2 and 5/8.
 xgfa force_s loop vdd vss sg13g2_inv_4
 xgfb header force_s vdd vss sg13g2_inv_8
 xgfc footer header vdd vss sg13g2_inv_8
-xlhead ltop header vdd vdd sg13_lv_pmos w=600u l=0.13u ng=120   ; 4 ohm
-xlfoot lbot footer vss vss sg13_lv_nmos w=200u l=0.13u ng=40    ; 4 ohm
-xlr1 ltop l1 vss rppd w=20u l=2.6u b=0                          ; 37 ohm units
-xlr2 l1 l2 vss rppd w=20u l=2.6u b=0
-xlr3 l2 tap5 vss rppd w=20u l=2.4u b=0                          ; short by the header
-xlr4 tap5 tap4 vss rppd w=20u l=2.6u b=0
-xlr5 tap4 tap3 vss rppd w=20u l=2.6u b=0
-xlr6 tap3 l6 vss rppd w=20u l=2.4u b=0                          ; short by the footer
-xlr7 l6 l7 vss rppd w=20u l=2.6u b=0
-xlr8 l7 lbot vss rppd w=20u l=2.6u b=0
+xlhead ltop header vdd vdd sg13_lv_pmos w=1200u l=0.13u ng=240  ; 2 ohm
+xlfoot lbot footer vss vss sg13_lv_nmos w=400u l=0.13u ng=80    ; 2 ohm
+xlr1 ltop l1 vss rppd w=40u l=2.6u b=0                          ; 18.5 ohm units
+xlr2 l1 l2 vss rppd w=40u l=2.6u b=0
+xlr3 l2 tap5 vss rppd w=40u l=2.4u b=0                          ; short by the header
+xlr4 tap5 tap4 vss rppd w=40u l=2.6u b=0
+xlr5 tap4 tap3 vss rppd w=40u l=2.6u b=0
+xlr6 tap3 l6 vss rppd w=40u l=2.4u b=0                          ; short by the footer
+xlr7 l6 l7 vss rppd w=40u l=2.6u b=0
+xlr8 l7 lbot vss rppd w=40u l=2.6u b=0
 
 * TAP SELECT
 xgs3a sel3b f1 f0 vdd vss sg13g2_nand2b_1                       ; 01: 3/8
@@ -286,8 +287,8 @@ cw_bstackp bstackp vss 1f    ; 5 um
 cw_off off vss 2f            ; 10 um
 cw_on on vss 4f              ; 20 um
 cw_force_s force_s vss 4f    ; 20 um
-cw_header header vss 20f     ; 100 um along the header
-cw_footer footer vss 20f     ; 100 um along the footer
+cw_header header vss 40f     ; 200 um along the header
+cw_footer footer vss 40f     ; 200 um along the footer
 cw_ltop ltop vss 4f          ; 20 um
 cw_lbot lbot vss 4f          ; 20 um
 cw_l1 l1 vss 2f              ; 10 um
