@@ -36,9 +36,10 @@ logic: deps
 	$(SIM) logic --corner tt
 
 # RECORDED RUNS
-# The full settling from the upper force level, 0.625 of the supply, about 50 MHz above the target.
+# The full settling from the low force level, where the frequency and phase errors oppose and the
+# error left on C1 decays with R C1; up to 150 cycles, about 4 CPU hours.
 settle-full: deps
-	EISROT_PRESET=high $(SIM) lock --corner tt
+	EISROT_PRESET=low EISROT_CYCLES=150 $(SIM) lock --corner tt
 
 clean:
 	rm -rf build

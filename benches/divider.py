@@ -15,14 +15,22 @@ ROOT = Path.cwd()
 # then the two grid points below that failure
 FREQUENCIES_GHZ = [round(3.0 + 0.2 * step, 1) for step in range(26)]
 COARSE = 3
-CLEAR_END = 0.6e-9
-RUN_START = 1.0e-9
+# div_in's run flip-flop powers up either way; the clear outlasts its first input cycles
+CLEAR_END = 1.2e-9
+EDGE = 100e-12
+RUN_START = 1.5e-9
 OUTPUT_PERIODS = 4          # rising out edges after the release, so 3 whole periods
 TOLERANCE = 0.45            # of one input period: one count more or less is a whole period
 # gate output, then the five stages; the last is checked at q4 and at out
 STAGES = [["v(xdiv.c0)"], ["v(q0)"], ["v(q1)"], ["v(q2)"], ["v(q3)"], ["v(q4)", "v(out)"]]
 FREEZE_START = 12e-9
 FREEZE_END = 52e-9
+# clear released on one reference edge and run on the next, as the logic does; the ring's phase
+# against the reference is arbitrary, so eight input phases an eighth of a cycle apart
+REFERENCE_PERIOD = 8e-9
+CLEAR_EDGE = 2e-9
+RUN_EDGE = CLEAR_EDGE + REFERENCE_PERIOD
+RELEASE_PHASES = 8
 
 # DECK
 DECK = """divider at {ghz} GHz
@@ -65,6 +73,46 @@ wrdata {data} v(in) v(xdiv.c0) v(q0) v(q1) v(q2) v(q3) v(q4) v(out)
 """
 
 
+RELEASE_DECK = """divider release at {ghz} GHz
+.include {header}
+.include {netlist}
+.include {root}/spice/divider.sp
+
+* SUPPLY
+vsup vdd 0 {vdd}
+{cases}
+.option method=trap
+.tran {step} {stop} 0 {step}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+# Each case has its own 50 ohm sources with 100 ps edges, switching at the reference edges.
+RELEASE_CASE = """
+* PHASE {index}
+vclr{index} clr_s{index} 0 pwl(0 {vdd} {clear_edge} {vdd} {clear_end} 0)
+rclr{index} clr_s{index} clr{index} 50
+vrun{index} run_s{index} 0 pwl(0 0 {run_edge} 0 {run_end} {vdd})
+rrun{index} run_s{index} run{index} 50
+vin{index} s{index} 0 pulse(0 {vdd} {delay} 25p 25p {high} {period})
+rin{index} s{index} in{index} 50
+xdiv{index} in{index} run{index} clr{index} out{index} q0_{index} q1_{index} q2_{index} q3_{index} q4_{index} vdd 0 divider
+cq0_{index} q0_{index} 0 5f
+cq1_{index} q1_{index} 0 5f
+cq2_{index} q2_{index} 0 5f
+cq3_{index} q3_{index} 0 5f
+cq4_{index} q4_{index} 0 5f
+cout{index} out{index} 0 5f
+"""
+
+
 def deck_text(folder, header, netlist, vdd, ghz, freeze=False):
     period = 1e-9 / ghz
     if freeze:
@@ -81,6 +129,23 @@ def deck_text(folder, header, netlist, vdd, ghz, freeze=False):
                        high=period / 2 - 25e-12, period=period, step=period / 25, stop=stop,
                        data=f"{name}.txt")
     deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    return deck
+
+
+def release_deck(folder, header, netlist, vdd, ghz):
+    period = 1e-9 / ghz
+    cases, vectors = [], []
+    for index in range(RELEASE_PHASES):
+        cases.append(RELEASE_CASE.format(index=index, vdd=vdd, clear_edge=CLEAR_EDGE, clear_end=CLEAR_EDGE + EDGE,
+                                         run_edge=RUN_EDGE, run_end=RUN_EDGE + EDGE,
+                                         delay=0.2e-9 + index * period / RELEASE_PHASES,
+                                         high=period / 2 - 25e-12, period=period))
+        vectors += [f"v(out{index})"] + [f"v(q{bit}_{index})" for bit in range(5)]
+    text = RELEASE_DECK.format(ghz=ghz, header=header, netlist=netlist, root=ROOT, vdd=vdd, cases="".join(cases),
+                               step=period / 25, stop=RUN_EDGE + REFERENCE_PERIOD + 3e-9, data="release.txt",
+                               vectors=" ".join(vectors))
+    deck = folder / "release.sp"
     deck.write_text(text)
     return deck
 
@@ -115,18 +180,25 @@ def check(waves, vdd, ghz):
     return None
 
 
+def preset(waves, vdd, before, names):
+    """Count that the clear leaves in the stages, read from q0 to q4 just before run."""
+    index = np.searchsorted(waves["time"], before)
+    return sum(int(waves[name][index] > vdd / 2) << bit for bit, name in enumerate(names))
+
+
 def delay_ps(waves, vdd):
-    """From the input edge that makes the 32nd count after the release to the first rising out edge."""
+    """From the input edge whose count first raises out after the release to that out edge."""
     t = waves["time"]
+    start = preset(waves, vdd, RUN_START, [f"v(q{bit})" for bit in range(5)])
     counts = measure.crossings(t, waves["v(xdiv.c0)"], vdd / 2, "rise")
     counts = counts[counts > RUN_START]
     falls = measure.crossings(t, waves["v(in)"], vdd / 2, "fall")
     out = measure.crossings(t, waves["v(out)"], vdd / 2, "rise")
     out = out[out > RUN_START]
-    if counts.size < 32 or out.size == 0:
-        raise RuntimeError("no 32nd count or no out edge after run was released")
+    if counts.size < 32 - start or out.size == 0:
+        raise RuntimeError(f"no count {32 - start} or no out edge after run was released")
     # the gate inverts: each count is a falling input edge
-    cause = falls[falls < counts[31]][-1]
+    cause = falls[falls < counts[31 - start]][-1]
     return (out[0] - cause) / 1e-12
 
 
@@ -143,6 +215,22 @@ def freeze_held(waves, vdd):
         if not (np.all(v > 0.9 * vdd) or np.all(v < 0.1 * vdd)):
             return 0
     return 1
+
+
+def release_offsets(waves, vdd):
+    """(preset count, first out edge minus the reference edge one period after run, for each phase)."""
+    t = waves["time"]
+    presets, offsets = set(), []
+    for index in range(RELEASE_PHASES):
+        presets.add(preset(waves, vdd, RUN_EDGE, [f"v(q{bit}_{index})" for bit in range(5)]))
+        out = measure.crossings(t, waves[f"v(out{index})"], vdd / 2, "rise")
+        out = out[out > RUN_EDGE]
+        if out.size == 0:
+            raise RuntimeError(f"phase {index}: no out edge after run was released")
+        offsets.append(out[0] - (RUN_EDGE + REFERENCE_PERIOD))
+    if len(presets) != 1:
+        raise RuntimeError(f"the clear left different counts in the phases: {sorted(presets)}")
+    return presets.pop(), np.array(offsets)
 
 
 # SWEEP
@@ -194,6 +282,17 @@ def main():
     print(f"div_delay_ps = {delay_ps(waves[4.0], vdd):.6g}")
     frozen = simulate(folder, header, netlist, vdd, 4.0, freeze=True)
     print(f"div_freeze_held = {freeze_held(frozen, vdd)}")
+
+    deck = release_deck(folder, header, netlist, vdd, 4.0)
+    ngspice.run(deck, folder)
+    waves = spice_io.read_wrdata(folder / "release.txt")
+    keep = np.concatenate(([True], np.diff(waves["time"]) > 0))
+    start, offsets = release_offsets({name: values[keep] for name, values in waves.items()}, vdd)
+    print(f"div_preset = {start}")
+    # the worst of the ring phases, then the span
+    print(f"release_offset_ps = {offsets[np.argmax(np.abs(offsets))] / 1e-12:.1f}")
+    print(f"release_offset_min_ps = {offsets.min() / 1e-12:.1f}")
+    print(f"release_offset_max_ps = {offsets.max() / 1e-12:.1f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,10 @@ import subprocess
 from pathlib import Path
 
 # A singular matrix during the operating point is a warning that gmin stepping recovers from.
-FAILURE = re.compile(r"^(error|.*\berror:|.*timestep too small|.*no such vector)",
+FAILURE = re.compile(r"^(?:error|.*\berror:|.*timestep too small|.*no such vector).*$",
                      re.IGNORECASE | re.MULTILINE)
+# status lists saves and breakpoints under one numbering, e.g. "2    stop when time > 2e-08".
+BREAKPOINT = re.compile(r"^\s*(\d+)\s+stop\b", re.MULTILINE)
 
 
 def signoff_environment():
@@ -32,11 +34,11 @@ def run(deck, folder):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
     found = FAILURE.search(text)
     if found:
         raise RuntimeError(f"ngspice failed on {deck.name}: {found.group(0).strip()} (see {log})")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
     return text
 
 
@@ -72,10 +74,17 @@ class Session:
 
     def advance(self, until):
         """Run or resume the transient until the given time."""
-        self.command("delete all")
+        # delete all would drop the save list too, and the run would then keep every node.
+        for number in BREAKPOINT.findall(self.command("status")):
+            self.command(f"delete {number}")
         self.command(f"stop when time > {until:.6g}")
         self.command("resume" if self.started else "run")
         self.started = True
+
+    def cpu_seconds(self):
+        """User and system CPU of the running ngspice, from /proc."""
+        fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self):
         self.process.stdin.write("quit\n")
