@@ -7,6 +7,11 @@ Each entry is a failure met while designing, with its cause and its fix. Runs ar
 PFD and direction detector
 --------------------------
 
+- **The hand-built PFD's window swallowed short pulses.** The first window was a chain of long-channel
+  inverters; at ss it filtered out the aligned pulses, so the flag flip-flop was never clocked and
+  ``win`` stayed high after one wide pulse. The flip-flop is now clocked at the end of every pulse and
+  only its data is delayed, which may swallow a short pulse without harm.
+
 - **PFD pulses of 434 to 449 ps at tt.** The plain kit flip-flop (``sg13g2_dfrbp_1``) resets through its
   master stage, and the reset chain added four gates and a heavily loaded buffer. We use
   ``sg13g2_sdfbbp_1``, whose reset is three stages, reset it from one gate driven by Q, and split the
@@ -24,6 +29,19 @@ PFD and direction detector
 
 Divider
 -------
+
+- **The divider miscounted when its clear ended.** ``div_in``'s run flip-flop powers up either way and
+  passed input edges in its first input cycles; with the count preset to 5, stage 1 is clocked from
+  stage 0's q, and a count just after the clear raised q1 (the ss sweep read 3.2 GHz). The clear now
+  outlasts the flip-flop's first input cycles, and the loop ends the clear one reference cycle after
+  the kick.
+- **The run sampler has a late window.** In a first ss run one ring phase of eight took one extra
+  ring cycle (+718 ps) from release to fb. Any synchronizer has such a window; the release offset is
+  printed over all eight phases.
+- **The release offset misses +-500 ps at ff (not fixed).** The preset of 5 counts puts the first fb
+  edge -336 to -118 ps from ref at tt, +218 to +436 at ss and -546 to -327 at ff. The ripple chain's
+  delay spreads about 0.74 ns from ss to ff, which with one ring cycle of phase is more than 1 ns, so
+  no count preset alone holds +-500 ps everywhere. A last stage retimed on the ring clock would.
 
 - **Second div2 stage stuck at 4.6 GHz at ss.** A 0.5/0.75 um buffer into 14 fF left ``qb0`` swinging
   0.75 V. The buffers are now 1/1.5 um and 1.5/2.2 um.
@@ -57,6 +75,17 @@ Bias, pump and filter
   doubled.
 - **Timestep too small on the slow ramp at ff.** The maximum step of ramp/500 was too coarse for the
   ramp's corner; ramp/1000 runs.
+- **The spur's offset search did not converge at tt with the 200 pF filter.** It stayed 0.261 ps from
+  zero after 4 runs. With C1 doubled the drift per cycle bends near its zero, and a secant through the
+  last two runs oscillated. The secant now goes through the best run and the nearest run across zero,
+  up to 6 runs; the final runs needed 2 to 3.
+- **Trimming on Kvco in Hz/V left the supply in the loop gain** (2.83 MHz at ss with the gain 0.8x).
+  The pump reference is a share of the supply, and so are the force levels that the logic counts
+  between. The trim now works on the counted frequency step between the force levels, which cancels
+  the supply.
+- **The bias block draws 31 to 83 uA with ``en`` low (not fixed).** At tt the V/R amplifier's output
+  is held high and its input pair conducts backwards into the mirror diode. An NMOS switch gated by
+  ``en`` under the mirror loads is the candidate fix. No row depends on it.
 
 Ring
 ----
@@ -107,5 +136,53 @@ Whole loop
   band 7 is near 0.51 V, so the mid force level (0.6 V) starts the ring 19 MHz fast and the loop's
   frequency step adds to its phase step. The low level (0.45 V, 12 MHz slow) starts with the two in
   opposition; from 750 ps the error overshot by about 35 ps.
+- **The lock run after the filter's resize had not settled after 50 cycles (89 ps).** Released from the
+  low force level, the ring ran 28 MHz slow while the reference step made fb lead, so the two errors
+  opposed: ``vctrl`` fell to 0.28 V, the error overshot to 331 ps of lag, and the charge left on C1
+  decayed with R C1 (300 ns, about 4% a cycle). The bench now releases from the mid force level, where
+  the logic leaves ``vctrl``, so both errors pull the same way, and stops after 50 cycles at the most.
+- **The pipe-mode runner kept every vector** (4.4 GB at 178 ns). ``delete all`` removes saves as well
+  as breakpoints. The runner now deletes only its stop breakpoints; the lock run peaks at about 100 MB.
 - **A run stopped on "singular matrix".** ngspice prints it as a warning during the operating point
   and recovers by gmin stepping; the runner no longer treats it as a failure.
+
+Start-up benches
+----------------
+
+- **The kick bench crashed under its fault instead of failing the row.** The wrong-way state was made
+  by the ring's dummy kick fired in mirror order, so the planted fault reversed it too. That state is
+  now seeded from initial conditions (line voltages and inductor currents), and a state that cannot
+  be made counts as a failed start.
+- **Seeded runs stopped at ff on "timestep too small" at ``vctrl``.** Initial conditions left the
+  supply, ``vctrl`` and the controls at 0 V under the varactors. They now start at their levels.
+- **A start later than 5.5 ns could not be seen.** The first window ran 8 ns after the kick. It is
+  13 ns, the 10 ns limit plus ten settled periods.
+- **Slow start at ss in band 15 (6.8 ns, not fixed).** After the kick a standing wave with a node at
+  tap 2 lasts about 4 ns before the intended sense takes over. By hand at ss, a pull-down delay of
+  11 ps gave 6.5 ns, 29 ps gave 5.7 ns, the built 55 ps about 7 ns, and 109 or 195 ps started the
+  wrong way. We kept 55 ps, which is inside the limit at every corner.
+
+Control logic
+-------------
+
+- **The 128-cycle gain count wrapped.** At 4 GHz the window holds 128 fb edges, one more than a 7-bit
+  count. The gain difference read -4031 and set ``cal_fail`` at tt. The count is 8 bits and the
+  values 13 bits.
+- **The band search went the wrong way.** The frequency falls as the band code rises (more bank
+  capacitance), and the first search assumed the opposite. The comparison is flipped.
+- **Band counts read 5 high.** The divider's clear now presets its count to 5 to offset its latency,
+  so the logic subtracts 5 from every count.
+
+Settling on the fitted ring
+---------------------------
+
+- **The band search looped between bands 5 and 6 at ss.** Neighbouring bands were estimated from one
+  segment each, just after the kick, and the curve was extrapolated 10 to 20 MHz off. A band deck at
+  mid-supply, as in the oscillator bench, replaced it.
+- **ss did not settle in 120 cycles.** The loop has a slow tail of about 28 cycles and a static error
+  of about 35 ps (fb lagging) at ss. The force level sits below the lock point while the phase step
+  pushes ``vctrl`` down, so the two add. The run now allows 150 cycles and settles at cycle 125.
+- **A 200 ps maximum step moved the error sequence by up to 84 ps** against a 50 ps step, so the
+  bench keeps 50 ps.
+- **vctrl left the control window after the 700 ps start** (0.267 V at tt). The fit spans 0.25 V to
+  vdd - 0.25 V and the bench fails if ``vctrl`` leaves the fitted span.

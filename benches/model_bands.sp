@@ -1,0 +1,51 @@
+model bench: every band at mid-supply
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/line.sp
+.include @ROOT@/spice/ring.sp
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+vvctrl vctrl_source 0 {vdd/2}
+rvctrl vctrl_source vctrl 50
+vhold hold_source 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0)
+rhold hold_source hold 50
+vkick kick_source 0 pwl(0 0 0.45n 0 0.55n {vdd})
+rkick kick_source kick 50
+vlong long_source 0 0
+rlong long_source long 50
+
+* BAND CODES
+* Code 0 until 4.5 ns, then one code each 1.5 ns: bit k toggles every 2^k segments.
+vb0 b0_source 0 pulse(0 {vdd} 4.45n 100p 100p 1.4n 3n)
+rb0 b0_source b0 50
+vb1 b1_source 0 pulse(0 {vdd} 5.95n 100p 100p 2.9n 6n)
+rb1 b1_source b1 50
+vb2 b2_source 0 pulse(0 {vdd} 8.95n 100p 100p 5.9n 12n)
+rb2 b2_source b2 50
+vb3 b3_source 0 pulse(0 {vdd} 14.95n 100p 100p 11.9n 24n)
+rb3 b3_source b3 50
+
+* RING AND LOADS
+xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
+cload0 p0 0 10f  ; divider or spine buffer input, as the oscillator bench
+cload1 p1 0 10f
+cload2 p2 0 10f
+cload3 p3 0 10f
+cload4 p4 0 10f
+cload5 p5 0 10f
+cload6 p6 0 10f
+cload7 p7 0 10f
+
+* A fixed 3 ps step, as the oscillator bench: the trapezoidal frequency error goes as the step squared.
+.option method=trap klu trtol=30
+.save v(p0) v(p1)
+.tran 3p 27n 0 3p
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ v(p0) v(p1)
+.endc
+.end

@@ -1,0 +1,58 @@
+model bench: a seeded state, held, then kicked
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/line.sp
+
+* SUPPLY AND CONTROL
+* Band 8 and vctrl at mid-supply, where the sequencer leaves them before the band search.
+vdd vdd 0 {vdd}
+vvss vss 0 0
+vvctrl vctrl_source 0 {vdd/2}
+rvctrl vctrl_source vctrl 50
+vb0 b0_source 0 0
+rb0 b0_source b0 50
+vb1 b1_source 0 0
+rb1 b1_source b1 50
+vb2 b2_source 0 0
+rb2 b2_source b2 50
+vb3 b3_source 0 {vdd}
+rb3 b3_source b3 50
+
+* SEQUENCE
+vhold hold_source 0 pwl(@HOLD_PWL@)
+rhold hold_source hold 50
+vkick kick_source 0 pwl(@KICK_PWL@)
+rkick kick_source kick 50
+vlong long_source 0 pwl(@LONG_PWL@)
+rlong long_source long 50
+
+* RING
+* The ring netlist's body, so that its line nodes and inductors can be seeded.
+@RING@
+
+* LOADS
+cload0 p0 0 10f  ; divider or spine buffer input, as the oscillator bench
+cload1 p1 0 10f
+cload2 p2 0 10f
+cload3 p3 0 10f
+cload4 p4 0 10f
+cload5 p5 0 10f
+cload6 p6 0 10f
+cload7 p7 0 10f
+
+* SEED
+@SEED@
+
+* Variable step: the held ring is quiet and costs few points. Gear, because trapezoidal steps
+* stall on the varactors within 50 ps of a random seed.
+.option method=gear klu
+.save v(p0) v(p1) v(p2)
+.control
+set num_threads=1
+@ALTER@
+tran 2p @STOP@ 0 20p @UIC@
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ v(p0) v(p1) v(p2)
+.endc
+.end

@@ -1,0 +1,200 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import least_squares
+
+from eisrot import loop, measure
+
+# Sampling reading: the PFD and pump act once a reference cycle, and the model counts half a
+# reference period of that as pure delay, with the PFD, pump and divider delays added to it. This is
+# the conservative reading of a sampled loop whose crossover lies at 1/30 of the reference.
+SAMPLING_READING = "T_ref/2 of the PFD and pump sampling counted as delay"
+SUBSTEPS = 512        # time steps a reference cycle in step_errors
+FIT_MISFIT = 0.25     # largest rms misfit of a second-order fit, share of the step
+
+
+def loop_delay(pfd_delay_s, divider_delay_s, f_ref_hz=125e6):
+    """T_ref/2 for the sampling, plus the PFD and pump delay and the divider's latency."""
+    loop._not_negative(pfd_delay_s=pfd_delay_s, divider_delay_s=divider_delay_s)
+    loop._positive(f_ref_hz=f_ref_hz)
+    return 1 / (2 * f_ref_hz) + pfd_delay_s + divider_delay_s
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Charge-pump loop in the phase domain; delay_s is the whole loop delay (see loop_delay)."""
+
+    kvco_hz_per_v: float
+    icp_a: float
+    r_ohm: float
+    c1_f: float
+    c2_f: float
+    delay_s: float
+    ratio: int = 32
+    f_ref_hz: float = 125e6
+
+    def __post_init__(self):
+        loop._positive(kvco_hz_per_v=self.kvco_hz_per_v, icp_a=self.icp_a, r_ohm=self.r_ohm,
+                       c1_f=self.c1_f, ratio=self.ratio, f_ref_hz=self.f_ref_hz)
+        loop._not_negative(c2_f=self.c2_f, delay_s=self.delay_s)
+
+    @property
+    def _arguments(self):
+        return (self.r_ohm, self.c1_f, self.c2_f, self.icp_a, self.kvco_hz_per_v, self.ratio, self.delay_s)
+
+    # FREQUENCY DOMAIN
+
+    def open_loop(self, f_hz):
+        """G = Icp/2pi Z(s) 2pi Kvco/s 1/N exp(-s delay)."""
+        return loop.open_loop(f_hz, *self._arguments[:-1], delay=self.delay_s)
+
+    def error_transfer(self, f_hz):
+        """1/(1 + G): ring noise to the output, reference to the phase error."""
+        return 1 / (1 + self.open_loop(f_hz))
+
+    def crossover_hz(self):
+        return loop.crossover_margin(*self._arguments)[0]
+
+    def phase_margin_deg(self):
+        return loop.crossover_margin(*self._arguments)[1]
+
+    def closed_loop_3db_hz(self):
+        return loop.closed_loop_bandwidth(*self._arguments)[0]
+
+    def peaking_db(self):
+        return loop.closed_loop_bandwidth(*self._arguments)[1]
+
+    # STEP RESPONSE
+
+    def _state_space(self):
+        """x = (vc1, vctrl, fb shift in s), u = pump current; vctrl as an output when C2 = 0.
+
+        C1 dvc1/dt = (vctrl - vc1)/R
+        C2 dvctrl/dt = u - (vctrl - vc1)/R
+        d(fb shift)/dt = -Kvco vctrl / (N f_ref)
+        """
+        r, c1, c2 = self.r_ohm, self.c1_f, self.c2_f
+        slew = -self.kvco_hz_per_v / (self.ratio * self.f_ref_hz)
+        if c2 > 0:
+            a = np.array([[-1 / (r * c1), 1 / (r * c1), 0],
+                          [1 / (r * c2), -1 / (r * c2), 0],
+                          [0, slew, 0]])
+            b = np.array([0, 1 / c2, 0])
+        else:
+            # vctrl = vc1 + R u
+            a = np.array([[0, 0], [slew, 0]])
+            b = np.array([1 / c1, slew * r])
+        return a, b
+
+    def step_errors(self, step_s, cycles):
+        """fb minus ref (s) at each of the first `cycles` reference edges after a step of the edges.
+
+        A positive step moves ref later, so fb leads at first and the error starts at -step_s.
+        The pump current is Icp f_ref times the error one loop delay earlier.
+        """
+        if not (np.isfinite(step_s) and step_s != 0):
+            raise ValueError(f"step_s must be finite and nonzero, got {step_s!r}")
+        if cycles != int(cycles) or cycles < 1:
+            raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+        cycles = int(cycles)
+        a, b = self._state_space()
+        dt = 1 / (self.f_ref_hz * SUBSTEPS)
+        # zero-order hold of the pump current over one time step
+        n = a.shape[0]
+        block = np.zeros((n + 1, n + 1))
+        block[:n, :n], block[:n, n] = a, b
+        transition = expm(block * dt)
+        a_step, b_step = transition[:n, :n], transition[:n, n]
+        lag = int(round(self.delay_s / dt))
+        steps = (cycles - 1) * SUBSTEPS + 1
+        errors = np.zeros(steps)
+        state = np.zeros(n)
+        for k in range(steps):
+            errors[k] = state[-1] - step_s
+            late = errors[k - lag] if k >= lag else 0.0
+            state = a_step @ state + b_step * self.icp_a * self.f_ref_hz * late
+        return errors[::SUBSTEPS]
+
+
+# SECOND-ORDER FIT
+
+def second_order_errors(times_s, crossover_hz, damping):
+    """Error after a unit step of ref of G = wn^2 (1 + 2 zeta s/wn)/s^2: -s/(s^2 + 2 zeta wn s + wn^2)."""
+    wn = 2 * np.pi * crossover_hz / np.sqrt(2 * damping**2 + np.sqrt(4 * damping**4 + 1))
+    if abs(damping - 1) < 1e-6:
+        damping = 1 + 1e-6
+    decay = damping * wn
+    wd = wn * np.sqrt(complex(1 - damping**2))
+    t = np.asarray(times_s, dtype=float)
+    response = np.exp(-decay * t) * (np.cos(wd * t) - decay / wd * np.sin(wd * t))
+    return -np.real(response)
+
+
+def fit_second_order(errors_s, step_s, f_ref_hz):
+    """(crossover in Hz, damping) of the second-order loop whose step errors fit the sequence best.
+
+    errors_s are fb minus ref at successive reference edges, the first at the step.
+    """
+    errors = np.asarray(errors_s, dtype=float)
+    if errors.ndim != 1 or errors.size < 4:
+        raise ValueError(f"need at least 4 errors in a 1-D sequence, got shape {errors.shape}")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors: NaN or infinite value")
+    if not (np.isfinite(step_s) and step_s != 0):
+        raise ValueError(f"step_s must be finite and nonzero, got {step_s!r}")
+    loop._positive(f_ref_hz=f_ref_hz)
+    times = np.arange(errors.size) / f_ref_hz
+    shape = errors / step_s
+
+    def misfit(parameters):
+        return second_order_errors(times, 10 ** parameters[0], parameters[1]) - shape
+
+    # a coarse grid first: the misfit has local minima in crossover
+    lower, upper = np.log10(f_ref_hz) - 4, np.log10(f_ref_hz) - 0.5
+    starts = [(decade, damping) for decade in np.linspace(lower, upper, 15) for damping in (0.3, 0.7, 1.2, 2.5)]
+    best = min(starts, key=lambda start: np.sum(misfit(start) ** 2))
+    fit = least_squares(misfit, best, bounds=([lower, 0.05], [upper, 20]), xtol=1e-12, ftol=1e-12)
+    rms = np.sqrt(np.mean(fit.fun**2))
+    if rms > FIT_MISFIT:
+        raise ValueError(f"no second-order step response fits: rms misfit {rms:.2f} of the step")
+    return float(10 ** fit.x[0]), float(fit.x[1])
+
+
+# START-UP OUTCOMES
+
+SENSE_LAG_DEG = (30, 60)     # p1 after p0 in the intended sense
+RING_BAND_HZ = (3.3e9, 4.8e9)
+
+
+def rotation(t, p0, p1, level, start, stop):
+    """Outcome of a kick read from two adjacent taps over a window: "cw", "ccw", "mode3" or "none".
+
+    The intended sense puts p1 45 degrees after p0 and the wrong one 45 degrees before it. A ring
+    rotating outside 3.3 to 4.8 GHz runs in another mode, and fewer than two cycles is no rotation.
+    """
+    t, p0 = measure._pair(t, p0, "t", "p0")
+    p1 = measure._vector("p1", p1)
+    if p1.size != t.size:
+        raise ValueError(f"t has {t.size} points, p1 has {p1.size}")
+    if not start < stop:
+        raise ValueError(f"window start {start!r} must lie before stop {stop!r}")
+    inside = (t >= start) & (t <= stop)
+    edges0 = measure.crossings(t[inside], p0[inside], level)
+    edges1 = measure.crossings(t[inside], p1[inside], level)
+    if edges0.size < 3 or edges1.size < 2:
+        return "none"
+    frequency = (edges0.size - 1) / (edges0[-1] - edges0[0])
+    if not RING_BAND_HZ[0] <= frequency <= RING_BAND_HZ[1]:
+        return "mode3"
+    lags = []
+    for first, second in zip(edges0[:-1], edges0[1:]):
+        after = edges1[(edges1 > first) & (edges1 <= second)]
+        if after.size:
+            lags.append((after[0] - first) / (second - first) * 360)
+    lag = float(np.median(lags))
+    if SENSE_LAG_DEG[0] < lag < SENSE_LAG_DEG[1]:
+        return "cw"
+    if 360 - SENSE_LAG_DEG[1] < lag < 360 - SENSE_LAG_DEG[0]:
+        return "ccw"
+    return "none"

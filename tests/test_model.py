@@ -1,0 +1,168 @@
+import numpy as np
+import pytest
+
+from eisrot.model import Loop, fit_second_order, loop_delay, rotation, second_order_errors
+
+# first plan's loop: Kvco, Icp, R, C1, C2
+FIRST = (140e6, 1.2e-3, 5e3, 32e-12, 2e-12)
+HALF_PERIOD = 4e-9
+
+
+# FREQUENCY DOMAIN
+
+def test_first_plan_without_delay():
+    model = Loop(*FIRST, delay_s=0.0)
+    assert model.crossover_hz() == pytest.approx(3.95e6, abs=0.02e6)
+    assert model.phase_margin_deg() == pytest.approx(62.7, abs=0.1)
+
+
+def test_first_plan_with_half_period():
+    model = Loop(*FIRST, delay_s=HALF_PERIOD)
+    assert model.crossover_hz() == pytest.approx(3.95e6, abs=0.02e6)
+    assert model.phase_margin_deg() == pytest.approx(57.0, abs=0.1)
+
+
+def test_loop_delay_adds_half_period():
+    assert loop_delay(0.4e-9, 1.0e-9) == pytest.approx(5.4e-9)
+    assert loop_delay(0.0, 0.0, 100e6) == pytest.approx(5e-9)
+    with pytest.raises(ValueError, match="divider_delay_s"):
+        loop_delay(0.4e-9, -1e-9)
+
+
+def test_closed_loop_figures_are_not_the_crossover():
+    model = Loop(*FIRST, delay_s=HALF_PERIOD)
+    f3db = model.closed_loop_3db_hz()
+    # -3 dB of G/(1 + G) in Hz, above the crossover but not by 2 pi
+    assert 1.3 * model.crossover_hz() < f3db < 2 * model.crossover_hz()
+    assert abs(model.open_loop(f3db) / (1 + model.open_loop(f3db))) == pytest.approx(2**-0.5, rel=1e-6)
+    assert 1.0 < model.peaking_db() < 2.5
+
+
+def test_error_transfer_high_pass():
+    model = Loop(*FIRST, delay_s=HALF_PERIOD)
+    assert abs(model.error_transfer(1e3)) < 1e-4
+    assert abs(model.error_transfer(1e9)) == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("field, value", [("icp_a", 0.0), ("c1_f", -1e-12), ("c2_f", -1e-15),
+                                          ("delay_s", -1e-9), ("kvco_hz_per_v", np.nan)])
+def test_loop_rejects(field, value):
+    arguments = dict(zip(("kvco_hz_per_v", "icp_a", "r_ohm", "c1_f", "c2_f"), FIRST), delay_s=0.0)
+    arguments[field] = value
+    with pytest.raises(ValueError, match="must"):
+        Loop(**arguments)
+
+
+# STEP RESPONSE
+
+def second_order_loop(crossover_hz, damping, f_ref=125e6):
+    """A loop with C2 = 0 and no delay, exactly second order: wn^2 = Icp Kvco/(N C1), zeta = R C1 wn/2."""
+    wn = 2 * np.pi * crossover_hz / np.sqrt(2 * damping**2 + np.sqrt(4 * damping**4 + 1))
+    icp, kvco, ratio = 2e-3, 200e6, 32
+    c1 = icp * kvco / (ratio * wn**2)
+    return Loop(kvco, icp, 2 * damping / (wn * c1), c1, 0.0, 0.0, ratio, f_ref)
+
+
+@pytest.mark.parametrize("crossover, damping", [(3.9e6, 0.8), (2.0e6, 1.5)])
+def test_step_errors_second_order(crossover, damping):
+    model = second_order_loop(crossover, damping)
+    assert model.crossover_hz() == pytest.approx(crossover, rel=1e-6)
+    errors = model.step_errors(100e-12, 30)
+    expected = 100e-12 * second_order_errors(np.arange(30) / 125e6, crossover, damping)
+    assert errors[0] == pytest.approx(-100e-12)
+    assert np.max(np.abs(errors - expected)) < 0.5e-12
+
+
+def test_step_errors_sign_and_scale():
+    model = Loop(*FIRST, delay_s=HALF_PERIOD)
+    late = model.step_errors(100e-12, 20)
+    early = model.step_errors(-50e-12, 20)
+    # ref later: fb leads at first, and the error falls towards zero
+    assert late[0] == pytest.approx(-100e-12)
+    assert abs(late[5]) < 50e-12
+    assert early == pytest.approx(-late / 2, abs=1e-18)
+
+
+def test_step_errors_delay_slows_first_correction():
+    plain = Loop(*FIRST, delay_s=0.0).step_errors(100e-12, 3)
+    late = Loop(*FIRST, delay_s=HALF_PERIOD).step_errors(100e-12, 3)
+    assert late[1] < plain[1]
+
+
+@pytest.mark.parametrize("step, cycles", [(0.0, 10), (np.nan, 10), (1e-10, 0), (1e-10, 2.5)])
+def test_step_errors_rejects(step, cycles):
+    with pytest.raises(ValueError):
+        Loop(*FIRST, delay_s=0.0).step_errors(step, cycles)
+
+
+# SECOND-ORDER FIT
+
+@pytest.mark.parametrize("crossover, damping", [(3.9e6, 0.9), (3.0e6, 0.5), (5.0e6, 2.0)])
+def test_fit_recovers_known_loop(crossover, damping):
+    errors = 100e-12 * second_order_errors(np.arange(20) / 125e6, crossover, damping)
+    fitted, zeta = fit_second_order(errors, 100e-12, 125e6)
+    assert fitted == pytest.approx(crossover, rel=0.01)
+    assert zeta == pytest.approx(damping, rel=0.01)
+
+
+def test_fit_of_model_sequence():
+    model = second_order_loop(3.9e6, 0.8)
+    fitted, zeta = fit_second_order(model.step_errors(-80e-12, 20), -80e-12, 125e6)
+    assert fitted == pytest.approx(3.9e6, rel=0.02)
+    assert zeta == pytest.approx(0.8, rel=0.02)
+
+
+def test_fit_rejects_wrong_sign():
+    errors = 100e-12 * second_order_errors(np.arange(20) / 125e6, 3.9e6, 0.9)
+    with pytest.raises(ValueError, match="fits"):
+        fit_second_order(errors, -100e-12, 125e6)
+
+
+@pytest.mark.parametrize("errors, step", [([1e-12, 2e-12, 3e-12], 1e-10), ([0, np.nan, 0, 0, 0], 1e-10),
+                                          ([-1e-10, -5e-11, 0, 1e-11], 0.0)])
+def test_fit_rejects_garbled(errors, step):
+    with pytest.raises(ValueError):
+        fit_second_order(errors, step, 125e6)
+
+
+# START-UP OUTCOMES
+
+def taps(frequency, lag_deg, stop=5e-9, step=1e-12):
+    t = np.arange(0, stop, step)
+    p0 = 0.6 + 0.6 * np.sin(2 * np.pi * frequency * t)
+    p1 = 0.6 + 0.6 * np.sin(2 * np.pi * frequency * t - np.radians(lag_deg))
+    return t, p0, p1
+
+
+@pytest.mark.parametrize("frequency, lag, outcome", [
+    (4.0e9, 45, "cw"), (4.0e9, -45, "ccw"), (3.5e9, 45, "cw"), (12e9, 135, "mode3"), (2.0e9, 45, "mode3"),
+    (4.0e9, 180, "none"),
+])
+def test_rotation(frequency, lag, outcome):
+    t, p0, p1 = taps(frequency, lag)
+    assert rotation(t, p0, p1, 0.6, 1e-9, 5e-9) == outcome
+
+
+def test_rotation_swapped_taps_read_the_other_sense():
+    t, p0, p1 = taps(4.0e9, 45)
+    assert rotation(t, p1, p0, 0.6, 1e-9, 5e-9) == "ccw"
+
+
+def test_rotation_quiet_ring():
+    t = np.arange(0, 5e-9, 1e-12)
+    quiet = 0.6 + 0.01 * np.sin(2 * np.pi * 4e9 * t)
+    assert rotation(t, quiet, quiet, 0.6 + 0.1, 1e-9, 5e-9) == "none"
+
+
+def test_rotation_rejects():
+    t, p0, p1 = taps(4.0e9, 45)
+    with pytest.raises(ValueError, match="p1"):
+        rotation(t, p0, p1[:-1], 0.6, 1e-9, 5e-9)
+    with pytest.raises(ValueError, match="window"):
+        rotation(t, p0, p1, 0.6, 5e-9, 1e-9)
+
+
+def test_rotation_needs_two_cycles():
+    t, p0, p1 = taps(4.0e9, 45)
+    assert rotation(t, p0, p1, 0.6, 0.9e-9, 1.55e-9) == "cw"
+    assert rotation(t, p0, p1, 0.6, 0.9e-9, 1.3e-9) == "none"
