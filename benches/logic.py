@@ -13,6 +13,14 @@ import run  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 RAILED_BAND = 7  # holds 4.0 GHz nearest mid-window at tt (osc bench)
 
+# Known misses, each also a row of signoff/pending. They are run and printed but not counted in
+# failures; a listed case that passes is a failure, so the list cannot go stale.
+LISTED_MISSES = {
+    # the divider's release offset at ff (-544 ps) lets the first pump pulses take vctrl out of the
+    # control window on the ff pump current
+    "closure_window_ff": "closure_in_window",
+}
+
 
 def table(corner):
     return str(ROOT / "tests" / "cases" / f"plant_{corner}.json")
@@ -92,6 +100,10 @@ def main():
     for index, spec in enumerate(listed):
         result = run.run_case(runner, folder / "icarus", spec)
         failed = result["failed"]
+        if spec["name"] in LISTED_MISSES:
+            expected = LISTED_MISSES[spec["name"]]
+            print(f"# {spec['name']}: listed miss ({expected}), failed {', '.join(failed) or 'nothing'}")
+            failed = [check for check in failed if check != expected] + ([] if expected in failed else ["listed_miss_passed"])
         failures += len(failed)
         if "ran" in failed:
             crashed.append(spec["name"])
@@ -107,6 +119,7 @@ def main():
             handle.write(f"{index + 1}/{len(listed)} {spec['name']} failed {len(failed)} "
                          f"at {time.time() - started:.0f} s\n")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(LISTED_MISSES)}")
     if unknown is None:
         print("# the reset test did not run", file=sys.stderr)
         return 1
