@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eisrot import fit, measure, ngspice, spice_io
+from eisrot import fit, measure, ngspice, plant, spice_io
 
 ROOT = Path(os.getcwd())
 EDGE = 100e-12
@@ -37,7 +37,6 @@ LOGIC_DELAY = 100e-12  # from a reference edge to the logic's outputs switching
 FORCE = (1, 0)        # f1 f0: mid-supply, the level the gain count leaves
 GAIN_LEVELS = (0.375, 0.625)  # force levels of the gain count, share of the supply
 GAIN_CYCLES = 128     # reference cycles of each gain count
-GAIN_PRODUCT = 2048   # Icp units times the count difference, as the logic
 REFERENCE_STEP = 700e-12  # reference edges after the closing edge come this much later
 DIVIDER_LEAD = 0.5    # cycles by which the cleared start state offsets the divider's latency
 CLOSE_WINDOW = 0.5e-9  # first fb edge within this of the unstepped reference edge (R3-5)
@@ -220,13 +219,11 @@ def logic_trim(coefficients, centre, vdd):
     difference = int(round((high - low) * GAIN_CYCLES * PERIOD))
     if difference <= 0:
         raise RuntimeError(f"gain count difference {difference}: calibration fails")
-    # smallest units whose product, rounded, reaches the target, as the logic's repeated addition
-    units = 0
-    while units * difference + difference // 2 < GAIN_PRODUCT:
-        units += 1
-    if not 16 <= units <= 47:
-        raise RuntimeError(f"{units} pump units from a count difference of {difference}: calibration fails")
-    return units - 16, difference
+    try:
+        code, _ = plant.logic_trim(difference)
+    except ValueError as error:
+        raise RuntimeError(str(error)) from None
+    return code, difference
 
 
 def edge_time(number):

@@ -13,6 +13,22 @@ KEYS = ("run", "corner", "vdd", "f_ref_hz", "ratio", "vctrl_v", "band_hz", "forc
         "icp_unit_a", "r_ohm", "c1_f", "c2_f", "pfd_delay_s", "divider_delay_s",
         "release_to_fb_s", "starts")
 WINDOW_MARGIN = 0.3  # control window is 0.3 V to vdd - 0.3 V
+GAIN_COUNT_CYCLES = 128
+# Pump units times the 128-cycle count difference that the trim holds, as the logic's GAIN_PRODUCT:
+# 32 units at 66 counts, 64.5 MHz between the force levels, 215 MHz/V at 1.2 V.
+GAIN_PRODUCT = 2112
+
+
+def logic_trim(difference):
+    """(trim code, pump units) the logic computes from a count difference, by repeated addition."""
+    if difference <= 0:
+        raise ValueError(f"count difference {difference}: calibration fails")
+    units = 0
+    while units * difference + difference // 2 < GAIN_PRODUCT and units < 47:
+        units += 1
+    if units * difference + difference // 2 < GAIN_PRODUCT or units < 16:
+        raise ValueError(f"{units} pump units from a count difference of {difference}: calibration fails")
+    return units - 16, units
 
 
 # TABLE

@@ -3,7 +3,7 @@ import random
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
 
-from eisrot.plant import Controls, interpolate
+from eisrot.plant import GAIN_PRODUCT, Controls, interpolate
 
 OUTPUTS = ("ring_hold", "kick", "kick_long", "det_en", "band", "trim", "force", "pfd_en", "div_run",
            "div_clr", "lock", "lol", "cal_fail", "sense_fail", "reg_rdata")
@@ -178,4 +178,4 @@ def expected_trim(plant, band):
     difference = (high - low) * 128 * plant.period
     if difference <= 0:
         return None
-    return round(2048 / difference) - 16
+    return round(GAIN_PRODUCT / difference) - 16

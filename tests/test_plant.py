@@ -282,3 +282,30 @@ def test_slip_delays_fb_by_one_period():
     steady, slipped = rises_after(False), rises_after(True)
     assert len(steady) == 4 and len(slipped) == 3
     assert slipped[0] == pytest.approx(steady[1])
+
+
+# LOGIC TRIM
+
+def test_logic_trim_rounds_like_the_logic():
+    from eisrot.plant import GAIN_PRODUCT, logic_trim
+    assert logic_trim(66) == (16, 32)                 # 2112 / 66 = 32 units exactly
+    assert logic_trim(64) == (17, 33)                 # 33.0 units
+    assert logic_trim(70) == (14, 30)                 # 30.2 rounds down
+    assert logic_trim(48) == (28, 44)
+    assert logic_trim(45) == (31, 47)                 # 46.9 units, the last code
+
+
+@pytest.mark.parametrize("difference", [0, -3, 200, 44])  # 44 counts needs 48 units
+def test_logic_trim_fails_outside_the_range(difference):
+    from eisrot.plant import logic_trim
+    with pytest.raises(ValueError, match="calibration fails"):
+        logic_trim(difference)
+
+
+def test_logic_trim_matches_the_rtl():
+    import re
+    from pathlib import Path
+    from eisrot.plant import GAIN_PRODUCT
+    source = (Path(__file__).resolve().parent.parent / "rtl" / "eisrot_sequencer.sv").read_text()
+    found = re.search(r"GAIN_PRODUCT\s*=\s*15'd(\d+)", source)
+    assert found and int(found.group(1)) == GAIN_PRODUCT
