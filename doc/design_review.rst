@@ -24,10 +24,11 @@ First review
      - serious
      - No drawn C2; vctrl's measured capacitance is C2. R 2.0 kohm, C1 100 pF, Icp 2.0 mA,
        Kvco about 200 MHz/V. The loop is sized from measured C2 and Kvco with the delay counted.
-     - ``tests/test_loop.py`` (known loop: 3.95 MHz, 62.7 degrees, 57.0 with 4 ns); the ``pump``
-       bench measures C2 with the ring running and works out the loop as built. C2 came out at 5.8
-       to 6.3 pF and the margin at ff at 53.4 degrees, so the finding is open again; ``pm_deg``
-       waits for the model bench (pending).
+     - ``tests/test_model.py`` and ``tests/test_loop.py`` (known loop: 3.95 MHz, 62.7 degrees, 57.0
+       with 4 ns). The first sizing gave 53.4 degrees at ff (C2 5.8 to 6.3 pF); the second (R 1.5
+       kohm, C1 200 pF, code 16) gives 57.3 degrees or more at every corner in the ``pump`` bench,
+       over both ends of the lock span and the gain spread, and ``model.pm_deg`` holds the row
+       after the logic's trim (``doc/loop_design.rst``).
    * - DR-2
      - A DC-coupled varactor follows its raw C-V step, so the local gain runs from 1.2 to 0.26 of the
        secant over the lock span, and the loop can run out of window.
@@ -40,25 +41,29 @@ First review
        meets a running wave.
      - serious
      - ``hold`` on ``rtwo_cell`` stops the pairs; it is released with the kick on one edge.
-     - ``lock`` bench starts the ring by hold and kick with no initial conditions; the seeded
-       wrong-way state of the ``kick`` bench is pending.
+     - ``kick`` bench: a one-front wave seeded running the wrong way before the hold starts in the
+       intended sense at tt, ss and ff (rows ``kick_sense``, ``kick_time``); the logic bench's
+       ``backwards_start`` case takes the retry.
    * - DR-4
      - A four-count binary search can leave 48 MHz at ss where half the window pulls in only 38 MHz.
      - serious
      - One extra count of the neighbouring band; Kvco about 200 MHz/V for 2.5 steps of fine range.
-     - ``osc`` bench prints each band's fine range and the least overlap; the model's cold-start
-       cases wait for the logic and model (pending).
+     - ``osc`` bench prints each band's fine range and the least overlap; the logic bench runs the
+       target at 5, 50 and 95% of a band step on both sides at every corner's table, printing the
+       locked vctrl (all lock inside the window).
    * - DR-5
      - The lock counter reads 31, 32 or 33 with aligned edges, and accepts a 14 MHz error.
      - serious
      - Counter on the falling edge of ``fb_clk``; ``win`` from the PFD; 256 clean cycles.
      - ``pfd`` bench checks ``win`` for 1 ns of lead and of lag and none at 0 and +-100 ps
-       (row ``pfd_win``); the logic bench is pending.
+       (row ``pfd_win``); the logic bench sweeps fb -200 to +200 ps with dither (no ``lol``), rails
+       the loop 14 MHz off (never locks) and slips once (``lol``).
    * - DR-6
      - The loop closed from a frozen divider state starts up to 8 ns off and from a rail.
      - moderate
      - ``div2`` has ``clr``; ``div_run`` and ``pfd_en`` release together.
-     - ``lock`` bench clears the divider and closes the loop on one edge; model cases pending.
+     - ``lock``, ``settle`` and ``cycles`` close the loop on one edge; the logic bench starts from
+       frozen states 0, 8, 16, 24 and 31 at every corner (all lock).
    * - DR-7
      - Force steps settle through R and C1 (247 ns against 76 ns of waiting), biasing the gain count.
      - moderate
@@ -74,17 +79,19 @@ First review
      - CI time undercounted (``agree`` 17 to 25 minutes a corner).
      - moderate
      - ``agree`` starts in lock and compares 20 to 40 cycles; ``minutes`` set on long benches.
-     - Bench CPU times recorded in the README; ``agree`` pending.
+     - Bench CPU times recorded in the README. ``agree`` became part of ``cycles`` (R3-2).
    * - DR-10
      - A reversed three-front mode reads as the intended sense.
      - moderate
      - The first band count must fall between 3.3 and 4.8 GHz, else hold and kick again.
-     - Logic and a seeded three-front state at ff (pending with the ``kick`` bench).
+     - ``kick`` bench seeds a reversed three-front state at ff (it breaks up and the kick starts
+       the intended sense); the logic bench's ``mode3_start`` case holds and kicks again.
    * - DR-11
      - Calibration end cases undefined (code 0 unmeasured, zero gain difference, trim wrap).
      - moderate
      - Final-band distance check, clamped trim, ``cal_fail``.
-     - Logic bench (pending).
+     - Logic bench: no band reaching 4.0 GHz, a gain three times and 0.3 times the design, and a
+       zero difference each end in ``cal_fail`` without hanging.
    * - DR-12
      - The first TSPC stage at the top band at ss was not shown.
      - moderate
@@ -129,3 +136,62 @@ shortest run that could show it.
        level held for one full cycle, across the reference edge at which the logic samples it.
      - ``pfd`` bench, transistors, at every corner: ``win`` read at the next reference edge is 1 for
        1 ns of lead and of lag and 0 at 0 and +-100 ps (row ``pfd_win``, 5 of 5).
+
+Review of the revision after the first loop
+-------------------------------------------
+
+The plan was revised with the first loop's measurements and read again. The loop was resized and the
+benches were rearranged as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - At 0.8 of the gain a 3.6 MHz crossover falls to 2.9 MHz, below 3.0, leaving no room for
+       the bandwidth error budget.
+     - serious
+     - C1 200 pF, R 1.5 kohm, Icp 2.6 mA at trim code 16, crossover centred near 3.9 MHz; the trim
+       holds 32 units at 66 counts of the 128-cycle step (215 MHz/V at 1.2 V).
+     - ``pump`` bench: 3.09 to 4.99 MHz and at least 57.3 degrees over the lock span's ends and the
+       gain at 0.8 and 1.2 with C2 +15%, at tt, ss and ff (schematic). ``model`` bench: ``bw_mhz``
+       and ``pm_deg`` after the logic's trim, worst over the lock span, and the crossover at the gain
+       spread's ends.
+   * - R3-2
+     - The sign-off does not fit CI's 120 minutes on a smaller machine.
+     - serious
+     - ``agree`` merged into ``cycles``; the runner keeps only the saved vectors (100 MB against
+       4.4 GB); the PFD has 58 hand-sized devices instead of 222 in kit cells; the lock bench runs
+       a 5 ps step with ``trtol=30`` and starts from the mid force level.
+     - The README's CPU table and CI time from the sign-off run. Not met: the whole is over 6 CPU
+       hours, and the ``lock``, ``model`` and ``cycles`` benches are over their plans (pending
+       ``bench_cpu``).
+   * - R3-3
+     - With hold quenching the ring, no seeded state can honestly need a retry.
+     - serious
+     - None found. The ``model`` bench kicks ten seeded states in transistors (quiet, running each
+       way before the hold, random line voltages); hold leaves under 1.1 uV of swing, and every
+       first kick starts the intended sense. No transistor failure (early release, slow kick,
+       mismatch) was found that needs the retry.
+     - ``model.sense_retries`` is 0 and ``sequencer_retry`` stays pending with this analysis. The
+       retry itself is shown by the logic bench's ``backwards_start`` and ``mode3_start`` cases.
+   * - R3-4
+     - Over ten cycles the agreement row hardly tells one sampling model from another.
+     - moderate
+     - ``cycles`` compares its ten cycles and prints the crossover and damping fitted to the
+       transistor error sequence beside the model's. The model counts T_ref/2 as delay.
+     - ``cycles.step_error_pct`` at every corner, with the fitted figures printed.
+   * - R3-5
+     - The loop closes with 1.3 to 1.7 ns of lag, and the first pulses leave the window.
+     - moderate
+     - The divider's clear presets its count to 5, so the first fb edge comes 27 counts after
+       release; the logic subtracts the preset from its counts.
+     - ``divider`` bench prints the release offset over eight ring phases: -336 to -118 ps (tt),
+       +218 to +436 ps (ss), -546 to -327 ps (ff), so ff misses 0.5 ns by 46 ps. The logic bench's
+       closure cases keep vctrl in the window at tt and ss; ff is a listed miss
+       (``closure_window_ff`` in ``signoff/pending``).

@@ -1,0 +1,622 @@
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from eisrot import measure, model, ngspice, spice_io, step  # noqa: E402
+
+# REFERENCE AND LOOP
+PERIOD = 8e-9
+F_REF = 125e6
+RATIO = 32
+TARGET = RATIO * F_REF
+EDGE = 100e-12
+
+# TIMING
+# The ring is held and kicked at KICK; the logic, preloaded in the cycle before it closes the loop,
+# raises div_run and pfd_en on the reference edge at CLOSE. The whole loop powers up over POWER_UP.
+POWER_UP = 1.0e-9
+KICK = 2.0e-9
+FORCE_OPEN = 5.0e-9
+CLOSE = 6.0e-9
+LOGIC_DELAY = 200e-12       # d_cosim clock to output
+LOCKED = 2                  # compared cycles in lock before the step
+STEP = -100e-12             # reference edges 100 ps earlier, so fb lags
+AFTER = int(os.environ.get("EISROT_CYCLES", "10"))  # cycles compared after the step, 10 to 20
+
+# STEP CONTROL
+# The same in every deck here: the trapezoidal error slows the ring by about 20 MHz at this step,
+# so the lock voltage must be found at the step the loop runs with.
+# ngspice drops trtol to 1 in a deck with XSPICE devices unless xtrtol says otherwise; that would run
+# the loop at other steps than the ring decks that set the lock voltage, and about three times slower.
+OPTIONS = ".option method=trap klu trtol=30 xtrtol=30\n"
+MAX_STEP = 5e-12
+
+# CALIBRATION
+BANDS = range(4, 12)        # swept at mid-supply; the lock band lies inside at every corner
+BAND_START = 3e-9           # the kicked ring rotates steadily by then
+BAND_SEGMENT = 1.5e-9
+BAND_SETTLE = 0.5e-9
+DESIGN_GAIN = 200e6         # Hz/V, first guess of the lock voltage only
+LEVELS_START = 16e-9        # after the first fb edge, vctrl steps to the force levels
+LEVEL_SEGMENT = 3e-9
+LEVEL_SETTLE = 1.2e-9
+FORCE_LOW, FORCE_HIGH = 0.375, 0.625
+
+# The logic's trim: Icp units times the 128-cycle count difference between the force levels is
+# held at 2048 (sequencer, TRIM state).
+GAIN_PRODUCT = 2048
+GAIN_WINDOW = 128 * PERIOD
+
+CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet", "pfd", "cp", "lpf", "div_in", "div2", "bias")
+PARENTS = ("line", "ring", "divider", "loop")
+
+
+# DECK PIECES
+
+def header(title, environment):
+    netlist_header, netlist, _ = environment
+    lines = [f"{title}\n", f".include {netlist_header}\n", f".include {netlist}\n"]
+    text = netlist.read_text().lower()
+    for cell in CELLS:
+        if f".subckt {cell} " not in text:
+            lines.append(f".include {ROOT / 'spice' / (cell + '.sp')}\n")
+    for parent in PARENTS:
+        lines.append(f".include {ROOT / 'spice' / (parent + '.sp')}\n")
+    return lines
+
+
+def driven(name, points, vdd):
+    """A control line from a 50 ohm source: (time, level 0 or 1) pairs, 100 ps edges."""
+    if len(points) == 1:
+        # a one-point pwl upsets the operating point of the held ring
+        return f"v{name} {name}_source 0 {points[0][1] * vdd:.4g}\nr{name} {name}_source {name} 50\n"
+    wave = [f"0 {points[0][1] * vdd:.4g}"]
+    level = points[0][1]
+    for at, new in points[1:]:
+        wave.append(f"{at:.6g} {level * vdd:.4g} {at + EDGE:.6g} {new * vdd:.4g}")
+        level = new
+    return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
+
+
+def levels(name, points):
+    """A voltage from a 50 ohm source: (time, volts) steps with 100 ps edges."""
+    wave = [f"0 {points[0][1]:.6g}"]
+    for (_, before), (at, after) in zip(points[:-1], points[1:]):
+        wave.append(f"{at:.6g} {before:.6g} {at + EDGE:.6g} {after:.6g}")
+    return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
+
+
+def oscillator_side(vdd, band_points, run_points, clear_points):
+    """Ring, divider and detector with the loop's loads, held, then kicked at KICK.
+
+    The divider must be cleared and frozen at the operating point: a running divider on the held
+    ring's mid-supply tap leaves the operating point without a solution under KLU.
+    """
+    lines = ["vdd vdd 0 {vdd}\n"]
+    for bit in range(4):
+        lines.append(driven(f"b{bit}", [(at, (code >> bit) & 1) for at, code in band_points], vdd))
+    lines.append(driven("hold", [(0, 1), (KICK, 0)], vdd))
+    lines.append(driven("kick", [(0, 0), (KICK, 1)], vdd))
+    lines.append(driven("long", [(0, 0)], vdd))
+    lines.append(driven("div_run", run_points, vdd))
+    lines.append(driven("div_clr", clear_points, vdd))
+    lines.append(driven("det_en", [(0, 0)], vdd))
+    lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
+    lines.append("xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd 0 divider\n")
+    lines.append("xdirdet p0 p2 det_en cw vdd 0 dirdet\n")
+    # the loop's own loads on the phases, fb and cw
+    lines += [f"cs{k} p{k} 0 20f\n" for k in range(8)]
+    lines.append("cw_fb fb 0 20f\ncw_cw cw 0 20f\n")
+    return lines
+
+
+def control(data, vectors, stop, initial=False):
+    """Transient, then the vectors to a file."""
+    start = " uic" if initial else ""
+    lines = [OPTIONS, f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}{start}\n", ".control\n",
+             "set num_threads=1\n", f"save {' '.join(vectors)}\n", "run\n"]
+    lines += ["set wr_singlescale\n", "set wr_vecnames\n",
+              f"wrdata {data} {' '.join(vectors)}\n", ".endc\n", ".end\n"]
+    return lines
+
+
+def run_deck(name, lines, folder):
+    """(log, CPU seconds, wall seconds) of one batch run."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text("".join(lines))
+    started, cpu = time.time(), children_cpu()
+    text = ngspice.run(path, folder)
+    return text, children_cpu() - cpu, time.time() - started
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report(folder, line):
+    with open(Path(folder) / "progress.txt", "a") as stream:
+        stream.write(f"{time.strftime('%H:%M:%S')} {line}\n")
+
+
+# LOCK BAND
+
+def band_sweep(environment, vdd):
+    """Frequency of each band of BANDS at mid-supply."""
+    folder = environment[2]
+    codes = list(BANDS)
+    switches = [(0.0, codes[0])] + [(BAND_START + k * BAND_SEGMENT, code) for k, code in enumerate(codes)][1:]
+    stop = BAND_START + len(codes) * BAND_SEGMENT
+    data = Path(folder) / "cycles_bands.txt"
+    lines = header("cycles: bands at mid-supply", environment)
+    lines += oscillator_side(vdd, switches, [(0, 0), (KICK, 1)], [(0, 1), (KICK, 0)])
+    lines.append(f"vvctrl vctrl_source 0 {vdd / 2:.6g}\nrvctrl vctrl_source vctrl 50\n")
+    lines += control(data, ["v(p0)", "v(p1)"], stop)
+    _, cpu, wall = run_deck("cycles_bands", lines, folder)
+    wave = spice_io.read_wrdata(data)
+    frequencies = []
+    for k in range(len(codes)):
+        end = BAND_START + (k + 1) * BAND_SEGMENT
+        inside = (wave["time"] >= end - BAND_SEGMENT + BAND_SETTLE) & (wave["time"] <= end)
+        frequencies.append(measure.frequency(wave["time"][inside], wave["v(p0)"][inside], vdd / 2))
+    return np.array(codes), np.array(frequencies), cpu, wall
+
+
+def lock_band(codes, frequencies):
+    """The band nearest 4.0 GHz at mid-supply, as the logic's search picks it."""
+    nearest = int(np.argmin(np.abs(frequencies - TARGET)))
+    if nearest in (0, len(codes) - 1):
+        raise RuntimeError(f"band {codes[nearest]} at the end of the sweep is nearest {TARGET / 1e9:g} GHz")
+    return int(codes[nearest])
+
+
+# LOCK VOLTAGE, GAIN, C2 AND THE FIRST FB EDGE
+
+def release_run(environment, vdd, band, v_start):
+    """The lock band started as in the loop: kick, clear, release at CLOSE; then the force levels."""
+    folder = environment[2]
+    release = CLOSE + LOGIC_DELAY
+    low, high = FORCE_LOW * vdd, FORCE_HIGH * vdd
+    steps = [(0.0, v_start), (LEVELS_START, low), (LEVELS_START + LEVEL_SEGMENT, high)]
+    stop = LEVELS_START + 2 * LEVEL_SEGMENT
+    data = Path(folder) / "cycles_release.txt"
+    lines = header(f"cycles: band {band} released as in the loop", environment)
+    lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
+    lines.append(levels("vctrl", steps))
+    vectors = ["v(p0)", "v(vctrl)", "i(vvctrl)", "v(div_run)"] + divider_nodes("xdivider")
+    lines += control(data, vectors, stop)
+    _, cpu, wall = run_deck("cycles_release", lines, folder)
+    wave = spice_io.read_wrdata(data)
+    t = wave["time"]
+    half = vdd / 2
+
+    # first fb edge and the p0 edge that set it off
+    chain = divider_chain(wave, "xdivider", half)
+    fb_edges = chain[-1]
+    first = fb_edges[(fb_edges > release) & (fb_edges < LEVELS_START)]
+    if first.size == 0:
+        raise RuntimeError("no fb edge after the release before the level steps")
+    latency = step.chain_latency(chain)
+    trigger = first[0] - float(step.chain_latency(chain[:-1] + [first[:1]])[0])
+    rising = measure.crossings(t, wave["v(p0)"], half, "rise")
+    start_window = (rising > CLOSE) & (rising < first[0])
+    start_edges = rising[start_window]
+    if start_edges.size < 8:
+        raise RuntimeError(f"{start_edges.size} ring cycles between the close and the first fb edge")
+    f_start = (start_edges.size - 1) / (start_edges[-1] - start_edges[0])
+    falling = chain[0]
+    margin = float(np.min(np.abs(falling - measure.crossings(t, wave["v(div_run)"], half, "rise")[0])))
+
+    # frequency and C2 at the force levels
+    points = [(v_start, f_start)]
+    capacitances = []
+    for index, (at, level) in enumerate(steps[1:]):
+        end = at + LEVEL_SEGMENT
+        window = (rising >= at + LEVEL_SETTLE) & (rising <= end)
+        edges = rising[window]
+        if edges.size < 4:
+            raise RuntimeError(f"{edges.size} ring cycles at vctrl {level:.3f} V")
+        points.append((level, (edges.size - 1) / (edges[-1] - edges[0])))
+        # charge through the source over whole ring cycles around the step
+        before = rising[rising < at][-1]
+        after = edges[-1]
+        inside = (t >= before) & (t <= after)
+        charge = -np.trapezoid(wave["i(vvctrl)"][inside], t[inside])
+        change = np.interp(after, t, wave["v(vctrl)"]) - np.interp(before, t, wave["v(vctrl)"])
+        capacitances.append(charge / change)
+    return {"first_fb": float(first[0]), "trigger": float(trigger), "f_start": float(f_start),
+            "latency": float(np.mean(latency)), "release_margin": margin, "points": points,
+            "c2": float(np.mean(capacitances)), "c2_each": capacitances,
+            "cpu": cpu, "wall": wall}
+
+
+def divider_nodes(instance):
+    """The clock of each div2 stage, read from the divider's netlist, then fb."""
+    clocks = []
+    for line in (ROOT / "spice" / "divider.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "div2":
+            clocks.append(f"v({instance}.{words[1].lower()})")
+    if len(clocks) != 5:
+        raise RuntimeError(f"{len(clocks)} div2 stages in the divider's netlist, expected 5")
+    return clocks + ["v(fb)"]
+
+
+def divider_chain(wave, instance, half):
+    """Edges that ripple through the divider: p0 falls, each stage's clock rises, then fb."""
+    t = wave["time"]
+    chain = [measure.crossings(t, wave["v(p0)"], half, "fall")]
+    for node in divider_nodes(instance):
+        chain.append(measure.crossings(t, wave[node], half, "rise"))
+    return chain
+
+
+def lock_voltage(points, vdd):
+    """vctrl at 4.0 GHz and the ring's gain, the secant between the force levels.
+
+    The start point is the one measured over many cycles; the level windows follow a step of vctrl
+    and read a little of the varactor bias network's settling, so they set the slope only.
+    """
+    (v_start, f_start), (v_low, f_low), (v_high, f_high) = points
+    gain = (f_high - f_low) / (v_high - v_low)
+    if not gain > 0:
+        raise RuntimeError(f"ring gain {gain:g} Hz/V between the force levels")
+    v_lock = v_start + (TARGET - f_start) / gain
+    if not 0.3 <= v_lock <= vdd - 0.3:
+        raise RuntimeError(f"lock voltage {v_lock:.3f} V outside the control window")
+    return float(v_lock), float(gain)
+
+
+def logic_trim(points, vdd):
+    """The trim code the logic computes from its count difference between the force levels."""
+    (_, f_low), (_, f_high) = points[1], points[2]
+    difference = int(round((f_high - f_low) * GAIN_WINDOW))
+    if difference <= 0:
+        raise RuntimeError(f"count difference {difference} between the force levels")
+    units = 0
+    while units * difference + difference // 2 < GAIN_PRODUCT and units < 47:
+        units += 1
+    if not 16 <= units < 47:
+        raise RuntimeError(f"the logic's calibration fails: {units} pump units for a difference of {difference}")
+    return units - 16, difference
+
+
+# PUMP AND FILTER
+
+def pump_run(environment, vdd, trim, v_lock):
+    """Icp up and down at the lock voltage and trim, and the filter's R and C1 at 1 MHz."""
+    folder = environment[2]
+    lines = header("cycles: pump at the lock voltage", environment)
+    lines.append("vdd vdd 0 {vdd}\n")
+    lines.append(driven("bias_en", [(0, 1)], vdd))
+    for bit in range(5):
+        lines.append(driven(f"t{bit}", [(0, (trim >> bit) & 1)], vdd))
+    lines.append(driven("f0", [(0, 0)], vdd) + driven("f1", [(0, 0)], vdd))
+    # ref rises once and up stays high; pfd_en then clears it and fb rises once: dn stays high
+    lines.append(driven("ref", [(0, 0), (10e-9, 1)], vdd))
+    lines.append(driven("fb", [(0, 0), (70e-9, 1)], vdd))
+    lines.append(driven("pfd_en", [(0, 0), (3e-9, 1), (60e-9, 0), (64e-9, 1)], vdd))
+    lines.append("xbias bias_en iref vbn vbp vdd 0 bias\n")
+    lines.append("xpfd ref fb pfd_en up upb dn dnb win vdd 0 pfd\n")
+    lines.append("cwin win 0 20f\n")
+    lines.append("xcp up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd 0 cp\n")
+    lines.append(f"vvctrl vctrl 0 {v_lock:.6g}\nvvc1 vc1 0 {v_lock:.6g}\n")
+    lines.append(f"xfilter probe probe_c1 0 lpf\nvprobe probe 0 dc {v_lock:.6g} ac 1\n")
+    lines += [OPTIONS, ".control\n", "set num_threads=1\n", "tran 20p 120n 0 200p\n",
+              "meas tran up avg i(vvctrl) from=35n to=58n\n",
+              "meas tran down avg i(vvctrl) from=95n to=118n\n",
+              "echo FIGURE up $&up\n", "echo FIGURE down $&down\n",
+              "ac lin 1 1meg 1meg\n", "let z = -1/vprobe#branch\n",
+              "let z_real = real(z)\n", "let z_imag = imag(z)\n",
+              "echo FIGURE z_real $&z_real\n", "echo FIGURE z_imag $&z_imag\n",
+              ".endc\n", ".end\n"]
+    text, cpu, wall = run_deck("cycles_pump", lines, folder)
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("FIGURE "):
+            _, name, value = line.split()
+            figures[name] = float(value)
+    missing = {"up", "down", "z_real", "z_imag"} - set(figures)
+    if missing:
+        raise RuntimeError(f"pump run gave no {', '.join(sorted(missing))}")
+    # a sourcing pump drives current into vctrl's source
+    up, down = figures["up"], -figures["down"]
+    if not (up > 0 and down > 0):
+        raise RuntimeError(f"pump currents of the wrong sign: up {up:g} A, down {down:g} A")
+    omega = 2 * np.pi * 1e6
+    return {"up": up, "down": down, "r": figures["z_real"], "c1": -1 / (omega * figures["z_imag"]),
+            "cpu": cpu, "wall": wall}
+
+
+# LOGIC
+
+def build_logic(folder, band, trim):
+    """The RTL under a preload wrapper, compiled for d_cosim by vlnggen."""
+    build = Path(folder) / "logic"
+    build.mkdir(exist_ok=True)
+    # The wrapper loads the state of the cycle before the loop closes: CLEAR has passed, the counter
+    # clears the divider, and div_run and pfd_en rise on the next reference edge. The force is already
+    # released, so vctrl and vc1 keep the lock voltage that the operating point gives them.
+    wrapper = f"""// Control logic preloaded one cycle before it closes the loop.
+`timescale 1ps / 1ps
+module cycles_logic (
+    input  logic [22:0] in,
+    output logic [29:0] out
+);
+  eisrot_cosim cosim (.in(in), .out(out));
+
+  initial begin
+    cosim.control.registers.band_override_enable = 1'b1;
+    cosim.control.registers.band_override = 4'd{band};
+    cosim.control.registers.trim_override_enable = 1'b1;
+    cosim.control.registers.trim_override = 5'd{trim};
+    cosim.control.sequencer.band = 4'd{band};
+    cosim.control.sequencer.trim = 5'd{trim};
+    cosim.control.sequencer.ring_hold = 1'b0;
+    cosim.control.sequencer.force_level = 2'b00;
+    cosim.control.sequencer.state = cosim.control.sequencer.CLOSED;
+    cosim.control.sequencer.counter.phase = cosim.control.sequencer.counter.LOOP_CLEAR;
+    cosim.control.sequencer.counter.div_clr = 1'b1;
+  end
+endmodule
+"""
+    (build / "cycles_logic.sv").write_text(wrapper)
+    sources = [str(build / "cycles_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    for stale in (build / ".so", build / "inputs.h"):
+        if stale.exists():
+            stale.unlink()
+    command = ["ngspice", "vlnggen", "--", "--top-module", "cycles_logic", "-Wno-fatal"] + sources
+    with open(build / "vlnggen.log", "w") as log:
+        result = subprocess.run(command, cwd=build, stdout=log, stderr=subprocess.STDOUT)
+    library = build / ".so"  # vlnggen names the library after a .v source, and these are .sv
+    if result.returncode != 0 or not library.exists():
+        raise RuntimeError(f"vlnggen failed (exit {result.returncode}), see {build / 'vlnggen.log'}")
+    target = build / "cycles_logic.so"
+    library.replace(target)
+    return target
+
+
+# ports of eisrot_cosim, bit 0 first
+LOGIC_INPUTS = (["ref", "rst_n", "fb"] + [f"q{k}" for k in range(5)] + ["cw", "win"]
+                + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(8)] + ["reg_we"])
+LOGIC_OUTPUTS = (["ring_hold", "kick", "long", "det_en"] + [f"b{k}" for k in range(4)]
+                 + [f"t{k}" for k in range(5)] + ["f0", "f1", "pfd_en", "div_run", "div_clr", "lock", "lol",
+                                                   "cal_fail", "sense_fail"] + [f"reg_rdata{k}" for k in range(8)])
+DRIVEN = {"kick", "long", "det_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "f0", "f1", "pfd_en",
+          "div_run", "div_clr"}
+
+
+def logic_lines(library, vdd, preloaded_high):
+    """d_cosim with bridges; the analog side of every driven line is a 50 ohm source, 100 ps edges."""
+    analog = {"ref": "ref", "fb": "fb", "cw": "cw", "win": "win", "rst_n": "logic_high"}
+    analog.update({f"q{k}": f"q{k}" for k in range(5)})
+    inputs = [analog.get(name, "logic_low") for name in LOGIC_INPUTS]
+    digital_in = [f"in_{name}" for name in LOGIC_INPUTS]
+    digital_out = [f"out_{name}" for name in LOGIC_OUTPUTS]
+    lines = ["* LOGIC\n",
+             "vlogic_high logic_high 0 {vdd}\nvlogic_low logic_low 0 0\n",
+             f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p\n",
+             f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} t_rise={EDGE:.3g} t_fall={EDGE:.3g}\n",
+             f".model logic d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.3g}\n",
+             ".model either d_or rise_delay=1p fall_delay=1p\n",
+             f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] to_logic\n",
+             # d_cosim takes each vector's top bit first
+             f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic\n"]
+    # The ring was held and kicked before the preloaded state; those start pulses join the logic's own
+    # ring_hold and kick lines, crossing mid-supply at KICK as the lines do in the release run.
+    # d_cosim gives its first outputs one delay into the run, so every line that the preloaded state
+    # holds high also gets a start pulse until then: the operating point sees the preloaded state.
+    early, late = KICK - EDGE / 2, KICK + EDGE / 2
+    settled = 3 * LOGIC_DELAY
+    pulses = {"hold": f"pwl(0 {vdd:.4g} {early:.6g} {vdd:.4g} {late:.6g} 0)",
+              "kick": f"pwl(0 0 {early:.6g} 0 {late:.6g} {vdd:.4g} {CLOSE:.6g} {vdd:.4g} {CLOSE + EDGE:.6g} 0)"}
+    for name in preloaded_high:
+        pulses[name] = f"pwl(0 {vdd:.4g} {settled:.6g} {vdd:.4g} {settled + EDGE:.6g} 0)"
+    sources = {name: f"out_{name}" for name in DRIVEN}
+    sources.update({"hold": "out_ring_hold"})
+    for name, wave in sorted(pulses.items()):
+        lines.append(f"vstart_{name} start_{name} 0 {wave}\n")
+        lines.append(f"astart_{name} [start_{name}] [start_{name}_d] to_logic\n")
+        lines.append(f"a{name}_or [{sources[name]} start_{name}_d] {name}_d either\n")
+        sources[name] = f"{name}_d"
+    for name, node in sorted(sources.items()):
+        lines.append(f"a{name}_out [{node}] [{name}_source] from_logic\nr{name} {name}_source {name} 50\n")
+    return lines
+
+
+# WHOLE LOOP
+
+def reference_edges(first_fb):
+    """Mid-crossings of ref: CLOSE, then on the predicted fb edges, LOCKED cycles, then the step."""
+    edges = [CLOSE]
+    for k in range(LOCKED + AFTER + 1):
+        edges.append(first_fb + k * PERIOD + (STEP if k >= LOCKED else 0.0))
+    return np.array(edges)
+
+
+def reference_source(edges, vdd):
+    """ref from a 50 ohm source, 100 ps edges, high for half a period after each rising edge."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd),
+                   (edge + PERIOD / 2 - EDGE / 2, vdd), (edge + PERIOD / 2 + EDGE / 2, 0.0)]
+    wave = " ".join(f"{at:.6g} {level:.4g}" for at, level in points)
+    return f"vref ref_source 0 pwl({wave})\nrref ref_source ref 50\n"
+
+
+def loop_body(environment, vdd, band, v_lock, edges, title):
+    lines = header(title, environment)
+    # The run starts from the supply's ramp, not an operating point: with the logic's XSPICE bridges in
+    # the deck, no operating point of the loop converges (gmin and source stepping both fail).
+    lines.append(f"vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd:.6g})\n")
+    lines.append(reference_source(edges, vdd))
+    lines.append(driven("bias_en", [(0, 1)], vdd))
+    lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
+                 "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
+    # logic inputs: the wire loads are in the loop; q carries the logic's own input
+    lines += [f"cq{k} q{k} 0 2f\n" for k in range(5)]
+    held = " ".join(f"v({node})={v_lock:.6g}" for node in ["vctrl", "xloop.vc1", filter_plate()])
+    lines.append(f".ic {held}\n")
+    # The pump dumps charge onto vctrl as it powers up, so a force holds vctrl at the lock voltage
+    # and opens before the close; vc1 keeps its initial condition on C1.
+    lines.append(f"vforce vctrl_force 0 {v_lock:.6g}\nsforce vctrl_force vctrl force_on 0 force_switch\n")
+    lines.append(f"vforce_on force_on 0 pwl(0 {vdd:.4g} {FORCE_OPEN:.6g} {vdd:.4g} {FORCE_OPEN + EDGE:.6g} 0)\n")
+    lines.append(f".model force_switch sw vt={vdd / 2:.4g} vh=0 ron=10 roff=1e12\n")
+    return lines
+
+
+def filter_plate():
+    """The inner node of C1 behind the kit capacitor's series resistance, which an initial condition
+    on vc1 alone leaves at 0 V."""
+    for line in (ROOT / "spice" / "lpf.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower().startswith("x") and "cap_cmim" in words and "vc1" in words[1:3]:
+            return f"xloop.xlpf.{words[0].lower()}.1"
+    raise RuntimeError("no cap_cmim on vc1 in the filter's netlist")
+
+
+def loop_run(environment, vdd, band, trim, v_lock, library, edges):
+    folder = environment[2]
+    stop = edges[-1] + PERIOD / 2 + 1e-9
+    data = Path(folder) / "cycles_loop.txt"
+    high = {"div_clr"} | {f"b{bit}" for bit in range(4) if (band >> bit) & 1} \
+        | {f"t{bit}" for bit in range(5) if (trim >> bit) & 1}
+    lines = loop_body(environment, vdd, band, v_lock, edges, f"cycles: whole loop, band {band}, started in lock")
+    lines += logic_lines(library, vdd, high)
+    vectors = (["v(ref)", "v(p0)", "v(vctrl)", "v(xloop.vc1)", "i(vdd)", "v(xloop.up)", "v(xloop.dn)",
+                "v(pfd_en)", "v(div_run)", "v(hold)", "v(kick)", "v(b0)", "v(t0)"]
+               + divider_nodes("xloop.xdivider"))
+    lines += control(data, vectors, stop, initial=True)
+    # A stop and resume in the deck would give progress, but a "stop when time >" condition fires again
+    # at every later point, so the run would end at the first mark.
+    report(folder, f"loop started: {stop * 1e9:.0f} ns of the whole loop, about 10 to 20 s of CPU a ns")
+    _, cpu, wall = run_deck("cycles_loop", lines, folder)
+    return spice_io.read_wrdata(data), cpu, wall
+
+
+# MAIN
+
+def main():
+    environment = ngspice.signoff_environment()
+    folder = environment[2]
+    vdd = ngspice.corner_parameter("vdd")
+    (Path(folder) / "progress.txt").write_text("")
+    if not 10 <= AFTER <= 20:
+        raise RuntimeError(f"EISROT_CYCLES {AFTER} outside 10 to 20")
+
+    codes, band_frequencies, cpu_bands, wall_bands = band_sweep(environment, vdd)
+    band = lock_band(codes, band_frequencies)
+    f_mid = float(band_frequencies[list(codes).index(band)])
+    v_start = min(max(vdd / 2 + (TARGET - f_mid) / DESIGN_GAIN, 0.3), vdd - 0.3)
+    report(folder, f"band {band}, {f_mid / 1e9:.4f} GHz at mid-supply")
+
+    release = release_run(environment, vdd, band, v_start)
+    v_lock, kvco = lock_voltage(release["points"], vdd)
+    trim, difference = logic_trim(release["points"], vdd)
+    report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}")
+
+    pump = pump_run(environment, vdd, trim, v_lock)
+    report(folder, f"pump up {pump['up'] * 1e3:.3f} mA, down {pump['down'] * 1e3:.3f} mA")
+
+    library = build_logic(folder, band, trim)
+    report(folder, "logic compiled")
+
+    # The first fb edge comes where the release run put it, moved by the ring's frequency change
+    # from the start voltage to the lock voltage over the cycles before it.
+    cycles_before = (release["trigger"] - KICK) * release["f_start"]
+    first_fb = release["first_fb"] + cycles_before * (1 / TARGET - 1 / release["f_start"])
+    edges = reference_edges(first_fb)
+    wave, cpu_loop, wall_loop = loop_run(environment, vdd, band, trim, v_lock, library, edges)
+    report(folder, "loop done")
+
+    cpu_total = cpu_bands + release["cpu"] + pump["cpu"] + cpu_loop
+    return analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump, release,
+                   cpu_loop, cpu_total)
+
+
+def analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump, release, cpu_loop, cpu_total):
+    # PHASE ERRORS
+    t = wave["time"]
+    half = vdd / 2
+    ref_edges, errors = measure.loop_phase_errors(t, wave["v(ref)"], wave["v(fb)"], half, PERIOD,
+                                                  after=edges[1] - PERIOD / 2)
+    compared = LOCKED + AFTER + 1
+    if errors.size < compared:
+        raise RuntimeError(f"{errors.size} compared reference edges, need {compared}")
+    errors, ref_edges = errors[:compared], ref_edges[:compared]
+    after_step = errors[LOCKED:]
+
+    # OSCILLATOR COUNT AND POWER
+    p0_rising = measure.crossings(t, wave["v(p0)"], half, "rise")
+    osc_cycles = step.cycles_between(p0_rising, ref_edges[LOCKED], ref_edges[LOCKED + 10])
+    power = step.mean_power(t, wave["i(vdd)"], vdd, ref_edges[0], ref_edges[LOCKED])
+
+    # MODEL
+    latency = step.chain_latency(divider_chain(wave, "xloop.xdivider", half))
+    up_edges = measure.edge_delay(t, wave["v(ref)"], wave["v(xloop.up)"], half)
+    pfd_delay = float(np.median(up_edges))
+    icp = (pump["up"] + pump["down"]) / 2
+    loop = model.Loop(kvco_hz_per_v=kvco, icp_a=icp, r_ohm=pump["r"], c1_f=pump["c1"], c2_f=release["c2"],
+                      delay_s=model.loop_delay(pfd_delay, float(np.median(latency)), F_REF))
+    # the close leaves a small offset of its own: the model takes it as a step at the first edge
+    offset_step = -errors[0]
+    predicted = step.superposed(loop.step_errors, [(0, offset_step), (LOCKED, STEP)], compared)
+    step_error = step.step_error_pct(errors, predicted, STEP)
+    close_response = step.superposed(loop.step_errors, [(0, offset_step)], compared)[LOCKED:]
+    fits = []
+    for name, sequence in (("", after_step - close_response), ("model_", loop.step_errors(STEP, AFTER + 1))):
+        try:
+            crossover, damping = model.fit_second_order(sequence, STEP, F_REF)
+            fits.append(f"{name}crossover_mhz = {crossover / 1e6:.3f}\n{name}damping = {damping:.3f}")
+        except ValueError as error:
+            fits.append(f"# {name or 'transistor '}second-order fit: {error}")
+
+    np.savetxt(Path(folder) / "phase_error.txt",
+               np.column_stack([np.arange(compared) - LOCKED, errors * 1e12, predicted * 1e12]),
+               fmt=["%d", "%.2f", "%.2f"], header="edge from the step, transistors ps, model ps")
+
+    print("# whole loop in transistors (schematic), logic in d_cosim (Verilator), preloaded one cycle "
+          "before the close")
+    print(f"# model sampling reading: {model.SAMPLING_READING}")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {v_lock:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"trim_code = {trim}")
+    print(f"gain_count_difference = {difference}")
+    print(f"icp_up_ma = {pump['up'] * 1e3:.4f}")
+    print(f"icp_down_ma = {pump['down'] * 1e3:.4f}")
+    print(f"filter_r_ohm = {pump['r']:.1f}")
+    print(f"filter_c1_pf = {pump['c1'] * 1e12:.2f}")
+    print(f"vctrl_cap_pf = {release['c2'] * 1e12:.3f}")
+    print(f"pfd_delay_ps = {pfd_delay * 1e12:.1f}")
+    print(f"divider_latency_ps = {np.median(latency) * 1e12:.1f}")
+    print(f"release_margin_ps = {release['release_margin'] * 1e12:.1f}")
+    print(f"close_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"start_lag_ps = {after_step[0] * 1e12:.1f}")
+    print(f"osc_cycles = {osc_cycles}")
+    # analog blocks alone: the power row counts the spine too, which is not built
+    print(f"analog_power_mw = {power * 1e3:.2f}")
+    print(f"compared_cycles = {compared - 1}")
+    print(f"step_error_pct = {step_error:.2f}")
+    print("# fitted to the errors from the step on, less the model's response to the close offset")
+    for fit in fits:
+        print(fit)
+    print(f"model_open_loop_crossover_mhz = {loop.crossover_hz() / 1e6:.3f}")
+    print(f"model_phase_margin_deg = {loop.phase_margin_deg():.2f}")
+    print(f"loop_cpu_s = {cpu_loop:.0f}")
+    print(f"cpu_s = {cpu_total:.0f}", flush=True)
+    # last, since it fails when the step did not leave fb lagging
+    print(f"error_drop_ps = {step.error_drop(after_step, 10) * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
