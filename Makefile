@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/eisrot.toml
-SIM := signoff sim $(CONFIG)
+# A bench run by hand may run two decks at once; the sign-off gives each bench one core.
+SIM := EISROT_DECKS=2 signoff sim $(CONFIG)
 
 .PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump model settle kick detect cycles logic \
 	settle-full clean

@@ -30,7 +30,7 @@ CLOSE_EDGE = 3                                    # the loop closes on this refe
 CHECK_CYCLES = 5
 LAST = 20
 SETTLED = 40e-12
-MOST_CYCLES = 50
+MOST_CYCLES = 40
 VECTORS = "v(ref) v(fb) v(vctrl) v(p0) v(win) i(vdd)"
 
 

@@ -1,5 +1,3 @@
-"""Logic bench: eisrot_ctrl on Icarus around the plant, one simulation a case."""
-
 import os
 import pathlib
 import sys

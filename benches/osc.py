@@ -1,4 +1,3 @@
-"""Oscillator bench: the ring in transistors, every band at both window ends, gain in the lock band."""
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

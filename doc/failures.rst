@@ -186,3 +186,34 @@ Settling on the fitted ring
   bench keeps 50 ps.
 - **vctrl left the control window after the 700 ps start** (0.267 V at tt). The fit spans 0.25 V to
   vdd - 0.25 V and the bench fails if ``vctrl`` leaves the fitted span.
+
+Model bench
+-----------
+
+- **The ring stopped on "timestep too small" at low vctrl.** A ramp from 0.06 V stalled at 0.5 ps.
+  Ramps start no lower than 0.14 V.
+- **Seeded random states stalled within 50 ps on the RF varactors** with the ring held from t = 0.
+  The sense decks use gear, and each random seed is the state before the hold, which starts at
+  0.5 ns. Seed 3 still stalled at 58 ps and was replaced by seed 8, which the bench says.
+- **C2 read from too few cycles at ss.** 0.1 V of ramp at 40 mV/ns holds 9 cycles there; the check
+  asks for 8 edges.
+
+Whole loop started in lock
+--------------------------
+
+- **No operating point with the XSPICE bridges in the deck.** Gmin and source stepping failed, also
+  from node sets of a bridge-free operating point. The run starts from a 1 ns supply ramp with
+  ``uic``.
+- **C1 started at 0 V under an initial condition on vc1.** The kit's ``cap_cmim`` has a 55 mohm series
+  resistor, so the plate is an inner node; the bench sets it too.
+- **The pump dumped charge onto vctrl while it powered up** (0.9 V). A bench force holds vctrl at the
+  lock voltage and opens 1 ns before the close.
+- **trtol fell to 1 with XSPICE devices in the deck**, about three times the CPU and other steps than
+  the ring decks. ``.option xtrtol=30`` restores it.
+- **d_cosim outputs 0 at the operating point** and switches one logic delay (200 ps) in. Start pulses
+  OR'd into the lines that the preloaded state holds high cover it.
+- **The error drifts after the step at ss and ff (not fixed).** Over ten cycles the lag grows
+  (error drop -34 ps at ss, -72.6 ps at ff), and ``vctrl`` steps down at each PFD event. The bench's
+  lock voltage at tt, 0.580 V, lies 50 mV above the 0.52 to 0.53 V that the oscillator and model
+  benches find for band 7, so the run may start off its lock point; the up and dn pulses (130 to
+  300 ps, peaking 0.93 to 1.0 V) are runts that never reach the rail. Both are open.

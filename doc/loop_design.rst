@@ -252,7 +252,9 @@ Not run
 -------
 
 - The loop with the logic's own trim: the code here is the bench's rounding of the counted step, not
-  the 128-cycle count. The model bench owns ``bw_mhz`` and ``pm_deg``.
+  the 128-cycle count. The logic holds (16 + code) times its 128-cycle count difference at 2112
+  (32 units at 66 counts, 64.5 MHz), the same design value in whole counts. The model bench owns
+  ``bw_mhz`` and ``pm_deg`` after the logic's trim.
 - Mismatch samples, supply ripple, the crossings of the specification's ranges, and the closed loop
   in transistors on this sizing.
 - Layout: every run is schematic; an extracted ring changes both C2 and Kvco.

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 # A singular matrix during the operating point is a warning that gmin stepping recovers from.
@@ -8,6 +9,11 @@ FAILURE = re.compile(r"^(?:error|.*\berror:|.*timestep too small|.*no such vecto
                      re.IGNORECASE | re.MULTILINE)
 # status lists saves and breakpoints under one numbering, e.g. "2    stop when time > 2e-08".
 BREAKPOINT = re.compile(r"^\s*(\d+)\s+stop\b", re.MULTILINE)
+
+
+# Batch runs at once in one bench. The sign-off gives each bench one core, so a bench that ran two
+# decks side by side would slow the long benches beside it; a run by hand may raise it.
+DECKS = threading.BoundedSemaphore(int(os.environ.get("EISROT_DECKS", "1")))
 
 
 def signoff_environment():
@@ -30,7 +36,7 @@ def run(deck, folder):
     """Run one deck in batch mode; any error in its log is a failed run."""
     deck = Path(deck)
     log = Path(folder) / (deck.stem + ".log")
-    with open(log, "w") as stream:
+    with DECKS, open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")

@@ -1,5 +1,3 @@
-"""Plant of the control logic: ring, divider, PFD, pump and filter, one reference cycle at a time."""
-
 import bisect
 import json
 import math
