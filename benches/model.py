@@ -390,6 +390,9 @@ def filter_figures(bench):
     return found["r_ohm"], found["c1_f"], np.real(table["frequency"]), np.real(table["onoise_spectrum"]) ** 2
 
 
+FIRST_FB_COUNT = 32 - 5  # the divider's clear presets its count to 5
+
+
 def divider_run(bench, period):
     """(first counted input edges after the release, fb edges, release time) at one input period."""
     high = period / 2 - 100e-12
@@ -413,21 +416,14 @@ def divider_run(bench, period):
 def divider_figures(bench):
     """(latency from the counted input edge to fb, release to the first fb edge).
 
-    The clear presets the count, so the edge that makes the first fb edge is found from two input
-    periods: the time to that edge grows by one period step for each count before it.
+    The clear presets the count to 5, so the first fb edge follows the 27th counted input edge. The
+    counted edges are read at the gate's output, so a late run sampler only moves the first of them.
     """
-    periods = (1 / TARGET, 1 / (0.95 * TARGET))
-    runs = [divider_run(bench, period) for period in periods]
-    first = [fb[0] - release for _, fb, release in runs]
-    start = [causes[0] - release for causes, _, release in runs]
-    counts = int(round((first[1] - first[0] - (start[1] - start[0])) / (periods[1] - periods[0])))
-    causes, fb, release = runs[0]
-    if not 0 <= counts < causes.size:
-        raise RuntimeError(f"divider: the first fb edge follows count {counts + 1}, outside the run")
-    latency = fb[0] - causes[counts]
+    causes, fb, release = divider_run(bench, 1 / TARGET)
+    latency = fb[0] - causes[FIRST_FB_COUNT - 1]
     if not 0 < latency < 4e-9:
-        raise RuntimeError(f"divider: latency {latency * 1e9:.3f} ns from count {counts + 1}")
-    return latency, first[0]
+        raise RuntimeError(f"divider: latency {latency * 1e9:.3f} ns from count {FIRST_FB_COUNT}")
+    return latency, fb[0] - release
 
 
 # SEEDED STATES
