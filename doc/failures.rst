@@ -195,6 +195,13 @@ Model bench
 - **Seeded random states stalled within 50 ps on the RF varactors** with the ring held from t = 0.
   The sense decks use gear, and each random seed is the state before the hold, which starts at
   0.5 ns. Seed 3 still stalled at 58 ps and was replaced by seed 8, which the bench says.
+- **The divider's latency read -3.8 ns at ss.** It was found from two input periods, assuming both
+  runs released on the same counted edge; at ss the run sampler took one cycle less at the slower
+  input, and the estimate put the first fb edge after count 47. The bench now takes the 27th counted
+  edge of one run, which the clear's preset of 5 fixes.
+- **The model bench stops at ss and ff (not fixed).** At ss the seeded start random_1 stops ngspice
+  ("timestep too small" at 48 ps in a varactor bias node); at ff the first ring ramp stops at 0.4 ps
+  on the ``vctrl`` source, and the seeded start random_6 stalls too. Its rows are met at tt only.
 - **C2 read from too few cycles at ss.** 0.1 V of ramp at 40 mV/ns holds 9 cycles there; the check
   asks for 8 edges.
 

@@ -19,56 +19,84 @@ intended sense.
 
 ## Results
 
-Figures from the schematic (first-cut transistors, estimated wire loads, no layout), from one run of
-`signoff run signoff/eisrot.toml` (the `make test` of `.ci/run`) unless the run is named. Each names
-its bench and corner.
+Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
+`.ci/run` on a clean clone of commit 1454afe, unless the run is named. That run's model bench failed
+at ss on its divider measurement, and its tt and ff runs were killed by a stray `pkill` during the run, so
+the `model` figures come from `signoff sim signoff/eisrot.toml model` runs alone at each corner on
+the next commit, which mends the divider measurement. Model figures are the phase-domain model fed by
+block simulations at that corner in the same bench run. Jitter is an estimate from device noise and
+simulated sensitivity, with the reference taken as noiseless.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Bench, netlist |
 |---|---|---|---|---|---|
-| `lock_typical_start` | at least 500 ps | 750 ps (fb lagging) | | | `lock` |
-| `lock_typical` | at most 50 ps | 38.4 ps over cycles 14 to 33, settled after 34 cycles with vctrl at 0.511 V | | | `lock` |
-| `tuning_low` | at most 3.9 GHz | 3.646 | 3.561 | 3.730 | `osc` |
-| `tuning_high` | at least 4.1 GHz | 4.440 | 4.377 | 4.488 | `osc` |
-| `band_overlap` | at least 1 MHz | 68.4 | 45.3 | 80.2 | `osc` |
-| `ref_spur` | at most -40 dBc | -81.2 | -84.6 | -82.0 | `pump` |
-| `static_phase_error` (stretch) | at most 20 ps | 6.3 | 11.3 | 2.0 | `pump` |
-| `divider_speed` (project) | at least 4.6 GHz | 6.6 | 5.2 | above 8 | `divider` |
-| `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd` |
-| `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet` |
+| `tuning_low` | at most 3.9 GHz | 3.644 | 3.557 | 3.727 | `osc`, schematic |
+| `tuning_high` | at least 4.1 GHz | 4.436 | 4.374 | 4.483 | `osc`, schematic |
+| `band_overlap` | at least 1 MHz | 68.6 | 53.3 | 80.1 | `osc`, schematic |
+| `loop_bw` | 3.0 to 5.0 MHz | 3.76 | bench stops (pending) | bench stops (pending) | `model`, model on blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 61.3 | bench stops (pending) | bench stops (pending) | `model`, model |
+| `jitter` | at most 1.5 ps rms at ss | (0.53) | bench stops (pending) | | `model`, estimate |
+| `ref_spur` | at most -40 dBc | -93.4 | -80.7 | -89.3 | `pump`, schematic |
+| `static_phase_error` (stretch) | at most 20 ps | 5.1 | 11.1 | 3.3 | `pump`, schematic |
+| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
+| `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic |
+| `kick_time` | at most 10 ns | 1.51 | 6.83 | 0.86 | `kick`, schematic |
+| `sequencer` | 10 of 10 | 10 | bench stops (pending) | bench stops (pending) | `model`, logic on the model, starts from transistor runs |
+| `sequencer_retry` | at least 1 | 0 | bench stops (pending) | bench stops (pending) | `model` (pending) |
+| `cold_start` | at most 20 us | 7.18 | bench stops (pending) | bench stops (pending) | `model`, logic on the model |
+| `lock_typical_start` | at least 500 ps | 689.6 (fb leading) | | | `lock`, schematic |
+| `lock_typical` | at most 50 ps | 37.5 over cycles 20 to 39, vctrl 0.576 V | | | `lock`, schematic |
+| `lock_corners_start` | at least 500 ps | 713.5 | 644.5 | 681.8 | `settle`, schematic pump side, fitted ring |
+| `lock_corners_settle` | at most 50 ps | 30.5 | 39.5 | 37.2 | `settle`, as above |
+| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, schematic |
+| `lock_corners_sign` | at least 1 ps | 9.5 | -34.0 | -72.6 | `cycles`, schematic (pending) |
+| `model_agreement` | at most 20% | 60.6 | 115 | 145 | `cycles` (pending) |
+| `power` | at most 60 mW at tt, spine included | not built (spine) | | | `cycles` prints the analog blocks alone |
+| `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL |
+| `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
+| `divider_speed` (project) | at least 4.6 GHz | 6.4 | 5.0 | above 8 | `divider`, schematic |
+| `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd`, schematic |
+| `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
+| `phase_spacing`, `setup_slack`, `hold_slack`, `routing` | | not built | | | `spine`, `flow` |
 
-Other figures of the first cut, not rows:
+Other figures, not rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band holding 4.0 GHz nearest mid-window, and its vctrl | 7, 0.507 V | 6, 0.631 V | 9, 0.600 V | `osc` |
-| Kvco, secant over mid +-0.15 V in that band, MHz/V | 203 | 211 | 186 | `osc` |
-| Local gain against the secant over mid +-0.15 V (DR-2) | within 3.0% | 4.6% | 5.6% | `osc` |
-| Least fine range of a band, MHz | 102.6 | 91.2 | 112.0 | `osc` |
-| Ring power with its tap buffers, mW | 23.5 | 18.5 | 28.6 | `osc` |
-| vctrl's capacitance with the ring running (C2), pF | 5.89 | 5.80 | 6.30 | `pump` |
-| Loop as built at trim code 8: crossover, MHz | 3.84 | 3.31 | 4.51 | `pump` |
-| Loop as built at trim code 8: phase margin, degrees | 55.9 | 56.7 | 53.4 | `pump` |
-| Closed loop: -3 dB bandwidth, MHz, and peaking, dB | 6.84, 1.56 | 5.78, 1.70 | 8.25, 1.49 | `pump` |
+| Band holding 4.0 GHz nearest mid-window, and its vctrl | 7, 0.523 V | 6, 0.644 V | 9, 0.619 V | `osc` |
+| Kvco, secant over mid +-0.15 V in that band, MHz/V | 202 | 211 | 185 | `osc` |
+| Local gain against the secant over mid +-0.15 V (DR-2) | within 5.2% | 2.3% | 7.7% | `osc` |
+| Least fine range of a band, MHz | 102.6 | 91.0 | 111.9 | `osc` |
+| Ring power with its tap buffers, mW | 23.8 | 18.9 | 28.8 | `osc` |
+| Filter R, kohm, and C1, pF | 1.501, 200.0 | 1.674, 220.1 | 1.347, 180.0 | `pump` |
+| vctrl's capacitance with the ring running (C2) at mid-supply, pF | 5.98 | 5.87 | 6.39 | `pump` |
+| Trim code, and Icp there, mA | 16, 2.60 | 17, 2.20 | 16, 3.18 | `pump` |
+| Loop after trim over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): crossover, MHz | 3.18 to 4.63 | 3.09 to 4.51 | 3.43 to 4.99 | `pump` |
+| The same: least phase margin, degrees | 58.8 | 58.3 | 57.3 | `pump` |
+| Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 to -118 | +218 to +436 | -546 to -327 | `divider` |
+| Kicked ring to steady rotation, worst of three seeded states, ns | 1.51 | 6.83 | 0.86 | `kick` |
+| Settling on the fitted ring: cycles until the last 20 lie within 40 ps | 35 | 125 | 60 | `settle` |
+| Cold start to lock on each corner's plant table, us (model) | 7.18 | 7.18 | 7.18 | `logic` |
+| Model at tt after the logic's trim (code 16): crossover, MHz, and margin, degrees, at the lock span's low and high ends | 3.76, 62.1; 4.02, 61.3 | | | `model` |
+| Model at tt, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.06, 64.0; 4.41, 57.9 | | | `model` |
+| Model at tt: closed-loop peaking, dB | 1.01 | | | `model` |
+| Analog blocks in lock, spine not included, mW | 25.2 | 20.3 | 30.6 | `cycles` |
+| Crossover and damping fitted to the transistor errors after the step; the model's | 12.7 MHz, 20 (fit at its bound); 3.20 MHz, 0.32 | 0.79 MHz, 20 (bound); 3.10 MHz, 0.30 | 0.013 MHz, 0.05 (bounds); 3.37 MHz, 0.35 | `cycles` |
+| Jitter 10 kHz to 40 MHz by source at tt, ps rms (estimate): pump, bias, filter resistor, ring | 0.48, 0.22, 0.03, 0.02 | | | `model` |
 
-Runs named apart:
+`doc/tuning.png` (osc, tt) and `doc/lock.png` (lock, tt) are drawn by `doc/plots.py` from those two
+runs' folders.
 
-| Figure | Value | Run |
-|---|---|---|
-| Ring at ss from -40 to 125 C: band 6 holds 4.0 GHz at vctrl | 0.587 V at -40 C, 0.642 V at 125 C (about 12 MHz of drift) | `signoff sim` of the osc bench at ss with `--at temp=-40,125`, on the tap buffer then on trial (1.5 um input) |
-| Loop closed on the behavioural oscillator and divider, pump side in transistors: start error, residual over the last 20 cycles | 647 ps, 5.3 ps at tt; 7.3 ps at ss and 3.9 ps at ff on the pump before its power-down devices | `signoff sim signoff/eisrot.toml behavioural` (no row uses it, so `signoff run` does not run it) |
-| Full settling from the upper force level (0.625 of the supply, about 50 MHz fast), tt | started at 500 ps of lag, overshot to 558 ps of lead at cycle 13, came within 50 ps at cycle 50 and was at 40.7 ps after 55 cycles, falling about 6% a cycle; the run was still going, short of its 20 cycles within 40 ps, when this session ended | `make settle-full` (stopped unfinished) |
+The sign-off run took 89 minutes (5313 s) of `.ci/run` on 8 cores, the faults included (462 s),
+with up to three model runs beside it for its last 50 minutes. The spec check alone took 81 minutes.
+The lock bench is the long pole: 63 CPU minutes for 39 reference cycles of the whole loop, about 11 s
+of CPU a simulated ns at 204 time points a ns, in 93 MB. The benches add up to about 7 CPU hours,
+more than the 6 planned, mostly in `cycles`, `model` and `lock` (listed as `bench_cpu` in
+`signoff/pending`).
 
-`doc/tuning.png` (osc, tt) and `doc/lock.png` (lock, tt) are generated by `doc/plots.py` from the
-folders of those two runs in the sign-off run above.
-
-The whole `.ci/run` took 61 minutes on 8 cores, with two other whole-loop runs sharing the machine.
-The lock bench is the long pole: each simulated ns of the whole loop costs 10 to 14 s of CPU (about
-650 PSP transistors at 7 ms a Newton iteration, 3.5 iterations a time point, 330 time points a ns).
-
-The phase margin at ff misses the specification's 55 degrees in this first sizing: vctrl carries
-5.8 to 6.3 pF against the plan's 3.0 to 4.2 pF, and the divider adds 0.7 to 1.3 ns of loop delay.
-`doc/loop_design.rst` has the sizing and the model bench will own the row. Every row still open is
-in `signoff/pending`.
+Every row still open is in `signoff/pending`, with its best figure. The model bench stops at ss and ff
+on ngspice time-step failures, so its rows are met at tt only. The `cycles` bench counts 320
+oscillator cycles at every corner, but its error drifts after the step at ss and ff and does not yet
+agree with the model.
 
 ## Set-up and use
 
@@ -81,63 +109,115 @@ make lock
 make test
 ```
 
-The project needs these tools, which it does not install: ngspice 45, the IHP SG13G2 kit under
-`$PDK_ROOT`, GNU make, Python 3 with pip, and `signoff`, the sign-off command. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-`signoff/pending`. The Python packages (NumPy, SciPy, Matplotlib, pytest) come from `requirements.txt`.
-`.ci/run` installs them and runs `make test`.
+The project needs these tools, which it does not install: ngspice 45, Icarus Verilog 13, Verilator 5,
+the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pip, and `signoff`, the sign-off command.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on `signoff/pending`. The Python packages (NumPy, SciPy, Matplotlib, pytest, cocotb)
+come from `requirements.txt`. `.ci/run` checks the tools, installs the packages, runs `make test` and
+prints its time. A bench alone runs with `make BENCH` (at tt); `make settle-full` is the recorded full
+settling run from the low force level.
 
 ## Blocks
 
 One block is one subcircuit in one file under `spice/`, sized for function against the plan's budgets
-(first cut, not yet drawn). Every device carries the reason for its size beside it, every internal net
+(schematic, not yet drawn). Every device carries the reason for its size beside it, every internal net
 an estimated wire load of 0.2 fF per um, and every transistor its junction areas and perimeters, which
 the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.38 um).
 
 | Block | Ports | Design |
 |---|---|---|
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
-| `tap_buf` | in out vdd vss | two inverters, small input on the tap |
+| `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | RC one-shot (0.5 ns, 2 ns with long), two NMOS pull-downs, the second one buffer delay later |
 | `dirdet` | ph_a ph_b en cw vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en |
-| `pfd` | ref fb en up upb dn dnb win vdd vss | two kit flip-flops (sg13g2_sdfbbp_1) with delayed reset; win is held one full cycle by two flip-flops that sample up and dn 0.5 ns after they rise |
-| `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA, unity-gain replica buffer on the dump node, up/down matching loop, force ladder onto vctrl and vc1 |
-| `lpf` | vctrl vc1 vss | R 2.0 kohm in rppd, C1 100 pF in cap_cmim; vctrl's own capacitance is C2 |
+| `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
+| `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
+| `lpf` | vctrl vc1 vss | R 1.5 kohm as three 500 ohm rppd units, C1 200 pF as 32 cap_cmim plates; vctrl's own capacitance is C2 |
 | `div_in` | in run out vdd vss | NAND gate with run retimed on the input's falling edge |
 | `div2` | clk clr q qb vdd vss | TSPC divide-by-2 with clear |
-| `bias` | en iref vbn vbp vdd vss | constant-gm core with start-up; iref is 5/18 of the supply across 4 kohm of the filter's rppd unit |
+| `bias` | en iref vbn vbp vdd vss | constant-gm core with start-up; iref is 5/18 of the supply across eight of the filter's 500 ohm rppd units |
 
 The parent netlists are `line` (32 RLGC sections with the Moebius crossover, R scaled by `metal_r`
 and C by `metal_c`), `ring` (line, 16 cells at every second section, a tap buffer on each conductor of
-the four taps, the kick at taps 0 and 1 and dummy kicks at the others), `divider` (div_in and five div2,
-out is the last stage's qb) and `loop` (every block). `osc_behavioural` and `div_behavioural` are the
-bench models of the settling runs; they are not IP blocks. `spine_buf` is not built yet.
+the four taps, the kick at taps 0 and 1 and dummy kicks at the others), `divider` (div_in and five div2;
+out is the last stage's qb, and stages 0 and 2 are read at qb, so a clear presets the count to 5 and
+out first rises on the 27th input edge after release, which offsets the chain's latency) and `loop` (every block). `osc_behavioural` and `div_behavioural` are the
+bench models of the settle bench; they are not IP blocks. `spine_buf` is not built yet.
+
+## Logic
+
+`eisrot_ctrl` (`rtl/`) is synthesisable SystemVerilog clocked by `ref_clk`, with an asynchronous
+active-low reset. Its ports are those of the loop's netlist. The force select is named `\force` (an
+escaped identifier), because `force` is a Verilog keyword. Cold start runs as follows.
+
+- Bias settles for 16 cycles. The ring is held for one cycle, released with a kick, and `cw` is read
+  over 4 cycles after 4 more. A wrong sense holds and kicks again with the long kick, up to three
+  times, then sets `sense_fail`.
+- Band search is binary over `band` with vctrl forced to mid-supply, then one count of the
+  neighbouring band picks the nearer. Each count clears the divider, runs it 32 reference cycles and
+  reads the fb counter and `q[4:0]` less the clear's preset of 5. A first count outside 3.3 to 4.8 GHz
+  holds and kicks again.
+- Gain is counted over 128 cycles at 0.375 and 0.625 of the supply. The trim holds (16 + code) times
+  the count difference at 2112 (32 units at 66 counts, 215 MHz/V at 1.2 V), clamped to 0 to 31. A
+  zero, negative or out-of-range difference, or a final band more than 11 counts (43 MHz) from the
+  target, sets `cal_fail`.
+- The divider is cleared, then `div_run`, `pfd_en` and the force release on one reference edge.
+- Lock is declared after 256 cycles with no `win` and no slip of the Gray counter, which runs on the
+  falling edge of `fb_clk`. A slip, or `win` in 4 of 16 cycles, sets `lol`, which stays set until it is
+  cleared or the calibration restarts.
+
+| Address | Register | Access | Bits |
+|---|---|---|---|
+| 0x0 | CONTROL | read/write | [0] band override enable, [1] trim override enable |
+| 0x1 | BAND_OVERRIDE | read/write | [3:0], reset 8 |
+| 0x2 | TRIM_OVERRIDE | read/write | [4:0], reset 16 |
+| 0x3 | COMMAND | write, reads 0 | [0] restart from hold and kick (clears all status), [1] clear `lol` |
+| 0x4 | STATUS | read | [0] lock, [1] lol, [2] cal_fail, [3] sense_fail, [4] loop closed |
+| 0x5 | SEQUENCE | read | [3:0] sequencer state, [6:4] kicks |
+| 0x6 | BAND | read | [3:0] band in use |
+| 0x7 | TRIM | read | [4:0] trim in use |
+| 0x8, 0x9 | BAND_COUNT | read | final band's 32-cycle count, 13 bits, low byte first |
+| 0xA, 0xB | GAIN | read | 128-cycle count difference, signed 14 bits, low byte first |
+
+Overrides act as soon as they are written, also while locked. With the band override set, the search
+and the final band check are skipped. After `cal_fail` or `sense_fail` the loop stays open until a
+restart.
 
 ## Benches
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
-the project's own rows. CPU times are from `signoff sim` runs on this machine, schematic, one corner.
+the project's own rows. CPU is one ngspice thread; figures are from the sign-off run named under
+Results unless marked otherwise.
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 6.4 min (two decks at once) |
-| `lock` | whole loop in transistors: band 7 preset, vctrl and vc1 forced to 0.375 of the supply, the ring started by hold and kick with no initial conditions, the loop closed with fb lagging; it pauses every 5 cycles and ends once the last 20 lie within 40 ps (90 cycles at most) | `start_error_ps` `residual_ps` | tt | 56 min (3343 s), 34 cycles |
-| `pump` | PFD, pump, filter and bias; the ring for C2 and Kvco; the reference spur; the loop as built | currents, mismatch, trim range, force settling, `static_error_ps`, `vctrl_cap_pf`, `kvco_mhz_per_v`, `spur_dbc`, `loop_fc_mhz`, `loop_pm_deg` | all | 7 to 8 min |
-| `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | 0.5 min |
-| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | 0.2 min |
-| `divider` | div_in and five div2 stages, input swept to failure | `div_fmax_ghz` | all | 1.5 min |
+| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 11 to 14 min |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 15 to 18 min |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring started by hold and kick, the divider cleared and released with `pfd_en` on one reference edge, the reference stepped 0.5 ns late; it pauses every 5 cycles and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 63 min (3807 s), 39 cycles, 93 MB |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (416 to 570 s) |
+| `cycles` | the lock band, lock voltage, Icp and filter measured in this run, then the whole loop in transistors started in lock with the logic in `d_cosim` (Verilator), a 100 ps reference step and ten cycles, and the model on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 22 to 37 min (1302 to 2194 s) |
+| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, Icp at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | about 35 min at tt (stops at ss and ff) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick | `correct_starts` `rotate_ns` | all | 5 to 8 min |
+| `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 min |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1.2 min, once |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | under 0.5 min |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | under 0.5 min |
+| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 7 to 8 min |
 
-`benches/loop_behavioural.py` closes the loop on the behavioural oscillator and divider around the
-PFD, pump and filter in transistors, the first step towards the whole loop. `benches/ring_start.sp`
-checks by hand that hold and kick start the ring in the intended sense.
+The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
+figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
+`signoff/pending`. `benches/ring_start.sp` checks by hand that hold and kick start the ring in the
+intended sense.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file, and the parent netlists `line`, `ring`, `divider`, `loop`, with the behavioural oscillator and divider of the settling runs |
+| `spice/` | one block a file, and the parent netlists `line`, `ring`, `divider`, `loop`, with the behavioural oscillator and divider of the settle bench |
+| `rtl/` | the control logic `eisrot_ctrl` and its submodules, and the `d_cosim` wrapper `eisrot_cosim` |
+| `tb/` | the logic's cocotb bench and its runner |
 | `benches/` | bench scripts and decks |
-| `eisrot/` | Python package: measurements, loop arithmetic, spur arithmetic, ngspice runner |
+| `eisrot/` | Python package: measurements, loop arithmetic, the phase-domain model and noise, the logic's plant, fits, ngspice runner |
 | `signoff/` | configuration, the locked limits, `pending` |
 | `doc/` | design review, failures, loop design, plots |
-| `tests/` | unit tests, with `cases/` for inputs written here |
+| `tests/` | unit tests, with `cases/` for inputs written here and `faults/` for the planted bugs |
