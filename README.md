@@ -20,7 +20,7 @@ intended sense.
 ## Results
 
 Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
-`.ci/run` on a clean clone of commit 1454afe, unless the run is named. That run's model bench failed
+`.ci/run` on a clean clone of commit 884be5a ("One deck at a time in a bench under the sign-off"), unless the run is named. That run's model bench failed
 at ss on its divider measurement, and its tt and ff runs were killed by a stray `pkill` during the run, so
 the `model` figures come from `signoff sim signoff/eisrot.toml model` runs alone at each corner on
 the next commit, which mends the divider measurement. Model figures are the phase-domain model fed by
