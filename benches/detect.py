@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from eisrot import ngspice, spice_io, startup  # noqa: E402
-from kick import STEP, TRTOL, cell_includes, driven  # noqa: E402
+from kick import cell_includes, driven, transient  # noqa: E402
 
 # TIMING (ns)
 RELEASE = 0.5         # the ring starts quiet from its operating point, so a short hold serves
@@ -62,19 +62,7 @@ cload5 p5 0 10f  ; spine buffer input
 cload6 p6 0 10f  ; spine buffer input
 cload7 p7 0 10f  ; spine buffer input
 ccw cw 0 5f      ; logic input
-.option method=trap klu trtol={TRTOL}
-.save {vectors}
-.tran {STEP * 1e12:g}p {stop:.6g}n 0 {STEP * 1e12:g}p
-.control
-set num_threads=1
-run
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {vectors}
-.endc
-.end
-"""
+{transient(vectors, data, stop)}"""
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path, data, release, stop

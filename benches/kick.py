@@ -40,6 +40,25 @@ def cell_includes(netlist, cells=CELLS):
                      if f".subckt {cell} " not in text)
 
 
+def transient(vectors, data, stop, initial=False):
+    """Fixed-step transient (stop in ns) that writes the vectors to data."""
+    start = " uic" if initial else ""
+    return f"""\
+.option method=trap klu trtol={TRTOL}
+.save {vectors}
+.tran {STEP * 1e12:g}p {stop:.6g}n 0 {STEP * 1e12:g}p{start}
+.control
+set num_threads=1
+run
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
@@ -149,19 +168,7 @@ cload5 p5 0 10f  ; spine buffer input
 cload6 p6 0 10f  ; spine buffer input
 cload7 p7 0 10f  ; spine buffer input
 {initial}
-.option method=trap klu trtol={TRTOL}
-.save {vectors}
-.tran {STEP * 1e12:g}p {stop:.6g}n 0 {STEP * 1e12:g}p uic
-.control
-set num_threads=1
-run
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {vectors}
-.endc
-.end
-"""
+{transient(vectors, data, stop, initial=True)}"""
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path, data, release, stop
