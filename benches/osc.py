@@ -167,21 +167,13 @@ def power_near(waves, vctrl, vdd):
 
 def sense_check(name, t, p0, p1, vdd, start, stop):
     """Phase of p1 after p0 in degrees; the intended sense is 45."""
-    edges0 = measure.crossings(t, p0, vdd / 2)
-    edges1 = measure.crossings(t, p1, vdd / 2)
-    edges0 = edges0[(edges0 >= start) & (edges0 <= stop)]
-    lags = []
-    for a, b in zip(edges0[:-1], edges0[1:]):
-        after = edges1[(edges1 > a) & (edges1 <= b)]
-        if after.size:
-            lags.append((after[0] - a) / (b - a) * 360)
-    if not lags:
-        raise RuntimeError(f"{name}: no p1 edge between p0 edges")
-    lag = float(np.mean(lags))
+    try:
+        lag = measure.tap_lag_deg(t, p0, p1, vdd / 2, start, stop)
+    except ValueError:
+        raise RuntimeError(f"{name}: no p1 edge between p0 edges") from None
     if not 30 < lag < 60:
         raise RuntimeError(f"{name}: p1 follows p0 by {lag:.0f} degrees, not about 45 (sense or mode wrong)")
     return lag
-
 
 def main():
     env = ngspice.signoff_environment()

@@ -100,20 +100,14 @@ def ring_wave(folder, path, data):
 
 
 def sense_check(name, wave, vdd, start, stop):
-    """p1 follows p0 by about 45 degrees in the intended sense and mode."""
-    t = wave["time"]
-    edges0 = measure.crossings(t, wave["v(p0)"], vdd / 2)
-    edges1 = measure.crossings(t, wave["v(p1)"], vdd / 2)
-    edges0 = edges0[(edges0 >= start) & (edges0 <= stop)]
-    lags = []
-    for a, b in zip(edges0[:-1], edges0[1:]):
-        after = edges1[(edges1 > a) & (edges1 <= b)]
-        if after.size:
-            lags.append((after[0] - a) / (b - a) * 360)
-    if not lags or not 30 < np.mean(lags) < 60:
-        found = f"{np.mean(lags):.0f} degrees" if lags else "no p1 edge"
+    """p1 must follow p0 by about 45 degrees: the intended sense and mode."""
+    try:
+        lag = measure.tap_lag_deg(wave["time"], wave["v(p0)"], wave["v(p1)"], vdd / 2, start, stop)
+    except ValueError:
+        lag = None
+    if lag is None or not 30 < lag < 60:
+        found = f"{lag:.0f} degrees" if lag is not None else "no p1 edge"
         raise RuntimeError(f"{name}: p1 follows p0 by {found}, not about 45 (sense or mode wrong)")
-
 
 def band_frequencies(folder, vdd, codes, number):
     """Frequency of each code at mid-supply, one segment each after the start, as the osc bench."""

@@ -93,6 +93,22 @@ def loop_phase_errors(t, ref, fb, level, period, after=0.0):
     return ref_edges, errors
 
 
+def tap_lag_deg(t, first, second, level, start, stop):
+    """Mean phase (degrees) by which second's rising edges follow first's, over first's cycles in
+    start to stop; 45 for adjacent taps of the ring turning in the intended sense."""
+    edges = crossings(t, first, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    following = crossings(t, second, level, "rise")
+    lags = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        after = following[(following > a) & (following <= b)]
+        if after.size:
+            lags.append((after[0] - a) / (b - a) * 360)
+    if not lags:
+        raise ValueError("no edge of the second tap between edges of the first")
+    return float(np.mean(lags))
+
+
 def edge_delay(t, v_from, v_to, level, edge_from="rise", edge_to="rise"):
     """Delay from each v_from edge to the first v_to edge before the next v_from edge."""
     starts = crossings(t, v_from, level, edge_from)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from eisrot.measure import (band_overlap, crossings, edge_delay, fine_range, frequency,
-                            gain_spread, local_gain, loop_phase_errors, phase_errors,
+                            gain_spread, local_gain, loop_phase_errors, phase_errors, tap_lag_deg,
                             residual)
 
 F_OSC = 4.0e9
@@ -311,3 +311,26 @@ def test_loop_phase_errors_missing_fb():
         loop_phase_errors(t, ref, slow, 0.6, T_REF)
     with pytest.raises(ValueError, match="no rising ref or fb edge"):
         loop_phase_errors(t, ref, np.zeros_like(ref), 0.6, T_REF)
+
+
+# TAP LAG
+
+@pytest.mark.parametrize("lag_deg", [45.0, 90.0, 315.0])
+def test_tap_lag_of_known_phases(lag_deg):
+    t, first = square(F_OSC, cycles=12, step=0.5e-12)
+    _, second = square(F_OSC, cycles=12, delay=lag_deg / 360 * T_OSC, step=0.5e-12)
+    assert tap_lag_deg(t, first, second, 0.6, 0.0, t[-1]) == pytest.approx(lag_deg, abs=0.5)
+
+
+def test_tap_lag_swapped_taps_read_the_other_way():
+    t, first = square(F_OSC, cycles=12, step=0.5e-12)
+    _, second = square(F_OSC, cycles=12, delay=T_OSC / 8, step=0.5e-12)
+    assert tap_lag_deg(t, second, first, 0.6, 0.0, t[-1]) == pytest.approx(315.0, abs=0.5)
+
+
+def test_tap_lag_window_and_missing_tap():
+    t, first = square(F_OSC, cycles=12, step=0.5e-12)
+    with pytest.raises(ValueError, match="no edge of the second tap"):
+        tap_lag_deg(t, first, np.zeros_like(first), 0.6, 0.0, t[-1])
+    with pytest.raises(ValueError, match="no edge of the second tap"):
+        tap_lag_deg(t, first, first, 0.6, t[-1] + 1e-9, t[-1] + 2e-9)
