@@ -31,16 +31,16 @@ PLAN_CODE = 16            # trim code of the unit measurement
 GAIN_SPREAD = (0.8, 1.2)  # R3-1, with C2 15% high at the upper end
 C2_SPREAD = 1.15
 
-# BANDS (ns), as the band deck
-START = 3.0
-SEGMENT = 1.5
+# BANDS (ns)
+START = 2.5               # the kicked ring runs steadily 2 ns after its kick at 0.5 ns, also in the ramps
+SEGMENT = 1.5             # a shorter settled part holds too few edges at the slowest band
 SETTLE = 0.5
 
 # RAMPS
-RAMP_RATE = 0.04          # V/ns, up and down; their mean cancels the varactor bias lag
-RAMP_LEAD = 6.0           # ns below the window: the varactor bias settles with about 4 ns
+RAMP_RATE = 0.048         # V/ns, up and down; their mean cancels the varactor bias lag
+RAMP_LEAD = 2.0           # ns of ramp before the window; the rest of the bias lag cancels in the mean
 RAMP_TAIL = 1.0
-RAMP_FLOOR = 0.14
+RAMP_FLOOR = 0.2          # at ff the varactors stall the time step at 0.14 V
 GAIN_HALF = 0.03          # local gain from a line over +-30 mV
 C2_HALF = 0.05            # C2 over the lock point +-50 mV
 
@@ -48,8 +48,8 @@ C2_HALF = 0.05            # C2 over the lock point +-50 mV
 KICKS = 20
 KICK_CHARGE = 20e-15      # 2 mA for 10 ps: some 0.1 ps of shift, small beside the 62 ps detector margin
 KICK_WIDTH = 10e-12
-KICK_FIRST = 4.0          # ns, after the start-up
-KICK_PERIODS = 4          # whole periods between kicks, plus 1/KICKS of a period to walk the phase
+KICK_FIRST = 3.0          # ns, after the start-up; both runs share its transient
+KICK_PERIODS = 2          # whole periods between kicks, plus 1/KICKS of a period to walk the phase
 BIAS_POINTS = 16
 WHITE_HZ = 1e9            # flicker has died out; the short-circuit current is still white
 CELL_NODES = 32           # 16 cells, a and b each
@@ -61,7 +61,7 @@ HOLD_CYCLE = 8.0          # the sequencer holds the ring one reference cycle bef
 AFTER_KICK = 3.5
 KICK_HIGH = 3.0
 RUN_BEFORE_HOLD = 3.5
-RANDOM_SEEDS = (1, 2, 4, 5, 6, 7, 8)  # seed 3 stalls the varactor model's time step within 60 ps
+RANDOM_SEEDS = (1, 2, 3, 4, 5, 6, 7)
 RETRIES = 3
 Z_SINGLE = 12.0           # one conductor in the differential mode, half of the line's 24 ohm
 
@@ -126,6 +126,8 @@ class Bench:
         self.progress_path.write_text("")
         self.started = time.time()
         self.ring_body = ring_body()
+        self.ring_cells = "\n".join(line for line in self.ring_body.splitlines()
+                                    if not line.lower().startswith("xline "))
 
     def progress(self, message):
         with open(self.progress_path, "a") as stream:
@@ -134,7 +136,7 @@ class Bench:
     def deck(self, template, name, **values):
         values = {"HEADER": self.header, "NETLIST": self.netlist, "ROOT": ROOT,
                   "DATA": self.folder / f"{name}.dat", "HALF": f"{self.vdd / 2:.6g}",
-                  "RING": self.ring_body, **values}
+                  "RING": self.ring_body, "RING_CELLS": self.ring_cells, **values}
         text = (BENCHES / f"model_{template}.sp").read_text()
         unknown = sorted(set(TOKEN.findall(text)) - set(values))
         if unknown:
@@ -208,8 +210,19 @@ def logic_wave(vdd, changes, start_level=0):
 
 # BANDS AND GAIN
 
+def band_pulses(vdd):
+    """Band bit sources: code 0 until START + SEGMENT, then one code a segment; bit k toggles every 2^k."""
+    pulses = {}
+    for bit in range(4):
+        length = SEGMENT * 2**bit
+        pulses[f"B{bit}_PULSE"] = (f"pulse(0 {vdd:.6g} {START + length - 0.05:.6g}n 100p 100p "
+                                   f"{length - 0.1:.6g}n {2 * length:.6g}n)")
+    return pulses
+
+
 def band_frequencies(bench):
-    wave = bench.wave("bands", "bands")
+    stop = START + 16 * SEGMENT
+    wave = bench.wave("bands", "bands", STOP=f"{stop:.6g}n", **band_pulses(bench.vdd))
     t = wave["time"]
     frequencies = []
     for code in range(16):
@@ -429,30 +442,57 @@ def divider_figures(bench):
 # SEEDED STATES
 
 def seeded_states(vdd):
-    """Each state: name, seed lines, alter lines, uic, hold and kick changes before the sequence (ns)."""
-    quiet = dict(seed="", alter="", uic=False, hold=1, changes=[], kicks=[], running=None)
+    """Each state: name, line levels and currents, hold and kick changes before the sequence (ns)."""
+    quiet = dict(levels=None, currents=None, hold=1, changes=[], kicks=[], running=None)
     states = [dict(quiet, name="quiet")]
     # running in the intended sense: started by hold and kick, then held by the sequencer
     states.append(dict(quiet, name="running_cw", changes=[(0.5, 0), (RUN_BEFORE_HOLD, 1)],
                        kicks=[(0.5, 1), (0.5 + KICK_HIGH, 0)], running="cw"))
     # running the wrong way: a travelling wave seeded with its line currents, no kick
-    seed, alter = [f".ic v(vctrl)={vdd / 2:.6g}"], []
+    angle = np.pi * np.arange(32) / 32
     amplitude = 0.4 * vdd
-    for k in range(32):
-        angle = np.pi * k / 32
-        seed.append(f".ic v(la{k})={vdd / 2 + amplitude * np.cos(angle):.6g} "
-                    f"v(lb{k})={vdd / 2 - amplitude * np.cos(angle):.6g}")
-        current = amplitude * np.cos(angle + np.pi / 64) / Z_SINGLE
-        # reversed sense: the current on conductor a runs towards lower k
-        alter += [f"alter @l.xline.la{k}[ic] = {-current:.6g}", f"alter @l.xline.lb{k}[ic] = {current:.6g}"]
-    states.append(dict(name="running_ccw", seed="\n".join(seed), alter="\n".join(alter), uic=True, hold=0,
+    levels = vdd / 2 + amplitude * np.array([np.cos(angle), -np.cos(angle)])
+    # reversed sense: the current on conductor a runs towards lower k
+    current = amplitude * np.cos(angle + np.pi / 64) / Z_SINGLE
+    states.append(dict(name="running_ccw", levels=levels, currents=np.array([-current, current]), hold=0,
                        changes=[(RUN_BEFORE_HOLD, 1)], kicks=[], running="ccw"))
     for number in RANDOM_SEEDS:
         levels = np.random.default_rng(number).uniform(0, vdd, size=(2, 32))
-        seed = [f".ic v(la{k})={levels[0, k]:.6g} v(lb{k})={levels[1, k]:.6g}" for k in range(32)]
-        # the seed is the state before the sequencer's hold; a held seed stalls the varactors' step
-        states.append(dict(quiet, name=f"random_{number}", seed="\n".join(seed), hold=0, changes=[(0.5, 1)]))
+        # the seed is the state before the sequencer's hold
+        states.append(dict(quiet, name=f"random_{number}", levels=levels, hold=0, changes=[(0.5, 1)]))
     return states
+
+
+def seed_lines(bench, state):
+    """(.ic lines, alter lines) of a state: its line levels, every other node at their operating point.
+
+    An .ic on the line alone leaves the operating point to hold the levels through the line's
+    inductors, amps of current that stalled the varactors' time step within 50 ps. The seed is
+    instead the operating point of the cells with the line nodes held, and the line's own currents.
+    """
+    levels = state["levels"]
+    sources = [f"vseed_{side}{k} l{side}{k} 0 {levels[row, k]:.6g}"
+               for row, side in enumerate("ab") for k in range(32)]
+    path, data = bench.deck("seed", f"seed_{state['name']}", LINE_LEVELS="\n".join(sources),
+                            HOLD=bench.level(state["hold"]))
+    bench.simulate(path, priority=1)
+    names, values = noise.read_ascii_raw(data)
+    seed = []
+    for name, value in zip(names, values[0]):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else None
+        # device-internal nodes carry a '#' and cannot take an .ic
+        if node is None or "#" in node or node.endswith("_source") or node in ("vdd", "vss"):
+            continue
+        seed.append(f".ic v({node})={value:.6g}")
+    if not any(line.startswith(".ic v(xcell0.ga0)=") for line in seed):
+        raise RuntimeError(f"seed_{state['name']}: no varactor gate node in the operating point")
+    for row, side in enumerate("ab"):
+        seed += [f".ic v(xline.m{side}{k})={levels[row, k]:.6g}" for k in range(32)]
+    alter = []
+    if state["currents"] is not None:
+        alter = [f"alter @l.xline.l{side}{k}[ic] = {state['currents'][row, k]:.6g}"
+                 for row, side in enumerate("ab") for k in range(32)]
+    return "\n".join(seed), "\n".join(alter)
 
 
 def sense_run(bench, state, retries):
@@ -470,8 +510,10 @@ def sense_run(bench, state, retries):
         hold.append((at, 0))
         kick += [(at, 1), (at + KICK_HIGH, 0)]
     stop = kicks[-1] + AFTER_KICK
-    wave = bench.wave("sense", f"sense_{state['name']}_{retries}", priority=1, SEED=state["seed"],
-                      ALTER=state["alter"], UIC="uic" if state["uic"] else "", STOP=f"{stop:.4g}n",
+    seed, alter = seed_lines(bench, state) if state["levels"] is not None else ("", "")
+    # seeded line levels go with zero line currents unless given, and need uic to take them
+    wave = bench.wave("sense", f"sense_{state['name']}_{retries}", priority=1, SEED=seed,
+                      ALTER=alter, UIC="uic" if seed else "", STOP=f"{stop:.4g}n",
                       HOLD_PWL=logic_wave(bench.vdd, hold, state["hold"]),
                       KICK_PWL=logic_wave(bench.vdd, kick), LONG_PWL=logic_wave(bench.vdd, long_kick))
     t, half = wave["time"], bench.vdd / 2

@@ -16,14 +16,13 @@ vlong long_source 0 0
 rlong long_source long 50
 
 * BAND CODES
-* Code 0 until 4.5 ns, then one code each 1.5 ns: bit k toggles every 2^k segments.
-vb0 b0_source 0 pulse(0 {vdd} 4.45n 100p 100p 1.4n 3n)
+vb0 b0_source 0 @B0_PULSE@
 rb0 b0_source b0 50
-vb1 b1_source 0 pulse(0 {vdd} 5.95n 100p 100p 2.9n 6n)
+vb1 b1_source 0 @B1_PULSE@
 rb1 b1_source b1 50
-vb2 b2_source 0 pulse(0 {vdd} 8.95n 100p 100p 5.9n 12n)
+vb2 b2_source 0 @B2_PULSE@
 rb2 b2_source b2 50
-vb3 b3_source 0 pulse(0 {vdd} 14.95n 100p 100p 11.9n 24n)
+vb3 b3_source 0 @B3_PULSE@
 rb3 b3_source b3 50
 
 * RING AND LOADS
@@ -40,7 +39,7 @@ cload7 p7 0 10f
 * A fixed 3 ps step, as the oscillator bench: the trapezoidal frequency error goes as the step squared.
 .option method=trap klu trtol=30
 .save v(p0) v(p1)
-.tran 3p 27n 0 3p
+.tran 3p @STOP@ 0 3p
 .control
 set num_threads=1
 run

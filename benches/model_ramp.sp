@@ -6,8 +6,10 @@ model bench: vctrl ramp in the lock band
 
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
-* Nothing between the source and vctrl: its current is the ring's own.
-vvctrl vctrl 0 pwl(@VCTRL_PWL@)
+* The 50 ohm source leaves the current into vctrl the ring's own, and keeps the step from stalling
+* on vctrl at the start of a run at ff.
+vvctrl vctrl_source 0 pwl(@VCTRL_PWL@)
+rvctrl vctrl_source vctrl 50
 vhold hold_source 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0)
 rhold hold_source hold 50
 vkick kick_source 0 pwl(0 0 0.45n 0 0.55n {vdd})

@@ -43,9 +43,10 @@ cload7 p7 0 10f
 * SEED
 @SEED@
 
-* Variable step: the held ring is quiet and costs few points. Gear, because trapezoidal steps
-* stall on the varactors within 50 ps of a random seed.
-.option method=gear klu
+* Variable step: the held ring is quiet and costs few points. trtol=30 takes a third of the points
+* of the default on the running ring at ff, with the same outcome; the frequency is read only
+* against the band of rotation.
+.option method=gear klu trtol=30
 .save v(p0) v(p1) v(p2)
 .control
 set num_threads=1
