@@ -21,13 +21,19 @@ EDGE = 100e-12
 PRESETS = {"mid": (1, 0), "low": (0, 1), "high": (1, 1)}
 
 # The start error is a reference phase step: from the first edge after the closing one, ref comes
-# this much later, so fb leads by the step less the divider's release offset.
-REFERENCE_STEP = 0.5e-9
-CLOSE_EDGE = 3                                    # the loop closes on this reference edge
+# this much later, so fb leads by the step less the divider's release offset (-190 ps at typical).
+# 0.4 ns keeps the start error above 500 ps over the release offsets of the divider bench (-336 to
+# -118 ps at typical). From 0.5 ns the overshoot reached 44 ps, past SETTLED, and the run took 39 cycles;
+# from 0.4 ns it peaks at 34 ps and the run takes 30.
+REFERENCE_STEP = 0.4e-9
+KICK_EDGE = 0                                     # hold released and kick on this reference edge
+CLOSE_EDGE = 2                                    # the loop closes on this reference edge
 
-# The run pauses every 5 reference cycles and ends once the last 20 compared cycles all lie
-# within SETTLED, or after MOST_CYCLES.
+# The run pauses every 5 reference cycles, then after every compared cycle once there are LAST, and
+# ends once the last LAST all lie within SETTLED, or after MOST_CYCLES. Each pause comes half a period
+# and a margin after a stepped ref edge, so that edge is compared.
 CHECK_CYCLES = 5
+PAUSE_MARGIN = 0.1e-9
 LAST = 20
 SETTLED = 40e-12
 MOST_CYCLES = 40
@@ -56,12 +62,17 @@ def reference(stop):
     return f"vref ref_source 0 pwl(0 0 {wave})\nrref ref_source ref 50\n"
 
 
+def pause(close, cycles):
+    """Time by which the given number of stepped ref edges after the close can be compared."""
+    return close + cycles * PERIOD + REFERENCE_STEP + PERIOD / 2 + PAUSE_MARGIN
+
+
 def deck(band, trim, preset, folder):
     header, netlist, _ = ngspice.signoff_environment()
-    release = FIRST_EDGE + PERIOD                 # hold for one cycle, then kick
+    release = FIRST_EDGE + KICK_EDGE * PERIOD
     close = FIRST_EDGE + CLOSE_EDGE * PERIOD
     clear = close - PERIOD
-    stop = close + MOST_CYCLES * PERIOD
+    stop = pause(close, MOST_CYCLES) + PERIOD
     f1, f0 = PRESETS[preset]
     lines = [f"whole loop, band {band}, preset {preset}\n",
              f".include {header}\n", f".include {netlist}\n"]
@@ -71,9 +82,10 @@ def deck(band, trim, preset, folder):
     lines.append(reference(stop + PERIOD))
 
     # START-UP AND RELEASE
-    # Every control switches on a reference edge, as the logic drives it. The clear ends a cycle
-    # after the kick, once the ring has settled div_in's run flip-flop (it powers up either way),
-    # then run, pfd_en and the force release together on the closing edge.
+    # Every control switches on a reference edge, as the logic drives it. The ring is held from the
+    # operating point and kicked on the first edge. The clear ends a cycle after the kick, once the
+    # ring has settled div_in's run flip-flop (it powers up either way), then run, pfd_en and the
+    # force release together on the closing edge.
     lines.append(driven("hold", [(0, 1), (release, 0)]))
     lines.append(driven("kick", [(0, 0), (release, 1)]))
     lines.append(driven("long", [(0, 0)]))
@@ -93,7 +105,9 @@ def deck(band, trim, preset, folder):
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
                  "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
-    lines.append(".option method=trap klu trtol=30\n")
+    # The looser reltol, vntol and abstol save a tenth of the Newton iterations and moved p0's edges
+    # by 0.01 ps over 20 ns after the close. The kit's models ignore bypass.
+    lines.append(".option method=trap klu trtol=30 reltol=2e-3 vntol=1e-5 abstol=1e-10\n")
     lines.append(f".tran 5p {stop:.6g} 0 5p\n")
     lines.append(".end\n")
     path = Path(folder) / "lock.sp"
@@ -121,8 +135,8 @@ def main():
     limit = args.cycles
     cycles = 0
     while cycles < limit:
-        cycles = min(cycles + CHECK_CYCLES, limit)
-        session.advance(close + cycles * PERIOD)
+        cycles = min(cycles + (1 if cycles >= LAST else CHECK_CYCLES), limit)
+        session.advance(pause(close, cycles))
         session.command(f"wrdata {data} {VECTORS}")
         wave = spice_io.read_wrdata(data)
         errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, PERIOD,
