@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from eisrot import measure, model, ngspice, spice_io, step  # noqa: E402
+from eisrot import measure, model, ngspice, plant, spice_io, step  # noqa: E402
 
 # REFERENCE AND LOOP
 PERIOD = 8e-9
@@ -21,8 +21,7 @@ EDGE = 100e-12
 
 # TIMING
 # The ring is held and kicked at KICK; the logic, preloaded in the cycle before it closes the loop,
-# raises div_run and pfd_en on the reference edge at CLOSE. The whole loop powers up over POWER_UP.
-POWER_UP = 1.0e-9
+# raises div_run and pfd_en on the reference edge at CLOSE. The loop starts from its operating point.
 KICK = 2.0e-9
 FORCE_OPEN = 5.0e-9
 CLOSE = 6.0e-9
@@ -50,10 +49,7 @@ LEVEL_SEGMENT = 3e-9
 LEVEL_SETTLE = 1.2e-9
 FORCE_LOW, FORCE_HIGH = 0.375, 0.625
 
-# The logic's trim: Icp units times the 128-cycle count difference between the force levels is
-# held at 2048 (sequencer, TRIM state).
-GAIN_PRODUCT = 2048
-GAIN_WINDOW = 128 * PERIOD
+GAIN_WINDOW = plant.GAIN_COUNT_CYCLES * PERIOD  # the logic's gain count
 
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet", "pfd", "cp", "lpf", "div_in", "div2", "bias")
 PARENTS = ("line", "ring", "divider", "loop")
@@ -118,10 +114,9 @@ def oscillator_side(vdd, band_points, run_points, clear_points):
     return lines
 
 
-def control(data, vectors, stop, initial=False):
+def control(data, vectors, stop):
     """Transient, then the vectors to a file."""
-    start = " uic" if initial else ""
-    lines = [OPTIONS, f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}{start}\n", ".control\n",
+    lines = [OPTIONS, f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}\n", ".control\n",
              "set num_threads=1\n", f"save {' '.join(vectors)}\n", "run\n"]
     lines += ["set wr_singlescale\n", "set wr_vecnames\n",
               f"wrdata {data} {' '.join(vectors)}\n", ".endc\n", ".end\n"]
@@ -275,18 +270,15 @@ def lock_voltage(points, vdd):
     return float(v_lock), float(gain)
 
 
-def logic_trim(points, vdd):
+def logic_trim(points):
     """The trim code the logic computes from its count difference between the force levels."""
     (_, f_low), (_, f_high) = points[1], points[2]
     difference = int(round((f_high - f_low) * GAIN_WINDOW))
-    if difference <= 0:
-        raise RuntimeError(f"count difference {difference} between the force levels")
-    units = 0
-    while units * difference + difference // 2 < GAIN_PRODUCT and units < 47:
-        units += 1
-    if not 16 <= units < 47:
-        raise RuntimeError(f"the logic's calibration fails: {units} pump units for a difference of {difference}")
-    return units - 16, difference
+    try:
+        trim, _ = plant.logic_trim(difference)
+    except ValueError as error:
+        raise RuntimeError(f"the logic's calibration fails: {error}") from None
+    return trim, difference
 
 
 # PUMP AND FILTER
@@ -452,49 +444,110 @@ def reference_source(edges, vdd):
     return f"vref ref_source 0 pwl({wave})\nrref ref_source ref 50\n"
 
 
-def loop_body(environment, vdd, band, v_lock, edges, title):
+def loop_body(environment, vdd, v_lock, reference, title):
     lines = header(title, environment)
-    # The run starts from the supply's ramp, not an operating point: with the logic's XSPICE bridges in
-    # the deck, no operating point of the loop converges (gmin and source stepping both fail).
-    lines.append(f"vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd:.6g})\n")
-    lines.append(reference_source(edges, vdd))
+    lines.append("vdd vdd 0 {vdd}\n")
+    lines.append(reference)
     lines.append(driven("bias_en", [(0, 1)], vdd))
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
                  "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     # logic inputs: the wire loads are in the loop; q carries the logic's own input
     lines += [f"cq{k} q{k} 0 2f\n" for k in range(5)]
-    held = " ".join(f"v({node})={v_lock:.6g}" for node in ["vctrl", "xloop.vc1", filter_plate()])
-    lines.append(f".ic {held}\n")
-    # The pump dumps charge onto vctrl as it powers up, so a force holds vctrl at the lock voltage
-    # and opens before the close; vc1 keeps its initial condition on C1.
+    # vctrl is held at the lock voltage until FORCE_OPEN; vc1 follows it through R
     lines.append(f"vforce vctrl_force 0 {v_lock:.6g}\nsforce vctrl_force vctrl force_on 0 force_switch\n")
-    lines.append(f"vforce_on force_on 0 pwl(0 {vdd:.4g} {FORCE_OPEN:.6g} {vdd:.4g} {FORCE_OPEN + EDGE:.6g} 0)\n")
     lines.append(f".model force_switch sw vt={vdd / 2:.4g} vh=0 ron=10 roff=1e12\n")
     return lines
 
 
-def filter_plate():
-    """The inner node of C1 behind the kit capacitor's series resistance, which an initial condition
-    on vc1 alone leaves at 0 V."""
-    for line in (ROOT / "spice" / "lpf.sp").read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0].lower().startswith("x") and "cap_cmim" in words and "vc1" in words[1:3]:
-            return f"xloop.xlpf.{words[0].lower()}.1"
-    raise RuntimeError("no cap_cmim on vc1 in the filter's netlist")
+# OPERATING POINT
+
+def operating_point(environment, vdd, band, trim, v_lock):
+    """Node voltages of the whole loop with the logic's lines at their preloaded levels.
+
+    The loop deck starts from these. From a supply ramp the bias core and the pump's matching
+    amplifier still drift after 200 ns, and the pump's charge a cycle at zero phase error with them.
+    """
+    folder = environment[2]
+    lines = loop_body(environment, vdd, v_lock, driven("ref", [(0, 0)], vdd),
+                      f"cycles: operating point of the whole loop, band {band}")
+    lines.append(f"vforce_on force_on 0 {vdd:.4g}\n")
+    levels = {"hold": 1, "kick": 0, "long": 0, "det_en": 0, "f0": 0, "f1": 0, "pfd_en": 0, "div_run": 0,
+              "div_clr": 1}
+    levels.update({f"b{bit}": (band >> bit) & 1 for bit in range(4)})
+    levels.update({f"t{bit}": (trim >> bit) & 1 for bit in range(5)})
+    for name, level in sorted(levels.items()):
+        lines.append(driven(name, [(0, level)], vdd))
+    data = Path(folder) / "cycles_operating_point.raw"
+    lines += [".control\n", "set num_threads=1\n", "op\n", "set filetype=ascii\n",
+              f"write {data}\n", ".endc\n", ".end\n"]
+    _, cpu, wall = run_deck("cycles_operating_point", lines, folder)
+    voltages = read_operating_point(data.read_text())
+    missing = {"vctrl", "xloop.vc1", "p0", "fb"} - set(voltages)
+    if missing:
+        raise RuntimeError(f"operating point without {', '.join(sorted(missing))}")
+    if abs(voltages["vctrl"] - v_lock) > 1e-3:
+        raise RuntimeError(f"vctrl {voltages['vctrl']:.4f} V at the operating point, forced to {v_lock:.4f} V")
+    return voltages, cpu, wall
 
 
-def loop_run(environment, vdd, band, trim, v_lock, library, edges):
+def read_operating_point(text):
+    """Node voltages of an ASCII raw file of one operating point, by node name."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError("not an ASCII raw file of ngspice") from None
+    if points != 1 or count < 1:
+        raise ValueError(f"{points} points of {count} variables, expected one point")
+    variables = [line.split() for line in lines[names_at:names_at + count]]
+    fields = " ".join(lines[values_at:]).split()
+    if len(variables) != count or any(len(words) < 3 for words in variables) or len(fields) != count + 1:
+        raise ValueError("raw file truncated or garbled")
+    voltages = {}
+    for words, value in zip(variables, fields[1:]):
+        name, kind = words[1].lower(), words[2]
+        if kind != "voltage":
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        voltages[name] = float(value)
+    if not voltages:
+        raise ValueError("no node voltage in the raw file")
+    return voltages
+
+
+def initial_conditions(voltages):
+    """.ic lines for every node of the operating point but those the deck's sources drive.
+
+    The compact models' own internal nodes (named with #) take no initial condition.
+    """
+    sourced = {"vdd", "vctrl_force", "force_on"}
+    held = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())
+            if name not in sourced and not name.endswith("_source") and "#" not in name]
+    return [".ic " + " ".join(held[start:start + 8]) + "\n" for start in range(0, len(held), 8)]
+
+
+def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges):
     folder = environment[2]
     stop = edges[-1] + PERIOD / 2 + 1e-9
     data = Path(folder) / "cycles_loop.txt"
     high = {"div_clr"} | {f"b{bit}" for bit in range(4) if (band >> bit) & 1} \
         | {f"t{bit}" for bit in range(5) if (trim >> bit) & 1}
-    lines = loop_body(environment, vdd, band, v_lock, edges, f"cycles: whole loop, band {band}, started in lock")
+    lines = loop_body(environment, vdd, v_lock, reference_source(edges, vdd),
+                      f"cycles: whole loop, band {band}, started in lock")
+    lines.append(f"vforce_on force_on 0 pwl(0 {vdd:.4g} {FORCE_OPEN:.6g} {vdd:.4g} {FORCE_OPEN + EDGE:.6g} 0)\n")
+    lines += initial_conditions(voltages)
     lines += logic_lines(library, vdd, high)
     vectors = (["v(ref)", "v(p0)", "v(vctrl)", "v(xloop.vc1)", "i(vdd)", "v(xloop.up)", "v(xloop.dn)",
                 "v(pfd_en)", "v(div_run)", "v(hold)", "v(kick)", "v(b0)", "v(t0)"]
                + divider_nodes("xloop.xdivider"))
-    lines += control(data, vectors, stop, initial=True)
+    # Without uic: the operating point, solved with every node held at its initial condition, keeps
+    # the compact models' inner nodes too. With uic they start at 0 V, and the bias core fell into
+    # its slow start (iref 0.26 V in place of 0.37 V) as if from power-up.
+    lines += control(data, vectors, stop)
     # A stop and resume in the deck would give progress, but a "stop when time >" condition fires again
     # at every later point, so the run would end at the first mark.
     report(folder, f"loop started: {stop * 1e9:.0f} ns of the whole loop, about 10 to 20 s of CPU a ns")
@@ -520,7 +573,7 @@ def main():
 
     release = release_run(environment, vdd, band, v_start)
     v_lock, kvco = lock_voltage(release["points"], vdd)
-    trim, difference = logic_trim(release["points"], vdd)
+    trim, difference = logic_trim(release["points"])
     report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}")
 
     pump = pump_run(environment, vdd, trim, v_lock)
@@ -529,15 +582,18 @@ def main():
     library = build_logic(folder, band, trim)
     report(folder, "logic compiled")
 
+    voltages, cpu_point, _ = operating_point(environment, vdd, band, trim, v_lock)
+    report(folder, f"operating point: {len(voltages)} nodes")
+
     # The first fb edge comes where the release run put it, moved by the ring's frequency change
     # from the start voltage to the lock voltage over the cycles before it.
     cycles_before = (release["trigger"] - KICK) * release["f_start"]
     first_fb = release["first_fb"] + cycles_before * (1 / TARGET - 1 / release["f_start"])
     edges = reference_edges(first_fb)
-    wave, cpu_loop, wall_loop = loop_run(environment, vdd, band, trim, v_lock, library, edges)
+    wave, cpu_loop, wall_loop = loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges)
     report(folder, "loop done")
 
-    cpu_total = cpu_bands + release["cpu"] + pump["cpu"] + cpu_loop
+    cpu_total = cpu_bands + release["cpu"] + pump["cpu"] + cpu_point + cpu_loop
     return analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump, release,
                    cpu_loop, cpu_total)
 

@@ -1,0 +1,55 @@
+import importlib.util
+
+import pytest
+
+from conftest import ROOT
+
+SPEC = importlib.util.spec_from_file_location("cycles_bench", ROOT / "benches" / "cycles.py")
+cycles = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(cycles)
+
+
+# OPERATING POINT
+
+def test_operating_point_reads_every_node(cases):
+    voltages = cycles.read_operating_point((cases / "operating_point_raw.txt").read_text())
+    assert voltages == {"vdd": 1.2, "mid": 0.6, "xa.inner": 0.3, "n.xa.m1#gp": 0.25}
+
+
+def test_initial_conditions_skip_sources_and_model_nodes():
+    voltages = {"vdd": 1.2, "hold": 1.2, "hold_source": 1.2, "xloop.vc1": 0.58, "n.xloop.m1#gp": 0.3,
+                "force_on": 1.2, "vctrl": 0.57}
+    text = "".join(cycles.initial_conditions(voltages))
+    assert text == ".ic v(hold)=1.2 v(vctrl)=0.57 v(xloop.vc1)=0.58\n"
+
+
+def test_initial_conditions_split_long_lines():
+    lines = cycles.initial_conditions({f"n{index}": index / 10 for index in range(17)})
+    assert [line.count("v(") for line in lines] == [8, 8, 1]
+    assert all(line.startswith(".ic ") for line in lines)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "points"),
+    (lambda text: text.rsplit("\n", 2)[0], "garbled"),
+    (lambda text: text.replace("Values:", "Data:"), "raw file"),
+    (lambda text: "", "raw file"),
+])
+def test_operating_point_rejects(cases, edit, message):
+    text = (cases / "operating_point_raw.txt").read_text()
+    with pytest.raises(ValueError, match=message):
+        cycles.read_operating_point(edit(text))
+
+
+# TRIM
+
+def test_trim_from_the_logic_arithmetic():
+    # 66 counts between the force levels: 32 units, trim 16
+    points = [(0.6, 4.0e9), (0.45, 4.0e9), (0.75, 4.0e9 + 66 / (128 * 8e-9))]
+    assert cycles.logic_trim(points) == (16, 66)
+
+
+def test_trim_fails_with_the_logic():
+    points = [(0.6, 4.0e9), (0.45, 4.0e9), (0.75, 4.0e9 - 1e6)]
+    with pytest.raises(RuntimeError, match="calibration fails"):
+        cycles.logic_trim(points)
