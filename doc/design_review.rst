@@ -35,7 +35,8 @@ First review
      - serious
      - Varactor groups with staggered bias, coupled through cap_cmim and biased through rppd.
      - ``osc`` bench prints the local gain in 20 mV steps and ``gain_spread_pct`` over mid
-       +-0.15 V at every corner; the model's two-ended figures wait for the model bench (pending).
+       +-0.15 V at every corner. The ``model`` bench reads the local gain at both ends of the lock
+       span (lock point +-0.13 V): 207 and 210 MHz/V (tt), 213 and 202 (ss), 187 and 197 (ff).
    * - DR-3
      - With no enable, the ring starts from noise in either sense long before the kick, and each retry
        meets a running wave.
@@ -159,15 +160,19 @@ benches were rearranged as below.
      - C1 200 pF, R 1.5 kohm, Icp 2.6 mA at trim code 16, crossover centred near 3.9 MHz; the trim
        holds 32 units at 66 counts of the 128-cycle step (215 MHz/V at 1.2 V).
      - ``pump`` bench: 3.09 to 4.99 MHz and at least 57.3 degrees over the lock span's ends and the
-       gain at 0.8 and 1.2 with C2 +15%, at tt, ss and ff (schematic). ``model`` bench: ``bw_mhz``
-       and ``pm_deg`` after the logic's trim, worst over the lock span, and the crossover at the gain
-       spread's ends.
+       gain at 0.8 and 1.2 with C2 +15%, at tt, ss and ff (schematic). ``model`` bench (model on
+       blocks simulated at each corner) after the logic's trim, worst over the lock span: 3.80, 3.73
+       and 4.43 MHz, 61.2, 64.0 and 60.7 degrees at tt, ss and ff; at the gain spread's ends 3.11 to
+       4.74 MHz and at least 57.9 degrees. The fault ``cp_unit_halved`` (pump unit halved) takes
+       ``bw_mhz`` to 2.08 MHz at tt, since the trim counts the ring's gain and not the pump.
    * - R3-2
      - The sign-off does not fit CI's 120 minutes on a smaller machine.
      - serious
      - ``agree`` merged into ``cycles``; the runner keeps only the saved vectors (100 MB against
        4.4 GB); the PFD has 58 hand-sized devices instead of 222 in kit cells; the lock bench runs
-       a 5 ps step with ``trtol=30`` and starts from the mid force level.
+       a 5 ps step with ``trtol=30`` and starts from the mid force level, a 0.4 ns step and an end
+       check every cycle (30 cycles, 44 CPU minutes, from 63); the model bench's seeded states,
+       ramps and kicks were shortened (21 to 29 CPU minutes a corner, from about 36).
      - The README's CPU table and CI time from the sign-off run. Not met: the whole is over 6 CPU
        hours, and the ``lock``, ``model`` and ``cycles`` benches are over their plans (pending
        ``bench_cpu``).
@@ -177,7 +182,7 @@ benches were rearranged as below.
      - None found. The ``model`` bench kicks ten seeded states in transistors (quiet, running each
        way before the hold, random line voltages); hold leaves under 1.1 uV of swing, and every
        first kick starts the intended sense. No transistor failure (early release, slow kick,
-       mismatch) was found that needs the retry.
+       mismatch) was found that needs the retry, at tt, ss or ff.
      - ``model.sense_retries`` is 0 and ``sequencer_retry`` stays pending with this analysis. The
        retry itself is shown by the logic bench's ``backwards_start`` and ``mode3_start`` cases.
    * - R3-4

@@ -145,6 +145,13 @@ Whole loop
   as breakpoints. The runner now deletes only its stop breakpoints; the lock run peaks at about 100 MB.
 - **A run stopped on "singular matrix".** ngspice prints it as a warning during the operating point
   and recovers by gmin stepping; the runner no longer treats it as a failure.
+- **63 CPU minutes, over the 40 planned.** From the 0.5 ns step the error overshot to 44 ps, past the
+  40 ps end rule, so the run took 39 cycles; and pausing at the close plus n periods compared only
+  n - 1 edges. A 0.4 ns step (start 590 ps) peaks at 34 ps and ends at 30 cycles; the run pauses just
+  after each stepped edge and checks every cycle once it holds 20; the kick comes on the first edge,
+  and reltol 2e-3, vntol 1e-5 and abstol 1e-10 take 10% fewer Newton iterations, moving p0's edges by
+  0.02 ps over 20 ns. The run took 44 CPU minutes (2652 s) on a loaded machine. ``bypass=1`` does
+  nothing: the kit's compact models ignore it.
 
 Start-up benches
 ----------------
@@ -194,14 +201,24 @@ Model bench
   Ramps start no lower than 0.14 V.
 - **Seeded random states stalled within 50 ps on the RF varactors** with the ring held from t = 0.
   The sense decks use gear, and each random seed is the state before the hold, which starts at
-  0.5 ns. Seed 3 still stalled at 58 ps and was replaced by seed 8, which the bench says.
+  0.5 ns. Seed 3 still stalled at 58 ps and was replaced by seed 8 (since undone, below).
+- **Seeded states stalled the time step at ss and ff, whatever the seed.** An ``.ic`` on the line
+  nodes without ``uic`` made the operating point hold the seeded levels through the line's
+  inductors: 0.2 to 9 A at t = 0, which slammed the varactor gates. Each state is now the operating
+  point of the cells with the line nodes held by sources, then ``.ic`` on every node with ``uic``;
+  the inductors start at zero, or at the travelling wave's current for ``running_ccw``. Seeds 1 to 7
+  all run, seed 3 included.
 - **The divider's latency read -3.8 ns at ss.** It was found from two input periods, assuming both
   runs released on the same counted edge; at ss the run sampler took one cycle less at the slower
   input, and the estimate put the first fb edge after count 47. The bench now takes the 27th counted
   edge of one run, which the clear's preset of 5 fixes.
-- **The model bench stops at ss and ff (not fixed).** At ss the seeded start random_1 stops ngspice
-  ("timestep too small" at 48 ps in a varactor bias node); at ff the first ring ramp stops at 0.4 ps
-  on the ``vctrl`` source, and the seeded start random_6 stalls too. Its rows are met at tt only.
+- **The first ramp stopped at ff at 0.4 ps on vctrl.** It started at 0.14 V from an ideal source.
+  A 50 ohm source alone did not cure it; ramps now start no lower than 0.2 V, through 50 ohm (the
+  source's current is still the ring's own).
+- **Sense runs cost 150 CPU s each at ff.** Gear took 0.65 ps steps on the running ring; ``trtol=30``
+  takes a third of the points with the same outcome.
+- **A 1.2 ns band segment read "none"** at the slowest band: its 0.6 ns settled part held too few
+  edges. Segments stay 1.5 ns.
 - **C2 read from too few cycles at ss.** 0.1 V of ramp at 40 mV/ns holds 9 cycles there; the check
   asks for 8 edges.
 
@@ -219,8 +236,25 @@ Whole loop started in lock
   the ring decks. ``.option xtrtol=30`` restores it.
 - **d_cosim outputs 0 at the operating point** and switches one logic delay (200 ps) in. Start pulses
   OR'd into the lines that the preloaded state holds high cover it.
-- **The error drifts after the step at ss and ff (not fixed).** Over ten cycles the lag grows
+- **The error drifted after the step at ss and ff (fixed below).** Over ten cycles the lag grows
   (error drop -34 ps at ss, -72.6 ps at ff), and ``vctrl`` steps down at each PFD event. The bench's
   lock voltage at tt, 0.580 V, lies 50 mV above the 0.52 to 0.53 V that the oscillator and model
   benches find for band 7, so the run may start off its lock point; the up and dn pulses (130 to
-  300 ps, peaking 0.93 to 1.0 V) are runts that never reach the rail. Both are open.
+  300 ps, peaking 0.93 to 1.0 V) are runts that never reach the rail. The cause was the bias
+  (next two entries).
+- **The bias had not settled when the step came.** A hand run of the bias, pump and PFD from the
+  1 ns supply ramp at tt shows ``iref`` rising from 0.07 to 0.37 V and ``vbn`` from 0.16 to 0.33 V over
+  240 ns, with the pump's gate still moving; the net charge a cycle at zero phase error wandered
+  from -197 to +650 fC. The drifting errors above come at least partly from this.
+- **A start from the loop's operating point with uic knocked the bias over.** With ``.ic`` on every
+  node of a bridge-free operating point and ``uic``, the compact models' inner nodes (named with
+  ``#``, which take no ``.ic``) started at 0 V, and the bias core fell into its slow start: ``iref``
+  0.26 V in place of 0.37 V, the pump's sinks nearly off. The first PFD event after the close then
+  lifted ``vctrl`` by 240 mV (about 1.4 pC) at tt, and ``step_error_pct`` read 304 (tt) and 677 (ss).
+  The bench now gives the same ``.ic`` lines without ``uic``: the operating point, solved with every
+  node held, converges with the bridges in the deck, ``iref`` stays at 0.365 V and the first PFD event
+  moves ``vctrl`` by about 17 mV (16 ns hand run at tt). The error now falls after the step at
+  every corner (error drop 134, 152 and 123 ps at tt, ss and ff).
+- **The count read 321 at tt and ss (not fixed).** The loop now makes up 134 to 152 ps of the 100 ps
+  step and its overshoot within the ten counted cycles, over half a ring cycle, so the interpolated
+  count rounds to 321.

@@ -32,24 +32,24 @@ simulated sensitivity, with the reference taken as noiseless.
 | `tuning_low` | at most 3.9 GHz | 3.644 | 3.557 | 3.727 | `osc`, schematic |
 | `tuning_high` | at least 4.1 GHz | 4.436 | 4.374 | 4.483 | `osc`, schematic |
 | `band_overlap` | at least 1 MHz | 68.6 | 53.3 | 80.1 | `osc`, schematic |
-| `loop_bw` | 3.0 to 5.0 MHz | 3.76 | bench stops (pending) | bench stops (pending) | `model`, model on blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 61.3 | bench stops (pending) | bench stops (pending) | `model`, model |
-| `jitter` | at most 1.5 ps rms at ss | (0.53) | bench stops (pending) | | `model`, estimate |
+| `loop_bw` | 3.0 to 5.0 MHz | 3.80 | 3.73 | 4.43 | `model`, model on blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 61.2 | 64.0 | 60.7 | `model`, model |
+| `jitter` | at most 1.5 ps rms at ss | (0.52) | 0.67 | (0.38) | `model`, estimate |
 | `ref_spur` | at most -40 dBc | -93.4 | -80.7 | -89.3 | `pump`, schematic |
 | `static_phase_error` (stretch) | at most 20 ps | 5.1 | 11.1 | 3.3 | `pump`, schematic |
 | `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic |
 | `kick_time` | at most 10 ns | 1.51 | 6.83 | 0.86 | `kick`, schematic |
-| `sequencer` | 10 of 10 | 10 | bench stops (pending) | bench stops (pending) | `model`, logic on the model, starts from transistor runs |
-| `sequencer_retry` | at least 1 | 0 | bench stops (pending) | bench stops (pending) | `model` (pending) |
-| `cold_start` | at most 20 us | 7.18 | bench stops (pending) | bench stops (pending) | `model`, logic on the model |
-| `lock_typical_start` | at least 500 ps | 689.6 (fb leading) | | | `lock`, schematic |
-| `lock_typical` | at most 50 ps | 37.5 over cycles 20 to 39, vctrl 0.576 V | | | `lock`, schematic |
+| `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
+| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3) |
+| `cold_start` | at most 20 us | 7.19 | 7.19 | 7.20 | `model`, logic on the model |
+| `lock_typical_start` | at least 500 ps | 589.6 (fb leading) | | | `lock`, schematic |
+| `lock_typical` | at most 50 ps | 33.8 over cycles 11 to 30, vctrl 0.576 V | | | `lock`, schematic |
 | `lock_corners_start` | at least 500 ps | 713.5 | 644.5 | 681.8 | `settle`, schematic pump side, fitted ring |
 | `lock_corners_settle` | at most 50 ps | 30.5 | 39.5 | 37.2 | `settle`, as above |
-| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, schematic |
-| `lock_corners_sign` | at least 1 ps | 9.5 | -34.0 | -72.6 | `cycles`, schematic (pending) |
-| `model_agreement` | at most 20% | 60.6 | 115 | 145 | `cycles` (pending) |
+| `lock_corners_count` | 320 | 321 | 321 | 320 | `cycles`, schematic (pending) |
+| `lock_corners_sign` | at least 1 ps | 133.7 | 152.0 | 122.6 | `cycles`, schematic |
+| `model_agreement` | at most 20% | 32.9 | 45.8 | 22.4 | `cycles` (pending) |
 | `power` | at most 60 mW at tt, spine included | not built (spine) | | | `cycles` prints the analog blocks alone |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
@@ -76,12 +76,12 @@ Other figures, not rows:
 | Kicked ring to steady rotation, worst of three seeded states, ns | 1.51 | 6.83 | 0.86 | `kick` |
 | Settling on the fitted ring: cycles until the last 20 lie within 40 ps | 35 | 125 | 60 | `settle` |
 | Cold start to lock on each corner's plant table, us (model) | 7.18 | 7.18 | 7.18 | `logic` |
-| Model at tt after the logic's trim (code 16): crossover, MHz, and margin, degrees, at the lock span's low and high ends | 3.76, 62.1; 4.02, 61.3 | | | `model` |
-| Model at tt, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.06, 64.0; 4.41, 57.9 | | | `model` |
-| Model at tt: closed-loop peaking, dB | 1.01 | | | `model` |
-| Analog blocks in lock, spine not included, mW | 25.2 | 20.3 | 30.6 | `cycles` |
-| Crossover and damping fitted to the transistor errors after the step; the model's | 12.7 MHz, 20 (fit at its bound); 3.20 MHz, 0.32 | 0.79 MHz, 20 (bound); 3.10 MHz, 0.30 | 0.013 MHz, 0.05 (bounds); 3.37 MHz, 0.35 | `cycles` |
-| Jitter 10 kHz to 40 MHz by source at tt, ps rms (estimate): pump, bias, filter resistor, ring | 0.48, 0.22, 0.03, 0.02 | | | `model` |
+| Model after the logic's trim: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 18; 3.80, 62.2; 4.14, 61.2 | 18; 3.83, 64.0; 3.73, 64.4 | 19; 4.00, 61.8; 4.43, 60.7 | `model` |
+| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.11, 64.1; 4.48, 58.0 | 3.17, 66.0; 4.60, 59.3 | 3.29, 63.2; 4.74, 57.9 | `model` |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 6.52, 1.00 | 6.64, 0.80 | 6.86, 1.14 | `model` |
+| Analog blocks in lock, spine not included, mW | 29.4 | 23.6 | 35.5 | `cycles` |
+| Crossover and damping fitted to the transistor errors after the step; the model's | 5.64 MHz, 0.70; 3.26 MHz, 0.33 | 6.52 MHz, 0.53; 3.14 MHz, 0.30 | 5.03 MHz, 1.03; 3.43 MHz, 0.36 | `cycles` |
+| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.47, 0.22, 0.03, 0.03 | 0.60, 0.29, 0.04, 0.04 | 0.36, 0.13, 0.02, 0.02 | `model` |
 
 `doc/tuning.png` (osc, tt) and `doc/lock.png` (lock, tt) are drawn by `doc/plots.py` from those two
 runs' folders.
@@ -193,10 +193,10 @@ Results unless marked otherwise.
 |---|---|---|---|---|
 | `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 11 to 14 min |
 | `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 15 to 18 min |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring started by hold and kick, the divider cleared and released with `pfd_en` on one reference edge, the reference stepped 0.5 ns late; it pauses every 5 cycles and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 63 min (3807 s), 39 cycles, 93 MB |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | @LOCK_CPU@ |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (416 to 570 s) |
-| `cycles` | the lock band, lock voltage, Icp and filter measured in this run, then the whole loop in transistors started in lock with the logic in `d_cosim` (Verilator), a 100 ps reference step and ten cycles, and the model on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 22 to 37 min (1302 to 2194 s) |
-| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, Icp at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | about 35 min at tt (stops at ss and ff) |
+| `cycles` | the lock band, lock voltage, Icp and filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 100 ps reference step and ten cycles, and the model on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | @CYCLES_CPU@ |
+| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, Icp at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | @MODEL_CPU@ |
 | `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick | `correct_starts` `rotate_ns` | all | 5 to 8 min |
 | `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 min |
 | `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1.2 min, once |
