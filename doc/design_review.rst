@@ -190,7 +190,10 @@ benches were rearranged as below.
      - moderate
      - ``cycles`` compares its ten cycles and prints the crossover and damping fitted to the
        transistor error sequence beside the model's. The model counts T_ref/2 as delay.
-     - ``cycles.step_error_pct`` at every corner, with the fitted figures printed.
+     - ``cycles.step_error_pct`` at every corner, with the fitted figures printed: 32.9, 45.8 and
+       22.4% at tt, ss and ff, so the row stays pending. Over ten cycles the transistors fit 5.0 to
+       6.5 MHz with damping 0.53 to 1.03 against the model's 3.1 to 3.4 MHz and 0.30 to 0.36: the
+       two differ by more than the sampling reading's 7%, and the cause is open.
    * - R3-5
      - The loop closes with 1.3 to 1.7 ns of lag, and the first pulses leave the window.
      - moderate

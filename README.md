@@ -20,10 +20,8 @@ intended sense.
 ## Results
 
 Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
-`.ci/run` on a clean clone of commit 884be5a ("One deck at a time in a bench under the sign-off"), unless the run is named. That run's model bench failed
-at ss on its divider measurement, and its tt and ff runs were killed by a stray `pkill` during the run, so
-the `model` figures come from `signoff sim signoff/eisrot.toml model` runs alone at each corner on
-the next commit, which mends the divider measurement. Model figures are the phase-domain model fed by
+`.ci/run` on a clean clone of commit a5668f4 ("Pending, README, review and failure notes from the
+model, lock and cycles runs"), unless the run is named. Model figures are the phase-domain model fed by
 block simulations at that corner in the same bench run. Jitter is an estimate from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
@@ -86,17 +84,20 @@ Other figures, not rows:
 `doc/tuning.png` (osc, tt) and `doc/lock.png` (lock, tt) are drawn by `doc/plots.py` from those two
 runs' folders.
 
-The sign-off run took 89 minutes (5313 s) of `.ci/run` on 8 cores, the faults included (462 s),
-with up to three model runs beside it for its last 50 minutes. The spec check alone took 81 minutes.
-The lock bench is the long pole: 63 CPU minutes for 39 reference cycles of the whole loop, about 11 s
-of CPU a simulated ns at 204 time points a ns, in 93 MB. The benches add up to about 7 CPU hours,
-more than the 6 planned, mostly in `cycles`, `model` and `lock` (listed as `bench_cpu` in
-`signoff/pending`).
+The sign-off run took 122 minutes (7296 s) of `.ci/run` on 8 cores: 71 minutes of spec rows and
+50 of faults (3028 s), all three caught. The fault `cp_unit_halved` reruns the model bench at every
+corner, two at a time, for about 47 of those minutes (`loop_bw` 2.08 to 2.22 MHz under it), which
+took CI past its 120, so it now runs with `--release` only (`fault_model_row_in_ci` in
+`signoff/pending`); without it the same run comes to about 89 minutes. The lock bench is the long
+pole: 45 CPU minutes (2717 s) for 30 reference cycles of the whole loop, about 10 s of CPU a simulated
+ns. The benches add up to about 6.4 CPU hours and the faults to 1.6, more than the 6 planned, mostly in
+`cycles`, `model` and `lock` (listed as `bench_cpu` in `signoff/pending`).
 
-Every row still open is in `signoff/pending`, with its best figure. The model bench stops at ss and ff
-on ngspice time-step failures, so its rows are met at tt only. The `cycles` bench counts 320
-oscillator cycles at every corner, but its error drifts after the step at ss and ff and does not yet
-agree with the model.
+Every row still open is in `signoff/pending`, with its best figure. The model rows are met at every
+corner but `sequencer_retry`, which no honest seeded state needs (R3-3). The `cycles` bench now
+starts the whole loop from its own operating point: the error falls after the step at every corner,
+but the transistors correct faster and with more damping than the model (`model_agreement` 22 to
+46%), and the count over the ten stepped cycles rounds to 321 at tt and ss (`lock_corners_count`).
 
 ## Set-up and use
 
@@ -128,7 +129,7 @@ the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.3
 |---|---|---|
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
-| `kick` | kick long tap_a tap_b vdd vss | RC one-shot (0.5 ns, 2 ns with long), two NMOS pull-downs, the second one buffer delay later |
+| `kick` | kick long tap_a tap_b vdd vss | 6 to 9 min (384 to 558 s) |
 | `dirdet` | ph_a ph_b en cw vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
 | `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
@@ -186,23 +187,23 @@ restart.
 ## Benches
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
-the project's own rows. CPU is one ngspice thread; figures are from the sign-off run named under
-Results unless marked otherwise.
+the project's own rows. CPU is one ngspice thread: each figure is the wall time of the bench's
+single-thread run in the sign-off run named under Results, or the CPU that the bench printed.
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 11 to 14 min |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 15 to 18 min |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | @LOCK_CPU@ |
-| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (416 to 570 s) |
-| `cycles` | the lock band, lock voltage, Icp and filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 100 ps reference step and ten cycles, and the model on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | @CYCLES_CPU@ |
-| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, Icp at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | @MODEL_CPU@ |
+| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 10 to 14 min (612 to 810 s) |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 15 to 20 min (876 to 1219 s) |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 45 min (2717 s), 30 cycles, 91 MB |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 8 to 10 min (470 to 577 s) |
+| `cycles` | the lock band, lock voltage, Icp and filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 100 ps reference step and ten cycles, and the model on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 23 to 44 min (1369 to 2668 s) |
+| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, Icp at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 17 to 26 min (1000 to 1542 s) |
 | `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick | `correct_starts` `rotate_ns` | all | 5 to 8 min |
-| `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 min |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1.2 min, once |
+| `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 to 3 min (103 to 170 s) |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1.2 min (74 s), once |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | under 0.5 min |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | under 0.5 min |
-| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 7 to 8 min |
+| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 7 to 8 min (399 to 498 s) |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
 figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
