@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from eisrot import measure, model, ngspice, plant, spice_io, step  # noqa: E402
+from eisrot import measure, model, ngspice, noise, plant, spice_io, step  # noqa: E402
 
 # REFERENCE AND LOOP
 PERIOD = 8e-9
@@ -481,7 +481,7 @@ def operating_point(environment, vdd, band, trim, v_lock):
     lines += [".control\n", "set num_threads=1\n", "op\n", "set filetype=ascii\n",
               f"write {data}\n", ".endc\n", ".end\n"]
     _, cpu, wall = run_deck("cycles_operating_point", lines, folder)
-    voltages = read_operating_point(data.read_text())
+    voltages = read_operating_point(data)
     missing = {"vctrl", "xloop.vc1", "p0", "fb"} - set(voltages)
     if missing:
         raise RuntimeError(f"operating point without {', '.join(sorted(missing))}")
@@ -490,32 +490,15 @@ def operating_point(environment, vdd, band, trim, v_lock):
     return voltages, cpu, wall
 
 
-def read_operating_point(text):
+def read_operating_point(path):
     """Node voltages of an ASCII raw file of one operating point, by node name."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        names_at = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError):
-        raise ValueError("not an ASCII raw file of ngspice") from None
-    if points != 1 or count < 1:
-        raise ValueError(f"{points} points of {count} variables, expected one point")
-    variables = [line.split() for line in lines[names_at:names_at + count]]
-    fields = " ".join(lines[values_at:]).split()
-    if len(variables) != count or any(len(words) < 3 for words in variables) or len(fields) != count + 1:
-        raise ValueError("raw file truncated or garbled")
-    voltages = {}
-    for words, value in zip(variables, fields[1:]):
-        name, kind = words[1].lower(), words[2]
-        if kind != "voltage":
-            continue
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        voltages[name] = float(value)
+    names, values = noise.read_ascii_raw(path)
+    if values.shape[0] != 1:
+        raise ValueError(f"{path}: {values.shape[0]} points, expected one")
+    voltages = {name.lower()[2:-1]: float(value) for name, value in zip(names, values[0])
+                if name.lower().startswith("v(") and name.endswith(")")}
     if not voltages:
-        raise ValueError("no node voltage in the raw file")
+        raise ValueError(f"{path}: no node voltage in the raw file")
     return voltages
 
 

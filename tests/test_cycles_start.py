@@ -12,7 +12,7 @@ SPEC.loader.exec_module(cycles)
 # OPERATING POINT
 
 def test_operating_point_reads_every_node(cases):
-    voltages = cycles.read_operating_point((cases / "operating_point_raw.txt").read_text())
+    voltages = cycles.read_operating_point(cases / "operating_point_raw.txt")
     assert voltages == {"vdd": 1.2, "mid": 0.6, "xa.inner": 0.3, "n.xa.m1#gp": 0.25}
 
 
@@ -30,15 +30,16 @@ def test_initial_conditions_split_long_lines():
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "points"),
-    (lambda text: text.rsplit("\n", 2)[0], "garbled"),
+    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "expected 5 x 2"),
+    (lambda text: text.rsplit("\n", 2)[0], "expected 5 x 1"),
     (lambda text: text.replace("Values:", "Data:"), "raw file"),
     (lambda text: "", "raw file"),
 ])
-def test_operating_point_rejects(cases, edit, message):
-    text = (cases / "operating_point_raw.txt").read_text()
+def test_operating_point_rejects(cases, tmp_path, edit, message):
+    path = tmp_path / "op.txt"
+    path.write_text(edit((cases / "operating_point_raw.txt").read_text()))
     with pytest.raises(ValueError, match=message):
-        cycles.read_operating_point(edit(text))
+        cycles.read_operating_point(path)
 
 
 # TRIM
