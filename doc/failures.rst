@@ -152,6 +152,9 @@ Whole loop
   and reltol 2e-3, vntol 1e-5 and abstol 1e-10 take 10% fewer Newton iterations, moving p0's edges by
   0.02 ps over 20 ns. The run took 44 CPU minutes (2652 s) on a loaded machine. ``bypass=1`` does
   nothing: the kit's compact models ignore it.
+- **CI took 122 minutes with the model-row fault.** The sign-off runs each fault two corners at a
+  time, so the fault that reruns the model bench at every corner added about 47 minutes to 71 of
+  rows. The fault now runs with ``--release`` until the model bench is near 10 CPU minutes a corner.
 
 Start-up benches
 ----------------
