@@ -81,7 +81,7 @@ Other figures, not rows:
 | Crossover and damping fitted to the transistor errors after the step; the model's | 5.64 MHz, 0.70; 3.26 MHz, 0.33 | 6.52 MHz, 0.53; 3.14 MHz, 0.30 | 5.03 MHz, 1.03; 3.43 MHz, 0.36 | `cycles` |
 | Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.47, 0.22, 0.03, 0.03 | 0.60, 0.29, 0.04, 0.04 | 0.36, 0.13, 0.02, 0.02 | `model` |
 
-`doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a; the osc bench is unchanged since)
+`doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a; its decks are unchanged since)
 and `doc/lock.png` (lock, tt, schematic, from the sign-off run of a5668f4) are drawn by `doc/plots.py`
 from those runs' folders.
 
