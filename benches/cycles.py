@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
-from eisrot import measure, model, ngspice, noise, plant, spice_io, step  # noqa: E402
+from eisrot import measure, model, ngspice, noise, plant, pump_measure, spice_io, step  # noqa: E402
 
 # REFERENCE AND LOOP
 PERIOD = 8e-9
@@ -27,7 +28,9 @@ FORCE_OPEN = 5.0e-9
 CLOSE = 6.0e-9
 LOGIC_DELAY = 200e-12       # d_cosim clock to output
 LOCKED = 2                  # compared cycles in lock before the step
-STEP = -100e-12             # reference edges 100 ps earlier, so fb lags
+# Reference edges 75 ps earlier, so fb lags. The loop makes up the step and its overshoot within the
+# ten counted cycles; under half a ring cycle of it (125 ps) leaves the count whole.
+STEP = -75e-12
 AFTER = int(os.environ.get("EISROT_CYCLES", "10"))  # cycles compared after the step, 10 to 20
 
 # STEP CONTROL
@@ -48,6 +51,17 @@ LEVELS_START = 16e-9        # after the first fb edge, vctrl steps to the force 
 LEVEL_SEGMENT = 3e-9
 LEVEL_SETTLE = 1.2e-9
 FORCE_LOW, FORCE_HIGH = 0.375, 0.625
+
+# RING GAIN AT THE LOCK
+# A vctrl ramp after the force levels, as the model bench's: the model takes the local gain, not the
+# logic's secant between the force levels.
+RAMP_RATE = 0.048e9         # V/s
+RAMP_BELOW, RAMP_ABOVE = 0.2, 0.1   # V about the start voltage
+RAMP_LEAD = 2e-9            # the varactors' bias lag settles
+GAIN_HALF = 0.06            # V either side of the lock voltage
+
+# PUMP GAIN
+PULSE_OFFSET = 30e-12       # fb off ref either way: beyond the static error, within the step
 
 GAIN_WINDOW = plant.GAIN_COUNT_CYCLES * PERIOD  # the logic's gain count
 
@@ -82,11 +96,13 @@ def driven(name, points, vdd):
     return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
 
 
-def levels(name, points):
-    """A voltage from a 50 ohm source: (time, volts) steps with 100 ps edges."""
+def levels(name, points, end=None):
+    """A voltage from a 50 ohm source: (time, volts) steps with 100 ps edges, then a ramp to `end`."""
     wave = [f"0 {points[0][1]:.6g}"]
     for (_, before), (at, after) in zip(points[:-1], points[1:]):
         wave.append(f"{at:.6g} {before:.6g} {at + EDGE:.6g} {after:.6g}")
+    if end is not None:
+        wave.append(f"{end[0]:.6g} {end[1]:.6g}")
     return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
 
 
@@ -176,16 +192,18 @@ def lock_band(codes, frequencies):
 # LOCK VOLTAGE, GAIN, C2 AND THE FIRST FB EDGE
 
 def release_run(environment, vdd, band, v_start):
-    """The lock band started as in the loop: kick, clear, release at CLOSE; then the force levels."""
+    """The lock band started as in the loop: kick, clear, release at CLOSE; the force levels; a ramp."""
     folder = environment[2]
     release = CLOSE + LOGIC_DELAY
     low, high = FORCE_LOW * vdd, FORCE_HIGH * vdd
-    steps = [(0.0, v_start), (LEVELS_START, low), (LEVELS_START + LEVEL_SEGMENT, high)]
-    stop = LEVELS_START + 2 * LEVEL_SEGMENT
+    ramp_at = LEVELS_START + 2 * LEVEL_SEGMENT
+    steps = [(0.0, v_start), (LEVELS_START, low), (LEVELS_START + LEVEL_SEGMENT, high),
+             (ramp_at, v_start - RAMP_BELOW)]
+    stop = ramp_at + EDGE + (RAMP_BELOW + RAMP_ABOVE) / RAMP_RATE
     data = Path(folder) / "cycles_release.txt"
     lines = header(f"cycles: band {band} released as in the loop", environment)
     lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
-    lines.append(levels("vctrl", steps))
+    lines.append(levels("vctrl", steps, (stop, v_start + RAMP_ABOVE)))
     vectors = ["v(p0)", "v(vctrl)", "i(vvctrl)", "v(div_run)"] + divider_nodes("xdivider")
     lines += control(data, vectors, stop)
     _, cpu, wall = run_deck("cycles_release", lines, folder)
@@ -213,7 +231,7 @@ def release_run(environment, vdd, band, v_start):
     # frequency and C2 at the force levels
     points = [(v_start, f_start)]
     capacitances = []
-    for index, (at, level) in enumerate(steps[1:]):
+    for index, (at, level) in enumerate(steps[1:3]):
         end = at + LEVEL_SEGMENT
         window = (rising >= at + LEVEL_SETTLE) & (rising <= end)
         edges = rising[window]
@@ -227,10 +245,21 @@ def release_run(environment, vdd, band, v_start):
         charge = -np.trapezoid(wave["i(vvctrl)"][inside], t[inside])
         change = np.interp(after, t, wave["v(vctrl)"]) - np.interp(before, t, wave["v(vctrl)"])
         capacitances.append(charge / change)
+    ramp = (t >= ramp_at + RAMP_LEAD)
     return {"first_fb": float(first[0]), "trigger": float(trigger), "f_start": float(f_start),
             "latency": float(np.mean(latency)), "release_margin": margin, "points": points,
             "c2": float(np.mean(capacitances)), "c2_each": capacitances,
+            "ramp": (rising[rising >= ramp_at + RAMP_LEAD], t[ramp], wave["v(vctrl)"][ramp]),
             "cpu": cpu, "wall": wall}
+
+
+def ramp_gain(release, v_lock):
+    """The ring's local gain at the lock voltage, from the ramp."""
+    edges, t, vctrl = release["ramp"]
+    try:
+        return measure.ramp_gain(edges, t, vctrl, v_lock - GAIN_HALF, v_lock + GAIN_HALF)
+    except ValueError as error:
+        raise RuntimeError(f"ring gain at the lock voltage: {error}") from None
 
 
 def divider_nodes(instance):
@@ -326,6 +355,31 @@ def pump_run(environment, vdd, trim, v_lock):
     omega = 2 * np.pi * 1e6
     return {"up": up, "down": down, "r": figures["z_real"], "c1": -1 / (omega * figures["z_imag"]),
             "cpu": cpu, "wall": wall}
+
+
+def pump_gain(environment, vdd, trim, v_lock):
+    """Net charge a cycle per second of phase error at the trim, vctrl held at the lock voltage.
+
+    The model bench's deck: PFD and pump with fb leading, then lagging, ref by PULSE_OFFSET.
+    """
+    netlist_header, netlist, folder = environment
+    values = {"HEADER": netlist_header, "NETLIST": netlist, "VCTRL": f"{v_lock:.6g}",
+              "OFFSET": f"{PULSE_OFFSET * 1e12:g}p",
+              **{f"T{bit}": f"{vdd * ((trim >> bit) & 1):.6g}" for bit in range(5)}}
+    text = (ROOT / "benches" / "model_pump_gain.sp").read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if re.search(r"@\w+@", text):
+        raise RuntimeError("model_pump_gain.sp: a token is left unfilled")
+    text, cpu, wall = run_deck("cycles_pump_gain", [text], folder)
+    figures = {}
+    for line in text.splitlines():
+        if line.startswith("FIGURE "):
+            _, name, value = line.split()
+            figures[name] = float(value)
+    if set(figures) != {"lead", "lag"}:
+        raise RuntimeError(f"pump gain run measured {sorted(figures)}, not lead and lag")
+    return pump_measure.pulse_gain(figures["lead"], figures["lag"], PULSE_OFFSET, PERIOD), cpu
 
 
 # LOGIC
@@ -559,8 +613,11 @@ def main():
     trim, difference = logic_trim(release["points"])
     report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}")
 
+    kvco_local = ramp_gain(release, v_lock)
     pump = pump_run(environment, vdd, trim, v_lock)
-    report(folder, f"pump up {pump['up'] * 1e3:.3f} mA, down {pump['down'] * 1e3:.3f} mA")
+    pump["gain"], cpu_gain = pump_gain(environment, vdd, trim, v_lock)
+    report(folder, f"pump up {pump['up'] * 1e3:.3f} mA, down {pump['down'] * 1e3:.3f} mA, "
+                   f"pulse gain {pump['gain'] * 1e3:.3f} mA; ring gain at the lock {kvco_local / 1e6:.1f} MHz/V")
 
     library = build_logic(folder, band, trim)
     report(folder, "logic compiled")
@@ -576,12 +633,13 @@ def main():
     wave, cpu_loop, wall_loop = loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges)
     report(folder, "loop done")
 
-    cpu_total = cpu_bands + release["cpu"] + pump["cpu"] + cpu_point + cpu_loop
-    return analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump, release,
-                   cpu_loop, cpu_total)
+    cpu_total = cpu_bands + release["cpu"] + pump["cpu"] + cpu_gain + cpu_point + cpu_loop
+    return analyse(wave, edges, vdd, folder, band, v_lock, (kvco, kvco_local), trim, difference, pump,
+                   release, cpu_loop, cpu_total)
 
 
-def analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump, release, cpu_loop, cpu_total):
+def analyse(wave, edges, vdd, folder, band, v_lock, gains, trim, difference, pump, release, cpu_loop,
+            cpu_total):
     # PHASE ERRORS
     t = wave["time"]
     half = vdd / 2
@@ -602,16 +660,29 @@ def analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump
     latency = step.chain_latency(divider_chain(wave, "xloop.xdivider", half))
     up_edges = measure.edge_delay(t, wave["v(ref)"], wave["v(xloop.up)"], half)
     pfd_delay = float(np.median(up_edges))
+    kvco_secant, kvco_local = gains
     icp = (pump["up"] + pump["down"]) / 2
-    loop = model.Loop(kvco_hz_per_v=kvco, icp_a=icp, r_ohm=pump["r"], c1_f=pump["c1"], c2_f=release["c2"],
-                      delay_s=model.loop_delay(pfd_delay, float(np.median(latency)), F_REF))
+    delay = model.loop_delay(pfd_delay, float(np.median(latency)), F_REF)
+    charge_delay = pfd_delay + float(np.median(latency))
+    # the model: local ring gain, the pump's pulse gain, the sampled step response
+    loop = model.Loop(kvco_hz_per_v=kvco_local, icp_a=pump["gain"], r_ohm=pump["r"], c1_f=pump["c1"],
+                      c2_f=release["c2"], delay_s=delay)
+
+    def response(step_s, count):
+        return loop.sampled_step_errors(step_s, count, charge_delay)
+
     # the close leaves a small offset of its own: the model takes it as a step at the first edge
     offset_step = -errors[0]
-    predicted = step.superposed(loop.step_errors, [(0, offset_step), (LOCKED, STEP)], compared)
+    predicted = step.superposed(response, [(0, offset_step), (LOCKED, STEP)], compared)
     step_error = step.step_error_pct(errors, predicted, STEP)
-    close_response = step.superposed(loop.step_errors, [(0, offset_step)], compared)[LOCKED:]
+    close_response = step.superposed(response, [(0, offset_step)], compared)[LOCKED:]
+    # attempt 2's model for comparison: secant gain, DC current, T_ref/2 counted as delay
+    delayed = model.Loop(kvco_hz_per_v=kvco_secant, icp_a=icp, r_ohm=pump["r"], c1_f=pump["c1"],
+                         c2_f=release["c2"], delay_s=delay)
+    predicted_delayed = step.superposed(delayed.step_errors, [(0, offset_step), (LOCKED, STEP)], compared)
+    step_error_delayed = step.step_error_pct(errors, predicted_delayed, STEP)
     fits = []
-    for name, sequence in (("", after_step - close_response), ("model_", loop.step_errors(STEP, AFTER + 1))):
+    for name, sequence in (("", after_step - close_response), ("model_", response(STEP, AFTER + 1))):
         try:
             crossover, damping = model.fit_second_order(sequence, STEP, F_REF)
             fits.append(f"{name}crossover_mhz = {crossover / 1e6:.3f}\n{name}damping = {damping:.3f}")
@@ -619,19 +690,23 @@ def analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump
             fits.append(f"# {name or 'transistor '}second-order fit: {error}")
 
     np.savetxt(Path(folder) / "phase_error.txt",
-               np.column_stack([np.arange(compared) - LOCKED, errors * 1e12, predicted * 1e12]),
-               fmt=["%d", "%.2f", "%.2f"], header="edge from the step, transistors ps, model ps")
+               np.column_stack([np.arange(compared) - LOCKED, errors * 1e12, predicted * 1e12,
+                                predicted_delayed * 1e12]),
+               fmt=["%d", "%.2f", "%.2f", "%.2f"],
+               header="edge from the step, transistors ps, model ps, attempt 2's delay reading ps")
 
     print("# whole loop in transistors (schematic), logic in d_cosim (Verilator), preloaded one cycle "
           "before the close")
     print(f"# model sampling reading: {model.SAMPLING_READING}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {kvco_secant / 1e6:.1f}")
+    print(f"kvco_lock_mhz_per_v = {kvco_local / 1e6:.1f}")
     print(f"trim_code = {trim}")
     print(f"gain_count_difference = {difference}")
     print(f"icp_up_ma = {pump['up'] * 1e3:.4f}")
     print(f"icp_down_ma = {pump['down'] * 1e3:.4f}")
+    print(f"pulse_gain_ma = {pump['gain'] * 1e3:.4f}")
     print(f"filter_r_ohm = {pump['r']:.1f}")
     print(f"filter_c1_pf = {pump['c1'] * 1e12:.2f}")
     print(f"vctrl_cap_pf = {release['c2'] * 1e12:.3f}")
@@ -645,6 +720,7 @@ def analyse(wave, edges, vdd, folder, band, v_lock, kvco, trim, difference, pump
     print(f"analog_power_mw = {power * 1e3:.2f}")
     print(f"compared_cycles = {compared - 1}")
     print(f"step_error_pct = {step_error:.2f}")
+    print(f"step_error_delay_reading_pct = {step_error_delayed:.2f}")
     print("# fitted to the errors from the step on, less the model's response to the close offset")
     for fit in fits:
         print(fit)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eisrot import measure, model, ngspice, noise, spice_io
+from eisrot import measure, model, ngspice, noise, pump_measure, spice_io
 
 ROOT = Path.cwd()
 BENCHES = ROOT / "benches"
@@ -28,6 +28,7 @@ LOCK_SPAN = 0.13          # calibration leaves vctrl within the lock point +-0.1
 FORCE_FRACTION = [0.375, 0.5, 0.625]
 BASE_UNITS = 16           # Icp = (16 + trim) units
 PLAN_CODE = 16            # trim code of the unit measurement
+PULSE_OFFSET = 30e-12     # fb off ref either way: beyond the static error, within a lock's excursion
 GAIN_SPREAD = (0.8, 1.2)  # R3-1, with C2 15% high at the upper end
 C2_SPREAD = 1.15
 
@@ -379,6 +380,16 @@ def pump_figures(bench, code, vctrl, name):
     }
 
 
+def pump_gain(bench, code, vctrl, name):
+    """Net charge a cycle per second of phase error at the code, vctrl held: the pump as the loop sees it."""
+    found = bench.figures("pump_gain", name, VCTRL=f"{vctrl:.6g}", OFFSET=f"{PULSE_OFFSET * 1e12:g}p",
+                          **bench.trim_bits(code))
+    missing = {"lead", "lag"} - set(found)
+    if missing:
+        raise RuntimeError(f"{name}: no {', '.join(sorted(missing))} measured")
+    return pump_measure.pulse_gain(found["lead"], found["lag"], PULSE_OFFSET, 1 / F_REF)
+
+
 def pump_noise(bench, code, vctrl):
     """(frequency, pump and bias noise current into vctrl in A^2/Hz) with both sources on."""
     path, data = bench.deck("pump_noise", "pump_noise", VCTRL=f"{vctrl:.6g}", **bench.trim_bits(code))
@@ -563,6 +574,7 @@ def main():
     with ThreadPoolExecutor(8) as pool:
         side = [pool.submit(seeded_outcomes, bench, state) for state in states]
         unit_run = pool.submit(pump_figures, bench, PLAN_CODE, mid, "pump_unit")
+        unit_gain_run = pool.submit(pump_gain, bench, PLAN_CODE, mid, "pump_gain_unit")
         divider_run = pool.submit(divider_figures, bench)
         filter_run = pool.submit(filter_figures, bench)
 
@@ -590,11 +602,13 @@ def main():
         phases, sensitivity, bias_phases, held, period = ring_sensitivity(bench, band, lock_v)
         cell_f, cell_rows = cell_noise(bench, band, lock_v, held)
 
-        unit, (divider_delay, release_to_fb), (r, c1, filter_f, filter_psd) = (
-            unit_run.result(), divider_run.result(), filter_run.result())
+        unit, unit_gain, (divider_delay, release_to_fb), (r, c1, filter_f, filter_psd) = (
+            unit_run.result(), unit_gain_run.result(), divider_run.result(), filter_run.result())
         outcomes = [run.result() for run in side]
 
     icp_unit = (unit["up"] + unit["down"]) / 2 / (BASE_UNITS + PLAN_CODE)
+    # the plant's pump unit is its share of the pulse gain, which the loop sees
+    gain_unit = unit_gain / (BASE_UNITS + PLAN_CODE)
     pfd_delay = unit["delay"]
     delay = model.loop_delay(pfd_delay, divider_delay, F_REF)
 
@@ -609,7 +623,7 @@ def main():
         "vctrl_v": [float(v) for v in grid],
         "band_hz": [[float(f) for f in frequency * scale] for frequency in mid_frequencies],
         "force_fraction": FORCE_FRACTION,
-        "icp_unit_a": float(icp_unit),
+        "icp_unit_a": float(gain_unit),
         "r_ohm": r,
         "c1_f": c1,
         "c2_f": c2,
@@ -632,14 +646,17 @@ def main():
     with ThreadPoolExecutor(3) as pool:
         at_ends = list(pool.map(lambda index: pump_figures(bench, trim, ends[index], f"pump_trim_{index}"),
                                 range(2)))
+        gain_ends = list(pool.map(lambda index: pump_gain(bench, trim, ends[index], f"pump_gain_{index}"),
+                                  range(2)))
         pump_f, pump_psd, bias_psd = pool.submit(pump_noise, bench, trim, lock_v).result()
     icp_ends = [(found["up"] + found["down"]) / 2 for found in at_ends]
-    loops = [model.Loop(kvco, icp, r, c1, c2, delay, RATIO, F_REF) for kvco, icp in zip(kvco_ends, icp_ends)]
+    # the loop's gain is the pulse gain, some 20% above the DC current (doc/loop_design.rst)
+    loops = [model.Loop(kvco, gain, r, c1, c2, delay, RATIO, F_REF) for kvco, gain in zip(kvco_ends, gain_ends)]
     crossovers = [each.crossover_hz() for each in loops]
     margins = [each.phase_margin_deg() for each in loops]
     # worst crossover: the one nearest a limit of 3 to 5 MHz
     worst = min(range(2), key=lambda index: min(crossovers[index] - 3e6, 5e6 - crossovers[index]))
-    centre = model.Loop(kvco_lock, float(np.mean(icp_ends)), r, c1, c2, delay, RATIO, F_REF)
+    centre = model.Loop(kvco_lock, float(np.mean(gain_ends)), r, c1, c2, delay, RATIO, F_REF)
     spread = [model.Loop(kvco_lock * GAIN_SPREAD[0], centre.icp_a, r, c1, c2, delay, RATIO, F_REF),
               model.Loop(kvco_lock * GAIN_SPREAD[1], centre.icp_a, r, c1, c2 * C2_SPREAD, delay, RATIO, F_REF)]
 
@@ -671,6 +688,7 @@ def main():
     print(f"r_kohm = {r / 1e3:.4f}")
     print(f"c1_pf = {c1 * 1e12:.2f}")
     print(f"icp_unit_ua = {icp_unit * 1e6:.3f}")
+    print(f"pulse_gain_unit_ua = {gain_unit * 1e6:.3f}")
     print(f"pfd_delay_ps = {pfd_delay * 1e12:.1f}")
     print(f"reset_width_ps = {unit['reset'] * 1e12:.1f}")
     print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
@@ -682,6 +700,7 @@ def main():
         print(f"icp_{label}_end_ma = {icp_ends[index] * 1e3:.4f}")
         print(f"up_{label}_end_ma = {at_ends[index]['up'] * 1e3:.4f}")
         print(f"down_{label}_end_ma = {at_ends[index]['down'] * 1e3:.4f}")
+        print(f"pulse_gain_{label}_end_ma = {gain_ends[index] * 1e3:.4f}")
         print(f"bw_{label}_end_mhz = {crossovers[index] / 1e6:.4f}")
         print(f"pm_{label}_end_deg = {margins[index]:.3f}")
     print(f"bw_mhz = {crossovers[worst] / 1e6:.4f}")

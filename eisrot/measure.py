@@ -187,3 +187,30 @@ def gain_spread(vctrl, frequency, centre, half_width):
     if not np.any(inside):
         raise ValueError("no sweep step inside the window")
     return float(np.max(np.abs(gain[inside] / secant - 1)))
+
+
+def ramp_gain(edges, t, vctrl, low, high):
+    """Ring gain (Hz/V) on a vctrl ramp: the curvature of the cycle count against time over the rate.
+
+    The edges whose vctrl lies within [low, high] are fitted with n = a + b t + c t^2, so the
+    frequency slews at 2c; vctrl's own slope over the same span is the rate. A steady lag of the
+    varactors' bias behind vctrl shifts the curve in time and leaves the slope.
+    """
+    edges = _increasing("edges", edges)
+    t, vctrl = _pair(t, vctrl, "t", "vctrl")
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise ValueError(f"window {low!r} to {high!r} is empty")
+    at = np.interp(edges, t, vctrl)
+    inside = edges[(at >= low) & (at <= high) & (edges >= t[0]) & (edges <= t[-1])]
+    if inside.size < 8:
+        raise ValueError(f"{inside.size} edges with vctrl within {low:.3f} to {high:.3f} V, need 8")
+    centre = inside.mean()
+    curvature = np.polyfit(inside - centre, np.arange(inside.size), 2)[0]
+    span = (t >= inside[0]) & (t <= inside[-1])
+    if np.count_nonzero(span) < 2:
+        raise ValueError("no vctrl samples within the fitted edges")
+    rate = np.polyfit(t[span], vctrl[span], 1)[0]
+    if rate <= 0:
+        raise ValueError(f"vctrl does not rise over the fitted edges: {rate!r} V/s")
+    return float(2 * curvature / rate)
+

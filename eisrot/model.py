@@ -6,10 +6,14 @@ from scipy.optimize import least_squares
 
 from eisrot import loop, measure
 
-# Sampling reading: the PFD and pump act once a reference cycle, and the model counts half a
-# reference period of that as pure delay, with the PFD, pump and divider delays added to it. This is
-# the conservative reading of a sampled loop whose crossover lies at 1/30 of the reference.
-SAMPLING_READING = "T_ref/2 of the PFD and pump sampling counted as delay"
+# Sampling readings. The PFD and pump act once a reference cycle. For the crossover and margin the
+# model counts half a reference period of that as pure delay, with the PFD, pump and divider delays
+# added to it: the conservative reading of a sampled loop whose crossover lies at 1/30 of the
+# reference. The step response is the sampled loop itself: each edge's charge, Icp times its phase
+# error, lands at once after the PFD delay and the divider's latency. The cycles bench showed the
+# delay reading lagging the transistors by a cycle's correction.
+SAMPLING_READING = ("crossover and margin count T_ref/2 of the PFD and pump sampling as delay; "
+                    "the step response delivers each reference edge's pump charge at once")
 SUBSTEPS = 512        # time steps a reference cycle in step_errors
 FIT_MISFIT = 0.25     # largest rms misfit of a second-order fit, share of the step
 
@@ -115,6 +119,30 @@ class Loop:
             late = errors[k - lag] if k >= lag else 0.0
             state = a_step @ state + b_step * self.icp_a * self.f_ref_hz * late
         return errors[::SUBSTEPS]
+
+    def sampled_step_errors(self, step_s, cycles, charge_delay_s):
+        """fb minus ref (s) at the first `cycles` reference edges after a step, as a sampled loop.
+
+        At each edge the pump delivers the charge Icp e at once, charge_delay_s later (the PFD and
+        pump delay plus the divider's latency, by which the fb edge trails the ring's phase). Signs
+        as step_errors.
+        """
+        if not (np.isfinite(step_s) and step_s != 0):
+            raise ValueError(f"step_s must be finite and nonzero, got {step_s!r}")
+        if cycles != int(cycles) or cycles < 1:
+            raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+        period = 1 / self.f_ref_hz
+        if not 0 <= charge_delay_s < period:
+            raise ValueError(f"charge_delay_s must lie within one reference period, got {charge_delay_s!r}")
+        a, b = self._state_space()
+        before, after = expm(a * charge_delay_s), expm(a * (period - charge_delay_s))
+        state = np.zeros(a.shape[0])
+        errors = np.zeros(int(cycles))
+        for k in range(int(cycles)):
+            errors[k] = state[-1] - step_s
+            # an impulse of charge: vctrl steps by Q/C2, or with C2 = 0 vc1 by Q/C1 and fb by R Q
+            state = after @ (before @ state + b * self.icp_a * errors[k])
+        return errors
 
 
 # SECOND-ORDER FIT

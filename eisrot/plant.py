@@ -13,8 +13,9 @@ KEYS = ("run", "corner", "vdd", "f_ref_hz", "ratio", "vctrl_v", "band_hz", "forc
 WINDOW_MARGIN = 0.3  # control window is 0.3 V to vdd - 0.3 V
 GAIN_COUNT_CYCLES = 128
 # Pump units times the 128-cycle count difference that the trim holds, as the logic's GAIN_PRODUCT:
-# 32 units at 66 counts, 64.5 MHz between the force levels, 215 MHz/V at 1.2 V.
-GAIN_PRODUCT = 2112
+# 24 units at 66 counts, 64.5 MHz between the force levels, 215 MHz/V at 1.2 V. The pump's pulse
+# gain is a third above its DC current, so these 24 units act as the plan's 32.
+GAIN_PRODUCT = 1584
 
 
 def logic_trim(difference):

@@ -52,6 +52,19 @@ def static_offset(delays, net):
     return float(delays[0] - net[0] * (delays[1] - delays[0]) / (net[1] - net[0]))
 
 
+def pulse_gain(lead_current, lag_current, offset_s, period_s):
+    """Net pump charge per second of phase error (A), from the mean currents into the held vctrl
+    with fb leading and lagging ref by offset_s: the pump's current as the loop sees it."""
+    _finite(lead_current=lead_current, lag_current=lag_current)
+    _positive(offset_s=offset_s, period_s=period_s)
+    if offset_s >= period_s / 2:
+        raise ValueError(f"offset_s {offset_s!r} is not small beside the period {period_s!r}")
+    gain = (lag_current - lead_current) * period_s / (2 * offset_s)
+    if gain <= 0:
+        raise ValueError(f"a lagging fb gives no more charge than a leading one: {gain!r} A")
+    return float(gain)
+
+
 # RING RAMP
 
 def ramp_capacitance(t, current, voltage, begin, end):

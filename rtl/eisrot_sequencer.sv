@@ -36,8 +36,9 @@ module eisrot_sequencer (
   localparam logic [12:0] MODE_LOW = 13'd845;  // 3.3 GHz
   localparam logic [12:0] MODE_HIGH = 13'd1229;  // 4.8 GHz
   localparam logic [12:0] FINE_HALF = 13'd11;  // 43 MHz, under half the least fine range
-  // Icp units times the 128-cycle gain difference; 32 units at 64 counts (208 MHz/V at 1.2 V).
-  localparam logic [14:0] GAIN_PRODUCT = 15'd2112;  // 32 units at 66 counts, 215 MHz/V
+  // Icp units times the 128-cycle gain difference. The pump's pulse gain is a third above its DC
+  // current, so 24 units at 66 counts (215 MHz/V at 1.2 V) give the loop of the plan's 32.
+  localparam logic [14:0] GAIN_PRODUCT = 15'd1584;  // 24 units at 66 counts
   localparam logic [2:0] MAX_KICKS = 3'd4;  // first kick and three retries
 
   localparam logic [1:0] FORCE_LOOP = 2'b00;

@@ -45,9 +45,11 @@ def test_operating_point_rejects(cases, tmp_path, edit, message):
 # TRIM
 
 def test_trim_from_the_logic_arithmetic():
-    # 66 counts between the force levels: 32 units, trim 16
+    # 66 counts between the force levels: 24 units, trim 8; 54 counts: 29.3 units, trim 13
     points = [(0.6, 4.0e9), (0.45, 4.0e9), (0.75, 4.0e9 + 66 / (128 * 8e-9))]
-    assert cycles.logic_trim(points) == (16, 66)
+    assert cycles.logic_trim(points) == (8, 66)
+    points = [(0.6, 4.0e9), (0.45, 4.0e9 + 10e6), (0.75, 4.0e9 + 10e6 + 54 / (128 * 8e-9))]
+    assert cycles.logic_trim(points) == (13, 54)
 
 
 def test_trim_fails_with_the_logic():

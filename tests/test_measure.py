@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from eisrot import measure
 from eisrot.measure import (band_overlap, crossings, edge_delay, fine_range, frequency,
                             gain_spread, local_gain, loop_phase_errors, phase_errors, tap_lag_deg,
                             residual)
@@ -334,3 +335,57 @@ def test_tap_lag_window_and_missing_tap():
         tap_lag_deg(t, first, np.zeros_like(first), 0.6, 0.0, t[-1])
     with pytest.raises(ValueError, match="no edge of the second tap"):
         tap_lag_deg(t, first, first, 0.6, t[-1] + 1e-9, t[-1] + 2e-9)
+
+
+# RAMP GAIN
+
+def ramp_edges(gain, rate=0.048e9, lag=0.0, f0=4.0e9, v0=0.45, centre=0.58, stop=6e-9):
+    """Rising p0 edges of a ring whose frequency follows vctrl = v0 + rate t, lag seconds late."""
+    t = np.linspace(0, stop, 60001)
+    vctrl = v0 + rate * t
+    frequency = f0 + gain * (v0 + rate * (t - lag) - centre)
+    cycles = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))))
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+    return edges, t, vctrl
+
+
+@pytest.mark.parametrize("gain", [200e6, 100e6])
+def test_ramp_gain_known(gain):
+    edges, t, vctrl = ramp_edges(gain)
+    assert measure.ramp_gain(edges, t, vctrl, 0.52, 0.64) == pytest.approx(gain, rel=0.01)
+
+
+def test_ramp_gain_ignores_a_steady_lag():
+    edges, t, vctrl = ramp_edges(200e6, lag=0.5e-9)
+    assert measure.ramp_gain(edges, t, vctrl, 0.52, 0.64) == pytest.approx(200e6, rel=0.01)
+
+
+def test_ramp_gain_reads_its_window():
+    # a gain that grows with vctrl: the fitted slope is the one of the window's middle
+    t = np.linspace(0, 6e-9, 60001)
+    vctrl = 0.45 + 0.048e9 * t
+    frequency = 4.0e9 + 200e6 * (vctrl - 0.58) + 500e6 * (vctrl - 0.58) ** 2
+    cycles = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))))
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+    low = measure.ramp_gain(edges, t, vctrl, 0.46, 0.56)
+    high = measure.ramp_gain(edges, t, vctrl, 0.62, 0.72)
+    assert low == pytest.approx(200e6 + 1000e6 * (0.51 - 0.58), rel=0.02)
+    assert high == pytest.approx(200e6 + 1000e6 * (0.67 - 0.58), rel=0.02)
+
+
+def test_ramp_gain_rejects():
+    edges, t, vctrl = ramp_edges(200e6)
+    with pytest.raises(ValueError, match="need 8"):
+        measure.ramp_gain(edges, t, vctrl, 0.58, 0.585)
+    with pytest.raises(ValueError, match="does not rise"):
+        measure.ramp_gain(edges, t, vctrl[::-1], 0.52, 0.64)
+    with pytest.raises(ValueError, match="empty"):
+        measure.ramp_gain(edges, t, vctrl, 0.64, 0.52)
+    with pytest.raises(ValueError, match="time order"):
+        measure.ramp_gain(edges[::-1], t, vctrl, 0.52, 0.64)
+    bad = vctrl.copy()
+    bad[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.ramp_gain(edges, t, bad, 0.52, 0.64)
+    with pytest.raises(ValueError):
+        measure.ramp_gain(edges, t[:-1], vctrl, 0.52, 0.64)

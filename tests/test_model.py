@@ -95,6 +95,74 @@ def test_step_errors_rejects(step, cycles):
         Loop(*FIRST, delay_s=0.0).step_errors(step, cycles)
 
 
+# SAMPLED STEP RESPONSE
+
+# resized loop: Kvco, Icp, R, C1, C2
+RESIZED = (200e6, 2.6e-3, 1.5e3, 200e-12, 6e-12)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.0e-9])
+def test_sampled_first_correction_without_c2(delay):
+    """C2 = 0: the charge Icp e steps fb by -Kvco R Q/(N f_ref), then vc1's Q/C1 slews it until the next edge."""
+    kvco, icp, r, c1 = 200e6, 2.6e-3, 1.5e3, 200e-12
+    model = Loop(kvco, icp, r, c1, 0.0, 0.0)
+    errors = model.sampled_step_errors(-100e-12, 3, delay)
+    slew = -kvco / (32 * 125e6)
+    charge = icp * 100e-12
+    expected = 100e-12 + slew * r * charge + slew * charge / c1 * (8e-9 - delay)
+    assert errors[0] == pytest.approx(100e-12)
+    assert errors[1] == pytest.approx(expected, rel=1e-9)
+
+
+def test_sampled_matches_fine_integration():
+    """With C2 the impulse lands on vctrl; a fine Euler run of the same equations agrees."""
+    kvco, icp, r, c1, c2 = RESIZED
+    delay = 1.0e-9
+    model = Loop(kvco, icp, r, c1, c2, 0.0)
+    errors = model.sampled_step_errors(-100e-12, 6, delay)
+    substeps = 200000
+    dt = 8e-9 / substeps
+    slew = -kvco / (32 * 125e6)
+    vc1 = vctrl = shift = 0.0
+    fine = []
+    for edge in range(6):
+        error = shift + 100e-12
+        fine.append(error)
+        for k in range(substeps):
+            if k == round(delay / dt):
+                vctrl += icp * error / c2
+            current = (vctrl - vc1) / r
+            vc1, vctrl, shift = vc1 + dt * current / c1, vctrl - dt * current / c2, shift + dt * slew * vctrl
+    assert np.max(np.abs(errors - np.array(fine))) < 0.05e-12
+
+
+def test_sampled_sign_scale_and_delay():
+    model = Loop(*RESIZED, delay_s=0.0)
+    late = model.sampled_step_errors(100e-12, 12, 0.5e-9)
+    early = model.sampled_step_errors(-50e-12, 12, 0.5e-9)
+    # ref later: fb leads at first and the loop pulls it back
+    assert late[0] == pytest.approx(-100e-12)
+    assert -100e-12 < late[1] < -50e-12
+    assert early == pytest.approx(-late / 2, abs=1e-18)
+    # a later charge corrects less within the first cycle
+    slower = model.sampled_step_errors(100e-12, 2, 4e-9)
+    assert slower[1] < late[1]
+
+
+def test_sampled_faster_than_delay_reading():
+    """The T_ref/2 reading lags the sampled loop in the first cycles."""
+    sampled = Loop(*RESIZED, delay_s=0.0).sampled_step_errors(-100e-12, 4, 1e-9)
+    delayed = Loop(*RESIZED, delay_s=5e-9).step_errors(-100e-12, 4)
+    assert np.all(sampled[1:] < delayed[1:])
+
+
+@pytest.mark.parametrize("step, cycles, delay", [(0.0, 10, 0.0), (np.nan, 10, 0.0), (1e-10, 0, 0.0),
+                                                 (1e-10, 2.5, 0.0), (1e-10, 10, -1e-12), (1e-10, 10, 8e-9)])
+def test_sampled_rejects(step, cycles, delay):
+    with pytest.raises(ValueError):
+        Loop(*RESIZED, delay_s=0.0).sampled_step_errors(step, cycles, delay)
+
+
 # SECOND-ORDER FIT
 
 @pytest.mark.parametrize("crossover, damping", [(3.9e6, 0.9), (3.0e6, 0.5), (5.0e6, 2.0)])

@@ -288,14 +288,14 @@ def test_slip_delays_fb_by_one_period():
 
 def test_logic_trim_rounds_like_the_logic():
     from eisrot.plant import GAIN_PRODUCT, logic_trim
-    assert logic_trim(66) == (16, 32)                 # 2112 / 66 = 32 units exactly
-    assert logic_trim(64) == (17, 33)                 # 33.0 units
-    assert logic_trim(70) == (14, 30)                 # 30.2 rounds down
-    assert logic_trim(48) == (28, 44)
-    assert logic_trim(45) == (31, 47)                 # 46.9 units, the last code
+    assert logic_trim(66) == (8, 24)                  # 1584 / 66 = 24 units exactly
+    assert logic_trim(64) == (9, 25)                  # 24.75 rounds up
+    assert logic_trim(70) == (7, 23)                  # 22.6 rounds up
+    assert logic_trim(99) == (0, 16)                  # 16.0 units, the first code
+    assert logic_trim(34) == (31, 47)                 # 46.6 units, the last code
 
 
-@pytest.mark.parametrize("difference", [0, -3, 200, 44])  # 44 counts needs 48 units
+@pytest.mark.parametrize("difference", [0, -3, 103, 33])  # 15.4 and 48 units
 def test_logic_trim_fails_outside_the_range(difference):
     from eisrot.plant import logic_trim
     with pytest.raises(ValueError, match="calibration fails"):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from eisrot.pump_measure import (ramp_capacitance, secant_gain, static_offset, trim_code,
+from eisrot.pump_measure import (pulse_gain, ramp_capacitance, secant_gain, static_offset, trim_code,
                                  worst_mismatch_pct)
 
 
@@ -119,3 +119,27 @@ def test_trim_code_rejects_bad_gain():
         trim_code(-210e6, 210e6)
     with pytest.raises(ValueError):
         trim_code(float("nan"), 210e6)
+
+
+# PULSE GAIN
+
+def test_pulse_gain_known():
+    # 160 fC more a cycle over 60 ps of phase: 2.667 mA
+    assert pulse_gain(-10e-6, 10e-6, 30e-12, 8e-9) == pytest.approx(2.6667e-3, rel=1e-4)
+    # unequal lead and lag: an offset shifts both, the slope stays
+    assert pulse_gain(-14.27e-6, 10.10e-6, 30e-12, 8e-9) == pytest.approx(3.2493e-3, rel=1e-4)
+    assert pulse_gain(-5e-6, 15e-6, 60e-12, 8e-9) == pytest.approx(1.3333e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("lead, lag, offset, period", [
+    (10e-6, -10e-6, 30e-12, 8e-9),       # swapped: lead gives more charge
+    (10e-6, 10e-6, 30e-12, 8e-9),        # no slope
+    (-10e-6, 10e-6, -30e-12, 8e-9),      # negative offset
+    (-10e-6, 10e-6, 5e-9, 8e-9),         # offset beyond half a period
+    (float("nan"), 10e-6, 30e-12, 8e-9),
+    (None, 10e-6, 30e-12, 8e-9),
+    (-10e-6, "10u", 30e-12, 8e-9),
+])
+def test_pulse_gain_rejects(lead, lag, offset, period):
+    with pytest.raises(ValueError):
+        pulse_gain(lead, lag, offset, period)
