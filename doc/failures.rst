@@ -258,6 +258,17 @@ Whole loop started in lock
   node held, converges with the bridges in the deck, ``iref`` stays at 0.365 V and the first PFD event
   moves ``vctrl`` by about 17 mV (16 ns hand run at tt). The error now falls after the step at
   every corner (error drop 134, 152 and 123 ps at tt, ss and ff).
-- **The count read 321 at tt and ss (not fixed).** The loop now makes up 134 to 152 ps of the 100 ps
-  step and its overshoot within the ten counted cycles, over half a ring cycle, so the interpolated
-  count rounds to 321.
+- **The count read 321 at tt and ss (fixed).** The loop made up 134 to 152 ps of the 100 ps step and
+  its overshoot within the ten counted cycles, over half a ring cycle, so the interpolated count
+  rounded to 321. The step is now 75 ps, and the loop runs at its planned speed (next entry): the
+  count reads 320 with an error drop of 101 ps at tt.
+- **The transistors corrected a third faster than the model (fixed).** ``step_error_pct`` read 32.9,
+  45.8 and 22.4% with the transistors ahead from the first cycle on. Three causes, found from the
+  saved ``vctrl``, ``vc1``, up and dn of the tt run: the pump's net charge per ps of phase error is
+  1.31 to 1.36 times its DC current (the up pulse outgrows the dn pulse by 1.3 ps a ps, and dn is a
+  runt near zero error); the model spread each edge's charge over a cycle behind a T_ref/2 delay,
+  where the pump delivers it at once; and it took the secant gain. The model now takes the pulse
+  gain, measured by its own deck, the sampled step response and the ring's gain on a ramp at the
+  lock voltage, and the trim's design value falls to 1584 so that the real loop keeps the planned
+  crossover. At tt the agreement is 4.6% (``cycles``, f12738c); the delay reading on the same run
+  gives 28.5%.

@@ -54,11 +54,55 @@ Trim
 ----
 
 The logic counts the ring's frequency at the low and high force levels (0.375 and 0.625 of the supply)
-and sets the code so that (16 + code) times the counted step stays at its design value. We take the
-design value as 32 units at 215 MHz/V and 1.2 V, a step of 64.5 MHz, rounded to the nearest code and
-clamped to 0 to 31. Because the force levels and the pump's reference are both shares of the supply,
+and sets the code so that (16 + code) times the counted step stays at its design value. We first took
+the design value as 32 units at 215 MHz/V and 1.2 V, a step of 64.5 MHz, rounded to the nearest code and
+clamped to 0 to 31; it is now 24 units on the same step (next section). Because the force levels and the pump's reference are both shares of the supply,
 trimming on the counted step cancels the supply from Icp R Kvco. 215 MHz/V lies between the gains
 measured at the three corners and keeps the design point at code 16 at typical.
+
+Pulse gain and the trim's second centring
+-----------------------------------------
+
+The loop sees the pump's net charge a cycle for each second of phase error, not its DC current. The
+deck ``benches/model_pump_gain.sp`` measures it: PFD, pump and bias at one code, ``vctrl`` and ``vc1``
+held at a voltage, fb 30 ps ahead of ref and then 30 ps behind it; the slope of the mean current into
+``vctrl`` is the pulse gain. At code 16 and 0.6 V it is a third above the DC current (hand runs of that
+deck on the netlists of the a5668f4 sign-off run, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - DC current, mA
+     - Pulse gain, mA
+     - Ratio
+   * - tt
+     - 2.610
+     - 3.540
+     - 1.36
+   * - ss
+     - 2.143
+     - 2.875
+     - 1.34
+   * - ff
+     - 3.190
+     - 4.164
+     - 1.31
+
+In the whole loop (``cycles``, tt, a5668f4) the up pulse outgrows the dn pulse by about 1.3 ps for each
+ps of phase error, and dn is a runt at small errors (it peaks at 0.9 V), so each ps of error moves more
+charge than the DC current says. Where in the PFD and pump the extra charge arises is not found.
+
+So the loop ran about a third faster than the model said, and the model's crossover, taken from the
+DC current, was low by as much. We now count the pulse gain as Icp: the model bench takes it at the
+lock span's ends for the crossover and margin, and the plant's pump unit is its share of the pulse
+gain at code 16. The trim's design value falls from 2112 to 1584 (24 units at 66 counts), so that the
+pulse gain of 24 units at 215 MHz/V gives the loop of the plan's 32. The trimmed code at tt falls from
+18 to 9 in the model bench and from 23 to 13 in the ``cycles`` bench. The trim still spans 16 to 47
+units, which now covers secant gains of 110 to 320 MHz/V, off centre; a pump unit a quarter smaller
+would centre it again (not done). The pump bench's own loop figures below still take the DC current
+at code 16, as a record of the second sizing.
 
 What the bench measures
 -----------------------
@@ -252,9 +296,9 @@ Not run
 -------
 
 - The loop with the logic's own trim: the code here is the bench's rounding of the counted step, not
-  the 128-cycle count. The logic holds (16 + code) times its 128-cycle count difference at 2112
-  (32 units at 66 counts, 64.5 MHz), the same design value in whole counts. The model bench owns
-  ``bw_mhz`` and ``pm_deg`` after the logic's trim.
+  the 128-cycle count, and the current is the DC one. The logic holds (16 + code) times its
+  128-cycle count difference at 1584 (24 units at 66 counts, above). The model bench owns
+  ``bw_mhz`` and ``pm_deg`` after the logic's trim, on the pulse gain.
 - Mismatch samples, supply ripple, the crossings of the specification's ranges, and the closed loop
   in transistors on this sizing.
 - Layout: every run is schematic; an extracted ring changes both C2 and Kvco.
