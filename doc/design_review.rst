@@ -157,14 +157,17 @@ benches were rearranged as below.
      - At 0.8 of the gain a 3.6 MHz crossover falls to 2.9 MHz, below 3.0, leaving no room for
        the bandwidth error budget.
      - serious
-     - C1 200 pF, R 1.5 kohm, Icp 2.6 mA at trim code 16, crossover centred near 3.9 MHz; the trim
-       holds 32 units at 66 counts of the 128-cycle step (215 MHz/V at 1.2 V).
+     - C1 200 pF, R 1.5 kohm, Icp 2.6 mA at trim code 16, crossover centred near 3.9 MHz. The
+       pump's pulse gain is a third above its DC current, so the trim now holds 24 units (not 32)
+       at 66 counts of the 128-cycle step (215 MHz/V at 1.2 V).
      - ``pump`` bench: 3.09 to 4.99 MHz and at least 57.3 degrees over the lock span's ends and the
        gain at 0.8 and 1.2 with C2 +15%, at tt, ss and ff (schematic). ``model`` bench (model on
-       blocks simulated at each corner) after the logic's trim, worst over the lock span: 3.80, 3.73
-       and 4.43 MHz, 61.2, 64.0 and 60.7 degrees at tt, ss and ff; at the gain spread's ends 3.11 to
-       4.74 MHz and at least 57.9 degrees. The fault ``cp_unit_halved`` (pump unit halved) takes
-       ``bw_mhz`` to 2.08 MHz at tt, since the trim counts the ring's gain and not the pump.
+       blocks simulated at each corner, the pump taken at its pulse gain) after the logic's trim, worst
+       over the lock span, ``signoff sim`` on f12738c: 4.16, 3.68 and 4.28 MHz, 61.1, 63.4 and 61.2
+       degrees at tt, ss and ff; at the gain spread's ends 3.15 to 4.68 MHz and at least 57.7
+       degrees. The fault ``cp_unit_halved`` (pump unit halved) took ``bw_mhz`` to 2.08 MHz at tt in
+       the a5668f4 sign-off run, since the trim counts the ring's gain and not the pump; it now runs
+       with ``--release`` only.
    * - R3-2
      - The sign-off does not fit CI's 120 minutes on a smaller machine.
      - serious
@@ -189,11 +192,18 @@ benches were rearranged as below.
      - Over ten cycles the agreement row hardly tells one sampling model from another.
      - moderate
      - ``cycles`` compares its ten cycles and prints the crossover and damping fitted to the
-       transistor error sequence beside the model's. The model counts T_ref/2 as delay.
-     - ``cycles.step_error_pct`` at every corner, with the fitted figures printed: 32.9, 45.8 and
-       22.4% at tt, ss and ff, so the row stays pending. Over ten cycles the transistors fit 5.0 to
-       6.5 MHz with damping 0.53 to 1.03 against the model's 3.1 to 3.4 MHz and 0.30 to 0.36: the
-       two differ by more than the sampling reading's 7%, and the cause is open.
+       transistor error sequence beside the model's. The T_ref/2 reading did not hold: with it,
+       the secant gain and the DC current the model lagged the transistors by a third (32.9, 45.8
+       and 22.4% at a5668f4). The step response is now the sampled loop (each edge's charge at
+       once, after the PFD delay and the divider's latency), on the pump's pulse gain and the
+       ring's gain on a ramp at the lock voltage. Crossover and margin keep T_ref/2 as delay.
+     - ``cycles.step_error_pct``, ``signoff sim`` on f12738c: 4.6, 18.4 and 37.1% at tt,
+       ss and ff (the delay reading on the same runs: 28.5, 46.6 and 13.6%). Fitted to
+       the transistors 3.63, 4.38 and 2.78 MHz with damping 0.51, 0.43 and 0.38,
+       the model's 3.75, 4.04 and 5.68 MHz with 0.69, 0.72 and 0.86. At ff the model runs ahead:
+       in that run the pump moves 0.7 to 0.8 of the pulse gain's charge for errors of 20 to 100 ps,
+       and the ramp's gain (251 MHz/V) lies above the loop's own frequency against vctrl (about
+       230). The row stays pending at ff (attempt 3).
    * - R3-5
      - The loop closes with 1.3 to 1.7 ns of lag, and the first pulses leave the window.
      - moderate

@@ -262,7 +262,7 @@ Whole loop started in lock
   its overshoot within the ten counted cycles, over half a ring cycle, so the interpolated count
   rounded to 321. The step is now 75 ps, and the loop runs at its planned speed (next entry): the
   count reads 320 with an error drop of 101 ps at tt.
-- **The transistors corrected a third faster than the model (fixed).** ``step_error_pct`` read 32.9,
+- **The transistors corrected a third faster than the model (fixed at tt and ss).** ``step_error_pct`` read 32.9,
   45.8 and 22.4% with the transistors ahead from the first cycle on. Three causes, found from the
   saved ``vctrl``, ``vc1``, up and dn of the tt run: the pump's net charge per ps of phase error is
   1.31 to 1.36 times its DC current (the up pulse outgrows the dn pulse by 1.3 ps a ps, and dn is a
@@ -270,5 +270,11 @@ Whole loop started in lock
   where the pump delivers it at once; and it took the secant gain. The model now takes the pulse
   gain, measured by its own deck, the sampled step response and the ring's gain on a ramp at the
   lock voltage, and the trim's design value falls to 1584 so that the real loop keeps the planned
-  crossover. At tt the agreement is 4.6% (``cycles``, f12738c); the delay reading on the same run
-  gives 28.5%.
+  crossover. The agreement is 4.6% at tt and 18.4% at ss (``cycles``, f12738c); the delay reading
+  on the same runs gives 28.5 and 46.6%.
+- **At ff the model now runs ahead of the transistors (not fixed).** ``step_error_pct`` 37.1%
+  (f12738c): in that run the pump moves only 0.7 to 0.8 of the pulse gain's charge for errors of 20
+  to 100 ps (the pulse gain is the slope at +-30 ps, where the runt dn pulse counts most), and the
+  ring's gain on the ramp, 251 MHz/V, lies above the loop's own frequency against vctrl, about 230.
+  At tt the two errors cancel. A pump gain taken over the step's range of errors, and a gain read
+  where the loop's vctrl swings, are the next try.

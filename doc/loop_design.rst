@@ -102,7 +102,8 @@ pulse gain of 24 units at 215 MHz/V gives the loop of the plan's 32. The trimmed
 18 to 9 in the model bench and from 23 to 13 in the ``cycles`` bench. The trim still spans 16 to 47
 units, which now covers secant gains of 110 to 320 MHz/V, off centre; a pump unit a quarter smaller
 would centre it again (not done). The pump bench's own loop figures below still take the DC current
-at code 16, as a record of the second sizing.
+at code 16, as a record of the second sizing, and the lock bench keeps its preset code 16, a loop
+about a third faster than the trimmed one.
 
 What the bench measures
 -----------------------

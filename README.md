@@ -21,7 +21,10 @@ intended sense.
 
 Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
 `.ci/run` on a clean clone of commit a5668f4 ("Pending, README, review and failure notes from the
-model, lock and cycles runs"), unless the run is named. Model figures are the phase-domain model fed by
+model, lock and cycles runs"), unless the run is named. The `model` and `cycles` rows and the `settle`
+row at tt come from `signoff sim` runs of those benches on commit f12738c (the pump's pulse gain and
+the trim's recentring, below); the sign-off run of a5668f4 reproduced its own benches' single runs
+exactly. Model figures are the phase-domain model fed by
 block simulations at that corner in the same bench run. Jitter is an estimate from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
@@ -30,24 +33,24 @@ simulated sensitivity, with the reference taken as noiseless.
 | `tuning_low` | at most 3.9 GHz | 3.644 | 3.557 | 3.727 | `osc`, schematic |
 | `tuning_high` | at least 4.1 GHz | 4.436 | 4.374 | 4.483 | `osc`, schematic |
 | `band_overlap` | at least 1 MHz | 68.6 | 53.3 | 80.1 | `osc`, schematic |
-| `loop_bw` | 3.0 to 5.0 MHz | 3.80 | 3.73 | 4.43 | `model`, model on blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 61.2 | 64.0 | 60.7 | `model`, model |
-| `jitter` | at most 1.5 ps rms at ss | (0.52) | 0.67 | (0.38) | `model`, estimate |
+| `loop_bw` | 3.0 to 5.0 MHz | 4.16 | 3.68 | 4.28 | `model` (f12738c), model on blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 61.1 | 63.4 | 61.2 | `model` (f12738c), model |
+| `jitter` | at most 1.5 ps rms at ss | (0.36) | 0.49 | (0.27) | `model` (f12738c), estimate |
 | `ref_spur` | at most -40 dBc | -93.4 | -80.7 | -89.3 | `pump`, schematic |
 | `static_phase_error` (stretch) | at most 20 ps | 5.1 | 11.1 | 3.3 | `pump`, schematic |
 | `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic |
 | `kick_time` | at most 10 ns | 1.51 | 6.83 | 0.86 | `kick`, schematic |
-| `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
-| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3) |
-| `cold_start` | at most 20 us | 7.19 | 7.19 | 7.20 | `model`, logic on the model |
+| `sequencer` | 10 of 10 | 10 | 10 | 10 | `model` (f12738c), logic on the model, starts from transistor runs |
+| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (f12738c; pending, R3-3) |
+| `cold_start` | at most 20 us | 7.12 | 7.13 | 7.13 | `model` (f12738c), logic on the model |
 | `lock_typical_start` | at least 500 ps | 589.6 (fb leading) | | | `lock`, schematic |
 | `lock_typical` | at most 50 ps | 33.8 over cycles 11 to 30, vctrl 0.576 V | | | `lock`, schematic |
 | `lock_corners_start` | at least 500 ps | 713.5 | 644.5 | 681.8 | `settle`, schematic pump side, fitted ring |
-| `lock_corners_settle` | at most 50 ps | 30.5 | 39.5 | 37.2 | `settle`, as above |
-| `lock_corners_count` | 320 | 321 | 321 | 320 | `cycles`, schematic (pending) |
-| `lock_corners_sign` | at least 1 ps | 133.7 | 152.0 | 122.6 | `cycles`, schematic |
-| `model_agreement` | at most 20% | 32.9 | 45.8 | 22.4 | `cycles` (pending) |
+| `lock_corners_settle` | at most 50 ps | 35.4 (f12738c) | 39.5 | 37.2 | `settle`, as above; ss and ff on the trim before f12738c |
+| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles` (f12738c), schematic |
+| `lock_corners_sign` | at least 1 ps | 101.3 | 120.4 | 92.5 | `cycles` (f12738c), schematic |
+| `model_agreement` | at most 20% | 4.6 | 18.4 | 37.1 (pending) | `cycles` (f12738c), model against schematic |
 | `power` | at most 60 mW at tt, spine included | not built (spine) | | | `cycles` prints the analog blocks alone |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
@@ -67,19 +70,22 @@ Other figures, not rows:
 | Ring power with its tap buffers, mW | 23.8 | 18.9 | 28.8 | `osc` |
 | Filter R, kohm, and C1, pF | 1.501, 200.0 | 1.674, 220.1 | 1.347, 180.0 | `pump` |
 | vctrl's capacitance with the ring running (C2) at mid-supply, pF | 5.98 | 5.87 | 6.39 | `pump` |
-| Trim code, and Icp there, mA | 16, 2.60 | 17, 2.20 | 16, 3.18 | `pump` |
-| Loop after trim over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): crossover, MHz | 3.18 to 4.63 | 3.09 to 4.51 | 3.43 to 4.99 | `pump` |
+| Trim code, and Icp there (DC), mA | 16, 2.60 | 17, 2.20 | 16, 3.18 | `pump` |
+| Loop after trim on the DC current over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): crossover, MHz | 3.18 to 4.63 | 3.09 to 4.51 | 3.43 to 4.99 | `pump` |
 | The same: least phase margin, degrees | 58.8 | 58.3 | 57.3 | `pump` |
+| Pump unit at code 16: DC current, and pulse gain (net charge per ps of phase error), uA | 81.6, 110.6 | 67.0, 89.9 | 99.7, 130.8 | `model` (f12738c) |
 | Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 to -118 | +218 to +436 | -546 to -327 | `divider` |
 | Kicked ring to steady rotation, worst of three seeded states, ns | 1.51 | 6.83 | 0.86 | `kick` |
 | Settling on the fitted ring: cycles until the last 20 lie within 40 ps | 35 | 125 | 60 | `settle` |
-| Cold start to lock on each corner's plant table, us (model) | 7.18 | 7.18 | 7.18 | `logic` |
-| Model after the logic's trim: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 18; 3.80, 62.2; 4.14, 61.2 | 18; 3.83, 64.0; 3.73, 64.4 | 19; 4.00, 61.8; 4.43, 60.7 | `model` |
-| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.11, 64.1; 4.48, 58.0 | 3.17, 66.0; 4.60, 59.3 | 3.29, 63.2; 4.74, 57.9 | `model` |
-| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 6.52, 1.00 | 6.64, 0.80 | 6.86, 1.14 | `model` |
-| Analog blocks in lock, spine not included, mW | 29.4 | 23.6 | 35.5 | `cycles` |
-| Crossover and damping fitted to the transistor errors after the step; the model's | 5.64 MHz, 0.70; 3.26 MHz, 0.33 | 6.52 MHz, 0.53; 3.14 MHz, 0.30 | 5.03 MHz, 1.03; 3.43 MHz, 0.36 | `cycles` |
-| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.47, 0.22, 0.03, 0.03 | 0.60, 0.29, 0.04, 0.04 | 0.36, 0.13, 0.02, 0.02 | `model` |
+| Cold start to lock on each corner's plant table, us (model) | 7.12 | 7.13 | 7.13 | `logic` (f12738c) |
+| Model after the logic's trim, on the pulse gain: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 9; 3.88, 62.0; 4.16, 61.1 | 10; 4.02, 63.4; 3.68, 64.5 | 10; 4.03, 61.8; 4.28, 61.2 | `model` (f12738c) |
+| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.15, 64.0; 4.54, 57.7 | 3.23, 65.9; 4.68, 59.0 | 3.24, 63.2; 4.68, 58.2 | `model` (f12738c) |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 6.63, 0.99 | 6.80, 0.79 | 6.73, 1.15 | `model` (f12738c) |
+| Analog blocks in lock, spine not included, mW | 28.5 | 22.9 | 34.4 | `cycles` (f12738c) |
+| `cycles`: trim; pulse gain, mA; ring gain on a ramp at the lock voltage and the logic's secant, MHz/V | 13; 3.24; 173, 177 | 16; 2.85; 194, 172 | 11; 3.59; 251, 182 | `cycles` (f12738c) |
+| Crossover and damping fitted to the transistor errors after the step; the model's | 3.63 MHz, 0.51; 3.75 MHz, 0.69 | 4.38 MHz, 0.43; 4.04 MHz, 0.72 | 2.78 MHz, 0.38; 5.68 MHz, 0.86 | `cycles` (f12738c) |
+| The step error of attempt 2's model (secant gain, DC current, T_ref/2 as delay) on the same run, % | 28.5 | 46.6 | 13.6 | `cycles` (f12738c) |
+| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.33, 0.14, 0.03, 0.03 | 0.44, 0.19, 0.03, 0.04 | 0.26, 0.08, 0.02, 0.02 | `model` (f12738c) |
 
 `doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a; its decks are unchanged since)
 and `doc/lock.png` (lock, tt, schematic, from the sign-off run of a5668f4) are drawn by `doc/plots.py`
@@ -95,10 +101,12 @@ ns. The benches add up to about 6.4 CPU hours and the faults to 1.6, more than t
 `cycles`, `model` and `lock` (listed as `bench_cpu` in `signoff/pending`).
 
 Every row still open is in `signoff/pending`, with its best figure. The model rows are met at every
-corner but `sequencer_retry`, which no honest seeded state needs (R3-3). The `cycles` bench now
-starts the whole loop from its own operating point: the error falls after the step at every corner,
-but the transistors correct faster and with more damping than the model (`model_agreement` 22 to
-46%), and the count over the ten stepped cycles rounds to 321 at tt and ss (`lock_corners_count`).
+corner but `sequencer_retry`, which no honest seeded state needs (R3-3). The pump's net charge per ps
+of phase error is a third above its DC current, so the loop had run a third faster than the model
+said; the model now takes that pulse gain and the sampled step response, and the trim's design value
+is 1584 (`doc/loop_design.rst`). With a 75 ps step the `cycles` bench meets the count and the sign
+at every corner and the agreement at tt and ss (4.6 and 18.4%); at ff the model runs ahead of the
+transistors (37.1%, `model_agreement` in `signoff/pending`).
 
 ## Set-up and use
 
@@ -130,7 +138,7 @@ the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.3
 |---|---|---|
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
-| `kick` | kick long tap_a tap_b vdd vss | 6 to 9 min (384 to 558 s) |
+| `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
 | `dirdet` | ph_a ph_b en cw vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
 | `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
@@ -160,7 +168,8 @@ escaped identifier), because `force` is a Verilog keyword. Cold start runs as fo
   reads the fb counter and `q[4:0]` less the clear's preset of 5. A first count outside 3.3 to 4.8 GHz
   holds and kicks again.
 - Gain is counted over 128 cycles at 0.375 and 0.625 of the supply. The trim holds (16 + code) times
-  the count difference at 2112 (32 units at 66 counts, 215 MHz/V at 1.2 V), clamped to 0 to 31. A
+  the count difference at 1584 (24 units at 66 counts, 215 MHz/V at 1.2 V: the pump's pulse gain is
+  a third above its DC current), clamped to 0 to 31. A
   zero, negative or out-of-range difference, or a final band more than 11 counts (43 MHz) from the
   target, sets `cal_fail`.
 - The divider is cleared, then `div_run`, `pfd_en` and the force release on one reference edge.
@@ -197,9 +206,9 @@ single-thread run in the sign-off run named under Results, or the CPU that the b
 | `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 15 to 20 min (876 to 1219 s) |
 | `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 45 min (2717 s), 30 cycles, 91 MB |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 8 to 10 min (470 to 577 s) |
-| `cycles` | the lock band, lock voltage, Icp and filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 100 ps reference step and ten cycles, and the model on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 23 to 44 min (1369 to 2668 s) |
-| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, Icp at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 17 to 26 min (1000 to 1542 s) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick | `correct_starts` `rotate_ns` | all | 5 to 8 min |
+| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 28 to 51 min (1703 to 3086 s) |
+| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, the pump's DC current and pulse gain at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 24 to 34 min (1466 to 2067 s) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick; two decks at once | `correct_starts` `rotate_ns` | all | 6 to 10 min (ff: 572 s of CPU in 6 min of wall) |
 | `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 to 3 min (103 to 170 s) |
 | `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1.2 min (74 s), once |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | under 0.5 min |
