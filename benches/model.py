@@ -650,7 +650,7 @@ def main():
                                   range(2)))
         pump_f, pump_psd, bias_psd = pool.submit(pump_noise, bench, trim, lock_v).result()
     icp_ends = [(found["up"] + found["down"]) / 2 for found in at_ends]
-    # the loop's gain is the pulse gain, some 20% above the DC current (doc/loop_design.rst)
+    # the loop's gain is the pulse gain, about a third above the DC current (doc/loop_design.rst)
     loops = [model.Loop(kvco, gain, r, c1, c2, delay, RATIO, F_REF) for kvco, gain in zip(kvco_ends, gain_ends)]
     crossovers = [each.crossover_hz() for each in loops]
     margins = [each.phase_margin_deg() for each in loops]
