@@ -167,7 +167,8 @@ benches were rearranged as below.
        degrees at tt, ss and ff; at the gain spread's ends 3.15 to 4.68 MHz and at least 57.7
        degrees. The fault ``cp_unit_halved`` (pump unit halved) took ``bw_mhz`` to 2.08 MHz at tt in
        the a5668f4 sign-off run, since the trim counts the ring's gain and not the pump; it now runs
-       with ``--release`` only.
+       with ``--release`` only, and a ``signoff sim`` of the model bench at tt with the patch on
+       583943b gives 2.17 MHz.
    * - R3-2
      - The sign-off does not fit CI's 120 minutes on a smaller machine.
      - serious
@@ -175,10 +176,12 @@ benches were rearranged as below.
        4.4 GB); the PFD has 58 hand-sized devices instead of 222 in kit cells; the lock bench runs
        a 5 ps step with ``trtol=30`` and starts from the mid force level, a 0.4 ns step and an end
        check every cycle (30 cycles, 44 CPU minutes, from 63); the model bench's seeded states,
-       ramps and kicks were shortened (21 to 29 CPU minutes a corner, from about 36).
-     - The README's CPU table and CI time from the sign-off run. Not met: the whole is over 6 CPU
-       hours, and the ``lock``, ``model`` and ``cycles`` benches are over their plans (pending
-       ``bench_cpu``).
+       ramps and kicks were shortened (21 to 29 CPU minutes a corner, from about 36); the kick
+       bench runs two decks at once, so its fault reruns it in 11 minutes.
+     - The README's CPU table and CI time from the sign-off run: 87 minutes on a clean clone of
+       1b0ec43 on 8 cores. Not met: the whole is over 6 CPU hours, the ``lock``, ``model`` and
+       ``cycles`` benches are over their plans (pending ``bench_cpu``), and the model-row fault
+       runs with ``--release`` only. Not run on a machine with fewer cores.
    * - R3-3
      - With hold quenching the ring, no seeded state can honestly need a retry.
      - serious

@@ -20,11 +20,9 @@ intended sense.
 ## Results
 
 Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
-`.ci/run` on a clean clone of commit a5668f4 ("Pending, README, review and failure notes from the
-model, lock and cycles runs"), unless the run is named. The `model` and `cycles` rows and the `settle`
-row at tt come from `signoff sim` runs of those benches on commit f12738c (the pump's pulse gain and
-the trim's recentring, below); the sign-off run of a5668f4 reproduced its own benches' single runs
-exactly. Model figures are the phase-domain model fed by
+`.ci/run` on a clean clone of commit 1b0ec43 ("Kick bench runs two decks at once; README, review,
+failure notes and pending from the model, cycles, settle and logic runs of f12738c"), unless the run is
+named. It reproduced the `signoff sim` runs of f12738c exactly. Model figures are the phase-domain model fed by
 block simulations at that corner in the same bench run. Jitter is an estimate from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
@@ -33,24 +31,24 @@ simulated sensitivity, with the reference taken as noiseless.
 | `tuning_low` | at most 3.9 GHz | 3.644 | 3.557 | 3.727 | `osc`, schematic |
 | `tuning_high` | at least 4.1 GHz | 4.436 | 4.374 | 4.483 | `osc`, schematic |
 | `band_overlap` | at least 1 MHz | 68.6 | 53.3 | 80.1 | `osc`, schematic |
-| `loop_bw` | 3.0 to 5.0 MHz | 4.16 | 3.68 | 4.28 | `model` (f12738c), model on blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 61.1 | 63.4 | 61.2 | `model` (f12738c), model |
-| `jitter` | at most 1.5 ps rms at ss | (0.36) | 0.49 | (0.27) | `model` (f12738c), estimate |
+| `loop_bw` | 3.0 to 5.0 MHz | 4.16 | 3.68 | 4.28 | `model`, model on blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 61.1 | 63.4 | 61.2 | `model`, model |
+| `jitter` | at most 1.5 ps rms at ss | (0.36) | 0.49 | (0.27) | `model`, estimate |
 | `ref_spur` | at most -40 dBc | -93.4 | -80.7 | -89.3 | `pump`, schematic |
 | `static_phase_error` (stretch) | at most 20 ps | 5.1 | 11.1 | 3.3 | `pump`, schematic |
 | `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic |
 | `kick_time` | at most 10 ns | 1.51 | 6.83 | 0.86 | `kick`, schematic |
-| `sequencer` | 10 of 10 | 10 | 10 | 10 | `model` (f12738c), logic on the model, starts from transistor runs |
-| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (f12738c; pending, R3-3) |
-| `cold_start` | at most 20 us | 7.12 | 7.13 | 7.13 | `model` (f12738c), logic on the model |
+| `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
+| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3) |
+| `cold_start` | at most 20 us | 7.12 | 7.13 | 7.13 | `model`, logic on the model |
 | `lock_typical_start` | at least 500 ps | 589.6 (fb leading) | | | `lock`, schematic |
 | `lock_typical` | at most 50 ps | 33.8 over cycles 11 to 30, vctrl 0.576 V | | | `lock`, schematic |
 | `lock_corners_start` | at least 500 ps | 713.5 | 644.5 | 681.8 | `settle`, schematic pump side, fitted ring |
-| `lock_corners_settle` | at most 50 ps | 35.4 (f12738c) | 39.5 | 37.2 | `settle`, as above; ss and ff on the trim before f12738c |
-| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles` (f12738c), schematic |
-| `lock_corners_sign` | at least 1 ps | 101.3 | 120.4 | 92.5 | `cycles` (f12738c), schematic |
-| `model_agreement` | at most 20% | 4.6 | 18.4 | 37.1 (pending) | `cycles` (f12738c), model against schematic |
+| `lock_corners_settle` | at most 50 ps | 35.4 | 39.9 | 39.4 | `settle`, as above |
+| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, schematic |
+| `lock_corners_sign` | at least 1 ps | 101.3 | 120.4 | 92.5 | `cycles`, schematic |
+| `model_agreement` | at most 20% | 4.6 | 18.4 | 37.1 (pending) | `cycles`, model against schematic |
 | `power` | at most 60 mW at tt, spine included | not built (spine) | | | `cycles` prints the analog blocks alone |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
@@ -73,32 +71,32 @@ Other figures, not rows:
 | Trim code, and Icp there (DC), mA | 16, 2.60 | 17, 2.20 | 16, 3.18 | `pump` |
 | Loop after trim on the DC current over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): crossover, MHz | 3.18 to 4.63 | 3.09 to 4.51 | 3.43 to 4.99 | `pump` |
 | The same: least phase margin, degrees | 58.8 | 58.3 | 57.3 | `pump` |
-| Pump unit at code 16: DC current, and pulse gain (net charge per ps of phase error), uA | 81.6, 110.6 | 67.0, 89.9 | 99.7, 130.8 | `model` (f12738c) |
+| Pump unit at code 16: DC current, and pulse gain (net charge per ps of phase error), uA | 81.6, 110.6 | 67.0, 89.9 | 99.7, 130.8 | `model` |
 | Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 to -118 | +218 to +436 | -546 to -327 | `divider` |
 | Kicked ring to steady rotation, worst of three seeded states, ns | 1.51 | 6.83 | 0.86 | `kick` |
-| Settling on the fitted ring: cycles until the last 20 lie within 40 ps | 35 | 125 | 60 | `settle` |
-| Cold start to lock on each corner's plant table, us (model) | 7.12 | 7.13 | 7.13 | `logic` (f12738c) |
-| Model after the logic's trim, on the pulse gain: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 9; 3.88, 62.0; 4.16, 61.1 | 10; 4.02, 63.4; 3.68, 64.5 | 10; 4.03, 61.8; 4.28, 61.2 | `model` (f12738c) |
-| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.15, 64.0; 4.54, 57.7 | 3.23, 65.9; 4.68, 59.0 | 3.24, 63.2; 4.68, 58.2 | `model` (f12738c) |
-| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 6.63, 0.99 | 6.80, 0.79 | 6.73, 1.15 | `model` (f12738c) |
-| Analog blocks in lock, spine not included, mW | 28.5 | 22.9 | 34.4 | `cycles` (f12738c) |
-| `cycles`: trim; pulse gain, mA; ring gain on a ramp at the lock voltage and the logic's secant, MHz/V | 13; 3.24; 173, 177 | 16; 2.85; 194, 172 | 11; 3.59; 251, 182 | `cycles` (f12738c) |
-| Crossover and damping fitted to the transistor errors after the step; the model's | 3.63 MHz, 0.51; 3.75 MHz, 0.69 | 4.38 MHz, 0.43; 4.04 MHz, 0.72 | 2.78 MHz, 0.38; 5.68 MHz, 0.86 | `cycles` (f12738c) |
-| The step error of attempt 2's model (secant gain, DC current, T_ref/2 as delay) on the same run, % | 28.5 | 46.6 | 13.6 | `cycles` (f12738c) |
-| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.33, 0.14, 0.03, 0.03 | 0.44, 0.19, 0.03, 0.04 | 0.26, 0.08, 0.02, 0.02 | `model` (f12738c) |
+| Settling on the fitted ring: cycles until the last 20 lie within 40 ps (150 at most), and the logic's trim | 40, 10 | 150, 10 | 70, 11 | `settle` |
+| Cold start to lock on each corner's plant table, us (model) | 7.12 | 7.13 | 7.13 | `logic` |
+| Model after the logic's trim, on the pulse gain: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 9; 3.88, 62.0; 4.16, 61.1 | 10; 4.02, 63.4; 3.68, 64.5 | 10; 4.03, 61.8; 4.28, 61.2 | `model` |
+| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.15, 64.0; 4.54, 57.7 | 3.23, 65.9; 4.68, 59.0 | 3.24, 63.2; 4.68, 58.2 | `model` |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 6.63, 0.99 | 6.80, 0.79 | 6.73, 1.15 | `model` |
+| Analog blocks in lock, spine not included, mW | 28.5 | 22.9 | 34.4 | `cycles` |
+| `cycles`: trim; pulse gain, mA; ring gain on a ramp at the lock voltage and the logic's secant, MHz/V | 13; 3.24; 173, 177 | 16; 2.85; 194, 172 | 11; 3.59; 251, 182 | `cycles` |
+| Crossover and damping fitted to the transistor errors after the step; the model's | 3.63 MHz, 0.51; 3.75 MHz, 0.69 | 4.38 MHz, 0.43; 4.04 MHz, 0.72 | 2.78 MHz, 0.38; 5.68 MHz, 0.86 | `cycles` |
+| The step error of attempt 2's model (secant gain, DC current, T_ref/2 as delay) on the same run, % | 28.5 | 46.6 | 13.6 | `cycles` |
+| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.33, 0.14, 0.03, 0.03 | 0.44, 0.19, 0.03, 0.04 | 0.26, 0.08, 0.02, 0.02 | `model` |
 
 `doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a; its decks are unchanged since)
 and `doc/lock.png` (lock, tt, schematic, from the sign-off run of a5668f4) are drawn by `doc/plots.py`
 from those runs' folders.
 
-The sign-off run took 122 minutes (7296 s) of `.ci/run` on 8 cores: 71 minutes of spec rows and
-50 of faults (3028 s), all three caught. The fault `cp_unit_halved` reruns the model bench at every
-corner, two at a time, for about 47 of those minutes (`loop_bw` 2.08 to 2.22 MHz under it), which
-took CI past its 120, so it now runs with `--release` only (`fault_model_row_in_ci` in
-`signoff/pending`); without it the same run comes to about 89 minutes. The lock bench is the long
-pole: 45 CPU minutes (2717 s) for 30 reference cycles of the whole loop, about 10 s of CPU a simulated
-ns. The benches add up to about 6.4 CPU hours and the faults to 1.6, more than the 6 planned, mostly in
-`cycles`, `model` and `lock` (listed as `bench_cpu` in `signoff/pending`).
+The sign-off run took 87 minutes (5208 s) of `.ci/run` on 8 cores: 76 minutes of spec rows
+(4548 s) and 11 of faults (649 s), both of the normal run's faults caught (`kick_order`,
+`logic_lock_rising`). The fault `cp_unit_halved` reruns the model bench at every corner, two at a
+time; in the sign-off run of a5668f4 that took about 47 minutes and CI past its 120 (it was caught,
+`loop_bw` 2.08 to 2.22 MHz), so it runs with `--release` only (`fault_model_row_in_ci` in
+`signoff/pending`). The spec rows end with the `cycles` bench at ff (46 CPU minutes), which starts
+last. The benches add up to about 6.4 CPU hours and the faults to 0.4, more than the 6 planned, mostly
+in `cycles`, `model` and `lock` (listed as `bench_cpu` in `signoff/pending`).
 
 Every row still open is in `signoff/pending`, with its best figure. The model rows are met at every
 corner but `sequencer_retry`, which no honest seeded state needs (R3-3). The pump's net charge per ps
@@ -202,18 +200,18 @@ single-thread run in the sign-off run named under Results, or the CPU that the b
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 10 to 14 min (612 to 810 s) |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 15 to 20 min (876 to 1219 s) |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 45 min (2717 s), 30 cycles, 91 MB |
-| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 8 to 10 min (470 to 577 s) |
-| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 28 to 51 min (1703 to 3086 s) |
-| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, the pump's DC current and pulse gain at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 24 to 34 min (1466 to 2067 s) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick; two decks at once | `correct_starts` `rotate_ns` | all | 6 to 10 min (ff: 572 s of CPU in 6 min of wall) |
-| `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 to 3 min (103 to 170 s) |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1.2 min (74 s), once |
+| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 12 to 15 min (721 to 894 s) |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 17 to 19 min (1000 to 1115 s) |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 44 min (2664 s), 30 cycles, 91 MB (memory from the a5668f4 run) |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (420 to 573 s) |
+| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 23 to 46 min (1390 to 2784 s) |
+| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, the pump's DC current and pulse gain at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20 to 28 min (1221 to 1705 s) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick; two decks at once | `correct_starts` `rotate_ns` | all | 5 to 7 min of wall (292 to 411 s), about twice that of CPU |
+| `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 to 3 min (100 to 157 s) |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (59 s), once |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | under 0.5 min |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | under 0.5 min |
-| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 7 to 8 min (399 to 498 s) |
+| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 5 to 7 min (323 to 391 s) |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
 figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
