@@ -224,6 +224,16 @@ Model bench
   edges. Segments stay 1.5 ns.
 - **C2 read from too few cycles at ss.** 0.1 V of ramp at 40 mV/ns holds 9 cycles there; the check
   asks for 8 edges.
+- **A 100 ps maximum step left the quiet ring unstarted at ss (not kept).** Tried to cut the sense
+  runs' CPU: gear with large steps damped the ring's growth out of the hold (0.2 V of swing after the
+  kick), and every sense run read "none". The sense decks keep their 20 ps maximum.
+- **Trap stopped the sense decks on "timestep too small" on vctrl** at ``trtol=60`` or
+  ``reltol=3e-3`` (running_ccw and random_1 states): the RF varactors make the run stiff. The sense
+  decks stay on gear.
+- **The model's bandwidth was low by a third (fixed).** It took the pump's DC current; the loop
+  sees its pulse gain, 1.31 to 1.36 times as much (``model_pump_gain.sp``). With the pulse gain and
+  the old trim the crossover at ff would have been about 5.8 MHz, over the 5 MHz limit; the trim's
+  design value is now 1584, and the bench reads 3.68 to 4.28 MHz.
 
 Whole loop started in lock
 --------------------------
