@@ -232,7 +232,8 @@ Model bench
   decks stay on gear.
 - **The model's bandwidth was low by a third (fixed).** It took the pump's DC current; the loop
   sees its pulse gain, 1.31 to 1.36 times as much (``model_pump_gain.sp``). With the pulse gain and
-  the old trim the crossover at ff would have been about 5.8 MHz, over the 5 MHz limit; the trim's
+  the old trim the crossover at ff would have been about 5.8 MHz (4.43 MHz scaled by the ratio, not
+  run), over the 5 MHz limit; the trim's
   design value is now 1584, and the bench reads 3.68 to 4.28 MHz.
 
 Whole loop started in lock
