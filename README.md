@@ -206,7 +206,7 @@ single-thread run in the sign-off run named under Results, or the CPU that the b
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (420 to 573 s) |
 | `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 23 to 46 min (1390 to 2784 s) |
 | `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, the pump's DC current and pulse gain at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20 to 28 min (1221 to 1705 s) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick; two decks at once | `correct_starts` `rotate_ns` | all | 5 to 7 min of wall (292 to 411 s), about twice that of CPU |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick; two decks at once | `correct_starts` `rotate_ns` | all | 5 to 7 min of wall (292 to 411 s) with two decks at once; 572 s of CPU at ff in a `signoff sim` of the same bench |
 | `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 to 3 min (100 to 157 s) |
 | `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (59 s), once |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | under 0.5 min |
