@@ -182,6 +182,10 @@ Control logic
   capacitance), and the first search assumed the opposite. The comparison is flipped.
 - **Band counts read 5 high.** The divider's clear now presets its count to 5 to offset its latency,
   so the logic subtracts 5 from every count.
+- **The model bench's own plant tables failed the band override case (not taken).** Written by the
+  model bench at f12738c, they give every band the lock band's curve shape, and at tt band 6 then
+  needs 0.288 V, below the control window, after a -1 override. The logic bench's tables keep the
+  osc bench's per-band curves and take only the pump unit (the pulse gain) from the model bench.
 
 Settling on the fitted ring
 ---------------------------
