@@ -340,11 +340,7 @@ def pump_run(environment, vdd, trim, v_lock):
               "echo FIGURE z_real $&z_real\n", "echo FIGURE z_imag $&z_imag\n",
               ".endc\n", ".end\n"]
     text, cpu, wall = run_deck("cycles_pump", lines, folder)
-    figures = {}
-    for line in text.splitlines():
-        if line.startswith("FIGURE "):
-            _, name, value = line.split()
-            figures[name] = float(value)
+    figures = spice_io.deck_figures(text, "cycles_pump")
     missing = {"up", "down", "z_real", "z_imag"} - set(figures)
     if missing:
         raise RuntimeError(f"pump run gave no {', '.join(sorted(missing))}")
@@ -372,11 +368,7 @@ def pump_gain(environment, vdd, trim, v_lock):
     if re.search(r"@\w+@", text):
         raise RuntimeError("model_pump_gain.sp: a token is left unfilled")
     text, cpu, wall = run_deck("cycles_pump_gain", [text], folder)
-    figures = {}
-    for line in text.splitlines():
-        if line.startswith("FIGURE "):
-            _, name, value = line.split()
-            figures[name] = float(value)
+    figures = spice_io.deck_figures(text, "cycles_pump_gain")
     if set(figures) != {"lead", "lag"}:
         raise RuntimeError(f"pump gain run measured {sorted(figures)}, not lead and lag")
     return pump_measure.pulse_gain(figures["lead"], figures["lag"], PULSE_OFFSET, PERIOD), cpu

@@ -82,3 +82,17 @@ def read_figures(text):
             raise ValueError(f"figure {name!r} given twice ({figures[name]:g} and {number:g})")
         figures[name] = number
     return figures
+
+
+_DECK_FIGURE = re.compile(r"^FIGURE (\w+) (\S+)\s*$", re.MULTILINE)
+
+
+def deck_figures(text, deck):
+    """The `FIGURE name value` lines that a deck echoes; a value that is no number fails."""
+    figures = {}
+    for name, value in _DECK_FIGURE.findall(text):
+        if not _is_number(value) or not math.isfinite(float(value)):
+            raise RuntimeError(f"{deck}: {name} was not measured ({value!r})")
+        figures[name] = float(value)
+    return figures
+

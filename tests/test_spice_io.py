@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from eisrot.spice_io import read_figures, read_wrdata
+from eisrot import spice_io
 
 
 # WRDATA
@@ -84,3 +85,17 @@ def test_figures_given_twice():
 
 def test_figures_none():
     assert read_figures("no figures here\n") == {}
+
+
+# DECK FIGURES
+
+def test_deck_figures_known():
+    text = "noise line\nFIGURE lead -1.54537E-05\nlead = 3\nFIGURE lag 1.10698E-05\n  FIGURE x 1\n"
+    assert spice_io.deck_figures(text, "deck") == {"lead": -1.54537e-05, "lag": 1.10698e-05}
+    assert spice_io.deck_figures("no figures here\n", "deck") == {}
+
+
+@pytest.mark.parametrize("value", ["failed", "$&lag", "nan", "inf", "1.2.3"])
+def test_deck_figures_rejects_a_value_not_measured(value):
+    with pytest.raises(RuntimeError, match="lag was not measured"):
+        spice_io.deck_figures(f"FIGURE lead 1e-6\nFIGURE lag {value}\n", "deck")
