@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 import run  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+CONTROL, TRIM_OVERRIDE = 0x0, 0x2
 RAILED_BAND = 7  # holds 4.0 GHz nearest mid-window at tt (osc bench)
 
 # Known misses, each also a row of signoff/pending. They are run and printed but not counted in
@@ -77,6 +78,33 @@ def cases():
     listed += [
         {"name": "reset_in_calibration", "kind": "reset_middle", "plant": tt, "reset_at": 200},
         {"name": "band_override", "kind": "disturb", "plant": tt, "disturb": "override", "offsets": [1, -1]},
+    ]
+
+    # LOCK DETECTOR AND OVERRIDES (R4-5)
+    listed += [
+        {"name": "win_on_256th_cycle", "kind": "lock_event", "plant": tt, "event": "win"},
+        {"name": "slip_on_256th_cycle", "kind": "lock_event", "plant": tt, "event": "slip"},
+        {"name": "slip_with_lol_clear", "kind": "lol_clear", "plant": tt},
+        # four win cycles, two synchronizer stages, the win history, then lol
+        {"name": "win_synchronizer", "kind": "win_latency", "plant": tt, "cycles": 7},
+        {"name": "trim_override_reversed", "kind": "cold_start", "plant": tt, "expect": "cal_fail",
+         "writes": [[TRIM_OVERRIDE, 16], [CONTROL, 2]], "edits": [{"kind": "gain", "factor": -1.0}]},
+        {"name": "trim_override_zero_gain", "kind": "cold_start", "plant": tt, "expect": "cal_fail",
+         "writes": [[TRIM_OVERRIDE, 16], [CONTROL, 2]], "edits": [{"kind": "flat"}]},
+        {"name": "trim_override_cleared", "kind": "trim_override", "plant": tt, "trim": 16},
+        {"name": "restart_in_bias", "kind": "restart_in_bias", "plant": tt, "restart_at": 5},
+    ]
+
+    # CLEAN STARTS (R4-1, R5-4)
+    listed += [
+        {"name": "restart_kick_band", "kind": "restart_kick", "plant": tt},
+        {"name": "override_15_kick_band", "kind": "override_kick", "plant": table("ss"), "band": 15},
+        {"name": "dead_tap_retry", "kind": "cold_start", "plant": tt, "kicks": 2,
+         "edits": [{"kind": "starts", "starts": [["dead", "cw"]]}]},
+        {"name": "dead_taps_always", "kind": "cold_start", "plant": tt, "expect": "sense_fail",
+         "edits": [{"kind": "starts", "starts": [["dead"]]}]},
+        {"name": "final_band_dead", "kind": "cold_start", "plant": tt, "expect": "sense_fail",
+         "final_band_read": 7, "edits": [{"kind": "dead_bands", "bands": [7]}]},
     ]
     return listed
 

@@ -5,7 +5,9 @@ from collections import deque
 from dataclasses import dataclass, field
 
 BANDS = 16
-OUTCOMES = ("cw", "ccw", "mode3", "none")
+# "dead": the ring runs with one tap or more below the tap buffers' threshold (R4-1)
+OUTCOMES = ("cw", "ccw", "mode3", "none", "dead")
+RUNNING = ("cw", "ccw", "mode3", "dead")
 FORCE_CODES = {1: 0, 2: 1, 3: 2}  # force code to index of force_fraction
 KEYS = ("run", "corner", "vdd", "f_ref_hz", "ratio", "vctrl_v", "band_hz", "force_fraction",
         "icp_unit_a", "r_ohm", "c1_f", "c2_f", "pfd_delay_s", "divider_delay_s",
@@ -65,6 +67,11 @@ def check_table(table):
         for outcome in state:
             if outcome not in OUTCOMES:
                 raise ValueError(f"unknown kick outcome {outcome!r}")
+    dead_bands = table.get("dead_bands", [])
+    if not isinstance(dead_bands, list) or any(
+            isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS
+            for band in dead_bands):
+        raise ValueError("dead_bands must list band codes 0 to 15")
     return table
 
 
@@ -158,6 +165,7 @@ class CycleOutput:
     q: int = 0
     win: int = 0
     cw: int = 0
+    taps_ok: int = 0
     vctrl_low: float = 0.0
     vctrl_high: float = 0.0
 
@@ -169,6 +177,10 @@ class Plant:
     stage's inverted output, so it falls at a count of 16 and rises at 32, each edge one divider
     latency late. The pump stops pushing vctrl when it comes within its saturation voltage of a
     rail, and the ring's frequency is held flat beyond the table's ends.
+
+    A ring with dead taps runs at its band's frequency and its detector reads the intended sense,
+    the worst case: only taps_ok tells it apart. A running ring stepped into one of the table's
+    dead_bands (none unless listed) keeps dead taps until it is held.
     """
 
     def __init__(self, table, start=0, divider_state=0, clear_state=5, saturation_v=0.15,
@@ -192,6 +204,7 @@ class Plant:
         self.start_latency = max(0.0, float(table["release_to_fb_s"]) - self.divider_delay
                                  - (self.ratio - clear_state) / nominal)
         self.outcomes = list(table["starts"][start])
+        self.dead_bands = set(table.get("dead_bands", []))
         self.saturation_v = saturation_v
         self.force_tau = force_tau_s
         self.win_threshold = win_threshold_s
@@ -211,7 +224,9 @@ class Plant:
         self.mode = None  # ring held or quiet
         self.last_outcome = None
         self.kicks = 0
+        self.kick_bands = []  # band at each kick edge
         self.cw = 0
+        self.taps_ok = 0
         self.detector = PhaseDetector()
         self.pump = 0
         self.pump_changes = deque()
@@ -226,7 +241,7 @@ class Plant:
     # RING
 
     def frequency(self, band, vctrl):
-        if self.mode in ("cw", "ccw"):
+        if self.mode in ("cw", "ccw", "dead"):
             return interpolate(self.points, self.bands[band], vctrl)
         if self.mode == "mode3":
             return self.mode3_factor * interpolate(self.points, self.bands[band], vctrl)
@@ -270,8 +285,13 @@ class Plant:
             self.mode = self.outcomes[min(self.kicks, len(self.outcomes) - 1)]
             self.last_outcome = self.mode
             self.kicks += 1
+            self.kick_bands.append(c.band)
+        if self.mode in ("cw", "ccw") and c.band in self.dead_bands:
+            self.mode = "dead"
+        # the detector holds its last reading while disabled
         if c.det_en:
-            self.cw = 1 if self.mode in ("cw", "mode3") else 0
+            self.cw = 1 if self.mode in ("cw", "mode3", "dead") else 0
+            self.taps_ok = 1 if self.mode in ("cw", "ccw", "mode3") else 0
 
         # divider
         if c.div_clr:
@@ -309,6 +329,7 @@ class Plant:
 
         output.q = int(self.count) % self.ratio
         output.cw = self.cw
+        output.taps_ok = self.taps_ok
         widths = self.pulses + [self.detector.open_width(end)]
         output.win = int(any(width > self.win_threshold for width in widths))
         self.time = end

@@ -6,6 +6,7 @@ module eisrot_ctrl (
     input  logic       fb_clk,
     input  logic [4:0] q,
     input  logic       cw,
+    input  logic       taps_ok,
     input  logic       win,
     output logic       ring_hold,
     output logic       kick,
@@ -30,6 +31,7 @@ module eisrot_ctrl (
 
   logic [7:0]  fb_count;
   logic [1:0]  cw_sync;
+  logic [1:0]  taps_sync;
   logic        band_override_enable;
   logic [3:0]  band_override;
   logic        trim_override_enable;
@@ -42,10 +44,15 @@ module eisrot_ctrl (
   logic [12:0] band_count;
   logic [13:0] gain_difference;
 
-  // DETECTOR SYNCHRONIZER
+  // DETECTOR SYNCHRONIZERS
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) cw_sync <= 2'b00;
-    else cw_sync <= {cw_sync[0], cw};
+    if (!rst_n) begin
+      cw_sync   <= 2'b00;
+      taps_sync <= 2'b00;
+    end else begin
+      cw_sync   <= {cw_sync[0], cw};
+      taps_sync <= {taps_sync[0], taps_ok};
+    end
   end
 
   // FEEDBACK COUNT
@@ -62,6 +69,7 @@ module eisrot_ctrl (
       .rst_n               (rst_n),
       .restart             (restart),
       .cw                  (cw_sync[1]),
+      .taps_ok             (taps_sync[1]),
       .fb_count            (fb_count),
       .q                   (q),
       .band_override_enable(band_override_enable),
@@ -92,7 +100,8 @@ module eisrot_ctrl (
       .clk      (ref_clk),
       .rst_n    (rst_n),
       .enable   (closed),
-      .clear_lol(clear_lol || restart),
+      .clear_lol(clear_lol),
+      .restart  (restart),
       .fb_count (fb_count),
       .win      (win),
       .lock     (lock),

@@ -5,6 +5,7 @@ module eisrot_sequencer (
     input  logic        rst_n,
     input  logic        restart,
     input  logic        cw,                    // synchronized
+    input  logic        taps_ok,               // synchronized
     input  logic [7:0]  fb_count,
     input  logic [4:0]  q,
     input  logic        band_override_enable,
@@ -60,12 +61,16 @@ module eisrot_sequencer (
     CLEAR      = 4'd10,
     CLOSED     = 4'd11,
     CAL_FAILED = 4'd12,
-    SENSE_FAILED = 4'd13
+    SENSE_FAILED = 4'd13,
+    TAPS_WAIT  = 4'd14,
+    TAPS_READ  = 4'd15
   } state_t;
 
   state_t      state;
   logic [4:0]  timer;
   logic        cw_good;
+  logic        taps_good;
+  logic        starting;
   logic        first_count;
 
   logic        count_start;
@@ -117,6 +122,8 @@ module eisrot_sequencer (
   assign difference      = {1'b0, count_value} - {1'b0, low_count};
   assign half_difference = {2'd0, gain_difference[13:1]};
   assign state_code      = state;
+  assign starting        = state == BIAS || state == HOLD || state == KICK || state == WAIT
+                        || state == READ;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -134,6 +141,8 @@ module eisrot_sequencer (
       sense_fail      <= 1'b0;
       kicks           <= 3'd0;
       cw_good         <= 1'b0;
+      taps_good       <= 1'b0;
+      band            <= 4'd8;
       first_count     <= 1'b0;
       count_start     <= 1'b0;
       count_long      <= 1'b0;
@@ -150,7 +159,9 @@ module eisrot_sequencer (
       product         <= 15'd0;
       trim_select     <= 5'd16;
     end else if (restart) begin
-      state       <= HOLD;
+      // a restart in the bias wait lets the wait run out
+      if (state != BIAS) state <= HOLD;
+      band        <= 4'd8;
       ring_hold   <= 1'b1;
       kick        <= 1'b0;
       kick_long   <= 1'b0;
@@ -165,6 +176,8 @@ module eisrot_sequencer (
     end else begin
       count_start <= 1'b0;
       kick        <= 1'b0;
+      // Every kick fires in the middle band; overrides wait for the start check.
+      band        <= starting ? 4'd8 : band_override_enable ? band_override : band_select;
 
       case (state)
         BIAS: begin
@@ -189,19 +202,20 @@ module eisrot_sequencer (
 
         WAIT: begin
           if (timer == 5'd0) begin
-            timer   <= 5'd3;
-            cw_good <= 1'b1;
-            state   <= READ;
+            timer     <= 5'd3;
+            cw_good   <= 1'b1;
+            taps_good <= 1'b1;
+            state     <= READ;
           end else begin
             timer <= timer - 5'd1;
           end
         end
 
-        // all four samples must read the intended sense
+        // all four samples must read the intended sense with every tap alive
         READ: begin
           if (timer == 5'd0) begin
             det_en <= 1'b0;
-            if (cw_good && cw) begin
+            if (cw_good && cw && taps_good && taps_ok) begin
               search_result <= 4'd0;
               search_bit    <= 3'd3;
               search_kept   <= 1'b0;
@@ -219,8 +233,9 @@ module eisrot_sequencer (
               state     <= HOLD;
             end
           end else begin
-            cw_good <= cw_good && cw;
-            timer   <= timer - 5'd1;
+            cw_good   <= cw_good && cw;
+            taps_good <= taps_good && taps_ok;
+            timer     <= timer - 5'd1;
           end
         end
 
@@ -238,6 +253,7 @@ module eisrot_sequencer (
                 state      <= SENSE_FAILED;
               end else begin
                 ring_hold <= 1'b1;
+                band      <= 4'd8;
                 state     <= HOLD;
               end
             end else if (band_override_enable) begin
@@ -307,10 +323,45 @@ module eisrot_sequencer (
         GAIN_HIGH: begin
           if (count_done) begin
             gain_difference <= difference;
-            force_level <= FORCE_MID;
-            units           <= 6'd0;
-            product         <= 15'd0;
-            state           <= TRIM;
+            force_level     <= FORCE_MID;
+            det_en          <= 1'b1;
+            timer           <= 5'd3;
+            state           <= TAPS_WAIT;
+          end
+        end
+
+        // A band step can leave a running ring with dead taps, so the final band is read again.
+        TAPS_WAIT: begin
+          if (timer == 5'd0) begin
+            timer     <= 5'd3;
+            taps_good <= 1'b1;
+            state     <= TAPS_READ;
+          end else begin
+            timer <= timer - 5'd1;
+          end
+        end
+
+        // A dead tap here is a failed start: the ring's mode comes from its start, so it is held,
+        // kicked again in band 8 and searched again as a retry, and sense_fail ends the third.
+        TAPS_READ: begin
+          if (timer == 5'd0) begin
+            det_en <= 1'b0;
+            if (taps_good && taps_ok) begin
+              units   <= 6'd0;
+              product <= 15'd0;
+              state   <= TRIM;
+            end else if (kicks == MAX_KICKS) begin
+              ring_hold  <= 1'b1;
+              sense_fail <= 1'b1;
+              state      <= SENSE_FAILED;
+            end else begin
+              ring_hold <= 1'b1;
+              band      <= 4'd8;
+              state     <= HOLD;
+            end
+          end else begin
+            taps_good <= taps_good && taps_ok;
+            timer     <= timer - 5'd1;
           end
         end
 
@@ -319,8 +370,6 @@ module eisrot_sequencer (
           if (!band_override_enable && distance(band_count) > FINE_HALF) begin
             cal_fail <= 1'b1;
             state    <= CAL_FAILED;
-          end else if (trim_override_enable) begin
-            state <= CLEAR;
           end else if (gain_difference[13] || gain_difference == 14'd0) begin
             cal_fail <= 1'b1;
             state    <= CAL_FAILED;
@@ -358,20 +407,15 @@ module eisrot_sequencer (
         CAL_FAILED, SENSE_FAILED: begin
         end
 
-        default: state <= BIAS;
       endcase
     end
   end
 
-  // CONTROL OUTPUTS
+  // TRIM IN USE
+  // The override replaces the trim in use, never the calibrated code.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      band <= 4'd8;
-      trim <= 5'd16;
-    end else begin
-      band <= band_override_enable ? band_override : band_select;
-      trim <= trim_override_enable ? trim_override : trim_select;
-    end
+    if (!rst_n) trim <= 5'd16;
+    else trim <= trim_override_enable ? trim_override : trim_select;
   end
 
 endmodule

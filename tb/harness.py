@@ -7,14 +7,14 @@ from eisrot.plant import GAIN_PRODUCT, Controls, interpolate
 
 OUTPUTS = ("ring_hold", "kick", "kick_long", "det_en", "band", "trim", "force", "pfd_en", "div_run",
            "div_clr", "lock", "lol", "cal_fail", "sense_fail", "reg_rdata")
-INPUTS = ("ref_clk", "rst_n", "fb_clk", "q", "cw", "win", "reg_addr", "reg_wdata", "reg_we")
+INPUTS = ("ref_clk", "rst_n", "fb_clk", "q", "cw", "taps_ok", "win", "reg_addr", "reg_wdata", "reg_we")
 
 # REGISTERS
 CONTROL, BAND_OVERRIDE, TRIM_OVERRIDE, COMMAND, STATUS, SEQUENCE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
 BAND, TRIM, BAND_COUNT_LOW, BAND_COUNT_HIGH, GAIN_LOW, GAIN_HIGH = 0x6, 0x7, 0x8, 0x9, 0xA, 0xB
 
 # SEQUENCER STATES
-SEARCH, GAIN_LOW_STATE, CLOSED, CAL_FAILED, SENSE_FAILED = 5, 7, 11, 12, 13
+HOLD, SEARCH, GAIN_LOW_STATE, CLOSED, CAL_FAILED, SENSE_FAILED = 1, 5, 7, 11, 12, 13
 
 
 class UnknownOutput(Exception):
@@ -29,7 +29,7 @@ def port(dut, name):
 
 
 class Bench:
-    """Drives the reference, the plant's fb, q, cw and win, and the register port, in ps."""
+    """Drives the reference, the plant's fb, q, cw, taps_ok and win, and the register port, in ps."""
 
     def __init__(self, dut, plant):
         self.dut = dut
@@ -44,6 +44,11 @@ class Bench:
         self.vctrl = []  # one sample a cycle
         self.extremes = []
         self.lock_history = []
+        self.lol_history = []
+        self.control_history = []  # the logic's outputs at each edge
+        self.win_forced = {}  # cycle -> win level driven in place of the plant's
+        self.fb_dropped = set()  # cycles whose fb fall, and the rise after it, the logic does not see
+        self.rise_dropped = False
 
     # SIGNALS
 
@@ -86,15 +91,20 @@ class Bench:
         await self.wait_until(edge_ps)
         self.set("ref_clk", 1)
         await self.wait_until(edge_ps + 1)
-        output = self.plant.cycle(self.controls())
+        controls = self.controls()
+        self.control_history.append(controls)
+        output = self.plant.cycle(controls)
+        index = self.cycles
         self.cycles += 1
         self.vctrl.append(self.plant.vctrl)
         self.extremes.append((output.vctrl_low, output.vctrl_high))
 
-        events = [(self.ps(time), "fb_clk", level) for time, level in output.fb_edges]
+        events = self.fb_events(index, output.fb_edges)
         middle = edge_ps + self.period_ps // 2
-        events += [(middle, "ref_clk", 0), (middle, "q", output.q), (middle, "win", output.win),
-                   (middle, "cw", output.cw), (middle, "registers", None)]
+        win = self.win_forced.get(index, output.win)
+        events += [(middle, "ref_clk", 0), (middle, "q", output.q), (middle, "win", win),
+                   (middle, "cw", output.cw), (middle, "taps_ok", output.taps_ok),
+                   (middle, "registers", None)]
         for time_ps, name, level in sorted(events, key=lambda event: event[0]):
             await self.wait_until(max(time_ps, self.now_ps))
             if name == "registers":
@@ -102,7 +112,22 @@ class Bench:
             else:
                 self.set(name, level)
         self.lock_history.append(self.value("lock"))
+        self.lol_history.append(self.value("lol"))
         await self.wait_until(edge_ps + self.period_ps)
+
+    def fb_events(self, index, edges):
+        """fb edges as driven; a dropped period loses one fall and the rise after it."""
+        events, fall_dropped = [], False
+        for time, level in edges:
+            if level == 0 and index in self.fb_dropped and not fall_dropped:
+                fall_dropped = self.rise_dropped = True
+            elif level == 1 and self.rise_dropped:
+                self.rise_dropped = False
+            else:
+                events.append((self.ps(time), "fb_clk", level))
+        if index in self.fb_dropped and not fall_dropped:
+            raise RuntimeError(f"cycle {index} holds no fb fall to drop")
+        return events
 
     def ps(self, seconds):
         return self.origin_ps + round(seconds * 1e12)

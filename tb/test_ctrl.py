@@ -9,6 +9,9 @@ from harness import (BAND, BAND_OVERRIDE, CAL_FAILED, CLOSED, COMMAND, CONTROL, 
                      SEARCH, SENSE_FAILED, STATUS, TRIM, TRIM_OVERRIDE, Bench, UnknownOutput, dither,
                      expected_trim, nearest_band)
 
+MIDDLE_BAND = 8
+LOCK_CYCLES = 256
+
 TARGET_HZ = 4.0e9
 LOCK_LIMIT_US = 20.0
 
@@ -37,6 +40,8 @@ def edit_table(table, edits):
             table["band_hz"][edit["band"]] = [f - shift for f in curve]
         elif kind == "starts":
             table["starts"] = edit["starts"]
+        elif kind == "dead_bands":
+            table["dead_bands"] = edit["bands"]
         elif kind == "target_step":
             # place the target a fraction of the way from the nearest band to its neighbour
             nearest = min(range(16), key=lambda band: abs(middles[band] - TARGET_HZ))
@@ -72,9 +77,11 @@ def done(bench):
     return bench.value("lock") or bench.value("cal_fail") or bench.value("sense_fail")
 
 
-async def cold_start(bench, max_cycles):
+async def cold_start(bench, max_cycles, writes=()):
     await bench.start()
     await bench.reset()
+    for address, data in writes:
+        bench.write(address, data)
     end = await bench.run(max_cycles, until=lambda: done(bench))
     return end
 
@@ -151,10 +158,25 @@ async def case_reset(dut, spec, checks):
     return {"unknown_outputs": len(unknown), "unknown": sorted(unknown)}
 
 
+def kick_checks(checks, bench, figures):
+    """Every kick in the middle band, and taps_ok read with the detector on in the final band."""
+    plant = bench.plant
+    figures["kick_bands"] = plant.kick_bands
+    figures["kicks_outside_middle"] = sum(band != MIDDLE_BAND for band in plant.kick_bands)
+    checks.add("kicks_in_middle_band", plant.kick_bands and figures["kicks_outside_middle"] == 0)
+    history = bench.control_history
+    reads = [index for index, (before, now) in enumerate(zip(history, history[1:]), 1)
+             if now.det_en and not before.det_en]
+    figures["detector_reads"] = len(reads)
+    # the band in use while the detector is on, for each read
+    figures["read_bands"] = [history[index].band for index in reads]
+
+
 async def case_cold_start(dut, spec, checks):
     bench = Bench(dut, make_plant(spec))
-    end = await cold_start(bench, spec.get("max_cycles", 4000))
+    end = await cold_start(bench, spec.get("max_cycles", 4000), spec.get("writes", ()))
     figures = start_figures(bench, end or bench.cycles)
+    kick_checks(checks, bench, figures)
     expect = spec.get("expect", "lock")
     if expect == "lock" and figures["locked"]:
         await settle_vctrl(bench, figures)
@@ -166,6 +188,9 @@ async def case_cold_start(dut, spec, checks):
         figures["vctrl_after_close"] = closure_extremes(bench)
     if expect == "lock":
         lock_checks(checks, bench, figures, spec.get("kicks", 1))
+        # one read after each kick, and the last one in the final band
+        checks.add("final_band_read", figures["detector_reads"] == figures["kicks"] + 1
+                   and figures["read_bands"][-1] == figures["band"])
         if "close_error_ps" in figures:
             # the logic's own share: a clear, then run on the edge, from any frozen state
             plant = bench.plant
@@ -186,6 +211,11 @@ async def case_cold_start(dut, spec, checks):
         checks.add("kicks", figures["kicks"] == 4)
         checks.add("ring_held", bench.value("ring_hold") == 1)
         checks.add("stays_failed", await stays(bench, SENSE_FAILED))
+    final_band = spec.get("final_band_read")
+    if final_band is not None:
+        # each retry follows a read of the final band, then one more before sense_fail
+        reads = figures["read_bands"]
+        checks.add("final_band_read", reads[1::2] == [final_band] * 4 and reads[0::2] == [MIDDLE_BAND] * 4)
     return figures
 
 
@@ -333,6 +363,248 @@ async def case_sequencer(dut, spec, checks):
     return {"states": states}
 
 
+# R4-5 AND R5-4
+
+async def locked_bench(dut, spec, checks):
+    bench = Bench(dut, make_plant(spec))
+    end = await cold_start(bench, 4000)
+    checks.add("locked_first", end is not None and bench.value("lock"))
+    await bench.run(16)
+    return bench
+
+
+async def win_burst(bench, cycles=4):
+    """win in four cycles running drops lock and sets lol; returns the burst's last cycle."""
+    first = bench.cycles
+    for index in range(first, first + cycles):
+        bench.win_forced[index] = 1
+    await bench.run(cycles)
+    await bench.run(16, until=lambda: bench.value("lol"))
+    return first + cycles - 1
+
+
+async def clear_lol(bench, cycles=6):
+    bench.write(COMMAND, 2)
+    await bench.run(cycles)
+
+
+def rise_after(history, start):
+    """First cycle from start on with the flag high, or None."""
+    return next((index for index in range(start, len(history)) if history[index]), None)
+
+
+def relock_after(history, start):
+    """First cycle with the flag high after it was low, from start on, or None."""
+    low = next((index for index in range(start, len(history)) if not history[index]), None)
+    return None if low is None else rise_after(history, low)
+
+
+async def case_lock_event(dut, spec, checks):
+    """A win or a slip on each cycle about the one where the clean count reaches 256."""
+    bench = await locked_bench(dut, spec, checks)
+    figures = {}
+    if not bench.value("lock"):
+        return figures
+    event = spec["event"]
+    # the detector's clean flag ahead of each edge, by edge
+    clean = {}
+
+    async def watch(cycles):
+        for _ in range(cycles):
+            await bench.cycle()
+            clean[bench.cycles] = int(bench.dut.lock_detector.clean.value)
+
+    # relock time after a burst, with no event
+    last = await win_burst(bench)
+    await clear_lol(bench)
+    await watch(LOCK_CYCLES + 16)
+    rise = relock_after(bench.lock_history, last + 1)
+    checks.add("relocked", rise is not None)
+    if rise is None:
+        return figures
+    relock = rise - last
+    figures["relock_cycles"] = relock
+
+    # the event from eight cycles ahead of that lock up to the cycle before it
+    unclean, delays = 0, []
+    for ahead in range(8, 0, -1):
+        await watch(16)
+        last = await win_burst(bench)
+        await clear_lol(bench)
+        at = last + relock - ahead
+        if event == "win":
+            bench.win_forced[at] = 1
+        else:
+            bench.fb_dropped.add(at)
+        await watch(at + LOCK_CYCLES + 24 - bench.cycles)
+        rise = relock_after(bench.lock_history, last + 1)
+        checks.add(f"event_{ahead}_ahead_relocked", rise is not None)
+        if rise is None:
+            continue
+        unclean += clean.get(rise) == 0
+        if clean.get(last + relock) == 0:
+            # the event met the cycle that would have locked
+            delays.append(rise - (last + relock))
+        if event == "slip":
+            # a slip restarts the count or, once locked, sets lol
+            seen = rise - at > LOCK_CYCLES or any(bench.lol_history[at:])
+            checks.add(f"slip_{ahead}_ahead_seen", seen)
+    figures["locks_on_unclean_cycle"] = unclean
+    figures["delay_by_event_on_256th"] = delays[0] if delays else None
+    checks.add("event_on_256th_cycle", len(delays) == 1)
+    checks.add("no_lock_on_unclean_cycle", unclean == 0)
+
+    # lol works afterwards
+    await clear_lol(bench)
+    await bench.run(LOCK_CYCLES + 16, until=lambda: bench.value("lock"))
+    bench.plant.slip()
+    before = bench.cycles
+    reached = await bench.run(64, until=lambda: bench.value("lol"))
+    figures["lol_after_cycles"] = None if reached is None else reached - before
+    checks.add("lol_after_slip", reached is not None)
+    return figures
+
+
+async def case_lol_clear(dut, spec, checks):
+    """A slip on the edge of a lol clear, from lol clear and from lol set."""
+    bench = await locked_bench(dut, spec, checks)
+    figures = {}
+    if not bench.value("lock"):
+        return figures
+
+    async def relock():
+        await bench.run(LOCK_CYCLES + 64, until=lambda: bench.value("lock"))
+        await bench.run(8)
+
+    async def slip_at(at):
+        bench.fb_dropped.add(at)
+        await bench.run(at + 1 - bench.cycles)
+
+    # the slip's and the clear's latency to lol
+    at = bench.cycles + 2
+    await slip_at(at)
+    await bench.run(16)
+    rise = rise_after(bench.lol_history, at)
+    await relock()
+    written = bench.cycles
+    await clear_lol(bench, 8)
+    fall = next((index for index in range(written, len(bench.lol_history)) if not bench.lol_history[index]),
+                None)
+    checks.add("latencies", rise is not None and fall is not None)
+    if rise is None or fall is None:
+        return figures
+    slip_latency, clear_latency = rise - at, fall - written
+    figures["slip_to_lol_cycles"] = slip_latency
+    figures["clear_to_lol_cycles"] = clear_latency
+
+    # offset of the clear's edge from the slip's: 0 on the same edge
+    for start, offset, expected in (("clear", 0, 1), ("set", 0, 1), ("set", -1, 1), ("set", 1, 0)):
+        await relock()
+        if start == "clear" and bench.value("lol"):
+            await clear_lol(bench)
+        if start == "set" and not bench.value("lol"):
+            await slip_at(bench.cycles + 2)
+            await relock()
+        label = f"from_{start}_{'same_edge' if offset == 0 else f'clear_{offset:+d}'}"
+        checks.add(f"{label}_start", bench.value("lol") == (start == "set") and bench.value("lock"))
+        at = bench.cycles + 8
+        write_at = at + slip_latency - clear_latency + offset
+        bench.fb_dropped.add(at)
+        await bench.run(write_at - bench.cycles)
+        bench.write(COMMAND, 2)
+        await bench.run(16)
+        figures[f"{label}_lol"] = bench.value("lol")
+        checks.add(label, bench.value("lol") == expected)
+    return figures
+
+
+async def case_win_latency(dut, spec, checks):
+    """Four cycles of win in lock: lol follows after two synchronizer stages, the history and lol."""
+    bench = await locked_bench(dut, spec, checks)
+    figures = {}
+    if not bench.value("lock"):
+        return figures
+    first = bench.cycles
+    await win_burst(bench)
+    await bench.run(16)
+    rise = rise_after(bench.lol_history, first)
+    figures["win_to_lol_cycles"] = None if rise is None else rise - first
+    checks.add("win_to_lol", figures["win_to_lol_cycles"] == spec["cycles"])
+    return figures
+
+
+async def case_trim_override(dut, spec, checks):
+    """Trim override set from the start, cleared in lock: the calibrated code returns."""
+    bench = Bench(dut, make_plant(spec))
+    end = await cold_start(bench, 4000, [(TRIM_OVERRIDE, spec["trim"]), (CONTROL, 2)])
+    figures = start_figures(bench, end or bench.cycles)
+    checks.add("locked", figures["locked"])
+    checks.add("override_in_use", figures["trim"] == spec["trim"])
+    expected = expected_trim(bench.plant, figures["band"])
+    figures["trim_expected"] = expected
+    bench.write(CONTROL, 0)
+    await bench.run(8)
+    figures["trim_after_clear"] = bench.value("trim")
+    checks.add("calibrated_after_clear", expected is not None
+               and abs(figures["trim_after_clear"] - max(0, min(31, expected))) <= 1)
+    checks.add("trim_register", await bench.read(TRIM) == figures["trim_after_clear"])
+    return figures
+
+
+async def case_restart_in_bias(dut, spec, checks):
+    """A restart in the 16-cycle bias wait: the first kick comes no earlier than without it."""
+    kicks_at = []
+    for restart_at in (None, spec["restart_at"]):
+        bench = Bench(dut, make_plant(spec))
+        await bench.start()
+        await bench.reset()
+        if restart_at is not None:
+            await bench.run(restart_at)
+            bench.write(COMMAND, 1)
+        kicked = await bench.run(64, until=lambda: bench.value("kick"))
+        kicks_at.append(None if kicked is None else kicked - bench.released_at)
+    figures = {"kick_after_release": kicks_at[0], "kick_after_release_with_restart": kicks_at[1]}
+    checks.add("kicked", None not in kicks_at)
+    checks.add("bias_wait_kept", None not in kicks_at and kicks_at[1] >= kicks_at[0])
+    end = await bench.run(4000, until=lambda: done(bench))
+    figures.update(start_figures(bench, end or bench.cycles))
+    checks.add("locked", figures["locked"])
+    checks.add("one_kick", figures["kicks"] == 1)
+    return figures
+
+
+async def case_restart_kick(dut, spec, checks):
+    """A restart in lock kicks in the middle band, then searches again."""
+    bench = await locked_bench(dut, spec, checks)
+    figures = {"band_before": bench.value("band")}
+    checks.add("band_not_middle", figures["band_before"] != MIDDLE_BAND)
+    bench.write(COMMAND, 1)
+    await bench.run(4)
+    end = await bench.run(4000, until=lambda: done(bench))
+    figures.update(start_figures(bench, end or bench.cycles))
+    kick_checks(checks, bench, figures)
+    checks.add("locked_again", figures["locked"])
+    checks.add("kicks", figures["kicks"] == 2)
+    return figures
+
+
+async def case_override_kick(dut, spec, checks):
+    """A band override written before the start: the kick fires in band 8, the override after."""
+    bench = Bench(dut, make_plant(spec))
+    await bench.start()
+    await bench.reset()
+    bench.write(BAND_OVERRIDE, spec["band"])
+    bench.write(CONTROL, 1)
+    end = await bench.run(4000, until=lambda: bench.state() in (CLOSED, CAL_FAILED, SENSE_FAILED))
+    figures = start_figures(bench, end or bench.cycles)
+    kick_checks(checks, bench, figures)
+    figures["band_after_start"] = bench.value("band")
+    checks.add("override_after_start", figures["band_after_start"] == spec["band"])
+    checks.add("closed", bench.state() == CLOSED)
+    checks.add("final_band_read", figures["read_bands"] == [MIDDLE_BAND, spec["band"]])
+    return figures
+
+
 CASES = {
     "reset": case_reset,
     "cold_start": case_cold_start,
@@ -340,6 +612,13 @@ CASES = {
     "railed": case_railed,
     "reset_middle": case_reset_middle,
     "sequencer": case_sequencer,
+    "lock_event": case_lock_event,
+    "lol_clear": case_lol_clear,
+    "win_latency": case_win_latency,
+    "trim_override": case_trim_override,
+    "restart_in_bias": case_restart_in_bias,
+    "restart_kick": case_restart_kick,
+    "override_kick": case_override_kick,
 }
 
 
