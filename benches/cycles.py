@@ -386,8 +386,8 @@ def build_logic(folder, band, trim):
     wrapper = f"""// Control logic preloaded one cycle before it closes the loop.
 `timescale 1ps / 1ps
 module cycles_logic (
-    input  logic [22:0] in,
-    output logic [29:0] out
+    input  logic [{len(LOGIC_INPUTS) - 1}:0] in,
+    output logic [{len(LOGIC_OUTPUTS) - 1}:0] out
 );
   eisrot_cosim cosim (.in(in), .out(out));
 
@@ -424,7 +424,8 @@ endmodule
 
 # ports of eisrot_cosim, bit 0 first
 LOGIC_INPUTS = (["ref", "rst_n", "fb"] + [f"q{k}" for k in range(5)] + ["cw", "win"]
-                + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(8)] + ["reg_we"])
+                + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(8)]
+                + ["reg_we", "taps_ok"])
 LOGIC_OUTPUTS = (["ring_hold", "kick", "long", "det_en"] + [f"b{k}" for k in range(4)]
                  + [f"t{k}" for k in range(5)] + ["f0", "f1", "pfd_en", "div_run", "div_clr", "lock", "lol",
                                                    "cal_fail", "sense_fail"] + [f"reg_rdata{k}" for k in range(8)])
@@ -434,7 +435,7 @@ DRIVEN = {"kick", "long", "det_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t
 
 def logic_lines(library, vdd, preloaded_high):
     """d_cosim with bridges; the analog side of every driven line is a 50 ohm source, 100 ps edges."""
-    analog = {"ref": "ref", "fb": "fb", "cw": "cw", "win": "win", "rst_n": "logic_high"}
+    analog = {"ref": "ref", "fb": "fb", "cw": "cw", "taps_ok": "taps_ok", "win": "win", "rst_n": "logic_high"}
     analog.update({f"q{k}": f"q{k}" for k in range(5)})
     inputs = [analog.get(name, "logic_low") for name in LOGIC_INPUTS]
     digital_in = [f"in_{name}" for name in LOGIC_INPUTS]
