@@ -309,3 +309,73 @@ def test_logic_trim_matches_the_rtl():
     source = (Path(__file__).resolve().parent.parent / "rtl" / "eisrot_sequencer.sv").read_text()
     found = re.search(r"GAIN_PRODUCT\s*=\s*15'd(\d+)", source)
     assert found and int(found.group(1)) == GAIN_PRODUCT
+
+
+# TAP ACTIVITY
+
+def start_readings(plant, band=7):
+    """cw and taps_ok read after each of four holds and kicks."""
+    readings = []
+    for _ in range(4):
+        plant.cycle(running(ring_hold=1, det_en=1, band=band))
+        plant.cycle(running(kick=1, det_en=1, band=band))
+        output = plant.cycle(running(det_en=1, band=band))
+        readings.append((output.cw, output.taps_ok))
+    return readings
+
+
+def test_taps_ok_follows_the_outcomes():
+    plant = Plant(flat_table(starts=[["dead", "ccw", "none", "cw"]]))
+    # a ring with dead taps reads the intended sense, so only taps_ok tells it apart
+    assert start_readings(plant) == [(1, 0), (0, 1), (0, 0), (1, 1)]
+    assert plant.kick_bands == [7, 7, 7, 7]
+
+
+def test_dead_ring_runs_at_its_band():
+    plant = kicked_plant(flat_table(starts=[["dead"]]))
+    assert plant.frequency(7, 0.6) == 4.0e9
+    assert plant.frequency(8, 0.6) == pytest.approx(3.96e9)
+
+
+def test_taps_ok_defaults_to_live_taps():
+    table = flat_table()
+    assert "dead_bands" not in table
+    plant = kicked_plant(table)
+    for band in range(16):
+        assert plant.cycle(running(det_en=1, band=band)).taps_ok == 1
+
+
+def test_band_step_into_a_dead_band_breaks_the_ring_until_held():
+    table = flat_table()
+    table["dead_bands"] = [12, 3]
+    plant = kicked_plant(table)
+    assert plant.cycle(running(det_en=1, band=11)).taps_ok == 1
+    assert plant.cycle(running(det_en=1, band=12)).taps_ok == 0
+    # stepped back, the ring keeps its dead taps
+    output = plant.cycle(running(det_en=1, band=8))
+    assert (output.cw, output.taps_ok) == (1, 0)
+    assert plant.mode == "dead"
+    plant.cycle(running(ring_hold=1, det_en=1, band=8))
+    plant.cycle(running(kick=1, det_en=1, band=8))
+    assert plant.cycle(running(det_en=1, band=8)).taps_ok == 1
+
+
+def test_detector_holds_taps_ok_while_disabled():
+    plant = kicked_plant(flat_table(starts=[["cw"]]))
+    plant.cycle(running(ring_hold=1))
+    assert plant.cycle(running(ring_hold=1)).taps_ok == 1
+    assert plant.cycle(running(ring_hold=1, det_en=1)).taps_ok == 0
+
+
+@pytest.mark.parametrize("bands", [[16], [-1], ["7"], [True], 7, [7.0]])
+def test_garbled_dead_bands_raise(bands):
+    table = flat_table()
+    table["dead_bands"] = bands
+    with pytest.raises(ValueError, match="dead_bands"):
+        check_table(table)
+
+
+def test_dead_outcome_is_known_and_a_typo_is_not():
+    check_table(flat_table(starts=[["dead", "cw"]]))
+    with pytest.raises(ValueError, match="outcome"):
+        check_table(flat_table(starts=[["dead_tap"]]))
