@@ -162,6 +162,7 @@ def kick_checks(checks, bench, figures):
     """Every kick in the middle band, and taps_ok read with the detector on in the final band."""
     plant = bench.plant
     figures["kick_bands"] = plant.kick_bands
+    figures["last_kick_band"] = plant.kick_bands[-1] if plant.kick_bands else None
     figures["kicks_outside_middle"] = sum(band != MIDDLE_BAND for band in plant.kick_bands)
     checks.add("kicks_in_middle_band", plant.kick_bands and figures["kicks_outside_middle"] == 0)
     history = bench.control_history
@@ -170,6 +171,7 @@ def kick_checks(checks, bench, figures):
     figures["detector_reads"] = len(reads)
     # the band in use while the detector is on, for each read
     figures["read_bands"] = [history[index].band for index in reads]
+    figures["last_read_band"] = figures["read_bands"][-1] if reads else None
 
 
 async def case_cold_start(dut, spec, checks):
