@@ -341,8 +341,8 @@ module eisrot_sequencer (
           end
         end
 
-        // A dead tap here is a failed start: the ring's mode comes from its start, so it is held,
-        // kicked again in band 8 and searched again as a retry, and sense_fail ends the third.
+        // A dead tap here counts as a failed start, since the mode came from the kick: hold, kick
+        // again in band 8 and search again as a retry, and sense_fail after the third retry.
         TAPS_READ: begin
           if (timer == 5'd0) begin
             det_en <= 1'b0;
@@ -406,7 +406,6 @@ module eisrot_sequencer (
 
         CAL_FAILED, SENSE_FAILED: begin
         end
-
       endcase
     end
   end
