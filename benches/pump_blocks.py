@@ -110,12 +110,17 @@ def force(values, vdd):
 
 def bias(values):
     for key in ("slow", "fast"):
-        end, half, off, supply = need(values, "pump_bias", f"{key}_iref_end", f"{key}_iref_half",
-                                      f"{key}_iref_off", f"{key}_supply_off")
+        end, half, off, supply, own = need(values, "pump_bias", f"{key}_iref_end", f"{key}_iref_half",
+                                           f"{key}_iref_off", f"{key}_supply_off", f"{key}_bias_supply_off")
         print(f"bias_{key}_iref_ua = {end * 1e6:.3f}")
         print(f"bias_{key}_half_us = {half * 1e6:.4f}")
         print(f"bias_{key}_off_ua = {off * 1e6:.4f}")
         print(f"supply_{key}_off_ua = {-supply * 1e6:.3f}")
+        print(f"bias_{key}_supply_off_ua = {own * 1e6:.4f}")
+    settle, vbn, vbp = need(values, "pump_bias", "fast_iref_settle", "fast_vbn", "fast_vbp")
+    print(f"bias_fast_settle_us = {settle * 1e6:.4f}")
+    print(f"bias_vbn_v = {vbn:.5f}")
+    print(f"bias_vbp_v = {vbp:.5f}")
 
 
 # FILTER

@@ -6,18 +6,40 @@ xmiep enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; 2x n for equal edges
 
 * CONSTANT-GM CORE
 * The core runs in weak inversion, so its current is set by n*kT/q*ln(4) over rcore.
-xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1                ; unit, long for ro and matching
-xm2 vbp vbn nsrc vss sg13_lv_nmos w=4u l=1u ng=1 m=4         ; 4x unit sets the ln(4) step
-xrcore nsrc vss vss rppd w=1u l=36u b=0                        ; 9.4 kohm for 9 to 11 uA over corners
-xm3 vbn vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2               ; 10 uA, 0.45 to 0.66 V gate drive
-xm4 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2               ; matches xm3
+* Four copies of the first core, at its current density, keep vbn and vbp and charge the pump's
+* gate load on vbp four times faster.
+xm1 vbn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 m=4            ; unit, long for ro and matching
+xm2 vbp vbn nsrc vss sg13_lv_nmos w=4u l=1u ng=1 m=16          ; 4x unit sets the ln(4) step
+xrcore nsrc vss vss rppd w=1u l=36u b=0 m=4                    ; 9.4 kohm units for 9 to 11 uA each
+xm3 vbn vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=4           ; 0.45 to 0.66 V gate drive
+xm4 vbp vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 m=4           ; matches xm3
 
 * START-UP
-* st sits high while the core is dead and opens xmkick, which pulls vbp down and vbn up.
-xmstp st enb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1           ; weak pull-up, well under 1 uA
-xmstn st vbn vss vss sg13_lv_nmos w=4u l=1u ng=1               ; mirrors the core, overpowers the pull-up
+* st sits high while the core is dead. Two inverters make it a full-swing kick, which pulls vbp
+* down and vbn up until one core unit outruns the pull-up, and then hold xmkick's gate at vss.
+xmstp st enb vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1             ; 2.6 (ss) to 6 uA (ff), under one core unit
+xmstn st vbn vss vss sg13_lv_nmos w=4u l=1u ng=1               ; one core unit, 9 to 11 uA
 xmsto st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1          ; keeps st low when disabled
-xmkick vbp st vbn vss sg13_lv_nmos w=1u l=0.13u ng=1           ; tens of uA kick, off once vbn is up
+xmsbn kickb st vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; min logic inverter
+xmsbp kickb st vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; 2x n for equal edges
+xmskn kick kickb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; min logic inverter
+xmskp kick kickb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; 2x n for equal edges
+xmkick vbp kick vbn vss sg13_lv_nmos w=2u l=0.13u ng=1         ; short and wide, moves the pump's gate load on vbp in ns
+
+* PRESET
+* With its 10 uA tail the V/R amplifier takes over 100 ns at ss to slew nouta down from vdd.
+* While iref is below four core units (36 to 61% of iref over corners), preset ties nouta to vrref,
+* so that the pass device runs as a diode into rref at 1.25 to 1.4 times iref, and the amplifier
+* takes the rest. ready is low from the enable until the copy of the pass current outruns xmrn.
+xmrp ready nouta vdd vdd sg13_lv_pmos w=3u l=1u ng=1           ; xmpass over 8
+xmrn ready vbn vss vss sg13_lv_nmos w=2u l=1u ng=1             ; half a core unit
+xmrh ready enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1        ; holds ready low when disabled
+xmpn preset ready vss vss sg13_lv_nmos w=0.5u l=8u ng=1        ; long, so preset holds about 5 ns past ready
+xmpe preset enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1       ; nor(ready, enb): off when disabled
+xmpp presettop ready vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; series pmos 2x
+xmpq preset enb presettop vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; as xmpp
+xcpreset preset vss cap_cmim w=5u l=5u                         ; 37 fF for the same delay
+xmpre nouta preset vrref vss sg13_lv_nmos w=2u l=0.13u ng=1    ; ties the pass device as a diode
 
 * SHUTDOWN
 xmoffn vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1          ; holds vbn at vss
@@ -54,8 +76,11 @@ xcfrac vfrac vss cap_cmim w=10u l=10u                          ; 0.15 pF filters
 xmta ntail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2            ; 10 uA tail from the core
 xmpa nouta vfrac ntail vdd sg13_lv_pmos w=16u l=2u ng=2         ; weak inversion for gm and offset
 xmpb ndio vrref ntail vdd sg13_lv_pmos w=16u l=2u ng=2          ; matches xmpa
-xmla ndio ndio vss vss sg13_lv_nmos w=1u l=4u ng=1              ; mirror load, long for offset
-xmlb nouta ndio vss vss sg13_lv_nmos w=1u l=4u ng=1             ; matches xmla
+xmla ndio ndio nfoot vss sg13_lv_nmos w=1u l=4u ng=1              ; mirror load, long for offset
+xmlb nouta ndio nfoot vss sg13_lv_nmos w=1u l=4u ng=1             ; matches xmla
+* xmgoff holds nouta at vdd when disabled, and the input pair, its gates at vss, would carry
+* 25 uA backwards from nouta into the mirror; the foot switch cuts that path.
+xmfoot nfoot en vss vss sg13_lv_nmos w=2u l=0.13u ng=1          ; common to both, so no offset
 xmgoff nouta en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          ; turns the pass devices off when disabled
 xcg vdd nouta cap_cmim w=25u l=25u                              ; 0.94 pF dominant pole
 
@@ -78,6 +103,11 @@ cw_vbn vbn vss 20f     ; 100 um, runs to the pump
 cw_vbp vbp vss 20f     ; 100 um, runs to the pump
 cw_nsrc nsrc vss 2f    ; 10 um
 cw_st st vss 1f        ; 5 um
+cw_kickb kickb vss 1f  ; 5 um
+cw_kick kick vss 2f    ; 10 um
+cw_ready ready vss 2f  ; 10 um
+cw_preset preset vss 4f  ; 20 um
+cw_presettop presettop vss 1f  ; 5 um
 cw_dtop dtop vss 1f    ; 5 um
 cw_vfrac vfrac vss 4f  ; 20 um
 cw_d1 d1 vss 1f  ; 5 um
@@ -106,6 +136,7 @@ cw_r7 r7 vss 1f  ; 5 um
 cw_ntail ntail vss 2f  ; 10 um
 cw_nouta nouta vss 4f  ; 20 um
 cw_ndio ndio vss 2f    ; 10 um
+cw_nfoot nfoot vss 1f  ; 5 um
 cw_vrref vrref vss 4f  ; 20 um
 cw_iref iref vss 20f   ; 100 um, runs to the pump
 .ends bias
