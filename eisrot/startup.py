@@ -206,3 +206,46 @@ def bench_ring(text):
         if count != 1:
             raise ValueError(f"ring netlist: {pattern!r} matched {count} times, expected once")
     return text
+
+
+# TAPS AFTER A KICK
+
+def tap_lags(t, taps, level, start, stop):
+    """Lags (degrees, 0 to 360) of taps 1 to 3 after tap 0, each its median over tap 0's periods in a window.
+
+    NaN for a tap with an edge in under half of those periods; ValueError under three periods of tap 0.
+    """
+    t, taps = _taps(t, taps)
+    if not stop > start:
+        raise ValueError(f"window {start:g} to {stop:g} is empty")
+    window = (t >= start) & (t <= stop)
+    edges = [crossings(t[window], tap[window], level, "rise") for tap in taps]
+    if edges[0].size < 4:
+        raise ValueError(f"tap 0: {edges[0].size} rising edges between {start:g} and {stop:g}, need 4")
+    lags = []
+    for tap_edges in edges[1:]:
+        per_cycle = cycle_lags(edges[0], tap_edges)
+        found = per_cycle[np.isfinite(per_cycle)]
+        lags.append(_circular_median(found) if found.size >= per_cycle.size / 2 else np.nan)
+    return np.array(lags)
+
+
+def tap_swings(t, waves, start, stop):
+    """Peak-to-peak swing of each wave between two times."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("t: expected a finite, strictly increasing 1-D array")
+    if not stop > start:
+        raise ValueError(f"window {start:g} to {stop:g} is empty")
+    window = (t >= start) & (t <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"no samples between {start:g} and {stop:g}")
+    swings = []
+    for number, wave in enumerate(waves):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise ValueError(f"wave {number}: shape differs from t or has NaN")
+        swings.append(np.ptp(wave[window]))
+    if not swings:
+        raise ValueError("no waves")
+    return np.array(swings)
