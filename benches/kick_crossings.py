@@ -1,8 +1,16 @@
-"""Runs of the kick bench outside CI (doc/crossings.rst): python3 benches/kick_crossings.py NAME ..."""
+"""Runs of the kick bench outside CI (doc/crossings.rst).
+
+python3 benches/kick_crossings.py NAME ... runs them; with --table first, it tabulates their folders.
+"""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path.cwd()))
+
+from eisrot import spice_io  # noqa: E402
 
 COLD_SLOW = ["--corner", "ss", "--at", "temp=-40"]
 HOT_FAST_LOW = ["--corner", "ff", "--at", "temp=125", "--at", "vdd=1.14"]
@@ -22,7 +30,53 @@ RUNS = {
 }
 
 
+def cpu_seconds(folder):
+    """ngspice analysis time of each deck in a run folder."""
+    text = (folder / "progress.txt").read_text()
+    return {name: float(seconds) for name, seconds in
+            re.findall(r"^(\w+): .*Total analysis time \(seconds\) = ([\d.]+)", text, re.MULTILINE)}
+
+
+def table(name):
+    """One line for each state of each run in a run's folder: the kick and, where run, the retry."""
+    runs = sorted((Path("build/crossings") / name / "spec" / "kick").iterdir(),
+                  key=lambda folder: [int(part) if part.isdigit() else part
+                                      for part in re.split(r"(\d+)$", folder.name)])
+    if not runs:
+        raise RuntimeError(f"{name}: no run folders")
+    for folder in runs:
+        figures = spice_io.read_figures((folder / "command.log").read_text())
+        cpu = cpu_seconds(folder)
+        states = [key[len("intended_"):] for key in figures if key.startswith("intended_")]
+        if not states:
+            raise RuntimeError(f"{folder}: no state was judged")
+        for state in states:
+            for label, prefix in ((state, ""), (f"{state}_retry", "retry_")):
+                if f"{prefix}intended_{state}" not in figures:
+                    continue
+                output = [figures.get(f"output_swing_mv_{label}_p{k}") for k in range(8)]
+                line = [figures.get(f"line_swing_mv_{label}_p{k}") for k in range(8)]
+                lags = [figures.get(f"lag_deg_{label}_p{k}") for k in (1, 2, 3)]
+                rotate = figures.get(f"{prefix}rotate_ns_{state}")
+                words = [folder.name, label, f"intended {figures[f'{prefix}intended_{state}']:.0f}",
+                         f"alive {figures[f'taps_alive_{label}']:.0f}",
+                         "rotate " + ("none" if rotate is None else f"{rotate:.3g} ns"),
+                         "outputs " + " ".join("-" if value is None else f"{value:.0f}" for value in output),
+                         "line " + " ".join("-" if value is None else f"{value:.0f}" for value in line),
+                         "lags " + " ".join("-" if value is None else f"{value:.1f}" for value in lags),
+                         f"cpu {cpu.get(label, float('nan')):.0f} s"]
+                if not prefix and f"frequency_ghz_{state}" in figures:
+                    words.append(f"{figures[f'frequency_ghz_{state}']:.4f} GHz")
+                if not prefix and f"rotate_after_step_ns_{state}" in figures:
+                    words.append(f"after step {figures[f'rotate_after_step_ns_{state}']:.3g} ns")
+                print(" | ".join(words))
+
+
 def main(names):
+    if names[:1] == ["--table"]:
+        for name in names[1:]:
+            table(name)
+        return 0
     unknown = [name for name in names if name not in RUNS]
     if not names or unknown:
         sys.exit(f"runs: {', '.join(RUNS)}" + (f"; unknown: {', '.join(unknown)}" if unknown else ""))

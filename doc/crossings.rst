@@ -1,0 +1,413 @@
+Crossings
+=========
+
+Runs of the blocks' short benches at the crossings of the specification's ranges, outside CI
+(R4-1). This note begins with the kick; a later sweep adds the other blocks. Every figure is from
+the schematic (transistors with estimated wire loads), from ``signoff sim`` on branch ``kick`` at
+commit 84942f0, with ``spice/dirdet.sp`` still the two-input detector.
+
+Kick bench
+----------
+
+The ``kick`` bench holds the ring one reference cycle (8 ns) from a seeded state, releases it with
+the short kick, and runs 13 ns. Every state kicks in the middle band, 8, as the logic now does
+(R4-1, R5-4); the states keep their seeded waves: one turning the wrong way for 3 ns before the
+hold, random line voltages, and at ff the reversed three-front mode. A state counts as intended
+when the ring rotates steadily in the intended sense within 13 ns and each of the eight tap buffer
+outputs swings over 80% of the supply in the last 2.5 ns.
+
+Each run prints, for each state, the swing of each tap over the last 2.5 ns (buffer output
+``p0`` to ``p7`` and its line node ``la0``, ``la8``, ``la16``, ``la24``, ``lb0`` to ``lb24``), and the
+lags of ``p1`` to ``p3`` after ``p0`` (median over the periods of ``p0`` in that window).
+Four settings of the environment select a run; unset, the bench is the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Effect
+   * - ``EISROT_KICK_BAND``
+     - 0 to 15 (8)
+     - band of every kick
+   * - ``EISROT_KICK_STATES``
+     - state names, with commas (all)
+     - these seeded states only
+   * - ``EISROT_KICK_STEP``
+     - 0 to 15 (none)
+     - the running ring steps into this band 10 ns after the kick and runs 13 ns more
+   * - ``EISROT_KICK_RETRY``
+     - 0 or 1 (0)
+     - a state that failed is kicked again from the hold with ``long`` high
+
+``benches/kick_crossings.py NAME`` runs one of the runs below into ``build/crossings/NAME`` (two
+ngspice processes at a time), and ``benches/kick_crossings.py --table NAME`` prints its table from
+the run folders. The crossings are ss at -40 C (1.14 V: the slow corner's process and supply, the
+cold end) and ff at 125 C and 1.14 V (``--at temp=125 --at vdd=1.14``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - ``ss_cold_band0``, ``_band8``, ``_band15``
+     - ``EISROT_KICK_BAND=0`` (none, ``15``) ``signoff sim signoff/eisrot.toml kick --corner ss --at temp=-40 -j 1``
+   * - ``ff_hot_band0``, ``_band8``, ``_band15``
+     - ``EISROT_KICK_BAND=0`` (none, ``15``) ``signoff sim signoff/eisrot.toml kick --corner ff --at temp=125 --at vdd=1.14 -j 1``
+   * - ``ss_cold_step15``
+     - ``EISROT_KICK_STATES=random1,random2 EISROT_KICK_STEP=15 signoff sim signoff/eisrot.toml kick --corner ss --at temp=-40 -j 1``
+   * - ``ss_cold_mismatch``
+     - ``EISROT_KICK_STATES=random1 EISROT_KICK_RETRY=1 signoff sim signoff/eisrot.toml kick --corner ss --at temp=-40 --samples 20 -j 2``
+
+Kick at the crossings
+---------------------
+
+In each band the three seeded states gave the same figures to within 0.3 ns of rotation and 6 mV of
+swing: the hold leaves under 1 uV on the line (R3-3), so every state meets the same quiet ring.
+Swings are the range over the eight taps; CPU is ngspice's analysis time of the three decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, band
+     - Intended
+     - Rotation, ns
+     - Buffer output swing, mV
+     - Line node swing, mV
+     - Lags of p1, p2, p3, degrees
+     - Frequency, GHz
+     - CPU, s
+   * - ss, -40 C, 0
+     - 3 of 3
+     - 2.07 to 2.08
+     - 1294 to 1329
+     - 1028 to 1036
+     - 40.9, 90.5, 130.6
+     - 4.328
+     - 342
+   * - ss, -40 C, 8
+     - 3 of 3
+     - 2.52 to 2.77
+     - 1286 to 1315
+     - 983 to 991
+     - 41.2, 90.5, 131.1
+     - 3.900
+     - 240
+   * - ss, -40 C, 15
+     - 0 of 3
+     - none
+     - p2 and p6 20 to 25; p1 and p5 1066 to 1073; others 1271 to 1311
+     - p2 and p6 128 to 136; p1 and p5 739 to 740; others 857 to 1019
+     - 46.4 to 46.9, none, 191.6
+     - 3.612
+     - 202
+   * - ff, 125 C, 1.14 V, 0
+     - 3 of 3
+     - 1.03
+     - 1251 to 1266
+     - 1083 to 1095
+     - 40.2, 90.4, 130.3
+     - 4.407
+     - 270
+   * - ff, 125 C, 1.14 V, 8
+     - 3 of 3
+     - 1.11
+     - 1242 to 1254
+     - 1033 to 1042
+     - 40.5, 90.4, 130.7
+     - 4.049
+     - 195
+   * - ff, 125 C, 1.14 V, 15
+     - 3 of 3
+     - 0.91
+     - 1236 to 1247
+     - 1019 to 1028
+     - 40.8, 90.4, 130.9
+     - 3.794
+     - 214
+
+- In band 8, the band that every kick now uses, the ring rotates in the intended sense with all
+  eight taps at full swing at both crossings, within 2.8 ns at ss and -40 C.
+- Kicked in band 15 at ss and -40 C the ring fails as R4-1 found: tap 2 (and its complement, tap 6)
+  stays dead, taps 1 and 5 swing short, and no steady rotation in either sense forms within 13 ns,
+  while p1 still lags p0 by 46 to 47 degrees. The logic no longer kicks in band 15.
+- In band 15 at ss and -40 C the ``reverse`` state was not made: its wave had not formed in the
+  3 ns before the hold. Its first kick failed all the same, like the two random states.
+- Buffer outputs swing 0.1 to 0.19 V more than the supply (over- and undershoot on the edges, not
+  looked into further).
+- ``p1`` and ``p3`` lead their ideal 45 and 135 degrees by 3.5 to 5 degrees at every crossing and band,
+  ``p2`` sits within 0.5 degree of 90. The spine's phase rows judge this later.
+
+Band step at the cold, slow crossing
+------------------------------------
+
+At ss and -40 C the ring was kicked in band 8 from the two random states and stepped into band 15
+(``b0`` to ``b3`` from 50 ohm sources, 100 ps edges) 10 ns after the kick, then run 13 ns more.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - random1
+     - random2
+   * - Rotation after the kick (band 8), ns
+     - 2.52
+     - 2.52
+   * - Steady rotation again after the step, ns
+     - 0.49
+     - 0.49
+   * - Buffer output swing after the step, mV
+     - 1277 to 1303
+     - 1277 to 1303
+   * - Line node swing after the step, mV
+     - 942 to 948
+     - 942 to 948
+   * - Lags of p1, p2, p3 after the step, degrees
+     - 41.5, 90.5, 131.4
+     - 41.5, 90.5, 131.4
+   * - Frequency in band 15, GHz
+     - 3.611
+     - 3.611
+   * - CPU, s
+     - 152
+     - 155
+
+- A running ring stepped into band 15 keeps every tap at full swing and its sense; p1 lags p0 by
+  41.5 degrees, as in band 8. Its frequency is that of the failed band-15 kick (3.612 GHz): the
+  band is the same, the mode is not.
+- Read from random1's waves by hand over windows after the step (0.5 to 2.5, 3 to 5.5, 8 to 10.5 and
+  10.5 to 13 ns), the line swings held at 942 to 952 mV and the lags within 0.4 degree: no tap
+  decays over the 13 ns. A slower loss than that is not ruled out.
+
+Mismatch at the cold, slow crossing (sequencer_retry)
+------------------------------------------------------
+
+R3-3 asks for a state whose first kick honestly fails in transistors. We ran the kick in band 8 at
+ss and -40 C on 20 fixed mismatch samples (seeds 1 to 20 of ``signoff sim --samples 20``, signoff's
+seed 0), one quiet state each (``random1``), with the retry set to run after any failed first kick.
+Signoff also ran the nominal deck at the same point.
+
+What was varied: signoff loads the kit's mismatch libraries for the whole deck
+(``mos_ss_mismatch``, ``res_wcs_mismatch``, ``cap_wcs_mismatch``, ``hbt_wcs_mismatch``, with
+``.option seed`` set to the sample's number, as each run folder's ``header.spice`` shows). So every
+kit device in the ring deck draws its own sample: in the 16 ``rtwo_cell`` (inverter pairs, bank
+switches, hold switches and the ``rfmode=1`` varactors), the 8 ``tap_buf``, both ``kick`` blocks
+and ``dirdet``, each sg13_lv MOS device's threshold and mobility (scaled by one over the root of its
+area), width and length, each rppd resistor's sheet resistance, width and length, and each cap_cmim's
+area (1%). The line is ideal R, L, G and C elements at the corner's ``metal_r`` and ``metal_c``, and
+is not varied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - First kick intended
+     - Rotation, ns
+     - Least buffer output swing, mV
+     - Line node swing, mV
+     - Lags of p1, p2, p3, degrees
+     - Frequency, GHz
+     - CPU, s
+   * - nominal
+     - yes
+     - 2.52
+     - 1286
+     - 983 to 991
+     - 41.2, 90.5, 131.1
+     - 3.9001
+     - 69
+   * - 1
+     - yes
+     - 2.02
+     - 1286
+     - 984 to 992
+     - 36.8, 86.2, 133.1
+     - 3.9007
+     - 77
+   * - 2
+     - yes
+     - 2.77
+     - 1286
+     - 982 to 991
+     - 37.9, 90.3, 126.6
+     - 3.9005
+     - 64
+   * - 3
+     - yes
+     - 2.77
+     - 1282
+     - 983 to 991
+     - 34.7, 84.7, 127.4
+     - 3.8996
+     - 67
+   * - 4
+     - yes
+     - 2.76
+     - 1283
+     - 982 to 990
+     - 43.8, 96.3, 131.0
+     - 3.9001
+     - 63
+   * - 5
+     - yes
+     - 2.77
+     - 1286
+     - 981 to 991
+     - 43.2, 92.3, 134.0
+     - 3.8999
+     - 59
+   * - 6
+     - yes
+     - 3.27
+     - 1284
+     - 983 to 991
+     - 50.2, 94.2, 138.4
+     - 3.9008
+     - 62
+   * - 7
+     - yes
+     - 2.52
+     - 1286
+     - 982 to 990
+     - 41.6, 94.6, 141.7
+     - 3.9000
+     - 55
+   * - 8
+     - yes
+     - 3.02
+     - 1286
+     - 982 to 990
+     - 45.5, 91.7, 130.0
+     - 3.8997
+     - 99
+   * - 9
+     - yes
+     - 2.01
+     - 1286
+     - 982 to 991
+     - 45.2, 85.5, 133.8
+     - 3.8993
+     - 90
+   * - 10
+     - yes
+     - 2.77
+     - 1287
+     - 982 to 991
+     - 38.6, 89.2, 131.1
+     - 3.9000
+     - 109
+   * - 11
+     - yes
+     - 3.03
+     - 1282
+     - 981 to 991
+     - 41.7, 91.1, 126.2
+     - 3.9001
+     - 105
+   * - 12
+     - yes
+     - 2.52
+     - 1288
+     - 983 to 991
+     - 42.2, 94.3, 131.0
+     - 3.8993
+     - 80
+   * - 13
+     - yes
+     - 2.02
+     - 1283
+     - 983 to 991
+     - 40.5, 87.1, 130.8
+     - 3.9005
+     - 81
+   * - 14
+     - yes
+     - 3.02
+     - 1285
+     - 982 to 992
+     - 43.4, 94.7, 134.8
+     - 3.9008
+     - 66
+   * - 15
+     - yes
+     - 2.51
+     - 1286
+     - 983 to 991
+     - 47.2, 89.7, 127.3
+     - 3.9002
+     - 65
+   * - 16
+     - yes
+     - 2.77
+     - 1285
+     - 984 to 992
+     - 44.4, 96.7, 138.3
+     - 3.9005
+     - 49
+   * - 17
+     - yes
+     - 2.26
+     - 1284
+     - 982 to 990
+     - 44.3, 89.2, 130.8
+     - 3.9002
+     - 49
+   * - 18
+     - yes
+     - 2.52
+     - 1281
+     - 983 to 991
+     - 44.3, 91.3, 129.9
+     - 3.9004
+     - 55
+   * - 19
+     - yes
+     - 3.02
+     - 1285
+     - 982 to 990
+     - 32.2, 90.6, 130.0
+     - 3.9001
+     - 57
+   * - 20
+     - yes
+     - 2.77
+     - 1280
+     - 983 to 991
+     - 45.2, 94.6, 134.4
+     - 3.9001
+     - 59
+
+- Every one of the 20 seeds starts the intended sense with all eight taps at full swing on its first
+  kick, within 2.0 to 3.3 ns. No seed failed, so no retry was run. The run took 1480 CPU seconds
+  (21 decks) and about 17 minutes.
+- Mismatch moves ``p1``'s lag by -9 to +9 degrees from the nominal 41.2 and the rotation time from
+  2.0 to 3.3 ns against the nominal 2.5; the frequency moves under 1 MHz.
+- So no honest state needs the retry here either, and ``sequencer_retry`` stays listed (R3-3).
+  The only first kick that failed in these runs is the band-15 kick at ss and -40 C, which the logic
+  no longer makes; whether its long-kick retry recovers was not run (R4-1 found that it leaves taps 0
+  and 1 dead instead).
+
+CI bench after the middle-band change
+-------------------------------------
+
+``signoff sim signoff/eisrot.toml kick --corner tt`` (and ss, ff) on 84942f0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``kick_sense``
+     - ``kick_time``, ns
+     - Buffer output swing, mV
+     - Line node swing, mV
+     - Lags of p1, p2, p3, degrees
+     - Frequency, GHz
+     - CPU, s
+   * - tt
+     - 3
+     - 1.41
+     - 1332 to 1348
+     - 1083 to 1091
+     - 40.6, 90.4, 130.7
+     - 3.962
+     - 264
