@@ -411,3 +411,23 @@ CI bench after the middle-band change
      - 40.6, 90.4, 130.7
      - 3.962
      - 264
+   * - ss
+     - 3
+     - 3.02
+     - 1234 to 1255
+     - 946 to 954
+     - 40.6, 90.6, 130.7
+     - 3.889
+     - 195
+   * - ff
+     - 3
+     - 0.83
+     - 1398 to 1416
+     - 1198 to 1210
+     - 41.5, 90.2, 131.7
+     - 4.029
+     - 331
+
+CPU here is the user time of the whole ``signoff sim`` run, on a machine shared with other helpers'
+simulations. Against the sign-off run of 1b0ec43, where the states kicked in bands 8, 0 and 15, ``kick_time``
+moves from 1.51 to 1.41 ns at tt, 6.83 to 3.02 ns at ss and 0.86 to 0.83 ns at ff.
