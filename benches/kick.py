@@ -36,8 +36,10 @@ STATES = {
 # RUNS OUTSIDE CI (doc/crossings.rst); unset, the bench is the CI run.
 # EISROT_KICK_BAND: kick in this band; EISROT_KICK_STATES: these states only, with commas;
 # EISROT_KICK_STEP: step the running ring into this band STEP_AFTER ns after the kick;
-# EISROT_KICK_RETRY=1: hold a state that failed and kick it again with the long kick.
-SETTINGS = ("EISROT_KICK_BAND", "EISROT_KICK_STATES", "EISROT_KICK_STEP", "EISROT_KICK_RETRY")
+# EISROT_KICK_RETRY=1: hold a state that failed and kick it again with the long kick;
+# EISROT_KICK_LONG=1: the first kick is the long one.
+SETTINGS = ("EISROT_KICK_BAND", "EISROT_KICK_STATES", "EISROT_KICK_STEP", "EISROT_KICK_RETRY",
+            "EISROT_KICK_LONG")
 
 
 def cell_includes(netlist, cells=CELLS):
@@ -255,10 +257,13 @@ def settings():
             raise RuntimeError(f"band {value} outside 0 to 15")
     names = os.environ.get("EISROT_KICK_STATES")
     names = None if names is None else [name.strip() for name in names.split(",")]
-    retry = os.environ.get("EISROT_KICK_RETRY", "0")
-    if retry not in ("0", "1"):
-        raise RuntimeError(f"EISROT_KICK_RETRY={retry!r}: expected 0 or 1")
-    return band, names, step, retry == "1"
+    flags = []
+    for name in ("EISROT_KICK_RETRY", "EISROT_KICK_LONG"):
+        value = os.environ.get(name, "0")
+        if value not in ("0", "1"):
+            raise RuntimeError(f"{name}={value!r}: expected 0 or 1")
+        flags.append(value == "1")
+    return band, names, step, *flags
 
 
 def intended(result):
@@ -288,7 +293,7 @@ def main():
     process = os.environ.get("SIGNOFF_PROCESS", corner)
     if process not in STATES:
         raise RuntimeError(f"no seeded states for process {process!r}")
-    band, names, step_band, retry = settings()
+    band, names, step_band, retry, long = settings()
     states = STATES[process]
     if names is not None:
         missing = [name for name in names if name not in dict(states)]
@@ -301,7 +306,7 @@ def main():
         return name if name in ("reverse", "mode3") else "random"
 
     with ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(simulate, name, state_of(name), band, seed, env, vdd, step_band)
+        jobs = [pool.submit(simulate, name, state_of(name), band, seed, env, vdd, step_band, long)
                 for name, seed in states]
         results = {name: job.result() for (name, _), job in zip(states, jobs)}
     retries = {}

@@ -24,6 +24,9 @@ RUNS = {
     "ff_hot_band8": (HOT_FAST_LOW, {}),
     "ff_hot_band15": (HOT_FAST_LOW, {"EISROT_KICK_BAND": "15"}),
     "ss_cold_step15": (COLD_SLOW, {"EISROT_KICK_STATES": "random1,random2", "EISROT_KICK_STEP": "15"}),
+    "ss_cold_long8": (COLD_SLOW, {"EISROT_KICK_STATES": "random1", "EISROT_KICK_LONG": "1"}),
+    "ss_cold_long15": (COLD_SLOW, {"EISROT_KICK_STATES": "random1", "EISROT_KICK_LONG": "1",
+                                   "EISROT_KICK_BAND": "15"}),
     # one quiet state a sample, two samples at once; a failed first kick gets the long retry
     "ss_cold_mismatch": (COLD_SLOW + ["--samples", "20", "-j", "2"],
                          {"EISROT_KICK_STATES": "random1", "EISROT_KICK_RETRY": "1"}),

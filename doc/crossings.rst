@@ -39,6 +39,9 @@ Four settings of the environment select a run; unset, the bench is the CI run.
    * - ``EISROT_KICK_RETRY``
      - 0 or 1 (0)
      - a state that failed is kicked again from the hold with ``long`` high
+   * - ``EISROT_KICK_LONG``
+     - 0 or 1 (0)
+     - the first kick is the long one, as in a retry
 
 ``benches/kick_crossings.py NAME`` runs one of the runs below into ``build/crossings/NAME`` (two
 ngspice processes at a time), and ``benches/kick_crossings.py --table NAME`` prints its table from
@@ -56,6 +59,8 @@ cold end) and ff at 125 C and 1.14 V (``--at temp=125 --at vdd=1.14``).
      - ``EISROT_KICK_BAND=0`` (none, ``15``) ``signoff sim signoff/eisrot.toml kick --corner ff --at temp=125 --at vdd=1.14 -j 1``
    * - ``ss_cold_step15``
      - ``EISROT_KICK_STATES=random1,random2 EISROT_KICK_STEP=15 signoff sim signoff/eisrot.toml kick --corner ss --at temp=-40 -j 1``
+   * - ``ss_cold_long8``, ``_long15``
+     - ``EISROT_KICK_STATES=random1 EISROT_KICK_LONG=1`` (``EISROT_KICK_BAND=15``) ``signoff sim signoff/eisrot.toml kick --corner ss --at temp=-40 -j 1``
    * - ``ss_cold_mismatch``
      - ``EISROT_KICK_STATES=random1 EISROT_KICK_RETRY=1 signoff sim signoff/eisrot.toml kick --corner ss --at temp=-40 --samples 20 -j 2``
 
@@ -178,6 +183,20 @@ At ss and -40 C the ring was kicked in band 8 from the two random states and ste
 - Read from random1's waves by hand over windows after the step (0.5 to 2.5, 3 to 5.5, 8 to 10.5 and
   10.5 to 13 ns), the line swings held at 942 to 952 mV and the lags within 0.4 degree: no tap
   decays over the 13 ns. A slower loss than that is not ruled out.
+
+Long kick at the cold, slow crossing
+------------------------------------
+
+A retry holds the ring one reference cycle and kicks it with ``long`` high (2.5 ns). The hold
+quenches whatever the failed kick left, so the retry's ring is the held seeded state; we ran that
+kick alone on ``random1`` at ss and -40 C.
+
+- Band 8: intended, all eight taps at full swing (buffer outputs 1286 to 1315 mV, line nodes 983 to
+  991 mV), lags 41.2, 90.5 and 131.1 degrees, steady 5.10 ns after the kick, 3.900 GHz; 80 CPU s.
+- Band 15: failed, as R4-1 found: taps 0 and 1 and their complements 4 and 5 stay dead (buffer
+  outputs 246, 54, 272 and 56 mV; line nodes 578, 367, 569 and 374 mV), taps 2, 3, 6 and 7 swing
+  1270 to 1306 mV; no steady rotation within 13 ns; 81 CPU s. A retry in band 15 would not recover
+  the band-15 kick, which is one more reason that every kick fires in band 8.
 
 Mismatch at the cold, slow crossing (sequencer_retry)
 ------------------------------------------------------
@@ -384,8 +403,8 @@ is not varied.
   2.0 to 3.3 ns against the nominal 2.5; the frequency moves under 1 MHz.
 - So no honest state needs the retry here either, and ``sequencer_retry`` stays listed (R3-3).
   The only first kick that failed in these runs is the band-15 kick at ss and -40 C, which the logic
-  no longer makes; whether its long-kick retry recovers was not run (R4-1 found that it leaves taps 0
-  and 1 dead instead).
+  no longer makes; its long kick fails too (taps 0 and 1 dead, above), so it is no retry candidate
+  either.
 
 CI bench after the middle-band change
 -------------------------------------
@@ -427,6 +446,10 @@ CI bench after the middle-band change
      - 41.5, 90.2, 131.7
      - 4.029
      - 331
+
+With the planted fault ``tests/faults/kick_order.patch`` applied to a copy of 9a36c66, the bench at tt
+gives ``kick_sense`` 0 (every state turns the wrong way, lags 310, 270 and 220 degrees) and no
+``kick_time``: the fault is still caught at tt (234 CPU s). ss and ff were not run with it.
 
 CPU here is the user time of the whole ``signoff sim`` run, on a machine shared with other helpers'
 simulations. Against the sign-off run of 1b0ec43, where the states kicked in bands 8, 0 and 15, ``kick_time``
