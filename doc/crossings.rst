@@ -4,7 +4,8 @@ Crossings
 Runs of the blocks' short benches at the crossings of the specification's ranges, outside CI
 (R4-1). This note begins with the kick; a later sweep adds the other blocks. Every figure is from
 the schematic (transistors with estimated wire loads), from ``signoff sim`` on branch ``kick`` at
-commit 84942f0, with ``spice/dirdet.sp`` still the two-input detector.
+commit 84942f0 (the long-kick runs at 54bea33, which adds that setting only), with
+``spice/dirdet.sp`` still the two-input detector.
 
 Kick bench
 ----------
