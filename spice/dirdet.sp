@@ -1,4 +1,4 @@
-.subckt dirdet ph_a ph_b en cw vdd vss
+.subckt dirdet ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss
 * INPUT GATES
 * en low holds the clock low and the data low, so nothing switches; each tap sees one NAND input.
 xma1 dab ph_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; rise matched to the stacked fall
@@ -40,6 +40,116 @@ xmh8 cwb cw vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper, weak
 xmh9 m enb cwb vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 xmh10 m en cwb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 
+* TAP ACTIVITY
+* Each tap drives a Schmitt trigger gated by en: inv = not p, high while en is low. Its thresholds
+* (0.76 to 0.85 V rising, 0.31 to 0.51 V falling over the corners) keep a tap that stays within
+* 0.12 V of mid-supply from toggling it. idle is charged by a weak timer and emptied into a bucket
+* once a cycle: idle stays near vss while the tap toggles and rises past the NOR's threshold about
+* 2 ns (1 to 3.5 ns over the corners) after the tap stops. While en is low idle charges to vdd,
+* so every tap starts idle.
+xt0p1 pu0 p0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
+xt0p2 inv0 p0 pu0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt0n2 inv0 p0 pd0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt0n1 pd0 p0 foot0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
+xt0n3 vdd inv0 pd0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt0p3 vss inv0 pu0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt0ne foot0 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt0pe inv0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
+xt0n4 tap0 inv0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
+xt0p4 tap0 inv0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
+xt0n5 bucket0 tap0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
+xt0n6 idle0 inv0 bucket0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
+xt0c vdd bucket0 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
+xt0r idle0 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt0s idle0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
+xt1p1 pu1 p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
+xt1p2 inv1 p1 pu1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt1n2 inv1 p1 pd1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt1n1 pd1 p1 foot1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
+xt1n3 vdd inv1 pd1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt1p3 vss inv1 pu1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt1ne foot1 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt1pe inv1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
+xt1n4 tap1 inv1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
+xt1p4 tap1 inv1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
+xt1n5 bucket1 tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
+xt1n6 idle1 inv1 bucket1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
+xt1c vdd bucket1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
+xt1r idle1 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt1s idle1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
+xt2p1 pu2 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
+xt2p2 inv2 p2 pu2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt2n2 inv2 p2 pd2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt2n1 pd2 p2 foot2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
+xt2n3 vdd inv2 pd2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt2p3 vss inv2 pu2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt2ne foot2 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt2pe inv2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
+xt2n4 tap2 inv2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
+xt2p4 tap2 inv2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
+xt2n5 bucket2 tap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
+xt2n6 idle2 inv2 bucket2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
+xt2c vdd bucket2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
+xt2r idle2 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt2s idle2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
+xt3p1 pu3 p3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
+xt3p2 inv3 p3 pu3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt3n2 inv3 p3 pd3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
+xt3n1 pd3 p3 foot3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
+xt3n3 vdd inv3 pd3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt3p3 vss inv3 pu3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
+xt3ne foot3 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt3pe inv3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
+xt3n4 tap3 inv3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
+xt3p4 tap3 inv3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
+xt3n5 bucket3 tap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
+xt3n6 idle3 inv3 bucket3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
+xt3c vdd bucket3 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
+xt3r idle3 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt3s idle3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
+
+* ALL TAPS ALIVE
+xa0n act0 idle0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa0p act0 idle0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa1n act1 idle1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa1p act1 idle1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa2n act2 idle2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa2p act2 idle2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa3n act3 idle3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa3p act3 idle3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
+xa4 dead act0 na1 vss sg13_lv_nmos w=1u l=0.13u ng=1    ; stack of four, 0.1 ns fall
+xa5 na1 act1 na2 vss sg13_lv_nmos w=1u l=0.13u ng=1     ; stack of four, 0.1 ns fall
+xa6 na2 act2 na3 vss sg13_lv_nmos w=1u l=0.13u ng=1     ; stack of four, 0.1 ns fall
+xa7 na3 act3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; stack of four, 0.1 ns fall
+xa8 dead act0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; static
+xa9 dead act1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; static
+xa10 dead act2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; static
+xa11 dead act3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; static
+xa12 alive dead vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; drives the set switch
+xa13 alive dead vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1  ; drives the set switch
+
+* SEEN AND FAULT
+* Three states: waiting (from en low), seen (every tap alive) and fault (a tap stopped after
+* seen). en low precharges both latches, so taps_ok falls with en and a stopped tap is forgotten.
+xs1 unseen en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      ; precharge, beats the keeper
+xs2 unseen alive ns1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; set, beats the keeper
+xs3 ns1 en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1         ; no set while en is low
+xs4 seen unseen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; static
+xs5 seen unseen vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1   ; static
+xs6 unseen seen vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1    ; keeper, weak
+xs7 unseen seen vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1    ; keeper, weak
+xf1 sound en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       ; precharge, beats the keeper
+xf2 sound seen nf1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1     ; set, beats the keeper
+xf3 nf1 dead vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1       ; set, beats the keeper
+xf4 fault sound vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; static
+xf5 fault sound vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1   ; static
+xf6 sound fault vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1    ; keeper, weak
+xf7 sound fault vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1    ; keeper, weak
+xo1 taps_ok unseen vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; drives the logic input
+xo2 taps_ok fault vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; drives the logic input
+xo3 no1 unseen vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1         ; stack of two, logic input
+xo4 taps_ok fault no1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; stack of two, logic input
+
 * WIRES
 cw_dab dab vss 0.6f  ; 3 um
 cw_na na vss 0.2f    ; 1 um
@@ -56,4 +166,48 @@ cw_n3 n3 vss 0.2f    ; 1 um
 cw_enb enb vss 0.6f  ; 3 um
 cw_m m vss 0.4f      ; 2 um
 cw_cwb cwb vss 0.4f  ; 2 um
+cw_pu0 pu0 vss 0.2f          ; 1 um
+cw_pd0 pd0 vss 0.2f          ; 1 um
+cw_foot0 foot0 vss 0.2f      ; 1 um
+cw_inv0 inv0 vss 0.4f        ; 2 um
+cw_tap0 tap0 vss 0.2f        ; 1 um
+cw_bucket0 bucket0 vss 0.2f  ; 1 um
+cw_idle0 idle0 vss 0.4f      ; 2 um
+cw_act0 act0 vss 0.8f        ; 4 um, to the NAND
+cw_pu1 pu1 vss 0.2f          ; 1 um
+cw_pd1 pd1 vss 0.2f          ; 1 um
+cw_foot1 foot1 vss 0.2f      ; 1 um
+cw_inv1 inv1 vss 0.4f        ; 2 um
+cw_tap1 tap1 vss 0.2f        ; 1 um
+cw_bucket1 bucket1 vss 0.2f  ; 1 um
+cw_idle1 idle1 vss 0.4f      ; 2 um
+cw_act1 act1 vss 0.8f        ; 4 um, to the NAND
+cw_pu2 pu2 vss 0.2f          ; 1 um
+cw_pd2 pd2 vss 0.2f          ; 1 um
+cw_foot2 foot2 vss 0.2f      ; 1 um
+cw_inv2 inv2 vss 0.4f        ; 2 um
+cw_tap2 tap2 vss 0.2f        ; 1 um
+cw_bucket2 bucket2 vss 0.2f  ; 1 um
+cw_idle2 idle2 vss 0.4f      ; 2 um
+cw_act2 act2 vss 0.8f        ; 4 um, to the NAND
+cw_pu3 pu3 vss 0.2f          ; 1 um
+cw_pd3 pd3 vss 0.2f          ; 1 um
+cw_foot3 foot3 vss 0.2f      ; 1 um
+cw_inv3 inv3 vss 0.4f        ; 2 um
+cw_tap3 tap3 vss 0.2f        ; 1 um
+cw_bucket3 bucket3 vss 0.2f  ; 1 um
+cw_idle3 idle3 vss 0.4f      ; 2 um
+cw_act3 act3 vss 0.8f        ; 4 um, to the NAND
+cw_na1 na1 vss 0.2f    ; 1 um
+cw_na2 na2 vss 0.2f    ; 1 um
+cw_na3 na3 vss 0.2f    ; 1 um
+cw_alive alive vss 0.4f  ; 2 um
+cw_dead dead vss 0.4f    ; 2 um
+cw_unseen unseen vss 0.6f  ; 3 um
+cw_ns1 ns1 vss 0.2f    ; 1 um
+cw_seen seen vss 0.4f    ; 2 um
+cw_sound sound vss 0.4f  ; 2 um
+cw_nf1 nf1 vss 0.2f    ; 1 um
+cw_fault fault vss 0.6f  ; 3 um
+cw_no1 no1 vss 0.2f    ; 1 um
 .ends
