@@ -123,7 +123,7 @@ def oscillator_side(vdd, band_points, run_points, clear_points):
     lines.append(driven("det_en", [(0, 0)], vdd))
     lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
     lines.append("xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd 0 divider\n")
-    lines.append("xdirdet p0 p2 det_en cw vdd 0 dirdet\n")
+    lines.append("xdirdet p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet\ncw_taps_ok taps_ok 0 20f\n")
     # the loop's own loads on the phases, fb and cw
     lines += [f"cs{k} p{k} 0 20f\n" for k in range(8)]
     lines.append("cw_fb fb 0 20f\ncw_cw cw 0 20f\n")
@@ -496,7 +496,7 @@ def loop_body(environment, vdd, v_lock, reference, title):
     lines.append(reference)
     lines.append(driven("bias_en", [(0, 1)], vdd))
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
-                 "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
+                 "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     # logic inputs: the wire loads are in the loop; q carries the logic's own input
     lines += [f"cq{k} q{k} 0 2f\n" for k in range(5)]
     # vctrl is held at the lock voltage until FORCE_OPEN; vc1 follows it through R

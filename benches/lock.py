@@ -103,7 +103,7 @@ def deck(band, trim, preset, folder):
 
     # LOOP
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
-                 "det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
+                 "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
     # The looser reltol, vntol and abstol save a tenth of the Newton iterations and moved p0's edges
     # by 0.01 ps over 20 ns after the close. The kit's models ignore bypass.

@@ -1,5 +1,5 @@
 .subckt loop ref vdd vss pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr
-+ det_en bias_en vctrl fb win cw q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7
++ det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7
 * BIAS
 xbias bias_en iref vbn vbp vdd vss bias
 
@@ -13,7 +13,7 @@ xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd vss ring
 
 * FEEDBACK AND DIRECTION
 xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd vss divider
-xdirdet p0 p2 det_en cw vdd vss dirdet
+xdirdet p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd vss dirdet
 
 * SPINE LOADS
 * spine_buf is not built yet; each phase carries its estimated input and 50 um of wire.
@@ -38,4 +38,5 @@ cw_vbp vbp vss 40f     ; 200 um
 cw_vc1 vc1 vss 20f     ; 100 um
 cw_win win vss 20f     ; 100 um to the logic
 cw_cw cw vss 20f       ; 100 um to the logic
+cw_taps_ok taps_ok vss 20f  ; 100 um to the logic
 .ends loop
