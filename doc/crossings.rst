@@ -455,3 +455,43 @@ gives ``kick_sense`` 0 (every state turns the wrong way, lags 310, 270 and 220 d
 CPU here is the user time of the whole ``signoff sim`` run, on a machine shared with other helpers'
 simulations. Against the sign-off run of 1b0ec43, where the states kicked in bands 8, 0 and 15, ``kick_time``
 moves from 1.51 to 1.41 ns at tt, 6.83 to 3.02 ns at ss and 0.86 to 0.83 ns at ff.
+
+After the merge of branch ``detect`` (``dirdet`` with ports ``ph_a ph_b p0 p1 p2 p3 en cw taps_ok
+vdd vss``, so four more tap loads), at 873937a; ``det_en`` stays low in this bench, so ``taps_ok``
+is not read here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``kick_sense``
+     - ``kick_time``, ns
+     - Buffer output swing, mV
+     - Line node swing, mV
+     - Lags of p1, p2, p3, degrees
+     - Frequency, GHz
+     - CPU, s
+   * - tt
+     - 3
+     - 1.41
+     - 1325 to 1348
+     - 1083 to 1091
+     - 40.8, 90.4, 130.9
+     - 3.962
+     - 266
+   * - ss
+     - 3
+     - 3.02
+     - 1219 to 1255
+     - 946 to 954
+     - 40.9, 90.6, 130.9
+     - 3.889
+     - 198
+   * - ff
+     - 3
+     - 0.83
+     - 1392 to 1415
+     - 1198 to 1210
+     - 41.6, 90.3, 131.8
+     - 4.030
+     - 374
