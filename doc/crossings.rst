@@ -495,3 +495,20 @@ is not read here:
      - 41.6, 90.3, 131.8
      - 4.030
      - 374
+
+Band 8 at the crossings again with the new detector
+---------------------------------------------------
+
+The same commands at 873937a, for the runs that follow the logic's path (the old runs' folders were
+kept as ``build/crossings_old_detector``):
+
+- ``ss_cold_band8``: 3 of 3, 2.77 ns for every state, buffer outputs 1272 to 1315 mV, line nodes 983
+  to 991 mV, lags 41.4, 90.5 and 131.2 degrees, 3.900 GHz; 274 CPU s.
+- ``ff_hot_band8``: 3 of 3, 1.11 ns, buffer outputs 1237 to 1254 mV, line nodes 1033 to 1042 mV,
+  lags 40.8, 90.4 and 130.9 degrees, 4.049 GHz; 320 CPU s.
+- ``ss_cold_step15``: kicked in band 8 (2.77 ns) and stepped into 15, steady again 0.50 ns after the
+  step, buffer outputs 1265 to 1303 mV, line nodes 942 to 948 mV, lags 41.6, 90.5 and 131.5 degrees,
+  3.611 GHz; 119 and 121 CPU s.
+
+The detector's four tap loads lower the swing of ``p0`` to ``p3`` by about 14 mV and move the
+lags by under 0.5 degree; ``p4`` to ``p7`` and the line do not move.
