@@ -510,5 +510,5 @@ kept as ``build/crossings_old_detector``):
   step, buffer outputs 1265 to 1303 mV, line nodes 942 to 948 mV, lags 41.6, 90.5 and 131.5 degrees,
   3.611 GHz; 119 and 121 CPU s.
 
-The detector's four tap loads lower the swing of ``p0`` to ``p3`` by about 14 mV and move the
+The detector's four tap loads lower the swing of ``p0`` to ``p3`` by 5 to 14 mV and move the
 lags by under 0.5 degree; ``p4`` to ``p7`` and the line do not move.
