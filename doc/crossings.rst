@@ -502,7 +502,7 @@ Band 8 at the crossings again with the new detector
 The same commands at 873937a, for the runs that follow the logic's path (the old runs' folders were
 kept as ``build/crossings_old_detector``):
 
-- ``ss_cold_band8``: 3 of 3, 2.77 ns for every state, buffer outputs 1272 to 1315 mV, line nodes 983
+- ``ss_cold_band8``: 3 of 3, 2.77 ns for every state (2.52 to 2.77 before), buffer outputs 1272 to 1315 mV, line nodes 983
   to 991 mV, lags 41.4, 90.5 and 131.2 degrees, 3.900 GHz; 274 CPU s.
 - ``ff_hot_band8``: 3 of 3, 1.11 ns, buffer outputs 1237 to 1254 mV, line nodes 1033 to 1042 mV,
   lags 40.8, 90.4 and 130.9 degrees, 4.049 GHz; 320 CPU s.
