@@ -512,3 +512,10 @@ kept as ``build/crossings_old_detector``):
 
 The detector's four tap loads lower the swing of ``p0`` to ``p3`` by 5 to 14 mV and move the
 lags by under 0.5 degree; ``p4`` to ``p7`` and the line do not move.
+
+The mismatch run again with the new detector (``ss_cold_mismatch`` at 873937a, the same 20 seeds):
+every seed's first kick starts the intended sense with all eight taps at full swing, within 2.02 to
+3.27 ns; least buffer output swing 1266 mV, line nodes 981 to 992 mV, lags of ``p1`` 32.1 to 50.5,
+``p2`` 84.6 to 96.7 and ``p3`` 126.3 to 142.0 degrees, 3.8992 to 3.9008 GHz. Each seed's rotation
+time is within 0.01 ns of the table above but seed 9's (2.27 against 2.01 ns, one period). No retry
+was run. 1721 CPU s for 21 decks, about 21 minutes. ``sequencer_retry`` stays listed.
