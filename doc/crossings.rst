@@ -5,7 +5,8 @@ Runs of the blocks' short benches at the crossings of the specification's ranges
 (R4-1). This note begins with the kick; a later sweep adds the other blocks. Every figure is from
 the schematic (transistors with estimated wire loads), from ``signoff sim`` on branch ``kick`` at
 commit 84942f0 (the long-kick runs at 54bea33, which adds that setting only), with
-``spice/dirdet.sp`` still the two-input detector.
+``spice/dirdet.sp`` still the two-input detector; the last sections repeat the CI bench, band 8 at
+both crossings, the band step and the mismatch run with the detector's new ports (873937a).
 
 Kick bench
 ----------
@@ -20,7 +21,7 @@ outputs swings over 80% of the supply in the last 2.5 ns.
 Each run prints, for each state, the swing of each tap over the last 2.5 ns (buffer output
 ``p0`` to ``p7`` and its line node ``la0``, ``la8``, ``la16``, ``la24``, ``lb0`` to ``lb24``), and the
 lags of ``p1`` to ``p3`` after ``p0`` (median over the periods of ``p0`` in that window).
-Four settings of the environment select a run; unset, the bench is the CI run.
+Five settings of the environment select a run; unset, the bench is the CI run.
 
 .. list-table::
    :header-rows: 1
