@@ -1,3 +1,4 @@
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,7 +9,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from eisrot import ngspice, spice_io, startup  # noqa: E402
+from eisrot import measure, ngspice, spice_io, startup  # noqa: E402
 from kick import cell_includes, driven, transient  # noqa: E402
 
 # TIMING (ns)
@@ -16,29 +17,61 @@ RELEASE = 0.5         # the ring starts quiet from its operating point, so a sho
 ENABLE = 3.0          # from the kick; the latch keeps the last sample, 5 ns after the kick,
 ENABLED = 2.0         # beyond the 3.1 ns that band 8 needs at ss (kick bench)
 READ = 1.0            # cw is read this long after det_en falls, from the hold latch
+TAPS_READ = 0.2       # taps_ok is read over the last 0.2 ns of each window
+HELD = 5.8            # from the kick: tap 2's buffer input is held, in the mirror run only
+DEAD_ENABLE = 6.1     # from the kick: a second window after cw is read
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet")
 
 # Each run kicks one way: the ring's own kick for the intended sense, or its dummy kick at taps 2
 # and 3 fired in mirror order for the other.
 RUNS = {"intended": "kick", "mirror": "kick_mirror"}
+DEAD_RUN = "mirror"
+
+
+def dead_tap_ring(text):
+    """The bench ring with tap 2's buffer input switched from the line to the level on port held.
+
+    An honest dead tap comes from a band-15 kick at ss and -40 C (R4-1), outside this bench's
+    corners, so the mirror run makes one on its running ring: from HELD on, tap 2's buffer sees
+    the fixed level instead of the line, the line runs on, and p2 stops toggling.
+    """
+    swaps = [
+        (r"^\.subckt ring_bench (.*) kick_mirror vdd vss$",
+         r".subckt ring_detect \1 kick_mirror held level vdd vss"),
+        (r"^xbuf2 la16 p2 vdd vss tap_buf$",
+         "xbuf2 buffer2 p2 vdd vss tap_buf\n"
+         "sline2 la16 buffer2 vss held line_switch\n"
+         "sheld2 level buffer2 held vss held_switch"),
+        (r"^\.ends ring_bench$", ".ends ring_detect"),
+    ]
+    for pattern, replacement in swaps:
+        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"ring netlist: {pattern!r} matched {count} times, expected once")
+    return text
 
 
 def deck(name, source, env, vdd):
     header, netlist, folder = env
     release = RELEASE
-    stop = release + ENABLE + ENABLED + READ
-    ring_file = folder / "ring_bench.sp"
-    ring_file.write_text(startup.bench_ring((ROOT / "spice" / "ring.sp").read_text()))
+    dead = name == DEAD_RUN
+    stop = release + (DEAD_ENABLE + ENABLED if dead else ENABLE + ENABLED + READ)
+    ring_file = folder / "ring_detect.sp"
+    ring_file.write_text(dead_tap_ring(startup.bench_ring((ROOT / "spice" / "ring.sp").read_text())))
     fired = [(0.0, 0), (release, vdd)]
+    enable = [(0.0, 0), (release + ENABLE, vdd), (release + ENABLE + ENABLED, 0)]
+    if dead:
+        enable += [(release + DEAD_ENABLE, vdd), (release + DEAD_ENABLE + ENABLED, 0)]
     controls = [driven("hold", [(0.0, vdd), (release, 0)]),
                 driven("kick", fired if source == "kick" else [(0.0, 0)]),
                 driven("kick_mirror", fired if source == "kick_mirror" else [(0.0, 0)]),
                 driven("long", [(0.0, 0)]),
-                driven("det_en", [(0.0, 0), (release + ENABLE, vdd), (release + ENABLE + ENABLED, 0)])]
+                driven("det_en", enable),
+                driven("held", [(0.0, 0), (release + HELD, vdd)] if dead else [(0.0, 0)])]
     for bit in range(4):
         controls.append(driven(f"b{bit}", [(0.0, vdd * ((8 >> bit) & 1))]))  # middle code
     data = folder / f"{name}.dat"
-    vectors = "v(p0) v(p1) v(p2) v(p3) v(cw) v(det_en)"
+    vectors = "v(p0) v(p1) v(p2) v(p3) v(cw) v(det_en) v(taps_ok)"
     text = f"""* detect {name}
 .include {header}
 .include {netlist}
@@ -49,10 +82,13 @@ def deck(name, source, env, vdd):
 vdd vdd 0 {vdd}
 vctrl vctrl_source 0 {vdd / 2}
 rctrl vctrl_source vctrl 50
+vlevel level 0 {vdd / 2}
+.model line_switch sw vt={-vdd / 2:.4g} vh=0 ron=10 roff=1e12
+.model held_switch sw vt={vdd / 2:.4g} vh=0 ron=10 roff=1e12
 {chr(10).join(controls)}
 * RING, DETECTOR AND LOADS
-xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long kick_mirror vdd 0 ring_bench
-xdetect p0 p2 det_en cw vdd 0 dirdet
+xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long kick_mirror held level vdd 0 ring_detect
+xdetect p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
 cload0 p0 0 10f  ; divider input
 cload2 p2 0 10f  ; spine buffer input
 cload1 p1 0 10f  ; spine buffer input
@@ -62,6 +98,7 @@ cload5 p5 0 10f  ; spine buffer input
 cload6 p6 0 10f  ; spine buffer input
 cload7 p7 0 10f  ; spine buffer input
 ccw cw 0 5f      ; logic input
+ctaps taps_ok 0 5f  ; logic input
 {transient(vectors, data, stop)}"""
     path = folder / f"{name}.sp"
     path.write_text(text)
@@ -75,15 +112,32 @@ def simulate(name, source, env, vdd):
     wave = spice_io.read_wrdata(data)
     keep = np.concatenate(([True], np.diff(wave["time"]) > 0))  # a breakpoint can repeat a time
     wave = {key: value[keep] for key, value in wave.items()}
-    t = wave["time"]
+    t = wave["time"] * 1e9
     taps = [wave[f"v(p{k})"] for k in range(4)]
-    enabled = ((release + ENABLE) * 1e-9, (release + ENABLE + ENABLED) * 1e-9)
-    sense = startup.sense(t, taps, vdd / 2, *enabled)
-    read = t >= stop * 1e-9 - 0.2e-9
-    cw = wave["v(cw)"][read]
+    enabled = (release + ENABLE, release + ENABLE + ENABLED)
+    sense = startup.sense(t * 1e-9, taps, vdd / 2, enabled[0] * 1e-9, enabled[1] * 1e-9)
+    read = enabled[1] + READ
+    cw = wave["v(cw)"][(t >= read - 0.2) & (t <= read)]
+    live = wave["v(taps_ok)"][(t >= enabled[1] - TAPS_READ) & (t <= enabled[1])]
+    result = {"sense": sense, "cw": cw, "live": live}
+    if name == DEAD_RUN:
+        window = (release + DEAD_ENABLE, release + DEAD_ENABLE + ENABLED)
+        result["dead"] = wave["v(taps_ok)"][(t >= window[0]) & (t <= window[1])]
+        result["swing"] = measure.swing(t, taps[2], *window)
     with open(folder / "progress.txt", "a") as handle:
-        handle.write(f"{name}: turning {sense}, cw {cw.min():.3f} to {cw.max():.3f} V\n")
-    return sense, cw
+        handle.write(f"{name}: turning {sense}, cw {cw.min():.3f} to {cw.max():.3f} V, "
+                     f"taps_ok {live.min():.3f} to {live.max():.3f} V\n")
+    return result
+
+
+def report(figure, value, samples):
+    """A taps_ok reading and its range; a level between the rails is no reading."""
+    if value is None:
+        print(f"{figure}: held between the rails ({samples.min():.3f} to {samples.max():.3f} V), no reading")
+    else:
+        print(f"{figure} = {value}")
+    print(f"{figure}_min_v = {samples.min():.4g}")
+    print(f"{figure}_max_v = {samples.max():.4g}")
 
 
 def main():
@@ -94,19 +148,35 @@ def main():
         jobs = {name: pool.submit(simulate, name, source, env, vdd) for name, source in RUNS.items()}
         results = {name: job.result() for name, job in jobs.items()}
 
-    senses = {name: result[0] for name, result in results.items()}
+    senses = {name: result["sense"] for name, result in results.items()}
     if sorted(senses.values()) != ["ccw", "cw"]:
         raise RuntimeError(f"the runs did not turn both ways: {senses}")
     correct = 0
-    for name, (sense, cw) in results.items():
+    for name, result in results.items():
+        cw = result["cw"]
         value = startup.logic_level(cw, vdd)
-        expected = 1 if sense == "cw" else 0
+        expected = 1 if result["sense"] == "cw" else 0
         correct += value == expected
         print(f"turning_cw_{name} = {expected}")
         print(f"cw_v_{name} = {np.mean(cw):.4g}")
         if value is None:
             print(f"{name}: cw held between the rails ({cw.min():.3f} to {cw.max():.3f} V), no reading")
     print(f"senses_read = {correct}")
+
+    # taps_ok: 1 on the running ring in both runs, 0 once tap 2 is held
+    dead = results[DEAD_RUN]
+    if dead["swing"] > vdd / 2:
+        raise RuntimeError(f"tap 2 still swings {dead['swing']:.3f} V with its buffer input held")
+    print(f"dead_tap_swing_v = {dead['swing']:.4g}")
+    taps_read = 0
+    for name, result in results.items():
+        value = startup.logic_level(result["live"], vdd)
+        report("taps_ok_" + name, value, result["live"])
+        taps_read += name == "intended" and value == 1
+    value = startup.logic_level(dead["dead"], vdd)
+    report("taps_ok_dead", value, dead["dead"])
+    taps_read += value == 0
+    print(f"taps_read = {taps_read}")
 
 
 if __name__ == "__main__":

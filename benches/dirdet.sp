@@ -10,7 +10,7 @@ vhold enh 0 pwl(0 0 1n 0 1.05n {vdd} 2.5n {vdd} 2.55n 0)
 * three windows, en low for 0.3 ns between them
 vthree en3 0 pwl(0 0 1n 0 1.05n {vdd} 2.8n {vdd} 2.85n 0 3.1n 0 3.15n {vdd} 4.8n {vdd} 4.85n 0 5.1n 0 5.15n {vdd})
 * two windows, the second ending before the run does
-vtwo en2 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0 5.3n 0 5.35n {vdd} 7.2n {vdd} 7.25n 0)
+vtwo en2 0 pwl(0 0 1n 0 1.05n {vdd} 5.2n {vdd} 5.25n 0 5.5n 0 5.55n {vdd} 7.2n {vdd} 7.25n 0)
 
 * PHASES
 .subckt phase out vdd freq=4g delay=0
@@ -139,12 +139,12 @@ meas tran rise40 when v(okf40)=half rise=1
 meas tran rise35 when v(oka)=half rise=1
 meas tran lc min v(okc) from=2.6n to=2.7n
 meas tran fallc when v(okc)=half fall=1
-meas tran hc max v(okc) from=fallc+0.05n to=7.5n
+meas tran hc max v(okc) from=fallc+0.1n to=7.5n
 meas tran ld1 min v(okd) from=2.6n to=2.7n
-meas tran hd1 max v(okd) from=4.95n to=5.35n
+meas tran hd1 max v(okd) from=5n to=5.55n
 meas tran ld2 min v(okd) from=7.05n to=7.2n
 meas tran falld when v(okd)=half fall=2
-meas tran hd2 max v(okd) from=falld+0.05n to=7.5n
+meas tran hd2 max v(okd) from=falld+0.1n to=7.5n
 let taps_live_fwd_4g0 = lf40 gt one
 let taps_live_rev_4g0 = lr40 gt one
 let taps_live_fwd_4g4 = lf44 gt one

@@ -214,3 +214,18 @@ def ramp_gain(edges, t, vctrl, low, high):
         raise ValueError(f"vctrl does not rise over the fitted edges: {rate!r} V/s")
     return float(2 * curvature / rate)
 
+
+
+# TAPS
+
+def swing(t, v, start, stop):
+    """Peak-to-peak of v over the samples within [start, stop]."""
+    t, v = _pair(t, v)
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise ValueError(f"window {start!r} to {stop!r} is empty")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} outside the samples {t[0]:g} to {t[-1]:g}")
+    inside = v[(t >= start) & (t <= stop)]
+    if inside.size < 2:
+        raise ValueError(f"{inside.size} samples within {start:g} to {stop:g}, need 2")
+    return float(inside.max() - inside.min())

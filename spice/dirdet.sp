@@ -1,6 +1,6 @@
 .subckt dirdet ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss
 * INPUT GATES
-* en low holds the clock low and the data low, so nothing switches; each tap sees one NAND input.
+* en low holds the clock low and the data low, so nothing switches; ph_a and ph_b see one NAND input.
 xma1 dab ph_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; rise matched to the stacked fall
 xma2 dab en na vss sg13_lv_nmos w=2u l=0.13u ng=2      ; stack of two, 20 ps fall
 xma3 na ph_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; stack of two, 20 ps fall
@@ -41,74 +41,76 @@ xmh9 m enb cwb vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 xmh10 m en cwb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 
 * TAP ACTIVITY
-* Each tap drives a Schmitt trigger gated by en: inv = not p, high while en is low. Its thresholds
-* (0.76 to 0.85 V rising, 0.31 to 0.51 V falling over the corners) keep a tap that stays within
-* 0.12 V of mid-supply from toggling it. idle is charged by a weak timer and emptied into a bucket
-* once a cycle: idle stays near vss while the tap toggles and rises past the NOR's threshold about
-* 2 ns (1 to 3.5 ns over the corners) after the tap stops. While en is low idle charges to vdd,
-* so every tap starts idle.
-xt0p1 pu0 p0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
-xt0p2 inv0 p0 pu0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt0n2 inv0 p0 pd0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt0n1 pd0 p0 foot0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
-xt0n3 vdd inv0 pd0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt0p3 vss inv0 pu0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt0ne foot0 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+* Each tap drives a Schmitt trigger gated by en (inv = not p, high while en is low). Its thresholds,
+* 0.71 to 0.79 V rising and 0.35 to 0.51 V falling over the corners, keep a tap that stays within
+* 0.12 V of mid-supply from toggling it; the 1.2 um stack toggles fully at 4.4 GHz at ss. A weak
+* timer charges idle, and each cycle empties it into a bucket: while the tap toggles idle ripples
+* below 0.25 V, and once the tap stops it rises past act's threshold (about 0.5 V) in 0.9 to 2.3 ns
+* stopped high, 1.8 to 5.7 ns stopped low, where idle charges with its bucket. en low sets every
+* idle to vdd, so each window starts with no tap seen.
+xt0p1 pu0 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
+xt0p2 inv0 p0 pu0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt0n2 inv0 p0 pd0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt0n1 pd0 p0 foot0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
+xt0n3 vdd inv0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt0p3 vss inv0 pu0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt0ne foot0 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt0pe inv0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt0n4 tap0 inv0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
 xt0p4 tap0 inv0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
 xt0n5 bucket0 tap0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
 xt0n6 idle0 inv0 bucket0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
-xt0c vdd bucket0 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
-xt0r idle0 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt0c vdd bucket0 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
+xt0r idle0 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt0s idle0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
-xt1p1 pu1 p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
-xt1p2 inv1 p1 pu1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt1n2 inv1 p1 pd1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt1n1 pd1 p1 foot1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
-xt1n3 vdd inv1 pd1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt1p3 vss inv1 pu1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt1ne foot1 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt1p1 pu1 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
+xt1p2 inv1 p1 pu1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt1n2 inv1 p1 pd1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt1n1 pd1 p1 foot1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
+xt1n3 vdd inv1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt1p3 vss inv1 pu1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt1ne foot1 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt1pe inv1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt1n4 tap1 inv1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
 xt1p4 tap1 inv1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
 xt1n5 bucket1 tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
 xt1n6 idle1 inv1 bucket1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
-xt1c vdd bucket1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
-xt1r idle1 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt1c vdd bucket1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
+xt1r idle1 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt1s idle1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
-xt2p1 pu2 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
-xt2p2 inv2 p2 pu2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt2n2 inv2 p2 pd2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt2n1 pd2 p2 foot2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
-xt2n3 vdd inv2 pd2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt2p3 vss inv2 pu2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt2ne foot2 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt2p1 pu2 p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
+xt2p2 inv2 p2 pu2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt2n2 inv2 p2 pd2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt2n1 pd2 p2 foot2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
+xt2n3 vdd inv2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt2p3 vss inv2 pu2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt2ne foot2 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt2pe inv2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt2n4 tap2 inv2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
 xt2p4 tap2 inv2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
 xt2n5 bucket2 tap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
 xt2n6 idle2 inv2 bucket2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
-xt2c vdd bucket2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
-xt2r idle2 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt2c vdd bucket2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
+xt2r idle2 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt2s idle2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
-xt3p1 pu3 p3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; thresholds with the feedback pair
-xt3p2 inv3 p3 pu3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt3n2 inv3 p3 pd3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; thresholds with the feedback pair
-xt3n1 pd3 p3 foot3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; thresholds with the feedback pair
-xt3n3 vdd inv3 pd3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt3p3 vss inv3 pu3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1  ; feedback, least width
-xt3ne foot3 en vss vss sg13_lv_nmos w=1u l=0.13u ng=1      ; enable, wider than the stack
+xt3p1 pu3 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
+xt3p2 inv3 p3 pu3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt3n2 inv3 p3 pd3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
+xt3n1 pd3 p3 foot3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
+xt3n3 vdd inv3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt3p3 vss inv3 pu3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt3ne foot3 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt3pe inv3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt3n4 tap3 inv3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
 xt3p4 tap3 inv3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1  ; drives one switch
 xt3n5 bucket3 tap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; empties the bucket in 20 ps
 xt3n6 idle3 inv3 bucket3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle with the bucket
-xt3c vdd bucket3 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket about idle's capacitance, inverted gate
-xt3r idle3 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA; thick oxide keeps idle's capacitance small
+xt3c vdd bucket3 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
+xt3r idle3 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt3s idle3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
 
 * ALL TAPS ALIVE
+* dead is high while any idle is above act's threshold.
 xa0n act0 idle0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
 xa0p act0 idle0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
 xa1n act1 idle1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1   ; threshold near 0.5 V, above idle's ripple
