@@ -1,7 +1,15 @@
+import importlib.util
+
 import numpy as np
 import pytest
 
+from conftest import ROOT
+from eisrot import startup
 from eisrot.measure import swing
+
+SPEC = importlib.util.spec_from_file_location("detect_bench", ROOT / "benches" / "detect.py")
+detect = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(detect)
 
 
 def square(f=4e9, low=0.0, high=1.2, cycles=10, step=1e-12):
@@ -61,3 +69,30 @@ def test_swing_rejects_window_between_samples():
 def test_swing_rejects_garbled_input(t, v):
     with pytest.raises(ValueError):
         swing(t, v, 0.0, 2e-9)
+
+
+# DEAD TAP STIMULUS
+
+def test_dead_tap_ring_switches_tap_2_buffer_only():
+    text = startup.bench_ring((ROOT / "spice" / "ring.sp").read_text())
+    ring = detect.dead_tap_ring(text)
+    lines = ring.splitlines()
+    assert lines[0].startswith(".subckt ring_detect ")
+    assert lines[0].endswith(" kick_mirror held level vdd vss")
+    assert "xbuf2 buffer2 p2 vdd vss tap_buf" in lines
+    assert "sline2 la16 buffer2 vss held line_switch" in lines
+    assert "sheld2 level buffer2 held vss held_switch" in lines
+    assert "xbuf2 la16 p2 vdd vss tap_buf" not in lines
+    assert "xbuf1 la8 p1 vdd vss tap_buf" in lines
+    assert lines[-1] == ".ends ring_detect"
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("xbuf2 la16 p2 vdd vss tap_buf\n", ""),
+    lambda text: text.replace("xbuf2 la16 p2 vdd vss tap_buf\n", "xbuf2 la16 p2 vdd vss tap_buf\n" * 2),
+    lambda text: text.replace(" kick_mirror vdd vss", " vdd vss"),
+])
+def test_dead_tap_ring_rejects_other_netlists(change):
+    text = startup.bench_ring((ROOT / "spice" / "ring.sp").read_text())
+    with pytest.raises(ValueError):
+        detect.dead_tap_ring(change(text))
