@@ -18,7 +18,7 @@ ENABLE = 3.0          # from the kick; the latch keeps the last sample, 5 ns aft
 ENABLED = 2.0         # beyond the 3.1 ns that band 8 needs at ss (kick bench)
 READ = 1.0            # cw is read this long after det_en falls, from the hold latch
 TAPS_READ = 0.2       # taps_ok is read over the last 0.2 ns of each window
-HELD = 5.8            # from the kick: tap 2's buffer input is held, in the mirror run only
+HELD = 5.5            # from the kick, as det_en falls: tap 2's buffer input is held, mirror run only
 DEAD_ENABLE = 6.1     # from the kick: a second window after cw is read
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet")
 
