@@ -20,6 +20,7 @@ READ = 1.0            # cw is read this long after det_en falls, from the hold l
 TAPS_READ = 0.2       # taps_ok is read over the last 0.2 ns of each window
 HELD = 5.5            # from the kick, as det_en falls: tap 2's buffer input is held, mirror run only
 DEAD_ENABLE = 6.1     # from the kick: a second window after cw is read
+SETTLED = 1.0         # tap 2's swing is taken over the last 1 ns of the second window
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet")
 
 # Each run kicks one way: the ring's own kick for the intended sense, or its dummy kick at taps 2
@@ -123,7 +124,8 @@ def simulate(name, source, env, vdd):
     if name == DEAD_RUN:
         window = (release + DEAD_ENABLE, release + DEAD_ENABLE + ENABLED)
         result["dead"] = wave["v(taps_ok)"][(t >= window[0]) & (t <= window[1])]
-        result["swing"] = measure.swing(t, taps[2], *window)
+        # p2 settles from its last level for up to 1 ns after the hold; the swing is taken after that
+        result["swing"] = measure.swing(t, taps[2], window[1] - SETTLED, window[1])
     with open(folder / "progress.txt", "a") as handle:
         handle.write(f"{name}: turning {sense}, cw {cw.min():.3f} to {cw.max():.3f} V, "
                      f"taps_ok {live.min():.3f} to {live.max():.3f} V\n")
