@@ -46,8 +46,9 @@ xmh10 m en cwb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 * 0.12 V of mid-supply from toggling it; the 1.2 um stack toggles fully at 4.4 GHz at ss. A weak
 * timer charges idle, and each cycle empties it into a bucket: while the tap toggles idle ripples
 * below 0.25 V, and once the tap stops it rises past act's threshold (about 0.5 V) in 0.9 to 2.3 ns
-* stopped high, 1.8 to 5.7 ns stopped low, where idle charges with its bucket. en low sets every
-* idle to vdd, so each window starts with no tap seen.
+* stopped high, 2.2 to 5.7 ns stopped low, where idle charges with its bucket. en low sets every
+* idle to vdd, so each window starts with no tap seen, and live taps read 1 within 0.65 to 1.2 ns
+* (three to five cycles) of en rising. Hand runs at 3.5 to 4.4 GHz, tt, ss and ff at -40 and 125 C.
 xt0p1 pu0 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
 xt0p2 inv0 p0 pu0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
 xt0n2 inv0 p0 pd0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
