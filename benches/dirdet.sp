@@ -46,7 +46,7 @@ vhigh high 0 {vdd}
 vmid mid 0 sin({vdd/2} 10m 4g)
 vfirst first 0 pwl(0 0 2.95n 0 3n {vdd})
 vsecond second 0 pwl(0 {vdd} 2.95n {vdd} 3n 0 4.95n 0 5n {vdd})
-vstop stop 0 pwl(0 {vdd} 2.7n {vdd} 2.73n 0 5n 0 5.03n {vdd})
+vstop stop 0 pwl(0 {vdd} 2.4n {vdd} 2.43n 0 5n 0 5.03n {vdd})
 
 * SENSE CASES
 * lag is ph_b after ph_a: positive is the intended sense. Each cw starts at the wrong value.
@@ -75,7 +75,7 @@ xb1 b1 vdd phase freq=4.4g delay=28.4p
 xb2 b2 first mid vdd gated freq=4.4g delay=56.8p
 xb3 b3 second low vdd gated freq=4.4g delay=85.2p
 xb b0 b1 b2 b3 en3 cwb okb vdd probe
-* Tap 1 stops high from 2.7 to 5 ns inside one window: taps_ok falls and stays low once it runs.
+* Tap 1 stops high from 2.4 to 5 ns inside one window: taps_ok falls and stays low once it runs.
 xc0 c0 vdd phase freq=4g delay=0
 xc1 c1 stop high vdd gated freq=4g delay=31.25p
 xc2 c2 vdd phase freq=4g delay=62.5p
@@ -137,10 +137,10 @@ meas tran hb3 max v(okb) from=2.8n to=4.8n
 meas tran lb min v(okb) from=7.15n to=7.5n
 meas tran rise40 when v(okf40)=half rise=1
 meas tran rise35 when v(oka)=half rise=1
-meas tran lc min v(okc) from=2.6n to=2.7n
+meas tran lc min v(okc) from=2.3n to=2.4n
 meas tran fallc when v(okc)=half fall=1
 meas tran hc max v(okc) from=fallc+0.1n to=7.5n
-meas tran ld1 min v(okd) from=2.6n to=2.7n
+meas tran ld1 min v(okd) from=2.3n to=2.4n
 meas tran hd1 max v(okd) from=5n to=5.55n
 meas tran ld2 min v(okd) from=7.05n to=7.2n
 meas tran falld when v(okd)=half fall=2
@@ -156,7 +156,7 @@ let taps_dead1_high = ha1 lt zero
 let taps_dead2_mid = hb2 lt zero
 let taps_dead3_low = hb3 lt zero
 let taps_off = hoff lt zero
-let stop_ns = (fallc - 2.7n)/1n
+let stop_ns = (fallc - 2.4n)/1n
 * a stop reads 1 before, falls within one reference cycle and stays low after tap 1 runs again
 let taps_stopped = (lc gt one) * (stop_ns lt 8) * (hc lt zero)
 * the fault is forgotten in the next window, and taps_ok falls within 0.2 ns of en's midpoint
