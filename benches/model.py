@@ -45,6 +45,14 @@ RAMP_FLOOR = 0.2          # at ff the varactors stall the time step at 0.14 V
 GAIN_HALF = 0.03          # local gain from a line over +-30 mV
 C2_HALF = 0.05            # C2 over the lock point +-50 mV
 
+# SETTLED GAIN AND LAG (ns)
+HELD_FROM = 2.5           # frequency window, vctrl held from the start
+HELD_TO = 4.5
+SETTLED_HALF = 0.03       # settled points at a voltage +-30 mV
+LAG_STEP = 0.03           # vctrl step about the lock point (R5-1)
+LAG_RECORD = 16.0         # after the step, at HELD_TO; the slow part takes about 20 ns at tt
+LAG_EDGE = 0.1
+
 # IMPULSE SENSITIVITY
 KICKS = 20
 KICK_CHARGE = 20e-15      # 2 mA for 10 ps: some 0.1 ps of shift, small beside the 62 ps detector margin
@@ -279,6 +287,56 @@ def ramp_capacitance(wave, edges, centre):
     mean = np.trapezoid(current, grid) / (inside[-1] - inside[0])
     rate = (np.interp(inside[-1], t, vctrl) - np.interp(inside[0], t, vctrl)) / (inside[-1] - inside[0])
     return mean / rate
+
+
+def held_run(bench, band, name, levels, stop):
+    """Rising p0 edges after HELD_FROM, vctrl at levels[0] from the start and at levels[-1] from HELD_TO."""
+    points = [(0, levels[0])]
+    if levels[-1] != levels[0]:
+        points += [(HELD_TO, levels[0]), (HELD_TO + LAG_EDGE, levels[-1])]
+    wave = bench.wave("lag", name, VCTRL_PWL=pwl(points), STOP=f"{stop:.4g}n", **bench.band_bits(band))
+    t, p0 = wave["time"], wave["v(p0)"]
+    outcome = model.rotation(t, p0, wave["v(p1)"], bench.vdd / 2, HELD_FROM * 1e-9, stop * 1e-9)
+    if outcome != "cw":
+        raise RuntimeError(f"{name}: the ring reads {outcome}, not the intended sense")
+    edges = measure.crossings(t, p0, bench.vdd / 2)
+    return edges[edges >= HELD_FROM * 1e-9]
+
+
+def held_frequency(edges):
+    """Mean frequency over the whole cycles in the window, vctrl held."""
+    inside = edges[edges <= HELD_TO * 1e-9]
+    if inside.size < 4:
+        raise RuntimeError(f"{inside.size} edges in the held window")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def settled_gains(bench, band, lock_v, ends):
+    """(gain at the lock point, gains at the ends, lag figures): held runs at each voltage +-30 mV,
+    and a 30 mV step about the lock point against a run held at its lower level."""
+    low, high = lock_v - LAG_STEP / 2, lock_v + LAG_STEP / 2
+    points = [at + sign * SETTLED_HALF for at in (lock_v, *ends) for sign in (-1, 1)]
+    stop = HELD_TO + LAG_RECORD
+    with ThreadPoolExecutor(2) as pool:
+        held = pool.map(lambda v: held_run(bench, band, f"held_{v * 1000:.0f}mv", [v], HELD_TO), points)
+        stepped = pool.submit(held_run, bench, band, "lag_step", [low, high], stop)
+        reference = pool.submit(held_run, bench, band, "lag_held", [low], stop)
+        frequencies = [held_frequency(edges) for edges in held]
+        stepped, reference = stepped.result(), reference.result()
+    # the lag runs' held windows are two more points at the lock point's lower level
+    voltages = np.array(points + [low, low])
+    frequencies = np.array(frequencies + [held_frequency(stepped), held_frequency(reference)])
+    gains = [measure.settled_gain(voltages, frequencies, at, SETTLED_HALF) for at in (lock_v, *ends)]
+    times, change = measure.cycle_change(stepped, reference, (HELD_TO + LAG_EDGE / 2) * 1e-9)
+    final, fraction, fast, slow = measure.step_lag(times, change)
+    shares = [measure.step_share(times, change, final, at) for at in (1e-9, 3e-9)]
+    with open(bench.folder / "lag_response.txt", "w") as table:
+        table.write("t_ns change_mhz fit_mhz\n")
+        fitted = measure.two_pole_step(times, final, fraction, fast, slow)
+        for row in zip(times, change, fitted):
+            table.write(f"{row[0] * 1e9:.4f} {row[1] / 1e6:.4f} {row[2] / 1e6:.4f}\n")
+    lag = dict(final=final, shares=shares, fraction=fraction, fast=fast, slow=slow)
+    return gains[0], gains[1:], lag
 
 
 def local_gain(grid, frequency, at):
@@ -593,10 +651,14 @@ def main():
             raise RuntimeError(f"band {band} does not hold {TARGET / 1e9:g} GHz monotonically in the window")
         lock_v = float(np.interp(TARGET, curve, grid))
         ends = (lock_v - LOCK_SPAN, lock_v + LOCK_SPAN)
-        kvco_ends = [local_gain(grid, curve, at) for at in ends]
-        kvco_lock = local_gain(grid, curve, lock_v)
+        ramp_ends = [local_gain(grid, curve, at) for at in ends]
+        ramp_lock = local_gain(grid, curve, lock_v)
         c2 = float(np.mean([ramp_capacitance(*run, lock_v) for run in (up, down)]))
         bench.progress(f"band {band}, lock at {lock_v:.3f} V, C2 {c2 * 1e12:.3f} pF")
+
+        # the loop takes the settled gain; the ramp's curve serves C2 and the plant table
+        kvco_lock, kvco_ends, lag = settled_gains(bench, band, lock_v, ends)
+        bench.progress(f"settled gain {kvco_lock / 1e6:.1f} MHz/V, slow part {lag['fraction']:.3f}")
 
         # ring noise at the lock point
         phases, sensitivity, bias_phases, held, period = ring_sensitivity(bench, band, lock_v)
@@ -651,14 +713,18 @@ def main():
         pump_f, pump_psd, bias_psd = pool.submit(pump_noise, bench, trim, lock_v).result()
     icp_ends = [(found["up"] + found["down"]) / 2 for found in at_ends]
     # the loop's gain is the pulse gain, about a third above the DC current (doc/loop_design.rst)
-    loops = [model.Loop(kvco, gain, r, c1, c2, delay, RATIO, F_REF) for kvco, gain in zip(kvco_ends, gain_ends)]
+    lagging = dict(lag_fraction=lag["fraction"], lag_tau_s=lag["slow"], lag_fast_tau_s=lag["fast"])
+    loops = [model.Loop(kvco, gain, r, c1, c2, delay, RATIO, F_REF, **lagging)
+             for kvco, gain in zip(kvco_ends, gain_ends)]
     crossovers = [each.crossover_hz() for each in loops]
     margins = [each.phase_margin_deg() for each in loops]
     # worst crossover: the one nearest a limit of 3 to 5 MHz
     worst = min(range(2), key=lambda index: min(crossovers[index] - 3e6, 5e6 - crossovers[index]))
-    centre = model.Loop(kvco_lock, float(np.mean(gain_ends)), r, c1, c2, delay, RATIO, F_REF)
-    spread = [model.Loop(kvco_lock * GAIN_SPREAD[0], centre.icp_a, r, c1, c2, delay, RATIO, F_REF),
-              model.Loop(kvco_lock * GAIN_SPREAD[1], centre.icp_a, r, c1, c2 * C2_SPREAD, delay, RATIO, F_REF)]
+    unlagged = [model.Loop(kvco, gain, r, c1, c2, delay, RATIO, F_REF) for kvco, gain in zip(kvco_ends, gain_ends)]
+    centre = model.Loop(kvco_lock, float(np.mean(gain_ends)), r, c1, c2, delay, RATIO, F_REF, **lagging)
+    spread = [model.Loop(kvco_lock * GAIN_SPREAD[0], centre.icp_a, r, c1, c2, delay, RATIO, F_REF, **lagging),
+              model.Loop(kvco_lock * GAIN_SPREAD[1], centre.icp_a, r, c1, c2 * C2_SPREAD, delay, RATIO, F_REF,
+                         **lagging)]
 
     # NOISE
     carrier = F_REF * RATIO
@@ -681,9 +747,20 @@ def main():
     print(f"lock_vctrl_v = {lock_v:.4f}")
     for code, frequency in enumerate(mid_frequencies):
         print(f"band{code}_mid_ghz = {frequency / 1e9:.5f}")
+    print("# the loop takes the settled gain; the ramp's beside it")
     print(f"kvco_lock_mhz_per_v = {kvco_lock / 1e6:.4g}")
     print(f"kvco_low_end_mhz_per_v = {kvco_ends[0] / 1e6:.4g}")
     print(f"kvco_high_end_mhz_per_v = {kvco_ends[1] / 1e6:.4g}")
+    for label, settled, ramped in zip(("lock", "low_end", "high_end"), (kvco_lock, *kvco_ends),
+                                      (ramp_lock, *ramp_ends)):
+        print(f"kvco_settled_{label}_mhz_per_v = {settled / 1e6:.4g}")
+        print(f"kvco_ramp_{label}_mhz_per_v = {ramped / 1e6:.4g}")
+    print(f"lag_step_mhz = {lag['final'] / 1e6:.4f}")
+    print(f"lag_share_1ns = {lag['shares'][0]:.4f}")
+    print(f"lag_share_3ns = {lag['shares'][1]:.4f}")
+    print(f"a_slow = {lag['fraction']:.4f}")
+    print(f"tau_slow_ns = {lag['slow'] * 1e9:.4f}")
+    print(f"tau_fast_ns = {lag['fast'] * 1e9:.4f}")
     print(f"vctrl_cap_pf = {c2 * 1e12:.4f}")
     print(f"r_kohm = {r / 1e3:.4f}")
     print(f"c1_pf = {c1 * 1e12:.2f}")
@@ -705,6 +782,10 @@ def main():
         print(f"pm_{label}_end_deg = {margins[index]:.3f}")
     print(f"bw_mhz = {crossovers[worst] / 1e6:.4f}")
     print(f"pm_deg = {min(margins):.3f}")
+    for each, label in zip(unlagged, ("low", "high")):
+        print(f"bw_{label}_end_no_lag_mhz = {each.crossover_hz() / 1e6:.4f}")
+        print(f"pm_{label}_end_no_lag_deg = {each.phase_margin_deg():.3f}")
+    print(f"pm_no_lag_deg = {min(each.phase_margin_deg() for each in unlagged):.3f}")
     print(f"f3db_mhz = {centre.closed_loop_3db_hz() / 1e6:.4f}")
     print(f"peaking_db = {centre.peaking_db():.3f}")
     for each, label in zip(spread, ("gain_low", "gain_high")):

@@ -1,4 +1,5 @@
 import numpy as np
+from scipy.optimize import least_squares
 
 
 # CHECKS
@@ -214,3 +215,116 @@ def ramp_gain(edges, t, vctrl, low, high):
         raise ValueError(f"vctrl does not rise over the fitted edges: {rate!r} V/s")
     return float(2 * curvature / rate)
 
+
+
+def settled_gain(vctrl, frequency, at, half_width):
+    """Ring gain (Hz/V) at a voltage from settled points: the slope at `at` of a line (two voltages) or a
+    parabola (three or more) through the points within at +- half_width. The points may come in any
+    order; a repeated voltage counts as a repeated measurement."""
+    vctrl = _vector("vctrl", vctrl)
+    frequency = _vector("frequency", frequency)
+    if vctrl.size != frequency.size:
+        raise ValueError(f"vctrl has {vctrl.size} points, frequency has {frequency.size}")
+    if not (isinstance(at, (int, float, np.number)) and np.isfinite(at)):
+        raise ValueError(f"at must be finite, got {at!r}")
+    if not (np.isfinite(half_width) and half_width > 0):
+        raise ValueError(f"half_width must be positive, got {half_width!r}")
+    # a tolerance for grid points computed by sums of steps
+    near = np.abs(vctrl - at) <= half_width * (1 + 1e-9)
+    distinct = np.unique(vctrl[near])
+    if distinct.size < 2:
+        raise ValueError(f"{distinct.size} distinct voltages within {at:.4f} +- {half_width:g} V, need 2")
+    if not distinct[0] <= at <= distinct[-1]:
+        raise ValueError(f"{at:.4f} V lies outside the points {distinct[0]:.4f} to {distinct[-1]:.4f} V")
+    degree = 1 if distinct.size == 2 else 2
+    offset = vctrl[near] - at
+    centred = frequency[near] - np.mean(frequency[near])
+    return float(np.polyfit(offset, centred, degree)[degree - 1])
+
+
+# STEP RESPONSE
+
+LAG_MISFIT = 0.05     # largest rms misfit of the two-pole fit, share of the final change
+
+
+def two_pole_step(times, final, slow_fraction, fast_tau, slow_tau):
+    """final (1 - (1 - a) exp(-t/fast_tau) - a exp(-t/slow_tau)) for t >= 0, zero before."""
+    t = np.asarray(times, dtype=float)
+    late = np.maximum(t, 0.0)
+    shape = 1 - (1 - slow_fraction) * np.exp(-late / fast_tau) - slow_fraction * np.exp(-late / slow_tau)
+    return np.where(t >= 0, final * shape, 0.0)
+
+
+def step_lag(times, change):
+    """(final change, slow fraction, fast and slow time constants in s) of a step response.
+
+    times are from the step; change is the response (e.g. the frequency's change) at each. The fit is
+    two_pole_step; the slow pole is the one of the longer time constant, which must lie within the
+    record so that the final change is seen.
+    """
+    t, y = _pair(times, change, "times", "change")
+    after = t >= 0
+    t, y = t[after], y[after]
+    if t.size < 8:
+        raise ValueError(f"{t.size} points after the step, need 8")
+    span = t[-1]
+    late = np.mean(y[t >= 0.75 * span])
+    if late == 0:
+        raise ValueError("no change at the end of the record")
+
+    # in units of the record and of the late change
+    x, shape = t / span, y / late
+
+    def misfit(parameters):
+        final, fraction, fast, slow = parameters
+        return two_pole_step(x, final, fraction, 10**fast, 10**slow) - shape
+
+    lower, upper = [0.5, 0.0, -4.0, -4.0], [2.0, 1.0, 0.3, 0.3]
+    starts = [(1.0, fraction, fast, slow) for fraction in (0.1, 0.3, 0.6, 0.9)
+              for fast in (-3.0, -2.0, -1.5) for slow in (-1.0, -0.5)]
+    best = None
+    for start in starts:
+        fit = least_squares(misfit, start, bounds=(lower, upper), xtol=1e-12, ftol=1e-12)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    final, fraction, fast, slow = best.x
+    rms = np.sqrt(np.mean(best.fun**2)) / final
+    if rms > LAG_MISFIT:
+        raise ValueError(f"no two-pole step response fits: rms misfit {rms:.3f} of the final change")
+    fast, slow = 10**fast * span, 10**slow * span
+    if fast > slow:
+        fast, slow, fraction = slow, fast, 1 - fraction
+    # a slow part of a few percent leaves its time constant loose
+    if slow > span and fraction > 0.02:
+        raise ValueError(f"slow time constant {slow:.3g} s beyond the {span:.3g} s record")
+    return float(final * late), float(fraction), float(fast), float(slow)
+
+
+def step_share(times, change, final, at):
+    """Share of the final change reached at a time after the step, interpolated between samples."""
+    t, y = _pair(times, change, "times", "change")
+    if not (np.isfinite(final) and final != 0):
+        raise ValueError(f"final must be finite and nonzero, got {final!r}")
+    if not t[0] <= at <= t[-1]:
+        raise ValueError(f"{at:g} s lies outside the record {t[0]:g} to {t[-1]:g} s")
+    return float(np.interp(at, t, y) / final)
+
+
+def cycle_change(step_edges, reference_edges, step_at):
+    """(time from the step, frequency change in Hz) of each whole cycle of a stepped run against an
+    unstepped run from the same start; the reference's cycle frequency is interpolated to the stepped
+    run's cycle middles, and a stepped cycle beyond the reference's is left out."""
+    step_edges = _increasing("step_edges", step_edges)
+    reference_edges = _increasing("reference_edges", reference_edges)
+    if step_edges.size < 3 or reference_edges.size < 3:
+        raise ValueError(f"{step_edges.size} and {reference_edges.size} edges, need 3 in each run")
+    if not np.isfinite(step_at):
+        raise ValueError(f"step_at must be finite, got {step_at!r}")
+    middle = (step_edges[:-1] + step_edges[1:]) / 2
+    reference_middle = (reference_edges[:-1] + reference_edges[1:]) / 2
+    frequency = 1 / np.diff(step_edges)
+    inside = (middle >= reference_middle[0]) & (middle <= reference_middle[-1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("the stepped run's cycles lie outside the reference's")
+    reference = np.interp(middle[inside], reference_middle, 1 / np.diff(reference_edges))
+    return middle[inside] - step_at, frequency[inside] - reference

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 from scipy.linalg import expm
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares, minimize_scalar
 
 from eisrot import loop, measure
 
@@ -27,7 +27,12 @@ def loop_delay(pfd_delay_s, divider_delay_s, f_ref_hz=125e6):
 
 @dataclass(frozen=True)
 class Loop:
-    """Charge-pump loop in the phase domain; delay_s is the whole loop delay (see loop_delay)."""
+    """Charge-pump loop in the phase domain; delay_s is the whole loop delay (see loop_delay).
+
+    The ring's gain may lag vctrl (R5-1): Kvco(s) = Kvco ((1 - a)/(1 + s tau_fast) + a/(1 + s tau_slow))
+    with a = lag_fraction, tau_slow = lag_tau_s and tau_fast = lag_fast_tau_s. The default is no lag.
+    The step response leaves the lag out.
+    """
 
     kvco_hz_per_v: float
     icp_a: float
@@ -37,11 +42,17 @@ class Loop:
     delay_s: float
     ratio: int = 32
     f_ref_hz: float = 125e6
+    lag_fraction: float = 0.0
+    lag_tau_s: float = 0.0
+    lag_fast_tau_s: float = 0.0
 
     def __post_init__(self):
         loop._positive(kvco_hz_per_v=self.kvco_hz_per_v, icp_a=self.icp_a, r_ohm=self.r_ohm,
                        c1_f=self.c1_f, ratio=self.ratio, f_ref_hz=self.f_ref_hz)
-        loop._not_negative(c2_f=self.c2_f, delay_s=self.delay_s)
+        loop._not_negative(c2_f=self.c2_f, delay_s=self.delay_s, lag_fraction=self.lag_fraction,
+                           lag_tau_s=self.lag_tau_s, lag_fast_tau_s=self.lag_fast_tau_s)
+        if self.lag_fraction > 1:
+            raise ValueError(f"lag_fraction must not exceed 1, got {self.lag_fraction!r}")
 
     @property
     def _arguments(self):
@@ -49,25 +60,60 @@ class Loop:
 
     # FREQUENCY DOMAIN
 
+    def gain_lag(self, f_hz):
+        """Kvco(s)/Kvco: 1 without a lag."""
+        s = 2j * np.pi * np.asarray(f_hz, dtype=float)
+        fraction = self.lag_fraction
+        return (1 - fraction) / (1 + s * self.lag_fast_tau_s) + fraction / (1 + s * self.lag_tau_s)
+
     def open_loop(self, f_hz):
-        """G = Icp/2pi Z(s) 2pi Kvco/s 1/N exp(-s delay)."""
-        return loop.open_loop(f_hz, *self._arguments[:-1], delay=self.delay_s)
+        """G = Icp/2pi Z(s) 2pi Kvco(s)/s 1/N exp(-s delay)."""
+        return loop.open_loop(f_hz, *self._arguments[:-1], delay=self.delay_s) * self.gain_lag(f_hz)
 
     def error_transfer(self, f_hz):
         """1/(1 + G): ring noise to the output, reference to the phase error."""
         return 1 / (1 + self.open_loop(f_hz))
 
+    def _crossover_margin(self):
+        """(fc in Hz, margin in degrees) at |G| = 1, as loop.crossover_margin with the lag."""
+        no_delay = lambda f: loop.open_loop(f, *self._arguments[:-1]) * self.gain_lag(f)
+        # neither the delay nor the lag's mix of two falling poles makes |G| rise
+        log_gain = lambda decade: np.log(abs(no_delay(10**decade)))
+        if log_gain(0) <= 0 or log_gain(15) >= 0:
+            raise ValueError("no crossover between 1 Hz and 1 PHz")
+        fc = 10 ** brentq(log_gain, 0, 15, xtol=1e-12)
+        # the filter's angle of -G lies in (0, 90) degrees and the lag's in (-180, 0]: no wrap
+        filter_angle = np.angle(-loop.open_loop(fc, *self._arguments[:-1]))
+        margin = np.degrees(filter_angle + np.angle(self.gain_lag(fc))) - 360 * fc * self.delay_s
+        return float(fc), float(margin)
+
     def crossover_hz(self):
-        return loop.crossover_margin(*self._arguments)[0]
+        return self._crossover_margin()[0]
 
     def phase_margin_deg(self):
-        return loop.crossover_margin(*self._arguments)[1]
+        return self._crossover_margin()[1]
+
+    def _closed_loop_bandwidth(self):
+        """(-3 dB frequency in Hz, peaking in dB) of G/(1 + G), as loop.closed_loop_bandwidth."""
+        fc = self.crossover_hz()
+        decibels = lambda f: 20 * np.log10(np.abs(self.open_loop(f) / (1 + self.open_loop(f))))
+        grid = fc * np.logspace(-2, 1, 601)
+        top = int(np.argmax(decibels(grid)))
+        bounds = (grid[max(top - 1, 0)], grid[min(top + 1, grid.size - 1)])
+        peak = minimize_scalar(lambda f: -decibels(f), bounds=bounds, method="bounded",
+                               options={"xatol": fc * 1e-9})
+        below = np.nonzero((grid > peak.x) & (decibels(grid) < -loop.HALF_POWER_DB))[0]
+        if below.size == 0:
+            raise ValueError("closed loop stays above -3 dB up to ten times the crossover")
+        edge = (grid[below[0] - 1], grid[below[0]])
+        f3db = brentq(lambda f: decibels(f) + loop.HALF_POWER_DB, *edge, xtol=fc * 1e-9)
+        return float(f3db), float(max(-peak.fun, 0.0))
 
     def closed_loop_3db_hz(self):
-        return loop.closed_loop_bandwidth(*self._arguments)[0]
+        return self._closed_loop_bandwidth()[0]
 
     def peaking_db(self):
-        return loop.closed_loop_bandwidth(*self._arguments)[1]
+        return self._closed_loop_bandwidth()[1]
 
     # STEP RESPONSE
 

@@ -389,3 +389,160 @@ def test_ramp_gain_rejects():
         measure.ramp_gain(edges, t, bad, 0.52, 0.64)
     with pytest.raises(ValueError):
         measure.ramp_gain(edges, t[:-1], vctrl, 0.52, 0.64)
+
+
+# SETTLED GAIN
+
+def bowed(v, gain=200e6):
+    """4 GHz at 0.5 V, slope gain there, growing 800 MHz/V a volt."""
+    v = np.asarray(v, dtype=float)
+    return 4.0e9 + gain * (v - 0.5) + 400e6 * (v - 0.5) ** 2
+
+
+@pytest.mark.parametrize("points", [(0.52, 0.55, 0.58), (0.51, 0.56, 0.57, 0.60)])
+def test_settled_gain_known_curve(points):
+    # slope at 0.55 V: 200 + 800 * 0.05 MHz/V
+    assert measure.settled_gain(points, bowed(points), 0.55, 0.05) == pytest.approx(240e6, rel=1e-9)
+
+
+def test_settled_gain_centred_difference():
+    points = (0.62, 0.68)
+    assert measure.settled_gain(points, bowed(points), 0.65, 0.03) == pytest.approx(320e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain", [100e6, 200e6])
+def test_settled_gain_factor_two(gain):
+    points = (0.47, 0.50, 0.53)
+    assert measure.settled_gain(points, bowed(points, gain), 0.50, 0.03) == pytest.approx(gain, rel=1e-9)
+
+
+def test_settled_gain_sign():
+    points = np.array((0.47, 0.50, 0.53))
+    assert measure.settled_gain(points, 8e9 - bowed(points), 0.50, 0.03) == pytest.approx(-200e6, rel=1e-9)
+
+
+def test_settled_gain_order_and_repeats():
+    points = np.array((0.58, 0.52, 0.55, 0.55, 0.40))
+    # unsorted, a voltage twice, and a point outside the window that must not count
+    frequencies = bowed(points)
+    frequencies[-1] += 50e6
+    assert measure.settled_gain(points, frequencies, 0.55, 0.03) == pytest.approx(240e6, rel=1e-9)
+
+
+def test_settled_gain_rejects():
+    points = np.array((0.52, 0.55, 0.58))
+    with pytest.raises(ValueError, match="outside the points"):
+        measure.settled_gain(points, bowed(points), 0.60, 0.05)
+    with pytest.raises(ValueError, match="need 2"):
+        measure.settled_gain(points, bowed(points), 0.55, 0.01)
+    with pytest.raises(ValueError, match="need 2"):
+        measure.settled_gain((0.55, 0.55), (4.0e9, 4.0e9), 0.55, 0.03)
+    bad = bowed(points)
+    bad[1] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.settled_gain(points, bad, 0.55, 0.05)
+    with pytest.raises(ValueError, match="points"):
+        measure.settled_gain(points, bowed(points)[:2], 0.55, 0.05)
+    with pytest.raises(ValueError, match="half_width"):
+        measure.settled_gain(points, bowed(points), 0.55, 0.0)
+    with pytest.raises(ValueError, match="at must"):
+        measure.settled_gain(points, bowed(points), np.nan, 0.05)
+
+
+# STEP LAG
+
+LAG_TIMES = np.arange(0.125e-9, 16e-9, 0.25e-9)
+
+
+@pytest.mark.parametrize("fraction, fast, slow", [(0.15, 0.3e-9, 5e-9), (0.7, 0.5e-9, 2.5e-9)])
+def test_step_lag_known(fraction, fast, slow):
+    change = measure.two_pole_step(LAG_TIMES, 6e6, fraction, fast, slow)
+    final, found, found_fast, found_slow = measure.step_lag(LAG_TIMES, change)
+    assert final == pytest.approx(6e6, rel=1e-4)
+    assert found == pytest.approx(fraction, abs=1e-3)
+    assert found_fast == pytest.approx(fast, rel=1e-3)
+    assert found_slow == pytest.approx(slow, rel=1e-3)
+
+
+def test_step_lag_either_pole_order():
+    # the slow pole given first: the fit still names the longer time constant slow
+    change = measure.two_pole_step(LAG_TIMES, 6e6, 0.85, 5e-9, 0.3e-9)
+    _, fraction, fast, slow = measure.step_lag(LAG_TIMES, change)
+    assert (fraction, fast, slow) == pytest.approx((0.15, 0.3e-9, 5e-9), rel=1e-3)
+
+
+def test_step_lag_factor_two_and_sign():
+    one = measure.step_lag(LAG_TIMES, measure.two_pole_step(LAG_TIMES, 6e6, 0.2, 0.3e-9, 3e-9))
+    two = measure.step_lag(LAG_TIMES, measure.two_pole_step(LAG_TIMES, -12e6, 0.2, 0.3e-9, 6e-9))
+    assert two[0] == pytest.approx(-2 * one[0], rel=1e-3)
+    assert two[1] == pytest.approx(one[1], abs=1e-3)
+    assert two[3] == pytest.approx(2 * one[3], rel=1e-3)
+
+
+def test_step_lag_noise():
+    change = measure.two_pole_step(LAG_TIMES, 6e6, 0.15, 0.3e-9, 5e-9)
+    change = change + np.random.default_rng(1).normal(0, 0.05e6, LAG_TIMES.size)
+    final, fraction, _, slow = measure.step_lag(LAG_TIMES, change)
+    assert final == pytest.approx(6e6, rel=0.01)
+    assert fraction == pytest.approx(0.15, abs=0.02)
+    assert slow == pytest.approx(5e-9, rel=0.1)
+
+
+def test_step_lag_rejects():
+    change = measure.two_pole_step(LAG_TIMES, 6e6, 0.15, 0.3e-9, 5e-9)
+    with pytest.raises(ValueError, match="no two-pole"):
+        measure.step_lag(LAG_TIMES, np.random.default_rng(2).normal(0, 1e6, LAG_TIMES.size))
+    with pytest.raises(ValueError, match="no two-pole"):
+        # a ringing response is no lag
+        measure.step_lag(LAG_TIMES, 6e6 * (1 - np.exp(-LAG_TIMES / 2e-9) * np.cos(LAG_TIMES * 2e9)))
+    with pytest.raises(ValueError, match="beyond the"):
+        measure.step_lag(LAG_TIMES, measure.two_pole_step(LAG_TIMES, 6e6, 0.5, 0.3e-9, 40e-9))
+    with pytest.raises(ValueError, match="need 8"):
+        measure.step_lag(LAG_TIMES[:6], change[:6])
+    with pytest.raises(ValueError, match="no change"):
+        measure.step_lag(LAG_TIMES, np.zeros_like(LAG_TIMES))
+    bad = change.copy()
+    bad[10] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.step_lag(LAG_TIMES, bad)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.step_lag(LAG_TIMES[::-1], change)
+
+
+def test_step_share():
+    change = measure.two_pole_step(LAG_TIMES, 6e6, 0.15, 0.3e-9, 5e-9)
+    expected = 1 - 0.85 * np.exp(-1 / 0.3) - 0.15 * np.exp(-1 / 5)
+    assert measure.step_share(LAG_TIMES, change, 6e6, 1e-9) == pytest.approx(expected, abs=0.01)
+    assert measure.step_share(LAG_TIMES, -change, -6e6, 1e-9) == pytest.approx(expected, abs=0.01)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.step_share(LAG_TIMES, change, 6e6, 20e-9)
+    with pytest.raises(ValueError, match="nonzero"):
+        measure.step_share(LAG_TIMES, change, 0.0, 1e-9)
+
+
+def stepped_edges(step_hz, at=4.5e-9, stop=20e-9, f0=4.0e9):
+    """Edges of a ring at f0 that jumps by step_hz at a time."""
+    t = np.linspace(0, stop, 400001)
+    frequency = f0 + np.where(t >= at, step_hz, 0.0)
+    cycles = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))))
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+
+
+@pytest.mark.parametrize("step", [6e6, -12e6])
+def test_cycle_change(step):
+    times, change = measure.cycle_change(stepped_edges(step), stepped_edges(0.0), 4.5e-9)
+    assert np.all(np.abs(change[times < -0.2e-9]) < 1e3)
+    assert change[times > 0.2e-9] == pytest.approx(np.full(np.count_nonzero(times > 0.2e-9), step), rel=1e-3)
+    assert times[-1] < 20e-9 - 4.5e-9
+
+
+def test_cycle_change_rejects():
+    edges = stepped_edges(6e6)
+    with pytest.raises(ValueError, match="need 3"):
+        measure.cycle_change(edges[:2], edges, 4.5e-9)
+    with pytest.raises(ValueError, match="time order"):
+        measure.cycle_change(edges[::-1], edges, 4.5e-9)
+    with pytest.raises(ValueError, match="outside the reference"):
+        measure.cycle_change(edges[-10:], edges[:10], 4.5e-9)
+    with pytest.raises(ValueError, match="step_at"):
+        measure.cycle_change(edges, edges, np.nan)

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from eisrot import loop
 from eisrot.model import Loop, fit_second_order, loop_delay, rotation, second_order_errors
 
 # first plan's loop: Kvco, Icp, R, C1, C2
@@ -51,6 +52,63 @@ def test_loop_rejects(field, value):
     arguments[field] = value
     with pytest.raises(ValueError, match="must"):
         Loop(**arguments)
+
+
+# VARACTOR LAG
+
+def hand_open_loop(f, kvco, icp, r, c1, c2, delay, ratio, lag):
+    """Icp/2pi (1 + sRC1)/(s(C1 + C2)(1 + sRC1C2/(C1 + C2))) 2pi Kvco lag(s)/s /N exp(-s delay)."""
+    s = 2j * np.pi * f
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+    return icp * z * kvco * lag(s) / (s * ratio) * np.exp(-s * delay)
+
+
+def test_no_lag_is_the_plain_loop():
+    model = Loop(*FIRST, delay_s=HALF_PERIOD)
+    arguments = (FIRST[2], FIRST[3], FIRST[4], FIRST[1], FIRST[0], 32, HALF_PERIOD)
+    assert (model.crossover_hz(), model.phase_margin_deg()) == pytest.approx(
+        loop.crossover_margin(*arguments), rel=1e-12)
+    assert (model.closed_loop_3db_hz(), model.peaking_db()) == pytest.approx(
+        loop.closed_loop_bandwidth(*arguments), rel=1e-9)
+
+
+def test_lag_open_loop_closed_form():
+    model = Loop(*FIRST, delay_s=HALF_PERIOD, lag_fraction=0.2, lag_tau_s=5e-9, lag_fast_tau_s=0.4e-9)
+    lag = lambda s: 0.8 / (1 + s * 0.4e-9) + 0.2 / (1 + s * 5e-9)
+    f = np.array([1e5, 1e6, 4e6, 3e7])
+    assert model.open_loop(f) == pytest.approx(hand_open_loop(f, *FIRST, HALF_PERIOD, 32, lag), rel=1e-12)
+
+
+@pytest.mark.parametrize("tau", [4e-9, 8e-9])
+def test_lag_margin_closed_form(tau):
+    # the whole gain behind one pole: the margin loses atan(2 pi fc tau) at the new crossover
+    model = Loop(*FIRST, delay_s=HALF_PERIOD, lag_fraction=1.0, lag_tau_s=tau)
+    fc = model.crossover_hz()
+    gain = hand_open_loop(fc, *FIRST, HALF_PERIOD, 32, lambda s: 1 / (1 + s * tau))
+    assert abs(gain) == pytest.approx(1.0, rel=1e-9)
+    assert model.phase_margin_deg() == pytest.approx(180 + np.degrees(np.angle(gain)), abs=1e-6)
+    plain = Loop(*FIRST, delay_s=HALF_PERIOD)
+    loss = plain.phase_margin_deg() - model.phase_margin_deg()
+    assert loss == pytest.approx(np.degrees(np.arctan(2 * np.pi * fc * tau)), rel=0.05)
+
+
+def test_lag_margin_scales_with_fraction():
+    plain = Loop(*FIRST, delay_s=HALF_PERIOD).phase_margin_deg()
+    losses = [plain - Loop(*FIRST, delay_s=HALF_PERIOD, lag_fraction=fraction, lag_tau_s=5e-9).phase_margin_deg()
+              for fraction in (0.1, 0.2)]
+    # about a omega tau = 0.7 degrees at 3.95 MHz
+    assert 0.5 < losses[0] < 1.0
+    assert losses[1] / losses[0] == pytest.approx(2.0, rel=0.1)
+    lagged = Loop(*FIRST, delay_s=HALF_PERIOD, lag_fraction=0.2, lag_tau_s=5e-9)
+    assert abs(lagged.open_loop(lagged.closed_loop_3db_hz()) / (1 + lagged.open_loop(lagged.closed_loop_3db_hz()))) \
+        == pytest.approx(2**-0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("field, value", [("lag_fraction", -0.1), ("lag_fraction", 1.5), ("lag_tau_s", -1e-9),
+                                          ("lag_fast_tau_s", np.nan)])
+def test_lag_rejects(field, value):
+    with pytest.raises(ValueError, match="lag"):
+        Loop(*FIRST, delay_s=0.0, **{field: value})
 
 
 # STEP RESPONSE

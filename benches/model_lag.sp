@@ -1,0 +1,48 @@
+model bench: vctrl held or stepped in the lock band
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/line.sp
+.include @ROOT@/spice/ring.sp
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+* A 5 ohm source: vctrl steps within about 30 ps, not through 50 ohm and C2 (0.3 ns).
+vvctrl vctrl_source 0 pwl(@VCTRL_PWL@)
+rvctrl vctrl_source vctrl 5
+vhold hold_source 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0)
+rhold hold_source hold 50
+vkick kick_source 0 pwl(0 0 0.45n 0 0.55n {vdd})
+rkick kick_source kick 50
+vlong long_source 0 0
+rlong long_source long 50
+vb0 b0_source 0 @B0@
+rb0 b0_source b0 50
+vb1 b1_source 0 @B1@
+rb1 b1_source b1 50
+vb2 b2_source 0 @B2@
+rb2 b2_source b2 50
+vb3 b3_source 0 @B3@
+rb3 b3_source b3 50
+
+* RING AND LOADS
+xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
+cload0 p0 0 10f  ; divider or spine buffer input, as the oscillator bench
+cload1 p1 0 10f
+cload2 p2 0 10f
+cload3 p3 0 10f
+cload4 p4 0 10f
+cload5 p5 0 10f
+cload6 p6 0 10f
+cload7 p7 0 10f
+
+.option method=trap klu trtol=30
+.save v(p0) v(p1) v(vctrl)
+.tran 3p @STOP@ 0 3p
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ v(p0) v(p1) v(vctrl)
+.endc
+.end
