@@ -1,3 +1,4 @@
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -291,6 +292,8 @@ def main():
         figures[f"gain_{v * 1000:.0f}mv_mhz_per_v"] = gain[k] / 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
