@@ -52,6 +52,7 @@ SETTLED_HALF = 0.03       # settled points at a voltage +-30 mV
 LAG_STEP = 0.03           # vctrl step about the lock point (R5-1)
 LAG_RECORD = 16.0         # after the step, at HELD_TO; the slow part takes about 20 ns at tt
 LAG_EDGE = 0.1
+LAG_FIT_FROM = 0.5        # the step's edge kicks the phase over the first two cycles
 
 # IMPULSE SENSITIVITY
 KICKS = 20
@@ -328,7 +329,8 @@ def settled_gains(bench, band, lock_v, ends):
     frequencies = np.array(frequencies + [held_frequency(stepped), held_frequency(reference)])
     gains = [measure.settled_gain(voltages, frequencies, at, SETTLED_HALF) for at in (lock_v, *ends)]
     times, change = measure.cycle_change(stepped, reference, (HELD_TO + LAG_EDGE / 2) * 1e-9)
-    final, fraction, fast, slow = measure.step_lag(times, change)
+    fitted = times >= LAG_FIT_FROM * 1e-9
+    final, fraction, fast, slow = measure.step_lag(times[fitted], change[fitted])
     shares = [measure.step_share(times, change, final, at) for at in (1e-9, 3e-9)]
     with open(bench.folder / "lag_response.txt", "w") as table:
         table.write("t_ns change_mhz fit_mhz\n")

@@ -32,6 +32,7 @@ LAG_AT = 4.0          # ns, a cycle after START
 LAG_RECORD = 16.0     # ns after the step: the slow part takes about 20 ns to finish at tt
 LAG_SOURCE = 5.0      # ohm: vctrl steps within about 30 ps, not through 50 ohm and C2 (0.3 ns)
 LAG_SHARES = (1.0, 3.0)  # ns
+LAG_FIT_FROM = 0.5    # ns: the step's edge kicks the phase over the first two cycles (+5.9 then +0.9 MHz at ss)
 CELLS = ("rtwo_cell", "tap_buf", "kick")
 
 
@@ -182,7 +183,8 @@ def varactor_lag(code, vctrl, env, vdd):
         stepped, held = stepped.result(), held.result()
     # the source edge's middle
     times, change = measure.cycle_change(stepped, held, (LAG_AT + EDGE / 2) * 1e-9)
-    final, fraction, fast, slow = measure.step_lag(times, change)
+    fitted = times >= LAG_FIT_FROM * 1e-9
+    final, fraction, fast, slow = measure.step_lag(times[fitted], change[fitted])
     shares = [measure.step_share(times, change, final, at * 1e-9) for at in LAG_SHARES]
     with open(env[2] / "lag_response.txt", "w") as table:
         table.write("t_ns change_mhz fit_mhz\n")
