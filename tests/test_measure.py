@@ -546,3 +546,11 @@ def test_cycle_change_rejects():
         measure.cycle_change(edges[-10:], edges[:10], 4.5e-9)
     with pytest.raises(ValueError, match="step_at"):
         measure.cycle_change(edges, edges, np.nan)
+
+
+def test_step_lag_record_from_later():
+    # the bench leaves out the first cycles after the step; times still count from the step
+    late = LAG_TIMES[LAG_TIMES >= 0.5e-9]
+    change = measure.two_pole_step(late, 6e6, 0.15, 0.3e-9, 5e-9)
+    final, fraction, fast, slow = measure.step_lag(late, change)
+    assert (final, fraction, fast, slow) == pytest.approx((6e6, 0.15, 0.3e-9, 5e-9), rel=1e-3)
