@@ -324,8 +324,8 @@ def settled_gains(bench, band, lock_v, ends):
         reference = pool.submit(held_run, bench, band, "lag_held", [low], stop)
         frequencies = [held_frequency(edges) for edges in held]
         stepped, reference = stepped.result(), reference.result()
-    # a centred difference at each voltage: a parabola through the lag runs' points at -15 mV as well
-    # read 229 MHz/V at ss against 211 to 215 of the osc bench, an error of 0.1 MHz being tripled
+    # a centred difference at each voltage. At ss the lock point reads 229 MHz/V against 211 to 215 of
+    # the osc bench's steps, with or without the lag runs' points: cause not found (start transient?)
     gains = [measure.settled_gain(points, frequencies, at, SETTLED_HALF) for at in (lock_v, *ends)]
     times, change = measure.cycle_change(stepped, reference, (HELD_TO + LAG_EDGE / 2) * 1e-9)
     fitted = times >= LAG_FIT_FROM * 1e-9
