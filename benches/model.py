@@ -28,7 +28,13 @@ LOCK_SPAN = 0.13          # calibration leaves vctrl within the lock point +-0.1
 FORCE_FRACTION = [0.375, 0.5, 0.625]
 BASE_UNITS = 16           # Icp = (16 + trim) units
 PLAN_CODE = 16            # trim code of the unit measurement
-PULSE_OFFSET = 30e-12     # fb off ref either way: beyond the static error, within a lock's excursion
+PULSE_OFFSET = 30e-12     # the old pulse gain's offset, printed beside the transfer's slope
+# PUMP TRANSFER
+TRANSFER_OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
+TRANSFER_REPEATS = 3      # cycles at each offset; the last two are read
+TRANSFER_FIRST = 6e-9     # first ref edge, 3 ns after the PFD's enable
+TRANSFER_TOLERANCE = 2e-15  # C; the time step alone scatters one cycle's charge by about 1 fC
+SLOPE_HALF = 10e-12       # slope over the static error -+ 10 ps
 GAIN_SPREAD = (0.8, 1.2)  # R3-1, with C2 15% high at the upper end
 C2_SPREAD = 1.15
 
@@ -380,14 +386,27 @@ def pump_figures(bench, code, vctrl, name):
     }
 
 
-def pump_gain(bench, code, vctrl, name):
-    """Net charge a cycle per second of phase error at the code, vctrl held: the pump as the loop sees it."""
-    found = bench.figures("pump_gain", name, VCTRL=f"{vctrl:.6g}", OFFSET=f"{PULSE_OFFSET * 1e12:g}p",
-                          **bench.trim_bits(code))
-    missing = {"lead", "lag"} - set(found)
-    if missing:
-        raise RuntimeError(f"{name}: no {', '.join(sorted(missing))} measured")
-    return pump_measure.pulse_gain(found["lead"], found["lag"], PULSE_OFFSET, 1 / F_REF)
+def pump_transfer(bench, code, vctrl, name):
+    """(fb minus ref in s, net charge a reference cycle in C) at the code, vctrl held at vctrl.
+
+    fb's offset steps once every few cycles from -150 to +150 ps, so neighbouring offsets follow
+    each other and the pump's state moves little between them.
+    """
+    period = 1 / F_REF
+    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, period)
+    wave = bench.wave("pump_transfer", name, VCTRL=f"{vctrl:.6g}", STOP=f"{ref[-1] + period / 2 + 0.1e-9:.6g}",
+                      REF_PWL=pump_measure.edge_pwl(ref, period / 2, 100e-12, bench.vdd),
+                      FB_PWL=pump_measure.edge_pwl(fb, period / 2, 100e-12, bench.vdd), **bench.trim_bits(code))
+    # cycles run from one quiet mid-point to the next
+    boundaries = np.concatenate((ref - period / 2, [ref[-1] + period / 2]))
+    charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
+    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+
+
+def transfer_gain(errors, charges):
+    """(static error in s, the transfer's slope there in A): the pump's gain as the loop in lock sees it."""
+    static = pump_measure.transfer_zero(errors, charges)
+    return static, pump_measure.transfer_slope(errors, charges, static, SLOPE_HALF)
 
 
 def pump_noise(bench, code, vctrl):
@@ -574,7 +593,7 @@ def main():
     with ThreadPoolExecutor(8) as pool:
         side = [pool.submit(seeded_outcomes, bench, state) for state in states]
         unit_run = pool.submit(pump_figures, bench, PLAN_CODE, mid, "pump_unit")
-        unit_gain_run = pool.submit(pump_gain, bench, PLAN_CODE, mid, "pump_gain_unit")
+        unit_transfer_run = pool.submit(pump_transfer, bench, PLAN_CODE, mid, "pump_transfer_unit")
         divider_run = pool.submit(divider_figures, bench)
         filter_run = pool.submit(filter_figures, bench)
 
@@ -602,13 +621,16 @@ def main():
         phases, sensitivity, bias_phases, held, period = ring_sensitivity(bench, band, lock_v)
         cell_f, cell_rows = cell_noise(bench, band, lock_v, held)
 
-        unit, unit_gain, (divider_delay, release_to_fb), (r, c1, filter_f, filter_psd) = (
-            unit_run.result(), unit_gain_run.result(), divider_run.result(), filter_run.result())
+        unit, unit_transfer, (divider_delay, release_to_fb), (r, c1, filter_f, filter_psd) = (
+            unit_run.result(), unit_transfer_run.result(), divider_run.result(), filter_run.result())
         outcomes = [run.result() for run in side]
 
     icp_unit = (unit["up"] + unit["down"]) / 2 / (BASE_UNITS + PLAN_CODE)
-    # the plant's pump unit is its share of the pulse gain, which the loop sees
-    gain_unit = unit_gain / (BASE_UNITS + PLAN_CODE)
+    # The plant's pump unit is its share of the transfer's slope at the static error (code 16, mid-supply),
+    # the gain the loop sees in lock; before, it was the pulse gain over -+30 ps.
+    unit_static, unit_slope = transfer_gain(*unit_transfer)
+    gain_unit = unit_slope / (BASE_UNITS + PLAN_CODE)
+    unit_pulse = pump_measure.transfer_slope(*unit_transfer, 0.0, PULSE_OFFSET) / (BASE_UNITS + PLAN_CODE)
     pfd_delay = unit["delay"]
     delay = model.loop_delay(pfd_delay, divider_delay, F_REF)
 
@@ -623,7 +645,7 @@ def main():
         "vctrl_v": [float(v) for v in grid],
         "band_hz": [[float(f) for f in frequency * scale] for frequency in mid_frequencies],
         "force_fraction": FORCE_FRACTION,
-        "icp_unit_a": float(gain_unit),
+        "icp_unit_a": float(gain_unit),  # transfer slope at the static error, per unit
         "r_ohm": r,
         "c1_f": c1,
         "c2_f": c2,
@@ -646,11 +668,17 @@ def main():
     with ThreadPoolExecutor(3) as pool:
         at_ends = list(pool.map(lambda index: pump_figures(bench, trim, ends[index], f"pump_trim_{index}"),
                                 range(2)))
-        gain_ends = list(pool.map(lambda index: pump_gain(bench, trim, ends[index], f"pump_gain_{index}"),
-                                  range(2)))
+        transfer_ends = list(pool.map(lambda index: pump_transfer(bench, trim, ends[index], f"pump_transfer_{index}"),
+                                      range(2)))
         pump_f, pump_psd, bias_psd = pool.submit(pump_noise, bench, trim, lock_v).result()
     icp_ends = [(found["up"] + found["down"]) / 2 for found in at_ends]
-    # the loop's gain is the pulse gain, about a third above the DC current (doc/loop_design.rst)
+    # the loop's gain is the transfer's slope at the loop's static error (its zero crossing)
+    static_ends, gain_ends = zip(*(transfer_gain(*table) for table in transfer_ends))
+    pulse_ends = [pump_measure.transfer_slope(*table, 0.0, PULSE_OFFSET) for table in transfer_ends]
+    (bench.folder / "pump_transfer.json").write_text(json.dumps(
+        {name: {"errors_s": [float(e) for e in errors], "charges_c": [float(q) for q in charges]}
+         for name, (errors, charges) in zip(("unit", "low_end", "high_end"), [unit_transfer, *transfer_ends])},
+        indent=1) + "\n")
     loops = [model.Loop(kvco, gain, r, c1, c2, delay, RATIO, F_REF) for kvco, gain in zip(kvco_ends, gain_ends)]
     crossovers = [each.crossover_hz() for each in loops]
     margins = [each.phase_margin_deg() for each in loops]
@@ -688,7 +716,9 @@ def main():
     print(f"r_kohm = {r / 1e3:.4f}")
     print(f"c1_pf = {c1 * 1e12:.2f}")
     print(f"icp_unit_ua = {icp_unit * 1e6:.3f}")
-    print(f"pulse_gain_unit_ua = {gain_unit * 1e6:.3f}")
+    print(f"pulse_gain_unit_ua = {unit_pulse * 1e6:.3f}")
+    print(f"transfer_unit_ua = {gain_unit * 1e6:.3f}")
+    print(f"transfer_unit_static_error_ps = {unit_static * 1e12:.2f}")
     print(f"pfd_delay_ps = {pfd_delay * 1e12:.1f}")
     print(f"reset_width_ps = {unit['reset'] * 1e12:.1f}")
     print(f"divider_delay_ps = {divider_delay * 1e12:.1f}")
@@ -700,7 +730,9 @@ def main():
         print(f"icp_{label}_end_ma = {icp_ends[index] * 1e3:.4f}")
         print(f"up_{label}_end_ma = {at_ends[index]['up'] * 1e3:.4f}")
         print(f"down_{label}_end_ma = {at_ends[index]['down'] * 1e3:.4f}")
-        print(f"pulse_gain_{label}_end_ma = {gain_ends[index] * 1e3:.4f}")
+        print(f"pulse_gain_{label}_end_ma = {pulse_ends[index] * 1e3:.4f}")
+        print(f"static_error_{label}_end_ps = {static_ends[index] * 1e12:.2f}")
+        print(f"transfer_slope_{label}_end_ma = {gain_ends[index] * 1e3:.4f}")
         print(f"bw_{label}_end_mhz = {crossovers[index] / 1e6:.4f}")
         print(f"pm_{label}_end_deg = {margins[index]:.3f}")
     print(f"bw_mhz = {crossovers[worst] / 1e6:.4f}")

@@ -34,6 +34,10 @@ xcp1 en vdd case fb_delay=100p
 xcm1 en vdd case fb_delay=-100p
 xcp10 en vdd case fb_delay=1n
 xcm10 en vdd case fb_delay=-1n
+xcp05 en vdd case fb_delay=50p
+xcm05 en vdd case fb_delay=-50p
+xcp2 en vdd case fb_delay=200p
+xcm2 en vdd case fb_delay=-200p
 xoff off vdd case fb_delay=1n
 
 .option method=trap
@@ -72,6 +76,45 @@ meas tran lead_dn_rise when v(xcm1.dn)=half rise=1
 meas tran lead_dn_fall when v(xcm1.dn)=half fall=1
 let lag100_net_ps = ((lag_up_fall - lag_up_rise) - (lag_dn_fall - lag_dn_rise))/1p
 let lead100_net_ps = ((lead_up_fall - lead_up_rise) - (lead_dn_fall - lead_dn_rise))/1p
+* width gain: net width over the offset, and its local slope between offsets
+meas tran lag50_up_rise when v(xcp05.up)=half rise=1
+meas tran lag50_up_fall when v(xcp05.up)=half fall=1
+meas tran lag50_dn_rise when v(xcp05.dn)=half rise=1
+meas tran lag50_dn_fall when v(xcp05.dn)=half fall=1
+meas tran lead50_up_rise when v(xcm05.up)=half rise=1
+meas tran lead50_up_fall when v(xcm05.up)=half fall=1
+meas tran lead50_dn_rise when v(xcm05.dn)=half rise=1
+meas tran lead50_dn_fall when v(xcm05.dn)=half fall=1
+meas tran lag200_up_rise when v(xcp2.up)=half rise=1
+meas tran lag200_up_fall when v(xcp2.up)=half fall=1
+meas tran lag200_dn_rise when v(xcp2.dn)=half rise=1
+meas tran lag200_dn_fall when v(xcp2.dn)=half fall=1
+meas tran lead200_up_rise when v(xcm2.up)=half rise=1
+meas tran lead200_up_fall when v(xcm2.up)=half fall=1
+meas tran lead200_dn_rise when v(xcm2.dn)=half rise=1
+meas tran lead200_dn_fall when v(xcm2.dn)=half fall=1
+let lag50_net_ps = ((lag50_up_fall - lag50_up_rise) - (lag50_dn_fall - lag50_dn_rise))/1p
+let lead50_net_ps = ((lead50_up_fall - lead50_up_rise) - (lead50_dn_fall - lead50_dn_rise))/1p
+let lag200_net_ps = ((lag200_up_fall - lag200_up_rise) - (lag200_dn_fall - lag200_dn_rise))/1p
+let lead200_net_ps = ((lead200_up_fall - lead200_up_rise) - (lead200_dn_fall - lead200_dn_rise))/1p
+let width_gain_p50 = lag50_net_ps/50
+let width_gain_m50 = lead50_net_ps/(-50)
+let width_gain_p100 = lag100_net_ps/100
+let width_gain_m100 = lead100_net_ps/(-100)
+let width_gain_p200 = lag200_net_ps/200
+let width_gain_m200 = lead200_net_ps/(-200)
+let width_slope_0 = (lag50_net_ps - lead50_net_ps)/100
+let width_slope_p75 = (lag100_net_ps - lag50_net_ps)/50
+let width_slope_m75 = (lead100_net_ps - lead50_net_ps)/(-50)
+let width_slope_p150 = (lag200_net_ps - lag100_net_ps)/100
+let width_slope_m150 = (lead200_net_ps - lead100_net_ps)/(-100)
+* reset timing: the late input's lone pulse against two simultaneous pulses
+let simultaneous_width_ps = ((up_fall - up_rise) + (dn_fall - dn_rise))/2/1p
+let late_lag100_ps = (lag_dn_fall - lag_dn_rise)/1p
+let late_lead100_ps = (lead_up_fall - lead_up_rise)/1p
+let late_lag200_ps = (lag200_dn_fall - lag200_dn_rise)/1p
+let late_lead200_ps = (lead200_up_fall - lead200_up_rise)/1p
+let late_shortfall_ps = simultaneous_width_ps - (late_lag100_ps + late_lead100_ps)/2
 let pfd_delay_ps = (up_rise - ref_first)/1p
 let peak = up_peak
 if dn_peak lt peak
@@ -124,6 +167,27 @@ echo "pulse_peak_mv = $&pulse_peak_mv"
 echo "lag100_net_ps = $&lag100_net_ps"
 echo "lead100_net_ps = $&lead100_net_ps"
 echo "pfd_delay_ps = $&pfd_delay_ps"
+echo "lag50_net_ps = $&lag50_net_ps"
+echo "lead50_net_ps = $&lead50_net_ps"
+echo "lag200_net_ps = $&lag200_net_ps"
+echo "lead200_net_ps = $&lead200_net_ps"
+echo "width_gain_p50 = $&width_gain_p50"
+echo "width_gain_m50 = $&width_gain_m50"
+echo "width_gain_p100 = $&width_gain_p100"
+echo "width_gain_m100 = $&width_gain_m100"
+echo "width_gain_p200 = $&width_gain_p200"
+echo "width_gain_m200 = $&width_gain_m200"
+echo "width_slope_0 = $&width_slope_0"
+echo "width_slope_p75 = $&width_slope_p75"
+echo "width_slope_m75 = $&width_slope_m75"
+echo "width_slope_p150 = $&width_slope_p150"
+echo "width_slope_m150 = $&width_slope_m150"
+echo "simultaneous_width_ps = $&simultaneous_width_ps"
+echo "late_lag100_ps = $&late_lag100_ps"
+echo "late_lead100_ps = $&late_lead100_ps"
+echo "late_lag200_ps = $&late_lag200_ps"
+echo "late_lead200_ps = $&late_lead200_ps"
+echo "late_shortfall_ps = $&late_shortfall_ps"
 echo "win_0 = $&win_0"
 echo "win_lag100ps = $&win_lag100ps"
 echo "win_lead100ps = $&win_lead100ps"

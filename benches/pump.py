@@ -220,7 +220,8 @@ def ramp_figures(wave, vdd, name, sign):
 
 
 def ring_figures(folder, vdd, corner):
-    """Lock band, band table, per centre (C2 up, C2 down, common current, Kvco), calibration gain, f_mid."""
+    """Lock band, band table, per centre (C2 up, C2 down, common current, Kvco), calibration gain, f_mid,
+    and the lock voltage (4.0 GHz in the lock band)."""
     band, table = lock_band(folder, vdd, corner)
     progress(folder, f"lock band {band}, ramps")
     decks = [ramp_deck(folder, vdd, band, sign) + (sign,) for sign in (1, -1)]
@@ -235,12 +236,16 @@ def ring_figures(folder, vdd, corner):
     # the calibration's gain: the secant between the low and high force levels
     calibration = np.mean([pump_measure.secant_gain(*zip(*points), FORCE_SHARES[0] * vdd,
                                                     FORCE_SHARES[1] * vdd) for _, points in results])
-    middles = []
+    middles, locks = [], []
     for _, points in results:
-        v, f = zip(*points)
-        middles.append(float(np.interp(vdd / 2, sorted(v), np.array(f)[np.argsort(v)])))
+        v, f = (np.array(values) for values in zip(*points))
+        middles.append(float(np.interp(vdd / 2, np.sort(v), f[np.argsort(v)])))
+        if not f.min() <= TARGET <= f.max():
+            raise RuntimeError(f"band {band}: {TARGET / 1e9:g} GHz lies outside the ramp's gain points, "
+                               f"{f.min() / 1e9:.4f} to {f.max() / 1e9:.4f} GHz")
+        locks.append(float(np.interp(TARGET, np.sort(f), v[np.argsort(f)])))
     progress(folder, "ramps done")
-    return band, table, centres, float(calibration), float(np.mean(middles))
+    return band, table, centres, float(calibration), float(np.mean(middles)), float(np.mean(locks))
 
 
 # REFERENCE SPUR
@@ -337,6 +342,66 @@ def spur_figures(folder, c1, c2, start, slope, vdd):
                        f"after {SPUR_RUNS} runs")
 
 
+# PUMP TRANSFER
+
+TRANSFER_OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
+TRANSFER_REPEATS = 3      # cycles at each offset; the last two are read
+TRANSFER_FIRST = 6e-9     # first ref edge, 3 ns after the PFD's enable
+TRANSFER_TOLERANCE = 2e-15  # C; the time step alone scatters one cycle's charge by about 1 fC
+SLOPE_HALF = 10e-12       # each slope over its error -+ 10 ps
+SLOPES = (("0", 0.0), ("p30", 30e-12), ("m30", -30e-12), ("p100", 100e-12), ("m100", -100e-12))
+
+
+def transfer_deck(folder, code, vctrl, vdd):
+    """PFD, pump and bias at the code, vctrl and vc1 held; fb's offset steps up every few cycles."""
+    period = 1 / F_REF
+    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, period)
+    lines = header("pump transfer")
+    lines.append(f".include {ROOT / 'benches' / 'pump_core.sp'}\n")
+    lines.append("vdd vdd 0 {vdd}\n")
+    lines.append(driven("f0", [(0, 0)]))
+    lines.append(driven("f1", [(0, 0)]))
+    lines.append(f"xside ref fb pfd_en f0 f1 vctrl vc1 vdd pump_side code={code}\n")
+    for name, edges in (("ref", ref), ("fb", fb)):
+        lines.append(f"v{name} {name}_source 0 pwl({pump_measure.edge_pwl(edges, period / 2, EDGE, vdd)})\n"
+                     f"r{name} {name}_source {name} 50\n")
+    lines.append(driven("pfd_en", [(0, 0), (TRANSFER_FIRST - 3e-9 - EDGE / 2, 1)]))
+    # the charge into both held nodes is the pump's net charge a cycle
+    lines.append(f"vvctrl vctrl 0 {vctrl:.6g}\nvvc1 vc1 0 {vctrl:.6g}\n")
+    path, data = transient(lines, folder, "pump_transfer", ("i(vvctrl)", "i(vvc1)"), 5e-12,
+                           ref[-1] + period / 2 + 0.1e-9, 20e-12, "method=trap")
+    return path, data, ref
+
+
+def transfer(folder, code, vctrl, vdd):
+    """(fb minus ref in s, net charge a reference cycle in C) at the code and vctrl."""
+    path, data, ref = transfer_deck(folder, code, vctrl, vdd)
+    wave = wave_of(path, data, folder)
+    period = 1 / F_REF
+    # cycles run from one quiet mid-point to the next
+    boundaries = np.concatenate((ref - period / 2, [ref[-1] + period / 2]))
+    charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
+    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+
+
+def transfer_figures(errors, charges):
+    """Print the transfer, its zero crossing and its slopes; return (static error in s, slope there in A)."""
+    for error, charge in zip(errors, charges):
+        label = "0" if error == 0 else f"{'p' if error > 0 else 'm'}{abs(error) * 1e12:.0f}"
+        print(f"transfer_q_{label}_fc = {charge * 1e15:.3f}")
+    static = pump_measure.transfer_zero(errors, charges)
+    print(f"transfer_static_error_ps = {static * 1e12:.2f}")
+    # slopes as mean current a ps of error, the review's unit
+    per_ps = 1e-12 * F_REF * 1e6
+    for label, at in SLOPES:
+        slope = pump_measure.transfer_slope(errors, charges, at, SLOPE_HALF)
+        print(f"transfer_slope_{label}_ua_per_ps = {slope * per_ps:.4f}")
+    slope = pump_measure.transfer_slope(errors, charges, static, SLOPE_HALF)
+    print(f"transfer_slope_static_ua_per_ps = {slope * per_ps:.4f}")
+    print(f"transfer_gain_static_ma = {slope * 1e3:.4f}")
+    return static, slope
+
+
 # LOOP
 
 N = 32
@@ -377,8 +442,16 @@ def main():
         runs = {name: pool.submit(simulate, path, folder) for name, path in decks.items()}
         texts = {name: run.result() for name, run in runs.items()}
         progress(folder, "block decks done")
-        band, band_table, centres, kvco_calibration, f_mid = ring.result()
+        band, band_table, centres, kvco_calibration, f_mid, v_lock = ring.result()
     values = {name: blocks.figures(texts[name], name) for name in decks}
+
+    # the trim as the calibration sets it, and the pump's transfer there at the lock voltage
+    share = FORCE_SHARES[1] - FORCE_SHARES[0]
+    step = kvco_calibration * share * vdd
+    code = pump_measure.trim_code(step, KVCO_DESIGN * share * VDD_NOMINAL, DESIGN_UNITS)
+    progress(folder, f"transfer at code {code}, {v_lock:.4f} V")
+    errors, charges = transfer(folder, code, v_lock, vdd)
+    progress(folder, "transfer done")
 
     # BLOCKS
     levels, up, down = blocks.currents(values["pump_currents"], vdd)
@@ -406,6 +479,14 @@ def main():
     print(f"kvco_high_mhz_per_v = {kvco[SPAN] / 1e6:.4g}")
     print(f"kvco_calibration_mhz_per_v = {kvco_calibration / 1e6:.4g}")
 
+    # PUMP TRANSFER
+    print(f"transfer_code = {code}")
+    print(f"transfer_vctrl_v = {v_lock:.4f}")
+    transfer_figures(errors, charges)
+    (Path(folder) / "pump_transfer.json").write_text(json.dumps(
+        {"code": code, "vctrl_v": v_lock, "errors_s": [float(e) for e in errors],
+         "charges_c": [float(q) for q in charges]}, indent=1) + "\n")
+
     # REFERENCE SPUR
     delay, error, count, ripple, pfd_delay = spur_figures(folder, c1, c2[0.0], zero, slope, vdd)
     print(f"spur_offset_ps = {delay * 1e12:.3f}")
@@ -427,9 +508,6 @@ def main():
     order = np.argsort(levels)
     unit = lambda v: (np.interp(v, np.array(levels)[order], np.array(up)[order])
                       + np.interp(v, np.array(levels)[order], np.array(down)[order])) / 2 / DESIGN_UNITS
-    share = FORCE_SHARES[1] - FORCE_SHARES[0]
-    step = kvco_calibration * share * vdd
-    code = pump_measure.trim_code(step, KVCO_DESIGN * share * VDD_NOMINAL, DESIGN_UNITS)
     units = pump_measure.TRIM_BASE + code
     mid = vdd / 2
     loop_delay = 1 / (2 * F_REF) + pfd_delay + DIVIDER_DELAY[corner]

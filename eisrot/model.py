@@ -4,7 +4,7 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import least_squares
 
-from eisrot import loop, measure
+from eisrot import loop, measure, pump_measure
 
 # Sampling readings. The PFD and pump act once a reference cycle. For the crossover and margin the
 # model counts half a reference period of that as pure delay, with the PFD, pump and divider delays
@@ -142,6 +142,37 @@ class Loop:
             errors[k] = state[-1] - step_s
             # an impulse of charge: vctrl steps by Q/C2, or with C2 = 0 vc1 by Q/C1 and fb by R Q
             state = after @ (before @ state + b * self.icp_a * errors[k])
+        return errors
+
+    def transfer_step_errors(self, step_s, cycles, charge_delay_s, table_errors_s, table_charges_c):
+        """As sampled_step_errors, with each edge's charge Q(error) from the pump's measured transfer.
+
+        The table is the net charge a reference cycle (C) against fb minus ref (s), strictly
+        increasing in the error. The loop starts settled at the table's zero crossing, its static
+        error, and the errors returned include it. icp_a is not used here. An error outside the
+        table fails.
+        """
+        if not (np.isfinite(step_s) and step_s != 0):
+            raise ValueError(f"step_s must be finite and nonzero, got {step_s!r}")
+        if cycles != int(cycles) or cycles < 1:
+            raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
+        period = 1 / self.f_ref_hz
+        if not 0 <= charge_delay_s < period:
+            raise ValueError(f"charge_delay_s must lie within one reference period, got {charge_delay_s!r}")
+        table_errors = np.asarray(table_errors_s, dtype=float)
+        table_charges = np.asarray(table_charges_c, dtype=float)
+        static = pump_measure.transfer_zero(table_errors, table_charges)
+        a, b = self._state_space()
+        before, after = expm(a * charge_delay_s), expm(a * (period - charge_delay_s))
+        state = np.zeros(a.shape[0])
+        errors = np.zeros(int(cycles))
+        for k in range(int(cycles)):
+            errors[k] = static + state[-1] - step_s
+            if not table_errors[0] <= errors[k] <= table_errors[-1]:
+                raise ValueError(f"cycle {k}: error {errors[k]:.4g} s lies outside the transfer table, "
+                                 f"{table_errors[0]:.4g} to {table_errors[-1]:.4g} s")
+            charge = np.interp(errors[k], table_errors, table_charges)
+            state = after @ (before @ state + b * charge)
         return errors
 
 

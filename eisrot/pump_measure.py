@@ -112,3 +112,102 @@ def trim_code(gain, gain_design, design_units=32):
     _positive(gain=gain, gain_design=gain_design, design_units=design_units)
     code = int(np.floor(design_units * gain_design / gain - TRIM_BASE + 0.5))
     return min(max(code, TRIM_CODES[0]), TRIM_CODES[1])
+
+
+# TRANSFER
+
+def transfer_edges(offsets, repeats, first_s, period_s):
+    """(ref rising edges, fb rising edges, offset of each cycle): each offset held `repeats` cycles."""
+    offsets = _vector("offsets", offsets)
+    _positive(repeats=repeats, first_s=first_s, period_s=period_s)
+    if repeats != int(repeats):
+        raise ValueError(f"repeats must be a whole number, got {repeats!r}")
+    if np.any(np.abs(offsets) >= period_s / 4):
+        raise ValueError("an offset reaches a quarter period: the fb edges would cross")
+    each = np.repeat(offsets, int(repeats))
+    ref = first_s + period_s * np.arange(each.size)
+    return ref, ref + each, each
+
+
+def edge_pwl(rises, high_s, edge_s, vdd):
+    """PWL text of a clock with one pulse of width high_s at each rise, edges of edge_s, from low."""
+    rises = _vector("rises", rises)
+    _positive(high_s=high_s, edge_s=edge_s)
+    if rises[0] < edge_s or np.any(np.diff(rises) <= high_s + 2 * edge_s):
+        raise ValueError("pulses overlap or start before the first edge")
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        # the edge's middle lies on the rise time
+        points += [(rise - edge_s / 2, 0.0), (rise + edge_s / 2, vdd),
+                   (rise + high_s - edge_s / 2, vdd), (rise + high_s + edge_s / 2, 0.0)]
+    return " ".join(f"{at:.9g} {level:.6g}" for at, level in points)
+
+
+def cycle_charges(t, current, boundaries):
+    """Charge (C) of the current over each interval between successive boundaries, trapezoidal."""
+    t, current = _vector("t", t), _vector("current", current)
+    boundaries = _vector("boundaries", boundaries)
+    if t.size != current.size:
+        raise ValueError(f"t has {t.size} points, current has {current.size}")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(boundaries) <= 0):
+        raise ValueError("t and boundaries must be strictly increasing")
+    if boundaries.size < 2 or boundaries[0] < t[0] or boundaries[-1] > t[-1]:
+        raise ValueError(f"boundaries {boundaries[0]:g} to {boundaries[-1]:g} s lie outside the record")
+    charges = []
+    for begin, end in zip(boundaries[:-1], boundaries[1:]):
+        grid = np.concatenate(([begin], t[(t > begin) & (t < end)], [end]))
+        values = np.interp(grid, t, current)
+        charges.append(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid)))
+    return np.array(charges)
+
+
+def settled_charges(charges, repeats, tolerance_c):
+    """Mean charge of the last two cycles of each offset, held `repeats` cycles; the two must agree."""
+    charges = _vector("charges", charges)
+    _positive(tolerance_c=tolerance_c)
+    if repeats != int(repeats) or repeats < 2:
+        raise ValueError(f"repeats must be a whole number of at least 2, got {repeats!r}")
+    if charges.size % repeats:
+        raise ValueError(f"{charges.size} cycle charges are not a whole number of {repeats}-cycle groups")
+    groups = charges.reshape(-1, int(repeats))
+    moved = np.abs(groups[:, -1] - groups[:, -2])
+    if np.any(moved > tolerance_c):
+        worst = int(np.argmax(moved))
+        raise ValueError(f"offset {worst}: the charge moved {moved[worst]:.3g} C in its last cycle, "
+                         f"more than {tolerance_c:.3g} C")
+    return (groups[:, -1] + groups[:, -2]) / 2
+
+
+def _table(errors, charges):
+    errors, charges = _vector("errors", errors), _vector("charges", charges)
+    if errors.size != charges.size or errors.size < 2:
+        raise ValueError("need at least two (error, charge) points of equal count")
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("errors must be strictly increasing")
+    return errors, charges
+
+
+def transfer_slope(errors, charges, at, half):
+    """Secant of the piecewise-linear transfer over at -+ half (C per s of error, i.e. A)."""
+    errors, charges = _table(errors, charges)
+    _finite(at=at)
+    _positive(half=half)
+    low, high = at - half, at + half
+    if low < errors[0] or high > errors[-1]:
+        raise ValueError(f"{low:g} to {high:g} s lies outside the table, {errors[0]:g} to {errors[-1]:g} s")
+    ends = np.interp([low, high], errors, charges)
+    return float((ends[1] - ends[0]) / (2 * half))
+
+
+def transfer_zero(errors, charges):
+    """Error (s) where the transfer crosses zero charge: the loop's static error. One crossing only."""
+    errors, charges = _table(errors, charges)
+    signs = np.sign(charges)
+    exact = np.flatnonzero(signs == 0)
+    changes = np.flatnonzero(signs[:-1] * signs[1:] < 0)
+    if exact.size + changes.size != 1:
+        raise ValueError(f"the charge crosses zero {exact.size + changes.size} times, not once")
+    if exact.size:
+        return float(errors[exact[0]])
+    k = changes[0]
+    return float(errors[k] - charges[k] * (errors[k + 1] - errors[k]) / (charges[k + 1] - charges[k]))

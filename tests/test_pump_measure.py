@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from eisrot.pump_measure import (pulse_gain, ramp_capacitance, secant_gain, static_offset, trim_code,
-                                 worst_mismatch_pct)
+from eisrot.pump_measure import (cycle_charges, edge_pwl, pulse_gain, ramp_capacitance, secant_gain,
+                                 settled_charges, static_offset, transfer_edges, transfer_slope, transfer_zero,
+                                 trim_code, worst_mismatch_pct)
 
 
 # MISMATCH
@@ -143,3 +144,115 @@ def test_pulse_gain_known():
 def test_pulse_gain_rejects(lead, lag, offset, period):
     with pytest.raises(ValueError):
         pulse_gain(lead, lag, offset, period)
+
+
+# TRANSFER
+
+OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
+
+
+def kinked(below, above, zero=0.0):
+    """Charge a cycle (C) with slope `below` (A) under the zero and `above` over it."""
+    shifted = OFFSETS - zero
+    return np.where(shifted < 0, below * shifted, above * shifted)
+
+
+def test_slope_of_linear_transfer():
+    charges = 3.7e-3 * OFFSETS
+    for at in (0.0, 30e-12, -30e-12, 100e-12, -100e-12):
+        assert transfer_slope(OFFSETS, charges, at, 10e-12) == pytest.approx(3.7e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("below, above", [(2.0e-3, 4.0e-3), (4.0e-3, 2.0e-3)])
+def test_slope_of_kinked_transfer(below, above):
+    charges = kinked(below, above)
+    assert transfer_slope(OFFSETS, charges, 30e-12, 10e-12) == pytest.approx(above, rel=1e-9)
+    assert transfer_slope(OFFSETS, charges, -30e-12, 10e-12) == pytest.approx(below, rel=1e-9)
+    assert transfer_slope(OFFSETS, charges, 100e-12, 10e-12) == pytest.approx(above, rel=1e-9)
+    # across the kink: the mean of the two sides
+    assert transfer_slope(OFFSETS, charges, 0.0, 10e-12) == pytest.approx((below + above) / 2, rel=1e-9)
+
+
+def test_slope_sign_follows_the_charge():
+    assert transfer_slope(OFFSETS, -3e-3 * OFFSETS, 20e-12, 10e-12) == pytest.approx(-3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, charges, at", [
+    (OFFSETS[::-1], 3e-3 * OFFSETS[::-1], 0.0),                              # unsorted
+    (OFFSETS[:-1], 3e-3 * OFFSETS, 0.0),                                     # a point missing
+    (OFFSETS, np.where(OFFSETS == 10e-12, np.nan, 3e-3 * OFFSETS), 0.0),     # NaN
+    (OFFSETS, 3e-3 * OFFSETS, 145e-12),                                      # beyond the table
+])
+def test_slope_rejects(errors, charges, at):
+    with pytest.raises(ValueError):
+        transfer_slope(errors, charges, at, 10e-12)
+
+
+@pytest.mark.parametrize("below, above", [(2.0e-3, 4.0e-3), (4.0e-3, 2.0e-3)])
+@pytest.mark.parametrize("zero", [10e-12, -20e-12])
+def test_zero_of_kinked_transfer(below, above, zero):
+    assert transfer_zero(OFFSETS, kinked(below, above, zero)) == pytest.approx(zero, abs=1e-18)
+
+
+@pytest.mark.parametrize("below, above, zero", [(2.0e-3, 4.0e-3, 10e-12 / 3), (4.0e-3, 2.0e-3, 20e-12 / 3)])
+def test_zero_between_points_is_linear(below, above, zero):
+    """A kink at 5 ps lies between the points at 0 and 10 ps: the line between them crosses elsewhere."""
+    assert transfer_zero(OFFSETS, kinked(below, above, 5e-12)) == pytest.approx(zero, abs=1e-18)
+
+
+def test_zero_on_a_point_and_its_sign():
+    assert transfer_zero(OFFSETS, 3e-3 * (OFFSETS - 10e-12)) == pytest.approx(10e-12, abs=1e-18)
+    assert transfer_zero(OFFSETS, -3e-3 * (OFFSETS + 25e-12)) == pytest.approx(-25e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (OFFSETS, 3e-3 * OFFSETS + 1e-12),                          # no crossing
+    (OFFSETS, 3e-3 * (np.abs(OFFSETS) - 50e-12)),               # two crossings
+    (OFFSETS[::-1], 3e-3 * OFFSETS[::-1]),                      # unsorted
+    (OFFSETS, np.where(OFFSETS == 0, np.nan, 3e-3 * OFFSETS)),  # NaN
+    (OFFSETS[:1], OFFSETS[:1]),                                 # one point
+])
+def test_zero_rejects(errors, charges):
+    with pytest.raises(ValueError):
+        transfer_zero(errors, charges)
+
+
+def test_cycle_charges_known():
+    # triangles of 1 ns: 2 uA in the first cycle, -3 uA in the second
+    t = np.array([0, 1, 2, 3, 8, 9, 9.5, 10, 10.5, 16]) * 1e-9
+    current = np.array([0, 0, 2e-6, 0, 0, 0, -3e-6, 0, 0, 0])
+    charges = cycle_charges(t, current, np.array([0.5, 8.5, 16]) * 1e-9)
+    assert charges == pytest.approx([2e-15, -1.5e-15], abs=1e-22)
+
+
+def test_cycle_charges_rejects():
+    t = np.linspace(0, 16e-9, 33)
+    with pytest.raises(ValueError):
+        cycle_charges(t, np.zeros(33), np.array([0, 8, 17]) * 1e-9)     # past the record
+    with pytest.raises(ValueError):
+        cycle_charges(t, np.zeros(32), np.array([0, 8, 16]) * 1e-9)     # a point missing
+    with pytest.raises(ValueError):
+        cycle_charges(t, np.zeros(33), np.array([8, 0, 16]) * 1e-9)     # unsorted
+
+
+def test_settled_charges_take_the_last_two_cycles():
+    charges = np.array([1.0, 1.9, 2.0, -3.0, -3.05, -3.1]) * 1e-15
+    assert settled_charges(charges, 3, 0.2e-15) == pytest.approx([1.95e-15, -3.075e-15], abs=1e-24)
+    with pytest.raises(ValueError, match="moved"):
+        settled_charges(charges, 3, 0.08e-15)
+    with pytest.raises(ValueError):
+        settled_charges(charges[:-1], 3, 0.2e-15)
+    with pytest.raises(ValueError):
+        settled_charges(np.where(charges > 0, np.nan, charges), 3, 0.2e-15)
+
+
+def test_transfer_edges_and_pwl():
+    ref, fb, each = transfer_edges([-20e-12, 30e-12], 2, 6e-9, 8e-9)
+    assert ref == pytest.approx(np.array([6, 14, 22, 30]) * 1e-9)
+    assert fb - ref == pytest.approx([-20e-12, -20e-12, 30e-12, 30e-12])
+    assert each == pytest.approx([-20e-12, -20e-12, 30e-12, 30e-12])
+    text = edge_pwl(fb[:1], 4e-9, 100e-12, 1.2).split()
+    assert [float(value) for value in text] == pytest.approx(
+        [0, 0, 5.93e-9, 0, 6.03e-9, 1.2, 9.93e-9, 1.2, 10.03e-9, 0], abs=1e-18)
+    with pytest.raises(ValueError):
+        transfer_edges([3e-9], 2, 6e-9, 8e-9)    # fb would cross the next edge
