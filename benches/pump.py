@@ -448,9 +448,9 @@ def main():
     # the trim as the calibration sets it, and the pump's transfer there at the lock voltage
     share = FORCE_SHARES[1] - FORCE_SHARES[0]
     step = kvco_calibration * share * vdd
-    code = pump_measure.trim_code(step, KVCO_DESIGN * share * VDD_NOMINAL, DESIGN_UNITS)
-    progress(folder, f"transfer at code {code}, {v_lock:.4f} V")
-    errors, charges = transfer(folder, code, v_lock, vdd)
+    trim = pump_measure.trim_code(step, KVCO_DESIGN * share * VDD_NOMINAL, DESIGN_UNITS)
+    progress(folder, f"transfer at code {trim}, {v_lock:.4f} V")
+    errors, charges = transfer(folder, trim, v_lock, vdd)
     progress(folder, "transfer done")
 
     # BLOCKS
@@ -480,11 +480,11 @@ def main():
     print(f"kvco_calibration_mhz_per_v = {kvco_calibration / 1e6:.4g}")
 
     # PUMP TRANSFER
-    print(f"transfer_code = {code}")
+    print(f"transfer_code = {trim}")
     print(f"transfer_vctrl_v = {v_lock:.4f}")
     transfer_figures(errors, charges)
     (Path(folder) / "pump_transfer.json").write_text(json.dumps(
-        {"code": code, "vctrl_v": v_lock, "errors_s": [float(e) for e in errors],
+        {"code": trim, "vctrl_v": v_lock, "errors_s": [float(e) for e in errors],
          "charges_c": [float(q) for q in charges]}, indent=1) + "\n")
 
     # REFERENCE SPUR
@@ -508,11 +508,11 @@ def main():
     order = np.argsort(levels)
     unit = lambda v: (np.interp(v, np.array(levels)[order], np.array(up)[order])
                       + np.interp(v, np.array(levels)[order], np.array(down)[order])) / 2 / DESIGN_UNITS
-    units = pump_measure.TRIM_BASE + code
+    units = pump_measure.TRIM_BASE + trim
     mid = vdd / 2
     loop_delay = 1 / (2 * F_REF) + pfd_delay + DIVIDER_DELAY[corner]
     print(f"calibration_step_mhz = {step / 1e6:.4g}")
-    print(f"trim_code = {code}")
+    print(f"trim_code = {trim}")
     print(f"icp_ma = {unit(mid) * DESIGN_UNITS * 1e3:.4f}")
     print(f"icp_trim_ma = {unit(mid) * units * 1e3:.4f}")
     print(f"icp_r_v = {unit(mid) * DESIGN_UNITS * r:.4f}")
