@@ -627,7 +627,7 @@ def main():
 
     icp_unit = (unit["up"] + unit["down"]) / 2 / (BASE_UNITS + PLAN_CODE)
     # The plant's pump unit is its share of the transfer's slope at the static error (code 16, mid-supply),
-    # the gain the loop sees in lock; before, it was the pulse gain over -+30 ps.
+    # the gain the loop sees in lock, not the DC current or the pulse gain over -+30 ps.
     unit_static, unit_slope = transfer_gain(*unit_transfer)
     gain_unit = unit_slope / (BASE_UNITS + PLAN_CODE)
     unit_pulse = pump_measure.transfer_slope(*unit_transfer, 0.0, PULSE_OFFSET) / (BASE_UNITS + PLAN_CODE)
