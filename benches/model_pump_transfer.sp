@@ -48,7 +48,8 @@ vvc1 vc1 0 @VCTRL@
 
 .option method=trap
 .save i(vvctrl) i(vvc1)
-.tran 5p @STOP@ 0 20p
+* A 20 ps largest step moved the charge by up to 6 fC and left one offset unsettled at ff.
+.tran 5p @STOP@ 0 10p
 .control
 set num_threads=1
 run

@@ -368,8 +368,9 @@ def transfer_deck(folder, code, vctrl, vdd):
     lines.append(driven("pfd_en", [(0, 0), (TRANSFER_FIRST - 3e-9 - EDGE / 2, 1)]))
     # the charge into both held nodes is the pump's net charge a cycle
     lines.append(f"vvctrl vctrl 0 {vctrl:.6g}\nvvc1 vc1 0 {vctrl:.6g}\n")
+    # a 20 ps largest step moved the charge by up to 6 fC and left one offset unsettled at ff
     path, data = transient(lines, folder, "pump_transfer", ("i(vvctrl)", "i(vvc1)"), 5e-12,
-                           ref[-1] + period / 2 + 0.1e-9, 20e-12, "method=trap")
+                           ref[-1] + period / 2 + 0.1e-9, 10e-12, "method=trap")
     return path, data, ref
 
 
