@@ -216,3 +216,115 @@ benches were rearranged as below.
        +218 to +436 ps (ss), -546 to -327 ps (ff), so ff misses 0.5 ns by 46 ps. The logic bench's
        closure cases keep vctrl in the window at tt and ss; ff is a listed miss
        (``closure_window_ff`` in ``signoff/pending``).
+
+Review at the corners
+---------------------
+
+The loop at every corner was read again and rerun outside CI (R4), and the revised plan was read
+once more (R5). Figures below are schematic, from ``signoff sim`` runs on the branches named, unless
+the sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - At ss and -40 C a kick in band 14 or 15 leaves taps dead; ``dirdet`` keeps a stale reading and
+       nothing flags it.
+     - serious
+     - Every kick (cold start, restart, each retry) fires in band 8, and band overrides wait for the
+       start check. ``dirdet`` gains ``taps_ok``: a gated Schmitt trigger, a timer and a
+       seen/fault latch pair per tap, cleared by ``en`` low; a dead tap is a failed start, and
+       ``taps_ok`` is read again in the final band before the loop closes.
+     - ``doc/crossings.rst``: band 8 starts cleanly at ss and -40 C and at ff, 125 C and 1.14 V;
+       band 15 at ss and -40 C reproduces the dead taps. ``dirdet`` deck ``taps_unit`` 13 of 13 at
+       tt, ss, ff and ss at -40 C (row ``dirdet_taps``); ``detect`` reads ``taps_ok`` 1 on the
+       running ring and 0 with tap 2's buffer held at mid-supply, 2 of 2 at tt, ss and ff (row
+       ``detect_taps``); logic-bench cases ``dead_tap_retry``, ``dead_taps_always``,
+       ``final_band_dead``.
+   * - R4-2
+     - The ring's gain was read three ways, up to 32% apart.
+     - serious
+     - ``eisrot.measure.settled_gain``: the slope at a voltage from settled points. The ``osc``
+       bench's local gain and the ``model`` bench's Kvco (held runs at +-30 mV about the lock
+       voltage and the lock span's ends) use it; the model bench prints the ramp's gain beside it.
+     - Unit tests on a known parabola. ``model`` at tt, ss, ff (branch ``gain``): settled 203.9,
+       229.3, 177.8 MHz/V at the lock voltage against the ramp's 200.8, 215.2, 184.4. At ss the
+       settled runs read up to 10% above the ``osc`` bench's steps (211 to 215), cause not found.
+       The ``cycles`` and ``pump`` benches still take their gain from ramps (pending
+       ``ring_gain_one_routine``).
+   * - R4-3
+     - The pump's charge is not linear in the phase error.
+     - serious
+     - The ``pump`` and ``model`` benches measure the charge per cycle against phase error over
+       +-150 ps (``eisrot.pump_measure``); ``bw_mhz`` and ``pm_deg`` take its slope at the static
+       error, and the model has a step response through the table
+       (``Loop.transfer_step_errors``). The PFD was not made linear.
+     - ``pump`` at tt, ss, ff (branch ``pump``, 20 ps step): net charge per ps of error at
+       the bench's trim code 0.430, 0.351, 0.506 uA/ps at zero and 0.29 to 0.38 at +-100 ps; ``pfd`` width gain 1.13 to 1.18
+       at zero and 1.03 to 1.23 over +-200 ps, against the 5% asked (pending
+       ``pfd_width_gain``).
+   * - R4-4
+     - The agreement row compares a step response with a loop that was not settled.
+     - serious
+     - Not done here: the two-run difference is the fourth attempt at ``model_agreement``, which
+       waits until the layout, spine and flow are built.
+     - Pending ``model_agreement`` (attempt 3: 4.6, 18.4, 37.1%).
+   * - R4-5
+     - Lock on a cycle with a slip; a slip lost under a ``lol`` clear; the trim override skips the
+       trim's check; ``win`` through one flip-flop; a restart cuts the bias wait.
+     - serious
+     - Fixed in ``rtl/eisrot_lock_detect.sv``, ``eisrot_sequencer.sv`` and ``eisrot_ctrl.sv`` as
+       the architecture's Logic section says.
+     - Logic-bench cases ``win_on_256th_cycle``, ``slip_on_256th_cycle``, ``slip_with_lol_clear``,
+       ``win_synchronizer``, ``trim_override_reversed``, ``trim_override_zero_gain``,
+       ``trim_override_cleared``, ``restart_in_bias``; each failed on the old RTL and passes now.
+   * - R4-6
+     - The divider's release misses +-500 ps at ff (-546 ps).
+     - moderate
+     - Tried, not landed: a synchronous copy of the count's low bits marks the wrap and three
+       ring-clocked flip-flops delay fb (+128 to +347 ps at tt, -29 to +190 ps at ff by hand), but
+       at ss the first count pulse after release is an 80 ps runt that the ripple counts and the
+       copy misses, so fb never toggled. Kept in the history of branch ``divider`` (b8eada4,
+       reverted).
+     - Pending ``closure_window_ff`` with the runt in ``div_in`` noted.
+   * - R4-7
+     - The bias starts slowly and leaks when disabled.
+     - moderate
+     - Four core units at the same density, a full-swing start-up kick, a preset of the output
+       device released at four core units, and a foot switch on the amplifier's load mirror.
+     - ``pump`` bench (``bias_fast_half_us``, ``bias_fast_settle_us``, disabled current): half
+       current at 14.0, 16.4, 11.8 ns and within 5% at 38.3, 43.1, 32.7 ns (tt, ss, ff; ss and ff
+       by hand with the deck), 31, 378 and 16 nA with ``en`` low; iref within 0.17% of before.
+   * - R5-1
+     - The varactors' lag is a loop pole that the margin leaves out.
+     - serious
+     - The ``osc`` and ``model`` benches step vctrl by 30 mV in the lock band and fit a fast and a
+       slow part; ``model.Loop`` takes the slow part as a pole on that share of the gain.
+     - ``osc`` (branch ``gain``): 80, 85, 78% of the change within 1 ns, slow share 0.20 to 0.25
+       with 2.4 to 4.4 ns. ``model`` prints ``pm_deg`` with the lag and ``pm_no_lag_deg``: the lag
+       costs 1.0 to 1.7 degrees.
+   * - R5-2
+     - A second twenty-cycle whole-loop run breaks the CPU budget.
+     - serious
+     - Not built (see R4-4).
+     - Pending ``model_agreement``.
+   * - R5-3
+     - Making the PFD linear lowers the loop gain by a third unless the trim follows.
+     - serious
+     - The PFD was not changed, so the trim's design value (24 units at 66 counts) still holds the
+       measured slope within a few percent; the model takes the slope at the static error.
+     - ``model.bw_mhz`` after trim at both ends of the lock span; pending ``pfd_width_gain``.
+   * - R5-4
+     - The middle-band kick guarded only a cold start.
+     - serious
+     - Restarts and retries kick in band 8, overrides wait for the start check, ``taps_ok`` is read
+       again in the final band.
+     - Logic-bench cases ``restart_kick_band`` and ``override_15_kick_band`` (kicks in band 8, then
+       reads in band 15); the running ring stepped from band 8 into band 15 at ss and -40 C keeps
+       every tap at full swing (``doc/crossings.rst``).

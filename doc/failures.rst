@@ -26,6 +26,17 @@ PFD and direction detector
 - **Two other dirdet samplers failed.** The dual-rail one had its rails one stage apart (setup and hold
   failed at 4.4 GHz); the pass-gate one opened early on ``ckb``. We kept a single rail followed by a
   static hold latch gated by ``en``.
+- **Live taps read dead at 4.4 GHz at ss (fixed).** With 0.6 um stacks in the tap check's Schmitt
+  triggers the live taps never toggled them, and ``taps_unit`` read 6 of 13; 1.2 um stacks fixed it.
+- **The tap timer read slowly (fixed).** A thin-oxide 0.15/12 um timer put about 27 fF on its node
+  and delayed reading 1 by 1 to 1.6 ns; a thick-oxide 0.3/1 um device replaced it.
+- **The first combining gate tripped low at cold ss (fixed).** A four-high PMOS stack switched near
+  0.25 V, below the timer's ripple; it is now an inverter per tap and a NAND.
+- **``en`` low did not clear the timer nodes at once (fixed).** One PMOS per tap now resets them.
+- **The PFD's net width is not linear (not fixed).** Its width gain is 1.13 to 1.18 near zero and 1.03
+  to 1.23 over +-200 ps, and a lone late pulse is 13 to 24 ps shorter than two simultaneous ones
+  (``pfd`` deck, branch ``pump``), against the 5% the architecture asks; listed as
+  ``pfd_width_gain``.
 
 Divider
 -------
@@ -51,6 +62,16 @@ Divider
 - **The first fb edge came 4 ns after release.** With every ``q`` cleared low, the last stage's ``q``
   rises on count 16. The divider's output is the last stage's ``qb``, which rises on count 32, so the
   loop closes on the next reference edge.
+- **A divider retimed on the ring clock gave no fb at ss (not landed).** A synchronous copy of the
+  count's low bits marked the wrap and three ring-clocked flip-flops delayed fb, so that the release
+  offset came to +128 to +347 ps at tt and -29 to +190 ps at ff (hand runs). At ss the run
+  flip-flop settles 100 to 140 ps after the input falls, later than its 125 ps low half, so the
+  first count pulse after release is an 80 ps runt that the ripple counts and the copy misses, and
+  fb never toggled. Decoding bits 2 and 3 failed too (bit 2 settles nearly four ring cycles late),
+  and so did a latch-gated clock. Kept as b8eada4 and its revert on branch ``divider``.
+- **The shipped ``div_in`` makes the same runt.** A hand run at ss, phase 0, shows an 82 ps pulse on
+  the count clock 420 ps after run rises; the first stage ignored it there. Listed with
+  ``closure_window_ff``.
 
 Bias, pump and filter
 ---------------------
@@ -86,6 +107,20 @@ Bias, pump and filter
 - **The bias block draws 31 to 83 uA with ``en`` low (not fixed).** At tt the V/R amplifier's output
   is held high and its input pair conducts backwards into the mirror diode. An NMOS switch gated by
   ``en`` under the mirror loads is the candidate fix. No row depends on it.
+- **The bias leaked 29 to 80 uA with ``en`` low (fixed).** The amplifier's input pair conducted
+  backwards into its load mirror; a foot switch on the mirror cuts it (16 to 378 nA left).
+- **The bias started slowly (fixed).** The start-up kick stopped at a few percent of the core current
+  and the amplifier then needed 10 uA to swing 1.4 pF by 0.5 V. Four core units at the same density,
+  a full-swing kick and a preset of the output device bring iref within 5% in 33 to 43 ns. Tries that
+  failed: a preset gated by the start-up node barely opened (84 ns at ss); one timed with the kick
+  ended after 12 ns (137 ns); released at the threshold with no delay, 77 ns; a 20 to 40 uA
+  amplifier tail lost its loop gain at ss for lack of headroom.
+- **The pump bench's trim code was overwritten (fixed).** After the trim moved ahead of the band
+  loop, the loop's variable overwrote it and the bench printed ``trim_code`` 8 with the loop figures
+  of 24 units; the trim has its own name now.
+- **The transfer decks' +30 ps point did not settle at ff with a 20 ps step (fixed).** It moved
+  2.14 fC in its last cycle against a 2 fC limit; at a 10 ps step it settles within 0.05 fC, and the
+  other points move by up to 6.7 fC.
 
 Ring
 ----
@@ -107,6 +142,16 @@ Ring
 - **False gain bumps (18% of spread at ff, really about 6%).** The truncation error shortened the
   timestep unevenly, and the trapezoidal frequency error goes as -1.2 MHz/ps^2. The oscillator bench
   runs a fixed 3 ps step.
+- **The kick in band 15 at ss and -40 C leaves taps dead (fixed in the logic).** Tap 2 and its
+  complement stay at 20 to 25 mV after the short kick, taps 0, 1, 4 and 5 after the long kick, while p1
+  still lags p0 by about 46 degrees (``doc/crossings.rst``). Every kick now fires in band 8, and the
+  detector's ``taps_ok`` catches a dead tap.
+- **The lag fit failed at ss (fixed).** The vctrl step's edge kicks the ring's phase over its first
+  two cycles (rms misfit 7.8%); the fit starts 0.5 ns after the step.
+- **The settled gain reads up to 10% above the osc bench's steps (not fixed).** The model bench's
+  held runs give 229 MHz/V at ss at the lock voltage and 223 at tt at the span's low end, where the
+  ``osc`` bench's 20 mV steps read 211 to 215 and 200 to 206. The start's transient in the held
+  runs' 2.5 to 4.5 ns window is a guess, not checked.
 
 Oscillator side of the pump bench
 ---------------------------------
@@ -186,6 +231,13 @@ Control logic
   model bench at f12738c, they give every band the lock band's curve shape, and at tt band 6 then
   needs 0.288 V, below the control window, after a -1 override. The logic bench's tables keep the
   osc bench's per-band curves and take only the pump unit (the pulse gain) from the model bench.
+- **Lock was declared on a cycle with a slip (fixed).** A slip or ``win`` on the 256th clean cycle
+  cleared the count but still set ``lock``, and ``lol`` then never rose. A ``lol`` clear also won
+  over a slip on the same edge, the trim override skipped the trim's computation and check (a stale
+  16 against a calibrated 9), ``win`` crossed into the reference domain through one flip-flop, and a
+  restart cut the bias wait short. Each is fixed, with a logic-bench case that failed on the old RTL.
+- **Restarts and overrides kicked outside band 8, and dead taps went unseen (fixed).** Every kick now
+  fires in band 8, overrides wait for the start check, and ``taps_ok`` low counts as a failed start.
 
 Settling on the fitted ring
 ---------------------------
