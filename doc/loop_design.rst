@@ -299,7 +299,12 @@ Not run
 - The loop with the logic's own trim: the code here is the bench's rounding of the counted step, not
   the 128-cycle count, and the current is the DC one. The logic holds (16 + code) times its
   128-cycle count difference at 1584 (24 units at 66 counts, above). The model bench owns
-  ``bw_mhz`` and ``pm_deg`` after the logic's trim, on the pulse gain.
+  ``bw_mhz`` and ``pm_deg`` after the logic's trim: since the review at the corners (R4-2, R4-3,
+  R5-1) on the ring's settled gain, the varactors' lag as a pole on its slow share, and the pump's
+  charge per ps of error at the static error (the transfer's slope there), each measured in its own
+  run. The trim's design value, 1584, still holds the pulse gain of the first model runs; the
+  transfer's slope at the static error lies within a few percent of it, since the PFD is unchanged
+  (pending ``pfd_width_gain``).
 - Mismatch samples, supply ripple, the crossings of the specification's ranges, and the closed loop
   in transistors on this sizing.
 - Layout: every run is schematic; an extracted ring changes both C2 and Kvco.

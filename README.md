@@ -137,13 +137,13 @@ the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.3
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
-| `dirdet` | ph_a ph_b en cw vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en |
+| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every tap of p0 to p3 toggles at full swing; en low clears it |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
 | `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
 | `lpf` | vctrl vc1 vss | R 1.5 kohm as three 500 ohm rppd units, C1 200 pF as 32 cap_cmim plates; vctrl's own capacitance is C2 |
 | `div_in` | in run out vdd vss | NAND gate with run retimed on the input's falling edge |
 | `div2` | clk clr q qb vdd vss | TSPC divide-by-2 with clear |
-| `bias` | en iref vbn vbp vdd vss | constant-gm core with start-up; iref is 5/18 of the supply across eight of the filter's 500 ohm rppd units |
+| `bias` | en iref vbn vbp vdd vss | constant-gm core of four units with a full-swing start-up kick, a preset of the output device that releases at four core units, and a foot switch on the amplifier's load mirror, so it starts within 45 ns and draws under 0.4 uA with en low; iref is 5/18 of the supply across eight of the filter's 500 ohm rppd units |
 
 The parent netlists are `line` (32 RLGC sections with the Moebius crossover, R scaled by `metal_r`
 and C by `metal_c`), `ring` (line, 16 cells at every second section, a tap buffer on each conductor of
@@ -158,9 +158,11 @@ bench models of the settle bench; they are not IP blocks. `spine_buf` is not bui
 active-low reset. Its ports are those of the loop's netlist. The force select is named `\force` (an
 escaped identifier), because `force` is a Verilog keyword. Cold start runs as follows.
 
-- Bias settles for 16 cycles. The ring is held for one cycle, released with a kick, and `cw` is read
-  over 4 cycles after 4 more. A wrong sense holds and kicks again with the long kick, up to three
-  times, then sets `sense_fail`.
+- Bias settles for 16 cycles; a restart during the wait waits it out. The ring is set to the middle
+  band 8, held for one cycle, released with a kick, and `cw` and `taps_ok` are read over 4 cycles
+  after 4 more. A wrong sense or a dead tap holds and kicks again with the long kick, in band 8, up
+  to three times, then sets `sense_fail`. Every kick, on a cold start, a restart or a retry, fires in
+  band 8; a band override takes effect only after this start check.
 - Band search is binary over `band` with vctrl forced to mid-supply, then one count of the
   neighbouring band picks the nearer. Each count clears the divider, runs it 32 reference cycles and
   reads the fb counter and `q[4:0]` less the clear's preset of 5. A first count outside 3.3 to 4.8 GHz
@@ -170,10 +172,17 @@ escaped identifier), because `force` is a Verilog keyword. Cold start runs as fo
   a third above its DC current), clamped to 0 to 31. A
   zero, negative or out-of-range difference, or a final band more than 11 counts (43 MHz) from the
   target, sets `cal_fail`.
+- `taps_ok` is read again in the final band before the loop closes, since a band step can break a
+  running ring. Low there holds the ring, kicks it again in band 8 and searches again, counting as a
+  retry; after the third, `sense_fail`.
+- The trim is computed and checked also while the trim override is set, so clearing the override
+  returns to the calibrated code.
 - The divider is cleared, then `div_run`, `pfd_en` and the force release on one reference edge.
 - Lock is declared after 256 cycles with no `win` and no slip of the Gray counter, which runs on the
-  falling edge of `fb_clk`. A slip, or `win` in 4 of 16 cycles, sets `lol`, which stays set until it is
-  cleared or the calibration restarts.
+  falling edge of `fb_clk`; an event on the 256th cycle restarts the count. `win`, `cw` and
+  `taps_ok` enter the reference domain through two flip-flops each. A slip, or `win` in 4 of 16
+  cycles, sets `lol`, which stays set until it is cleared or the calibration restarts; an event on
+  the same edge as a clear wins.
 
 | Address | Register | Access | Bits |
 |---|---|---|---|
@@ -182,14 +191,16 @@ escaped identifier), because `force` is a Verilog keyword. Cold start runs as fo
 | 0x2 | TRIM_OVERRIDE | read/write | [4:0], reset 16 |
 | 0x3 | COMMAND | write, reads 0 | [0] restart from hold and kick (clears all status), [1] clear `lol` |
 | 0x4 | STATUS | read | [0] lock, [1] lol, [2] cal_fail, [3] sense_fail, [4] loop closed |
-| 0x5 | SEQUENCE | read | [3:0] sequencer state, [6:4] kicks |
+| 0x5 | SEQUENCE | read | [3:0] sequencer state (14 and 15: the final band's tap read), [6:4] kicks |
 | 0x6 | BAND | read | [3:0] band in use |
 | 0x7 | TRIM | read | [4:0] trim in use |
 | 0x8, 0x9 | BAND_COUNT | read | final band's 32-cycle count, 13 bits, low byte first |
 | 0xA, 0xB | GAIN | read | 128-cycle count difference, signed 14 bits, low byte first |
 
-Overrides act as soon as they are written, also while locked. With the band override set, the search
-and the final band check are skipped. After `cal_fail` or `sense_fail` the loop stays open until a
+The trim override acts as soon as it is written, also while locked. The band override waits for the
+start check, then acts at once, also while locked; with it set, the search and the final band check
+are skipped. A band override written while locked steps a running ring without a new tap read
+(pending `band_override_locked`). After `cal_fail` or `sense_fail` the loop stays open until a
 restart.
 
 ## Benches
@@ -200,17 +211,17 @@ single-thread run in the sign-off run named under Results, or the CPU that the b
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain in 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz` and each band's fine range | all | 12 to 15 min (721 to 894 s) |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up, passives) and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 17 to 19 min (1000 to 1115 s) |
+| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 12 to 15 min (721 to 894 s) |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 17 to 19 min (1000 to 1115 s) |
 | `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 44 min (2664 s), 30 cycles, 91 MB (memory from the a5668f4 run) |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (420 to 573 s) |
 | `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 23 to 46 min (1390 to 2784 s) |
-| `model` | every block measured at the corner (bands, Kvco and C2 across the lock span, the pump's DC current and pulse gain at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20 to 28 min (1221 to 1705 s) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick; two decks at once | `correct_starts` `rotate_ns` | all | 5 to 7 min of wall (292 to 411 s) with two decks at once; 572 s of CPU at ff in a `signoff sim` of the same bench |
-| `detect` | the ring kicked each way, the detector reading it | `senses_read` | all | 2 to 3 min (100 to 157 s) |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 53 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (59 s), once |
-| `pfd` | PFD with estimated pump loads, offsets 0, +-100 ps, +-1 ns | pulse and reset widths, `win_correct` | all | under 0.5 min |
-| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz | `senses_unit` | all | under 0.5 min |
+| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20 to 28 min (1221 to 1705 s) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 5 to 7 min of wall (292 to 411 s) with two decks at once; 572 s of CPU at ff in a `signoff sim` of the same bench |
+| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 2 to 3 min (100 to 157 s) |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (59 s), once |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | under 0.5 min |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | under 0.5 min |
 | `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 5 to 7 min (323 to 391 s) |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
