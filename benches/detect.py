@@ -1,4 +1,3 @@
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -45,11 +44,7 @@ def dead_tap_ring(text):
          "sheld2 level buffer2 held vss held_switch"),
         (r"^\.ends ring_bench$", ".ends ring_detect"),
     ]
-    for pattern, replacement in swaps:
-        text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"ring netlist: {pattern!r} matched {count} times, expected once")
-    return text
+    return startup.swap_lines(text, swaps)
 
 
 def deck(name, source, env, vdd):

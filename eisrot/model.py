@@ -166,13 +166,8 @@ class Loop:
             state = a_step @ state + b_step * self.icp_a * self.f_ref_hz * late
         return errors[::SUBSTEPS]
 
-    def sampled_step_errors(self, step_s, cycles, charge_delay_s):
-        """fb minus ref (s) at the first `cycles` reference edges after a step, as a sampled loop.
-
-        At each edge the pump delivers the charge Icp e at once, charge_delay_s later (the PFD and
-        pump delay plus the divider's latency, by which the fb edge trails the ring's phase). Signs
-        as step_errors.
-        """
+    def _sampled_arguments(self, step_s, cycles, charge_delay_s):
+        """The reference period, once the step, cycle count and charge delay are checked."""
         if not (np.isfinite(step_s) and step_s != 0):
             raise ValueError(f"step_s must be finite and nonzero, got {step_s!r}")
         if cycles != int(cycles) or cycles < 1:
@@ -180,6 +175,16 @@ class Loop:
         period = 1 / self.f_ref_hz
         if not 0 <= charge_delay_s < period:
             raise ValueError(f"charge_delay_s must lie within one reference period, got {charge_delay_s!r}")
+        return period
+
+    def sampled_step_errors(self, step_s, cycles, charge_delay_s):
+        """fb minus ref (s) at the first `cycles` reference edges after a step, as a sampled loop.
+
+        At each edge the pump delivers the charge Icp e at once, charge_delay_s later (the PFD and
+        pump delay plus the divider's latency, by which the fb edge trails the ring's phase). Signs
+        as step_errors.
+        """
+        period = self._sampled_arguments(step_s, cycles, charge_delay_s)
         a, b = self._state_space()
         before, after = expm(a * charge_delay_s), expm(a * (period - charge_delay_s))
         state = np.zeros(a.shape[0])
@@ -198,13 +203,7 @@ class Loop:
         error, and the errors returned include it. icp_a is not used here. An error outside the
         table fails.
         """
-        if not (np.isfinite(step_s) and step_s != 0):
-            raise ValueError(f"step_s must be finite and nonzero, got {step_s!r}")
-        if cycles != int(cycles) or cycles < 1:
-            raise ValueError(f"cycles must be a positive whole number, got {cycles!r}")
-        period = 1 / self.f_ref_hz
-        if not 0 <= charge_delay_s < period:
-            raise ValueError(f"charge_delay_s must lie within one reference period, got {charge_delay_s!r}")
+        period = self._sampled_arguments(step_s, cycles, charge_delay_s)
         table_errors = np.asarray(table_errors_s, dtype=float)
         table_charges = np.asarray(table_charges_c, dtype=float)
         static = pump_measure.transfer_zero(table_errors, table_charges)

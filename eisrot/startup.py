@@ -201,6 +201,11 @@ def bench_ring(text):
         (r"^xkick1 vss vss la16 la24 vdd vss kick$", "xkick1 kick_mirror vss la24 la16 vdd vss kick"),
         (r"^\.ends ring$", ".ends ring_bench"),
     ]
+    return swap_lines(text, swaps)
+
+
+def swap_lines(text, swaps):
+    """text with each (pattern, replacement) of swaps made on exactly one line."""
     for pattern, replacement in swaps:
         text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
         if count != 1:
