@@ -123,7 +123,8 @@ def oscillator_side(vdd, band_points, run_points, clear_points):
     lines.append(driven("det_en", [(0, 0)], vdd))
     lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
     lines.append("xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd 0 divider\n")
-    lines.append("xdirdet p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet\ncw_taps_ok taps_ok 0 20f\n")
+    # tap 0 read on p4, as in the loop
+    lines.append("xdirdet p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet\ncw_taps_ok taps_ok 0 20f\n")
     # the loop's own loads on the phases, fb and cw
     lines += [f"cs{k} p{k} 0 20f\n" for k in range(8)]
     lines.append("cw_fb fb 0 20f\ncw_cw cw 0 20f\n")

@@ -84,7 +84,7 @@ vlevel level 0 {vdd / 2}
 {chr(10).join(controls)}
 * RING, DETECTOR AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long kick_mirror held level vdd 0 ring_detect
-xdetect p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
+xdetect p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
 cload0 p0 0 10f  ; divider input
 cload2 p2 0 10f  ; spine buffer input
 cload1 p1 0 10f  ; spine buffer input

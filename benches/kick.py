@@ -172,7 +172,7 @@ rctrl vctrl_source vctrl 50
 {chr(10).join(controls)}
 * RING AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
-xdetect p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
+xdetect p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
 ccw cw 0 5f      ; logic input
 ctaps taps_ok 0 5f  ; logic input
 cload0 p0 0 10f  ; divider input

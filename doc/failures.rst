@@ -69,6 +69,13 @@ Divider
   first count pulse after release is an 80 ps runt that the ripple counts and the copy misses, and
   fb never toggled. Decoding bits 2 and 3 failed too (bit 2 settles nearly four ring cycles late),
   and so did a latch-gated clock. Kept as b8eada4 and its revert on branch ``divider``.
+- **The tap check's load on p0 stopped the divider at ss (fixed).** With ``dirdet``'s tap check on
+  p0 to p3, the sign-off run of 2b063bb failed the ``cycles`` bench at ss: in its release run p0
+  swung 0.11 to 1.04 V, stage 0 toggled 9 times for 40 input edges, and no fb edge came. The four
+  1.2 um Schmitt gates on p0 were enough. Tap 0's activity is now read on p4, its complement (a dead
+  tap is dead on both conductors, ``doc/crossings.rst``); a hand run of the same deck then gives 20
+  toggles for 41 edges and the first fb edge. The divider's margin at ss against load on p0 is thin
+  (pending ``divider_margin_ss``).
 - **The shipped ``div_in`` makes the same runt.** A hand run at ss, phase 0, shows an 82 ps pulse on
   the count clock 420 ps after run rises; the first stage ignored it there. Listed with
   ``closure_window_ff``.

@@ -13,7 +13,9 @@ xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd vss ring
 
 * FEEDBACK AND DIRECTION
 xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd vss divider
-xdirdet p0 p2 p0 p1 p2 p3 det_en cw taps_ok vdd vss dirdet
+* Tap 0's activity is read on p4, its complement: the tap check's load on p0 stopped the
+* divider's first stage at ss.
+xdirdet p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd vss dirdet
 
 * SPINE LOADS
 * spine_buf is not built yet; each phase carries its estimated input and 50 um of wire.
