@@ -137,7 +137,7 @@ the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.3
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
-| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every tap of p0 to p3 toggles at full swing; en low clears it |
+| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
 | `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
 | `lpf` | vctrl vc1 vss | R 1.5 kohm as three 500 ohm rppd units, C1 200 pF as 32 cap_cmim plates; vctrl's own capacitance is C2 |
