@@ -6,7 +6,9 @@ Runs of the blocks' short benches at the crossings of the specification's ranges
 the schematic (transistors with estimated wire loads), from ``signoff sim`` on branch ``kick`` at
 commit 84942f0 (the long-kick runs at 54bea33, which adds that setting only), with
 ``spice/dirdet.sp`` still the two-input detector; the last sections repeat the CI bench, band 8 at
-both crossings, the band step and the mismatch run with the detector's new ports (873937a).
+both crossings, the band step and the mismatch run with the detector's new ports (873937a). Since
+71449e0 the detector reads tap 0's activity on p4, not p0 (its load on p0 stopped the divider at
+ss); the runs here were not repeated with that wiring.
 
 Kick bench
 ----------

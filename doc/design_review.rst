@@ -253,7 +253,7 @@ the sign-off run is named.
      - ``eisrot.measure.settled_gain``: the slope at a voltage from settled points. The ``osc``
        bench's local gain and the ``model`` bench's Kvco (held runs at +-30 mV about the lock
        voltage and the lock span's ends) use it; the model bench prints the ramp's gain beside it.
-     - Unit tests on a known parabola. ``model`` at tt, ss, ff (branch ``gain``): settled 203.9,
+     - Unit tests on a known parabola. ``model`` at tt, ss, ff (sign-off run of 2b063bb): settled 203.9,
        229.3, 177.8 MHz/V at the lock voltage against the ramp's 200.8, 215.2, 184.4. At ss the
        settled runs read up to 10% above the ``osc`` bench's steps (211 to 215), cause not found.
        The ``cycles`` and ``pump`` benches still take their gain from ramps (pending
@@ -265,8 +265,8 @@ the sign-off run is named.
        +-150 ps (``eisrot.pump_measure``); ``bw_mhz`` and ``pm_deg`` take its slope at the static
        error, and the model has a step response through the table
        (``Loop.transfer_step_errors``). The PFD was not made linear.
-     - ``pump`` at tt, ss, ff (branch ``pump``, 20 ps step): net charge per ps of error at
-       the bench's trim code 0.430, 0.351, 0.506 uA/ps at zero and 0.29 to 0.38 at +-100 ps; ``pfd`` width gain 1.13 to 1.18
+     - ``pump`` at tt, ss, ff (sign-off run of 2b063bb): net charge per ps of error at the
+       bench's trim code 0.419, 0.352, 0.508 uA/ps at zero and 0.29 to 0.38 at +-100 ps; ``pfd`` width gain 1.13 to 1.18
        at zero and 1.03 to 1.23 over +-200 ps, against the 5% asked (pending
        ``pfd_width_gain``).
    * - R4-4
@@ -299,16 +299,15 @@ the sign-off run is named.
      - Four core units at the same density, a full-swing start-up kick, a preset of the output
        device released at four core units, and a foot switch on the amplifier's load mirror.
      - ``pump`` bench (``bias_fast_half_us``, ``bias_fast_settle_us``, disabled current): half
-       current at 14.0, 16.4, 11.8 ns and within 5% at 38.3, 43.1, 32.7 ns (tt, ss, ff; ss and ff
-       by hand with the deck), 31, 378 and 16 nA with ``en`` low; iref within 0.17% of before.
+       current at 14.0, 16.4, 11.8 ns and within 5% at 38.3, 43.1, 32.7 ns (tt, ss, ff, sign-off
+       run of 2b063bb), 31, 378 and 16 nA with ``en`` low; iref within 0.17% of before.
    * - R5-1
      - The varactors' lag is a loop pole that the margin leaves out.
      - serious
      - The ``osc`` and ``model`` benches step vctrl by 30 mV in the lock band and fit a fast and a
        slow part; ``model.Loop`` takes the slow part as a pole on that share of the gain.
-     - ``osc`` (branch ``gain``): 80, 85, 78% of the change within 1 ns, slow share 0.20 to 0.25
-       with 2.4 to 4.4 ns. ``model`` prints ``pm_deg`` with the lag and ``pm_no_lag_deg``: the lag
-       costs 1.0 to 1.7 degrees.
+     - ``osc`` (sign-off run of 2b063bb): 80, 85, 78% of the change within 1 ns, slow share 0.20
+       to 0.25 with 2.4 to 4.4 ns. ``pm_deg`` 59.1, 62.4, 59.4 degrees with the lag; ``pm_no_lag_deg`` 60.8, 63.4, 60.9: the lag costs 1.0 to 1.7 degrees.
    * - R5-2
      - A second twenty-cycle whole-loop run breaks the CPU budget.
      - serious

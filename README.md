@@ -20,10 +20,12 @@ intended sense.
 ## Results
 
 Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
-`.ci/run` on a clean clone of commit 1b0ec43 ("Kick bench runs two decks at once; README, review,
-failure notes and pending from the model, cycles, settle and logic runs of f12738c"), unless the run is
-named. It reproduced the `signoff sim` runs of f12738c exactly. Model figures are the phase-domain model fed by
-block simulations at that corner in the same bench run. Jitter is an estimate from device noise and
+`.ci/run` on a clean clone of commit 2b063bb ("README blocks, logic and benches for the tap check, the
+bias, the settled gain, the lag and the pump's transfer"), unless the run is named. In that run the
+`cycles` bench failed at ss (no fb edge: the tap check's load on p0 stopped the divider's first stage);
+tap 0 is now read on p4 (71449e0), and the `cycles`, `detect` and `kick` figures at every corner and
+`lock` come from `signoff sim` runs of 71449e0. Model figures are the phase-domain model fed by block
+simulations at that corner in the same bench run. Jitter is an estimate from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
 | Row | Limit | tt | ss | ff | Bench, netlist |
@@ -31,80 +33,78 @@ simulated sensitivity, with the reference taken as noiseless.
 | `tuning_low` | at most 3.9 GHz | 3.644 | 3.557 | 3.727 | `osc`, schematic |
 | `tuning_high` | at least 4.1 GHz | 4.436 | 4.374 | 4.483 | `osc`, schematic |
 | `band_overlap` | at least 1 MHz | 68.6 | 53.3 | 80.1 | `osc`, schematic |
-| `loop_bw` | 3.0 to 5.0 MHz | 4.16 | 3.68 | 4.28 | `model`, model on blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 61.1 | 63.4 | 61.2 | `model`, model |
-| `jitter` | at most 1.5 ps rms at ss | (0.36) | 0.49 | (0.27) | `model`, estimate |
-| `ref_spur` | at most -40 dBc | -93.4 | -80.7 | -89.3 | `pump`, schematic |
+| `loop_bw` | 3.0 to 5.0 MHz | 4.23 | 3.98 | 4.38 | `model`, model on blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 59.1 | 62.4 | 59.4 | `model`, model, the varactors' lag counted |
+| `jitter` | at most 1.5 ps rms at ss | (0.36) | 0.50 | (0.26) | `model`, estimate |
+| `ref_spur` | at most -40 dBc | -93.1 | -80.8 | -89.3 | `pump`, schematic |
 | `static_phase_error` (stretch) | at most 20 ps | 5.1 | 11.1 | 3.3 | `pump`, schematic |
 | `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
-| `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic |
-| `kick_time` | at most 10 ns | 1.51 | 6.83 | 0.86 | `kick`, schematic |
+| `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic, every kick in band 8 |
+| `kick_time` | at most 10 ns | 1.41 | 3.02 | 0.83 | `kick`, schematic |
 | `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
-| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3) |
-| `cold_start` | at most 20 us | 7.12 | 7.13 | 7.13 | `model`, logic on the model |
+| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3, three attempts) |
+| `cold_start` | at most 20 us | 7.18 | 7.18 | 7.18 | `model`, logic on the model |
 | `lock_typical_start` | at least 500 ps | 589.6 (fb leading) | | | `lock`, schematic |
 | `lock_typical` | at most 50 ps | 33.8 over cycles 11 to 30, vctrl 0.576 V | | | `lock`, schematic |
 | `lock_corners_start` | at least 500 ps | 713.5 | 644.5 | 681.8 | `settle`, schematic pump side, fitted ring |
-| `lock_corners_settle` | at most 50 ps | 35.4 | 39.9 | 39.4 | `settle`, as above |
+| `lock_corners_settle` | at most 50 ps | 35.3 | 40.5 | 39.3 | `settle`, as above |
 | `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, schematic |
-| `lock_corners_sign` | at least 1 ps | 101.3 | 120.4 | 92.5 | `cycles`, schematic |
-| `model_agreement` | at most 20% | 4.6 | 18.4 | 37.1 (pending) | `cycles`, model against schematic |
+| `lock_corners_sign` | at least 1 ps | 101.2 | 120.4 | 92.3 | `cycles`, schematic |
+| `model_agreement` | at most 20% | 5.7 | 18.4 | 37.5 | `cycles`, model against schematic (pending) |
 | `power` | at most 60 mW at tt, spine included | not built (spine) | | | `cycles` prints the analog blocks alone |
-| `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL |
+| `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL, 66 cases |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
 | `divider_speed` (project) | at least 4.6 GHz | 6.4 | 5.0 | above 8 | `divider`, schematic |
 | `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd`, schematic |
 | `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
+| `dirdet_taps` (project) | 13 of 13 | 13 | 13 | 13 | `dirdet`, schematic |
+| `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
 | `phase_spacing`, `setup_slack`, `hold_slack`, `routing` | | not built | | | `spine`, `flow` |
 
 Other figures, not rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band holding 4.0 GHz nearest mid-window, and its vctrl | 7, 0.523 V | 6, 0.644 V | 9, 0.619 V | `osc` |
+| Band holding 4.0 GHz nearest mid-window | 7 | 6 | 9 | `osc` |
 | Kvco, secant over mid +-0.15 V in that band, MHz/V | 202 | 211 | 185 | `osc` |
-| Local gain against the secant over mid +-0.15 V (DR-2) | within 5.2% | 2.3% | 7.7% | `osc` |
+| Local gain from settled steps against the secant over mid +-0.15 V (DR-2) | within 5.2% | 2.3% | 7.7% | `osc` |
 | Least fine range of a band, MHz | 102.6 | 91.0 | 111.9 | `osc` |
 | Ring power with its tap buffers, mW | 23.8 | 18.9 | 28.8 | `osc` |
+| Varactors' lag after a 30 mV vctrl step: share of the change at 1 and 3 ns; slow share and its time constant | 0.80, 0.89; 0.23, 4.4 ns | 0.85, 0.94; 0.20, 2.4 ns | 0.78, 0.87; 0.25, 3.4 ns | `osc` |
 | Filter R, kohm, and C1, pF | 1.501, 200.0 | 1.674, 220.1 | 1.347, 180.0 | `pump` |
-| vctrl's capacitance with the ring running (C2) at mid-supply, pF | 5.98 | 5.87 | 6.39 | `pump` |
-| Trim code, and Icp there (DC), mA | 16, 2.60 | 17, 2.20 | 16, 3.18 | `pump` |
-| Loop after trim on the DC current over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): crossover, MHz | 3.18 to 4.63 | 3.09 to 4.51 | 3.43 to 4.99 | `pump` |
-| The same: least phase margin, degrees | 58.8 | 58.3 | 57.3 | `pump` |
-| Pump unit at code 16: DC current, and pulse gain (net charge per ps of phase error), uA | 81.6, 110.6 | 67.0, 89.9 | 99.7, 130.8 | `model` |
+| Trim code, and Icp there (DC), mA | 16, 2.60 | 17, 2.19 | 16, 3.18 | `pump` |
+| Pump's net charge per ps of phase error at that code: at 0, +30, -30, +100, -100 ps, uA/ps | 0.419, 0.400, 0.392, 0.333, 0.336 | 0.352, 0.351, 0.332, 0.318, 0.289 | 0.508, 0.484, 0.459, 0.379, 0.363 | `pump` |
+| Loop as built on the DC current over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): least phase margin, degrees | 58.8 | 58.4 | 57.3 | `pump` |
+| Bias: half current and within 5% after a 10 ns supply ramp, ns; its current with en low, nA | 14.0, 38.3; 31 | 16.4, 43.1; 378 | 11.8, 32.7; 16 | `pump` |
+| Pump unit at code 16: DC current, pulse gain over +-30 ps, and the transfer's slope at its static error, uA | 81.5, 111.2, 113.7 | 66.9, 91.1, 91.6 | 99.7, 134.4, 137.9 | `model` |
+| Ring gain at the lock voltage from held runs, and on the ramp, MHz/V | 203.9, 200.8 | 229.3, 215.2 | 177.8, 184.4 | `model` |
 | Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 to -118 | +218 to +436 | -546 to -327 | `divider` |
-| Kicked ring to steady rotation, worst of three seeded states, ns | 1.51 | 6.83 | 0.86 | `kick` |
 | Settling on the fitted ring: cycles until the last 20 lie within 40 ps (150 at most), and the logic's trim | 40, 10 | 150, 10 | 70, 11 | `settle` |
-| Cold start to lock on each corner's plant table, us (model) | 7.12 | 7.13 | 7.13 | `logic` |
-| Model after the logic's trim, on the pulse gain: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 9; 3.88, 62.0; 4.16, 61.1 | 10; 4.02, 63.4; 3.68, 64.5 | 10; 4.03, 61.8; 4.28, 61.2 | `model` |
-| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.15, 64.0; 4.54, 57.7 | 3.23, 65.9; 4.68, 59.0 | 3.24, 63.2; 4.68, 58.2 | `model` |
-| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 6.63, 0.99 | 6.80, 0.79 | 6.73, 1.15 | `model` |
-| Analog blocks in lock, spine not included, mW | 28.5 | 22.9 | 34.4 | `cycles` |
-| `cycles`: trim; pulse gain, mA; ring gain on a ramp at the lock voltage and the logic's secant, MHz/V | 13; 3.24; 173, 177 | 16; 2.85; 194, 172 | 11; 3.59; 251, 182 | `cycles` |
-| Crossover and damping fitted to the transistor errors after the step; the model's | 3.63 MHz, 0.51; 3.75 MHz, 0.69 | 4.38 MHz, 0.43; 4.04 MHz, 0.72 | 2.78 MHz, 0.38; 5.68 MHz, 0.86 | `cycles` |
-| The step error of attempt 2's model (secant gain, DC current, T_ref/2 as delay) on the same run, % | 28.5 | 46.6 | 13.6 | `cycles` |
-| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.33, 0.14, 0.03, 0.03 | 0.44, 0.19, 0.03, 0.04 | 0.26, 0.08, 0.02, 0.02 | `model` |
+| Model after the logic's trim: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 9; 4.22, 59.2; 4.23, 59.1 | 10; 3.98, 62.5; 4.01, 62.4 | 10; 4.33, 59.5; 4.38, 59.4 | `model` |
+| The same without the lag: least margin, degrees | 60.8 | 63.4 | 60.9 | `model` |
+| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.26, 62.4; 4.68, 55.2 | 3.48, 64.3; 5.03, 56.2 | 3.27, 62.1; 4.72, 56.4 | `model` |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 7.15, 1.00 | 7.71, 0.77 | 7.02, 1.18 | `model` |
+| Analog blocks in lock, spine not included, mW | 28.7 | 23.0 | 34.6 | `cycles` |
+| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.33, 0.14, 0.03, 0.03 | 0.45, 0.21, 0.04, 0.04 | 0.25, 0.08, 0.02, 0.02 | `model` |
 
-`doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a; its decks are unchanged since)
-and `doc/lock.png` (lock, tt, schematic, from the sign-off run of a5668f4) are drawn by `doc/plots.py`
-from those runs' folders.
+`doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a) and `doc/lock.png` (lock, tt,
+schematic, from the sign-off run of a5668f4) are drawn by `doc/plots.py` from those runs' folders; they
+were not redrawn here.
 
-The sign-off run took 87 minutes (5208 s) of `.ci/run` on 8 cores: 76 minutes of spec rows
-(4548 s) and 11 of faults (649 s), both of the normal run's faults caught (`kick_order`,
-`logic_lock_rising`). The fault `cp_unit_halved` reruns the model bench at every corner, two at a
-time; in the sign-off run of a5668f4 that took about 47 minutes and CI past its 120 (it was caught,
-`loop_bw` 2.08 to 2.22 MHz), so it runs with `--release` only (`fault_model_row_in_ci` in
-`signoff/pending`). The spec rows end with the `cycles` bench at ff (46 CPU minutes), which starts
-last. The benches add up to about 6.4 CPU hours and the faults to 0.4, more than the 6 planned, mostly
-in `cycles`, `model` and `lock` (listed as `bench_cpu` in `signoff/pending`).
+In the sign-off run of 2b063bb on 8 cores the spec rows took 50 minutes (2992 s). With the
+model-row fault `cp_unit_halved` in the normal run the faults rerun the model bench at every corner,
+two corners at a time: its third corner started at 77 minutes and takes about 30, so that run was on
+course for about 105 minutes and was stopped there. The fault runs with `--release` again
+(`fault_model_row_in_ci` in `signoff/pending`); under it `loop_bw` read 2.38 MHz at tt and 2.31 at ss
+in that run, caught. Without it we expect `.ci/run` to take about an hour; the whole `.ci/run` was
+not repeated on the final commit.
+The other two faults (`kick_order`, `logic_lock_rising`) were caught. The benches add up to about
+5.0 CPU hours and the normal run's faults to about 0.3; no bench runs over 30 CPU minutes a corner.
 
 Every row still open is in `signoff/pending`, with its best figure. The model rows are met at every
-corner but `sequencer_retry`, which no honest seeded state needs (R3-3). The pump's net charge per ps
-of phase error is a third above its DC current, so the loop had run a third faster than the model
-said; the model now takes that pulse gain and the sampled step response, and the trim's design value
-is 1584 (`doc/loop_design.rst`). With a 75 ps step the `cycles` bench meets the count and the sign
-at every corner and the agreement at tt and ss (4.6 and 18.4%); at ff the model runs ahead of the
-transistors (37.1%, `model_agreement` in `signoff/pending`).
+corner but `sequencer_retry`, which no honest seeded state needs (R3-3, three attempts). The
+agreement's fourth attempt (the difference of two runs, R4-4) waits until the layout, spine and flow
+are built.
 
 ## Set-up and use
 
@@ -206,23 +206,25 @@ restart.
 ## Benches
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
-the project's own rows. CPU is one ngspice thread: each figure is the wall time of the bench's
-single-thread run in the sign-off run named under Results, or the CPU that the bench printed.
+the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or
+the wall time of its single-thread run, in the sign-off run of 2b063bb on a clean clone. That run
+had no other simulation on the machine until its last 15 minutes, when `cycles` at ff and `lock`
+still ran beside hand runs (their figures may read a little high).
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 12 to 15 min (721 to 894 s) |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 17 to 19 min (1000 to 1115 s) |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 44 min (2664 s), 30 cycles, 91 MB (memory from the a5668f4 run) |
-| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 7 to 10 min (420 to 573 s) |
-| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 23 to 46 min (1390 to 2784 s) |
-| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20 to 28 min (1221 to 1705 s) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 5 to 7 min of wall (292 to 411 s) with two decks at once; 572 s of CPU at ff in a `signoff sim` of the same bench |
-| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 2 to 3 min (100 to 157 s) |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (59 s), once |
-| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | under 0.5 min |
-| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | under 0.5 min |
-| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 5 to 7 min (323 to 391 s) |
+| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 9 to 11 min (514 to 643 s) |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 11 to 15 min (668 to 856 s) |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 29 min (1710 s), 30 cycles |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 3.5 to 5.5 min (210 to 315 s) |
+| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 16 to 30 min (1149 and 1760 s at tt and ff in the sign-off run, 956 s at ss in a `signoff sim` of 71449e0) |
+| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 24 to 29 min (1448 to 1738 s) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2.6 to 3.3 min of wall (158 to 196 s) with two decks at once |
+| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.7 min (74 to 99 s) |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (58 s), once |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 10 s |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 3.4 min (199 to 204 s) |
+| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 4 to 4.5 min (227 to 257 s) |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
 figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
