@@ -252,6 +252,16 @@ def band_frequencies(bench):
     return np.array(frequencies)
 
 
+def rotating_edges(bench, wave, name, start, stop):
+    """Rising p0 edges from start (ns) of a ring run, which must turn the intended way."""
+    t, p0 = wave["time"], wave["v(p0)"]
+    outcome = model.rotation(t, p0, wave["v(p1)"], bench.vdd / 2, start * 1e-9, stop * 1e-9)
+    if outcome != "cw":
+        raise RuntimeError(f"{name}: the ring reads {outcome}, not the intended sense")
+    edges = measure.crossings(t, p0, bench.vdd / 2)
+    return edges[edges >= start * 1e-9]
+
+
 def ramp(bench, band, sign):
     low, high = WINDOW_MARGIN, bench.vdd - WINDOW_MARGIN
     first, last = (low, high) if sign > 0 else (high, low)
@@ -264,13 +274,7 @@ def ramp(bench, band, sign):
     points = [(0, before), (begin, before), (stop, last + sign * RAMP_RATE * RAMP_TAIL)]
     name = "ramp_up" if sign > 0 else "ramp_down"
     wave = bench.wave("ramp", name, VCTRL_PWL=pwl(points), STOP=f"{stop:.4g}n", **bench.band_bits(band))
-    t, p0 = wave["time"], wave["v(p0)"]
-    outcome = model.rotation(t, p0, wave["v(p1)"], bench.vdd / 2, START * 1e-9, stop * 1e-9)
-    if outcome != "cw":
-        raise RuntimeError(f"{name}: the ring reads {outcome}, not the intended sense")
-    edges = measure.crossings(t, p0, bench.vdd / 2)
-    edges = edges[edges >= START * 1e-9]
-    return wave, edges
+    return wave, rotating_edges(bench, wave, name, START, stop)
 
 
 def ramp_curve(wave, edges):
@@ -302,12 +306,7 @@ def held_run(bench, band, name, levels, stop):
     if levels[-1] != levels[0]:
         points += [(HELD_TO, levels[0]), (HELD_TO + LAG_EDGE, levels[-1])]
     wave = bench.wave("lag", name, VCTRL_PWL=pwl(points), STOP=f"{stop:.4g}n", **bench.band_bits(band))
-    t, p0 = wave["time"], wave["v(p0)"]
-    outcome = model.rotation(t, p0, wave["v(p1)"], bench.vdd / 2, HELD_FROM * 1e-9, stop * 1e-9)
-    if outcome != "cw":
-        raise RuntimeError(f"{name}: the ring reads {outcome}, not the intended sense")
-    edges = measure.crossings(t, p0, bench.vdd / 2)
-    return edges[edges >= HELD_FROM * 1e-9]
+    return rotating_edges(bench, wave, name, HELD_FROM, stop)
 
 
 def held_frequency(edges):

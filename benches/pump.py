@@ -260,15 +260,21 @@ SPUR_RUNS = 6
 SPUR_TOLERANCE = 0.25e-12
 
 
-def spur_deck(folder, c2, delay, number, vdd):
-    """pfd, pump and filter, with vctrl's measured capacitance; ref and fb at 125 MHz."""
-    period = 1 / F_REF
-    lines = header("reference spur")
+def pump_side(title, code):
+    """Deck lines up to the PFD, pump and bias at the code, force off."""
+    lines = header(title)
     lines.append(f".include {ROOT / 'benches' / 'pump_core.sp'}\n")
     lines.append("vdd vdd 0 {vdd}\n")
     lines.append(driven("f0", [(0, 0)]))
     lines.append(driven("f1", [(0, 0)]))
-    lines.append(f"xside ref fb pfd_en f0 f1 vctrl vc1 vdd pump_side code={NOMINAL_CODE}\n")
+    lines.append(f"xside ref fb pfd_en f0 f1 vctrl vc1 vdd pump_side code={code}\n")
+    return lines
+
+
+def spur_deck(folder, c2, delay, number, vdd):
+    """pfd, pump and filter, with vctrl's measured capacitance; ref and fb at 125 MHz."""
+    period = 1 / F_REF
+    lines = pump_side("reference spur", NOMINAL_CODE)
     for name, lag in (("ref", 0.0), ("fb", delay)):
         lines.append(f"v{name} {name}_source 0 pulse(0 {{vdd}} {2e-9 - EDGE / 2 + lag:.6g} {EDGE:.6g} "
                      f"{EDGE:.6g} {period / 2 - EDGE:.6g} {period:.6g})\nr{name} {name}_source {name} 50\n")
@@ -356,12 +362,7 @@ def transfer_deck(folder, code, vctrl, vdd):
     """PFD, pump and bias at the code, vctrl and vc1 held; fb's offset steps up every few cycles."""
     period = 1 / F_REF
     ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, period)
-    lines = header("pump transfer")
-    lines.append(f".include {ROOT / 'benches' / 'pump_core.sp'}\n")
-    lines.append("vdd vdd 0 {vdd}\n")
-    lines.append(driven("f0", [(0, 0)]))
-    lines.append(driven("f1", [(0, 0)]))
-    lines.append(f"xside ref fb pfd_en f0 f1 vctrl vc1 vdd pump_side code={code}\n")
+    lines = pump_side("pump transfer", code)
     for name, edges in (("ref", ref), ("fb", fb)):
         lines.append(f"v{name} {name}_source 0 pwl({pump_measure.edge_pwl(edges, period / 2, EDGE, vdd)})\n"
                      f"r{name} {name}_source {name} 50\n")
