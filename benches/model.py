@@ -767,6 +767,12 @@ def main():
         "filter": ("vctrl_voltage", filter_f, filter_psd * r**2 * np.abs(c1 / c_series) ** 2),
     }
     jitter = noise.jitter_by_source(centre, sources)
+    with open(bench.folder / "noise_by_source.txt", "w") as table:
+        table.write("f_hz " + " ".join(f"{name}_dbc_per_hz" for name in sources) + "\n")
+        at_output = [noise.output_phase_psd(centre, kind, f, noise.log_interpolate(f_source, psd, f, name))
+                     for name, (kind, f_source, psd) in sources.items()]
+        for row in zip(f, *at_output):
+            table.write(f"{row[0]:.6g} " + " ".join(f"{10 * np.log10(value / 2):.3f}" for value in row[1:]) + "\n")
     ring_1mhz = 10 * np.log10(np.interp(1e6, f, ring_cells + ring_line) / 2)  # L = S_phi/2
 
     # FIGURES
@@ -814,6 +820,9 @@ def main():
         print(f"pm_{label}_end_deg = {margins[index]:.3f}")
     print(f"bw_mhz = {crossovers[worst] / 1e6:.4f}")
     print(f"pm_deg = {min(margins):.3f}")
+    print("# closed loop G/(1 + G) of the loop that sets bw_mhz, the lag counted")
+    print(f"closed_bw_mhz = {model.loop.closed_loop_figures(loops[worst].open_loop)[0] / 1e6:.4f}")
+    print(f"closed_peaking_db = {model.loop.closed_loop_figures(loops[worst].open_loop)[1]:.3f}")
     for each, label in zip(unlagged, ("low", "high")):
         print(f"bw_{label}_end_no_lag_mhz = {each.crossover_hz() / 1e6:.4f}")
         print(f"pm_{label}_end_no_lag_deg = {each.phase_margin_deg():.3f}")

@@ -99,3 +99,65 @@ def _not_negative(**values):
     for name, value in values.items():
         if not (np.isfinite(value) and value >= 0):
             raise ValueError(f"{name} must not be negative, got {value!r}")
+
+
+# CLOSED LOOP FROM ANY OPEN LOOP
+
+CROSSOVER_DECADES = (0, 12)   # 1 Hz to 1 THz
+CROSSOVER_STEPS = 10          # grid points a decade before the root is refined
+
+
+def closed_loop_figures(gain):
+    """(-3 dB frequency in Hz, peaking in dB) of G/(1 + G) for an open loop G(f), f in Hz.
+
+    gain takes an array of frequencies and returns G there, complex and of the same shape. The
+    loop must track at low frequencies (|G| above 1 at 1 Hz) and cross unity once below 1 THz.
+    """
+    if not callable(gain):
+        raise ValueError(f"the open loop must be a function of frequency, got {type(gain).__name__}")
+    grid = np.logspace(*CROSSOVER_DECADES, (CROSSOVER_DECADES[1] - CROSSOVER_DECADES[0]) * CROSSOVER_STEPS + 1)
+    magnitude = np.abs(_open_loop_values(gain, grid))
+    if magnitude[0] <= 1:
+        raise ValueError(f"|G| is {magnitude[0]:.3g} at 1 Hz: the loop does not track")
+    falls = np.nonzero(magnitude < 1)[0]
+    if falls.size == 0:
+        raise ValueError("|G| stays above 1 up to 1 THz")
+
+    # first fall through unity, refined in decades of Hz
+    log_gain = lambda decade: np.log(np.abs(_open_loop_values(gain, np.array([10**decade])))[0])
+    fc = 10 ** brentq(log_gain, np.log10(grid[falls[0] - 1]), np.log10(grid[falls[0]]), xtol=1e-12)
+
+    decibels = lambda f: 20 * np.log10(np.abs(_closed_values(gain, f)))
+    if abs(decibels(np.array([fc / 100]))[0]) > 0.1:
+        raise ValueError("G/(1 + G) is off 0 dB at a hundredth of the crossover")
+
+    # peak on a grid, refined between its neighbours
+    search = fc * np.logspace(-2, 1, 601)
+    level = decibels(search)
+    top = int(np.argmax(level))
+    bounds = (search[max(top - 1, 0)], search[min(top + 1, search.size - 1)])
+    peak = minimize_scalar(lambda f: -decibels(np.array([f]))[0], bounds=bounds, method="bounded",
+                           options={"xatol": fc * 1e-9})
+    highest = max(-peak.fun, level[top])
+
+    # first fall through -3 dB above the peak
+    below = np.nonzero((search > search[top]) & (level < -HALF_POWER_DB))[0]
+    if below.size == 0:
+        raise ValueError("closed loop stays above -3 dB up to ten times the crossover")
+    edge = (search[below[0] - 1], search[below[0]])
+    f3db = brentq(lambda f: decibels(np.array([f]))[0] + HALF_POWER_DB, *edge, xtol=fc * 1e-9)
+    return float(f3db), float(max(highest, 0.0))
+
+
+def _open_loop_values(gain, f):
+    values = np.asarray(gain(f), dtype=complex)
+    if values.shape != f.shape:
+        raise ValueError(f"the open loop returned shape {values.shape} for {f.shape} frequencies")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the open loop returned a value that is not finite")
+    return values
+
+
+def _closed_values(gain, f):
+    values = _open_loop_values(gain, np.asarray(f, dtype=float))
+    return values / (1 + values)
