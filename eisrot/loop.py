@@ -126,6 +126,10 @@ def closed_loop_figures(gain):
     # first fall through unity, refined in decades of Hz
     log_gain = lambda decade: np.log(np.abs(_open_loop_values(gain, np.array([10**decade])))[0])
     fc = 10 ** brentq(log_gain, np.log10(grid[falls[0] - 1]), np.log10(grid[falls[0]]), xtol=1e-12)
+    # a lagging angle short of -180 degrees; anything else is positive feedback or an unstable loop
+    angle = np.degrees(np.angle(_open_loop_values(gain, np.array([fc]))[0]))
+    if not -180 < angle < 0:
+        raise ValueError(f"G has an angle of {angle:.1f} degrees at its crossover: no phase margin")
 
     decibels = lambda f: 20 * np.log10(np.abs(_closed_values(gain, f)))
     if abs(decibels(np.array([fc / 100]))[0]) > 0.1:
