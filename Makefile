@@ -44,3 +44,15 @@ settle-full: deps
 
 clean:
 	rm -rf build
+
+# PLOTS
+# The datasheet's tables and plots from a sign-off run's spec folder; MODEL_RUN may name another spec
+# folder for the model bench's figures, such as a signoff sim run under build/signoff/eisrot.sim.model.
+RUN ?= build/signoff/eisrot/spec
+RUN_NAME ?= the sign-off run in $(RUN)
+MODEL_RUN ?= $(RUN)
+MODEL_RUN_NAME ?= $(RUN_NAME)
+.PHONY: plots
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py --run $(RUN) --run-name "$(RUN_NAME)" --model-run $(MODEL_RUN) \
+		--model-run-name "$(MODEL_RUN_NAME)"

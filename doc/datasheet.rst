@@ -1,0 +1,283 @@
+EISROT clock generator
+======================
+
+EISROT is an integer-N clock generator IP in IHP SG13G2. It multiplies a 125 MHz reference by 32 to a
+4.0 GHz core clock and delivers it in eight phases, 45 degrees apart. The oscillator is a rotary
+traveling-wave ring: a closed differential line of 32 RLGC sections with one Moebius crossover, held in
+rotation by sixteen ``rtwo_cell`` slices of antiparallel inverters, each with a slice of a 4-bit
+switched cap_cmim bank and of the MOS varactors on ``vctrl``. Four taps on each conductor give the
+eight phases. The loop around it is a tri-state PFD, a current-steering charge pump with a 5-bit
+trim, a passive second-order filter (R 1.5 kohm, C1 200 pF, the varactors' own 6 pF as C2), and a
+TSPC divide-by-32.
+
+The ring has no preferred sense of rotation, so the control logic ``eisrot_ctrl`` holds it quiet,
+kicks it in the intended sense and reads the sense back before it calibrates the band and the pump
+current and closes the loop. The logic runs from the reference and is set and read through a small
+register block.
+
+Ports
+-----
+
+The IP is the loop netlist (``spice/loop.sp``) with ``eisrot_ctrl``. The table lists the pins left
+once the logic's ports meet the analog blocks' ports. No netlist joins the two yet; the ``cycles``
+bench joins them through ``d_cosim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``ref``
+     - in
+     - 125 MHz reference, full swing; also the logic's ``ref_clk``
+   * - ``p0`` to ``p7``
+     - out
+     - 4.0 GHz phases through tap buffers. ``p0`` to ``p3`` are taps 0 to 3 on conductor a (0, 45, 90
+       and 135 degrees), ``p4`` to ``p7`` the same taps on conductor b (180 to 315 degrees). They become
+       the spine's ends once the spine is built
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the logic, active low
+   * - ``bias_en``
+     - in
+     - enables the pump's bias; low leaves it drawing under 0.4 uA
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register write, taken on the rising edge of ``ref``
+   * - ``reg_rdata[7:0]``
+     - out
+     - register read of ``reg_addr``, combinational
+   * - ``lock``, ``lol``, ``cal_fail``, ``sense_fail``
+     - out
+     - status, also in the STATUS register
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V +-5%, one supply for every block
+
+Between the logic and the analog blocks run the ring's ``hold``, ``kick`` and ``long``, the detector's
+``det_en``, ``cw`` and ``taps_ok``, ``band[3:0]``, ``trim[4:0]`` (pump pins ``t0`` to ``t4``),
+``force[1:0]`` (``f0``, ``f1``), ``pfd_en``, ``win``, ``div_run``, ``div_clr``, and the divider's
+``fb`` and stage states ``q[4:0]``.
+
+Registers
+---------
+
+The register block sits in the reference domain. Unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 14 58
+
+   * - Address
+     - Register
+     - Access
+     - Bits
+   * - 0x0
+     - CONTROL
+     - read/write
+     - [0] band override enable, [1] trim override enable; reset 0
+   * - 0x1
+     - BAND_OVERRIDE
+     - read/write
+     - [3:0] band, reset 8
+   * - 0x2
+     - TRIM_OVERRIDE
+     - read/write
+     - [4:0] trim code, reset 16
+   * - 0x3
+     - COMMAND
+     - write, reads 0
+     - [0] restart from hold and kick, clearing every status bit; [1] clear ``lol``
+   * - 0x4
+     - STATUS
+     - read
+     - [0] lock, [1] lol, [2] cal_fail, [3] sense_fail, [4] loop closed
+   * - 0x5
+     - SEQUENCE
+     - read
+     - [3:0] sequencer state (table below), [6:4] kicks fired since the last start
+   * - 0x6
+     - BAND
+     - read
+     - [3:0] band in use
+   * - 0x7
+     - TRIM
+     - read
+     - [4:0] trim code in use
+   * - 0x8, 0x9
+     - BAND_COUNT
+     - read
+     - the final band's ring cycles in 32 reference cycles, 13 bits, low byte first
+   * - 0xA, 0xB
+     - GAIN
+     - read
+     - the difference of the 128-cycle counts at the two force levels, signed 14 bits, low byte first
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - State
+     - Name
+     - The logic
+   * - 0
+     - BIAS
+     - waits 16 cycles for the bias
+   * - 1, 2
+     - HOLD, KICK
+     - holds the ring for one cycle in band 8, then releases it with a kick
+   * - 3, 4
+     - WAIT, READ
+     - waits 4 cycles, then reads ``cw`` and ``taps_ok`` over 4 cycles
+   * - 5, 6
+     - SEARCH, NEIGHBOUR
+     - binary band search with ``vctrl`` at mid-supply, then one count of the neighbouring band
+   * - 7, 8
+     - GAIN_LOW, GAIN_HIGH
+     - counts 128 cycles at 0.375 and at 0.625 of the supply
+   * - 9
+     - TRIM
+     - sets the pump's trim from the count difference
+   * - 14, 15
+     - TAPS_WAIT, TAPS_READ
+     - reads ``taps_ok`` again in the final band
+   * - 10, 11
+     - CLEAR, CLOSED
+     - clears the divider, then closes the loop
+   * - 12, 13
+     - CAL_FAILED, SENSE_FAILED
+     - stops with the loop open until a restart
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Condition
+   * - Reference
+     - 125 MHz; the benches drive it from 50 ohm with 100 ps edges
+   * - Output
+     - 4.0 GHz, N = 32, eight phases
+   * - Supply
+     - 1.2 V +-5%
+   * - Junction temperature
+     - -40 to 125 C
+   * - Control window
+     - ``vctrl`` from 0.3 V to ``vdd`` - 0.3 V
+   * - Corners of the sign-off
+     - tt: 1.2 V, 25 C, line as drawn. ss: 1.14 V, 125 C, slow passives, line R +10% and C +5%.
+       ff: 1.26 V, -40 C, fast passives, line R -8.3% and C -5%. The line's Q is 11, 10 and 12
+
+Start-up and calibration
+------------------------
+
+A cold start, a restart from the COMMAND register and a retry all run the same sequence, clocked by
+the reference (8 ns a cycle).
+
+- After reset the logic waits 16 cycles for the bias. A restart during the wait waits it out.
+- The ring is set to band 8, held for one cycle and released with a kick on the same edge. Every kick
+  fires in band 8, whatever the band override holds, because a kick in the extreme bands can leave
+  dead taps at ss and -40 C.
+- Four cycles later the logic reads ``cw`` and ``taps_ok`` through two flip-flops each, over 4 cycles.
+  The intended sense with every tap toggling at full swing passes.
+- The band search is binary over ``band`` with ``vctrl`` forced to mid-supply. Each step clears the
+  divider, runs it for 32 cycles and counts ring cycles from the fb counter and ``q[4:0]``; 1024 is
+  4.0 GHz and one count is 3.9 MHz. A last count of the neighbouring band picks the nearer of the two.
+- The gain is counted over 128 cycles with ``vctrl`` forced to 0.375 and to 0.625 of the supply. The
+  trim sets (16 + code) times the count difference to 1584, so that Icp times Kvco holds, clamped to
+  codes 0 to 31.
+- ``taps_ok`` is read again in the final band, because a band step can break a running ring.
+- The divider is cleared, then ``div_run``, ``pfd_en`` and the force release act on one reference
+  edge.
+- Lock is declared after 256 cycles with neither ``win`` nor a slip of the fb counter.
+
+Special cases:
+
+- A wrong sense or a dead tap holds the ring and kicks it again in band 8 with the long kick (2.5 ns
+  instead of 0.5 ns). After three retries the logic sets ``sense_fail``.
+- A first count outside 3.3 to 4.8 GHz holds the ring and kicks it again.
+- ``taps_ok`` low in the final band holds the ring, kicks it again and searches again, counted as a
+  retry.
+- A zero, negative or out-of-range gain difference, or a final band more than 11 counts (43 MHz) from
+  4.0 GHz, sets ``cal_fail``. After ``cal_fail`` or ``sense_fail`` the loop stays open until a restart.
+- A slip of the fb counter, or ``win`` in 4 of 16 cycles, sets ``lol``. It stays set until it is
+  cleared or the calibration restarts; an event on the same edge as a clear wins.
+- The trim override acts as soon as it is written, also in lock. The trim is still computed and
+  checked, so clearing the override returns to the calibrated code.
+- The band override acts after the start check, and then at once, also in lock; with it set the
+  search and the final ``taps_ok`` read are skipped. A band override written in lock steps the
+  running ring with no new ``taps_ok`` read (open item ``band_override_locked``).
+
+Results
+-------
+
+The tables and plots in this section are written by ``doc/plots.py`` from the run folders they name
+(``make plots``). Rows are the specification's limits unless marked as the project's own. A model
+figure is the phase-domain model fed by block simulations at that corner in the same bench run.
+
+.. results begin
+
+.. results end
+
+Estimates and what is not simulated
+-----------------------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. Jitter and phase
+noise are therefore estimates:
+
+- the pump, its bias and the filter resistor contribute their ``.noise`` spectra at the lock point;
+- the ring contributes the noise currents of its cells and of the line's resistance, weighted by its
+  impulse sensitivity, which comes from transient runs with small charge kicks over one period;
+- the reference source is taken as noiseless; the PFD, the divider, the tap buffers and the supply
+  add nothing to the estimate.
+
+No lock transient contains random noise, so its residual error is never given as jitter.
+
+Not simulated:
+
+- the drawn and extracted ``rtwo_cell`` in the loop, the spine, and the routed logic (next section);
+- the whole loop in transistors from a phase error at ss and ff. The ``settle`` bench (behavioural
+  ring and divider fitted at the corner) and the ``cycles`` bench (ten cycles in transistors, started
+  in lock) stand in for it;
+- a loop calibrated at one temperature extreme and held in lock at the other
+  (``cold_hot_calibration``);
+- mismatch, except the kick's 20 fixed-seed samples at ss and -40 C;
+- the crossings of the corners for every block but the kick (``crossings_sweep``).
+
+Open items that bear on the figures above, each in ``signoff/pending``: ``sequencer_retry`` (no
+seeded state needs the retry, so it stays unmet with its best figure), ``model_agreement`` (model
+against transistors on a reference step, 37.5% at ff against 20%), ``closure_window_ff`` (divider
+release offset -546 ps at ff), ``divider_margin_ss`` and ``pfd_width_gain``.
+
+Drawn core, spine and flow
+--------------------------
+
+These parts are being built. Their figures go here from the sign-off run that includes them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Part
+     - Figures
+     - Result
+   * - Drawn ``rtwo_cell``
+     - area; DRC errors; LVS; tuning, gain, power and lock figures with the extracted core in the loop
+     - not yet run
+   * - Spine
+     - phase spacing at the spine's ends over 20 mismatch samples (at most +-3 degrees, stretch +-1);
+       power at tt with the spine (at most 60 mW)
+     - not yet run
+   * - Logic flow
+     - setup and hold slack at ss and ff with a 5% derate; routing violations; area and power of the
+       routed logic
+     - not yet run
+
+.. figure:: rtwo_cell_layout.png
+
+   Layout of the drawn ``rtwo_cell``: not yet run. The plot is made with the drawn core.
