@@ -19,7 +19,7 @@ Ports
 -----
 
 The IP is the loop netlist (``spice/loop.sp``) with ``eisrot_ctrl``. The table lists the pins left
-once the logic's ports meet the analog blocks' ports. No netlist joins the two yet; the ``cycles``
+once the logic's ports meet the analog blocks' ports. No netlist joins the two yet. The ``cycles``
 bench joins them through ``d_cosim``.
 
 .. list-table::
@@ -31,7 +31,7 @@ bench joins them through ``d_cosim``.
      - Function
    * - ``ref``
      - in
-     - 125 MHz reference, full swing; also the logic's ``ref_clk``
+     - 125 MHz reference at full swing, also the logic's ``ref_clk``
    * - ``p0`` to ``p7``
      - out
      - 4.0 GHz phases through tap buffers. ``p0`` to ``p3`` are taps 0 to 3 on conductor a (0, 45, 90
@@ -42,7 +42,7 @@ bench joins them through ``d_cosim``.
      - asynchronous reset of the logic, active low
    * - ``bias_en``
      - in
-     - enables the pump's bias; low leaves it drawing under 0.4 uA
+     - enables the pump's bias, which draws under 0.4 uA with it low
    * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
      - in
      - register write, taken on the rising edge of ``ref``
@@ -77,7 +77,7 @@ The register block sits in the reference domain. Unused bits read 0.
    * - 0x0
      - CONTROL
      - read/write
-     - [0] band override enable, [1] trim override enable; reset 0
+     - [0] band override enable, [1] trim override enable, reset 0
    * - 0x1
      - BAND_OVERRIDE
      - read/write
@@ -89,7 +89,7 @@ The register block sits in the reference domain. Unused bits read 0.
    * - 0x3
      - COMMAND
      - write, reads 0
-     - [0] restart from hold and kick, clearing every status bit; [1] clear ``lol``
+     - [0] restart from hold and kick, which clears every status bit, [1] clear ``lol``
    * - 0x4
      - STATUS
      - read
@@ -160,7 +160,7 @@ Operating conditions
    * - Item
      - Condition
    * - Reference
-     - 125 MHz; the benches drive it from 50 ohm with 100 ps edges
+     - 125 MHz, driven in the benches from 50 ohm with 100 ps edges
    * - Output
      - 4.0 GHz, N = 32, eight phases
    * - Supply
@@ -186,8 +186,8 @@ the reference (8 ns a cycle).
 - Four cycles later the logic reads ``cw`` and ``taps_ok`` through two flip-flops each, over 4 cycles.
   The intended sense with every tap toggling at full swing passes.
 - The band search is binary over ``band`` with ``vctrl`` forced to mid-supply. Each step clears the
-  divider, runs it for 32 cycles and counts ring cycles from the fb counter and ``q[4:0]``; 1024 is
-  4.0 GHz and one count is 3.9 MHz. A last count of the neighbouring band picks the nearer of the two.
+  divider, runs it for 32 cycles and counts ring cycles from the fb counter and ``q[4:0]``. A count
+  of 1024 is 4.0 GHz, and one count is 3.9 MHz. A last count of the neighbouring band picks the nearer of the two.
 - The gain is counted over 128 cycles with ``vctrl`` forced to 0.375 and to 0.625 of the supply. The
   trim sets (16 + code) times the count difference to 1584, so that Icp times Kvco holds, clamped to
   codes 0 to 31.
@@ -201,15 +201,15 @@ Special cases:
 - A wrong sense or a dead tap holds the ring and kicks it again in band 8 with the long kick (2.5 ns
   instead of 0.5 ns). After three retries the logic sets ``sense_fail``.
 - A first count outside 3.3 to 4.8 GHz holds the ring and kicks it again.
-- ``taps_ok`` low in the final band holds the ring, kicks it again and searches again, counted as a
-  retry.
+- ``taps_ok`` low in the final band holds the ring, kicks it again and searches again. This counts as
+  a retry.
 - A zero, negative or out-of-range gain difference, or a final band more than 11 counts (43 MHz) from
   4.0 GHz, sets ``cal_fail``. After ``cal_fail`` or ``sense_fail`` the loop stays open until a restart.
 - A slip of the fb counter, or ``win`` in 4 of 16 cycles, sets ``lol``. It stays set until it is
-  cleared or the calibration restarts; an event on the same edge as a clear wins.
+  cleared or the calibration restarts. An event on the same edge as a clear wins.
 - The trim override acts as soon as it is written, also in lock. The trim is still computed and
   checked, so clearing the override returns to the calibrated code.
-- The band override acts after the start check, and then at once, also in lock; with it set the
+- The band override acts after the start check, and then at once, also in lock. With it set, the
   search and the final ``taps_ok`` read are skipped. A band override written in lock steps the
   running ring with no new ``taps_ok`` read (open item ``band_override_locked``).
 
@@ -230,29 +230,36 @@ Estimates and what is not simulated
 ngspice has no periodic noise analysis, and its devices are silent in a transient. Jitter and phase
 noise are therefore estimates:
 
-- the pump, its bias and the filter resistor contribute their ``.noise`` spectra at the lock point;
-- the ring contributes the noise currents of its cells and of the line's resistance, weighted by its
-  impulse sensitivity, which comes from transient runs with small charge kicks over one period;
-- the reference source is taken as noiseless; the PFD, the divider, the tap buffers and the supply
+- The pump and its bias contribute their ``.noise`` spectra at the lock point and trim code, with up
+  and down both on, weighted by the share of the cycle that the PFD's reset pulse takes.
+- The filter resistor contributes its ``.noise`` spectrum.
+- The ring contributes the noise currents of its cells and of the line's resistance, weighted by its
+  impulse sensitivity. The sensitivity comes from transient runs with small charge kicks walked over
+  one period.
+- The reference source is taken as noiseless. The PFD, the divider, the tap buffers and the supply
   add nothing to the estimate.
 
 No lock transient contains random noise, so its residual error is never given as jitter.
 
 Not simulated:
 
-- the drawn and extracted ``rtwo_cell`` in the loop, the spine, and the routed logic (next section);
-- the whole loop in transistors from a phase error at ss and ff. The ``settle`` bench (behavioural
-  ring and divider fitted at the corner) and the ``cycles`` bench (ten cycles in transistors, started
-  in lock) stand in for it;
+- the drawn and extracted ``rtwo_cell`` in the loop, the spine, and the routed logic (next section)
+- the whole loop in transistors from a phase error at ss and ff, where the ``settle`` bench
+  (behavioural ring and divider fitted at the corner) and the ``cycles`` bench (ten cycles in
+  transistors, started in lock) stand in for it
 - a loop calibrated at one temperature extreme and held in lock at the other
-  (``cold_hot_calibration``);
-- mismatch, except the kick's 20 fixed-seed samples at ss and -40 C;
-- the crossings of the corners for every block but the kick (``crossings_sweep``).
+  (``cold_hot_calibration``)
+- mismatch, except the kick's 20 fixed-seed samples at ss and -40 C
+- the crossings of the corners for every block but the kick (``crossings_sweep``)
 
-Open items that bear on the figures above, each in ``signoff/pending``: ``sequencer_retry`` (no
-seeded state needs the retry, so it stays unmet with its best figure), ``model_agreement`` (model
-against transistors on a reference step, 37.5% at ff against 20%), ``closure_window_ff`` (divider
-release offset -546 ps at ff), ``divider_margin_ss`` and ``pfd_width_gain``.
+Open items that bear on the figures above stand in ``signoff/pending``:
+
+- ``sequencer_retry``: no seeded state needs the retry, so the row stays unmet with its best figure
+- ``model_agreement``: the model against the transistors on a reference step reads 37.5% at ff
+  against 20% (``cycles`` bench, ``signoff sim`` of 71449e0)
+- ``closure_window_ff``: the divider's release offset is -546 ps at ff
+- ``divider_margin_ss``: the divider's first stage has little margin on ``p0`` at ss
+- ``pfd_width_gain``: the PFD's net pulse width is not linear in the phase error within 5%
 
 Drawn core, spine and flow
 --------------------------
@@ -267,17 +274,18 @@ These parts are being built. Their figures go here from the sign-off run that in
      - Figures
      - Result
    * - Drawn ``rtwo_cell``
-     - area; DRC errors; LVS; tuning, gain, power and lock figures with the extracted core in the loop
+     - area, DRC errors, LVS, and the tuning, gain, power and lock figures with the extracted core in the loop
      - not yet run
    * - Spine
-     - phase spacing at the spine's ends over 20 mismatch samples (at most +-3 degrees, stretch +-1);
-       power at tt with the spine (at most 60 mW)
+     - phase spacing at the spine's ends over 20 mismatch samples (at most +-3 degrees, stretch +-1),
+       and the power at tt with the spine (at most 60 mW)
      - not yet run
    * - Logic flow
-     - setup and hold slack at ss and ff with a 5% derate; routing violations; area and power of the
-       routed logic
+     - setup and hold slack at ss and ff with a 5% derate, routing violations, and the area and power
+       of the routed logic
      - not yet run
 
 .. figure:: rtwo_cell_layout.png
 
-   Layout of the drawn ``rtwo_cell``: not yet run. The plot is made with the drawn core.
+   Layout of the drawn ``rtwo_cell`` (``doc/rtwo_cell_layout.png``), not yet run. The plot comes with
+   the drawn core.

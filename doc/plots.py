@@ -25,10 +25,6 @@ FIGURES = [
     ("Kvco in that band, secant over mid-supply +-0.15 V", "osc", "kvco_mhz_per_v", "MHz/V"),
     ("Ring with its tap buffers, power", "osc", "ring_power_mw", "mW"),
     ("Trim code after calibration", "model", "trim_code", ""),
-    ("Open-loop crossover, worst over the lock span (loop_bw)", "model", "bw_mhz", "MHz"),
-    ("Phase margin, worst over the lock span", "model", "pm_deg", "deg"),
-    ("Closed-loop -3 dB bandwidth, loop of the crossover above", "model", "closed_bw_mhz", "MHz"),
-    ("Closed-loop peaking, same loop", "model", "closed_peaking_db", "dB"),
     ("Jitter 10 kHz to 40 MHz, estimate", "model", "jitter_ps", "ps rms"),
     ("of which pump", "model", "jitter_pump_ps", "ps rms"),
     ("of which bias", "model", "jitter_bias_ps", "ps rms"),
@@ -36,6 +32,12 @@ FIGURES = [
     ("of which ring", "model", "jitter_ring_ps", "ps rms"),
     ("Ring phase noise at 1 MHz, free-running, estimate", "model", "ring_noise_1mhz_dbc", "dBc/Hz"),
     ("Analog blocks in lock, spine not included", "cycles", "analog_power_mw", "mW"),
+]
+CLOSED_LOOP = [
+    ("Open-loop crossover, worst over the lock span (loop_bw)", "model", "bw_mhz", "MHz"),
+    ("Phase margin, worst over the lock span", "model", "pm_deg", "deg"),
+    ("Closed-loop -3 dB bandwidth of the loop that sets the crossover", "model", "closed_bw_mhz", "MHz"),
+    ("Closed-loop peaking of that loop", "model", "closed_peaking_db", "dB"),
 ]
 
 
@@ -266,6 +268,17 @@ def number(value):
     return f"{value:.4g}"
 
 
+def figure_rows(figures, spec_folder):
+    body = []
+    for label, bench, name, unit in figures:
+        found = [printed(Path(spec_folder) / bench / corner).get(name) for corner in CORNERS]
+        cells = ["" if text is None else number(float(text)) for text in found]
+        if not any(cells):
+            cells = ["not printed in this run", "", ""]
+        body.append([label, unit, *cells, f"``{bench}``"])
+    return body
+
+
 def list_table(header, body, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for row in [header, *body]:
@@ -294,17 +307,16 @@ def results_block(spec_folder, run_name, model_folder, model_name, noise_corner)
                         [16, 16, 8, 8, 8, 8, 14, 22])
 
     # other figures
-    body = []
-    for label, bench, name, unit in FIGURES:
-        base = Path(model_folder if bench == "model" else spec_folder) / bench
-        cells = [printed(base / corner).get(name, "") for corner in CORNERS]
-        if not any(cells):
-            cells = ["not printed in this run", "", ""]
-        body.append([label, unit, *cells, f"``{bench}``"])
-    lines += ["", f"Other figures. The ``model`` bench's come from {model_name} "
-              f"(``{shown(model_folder)}``, {netlist_text('model', [netlist_kind(model_folder)])}); the others "
-              f"from {run_name}. A blank is a corner that run did not reach.", ""]
-    lines += list_table(["Figure", "Unit", "tt", "ss", "ff", "Bench"], body, [40, 10, 10, 10, 10, 10])
+    lines += ["", f"Other figures from {run_name}, the ``model`` bench's from the model fed by "
+              f"{netlist_kind(spec_folder)} blocks. A blank is a corner that the row does not cover or that "
+              f"the run did not reach.", ""]
+    lines += list_table(["Figure", "Unit", "tt", "ss", "ff", "Bench"], figure_rows(FIGURES, spec_folder),
+                        [40, 10, 10, 10, 10, 10])
+    lines += ["", f"The closed loop beside the crossover, from {model_name} (``{shown(model_folder)}``), "
+              f"{netlist_text('model', [netlist_kind(model_folder)])}. The closed loop is G/(1 + G) of the "
+              f"lock span's end that sets ``loop_bw``, the varactors' lag counted.", ""]
+    lines += list_table(["Figure", "Unit", "tt", "ss", "ff", "Bench"], figure_rows(CLOSED_LOOP, model_folder),
+                        [40, 10, 10, 10, 10, 10])
 
     # plots
     captions = [
