@@ -222,6 +222,429 @@ figure is the phase-domain model fed by block simulations at that corner in the 
 
 .. results begin
 
+Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The status column is the sign-off's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 8 8 8 8 14 22
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+     - Netlist
+     - Status
+   * - ``tuning_low``
+     - at most 3.9 GHz
+     - 3.644
+     - 3.557
+     - 3.727
+     - ``osc``
+     - schematic
+     - met on the schematic
+   * - ``tuning_high``
+     - at least 4.1 GHz
+     - 4.436
+     - 4.374
+     - 4.483
+     - ``osc``
+     - schematic
+     - met on the schematic
+   * - ``band_overlap``
+     - at least 1 MHz
+     - 68.64
+     - 53.34
+     - 80.1
+     - ``osc``
+     - schematic
+     - met on the schematic
+   * - ``loop_bw``
+     - 3 to 5 MHz
+     - 4.229
+     - 3.985
+     - 4.378
+     - ``model``
+     - model on schematic blocks
+     - met on the schematic
+   * - ``phase_margin``
+     - at least 55 deg
+     - 59.15
+     - 62.44
+     - 59.37
+     - ``model``
+     - model on schematic blocks
+     - met on the schematic
+   * - ``jitter``
+     - at most 1.5 ps
+     - 
+     - 0.4995
+     - 
+     - ``model``
+     - model on schematic blocks
+     - met on the schematic
+   * - ``ref_spur``
+     - at most -40 dBc
+     - -93.06
+     - -80.76
+     - -89.29
+     - ``pump``
+     - schematic
+     - met on the schematic
+   * - ``static_phase_error``
+     - at most 20 ps (stretch)
+     - 5.13
+     - 11.09
+     - 3.33
+     - ``pump``
+     - schematic
+     - met on the schematic (stretch)
+   * - ``phase_spacing``
+     - at most 3 deg
+     - not measured
+     - 
+     - 
+     - ``spine``
+     - 
+     - not measured
+   * - ``phase_spacing_fine``
+     - at most 1 deg (stretch)
+     - not measured
+     - 
+     - 
+     - ``spine``
+     - 
+     - not measured (stretch)
+   * - ``detector``
+     - exactly 2
+     - 2
+     - 2
+     - 2
+     - ``detect``
+     - schematic
+     - met on the schematic
+   * - ``kick_sense``
+     - exactly 3
+     - 3
+     - 3
+     - 3
+     - ``kick``
+     - schematic
+     - met on the schematic
+   * - ``kick_time``
+     - at most 10 ns
+     - 1.415
+     - 3.019
+     - 0.8286
+     - ``kick``
+     - schematic
+     - met on the schematic
+   * - ``sequencer``
+     - exactly 10
+     - 10
+     - 10
+     - 10
+     - ``model``
+     - model on schematic blocks
+     - met on the schematic
+   * - ``sequencer_retry``
+     - at least 1
+     - 0
+     - 0
+     - 0
+     - ``model``
+     - model on schematic blocks
+     - missed on the schematic
+   * - ``cold_start``
+     - at most 20 us
+     - 7.176
+     - 7.184
+     - 7.184
+     - ``model``
+     - model on schematic blocks
+     - met on the schematic
+   * - ``lock_typical_start``
+     - at least 500 ps
+     - 593.3
+     - 
+     - 
+     - ``lock``
+     - schematic
+     - met on the schematic
+   * - ``lock_typical``
+     - at most 50 ps
+     - 32.92
+     - 
+     - 
+     - ``lock``
+     - schematic
+     - met on the schematic
+   * - ``lock_corners_start``
+     - at least 500 ps
+     - 713.5
+     - 644.5
+     - 681.8
+     - ``settle``
+     - schematic
+     - met on the schematic
+   * - ``lock_corners_settle``
+     - at most 50 ps
+     - 35.32
+     - 40.47
+     - 39.27
+     - ``settle``
+     - schematic
+     - met on the schematic
+   * - ``lock_corners_count``
+     - exactly 320
+     - not measured
+     - 
+     - 
+     - ``cycles``
+     - 
+     - not measured
+   * - ``lock_corners_sign``
+     - at least 1 ps
+     - not measured
+     - 
+     - 
+     - ``cycles``
+     - 
+     - not measured
+   * - ``power``
+     - at most 60 mW
+     - not measured
+     - 
+     - 
+     - ``cycles``
+     - 
+     - not measured
+   * - ``model_agreement``
+     - at most 20 %
+     - not measured
+     - 
+     - 
+     - ``cycles``
+     - 
+     - not measured
+   * - ``logic_bench``
+     - at most 0
+     - 0
+     - 
+     - 
+     - ``logic``
+     - RTL
+     - met
+   * - ``logic_reset``
+     - at most 0
+     - 0
+     - 
+     - 
+     - ``logic``
+     - RTL
+     - met
+   * - ``setup_slack``
+     - at least 0 ns
+     - not measured
+     - 
+     - 
+     - ``flow``
+     - 
+     - not measured
+   * - ``hold_slack``
+     - at least 0 ns
+     - not measured
+     - 
+     - 
+     - ``flow``
+     - 
+     - not measured
+   * - ``routing``
+     - at most 0
+     - not measured
+     - 
+     - 
+     - ``flow``
+     - 
+     - not measured
+   * - ``logic_power``
+     - at most 60 mW (stretch)
+     - not measured
+     - 
+     - 
+     - ``flow``
+     - 
+     - not measured (stretch)
+   * - ``divider_speed``
+     - at least 4.6 GHz (project)
+     - 6.4
+     - 5
+     - 8
+     - ``divider``
+     - schematic
+     - met on the schematic
+   * - ``pfd_win``
+     - exactly 5 (project)
+     - 5
+     - 5
+     - 5
+     - ``pfd``
+     - schematic
+     - met on the schematic
+   * - ``dirdet_unit``
+     - exactly 4 (project)
+     - 4
+     - 4
+     - 4
+     - ``dirdet``
+     - schematic
+     - met on the schematic
+   * - ``dirdet_taps``
+     - exactly 13 (project)
+     - 13
+     - 13
+     - 13
+     - ``dirdet``
+     - schematic
+     - met on the schematic
+   * - ``detect_taps``
+     - exactly 2 (project)
+     - 2
+     - 2
+     - 2
+     - ``detect``
+     - schematic
+     - met on the schematic
+
+Other figures from the sign-off run of 2b063bb, the ``model`` bench's from the model fed by schematic blocks. A blank is a corner that the row does not cover or that the run did not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10
+
+   * - Figure
+     - Unit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Band holding 4.0 GHz nearest mid-window
+     - 
+     - 7
+     - 6
+     - 9
+     - ``osc``
+   * - Kvco in that band, secant over mid-supply +-0.15 V
+     - MHz/V
+     - 202.5
+     - 211.3
+     - 185.5
+     - ``osc``
+   * - Ring with its tap buffers, power
+     - mW
+     - 23.82
+     - 18.92
+     - 28.83
+     - ``osc``
+   * - Trim code after calibration
+     - 
+     - 9
+     - 10
+     - 10
+     - ``model``
+   * - Jitter 10 kHz to 40 MHz, estimate
+     - ps rms
+     - 0.3601
+     - 0.4995
+     - 0.2623
+     - ``model``
+   * - of which pump
+     - ps rms
+     - 0.3281
+     - 0.4522
+     - 0.2484
+     - ``model``
+   * - of which bias
+     - ps rms
+     - 0.1435
+     - 0.205
+     - 0.079
+     - ``model``
+   * - of which filter resistor
+     - ps rms
+     - 0.0271
+     - 0.0362
+     - 0.0197
+     - ``model``
+   * - of which ring
+     - ps rms
+     - 0.0264
+     - 0.0407
+     - 0.0222
+     - ``model``
+   * - Ring phase noise at 1 MHz, free-running, estimate
+     - dBc/Hz
+     - -124
+     - -120
+     - -124.5
+     - ``model``
+   * - Analog blocks in lock, spine not included
+     - mW
+     - 28.67
+     - 
+     - 34.62
+     - ``cycles``
+
+The closed loop beside the crossover, from a signoff sim run of 6cac497 at tt (``build/signoff/eisrot.sim.model/spec``), model on schematic blocks. The closed loop is G/(1 + G) of the lock span's end that sets ``loop_bw``, the varactors' lag counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10
+
+   * - Figure
+     - Unit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Open-loop crossover, worst over the lock span (loop_bw)
+     - MHz
+     - 4.229
+     - 
+     - 
+     - ``model``
+   * - Phase margin, worst over the lock span
+     - deg
+     - 59.15
+     - 
+     - 
+     - ``model``
+   * - Closed-loop -3 dB bandwidth of the loop that sets the crossover
+     - MHz
+     - 7.638
+     - 
+     - 
+     - ``model``
+   * - Closed-loop peaking of that loop
+     - dB
+     - 0.97
+     - 
+     - 
+     - ``model``
+
+.. figure:: tuning_corners.png
+
+   Tuning at tt, ss and ff: each band's span over the control window (left) and the band holding 4.0 GHz against vctrl (right). ``osc`` bench, schematic, the sign-off run of 2b063bb (``build/signoff/eisrot/spec/osc``).
+
+.. figure:: lock.png
+
+   Lock transient of the whole loop in transistors at tt, from band 7 with the reference stepped late. ``lock`` bench, schematic, the sign-off run of 2b063bb (``build/signoff/eisrot/spec/lock/tt``).
+
+.. figure:: phase_noise.png
+
+   Output phase noise by source at tt, an estimate from device noise and simulated sensitivity, reference noiseless. ``model`` bench, model on schematic blocks, a signoff sim run of 6cac497 at tt (``build/signoff/eisrot.sim.model/spec/model/tt``).
+
 .. results end
 
 Estimates and what is not simulated

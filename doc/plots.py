@@ -188,10 +188,10 @@ def phase_noise(corner_folder, out):
     axes.set_xlabel("offset from 4.0 GHz, Hz")
     axes.set_ylabel("L(f), dBc/Hz")
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, title="rms jitter 10 kHz to 40 MHz", title_fontsize=7)
+    axes.legend(loc="lower left", fontsize=7, title="rms jitter 10 kHz to 40 MHz", title_fontsize=7)
     corner = Path(corner_folder).name
-    axes.set_title(f"Output phase noise by source, model bench, {corner}, estimate; {shown(corner_folder)}",
-                   fontsize=7)
+    axes.set_title(f"Output phase noise by source, model bench, {corner}, estimate\n{shown(corner_folder)}",
+                   fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -261,7 +261,7 @@ def read_status(spec_folder, rows):
 def netlist_text(bench, kinds):
     kinds = ", ".join(sorted(kinds)) or "none"
     kinds = kinds.replace("configured", "RTL")
-    return f"model, blocks {kinds}" if bench == "model" else kinds
+    return f"model on {kinds} blocks" if bench == "model" else kinds
 
 
 def number(value):
@@ -301,7 +301,7 @@ def results_block(spec_folder, run_name, model_folder, model_name, noise_corner)
         kinds = {entry[2] for entry in found.values()}
         body.append([f"``{row['name']}``", limit_text(row), *cells, f"``{bench}``",
                      netlist_text(bench, kinds) if found else "", verdict])
-    lines = [f"Rows from {run_name} (``{shown(spec_folder)}``); the status column is the sign-off's own.",
+    lines = [f"Rows from {run_name} (``{shown(spec_folder)}``). The status column is the sign-off's own.",
              ""]
     lines += list_table(["Row", "Limit", "tt", "ss", "ff", "Bench", "Netlist", "Status"], body,
                         [16, 16, 8, 8, 8, 8, 14, 22])
@@ -369,8 +369,8 @@ def main():
         tuning_corners(Path(args.run) / "osc", HERE / "tuning_corners.png")
         lock(Path(args.run) / "lock" / "tt", HERE / "lock.png")
         phase_noise(Path(model_run) / "model" / args.noise_corner, HERE / "phase_noise.png")
-        write_block(HERE / "datasheet.rst", results_block(args.run, run_name, model_run, model_name,
-                                                                 args.noise_corner))
+        block = results_block(args.run, run_name, model_run, model_name, args.noise_corner)
+        write_block(HERE / "datasheet.rst", block)
 
 
 if __name__ == "__main__":
