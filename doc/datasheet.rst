@@ -187,10 +187,11 @@ the reference (8 ns a cycle).
   The intended sense with every tap toggling at full swing passes.
 - The band search is binary over ``band`` with ``vctrl`` forced to mid-supply. Each step clears the
   divider, runs it for 32 cycles and counts ring cycles from the fb counter and ``q[4:0]``. A count
-  of 1024 is 4.0 GHz, and one count is 3.9 MHz. A last count of the neighbouring band picks the nearer of the two.
+  of 1024 is 4.0 GHz, and one count is 3.9 MHz. A last count of the neighbouring band picks the
+  nearer of the two.
 - The gain is counted over 128 cycles with ``vctrl`` forced to 0.375 and to 0.625 of the supply. The
-  trim sets (16 + code) times the count difference to 1584, so that Icp times Kvco holds, clamped to
-  codes 0 to 31.
+  trim code is chosen so that (16 + code) times the count difference comes to 1584, which holds Icp
+  times Kvco, and is clamped to 0 to 31.
 - ``taps_ok`` is read again in the final band, because a band step can break a running ring.
 - The divider is cleared, then ``div_run``, ``pfd_en`` and the force release act on one reference
   edge.
