@@ -71,6 +71,9 @@ module eisrot_sequencer (
   logic        cw_good;
   logic        taps_good;
   logic        starting;
+  logic        checked;
+  logic [3:0]  band_request;
+  logic        band_step;
   logic        first_count;
 
   logic        count_start;
@@ -99,7 +102,7 @@ module eisrot_sequencer (
   eisrot_count counter (
       .clk        (clk),
       .rst_n      (rst_n),
-      .abort      (restart),
+      .abort      (restart || band_step),
       .start      (count_start),
       .long_window(count_long),
       .close      (state == CLEAR),
@@ -124,6 +127,11 @@ module eisrot_sequencer (
   assign state_code      = state;
   assign starting        = state == BIAS || state == HOLD || state == KICK || state == WAIT
                         || state == READ;
+  // the band is held from the final band's tap read until the loop opens
+  assign checked         = state == TAPS_WAIT || state == TAPS_READ || state == TRIM || state == CLEAR
+                        || state == CLOSED;
+  assign band_request    = band_override_enable ? band_override : band_select;
+  assign band_step       = checked && band_request != band;
 
   // SEQUENCE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -177,9 +185,19 @@ module eisrot_sequencer (
       count_start <= 1'b0;
       kick        <= 1'b0;
       // Every kick fires in the middle band; overrides wait for the start check.
-      band        <= starting ? 4'd8 : band_override_enable ? band_override : band_select;
+      band        <= starting ? 4'd8 : checked ? band : band_request;
 
-      case (state)
+      // A band step on a running ring counts only after taps_ok is read again in the new band
+      // (R5-4), so a step after the final read opens the loop and reads the taps again.
+      if (band_step) begin
+        band        <= band_request;
+        pfd_en      <= 1'b0;
+        closed      <= 1'b0;
+        force_level <= FORCE_MID;
+        det_en      <= 1'b1;
+        timer       <= 5'd3;
+        state       <= TAPS_WAIT;
+      end else case (state)
         BIAS: begin
           if (timer == 5'd0) state <= HOLD;
           else timer <= timer - 5'd1;

@@ -6,11 +6,12 @@ import cocotb
 
 from eisrot.plant import Plant, check_table, interpolate, load_table
 from harness import (BAND, BAND_OVERRIDE, CAL_FAILED, CLOSED, COMMAND, CONTROL, GAIN_LOW_STATE,
-                     SEARCH, SENSE_FAILED, STATUS, TRIM, TRIM_OVERRIDE, Bench, UnknownOutput, dither,
-                     expected_trim, nearest_band)
+                     SEARCH, SENSE_FAILED, SEQUENCE, STATUS, TRIM, TRIM_OVERRIDE, Bench, UnknownOutput,
+                     dither, expected_trim, nearest_band)
 
 MIDDLE_BAND = 8
 LOCK_CYCLES = 256
+MAX_KICKS = 4  # first kick and three retries
 
 TARGET_HZ = 4.0e9
 LOCK_LIMIT_US = 20.0
@@ -294,8 +295,90 @@ async def case_disturb(dut, spec, checks):
                 checks.add(f"{label}_follows", bench.value("band") == band)
                 checks.add(f"{label}_locked", bool(history[-1]) and history[-64:].count(1) == 64)
                 checks.add(f"{label}_vctrl_in_window", in_window(plant, vctrl))
+                step_checks(checks, figures, bench, label, step_at, band)
+                checks.add(f"{label}_lock_fell", 0 in history)
+                checks.add(f"{label}_no_kick", plant.kicks == figures["kicks"])
+                figures[f"{label}_lol"] = bench.value("lol")
                 bench.write(COMMAND, 2)  # clear lol from the step
+        await dead_step_once(bench, checks, figures, start_band + spec.get("dead_once", -1))
+        await dead_step_always(bench, checks, figures, spec.get("dead_always", 15))
     return figures
+
+
+# BAND STEPS WHILE LOCKED (R5-4)
+
+def detector_reads(history, start):
+    """Detector reads from cycle start on: first cycle, last cycle, and the band if it held throughout."""
+    reads, first = [], None
+    for index in range(max(start, 1), len(history)):
+        before, now = history[index - 1], history[index]
+        if now.det_en and not before.det_en:
+            first = index
+        elif before.det_en and not now.det_en and first is not None:
+            bands = {controls.band for controls in history[first:index]}
+            reads.append((first, index - 1, bands.pop() if len(bands) == 1 else None))
+            first = None
+    return reads
+
+
+def step_checks(checks, figures, bench, label, step_at, band):
+    """The band moves with the loop open, and taps_ok is read in it before the loop closes again."""
+    history = bench.control_history
+    moved = next((index for index in range(step_at, len(history)) if history[index].band == band), None)
+    checks.add(f"{label}_opened", moved is not None and not history[moved].pfd_en)
+    reads = detector_reads(history, moved) if moved is not None else []
+    read = reads[0] if reads else None
+    figures[f"{label}_read_band"] = read[2] if read else None
+    checks.add(f"{label}_read_in_band", read is not None and read[2] == band
+               and not any(controls.pfd_en for controls in history[moved:read[1] + 1]))
+    return moved, read
+
+
+async def dead_step_once(bench, checks, figures, band, cycles=2000):
+    """A step that leaves dead taps once: hold, kick in band 8 as a retry, then lock in the band."""
+    label, plant = "dead_once", bench.plant
+    kicks = plant.kicks
+    plant.dead_bands = {band}
+    bench.write(BAND_OVERRIDE, band)
+    bench.write(CONTROL, 1)
+    step_at = bench.cycles
+    held = await bench.run(64, until=lambda: bench.value("ring_hold"))
+    # the ring held, a new kick in the band steps in cleanly
+    plant.dead_bands = set()
+    moved, read = step_checks(checks, figures, bench, label, step_at, band)
+    history = bench.control_history
+    checks.add(f"{label}_held", held is not None and read is not None and held > read[1]
+               and not any(controls.pfd_en for controls in history[moved:held]))
+    end = await bench.run(cycles, until=lambda: bench.value("lock") or bench.value("sense_fail"))
+    figures[f"{label}_relock_us"] = bench.time_us(end - step_at) if end and bench.value("lock") else None
+    figures[f"{label}_kicks"] = plant.kicks
+    checks.add(f"{label}_retry", plant.kicks == kicks + 1 and plant.kick_bands[-1] == MIDDLE_BAND)
+    checks.add(f"{label}_kicks_register", (await bench.read(SEQUENCE)) >> 4 == plant.kicks)
+    checks.add(f"{label}_locked", end is not None and bool(bench.value("lock")) and bench.value("band") == band)
+    reads = [read[2] for read in detector_reads(history, held or len(history))]
+    checks.add(f"{label}_reads", reads == [MIDDLE_BAND, band])
+    await bench.run(64)
+
+
+async def dead_step_always(bench, checks, figures, band, cycles=4000):
+    """A step into a band whose taps stay dead: retries up to the third, then sense_fail."""
+    label, plant = "dead_always", bench.plant
+    kicks = plant.kicks
+    plant.dead_bands = {band}
+    bench.write(BAND_OVERRIDE, band)
+    bench.write(CONTROL, 1)
+    step_at = bench.cycles
+    end = await bench.run(cycles, until=lambda: bench.value("sense_fail"))
+    step_checks(checks, figures, bench, label, step_at, band)
+    figures[f"{label}_kicks"] = plant.kicks
+    reads = [read[2] for read in detector_reads(bench.control_history, step_at)]
+    figures[f"{label}_reads"] = len(reads)
+    checks.add(f"{label}_sense_fail", end is not None and bool(bench.value("sense_fail")))
+    checks.add(f"{label}_retries", kicks < MAX_KICKS and plant.kicks == MAX_KICKS)
+    checks.add(f"{label}_kicks_in_middle_band", all(kick == MIDDLE_BAND for kick in plant.kick_bands))
+    checks.add(f"{label}_reads", reads == [band] + [MIDDLE_BAND, band] * (MAX_KICKS - kicks))
+    checks.add(f"{label}_held_open", bench.value("ring_hold") == 1 and not bench.value("pfd_en"))
+    checks.add(f"{label}_stays_failed", await stays(bench, SENSE_FAILED))
 
 
 async def case_railed(dut, spec, checks):
