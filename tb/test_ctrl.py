@@ -298,8 +298,10 @@ async def case_disturb(dut, spec, checks):
                 step_checks(checks, figures, bench, label, step_at, band)
                 checks.add(f"{label}_lock_fell", 0 in history)
                 checks.add(f"{label}_no_kick", plant.kicks == figures["kicks"])
+                checks.add(f"{label}_trim_kept", bench.value("trim") == figures["trim"])
                 figures[f"{label}_lol"] = bench.value("lol")
                 bench.write(COMMAND, 2)  # clear lol from the step
+        await step_before_lock(bench, checks, figures, start_band, spec["offsets"][0])
         await dead_step_once(bench, checks, figures, start_band + spec.get("dead_once", -1))
         await dead_step_always(bench, checks, figures, spec.get("dead_always", 15))
     return figures
@@ -332,6 +334,26 @@ def step_checks(checks, figures, bench, label, step_at, band):
     checks.add(f"{label}_read_in_band", read is not None and read[2] == band
                and not any(controls.pfd_en for controls in history[moved:read[1] + 1]))
     return moved, read
+
+
+async def step_before_lock(bench, checks, figures, start_band, offset, cycles=1500):
+    """A step written with the loop closed again but not yet locked."""
+    label = "before_lock"
+    bench.write(BAND_OVERRIDE, start_band + offset)
+    bench.write(CONTROL, 1)
+    opened = await bench.run(64, until=lambda: not bench.value("pfd_en"))
+    closed = await bench.run(400, until=lambda: bench.value("pfd_en")) if opened else None
+    await bench.run(16)
+    checks.add(f"{label}_closed_unlocked", closed is not None and not bench.value("lock"))
+    bench.write(BAND_OVERRIDE, start_band)
+    step_at = bench.cycles
+    end = await bench.run(cycles, until=lambda: bench.value("lock"))
+    step_checks(checks, figures, bench, label, step_at, start_band)
+    figures[f"{label}_relock_us"] = bench.time_us(end - step_at) if end else None
+    checks.add(f"{label}_locked", end is not None and bench.value("band") == start_band)
+    bench.write(CONTROL, 0)
+    bench.write(COMMAND, 2)
+    await bench.run(64)
 
 
 async def dead_step_once(bench, checks, figures, band, cycles=2000):
