@@ -342,3 +342,25 @@ def cycle_change(step_edges, reference_edges, step_at):
         raise ValueError("the stepped run's cycles lie outside the reference's")
     reference = np.interp(middle[inside], reference_middle, 1 / np.diff(reference_edges))
     return middle[inside] - step_at, frequency[inside] - reference
+
+
+# DRAWN CORE
+
+def coverage_margin(highest, lowest, low_edge=3.9e9, high_edge=4.1e9):
+    """Least margin (Hz) by which a tuning range covers low_edge to high_edge: the smaller of
+    highest - high_edge and low_edge - lowest; negative where the range misses an edge."""
+    values = {"highest": highest, "lowest": lowest, "low_edge": low_edge, "high_edge": high_edge}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{name} must be a number in Hz, got {value!r}")
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be finite and positive, got {value!r}")
+    if not low_edge < high_edge:
+        raise ValueError(f"low_edge {low_edge:g} not below high_edge {high_edge:g}")
+    if not lowest < highest:
+        raise ValueError(f"lowest {lowest:g} Hz not below highest {highest:g} Hz")
+    # a factor of 2 off the edge is a unit slip, both edges counted or another mode, never a margin
+    for name, value, edge in (("highest", highest, high_edge), ("lowest", lowest, low_edge)):
+        if not edge / 2 < value < 2 * edge:
+            raise ValueError(f"{name} {value:g} Hz is not within a factor of 2 of {edge:g} Hz")
+    return float(min(highest - high_edge, low_edge - lowest))
