@@ -12,8 +12,8 @@ from eisrot import measure, ngspice, spice_io  # noqa: E402
 # TIMING (ns)
 HOLD_END = 0.5        # hold released and kick raised on one edge
 BAND_STEP = 3.0       # the ring kicked in band 8 rotates steadily by then; then the case's band
-SETTLE = 1.0          # after the band step
-WINDOW = 2.0          # about eight cycles
+SETTLE = 3.0          # after the band step: band 15 at ss comes within 1 MHz of its end by then
+WINDOW = 3.0          # about twelve cycles
 STOP = BAND_STEP + SETTLE + WINDOW
 EDGE = 0.1            # source edges
 STEP = 3e-12          # fixed, as the osc bench: the trapezoidal frequency error goes as -1.2 MHz/ps^2
@@ -121,6 +121,17 @@ def read_case(data, vdd, start, stop):
     return frequency, lag, min(swings)
 
 
+def write_cycles(path, data, vdd):
+    """Each p0 cycle's frequency from the band step on, for the settling."""
+    wave = spice_io.read_wrdata(data)
+    edges = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2)
+    edges = edges[edges >= BAND_STEP * 1e-9]
+    with open(path, "w") as table:
+        table.write("t_ns f_mhz\n")
+        for begin, end in zip(edges[:-1], edges[1:]):
+            table.write(f"{(begin + end) / 2 * 1e9:.4f} {1e-6 / (end - begin):.2f}\n")
+
+
 def simulate(name, band, vctrl, env, vdd):
     folder = env[2]
     path, data = deck(name, band, vctrl, env, vdd)
@@ -130,6 +141,7 @@ def simulate(name, band, vctrl, env, vdd):
     frequency, lag, swing = read_case(data, vdd, start, stop)
     # the window's last half against the whole: a settling check
     late, _, _ = read_case(data, vdd, (start + stop) / 2, stop)
+    write_cycles(folder / f"{name}_cycles.txt", data, vdd)
     cpu = [line.strip() for line in log.splitlines() if "Total analysis time" in line]
     with open(folder / "progress.txt", "a") as handle:
         handle.write(f"{name}: band {band}, vctrl {vctrl:.3f} V, {frequency / 1e6:.1f} MHz "
