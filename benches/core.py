@@ -12,8 +12,8 @@ from eisrot import measure, ngspice, spice_io  # noqa: E402
 # TIMING (ns)
 HOLD_END = 0.5        # hold released and kick raised on one edge
 BAND_STEP = 3.0       # the ring kicked in band 8 rotates steadily by then; then the case's band
-SETTLE = 3.0          # after the band step: band 15 at ss comes within 1 MHz of its end by then
-WINDOW = 3.0          # about twelve cycles
+SETTLE = 2.5          # after the band step; the window then reads band 15 at ss within 1 MHz of its end (schematic)
+WINDOW = 2.0          # about eight cycles
 STOP = BAND_STEP + SETTLE + WINDOW
 EDGE = 0.1            # source edges
 STEP = 3e-12          # fixed, as the osc bench: the trapezoidal frequency error goes as -1.2 MHz/ps^2
