@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from eisrot import measure, ngspice, spice_io  # noqa: E402
 
 # TIMING (ns)
+VCTRL_MOVE = 0.1      # vctrl leaves mid-supply for the case's end of the window, while held
 HOLD_END = 0.5        # hold released and kick raised on one edge
 BAND_STEP = 3.0       # the ring kicked in band 8 rotates steadily by then; then the case's band
 SETTLE = 2.5          # after the band step; the window then reads band 15 at ss within 1 MHz of its end (schematic)
@@ -50,7 +51,9 @@ def cell_includes(netlist):
 
 def deck(name, band, vctrl, env, vdd):
     header, netlist, folder = env
-    waves = {"hold": [(0.0, vdd), (HOLD_END, 0)],
+    # From 0.3 V at the start the extracted cell at ff collapses the time step at once (0.4 ps).
+    waves = {"vctrl": [(0.0, vdd / 2), (VCTRL_MOVE, vctrl)],
+             "hold": [(0.0, vdd), (HOLD_END, 0)],
              "kick": [(0.0, 0), (HOLD_END, vdd)],
              "long": [(0.0, 0)]}
     for bit in range(4):
@@ -67,8 +70,6 @@ def deck(name, band, vctrl, env, vdd):
 .include {ROOT / 'spice' / 'ring.sp'}
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
-vctrl vctrl_source 0 {vctrl:.6g}
-rctrl vctrl_source vctrl 50
 {controls}
 * RING AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring

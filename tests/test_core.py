@@ -146,7 +146,7 @@ def test_deck_kicks_in_band_8_then_steps(tmp_path):
     assert f"vb3 b3_source 0 pwl(0n 1.2 {step} 1.2 " in text
     assert "tap_buf.sp" in text and "kick.sp" in text
     assert "rtwo_cell.sp" not in text
-    assert "vctrl vctrl_source 0 0.3\n" in text
+    assert f"vvctrl vctrl_source 0 pwl(0n 0.6 {core.VCTRL_MOVE:g}n 0.6 {core.VCTRL_MOVE + core.EDGE:g}n 0.3)" in text
     assert "set num_threads=1" in text
     assert data == tmp_path / "band15_lowest.dat"
 
