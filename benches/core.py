@@ -13,7 +13,9 @@ from eisrot import measure, ngspice, spice_io  # noqa: E402
 VCTRL_MOVE = 0.1      # vctrl leaves mid-supply for the case's end of the window, while held
 HOLD_END = 0.5        # hold released and kick raised on one edge
 BAND_STEP = 3.0       # the ring kicked in band 8 rotates steadily by then; then the case's band
-SETTLE = 2.5          # after the band step; the window then reads band 15 at ss within 1 MHz of its end (schematic)
+SETTLE = 2.5          # after the band step
+# On the extracted cell at ss band 15 still rises 2 MHz over the window (settling_lowest_mhz),
+# on the side that does not bind there; a longer run costs 35 CPU s a ns.
 WINDOW = 2.0          # about eight cycles
 STOP = BAND_STEP + SETTLE + WINDOW
 EDGE = 0.1            # source edges
