@@ -342,3 +342,80 @@ def cycle_change(step_edges, reference_edges, step_at):
         raise ValueError("the stepped run's cycles lie outside the reference's")
     reference = np.interp(middle[inside], reference_middle, 1 / np.diff(reference_edges))
     return middle[inside] - step_at, frequency[inside] - reference
+
+
+# PHASE SPACING
+
+def spacing_errors(t, phases, level, start, stop, step=45.0):
+    """Deviation (degrees) of each phase from k steps after phase 0, uncorrected.
+
+    For each whole cycle of phase 0's rising edges in start to stop, phase k's rising edge nearest to
+    k steps after phase 0's edge is taken, and its deviation averaged over the cycles. Phase 0's own
+    deviation is 0: it is the reference.
+    """
+    if len(phases) < 2 or abs(len(phases) * step - 360) > 1e-9:
+        raise ValueError(f"{len(phases)} phases in steps of {step:g} degrees do not make a turn")
+    waves = [_pair(t, wave, "t", f"phase {k}") for k, wave in enumerate(phases)]
+    t = waves[0][0]
+    if not start < stop:
+        raise ValueError(f"window {start!r} to {stop!r} is empty")
+    reference = crossings(t, waves[0][1], level, "rise")
+    reference = reference[(reference >= start) & (reference <= stop)]
+    if reference.size < 3:
+        raise ValueError(f"{reference.size} rising edges of phase 0 in the window, need 3")
+    begins, periods = reference[:-1], np.diff(reference)
+    deviations = np.zeros(len(phases))
+    for k in range(1, len(phases)):
+        edges = crossings(t, waves[k][1], level, "rise")
+        expected = begins + k * step / 360 * periods
+        # an edge's search spans half a cycle either side, so it must lie inside the run
+        if expected[0] - periods[0] / 2 < t[0] or expected[-1] + periods[-1] / 2 > t[-1]:
+            raise ValueError(f"phase {k}: the window reaches within half a cycle of the run's end")
+        if edges.size == 0:
+            raise ValueError(f"phase {k}: no rising edge")
+        index = np.clip(np.searchsorted(edges, expected), 1, max(edges.size - 1, 1))
+        before, after = edges[index - 1], edges[np.minimum(index, edges.size - 1)]
+        nearest = np.where(np.abs(after - expected) < np.abs(before - expected), after, before)
+        offset = (nearest - expected) / periods * 360
+        if np.any(np.abs(offset) >= 180):
+            raise ValueError(f"phase {k}: a cycle has no rising edge within half a cycle of its place")
+        deviations[k] = float(np.mean(offset))
+    return deviations
+
+
+def worst_spacing(deviations):
+    """(phase, deviation in degrees) of the largest deviation from equal steps."""
+    deviations = _vector("deviations", deviations)
+    worst = int(np.argmax(np.abs(deviations)))
+    return worst, float(deviations[worst])
+
+
+def switched_capacitance(t, v, current, level, start, stop):
+    """Charge (F) into a node over each rising swing, per volt of that swing, averaged.
+
+    A rising swing runs from the middle of the low half-cycle before a rising crossing to the
+    middle of the high half-cycle after it. current flows into the node.
+    """
+    t, v = _pair(t, v)
+    _, current = _pair(t, current, "t", "current")
+    rising = crossings(t, v, level, "rise")
+    falling = crossings(t, v, level, "fall")
+    values = []
+    for edge in rising[(rising >= start) & (rising <= stop)]:
+        low = falling[falling < edge]
+        high = falling[falling > edge]
+        if low.size == 0 or high.size == 0:
+            continue
+        begin, end = (low[-1] + edge) / 2, (edge + high[0]) / 2
+        inside = (t > begin) & (t < end)
+        times = np.concatenate(([begin], t[inside], [end]))
+        flowing = np.interp(times, t, current)
+        charge = np.sum((flowing[1:] + flowing[:-1]) / 2 * np.diff(times))
+        swing = np.interp(end, t, v) - np.interp(begin, t, v)
+        values.append(charge / swing)
+    if not values:
+        raise ValueError(f"no whole rising swing of v in {start:g} to {stop:g} s")
+    capacitance = float(np.mean(values))
+    if capacitance <= 0:
+        raise ValueError(f"charge per volt {capacitance:.3g} F: the current does not flow into the node")
+    return capacitance

@@ -1,0 +1,159 @@
+import importlib.util
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from eisrot.measure import spacing_errors, switched_capacitance, worst_spacing
+
+SPEC = importlib.util.spec_from_file_location("spine_post", ROOT / "benches" / "spine_post.py")
+spine_post = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(spine_post)
+
+F = 4e9
+T = 1 / F
+
+
+def phases(moved=None, f=F, stop=5e-9, step=0.5e-12, count=8):
+    """Eight phases at 45 degree steps as fast sine-like edges, each moved by moved[k] degrees (later)."""
+    moved = moved or {}
+    t = np.arange(0, stop, step)
+    waves = []
+    for k in range(count):
+        shift = (k * 360 / count + moved.get(k, 0.0)) / 360 / f
+        waves.append(0.6 + 0.6 * np.tanh(4 * np.sin(2 * np.pi * f * (t - shift))))
+    return t, waves
+
+
+def errors(moved=None, **options):
+    t, waves = phases(moved, **options)
+    return spacing_errors(t, waves, 0.6, 1e-9, 4e-9)
+
+
+# SPACING
+
+def test_equal_steps_read_zero():
+    assert np.max(np.abs(errors())) < 0.01
+
+
+@pytest.mark.parametrize("angle", [2.0, -2.0, 10.0, -10.0])
+def test_one_phase_moved(angle):
+    deviation = errors({3: angle})
+    assert deviation[3] == pytest.approx(angle, abs=0.01)
+    assert np.max(np.abs(np.delete(deviation, 3))) < 0.01
+    assert worst_spacing(deviation) == (3, pytest.approx(angle, abs=0.01))
+
+
+def test_reference_moved_moves_every_other_phase():
+    # phase 0 later by 3 degrees: the rest read 3 degrees early, uncorrected
+    deviation = errors({0: 3.0})
+    assert deviation[0] == 0
+    assert np.allclose(deviation[1:], -3.0, atol=0.01)
+
+
+@pytest.mark.parametrize("first, second, worst", [((2, 1.5), (6, -2.5), (6, -2.5)),
+                                                  ((2, -2.5), (6, 1.5), (2, -2.5)),
+                                                  ((2, 2.5), (6, -1.5), (2, 2.5)),
+                                                  ((2, -1.5), (6, 2.5), (6, 2.5))])
+def test_worst_of_two_unequal(first, second, worst):
+    deviation = errors(dict([first, second]))
+    phase, angle = worst_spacing(deviation)
+    assert phase == worst[0]
+    assert angle == pytest.approx(worst[1], abs=0.01)
+
+
+def test_swapped_pair():
+    t, waves = phases()
+    waves[3], waves[4] = waves[4], waves[3]
+    deviation = spacing_errors(t, waves, 0.6, 1e-9, 4e-9)
+    assert deviation[3] == pytest.approx(45, abs=0.01)
+    assert deviation[4] == pytest.approx(-45, abs=0.01)
+
+
+@pytest.mark.parametrize("phase, angle", [(7, 50.0), (1, -50.0), (7, 100.0), (1, -100.0)])
+def test_wrap_around_360(phase, angle):
+    # phase 7 past the next turn's phase 0 (365 degrees), phase 1 before its own phase 0 (-5)
+    deviation = errors({phase: angle})
+    assert deviation[phase] == pytest.approx(angle, abs=0.01)
+
+
+def test_phase_missing_fails():
+    t, waves = phases()
+    with pytest.raises(ValueError):
+        spacing_errors(t, waves[:7], 0.6, 1e-9, 4e-9)
+    waves[5] = np.full(t.size, 0.6)
+    with pytest.raises(ValueError):
+        spacing_errors(t, waves, 0.6, 1e-9, 4e-9)
+
+
+def test_phase_stopping_in_the_window_fails():
+    t, waves = phases()
+    waves[2] = np.where(t < 2.5e-9, waves[2], 1.2)
+    with pytest.raises(ValueError):
+        spacing_errors(t, waves, 0.6, 1e-9, 4e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "time", "window", "end"])
+def test_garbled_input_fails(garble):
+    t, waves = phases()
+    start, stop = 1e-9, 4e-9
+    if garble == "nan":
+        waves[4] = waves[4].copy()
+        waves[4][3000] = np.nan
+    elif garble == "short":
+        waves[6] = waves[6][:-10]
+    elif garble == "time":
+        t = t.copy()
+        t[100], t[101] = t[101], t[100]
+    elif garble == "window":
+        start, stop = 4e-9, 1e-9
+    else:
+        # the last cycle's phase 7 lies within half a cycle of the run's end
+        keep = t < 4.8e-9
+        t, waves, stop = t[keep], [wave[keep] for wave in waves], 4.8e-9
+    with pytest.raises(ValueError):
+        spacing_errors(t, waves, 0.6, start, stop)
+
+
+# INPUT LOAD
+
+def sine_load(capacitance, f=F, stop=3e-9, step=0.5e-12):
+    t = np.arange(0, stop, step)
+    v = 0.6 + 0.5 * np.sin(2 * np.pi * f * t)
+    current = capacitance * 0.5 * 2 * np.pi * f * np.cos(2 * np.pi * f * t)
+    return t, v, current
+
+
+@pytest.mark.parametrize("capacitance", [5e-15, 12e-15])
+def test_switched_capacitance_of_a_capacitor(capacitance):
+    t, v, current = sine_load(capacitance)
+    assert switched_capacitance(t, v, current, 0.6, 0.5e-9, 2.5e-9) == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_switched_capacitance_counts_the_window_only():
+    # 5 fF before 1.5 ns, 12 fF after, in both orders
+    t, v, small = sine_load(5e-15)
+    _, _, large = sine_load(12e-15)
+    rising = np.where(t < 1.5e-9, small, large)
+    falling = np.where(t < 1.5e-9, large, small)
+    assert switched_capacitance(t, v, rising, 0.6, 1.6e-9, 2.8e-9) == pytest.approx(12e-15, rel=1e-3)
+    assert switched_capacitance(t, v, falling, 0.6, 0.2e-9, 1.3e-9) == pytest.approx(12e-15, rel=1e-3)
+    assert switched_capacitance(t, v, falling, 0.6, 1.6e-9, 2.8e-9) == pytest.approx(5e-15, rel=1e-3)
+
+
+def test_switched_capacitance_wrong_sign_fails():
+    t, v, current = sine_load(5e-15)
+    with pytest.raises(ValueError):
+        switched_capacitance(t, v, -current, 0.6, 0.5e-9, 2.5e-9)
+
+
+def test_switched_capacitance_garbled_fails():
+    t, v, current = sine_load(5e-15)
+    with pytest.raises(ValueError):
+        switched_capacitance(t, np.full(t.size, 0.6), current, 0.6, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        switched_capacitance(t, v, current[:-1], 0.6, 0.5e-9, 2.5e-9)
+    current = current.copy()
+    current[10] = np.nan
+    with pytest.raises(ValueError):
+        switched_capacitance(t, v, current, 0.6, 0.5e-9, 2.5e-9)
