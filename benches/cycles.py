@@ -66,6 +66,7 @@ PULSE_OFFSET = 30e-12       # fb off ref either way: beyond the static error, wi
 GAIN_WINDOW = plant.GAIN_COUNT_CYCLES * PERIOD  # the logic's gain count
 
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet", "pfd", "cp", "lpf", "div_in", "div2", "bias")
+SPINE_SUPPLY = "i(v.xloop.vspine_supply)"  # the loop's probe on the spine's supply
 PARENTS = ("line", "ring", "divider", "loop")
 
 
@@ -572,7 +573,7 @@ def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges):
     lines.append(f"vforce_on force_on 0 pwl(0 {vdd:.4g} {FORCE_OPEN:.6g} {vdd:.4g} {FORCE_OPEN + EDGE:.6g} 0)\n")
     lines += initial_conditions(voltages)
     lines += logic_lines(library, vdd, high)
-    vectors = (["v(ref)", "v(p0)", "v(vctrl)", "v(xloop.vc1)", "i(vdd)", "v(xloop.up)", "v(xloop.dn)",
+    vectors = (["v(ref)", "v(p0)", "v(vctrl)", "v(xloop.vc1)", "i(vdd)", SPINE_SUPPLY, "v(xloop.up)", "v(xloop.dn)",
                 "v(pfd_en)", "v(div_run)", "v(hold)", "v(kick)", "v(b0)", "v(t0)"]
                + divider_nodes("xloop.xdivider"))
     # Without uic: the operating point, solved with every node held at its initial condition, keeps
@@ -649,6 +650,8 @@ def analyse(wave, edges, vdd, folder, band, v_lock, gains, trim, difference, pum
     p0_rising = measure.crossings(t, wave["v(p0)"], half, "rise")
     osc_cycles = step.cycles_between(p0_rising, ref_edges[LOCKED], ref_edges[LOCKED + 10])
     power = step.mean_power(t, wave["i(vdd)"], vdd, ref_edges[0], ref_edges[LOCKED])
+    # the spine's probe carries its current from vdd into the spine: the sign of a source's load is opposite
+    spine_power = step.mean_power(t, -wave[SPINE_SUPPLY], vdd, ref_edges[0], ref_edges[LOCKED])
 
     # MODEL
     latency = step.chain_latency(divider_chain(wave, "xloop.xdivider", half))
@@ -710,8 +713,9 @@ def analyse(wave, edges, vdd, folder, band, v_lock, gains, trim, difference, pum
     print(f"close_error_ps = {errors[0] * 1e12:.1f}")
     print(f"start_lag_ps = {after_step[0] * 1e12:.1f}")
     print(f"osc_cycles = {osc_cycles}")
-    # analog blocks alone: the power row counts the spine too, which is not built
-    print(f"analog_power_mw = {power * 1e3:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"spine_power_mw = {spine_power * 1e3:.2f}")
+    print(f"analog_power_mw = {(power - spine_power) * 1e3:.2f}")
     print(f"compared_cycles = {compared - 1}")
     print(f"step_error_pct = {step_error:.2f}")
     print(f"step_error_delay_reading_pct = {step_error_delayed:.2f}")

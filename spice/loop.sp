@@ -1,3 +1,5 @@
+.include spine.sp
+
 .subckt loop ref vdd vss pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr
 + det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7
 * BIAS
@@ -18,15 +20,9 @@ xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd vss divider
 xdirdet p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd vss dirdet
 
 * SPINE LOADS
-* spine_buf is not built yet; each phase carries its estimated input and 50 um of wire.
-cs0 p0 vss 20f
-cs1 p1 vss 20f
-cs2 p2 vss 20f
-cs3 p3 vss 20f
-cs4 p4 vss 20f
-cs5 p5 vss 20f
-cs6 p6 vss 20f
-cs7 p7 vss 20f
+* The spine draws its supply through a 0 V source, so that a bench can read its power apart.
+vspine_supply vdd vdd_spine 0
+xspine p0 p1 p2 p3 p4 p5 p6 p7 end0 end1 end2 end3 end4 end5 end6 end7 vdd_spine vss spine
 
 * WIRE LOAD
 cw_fb fb vss 20f       ; 100 um
