@@ -14,10 +14,7 @@ END = 9.5e-9          # half a cycle and more before the run's end
 PHASES = 8
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = spice_io.read_wrdata(folder / "spine.txt")
+def report(wave, vdd):
     t, half = wave["time"], vdd / 2
 
     # sense check on the taps
@@ -26,6 +23,7 @@ def main():
         raise RuntimeError(f"p1 follows p0 by {lag:.0f} degrees, not about 45 (sense or mode wrong)")
 
     # SPACING AT THE SPINE ENDS
+    # rising edges, as the clock's flip-flops take them
     ends = [wave[f"v(end{k})"] for k in range(PHASES)]
     deviations = measure.spacing_errors(t, ends, half, SETTLED, END)
     worst, deviation = measure.worst_spacing(deviations)
@@ -47,6 +45,11 @@ def main():
               for k in range(PHASES)]
     print(f"input_ff = {np.mean(inputs) * 1e15:.2f}")
     print(f"input_max_ff = {max(inputs) * 1e15:.2f}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    report(spice_io.read_wrdata(folder / "spine.txt"), float(os.environ["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":

@@ -157,3 +157,75 @@ def test_switched_capacitance_garbled_fails():
     current[10] = np.nan
     with pytest.raises(ValueError):
         switched_capacitance(t, v, current, 0.6, 0.5e-9, 2.5e-9)
+
+
+# BENCH POST SCRIPT
+
+def spine_run(folder, moved=None, drop=None):
+    """A spine.txt as the bench writes it: taps and ends at 4 GHz, 10 fF inputs, 1.2 mA of spine supply."""
+    t, ends = phases(moved, stop=10e-9, step=1e-12)
+    _, taps = phases(stop=10e-9, step=1e-12)
+    columns = {"time": t}
+    columns |= {f"v(p{k})": taps[k] for k in range(8)}
+    columns |= {f"v(end{k})": ends[k] for k in range(8)}
+    columns |= {f"i(vsense{k})": 10e-15 * np.gradient(taps[k], t) for k in range(8)}
+    columns["i(vspine)"] = np.full(t.size, -1.2e-3)
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    path = folder / "spine.txt"
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(names),
+               comments=" ", fmt="%.9e")
+    return path
+
+
+def figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.strip().split("\n")}
+
+
+def test_post_reads_a_moved_phase(tmp_path, monkeypatch, capsys):
+    spine_run(tmp_path, {5: -2.5})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    spine_post.main()
+    printed = figures(capsys.readouterr().out)
+    assert printed["spacing_error_deg"] == pytest.approx(2.5, abs=0.01)
+    assert printed["worst_phase"] == 5
+    assert printed["phase5_deviation_deg"] == pytest.approx(-2.5, abs=0.01)
+    assert printed["spacing_error_ps"] == pytest.approx(2.5 / 360 / F * 1e12, abs=0.01)
+    assert printed["spine_power_mw"] == pytest.approx(1.44, rel=1e-3)
+    assert printed["input_ff"] == pytest.approx(10, rel=0.01)
+
+
+def test_post_fails_on_a_missing_phase(tmp_path, monkeypatch):
+    spine_run(tmp_path, drop="v(end3)")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(KeyError):
+        spine_post.main()
+
+
+@pytest.mark.parametrize("case", ["spine_garbled.txt", "spine_header_only.txt", None])
+def test_post_fails_on_a_garbled_or_missing_file(cases, tmp_path, monkeypatch, case):
+    if case:
+        (tmp_path / "spine.txt").write_text((cases / "spine" / case).read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        spine_post.main()
+
+
+def test_post_fails_on_the_wrong_sense(tmp_path, monkeypatch):
+    # p1 and p7 swapped: p1 leads p0 by 45 degrees
+    spine_run(tmp_path)
+    path = tmp_path / "spine.txt"
+    text = path.read_text().split("\n")
+    names = text[0].split()
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, names.index("v(p1)")], rows[:, names.index("v(p7)")] = (rows[:, names.index("v(p7)")].copy(),
+                                                                      rows[:, names.index("v(p1)")].copy())
+    np.savetxt(path, rows, header=" ".join(names), comments=" ", fmt="%.9e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(RuntimeError):
+        spine_post.main()
