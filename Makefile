@@ -42,5 +42,19 @@ logic: deps
 settle-full: deps
 	EISROT_PRESET=low EISROT_CYCLES=150 $(SIM) lock --corner tt
 
+# CROSSINGS AND MISMATCH
+# Each block's shortest bench at the crossings of the corners (doc/crossings.rst), one run at a time.
+.PHONY: crossings mismatch cold-hot
+crossings:
+	for block in pfd divider dirdet pump; do for crossing in ss_cold ff_hot ss_bcs ff_wcs; do \
+		$(PYTHON) benches/block_crossings.py $$block $$crossing || exit 1; done; done
+	$(PYTHON) benches/block_crossings.py --table
+
+mismatch:
+	$(SIM) pump_match sampler_match --corner tt --samples 20 -j 2
+
+cold-hot:
+	$(SIM) cold_hot --corner ss
+
 clean:
 	rm -rf build
