@@ -49,15 +49,16 @@ TABLE = {
 
 def rewrite(text, passives, temp, vdd):
     """A run's header with the passives' corner, temperature and supply replaced."""
-    changes = [(rf"^(\.lib \S+/cornerRES\.lib) res_\w+$", rf"\1 res_{passives}"),
-               (rf"^(\.lib \S+/cornerCAP\.lib) cap_\w+$", rf"\1 cap_{passives}"),
-               (rf"^(\.lib \S+/cornerHBT\.lib) hbt_\w+$", rf"\1 hbt_{passives}"),
-               (r"^\.temp \S+$", f".temp {temp:g}"),
-               (r"^\.param vdd=\S+$", f".param vdd={vdd:g}")]
-    for pattern, replacement in changes:
+    # a deck's run.sp sets vdd again after the deck, so that line may come twice
+    changes = [(rf"^(\.lib \S+/cornerRES\.lib) res_\w+$", rf"\1 res_{passives}", (1,)),
+               (rf"^(\.lib \S+/cornerCAP\.lib) cap_\w+$", rf"\1 cap_{passives}", (1,)),
+               (rf"^(\.lib \S+/cornerHBT\.lib) hbt_\w+$", rf"\1 hbt_{passives}", (1,)),
+               (r"^\.temp \S+$", f".temp {temp:g}", (1,)),
+               (r"^\.param vdd=\S+$", f".param vdd={vdd:g}", (1, 2))]
+    for pattern, replacement, counts in changes:
         text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
-        if count != 1:
-            raise ValueError(f"header: {count} lines match {pattern!r}, need one")
+        if count not in counts:
+            raise ValueError(f"header: {count} lines match {pattern!r}, need {' or '.join(map(str, counts))}")
     return f"* passives {passives}, {temp:g} C, {vdd:g} V, rewritten by hand\n" + text
 
 
@@ -136,16 +137,6 @@ def figures(block, crossing):
     return values
 
 
-def derived(block, values):
-    """Widths that the PFD deck prints as edge times."""
-    if block == "pfd":
-        for label, rise, fall in (("up", "up_rise", "up_fall"), ("dn", "dn_rise", "dn_fall"),
-                                  ("reset", "rst_fall", "rst_rise")):
-            if rise in values and fall in values:
-                values[f"{label}_width_ps"] = (values[fall] - values[rise]) * 1e12
-    return values
-
-
 def table():
     for block, names in TABLE.items():
         print(f"== {block}")
@@ -154,7 +145,6 @@ def table():
             if values is None:
                 print(f"{crossing}: not run")
                 continue
-            values = derived(block, values)
             shown = [f"{name} {values[name]:.4g}" if name in values else f"{name} missing"
                      for name in names + ["cpu_s"]]
             print(f"{crossing}: " + ", ".join(shown))
