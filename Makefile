@@ -46,7 +46,7 @@ settle-full: deps
 # Each block's shortest bench at the crossings of the corners (doc/crossings.rst), one run at a time.
 .PHONY: crossings mismatch cold-hot
 crossings:
-	for block in pfd divider dirdet pump; do for crossing in ss_cold ff_hot ss_bcs ff_wcs; do \
+	for block in pfd divider dirdet pump osc; do for crossing in ss_cold ff_hot ss_bcs ff_wcs; do \
 		$(PYTHON) benches/block_crossings.py $$block $$crossing || exit 1; done; done
 	$(PYTHON) benches/block_crossings.py --table
 

@@ -20,6 +20,7 @@ BLOCKS = {
     "pfd": ("pfd", None, {}),
     "dirdet": ("dirdet", None, {}),
     "pump": ("pump_match", "python3 benches/pump_match.py", {"EISROT_MATCH_BIAS": "1"}),
+    "osc": ("osc", "python3 benches/osc.py", {}),
 }
 
 # The slow process cold and the fast one hot at the low supply, through signoff.
@@ -28,12 +29,12 @@ CROSSINGS = {
     "ff_hot": ("ff", {"temp": "125", "vdd": "1.14"}),
 }
 
-# Passives against the transistors at the corner's own supply and temperature. signoff's --at sets
-# vdd, temp and parameters but not res, cap or hbt, so these rerun a crossing's folder by hand with
-# its header rewritten.
+# Passives against the transistors at the corner's own supply and temperature, the line's metal
+# with the passives. signoff's --at sets vdd, temp and parameters but not res, cap or hbt, so these
+# rerun a crossing's folder by hand with its header rewritten.
 PASSIVES = {
-    "ss_bcs": ("ss_cold", "bcs", 125, 1.14),
-    "ff_wcs": ("ff_hot", "wcs", -40, 1.26),
+    "ss_bcs": ("ss_cold", "bcs", 125, 1.14, (0.917, 0.95)),
+    "ff_wcs": ("ff_hot", "wcs", -40, 1.26, (1.1, 1.05)),
 }
 
 # figures put in the table, each with the row it is read against
@@ -44,17 +45,21 @@ TABLE = {
     "dirdet": ["senses_unit", "taps_unit", "cw_ripple_mv", "taps_rise_ns", "taps_stop_ns"],
     "pump": ["match_up_ma", "match_down_ma", "match_pct", "bias_fast_iref_ua", "bias_fast_half_us",
              "bias_fast_settle_us", "bias_fast_supply_off_ua"],
+    "osc": ["f_min_ghz", "f_max_ghz", "overlap_min_mhz", "lock_band", "vctrl_4ghz_v", "kvco_mhz_per_v",
+            "gain_spread_pct", "fine_min_mhz"],
 }
 
 
-def rewrite(text, passives, temp, vdd):
-    """A run's header with the passives' corner, temperature and supply replaced."""
+def rewrite(text, passives, temp, vdd, metal):
+    """A run's header with the passives' corner, the metal, temperature and supply replaced."""
     # a deck's run.sp sets vdd again after the deck, so that line may come twice
     changes = [(rf"^(\.lib \S+/cornerRES\.lib) res_\w+$", rf"\1 res_{passives}", (1,)),
                (rf"^(\.lib \S+/cornerCAP\.lib) cap_\w+$", rf"\1 cap_{passives}", (1,)),
                (rf"^(\.lib \S+/cornerHBT\.lib) hbt_\w+$", rf"\1 hbt_{passives}", (1,)),
                (r"^\.temp \S+$", f".temp {temp:g}", (1,)),
-               (r"^\.param vdd=\S+$", f".param vdd={vdd:g}", (1, 2))]
+               (r"^\.param vdd=\S+$", f".param vdd={vdd:g}", (1, 2)),
+               (r"^\.param metal_r=\S+$", f".param metal_r={metal[0]:g}", (1, 2)),
+               (r"^\.param metal_c=\S+$", f".param metal_c={metal[1]:g}", (1, 2))]
     for pattern, replacement, counts in changes:
         text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
         if count not in counts:
@@ -91,7 +96,7 @@ def through_signoff(block, crossing):
 
 def by_hand(block, crossing):
     bench, command, settings = BLOCKS[block]
-    base, passives, temp, vdd = PASSIVES[crossing]
+    base, passives, temp, vdd, metal = PASSIVES[crossing]
     source = run_folder(f"{block}_{base}", bench)
     target = OUT / f"{block}_{crossing}" / "spec" / bench / "hand"
     if target.parent.parent.parent.exists():
@@ -102,17 +107,18 @@ def by_hand(block, crossing):
     home = str(OUT / f"{block}_{base}" / "spice")
     before = children_cpu()
     if command is None:
-        (target / "run.sp").write_text(rewrite((source / "run.sp").read_text(), passives, temp, vdd))
+        (target / "run.sp").write_text(rewrite((source / "run.sp").read_text(), passives, temp, vdd, metal))
         os.environ["HOME"] = home
         ngspice.run(target / "run.sp", target)
     else:
-        (target / "header.spice").write_text(rewrite((source / "header.spice").read_text(), passives, temp, vdd))
+        (target / "header.spice").write_text(rewrite((source / "header.spice").read_text(), passives, temp, vdd, metal))
         corner = CROSSINGS[base][0]
         environment = {**os.environ, **settings, "HOME": home, "PYTHONPATH": ".",
                        "SIGNOFF_HEADER": str(target / "header.spice"),
                        "SIGNOFF_NETLIST": str(target / "cells.spice"), "SIGNOFF_DIR": str(target),
                        "SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": corner,
-                       "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}"}
+                       "SIGNOFF_VDD": f"{vdd:g}", "SIGNOFF_TEMP": f"{temp:g}",
+                       "SIGNOFF_METAL_R": f"{metal[0]:g}", "SIGNOFF_METAL_C": f"{metal[1]:g}"}
         with open(target / "command.log", "w") as stream:
             result = subprocess.run(command.split(), env=environment, stdout=stream, stderr=subprocess.STDOUT)
         if result.returncode != 0:

@@ -2,7 +2,8 @@ Crossings
 =========
 
 Runs of the blocks' short benches at the crossings of the specification's ranges, outside CI
-(R4-1). This note begins with the kick; a later sweep adds the other blocks. Every figure is from
+(R4-1). The kick comes first; the other blocks' benches at the crossings, the mismatch rows and the
+calibration at both ends of the temperature range follow it. Every figure of the kick's sections is from
 the schematic (transistors with estimated wire loads), from ``signoff sim`` on branch ``kick`` at
 commit 84942f0 (the long-kick runs at 54bea33, which adds that setting only), with
 ``spice/dirdet.sp`` still the two-input detector; the last sections repeat the CI bench, band 8 at
@@ -522,3 +523,122 @@ every seed's first kick starts the intended sense with all eight taps at full sw
 ``p2`` 84.6 to 96.7 and ``p3`` 126.3 to 142.0 degrees, 3.8992 to 3.9008 GHz. Each seed's rotation
 time is within 0.01 ns of the table above but seed 9's (2.27 against 2.01 ns, one period). No retry
 was run. 1721 CPU s for 21 decks, about 21 minutes. ``sequencer_retry`` stays listed.
+
+Mismatch rows
+-------------
+
+Two project rows hold matching at typical on 20 fixed mismatch samples (``signoff sim
+signoff/eisrot.toml pump_match sampler_match --corner tt --samples 20``, ``make mismatch``; seeds 1 to
+20 with signoff's seed 0). Each sample is one run with the kit's mismatch libraries on every device
+of the deck, as in the kick's mismatch run above. Every sample must hold. Figures are from the
+schematic, with the blocks as at b55115b.
+
+The pump's match (``pump_match``, at most 5%). ``benches/pump_match.sp`` holds ``vctrl`` and ``vc1``
+at 0.576 V (the lock bench's lock voltage at tt), sets the logic's trim at tt (code 9), lets the PFD
+hold up, then down, and reads each current 90 ns after it starts. In lock the static error is about
+the mismatch times the time that both are on, which is the PFD's reset width (230 ps at tt, 305 ps
+at ss and -40 C in the crossings below), so 5% gives at most 15 ps. That leaves 5 ps of the static
+phase error's 20 ps to the PFD's own offset, and 5% is also the match that the control window is
+drawn for. The reference spur grows with that error: from the pump bench's -93.1 dBc at 5.1 ps, 15 ps
+of error moves it by about 10 dB, still far under -40 dBc.
+
+- Nominal at tt: up 2.026 mA, down 2.065 mA, 1.91% (down the stronger).
+- 20 samples: up 1.909 to 2.121 mA (sigma 0.056), down 1.986 to 2.108 mA (sigma 0.033), up over
+  down -5.52 to +2.20% (sigma 2.1%). Sample 9 reads 5.52%, so the row is missed in 1 of 20.
+- The nominal -1.9% sits in every sample, and the up side carries most of the random part. The
+  kit's mismatch scales with the device count (``m``) and area, so the pump's multiplied units are
+  not over-counted.
+- 21 runs, 221 CPU s in all (about 11 s a run), 4.7 minutes.
+
+The detector's sampler (``sampler_lead``, at most 31 ps). The sampler reads tap 0 (``ph_a``) on
+tap 2's rising edge (``ph_b``). The ring puts that edge 90 degrees (62.5 ps) after tap 0's rising
+edge in the intended sense and as far after its falling edge in the reverse sense. We require every
+reading to be right while the edge stays 45 degrees (31 ps) from either edge of tap 0, which leaves
+half the spacing to the ring's own phase errors (mismatch moved ``p2`` by up to 7 degrees in the
+kick's run above).
+
+``benches/sampler_match.sp`` drives two detectors, wired as in the loop, from 50 ohm sources with
+30 ps edges at 4.0 GHz. One sees ``ph_b`` near tap 0's rising edge, the other near its falling edge
+(that sweep is centred 30 ps late). ``ph_b``'s lag steps 3 ps a cycle from +45 ps to -45 ps and back,
+so that a reading that depends on the one before shows. ``benches/sampler_post.py`` pairs each
+``ph_b`` edge with tap 0's nearest edge at the pins, reads ``cw`` 150 ps later (within 10% of a rail,
+or it reads neither), and prints on each side the least lag after tap 0's edge from which every later
+lag reads correctly and the least lead before it from which every earlier one does. The row's figure
+is the worst of the four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ps
+     - Nominal, tt
+     - 20 samples
+   * - Rising edge: least lag read as 1
+     - -3.0
+     - -6.0 to 0.0 (sigma 2.2)
+   * - Rising edge: least lead read as 0
+     - 23.9
+     - 21.0 to 27.0 (sigma 1.6)
+   * - Falling edge: least lag read as 0
+     - 42.1
+     - 42.1 to 45.0 (sigma 1.2)
+   * - Falling edge: least lead read as 1
+     - -30.0
+     - -33.0 to -27.0 (sigma 1.5)
+   * - ``sampler_least_ps``
+     - 42.1
+     - 42.1 to 45.0
+
+- The row is missed at nominal already, and in all 20 samples. The sampler reads 1 from 3 ps
+  before tap 0 rises to 30 ps after it falls, and reads 0 only from 42 ps after the fall to 24 ps
+  before the next rise: a window of about 59 ps for the reverse sense, against 125 ps for an ideal
+  sampler. A reverse-rotating ring is read correctly while tap 2 stays within about 20 ps (29
+  degrees) of its place toward tap 0's falling edge, so the detector bench's 4.0 and 4.4 GHz cases
+  still pass.
+- The readings depend on the one before. Coming from readings of 1, the rising edge needs ``ph_b``
+  24 ps ahead before it reads 0; coming from 0 it reads 1 from 3 ps ahead. The falling edge shows the
+  same, from 30 ps to 42 ps.
+- The sweep resolves 3 ps, so mismatch below that moves the figures by one step at most; the
+  sampler's offset is set by its design, not by matching.
+- 21 runs, 826 CPU s in all (about 39 s a run), 15.8 minutes on a machine shared with other runs.
+
+Cold and hot calibration
+------------------------
+
+At ss (1.14 V, res, cap and hbt at wcs) the ring was calibrated at one end of the temperature
+range and checked at the other (``signoff sim signoff/eisrot.toml cold_hot --corner ss``, ``make
+cold-hot``). ``benches/cold_hot.py`` writes the corner's header once at -40 C and once at 125 C and
+runs the ``osc`` bench's own decks: all 16 bands at mid-supply, and in the band that the logic's
+search picks (nearest 4.0 GHz at mid-supply), ramps up and down over the control window (0.3 V to
+vdd - 0.3 V), averaged. The ``cold_hot_calibration`` row (ss only) takes the least distance from the
+``vctrl`` that gives 4.0 GHz at the other temperature to the window's nearer end. Figures are from
+the schematic, with the blocks as at b55115b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Band 6 at mid-supply, GHz
+     - Band picked
+     - vctrl for 4.0 GHz, V
+     - Same band at the other end: vctrl, V, and margin to the window, mV
+     - Drift at the calibrated vctrl, MHz
+   * - -40 C
+     - 3.9983
+     - 6
+     - 0.5893
+     - 0.6438, 196
+     - -11.5
+   * - 125 C
+     - 3.9871
+     - 6
+     - 0.6438
+     - 0.5893, 251
+     - +12.0
+
+- Both ends pick band 6, and 4.0 GHz stays inside the window at the other end with at least 196 mV
+  to spare, so the row is met: a loop calibrated cold holds lock when hot, and the reverse. The drift
+  of 11.5 to 12 MHz matches the ``osc`` bench's 12 MHz; it moves ``vctrl`` by 54.5 mV (211 MHz/V).
+- The line's own temperature coefficient is not modelled (the line is ideal R, L, G and C), so a
+  drawn line may add drift.
+- One run, 615 CPU s, 11 minutes (two band sweeps and four ramps of about 16 ns, one deck at a
+  time).
