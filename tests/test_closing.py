@@ -184,3 +184,30 @@ def test_header_temperature_is_set_once(cases):
         cold_hot.set_temperature(text.replace(".temp 125.0\n", ""), -40.0)
     with pytest.raises(ValueError):
         cold_hot.set_temperature(text + ".temp 27\n", -40.0)
+
+
+# CROSSINGS BY HAND
+
+crossings = load("block_crossings")
+
+
+def test_passives_rewritten_against_the_transistors(cases):
+    text = crossings.rewrite((cases / "closing" / "run.sp").read_text(), "bcs", 125, 1.14, (0.917, 0.95))
+    assert "cornerRES.lib res_bcs\n" in text and "res_wcs" not in text
+    assert "cornerCAP.lib cap_bcs\n" in text and "cornerHBT.lib hbt_bcs\n" in text
+    assert "cornerMOSlv.lib mos_ss\n" in text
+    assert ".temp 125\n" in text and ".temp -40" not in text
+    assert text.count(".param vdd=1.14\n") == 2
+    assert text.count(".param metal_r=0.917\n") == 2 and "metal_c=1.05" not in text
+
+
+def test_supply_rewritten_in_both_places(cases):
+    text = crossings.rewrite((cases / "closing" / "run.sp").read_text(), "wcs", -40, 1.26, (1.1, 1.05))
+    assert text.count(".param vdd=1.26\n") == 2 and "vdd=1.14" not in text
+
+
+@pytest.mark.parametrize("line", [".lib /kit/models/cornerCAP.lib cap_wcs\n", ".temp -40.0\n"])
+def test_header_without_a_corner_line_fails(cases, line):
+    text = (cases / "closing" / "run.sp").read_text().replace(line, "")
+    with pytest.raises(ValueError):
+        crossings.rewrite(text, "bcs", 125, 1.14, (0.917, 0.95))
