@@ -46,8 +46,9 @@ settle-full: deps
 # Each block's shortest bench at the crossings of the corners (doc/crossings.rst), one run at a time.
 .PHONY: crossings mismatch cold-hot
 crossings:
-	for block in pfd divider dirdet pump osc; do for crossing in ss_cold ff_hot ss_bcs ff_wcs; do \
+	for block in pfd divider dirdet pump osc detect; do for crossing in ss_cold ff_hot ss_bcs ff_wcs; do \
 		$(PYTHON) benches/block_crossings.py $$block $$crossing || exit 1; done; done
+	for crossing in ss_cold ff_hot; do $(PYTHON) benches/block_crossings.py sampler $$crossing || exit 1; done
 	$(PYTHON) benches/block_crossings.py --table
 
 mismatch:

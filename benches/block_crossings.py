@@ -21,6 +21,8 @@ BLOCKS = {
     "dirdet": ("dirdet", None, {}),
     "pump": ("pump_match", "python3 benches/pump_match.py", {"EISROT_MATCH_BIAS": "1"}),
     "osc": ("osc", "python3 benches/osc.py", {}),
+    "detect": ("detect", "python3 benches/detect.py", {}),
+    "sampler": ("sampler_match", None, {}),
 }
 
 # The slow process cold and the fast one hot at the low supply, through signoff.
@@ -47,6 +49,9 @@ TABLE = {
              "bias_fast_settle_us", "bias_fast_supply_off_ua"],
     "osc": ["f_min_ghz", "f_max_ghz", "overlap_min_mhz", "lock_band", "vctrl_4ghz_v", "kvco_mhz_per_v",
             "gain_spread_pct", "fine_min_mhz"],
+    "detect": ["senses_read", "taps_read", "cw_v_intended", "cw_v_mirror"],
+    "sampler": ["sampler_rise_after_ps", "sampler_rise_before_ps", "sampler_fall_after_ps",
+                "sampler_fall_before_ps", "sampler_least_ps"],
 }
 
 
@@ -137,6 +142,10 @@ def figures(block, crossing):
     if not log.exists():
         return None
     values = spice_io.read_figures(log.read_text(errors="replace"))
+    # a deck's post script prints its figures into its own log; a hand run does not run it
+    post = folder / "post.log"
+    if post.exists():
+        values.update(spice_io.read_figures(post.read_text(errors="replace")))
     cpu = OUT / f"{block}_{crossing}" / "cpu_s.txt"
     if cpu.exists():
         values["cpu_s"] = float(cpu.read_text())

@@ -524,6 +524,194 @@ every seed's first kick starts the intended sense with all eight taps at full sw
 time is within 0.01 ns of the table above but seed 9's (2.27 against 2.01 ns, one period). No retry
 was run. 1721 CPU s for 21 decks, about 21 minutes. ``sequencer_retry`` stays listed.
 
+Block benches at the crossings
+------------------------------
+
+Each block's shortest bench ran once outside CI at four crossings: the kick's two (ss at -40 C and
+1.14 V; ff at 125 C and 1.14 V) and two with the passives against the transistors, each at its
+corner's own supply and temperature (ss transistors with res, cap and hbt at bcs, 1.14 V, 125 C; ff
+transistors with wcs, 1.26 V, -40 C; the line's ``metal_r`` and ``metal_c`` go with the passives).
+``signoff sim --at`` sets vdd, temp and parameters but not res, cap or hbt, so the passive crossings
+are hand runs: ``benches/block_crossings.py BLOCK CROSSING`` runs the first two through ``signoff
+sim`` and, for the others, copies the same process's cold or hot run folder, rewrites the header's
+corner lines and runs the deck, or the bench's command with signoff's settings, again. ``make
+crossings`` runs them all, one at a time, and ``benches/block_crossings.py --table`` prints the
+figures. Every figure is from the schematic, with the blocks as at b55115b.
+
+The benches: ``divider``, ``pfd`` and ``dirdet`` whole; for the pump, the new ``pump_match`` bench
+(up and down at 0.576 V and code 9) with the pump bench's bias deck (start-up after a 10 ns supply
+ramp, disabled current); and the ``osc`` bench whole, since no shorter deck reads the band ends (about
+11 minutes a run). The ``detect`` bench (the ring read by the detector) and the new ``sampler_match``
+bench (nominal) were added once the sampler's margin showed; the latter ran at the cold and hot
+crossings only, as its deck has no passives and its post script does not run by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - Row or target
+     - ss, -40 C
+     - ff, 125 C, 1.14 V
+     - ss, passives bcs
+     - ff, passives wcs
+     - Met
+   * - divider, ``div_fmax_ghz``
+     - ``divider_speed``, at least 4.6
+     - 4.8
+     - 7.6
+     - 5.0
+     - 8.0 (top of the sweep)
+     - yes
+   * - divider, release offset over eight ring phases, ps
+     - within +-500 (R3-5)
+     - +184 to +403
+     - -404 to -185
+     - +218 to +436
+     - -546 to -327
+     - not at ff with wcs
+   * - divider, ``div_delay_ps``
+     -
+     - 1065
+     - 728
+     - 1099
+     - 585
+     -
+   * - pfd, ``win_correct``
+     - ``pfd_win``, 5 of 5
+     - 5
+     - 5
+     - 5
+     - 5
+     - yes
+   * - pfd, up width at zero offset (both on), ps
+     - the pump match's limit
+     - 305.5
+     - 219.4
+     - 321.0
+     - 170.5
+     -
+   * - dirdet, ``senses_unit``
+     - ``dirdet_unit``, 4 of 4
+     - 4
+     - 4
+     - 4
+     - 4
+     - yes
+   * - dirdet, ``taps_unit``
+     - ``dirdet_taps``, 13 of 13
+     - 13
+     - 13
+     - 13
+     - 13
+     - yes
+   * - pump, up and down at 0.576 V, code 9, mA
+     -
+     - 1.576, 1.619
+     - 2.137, 2.183
+     - 1.886, 1.928
+     - 2.079, 2.109
+     -
+   * - pump, ``match_pct``
+     - within 5% (the control window's match)
+     - 2.63
+     - 2.14
+     - 2.21
+     - 1.40
+     - yes
+   * - bias, half current and within 5% after a 10 ns ramp, ns
+     - within 100 ns (R4-7); the logic waits 128
+     - 18.2, 34.0
+     - 11.6, 40.3
+     - 14.5, 50.9
+     - 13.0, 36.6
+     - yes
+   * - bias, its own current with en low, uA
+     - under 0.4 (the block's design)
+     - 0.001
+     - 2.74
+     - 0.38
+     - 0.016
+     - not at ff and 125 C
+   * - osc, ``f_min_ghz``
+     - ``tuning_low``, at most 3.9
+     - 3.567
+     - 3.747
+     - 3.812
+     - 3.486
+     - yes
+   * - osc, ``f_max_ghz``
+     - ``tuning_high``, at least 4.1
+     - 4.390
+     - 4.495
+     - 4.588
+     - 4.281
+     - yes
+   * - osc, ``overlap_min_mhz``
+     - ``band_overlap``, at least 1
+     - 45.8
+     - 72.3
+     - 63.8
+     - 72.8
+     - yes
+   * - osc, lock band and vctrl for 4.0 GHz, V
+     -
+     - 6, 0.589
+     - 9, 0.465
+     - 11, 0.499
+     - 4, 0.658
+     -
+   * - osc, Kvco, MHz/V, and local gain spread, %
+     - spread within 10%
+     - 213.9, 4.5
+     - 204.9, 3.0
+     - 190.1, 3.9
+     - 212.0, 6.4
+     - yes
+   * - detect, ``senses_read`` and ``taps_read``
+     - ``detector``, 2 of 2; ``detect_taps``, 2 of 2
+     - 2, 2
+     - 2, 2
+     - 2, 1
+     - 2, 2
+     - ``detect_taps`` not at ss with bcs
+   * - sampler (nominal), ``sampler_least_ps``
+     - ``sampler_lead``, at most 31 (at tt)
+     - 60.0
+     - 30.0
+     - not run
+     - not run
+     - not at ss and -40 C
+   * - CPU, s: divider, pfd, dirdet, pump with bias, osc, detect, sampler
+     -
+     - not recorded, 32, 248, 57, 681, 83, 46
+     - 327, 11, 299, 67, 728, 66, 43
+     - 270, 12, 275, 66, 665, 63, not run
+     - 290, 10, 263, 60, 688, 74, not run
+     -
+
+- Every block works at every crossing, and every row read here is met but three cases. The
+  divider's release at ff with wcs passives lands -546 ps from the reference edge against the
+  +-500 ps that keep the first pump pulses inside the window. The divider has no passives, so this is
+  the ff corner's own figure (``closure_window_ff`` lists it). The bias draws 2.74 uA of its own with
+  en low at ff, 125 C and 1.14 V, against the 0.4 uA of its design (0.38 uA at ss and 125 C). And the
+  detect bench at ss with bcs passives reads ``taps_ok`` between the rails with every tap live (below).
+- ``detect_taps`` at ss with bcs passives: the ring runs band 8 at 4.126 GHz, every tap swings rail to
+  rail, and ``taps_ok`` rises 1.75 ns after ``det_en``, inside the bench's read window (the last 0.2 ns
+  of 2 ns), so it reads neither. The tap check is sized for 0.65 to 1.2 ns, and the dirdet bench
+  reads 1.08 ns at the same crossing from ideal 50 ohm sources. The logic reads ``taps_ok`` over 4
+  reference cycles after 4 more, so the loop itself would read 1; why the ring's taps take longer
+  than the bench's sources was not found.
+- The divider is slowest at ss and -40 C (4.8 GHz, 0.2 GHz below ss at 125 C). The PFD's both-on width
+  runs from 170 ps (ff, wcs) to 321 ps (ss, bcs).
+- The passives move the ring more than temperature does. With bcs capacitors the slow transistors run
+  fast (lock band 11, gain 190 MHz/V, 12% under the 215 MHz/V that the trim's design value takes); with
+  wcs the fast ones run slow (lock band 4). Tuning and overlap hold at all four crossings, with at
+  least 88 MHz beyond each end.
+- The detector's sampler at ss and -40 C needs tap 0 to fall 60 ps before tap 2's edge to read 0 (45
+  ps coming from readings of 0), so a ring turning the wrong way at 4.0 GHz (62.5 ps) is read with
+  2.5 to 17.5 ps to spare. The detect bench's mirror run at that crossing (band 8, 3.9 GHz, 64 ps)
+  still reads it. The mismatch rows below hold the sampler against 31 ps.
+
 Mismatch rows
 -------------
 
