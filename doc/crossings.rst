@@ -699,8 +699,12 @@ crossings only, as its deck has no passives and its post script does not run by 
   rail, and ``taps_ok`` rises 1.75 ns after ``det_en``, inside the bench's read window (the last 0.2 ns
   of 2 ns), so it reads neither. The tap check is sized for 0.65 to 1.2 ns, and the dirdet bench
   reads 1.08 ns at the same crossing from ideal 50 ohm sources. The logic reads ``taps_ok`` over 4
-  reference cycles after 4 more, so the loop itself would read 1; why the ring's taps take longer
-  than the bench's sources was not found.
+  reference cycles after 4 more, so the loop would read 1 here. A hand rerun of the intended-sense
+  deck with the timers saved shows why it is slow: tap 2's ``idle`` settles at 0.28 to 0.47 V, while
+  the other three fall below 0.15 V within 1.5 ns; act's threshold is about 0.5 V. Tap 2 is also the
+  sampler's clock, so its buffer carries more load than the others, and the ring runs band 8 at
+  4.13 GHz here against 3.89 GHz at ss with wcs. With 30 mV to spare, a ripple or mismatch on that
+  timer would set the fault latch on a live ring.
 - The divider is slowest at ss and -40 C (4.8 GHz, 0.2 GHz below ss at 125 C). The PFD's both-on width
   runs from 170 ps (ff, wcs) to 321 ps (ss, bcs).
 - The passives move the ring more than temperature does. With bcs capacitors the slow transistors run
