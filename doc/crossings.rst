@@ -788,7 +788,9 @@ is the worst of the four.
   still pass.
 - The readings depend on the one before. Coming from readings of 1, the rising edge needs ``ph_b``
   24 ps ahead before it reads 0; coming from 0 it reads 1 from 3 ps ahead. The falling edge shows the
-  same, from 30 ps to 42 ps.
+  same, from 30 ps to 42 ps. The figure takes the worse way in, one cycle at each lag. In the loop the
+  detector reads a steady lag for many cycles from a cleared start, which lies between the two; a
+  deck that reads it that way was not written.
 - The sweep resolves 3 ps, so mismatch below that moves the figures by one step at most; the
   sampler's offset is set by its design, not by matching.
 - 21 runs, 826 CPU s in all (about 39 s a run), 15.8 minutes on a machine shared with other runs.
