@@ -42,5 +42,12 @@ logic: deps
 settle-full: deps
 	EISROT_PRESET=low EISROT_CYCLES=150 $(SIM) lock --corner tt
 
+# DRAWN CELL
+# klayout.db and the kit's PCells come with the Python of the KLayout install.
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+.PHONY: layout
+layout:
+	$(KLAYOUT_PYTHON) layout/rtwo_cell.py
+
 clean:
 	rm -rf build

@@ -50,23 +50,4 @@ xvb1 vctrl gb1 vctrl vss sg13_lv_nmos w=6.2u l=0.3u ng=2 rfmode=1 ; as xva1
 xcvb2 b gb2 cap_cmim w=8.7u l=8.7u                  ; as xcva2
 xrvb2 gb2 vdd vss rppd w=0.5u l=19u b=0              ; as xrva0
 xvb2 vctrl gb2 vctrl vss sg13_lv_nmos w=25u l=0.3u ng=4 rfmode=1 ; as xva2
-* WIRE LOAD
-cw_a a vss 6f    ; 30 um
-cw_b b vss 6f    ; 30 um
-cw_ka0 ka0 vss 1f  ; 5 um
-cw_ka1 ka1 vss 1f  ; 5 um
-cw_ka2 ka2 vss 1f  ; 5 um
-cw_ka3 ka3 vss 2f  ; 10 um
-cw_kb0 kb0 vss 1f  ; 5 um
-cw_kb1 kb1 vss 1f  ; 5 um
-cw_kb2 kb2 vss 1f  ; 5 um
-cw_kb3 kb3 vss 2f  ; 10 um
-cw_ga0 ga0 vss 1f  ; 5 um
-cw_ga1 ga1 vss 1f  ; 5 um
-cw_ga2 ga2 vss 1f  ; 5 um
-cw_gb0 gb0 vss 1f  ; 5 um
-cw_gb1 gb1 vss 1f  ; 5 um
-cw_gb2 gb2 vss 1f  ; 5 um
-cw_t0 t0 vss 4f    ; 20 um
-cw_t1 t1 vss 4f    ; 20 um
 .ends rtwo_cell
