@@ -43,11 +43,13 @@ settle-full: deps
 	EISROT_PRESET=low EISROT_CYCLES=150 $(SIM) lock --corner tt
 
 # DRAWN CELL
-# klayout.db and the kit's PCells come with the Python of the KLayout install.
-KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# klayout.db and the kit's PCells come with KLayout's Python, or KLayout itself runs the script.
+KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 .PHONY: layout
 layout:
-	$(KLAYOUT_PYTHON) layout/rtwo_cell.py
+	$(KLAYOUT_RUN) layout/rtwo_cell.py
+# Every bench and the sign-off simulate the extracted cell, so its GDS comes first.
+test signoff lock settle-full osc divider pfd dirdet pump model settle kick detect cycles: layout
 
 clean:
 	rm -rf build
