@@ -45,8 +45,13 @@ settle-full: deps
 # DRAWN CELL
 # klayout.db and the kit's PCells come with KLayout's Python, or KLayout itself runs the script.
 KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
-.PHONY: layout
-layout:
+.PHONY: layout layout-gds
+# Magic's netlist has one device a finger, which runs the ring about eight times slower; the benches
+# simulate its fingers merged into the drawn devices (signoff's pex checks it against the schematic).
+layout: layout-gds
+	signoff extract signoff/rtwo_cell.toml rtwo_cell -D own_netlist=
+	$(PYTHON) layout/rtwo_cell_netlist.py
+layout-gds:
 	$(KLAYOUT_RUN) layout/rtwo_cell.py
 # Every bench and the sign-off simulate the extracted cell, so its GDS comes first.
 test signoff lock settle-full osc divider pfd dirdet pump model settle kick detect cycles: layout
