@@ -8,6 +8,7 @@ sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python/pycell4klayo
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 OUTPUT = "build/layout/rtwo_cell.gds"
+PADDING = "11.4u"               # as xpada and xpadb in spice/rtwo_cell.sp
 
 LAYERS = {"GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
           "NWell": 31, "TopVia2": 133, "TopMetal1": 126, "TopMetal2": 134}
@@ -42,7 +43,7 @@ for net, width in STRAP_ORDER:
 # HEIGHTS
 DEVICES = BAND / 2 + 2.0          # device region, above the band
 CAPS = DEVICES + 41.0             # divider's longest resistor sets this
-RAIL = CAPS + 11.7 + 2.0          # tallest capacitor, then the conductor
+RAIL = CAPS + 11.4 + 2.0          # tallest capacitor, then the conductor
 
 
 class Half:
@@ -181,9 +182,9 @@ def varactor_column(half, x, group):
 
 def padding_column(half, x, divider):
     """Padding capacitor; the upper half also holds the bias divider."""
-    half.capacitor(x + 0.6, "11.7u")
-    half.plate(x + 11.0, CAPS - 2.0)
-    half.jog(x + 11.0, CAPS - 2.0, "vss")
+    half.capacitor(x + 0.6, PADDING)
+    half.plate(x + 10.7, CAPS - 2.0)
+    half.jog(x + 10.7, CAPS - 2.0, "vss")
     if divider:
         # vdd - t1 - t0 - vss, each resistor's lower end on its lower node
         for index, (length, lower, upper) in enumerate([("35.7u", "vss", "t0"), ("25.3u", "t0", "t1"),
@@ -194,7 +195,7 @@ def padding_column(half, x, divider):
             half.jog(rx + 0.25, bottom, lower)
             half.box("Metal1", rx + 0.02, upper_y - 0.15, rx + 1.9, upper_y + 0.15)
             half.jog(rx + 1.6, upper_y, upper)
-    return 12.9
+    return 12.6
 
 
 def pair_column(half, centre, hold):
@@ -283,7 +284,9 @@ def draw():
             half.box("TopVia2", x, RAIL + 1.05, x + 0.9, RAIL + 1.95)
             x += 2.0
     for net, (low, high) in STRAPS.items():
-        top.shapes(layer("Metal3")).insert(db.DBox(0, low, width, high))
+        # the bias taps t0 and t1 are the cell's own and stop short of its neighbours
+        inset = 1.0 if net in ("t0", "t1") else 0.0
+        top.shapes(layer("Metal3")).insert(db.DBox(inset, low, width - inset, high))
 
     # port labels
     labels = [("a", "TopMetal2", width / 2, RAIL + 1.5), ("b", "TopMetal2", width / 2, -RAIL - 1.5)]

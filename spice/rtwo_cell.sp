@@ -7,8 +7,8 @@ xpb a b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=16    ; as xpa
 * HOLD
 xnh a hold b vss sg13_lv_nmos w=48u l=0.13u ng=16   ; 3x the pair's gain at mid-supply, quiet within 8 ns
 * PADDING
-xpada a vss cap_cmim w=11.7u l=11.7u                ; 205 fF, Z0 near 24 ohm
-xpadb b vss cap_cmim w=11.7u l=11.7u                ; as xpada
+xpada a vss cap_cmim w=11.4u l=11.4u                ; 195 fF, Z0 near 24 ohm; band 7 holds 4.0 GHz mid-window with the drawn wiring
+xpadb b vss cap_cmim w=11.4u l=11.4u                ; as xpada
 * BANK
 xca0 a ka0 cap_cmim w=3.45u l=3.45u                 ; 18 fF, one step of 43 MHz over 16 cells
 xsa0 ka0 b0 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 ; Q about 15 at 4 GHz
