@@ -16,6 +16,12 @@ draws `doc/rtwo_cell_layout.png` from the GDS.
   on it (one band sweep alone took more than 13 CPU minutes at tt). `rtwo_cell_netlist.py` merges
   fingers that share all four nets into one device with ng fingers, and keeps every capacitor and
   rfmode=1 on the varactors. signoff's pex check matches it against the schematic.
+- Merging is not neutral for the RF model. In a hand AC run at 4 GHz (tt, xva0's size, gate at
+  0.56 V, vctrl 0.3, 0.6 and 0.9 V; deck not kept) eight single fingers gave 14% more capacitance than
+  one ng=8 device (64.3, 56.3, 54.5 fF against 56.4, 49.5, 47.7) and a quarter of its series
+  resistance (22, 13, 14 against 81, 84, 87 ohm). The merged netlist keeps the schematic's ng=8
+  device, so the figures below compare wiring alone; which form the drawn gate (one poly bar, one
+  contact) follows more closely was not settled.
 - The padding went from 205 to 195 fF (11.4 um) in both views: with the first layout, the extracted
   cell held 4.0 GHz nearest mid-window in band 6 at tt, not band 7.
 
