@@ -4,7 +4,7 @@ CONFIG := signoff/eisrot.toml
 SIM := EISROT_DECKS=2 signoff sim $(CONFIG)
 
 .PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump model settle kick detect cycles logic \
-	settle-full clean
+	settle-full core clean
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -13,13 +13,16 @@ deps:
 # Unit tests, then the whole sign-off; the pending list is printed either way.
 test: deps
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; \
+	signoff run signoff/rtwo_cell.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/rtwo_cell.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -56,6 +59,24 @@ mismatch:
 
 cold-hot:
 	$(SIM) cold_hot --corner ss
+
+# DRAWN CELL
+# klayout.db and the kit's PCells come with KLayout's Python, or KLayout itself runs the script.
+KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
+.PHONY: layout layout-gds
+# Magic's netlist has one device a finger, which runs the ring about eight times slower; the benches
+# simulate its fingers merged into the drawn devices (signoff's pex checks it against the schematic).
+layout: layout-gds
+	signoff extract signoff/rtwo_cell.toml rtwo_cell -D own_netlist=
+	$(PYTHON) layout/rtwo_cell_netlist.py
+layout-gds:
+	$(KLAYOUT_RUN) layout/rtwo_cell.py
+# Every bench and the sign-off simulate the extracted cell, so its GDS comes first.
+test signoff lock settle-full osc divider pfd dirdet pump model settle kick detect cycles core crossings cold-hot: layout
+
+# The ring of sixteen drawn cells at typical.
+core:
+	signoff sim signoff/rtwo_cell.toml core --corner tt
 
 clean:
 	rm -rf build

@@ -7,8 +7,8 @@ xpb a b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=16    ; as xpa
 * HOLD
 xnh a hold b vss sg13_lv_nmos w=48u l=0.13u ng=16   ; 3x the pair's gain at mid-supply, quiet within 8 ns
 * PADDING
-xpada a vss cap_cmim w=11.7u l=11.7u                ; 205 fF, Z0 near 24 ohm
-xpadb b vss cap_cmim w=11.7u l=11.7u                ; as xpada
+xpada a vss cap_cmim w=11.4u l=11.4u                ; 195 fF, Z0 near 24 ohm; band 7 holds 4.0 GHz mid-window with the drawn wiring
+xpadb b vss cap_cmim w=11.4u l=11.4u                ; as xpada
 * BANK
 xca0 a ka0 cap_cmim w=3.45u l=3.45u                 ; 18 fF, one step of 43 MHz over 16 cells
 xsa0 ka0 b0 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 ; Q about 15 at 4 GHz
@@ -50,23 +50,4 @@ xvb1 vctrl gb1 vctrl vss sg13_lv_nmos w=6.2u l=0.3u ng=2 rfmode=1 ; as xva1
 xcvb2 b gb2 cap_cmim w=8.7u l=8.7u                  ; as xcva2
 xrvb2 gb2 vdd vss rppd w=0.5u l=19u b=0              ; as xrva0
 xvb2 vctrl gb2 vctrl vss sg13_lv_nmos w=25u l=0.3u ng=4 rfmode=1 ; as xva2
-* WIRE LOAD
-cw_a a vss 6f    ; 30 um
-cw_b b vss 6f    ; 30 um
-cw_ka0 ka0 vss 1f  ; 5 um
-cw_ka1 ka1 vss 1f  ; 5 um
-cw_ka2 ka2 vss 1f  ; 5 um
-cw_ka3 ka3 vss 2f  ; 10 um
-cw_kb0 kb0 vss 1f  ; 5 um
-cw_kb1 kb1 vss 1f  ; 5 um
-cw_kb2 kb2 vss 1f  ; 5 um
-cw_kb3 kb3 vss 2f  ; 10 um
-cw_ga0 ga0 vss 1f  ; 5 um
-cw_ga1 ga1 vss 1f  ; 5 um
-cw_ga2 ga2 vss 1f  ; 5 um
-cw_gb0 gb0 vss 1f  ; 5 um
-cw_gb1 gb1 vss 1f  ; 5 um
-cw_gb2 gb2 vss 1f  ; 5 um
-cw_t0 t0 vss 4f    ; 20 um
-cw_t1 t1 vss 4f    ; 20 um
 .ends rtwo_cell
