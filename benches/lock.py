@@ -105,9 +105,9 @@ def deck(band, trim, preset, folder):
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
                  "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
-    # The looser reltol, vntol and abstol save a tenth of the Newton iterations and moved p0's edges
-    # by 0.01 ps over 20 ns after the close. The kit's models ignore bypass.
-    lines.append(".option method=trap klu trtol=30 reltol=2e-3 vntol=1e-5 abstol=1e-10\n")
+    # The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the
+    # operating point failed once the spine hung on the held ring's taps. The kit's models ignore bypass.
+    lines.append(".option method=trap klu trtol=30 reltol=2e-3\n")
     lines.append(f".tran 5p {stop:.6g} 0 5p\n")
     lines.append(".end\n")
     path = Path(folder) / "lock.sp"
