@@ -36,6 +36,11 @@ osc divider pfd dirdet pump model settle kick detect cycles:
 logic: deps
 	$(SIM) logic --corner tt
 
+# The flow bench has no corner; it runs the stock flow into build/flow.
+.PHONY: flow
+flow: deps
+	$(SIM) flow --corner tt
+
 # RECORDED RUNS
 # The full settling from the low force level, where the frequency and phase errors oppose and the
 # error left on C1 decays with R C1; up to 150 cycles, about 4 CPU hours.
