@@ -62,6 +62,7 @@ def main():
     setup, hold, by_corner = flow_reports.worst_slacks(report)
     power = flow_reports.total_power_mw(report)
     area, utilization = flow_reports.design_area(report)
+    cells = flow_reports.cell_count(read(stage_folder("logs") / "6_report.json"))
     violations = flow_reports.route_violations(read(stage_folder("reports") / "5_route_drc.rpt"),
                                                read(stage_folder("logs") / "5_2_route.log"))
 
@@ -72,6 +73,7 @@ def main():
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
     print(f"power_mw = {power:.4f}")
+    print(f"cell_count = {cells}")
     print(f"cell_area_um2 = {area:.1f}")
     print(f"utilization_pct = {utilization:.1f}")
     print(f"flow_wall_s = {wall:.1f}")

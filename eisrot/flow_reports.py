@@ -1,3 +1,4 @@
+import json
 import re
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -113,3 +114,11 @@ def design_area(text):
         raise ValueError(f"{len(found)} design area lines, expected 1")
     area, utilization = found[0]
     return float(area), float(utilization)
+
+
+def cell_count(metrics):
+    """Standard cells of the finished design, fill cells aside, from the flow's final metrics."""
+    value = json.loads(metrics).get("finish__design__instance__count__stdcell")
+    if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+        raise ValueError(f"standard-cell count {value!r}")
+    return value

@@ -109,3 +109,17 @@ def test_design_area():
 def test_bad_design_area_fails(report):
     with pytest.raises(ValueError):
         flow_reports.design_area(report)
+
+
+# CELLS
+
+def test_cell_count():
+    metrics = '{"finish__design__instance__count__stdcell": 2493, "finish__design__instance__count": 13060}'
+    assert flow_reports.cell_count(metrics) == 2493
+
+
+@pytest.mark.parametrize("metrics", ['{}', '{"finish__design__instance__count__stdcell": "N/A"}',
+                                     '{"finish__design__instance__count__stdcell": -1}', '{"finish__'])
+def test_bad_cell_count_fails(metrics):
+    with pytest.raises(ValueError):
+        flow_reports.cell_count(metrics)
