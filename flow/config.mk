@@ -24,6 +24,9 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # the ring's outer vias land on the pins at the die's edge.
 export CORE_UTILIZATION = 45
 export CORE_MARGIN = 20
+# Spread over the core: at the platform's 0.65 the detailed router spent 6.4 minutes clearing
+# shorts on Metal2, at 0.5 it spent 4.5.
+export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = flow/make_tracks.tcl
 
 # TIMING REPAIR
@@ -43,5 +46,6 @@ export OR_SEED = 42
 # Decap cells break rule M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Two cores while the machine is shared with other runs.
-export NUM_CORES := $(shell cores=$$(nproc); echo $$(( cores < 2 ? cores : 2 )))
+# Two cores at most while the machine is shared; FLOW_CORES lifts the cap.
+FLOW_CORES ?= 2
+export NUM_CORES := $(shell cores=$$(nproc); echo $$(( cores < $(FLOW_CORES) ? cores : $(FLOW_CORES) )))
