@@ -59,6 +59,9 @@ def main():
 
     # FIGURES
     report = read(run_folder / "report.log")
+    findings = flow_reports.check_setup_findings(report)
+    if findings:
+        raise RuntimeError("untimed paths in the routed design: " + "; ".join(findings))
     setup, hold, by_corner = flow_reports.worst_slacks(report)
     power = flow_reports.total_power_mw(report)
     area, utilization = flow_reports.design_area(report)

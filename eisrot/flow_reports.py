@@ -16,6 +16,14 @@ def time_unit_ns(text):
     return float(multiplier or 1) * TIME_SCALE_NS[unit]
 
 
+def check_setup_findings(text):
+    """Lines that check_setup printed between the report script's marks; none when every path is timed."""
+    found = re.findall(r"^check_setup begin\n(.*?)^check_setup end$", text, re.MULTILINE | re.DOTALL)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} check_setup sections, expected 1")
+    return [line.strip() for line in found[0].splitlines() if line.strip()]
+
+
 def path_slacks(text):
     """Every reported path's slack as (corner, 'max' or 'min', slack) in the report's time unit."""
     paths = []

@@ -31,6 +31,11 @@ set_output_delay -clock ref_clk -max [expr {0.3 * $reference_period}] [all_outpu
 set_output_delay -clock ref_clk -min 0.0 [all_outputs]
 
 # CROSSINGS
+# An unclocked input starts no timed path, so the asynchronous inputs launch on the reference
+# edge and the bounds below replace the cycle.
+set_input_delay -clock ref_clk 0.0 $detector_inputs
+set_input_delay -clock ref_clk 0.0 $divider_inputs
+
 # cw, taps_ok and win enter through two flip-flops each: they keep a short bound on their
 # wire and no hold check.
 set_max_delay 2.0 -ignore_clock_latency -from $detector_inputs

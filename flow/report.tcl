@@ -14,6 +14,12 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 
 report_units
 
+# CONSTRAINTS
+# Slack means nothing on an untimed path, so the bench fails on any line between the marks.
+puts "check_setup begin"
+check_setup -verbose
+puts "check_setup end"
+
 # SLACK
 # One path a group at each corner; the derate comes with the SDC.
 foreach corner {slow fast} {

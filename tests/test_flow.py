@@ -52,6 +52,25 @@ def test_empty_slack_report_fails():
         flow_reports.worst_slacks("")
 
 
+# CONSTRAINTS
+
+def test_check_setup_clean():
+    assert flow_reports.check_setup_findings(" time 1ns\ncheck_setup begin\ncheck_setup end\nGroup\n") == []
+
+
+def test_check_setup_findings(cases):
+    findings = flow_reports.check_setup_findings(text(cases, "check_setup_unconstrained.txt"))
+    assert len(findings) == 5
+    assert findings[0] == "Warning: There are 3 input ports missing set_input_delay."
+
+
+@pytest.mark.parametrize("report", ["", "check_setup begin\nWarning: x\n",
+                                    "check_setup begin\ncheck_setup end\ncheck_setup begin\ncheck_setup end\n"])
+def test_check_setup_section_missing_or_doubled_fails(report):
+    with pytest.raises(ValueError):
+        flow_reports.check_setup_findings(report)
+
+
 # POWER
 
 def test_power_in_watts(cases):
