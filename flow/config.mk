@@ -24,9 +24,11 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 # the ring's outer vias land on the pins at the die's edge.
 export CORE_UTILIZATION = 45
 export CORE_MARGIN = 20
-# Spread over the core: at the platform's 0.65 the detailed router spent 6.4 minutes clearing
-# shorts on Metal2, at 0.5 it spent 4.5.
+# Spread over the core, with a site between cells for pin access. On one thread the detailed
+# router cleared its Metal2 shorts in 4.2 minutes, against 7.1 without the padding.
 export PLACE_DENSITY = 0.5
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = flow/make_tracks.tcl
 
 # TIMING REPAIR
