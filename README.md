@@ -118,23 +118,28 @@ make test
 ```
 
 The project needs these tools, which it does not install: ngspice 45, Icarus Verilog 13, Verilator 5,
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, Python 3 with pip, and `signoff`, the sign-off command.
+KLayout 0.30 with its Python module (`$PYTHON_EXE`, or `klayout -zz`), Magic (for `signoff extract`),
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 kit under `$PDK_ROOT`,
+GNU make, Python 3 with pip, and `signoff`, the sign-off command.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on `signoff/pending`. The Python packages (NumPy, SciPy, Matplotlib, pytest, cocotb)
-come from `requirements.txt`. `.ci/run` checks the tools, installs the packages, runs `make test` and
-prints its time. A bench alone runs with `make BENCH` (at tt); `make settle-full` is the recorded full
+come from `requirements.txt`. `.ci/run` checks the tools, installs the packages, runs `make test` (the unit tests,
+then `signoff run` on `signoff/rtwo_cell.toml` and on `signoff/eisrot.toml`) and prints its time. A bench alone runs with `make BENCH` (at tt); `make settle-full` is the recorded full
 settling run from the low force level.
 
 ## Blocks
 
-One block is one subcircuit in one file under `spice/`, sized for function against the plan's budgets
-(schematic, not yet drawn). Every device carries the reason for its size beside it, every internal net
-an estimated wire load of 0.2 fF per um, and every transistor its junction areas and perimeters, which
-the kit's model computes from its width and finger count (z1 = 0.34 um, z2 = 0.38 um).
+One block is one subcircuit in one file under `spice/`, sized for function against the plan's budgets.
+Every device carries the reason for its size beside it, and every transistor its junction areas and
+perimeters, which the kit's model computes from its width and finger count (z1 = 0.34 um,
+z2 = 0.38 um). `rtwo_cell` is drawn (`layout/`, below) and every bench simulates its extracted
+netlist; the other blocks are schematics, with an estimated wire load of 0.2 fF per um on every
+internal net.
 
 | Block | Ports | Design |
 |---|---|---|
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
+| `spine_buf` | in out vdd vss | two inverters, 3 um input (17.4 fF switched on the tap) and a 12/30 um driver for 0.5 mm of spine (100 ohm, 100 fF in ten sections, scaled by `metal_r` and `metal_c`, 50 fF at its end) |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
 | `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
@@ -150,7 +155,21 @@ and C by `metal_c`), `ring` (line, 16 cells at every second section, a tap buffe
 the four taps, the kick at taps 0 and 1 and dummy kicks at the others), `divider` (div_in and five div2;
 out is the last stage's qb, and stages 0 and 2 are read at qb, so a clear presets the count to 5 and
 out first rises on the 27th input edge after release, which offsets the chain's latency) and `loop` (every block). `osc_behavioural` and `div_behavioural` are the
-bench models of the settle bench; they are not IP blocks. `spine_buf` is not built yet.
+bench models of the settle bench; they are not IP blocks. `spine` holds the eight spine buffers and
+their wires; `loop` carries it, fed through its own 0 V source so that the `cycles` bench reads its
+power apart, and the ring decks load each phase with the spine buffer's input instead.
+
+The drawn `rtwo_cell` (`layout/rtwo_cell.py`, the kit's PCells, `make layout`) is 116.84 x 133.0 um
+(15,540 um2). Conductor a lands on a TopMetal2 strip along the top edge and b along the bottom; the
+lower half is the upper turned 180 degrees, so both conductors see the same devices and wires (a and
+b 35 and 36 fF to vss, 12 fF between them, 395.8 fF of wiring in all). vctrl, the band bits, hold
+and the supplies are Metal3 straps across the cell. Magic's netlist has one device a finger, which
+ran the ring eight times slower; `layout/rtwo_cell_netlist.py` merges the fingers back into the drawn
+devices, and the pex check matches that netlist against the schematic. `layout/README.md` gives the
+extracted cell against the schematic at each corner; the padding went from 205 to 195 fF so that
+band 7 again holds 4.0 GHz nearest mid-window at tt.
+
+![rtwo_cell](doc/rtwo_cell_layout.png)
 
 ## Logic
 
@@ -198,10 +217,12 @@ escaped identifier), because `force` is a Verilog keyword. Cold start runs as fo
 | 0xA, 0xB | GAIN | read | 128-cycle count difference, signed 14 bits, low byte first |
 
 The trim override acts as soon as it is written, also while locked. The band override waits for the
-start check, then acts at once, also while locked; with it set, the search and the final band check
-are skipped. A band override written while locked steps a running ring without a new tap read
-(pending `band_override_locked`). After `cal_fail` or `sense_fail` the loop stays open until a
-restart.
+start check; with it set, the search is skipped, and the band it names is read by the final band's
+tap check like a searched one. A band that changes once that check has begun (an override written
+while locked, or before lock) opens the loop, steps the ring with vctrl forced to mid-supply, reads
+`taps_ok` again in the new band, runs the trim on the counted gain, and closes the loop again; lock
+is counted again. A dead tap there holds, kicks again in band 8 and counts as a retry. After
+`cal_fail` or `sense_fail` the loop stays open until a restart.
 
 ## Benches
 
@@ -238,6 +259,8 @@ intended sense.
 | `spice/` | one block a file, and the parent netlists `line`, `ring`, `divider`, `loop`, with the behavioural oscillator and divider of the settle bench |
 | `rtl/` | the control logic `eisrot_ctrl` and its submodules, and the `d_cosim` wrapper `eisrot_cosim` |
 | `tb/` | the logic's cocotb bench and its runner |
+| `layout/` | the drawn `rtwo_cell`'s script, its netlist merge and its plot |
+| `flow/` | the logic's configuration, constraints and report script for the kit's stock OpenROAD flow |
 | `benches/` | bench scripts and decks |
 | `eisrot/` | Python package: measurements, loop arithmetic, the phase-domain model and noise, the logic's plant, fits, ngspice runner |
 | `signoff/` | configuration, the locked limits, `pending` |
