@@ -102,12 +102,14 @@ xsdn vctrl dni dnsink vss sg13_lv_nmos w=60u l=0.13u ng=12      ; 0.1 V at 3.9 m
 xsdd dump dnbi dnsink vss sg13_lv_nmos w=60u l=0.13u ng=12      ; matches xsdn
 
 * MATCHING REPLICA
-* One unit of each source with the switch drop of code 16. The matching amplifier moves pgate
-* until the replica's middle sits at vctrl, so up equals down wherever vctrl is.
-xrp repup pgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8          ; one up unit
-xrps replica vss repup vdd sg13_lv_pmos w=3.75u l=0.13u ng=1    ; xsup over 32
-xrns replica vdd repdn vss sg13_lv_nmos w=1.875u l=0.13u ng=1   ; xsdn over 32
-xrn repdn iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4          ; one down unit
+* Four units of each source with the switch drop of code 8, next to the logic's trim (9 at tt,
+* 10 at ss and ff). The matching amplifier moves pgate until the replica's middle sits at vctrl,
+* so up equals down wherever vctrl is. Up over down carries the replica's own mismatch, and four
+* units halve it; the shared diode xnref cancels.
+xrp repup pgate vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 m=4      ; four up units
+xrps replica vss repup vdd sg13_lv_pmos w=20u l=0.13u ng=4      ; xsup over 6, its finger width
+xrns replica vdd repdn vss sg13_lv_nmos w=10u l=0.13u ng=2      ; xsdn over 6, its finger width
+xrn repdn iref vss vss sg13_lv_nmos w=20u l=0.5u ng=4 m=4      ; four down units
 
 * PMOS BIAS
 * pgate is the matching amplifier's high-impedance output and the matching loop's dominant pole.
@@ -259,9 +261,9 @@ cw_pgate4 pgate4 vss 16f     ; 80 um
 cw_dnsink dnsink vss 30f     ; 150 um, wide strap
 cw_upsource upsource vss 30f ; 150 um, wide strap
 cw_dump dump vss 10f         ; 50 um
-cw_repup repup vss 2f        ; 10 um
+cw_repup repup vss 4f        ; 20 um
 cw_replica replica vss 4f    ; 20 um
-cw_repdn repdn vss 2f        ; 10 um
+cw_repdn repdn vss 4f        ; 20 um
 cw_casp casp vss 6f          ; 30 um
 cw_casn casn vss 6f          ; 30 um
 cw_mtailn mtailn vss 2f      ; 10 um
