@@ -37,6 +37,9 @@ def report(wave, vdd):
     print(f"spacing_error_ps = {abs(deviation) / 360 / frequency * 1e12:.3f}")
     swings = [np.ptp(wave[f"v(end{k})"][inside]) for k in range(PHASES)]
     print(f"end_swing_min_v = {min(swings):.4f}")
+    # slowest edge, 20 to 80% of the supply
+    rises = [measure.rise_time(t, wave[f"v(end{k})"], 0.2 * vdd, 0.8 * vdd, SETTLED, END) for k in range(PHASES)]
+    print(f"end_rise_ps = {max(rises) * 1e12:.2f}")
 
     # SPINE POWER AND INPUT LOAD
     power = step.mean_power(t, wave["i(vspine)"], vdd, SETTLED, END)

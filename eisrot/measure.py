@@ -441,3 +441,25 @@ def switched_capacitance(t, v, current, level, start, stop):
     if capacitance <= 0:
         raise ValueError(f"charge per volt {capacitance:.3g} F: the current does not flow into the node")
     return capacitance
+
+
+def rise_time(t, v, low, high, start, stop):
+    """Mean time (s) from low to high over the rising edges that pass low in start to stop."""
+    t, v = _pair(t, v)
+    if not low < high:
+        raise ValueError(f"levels {low!r} to {high!r}: low must lie below high")
+    begins = crossings(t, v, low, "rise")
+    begins = begins[(begins >= start) & (begins <= stop)]
+    if begins.size == 0:
+        raise ValueError(f"no rising edge through {low:g} in {start:g} to {stop:g} s")
+    ends = crossings(t, v, high, "rise")
+    falls = crossings(t, v, low, "fall")
+    times = []
+    for begin in begins:
+        after = ends[ends > begin]
+        # the edge must reach high before it falls back through low
+        back = falls[falls > begin]
+        if after.size == 0 or (back.size and back[0] < after[0]):
+            raise ValueError(f"the edge at {begin:g} s does not reach {high:g}")
+        times.append(after[0] - begin)
+    return float(np.mean(times))

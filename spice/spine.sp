@@ -27,14 +27,7 @@ cload far vss 50f  ; clock loads at the end
 
 .subckt spine p0 p1 p2 p3 p4 p5 p6 p7 end0 end1 end2 end3 end4 end5 end6 end7 vdd vss
 * BUFFERS
-xbuf0 p0 drive0 vdd vss spine_buf
-xbuf1 p1 drive1 vdd vss spine_buf
-xbuf2 p2 drive2 vdd vss spine_buf
-xbuf3 p3 drive3 vdd vss spine_buf
-xbuf4 p4 drive4 vdd vss spine_buf
-xbuf5 p5 drive5 vdd vss spine_buf
-xbuf6 p6 drive6 vdd vss spine_buf
-xbuf7 p7 drive7 vdd vss spine_buf
+xbuf p0 p1 p2 p3 p4 p5 p6 p7 drive0 drive1 drive2 drive3 drive4 drive5 drive6 drive7 vdd vss spine_buf
 * WIRES
 xwire0 drive0 end0 vss spine_wire
 xwire1 drive1 end1 vss spine_wire

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from eisrot.measure import spacing_errors, switched_capacitance, worst_spacing
+from eisrot.measure import rise_time, spacing_errors, switched_capacitance, worst_spacing
 
 SPEC = importlib.util.spec_from_file_location("spine_post", ROOT / "benches" / "spine_post.py")
 spine_post = importlib.util.module_from_spec(SPEC)
@@ -14,14 +14,15 @@ F = 4e9
 T = 1 / F
 
 
-def phases(moved=None, f=F, stop=5e-9, step=0.5e-12, count=8):
+def phases(moved=None, f=F, stop=5e-9, step=0.5e-12, count=8, sharpness=None):
     """Eight phases at 45 degree steps as fast sine-like edges, each moved by moved[k] degrees (later)."""
     moved = moved or {}
+    sharpness = sharpness or {}
     t = np.arange(0, stop, step)
     waves = []
     for k in range(count):
         shift = (k * 360 / count + moved.get(k, 0.0)) / 360 / f
-        waves.append(0.6 + 0.6 * np.tanh(4 * np.sin(2 * np.pi * f * (t - shift))))
+        waves.append(0.6 + 0.6 * np.tanh(sharpness.get(k, 4) * np.sin(2 * np.pi * f * (t - shift))))
     return t, waves
 
 
@@ -159,11 +160,57 @@ def test_switched_capacitance_garbled_fails():
         switched_capacitance(t, v, current, 0.6, 0.5e-9, 2.5e-9)
 
 
+# RISE TIME
+
+def trapezoid(rise, fall, period=250e-12, stop=3e-9, step=0.25e-12, top=1.2):
+    """Linear edges from 0 to top: rise, then high, fall, then low, each half-period including its edge."""
+    t = np.arange(0, stop, step)
+    phase = np.mod(t, period)
+    half = period / 2
+    v = np.where(phase < rise, phase / rise,
+                 np.where(phase < half, 1.0,
+                          np.where(phase < half + fall, 1 - (phase - half) / fall, 0.0)))
+    return t, top * v
+
+
+@pytest.mark.parametrize("rise, fall", [(40e-12, 80e-12), (80e-12, 40e-12)])
+def test_rise_time_of_linear_edges(rise, fall):
+    # 20 to 80% of a linear edge is 0.6 of it; the falling edge is not read
+    t, v = trapezoid(rise, fall)
+    assert rise_time(t, v, 0.24, 0.96, 0.5e-9, 2.5e-9) == pytest.approx(0.6 * rise, rel=1e-3)
+
+
+def test_rise_time_counts_the_window_only():
+    t, slow = trapezoid(80e-12, 40e-12)
+    _, fast = trapezoid(40e-12, 40e-12)
+    v = np.where(t < 1.5e-9, slow, fast)
+    assert rise_time(t, v, 0.24, 0.96, 1.6e-9, 2.8e-9) == pytest.approx(24e-12, rel=1e-3)
+    assert rise_time(t, v, 0.24, 0.96, 0.2e-9, 1.3e-9) == pytest.approx(48e-12, rel=1e-3)
+
+
+def test_rise_time_short_swing_fails():
+    t, v = trapezoid(40e-12, 40e-12, top=0.9)
+    with pytest.raises(ValueError):
+        rise_time(t, v, 0.24, 0.96, 0.5e-9, 2.5e-9)
+
+
+def test_rise_time_garbled_fails():
+    t, v = trapezoid(40e-12, 40e-12)
+    with pytest.raises(ValueError):
+        rise_time(t, np.zeros(t.size), 0.24, 0.96, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        rise_time(t, v, 0.96, 0.24, 0.5e-9, 2.5e-9)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        rise_time(t, v, 0.24, 0.96, 0.5e-9, 2.5e-9)
+
+
 # BENCH POST SCRIPT
 
-def spine_run(folder, moved=None, drop=None):
+def spine_run(folder, moved=None, drop=None, sharpness=None):
     """A spine.txt as the bench writes it: taps and ends at 4 GHz, 10 fF inputs, 1.2 mA of spine supply."""
-    t, ends = phases(moved, stop=10e-9, step=1e-12)
+    t, ends = phases(moved, stop=10e-9, step=1e-12, sharpness=sharpness)
     _, taps = phases(stop=10e-9, step=1e-12)
     columns = {"time": t}
     columns |= {f"v(p{k})": taps[k] for k in range(8)}
@@ -195,6 +242,23 @@ def test_post_reads_a_moved_phase(tmp_path, monkeypatch, capsys):
     assert printed["spacing_error_ps"] == pytest.approx(2.5 / 360 / F * 1e12, abs=0.01)
     assert printed["spine_power_mw"] == pytest.approx(1.44, rel=1e-3)
     assert printed["input_ff"] == pytest.approx(10, rel=0.01)
+    assert printed["end_rise_ps"] == pytest.approx(edge(4), rel=0.01)
+
+
+def edge(sharpness):
+    """20 to 80% time (ps) of 0.6 + 0.6 tanh(sharpness sin(2 pi F t))."""
+    return 2 * np.arcsin(np.arctanh(0.6) / sharpness) / (2 * np.pi * F) * 1e12
+
+
+@pytest.mark.parametrize("slow", [2, 6])
+def test_post_reads_the_slowest_end(tmp_path, monkeypatch, capsys, slow):
+    spine_run(tmp_path, sharpness={slow: 2})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    spine_post.main()
+    printed = figures(capsys.readouterr().out)
+    assert edge(2) > 1.9 * edge(4)
+    assert printed["end_rise_ps"] == pytest.approx(edge(2), rel=0.01)
 
 
 def test_post_fails_on_a_missing_phase(tmp_path, monkeypatch):
