@@ -27,14 +27,14 @@ rb3 b3_source b3 50
 
 * RING AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
-cload0 p0 0 17.4f  ; spine buffer input, switched charge in the spine bench at tt (1e71d15)
-cload1 p1 0 17.4f
-cload2 p2 0 17.4f
-cload3 p3 0 17.4f
-cload4 p4 0 17.4f
-cload5 p5 0 17.4f
-cload6 p6 0 17.4f
-cload7 p7 0 17.4f
+cload0 p0 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)
+cload1 p1 0 17.1f
+cload2 p2 0 17.1f
+cload3 p3 0 17.1f
+cload4 p4 0 17.1f
+cload5 p5 0 17.1f
+cload6 p6 0 17.1f
+cload7 p7 0 17.1f
 
 * A fixed 3 ps step, as the oscillator bench: the trapezoidal frequency error goes as the step squared.
 .option method=trap klu trtol=30

@@ -65,7 +65,7 @@ def deck(name, header, netlist, vdd, vctrl_points, code_levels, code_times, stop
         levels = [vdd * ((code >> bit) & 1) for code in code_levels]
         bits.append(f"vb{bit} b{bit}_source 0 {pwl(steps(levels, code_times))}\n"
                     f"rb{bit} b{bit}_source b{bit} 50")
-    loads = "\n".join(f"cload{k} p{k} 0 17.4f  ; spine buffer input, switched charge in the spine bench at tt (1e71d15)" for k in range(8))
+    loads = "\n".join(f"cload{k} p{k} 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)" for k in range(8))
     data = folder / f"{name}.dat"
     text = f"""* {name}
 .include {header}

@@ -106,7 +106,7 @@ def ring_deck(folder, name, vctrl, codes, stop):
     lines.append(f"vvctrl vctrl 0 pwl({wave})\n")
     lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
     for k in range(8):
-        lines.append(f"cload{k} p{k} 0 17.4f  ; spine buffer input, switched charge in the spine bench at tt (1e71d15)\n")
+        lines.append(f"cload{k} p{k} 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)\n")
     return transient(lines, folder, name, ("v(p0)", "v(p1)", "v(vctrl)", "i(vvctrl)"),
                      RING_STEP, stop * 1e-9, RING_STEP, "method=trap klu")
 

@@ -27,13 +27,13 @@ rlong long_source long 50
 * RING AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
 cload0 p0 0 10f  ; divider input
-cload1 p1 0 17.4f  ; spine buffer input, switched charge in the spine bench at tt (1e71d15)
+cload1 p1 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)
 cload2 p2 0 10f  ; direction detector input
-cload3 p3 0 17.4f  ; spine buffer input
-cload4 p4 0 17.4f  ; spine buffer input
-cload5 p5 0 17.4f  ; spine buffer input
-cload6 p6 0 17.4f  ; spine buffer input
-cload7 p7 0 17.4f  ; spine buffer input
+cload3 p3 0 17.1f  ; spine buffer input
+cload4 p4 0 17.1f  ; spine buffer input
+cload5 p5 0 17.1f  ; spine buffer input
+cload6 p6 0 17.1f  ; spine buffer input
+cload7 p7 0 17.1f  ; spine buffer input
 
 .option method=trap klu
 .csparam supply={vdd}

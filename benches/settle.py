@@ -80,7 +80,7 @@ def ring_deck(folder, name, vctrl_points, codes, stop):
     lines.append(f"vvctrl vctrl_source 0 {pwl(vctrl_points)}\nrvctrl vctrl_source vctrl 50\n")
     lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
     for k in range(8):
-        lines.append(f"cload{k} p{k} 0 17.4f  ; spine buffer input, switched charge in the spine bench at tt (1e71d15)\n")
+        lines.append(f"cload{k} p{k} 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)\n")
     data = Path(folder) / f"{name}.dat"
     lines.append(f".option method=trap klu trtol={TRTOL}\n")
     lines.append(".save v(p0) v(p1) v(vctrl) i(vvctrl)\n")

@@ -4,7 +4,7 @@
 * each such node a weighted mean of its neighbours, and averages the taps' and the first two
 * stages' mismatch; the third stage restores the edge.
 * PHASE 0, from in4
-xn1_0 first0 in4 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1     ; 17.4 fF switched on the tap, as the ring decks load it
+xn1_0 first0 in4 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1     ; 17.1 fF switched on the tap, as the ring decks load it
 xp1_0 first0 in4 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=1   ; 2.5x nmos, trip point near mid-supply
 xn2_0 mean0 first0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2     ; fan-out 2, holds its node against the ring's resistors
 xp2_0 mean0 first0 vdd vdd sg13_lv_pmos w=15u l=0.13u ng=2    ; 2.5x nmos
