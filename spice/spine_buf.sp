@@ -68,8 +68,8 @@ xn3_7 out7 mean7 vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 xp3_7 out7 mean7 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=4
 cw_first7 first7 vss 1f
 * AVERAGING RING
-* 396 ohm, about twice the second stage's output resistance: stronger rings gave no better
-* spacing in hand runs, and slowed the edge when placed at the outputs.
+* 396 ohm: 250 ohm gave no better spacing in hand runs and a slower edge, and a ring at the
+* outputs slowed the end's edge to 54 to 64 ps.
 xmean0 mean0 mean1 vss rppd w=1u l=1.27u b=0
 xmean1 mean1 mean2 vss rppd w=1u l=1.27u b=0
 xmean2 mean2 mean3 vss rppd w=1u l=1.27u b=0
