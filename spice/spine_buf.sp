@@ -1,8 +1,6 @@
 .subckt spine_buf in0 in1 in2 in3 in4 in5 in6 in7 out0 out1 out2 out3 out4 out5 out6 out7 vdd vss
-* Three inverting stages, so each phase is driven from its complement's tap (k+4), which the
-* Moebius line gives at the same instant. The ring of resistors between the second stages makes
-* each such node a weighted mean of its neighbours, and averages the taps' and the first two
-* stages' mismatch; the third stage restores the edge.
+* Each phase is driven from its complement's tap (k+4), as three stages invert. The resistor ring
+* between the second stages averages the taps' and first stages' mismatch over neighbouring phases.
 * PHASE 0, from in4
 xn1_0 first0 in4 vss vss sg13_lv_nmos w=2.7u l=0.13u ng=1     ; 17.1 fF switched on the tap, as the ring decks load it
 xp1_0 first0 in4 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=1   ; 2.5x nmos, trip point near mid-supply
