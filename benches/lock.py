@@ -106,8 +106,11 @@ def deck(band, trim, preset, folder):
                  "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
     # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
     # The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the
-    # operating point failed once the spine hung on the held ring's taps. The kit's models ignore bypass.
-    lines.append(".option method=trap klu trtol=30 reltol=2e-3\n")
+    # operating point failed once the spine hung on the held ring's taps. KLU found no operating point
+    # of the held loop on the extracted cell at all (gmin and source stepping failed), where the
+    # default solver finds it; without KLU a 2 ns run took 14.8 s against 10.8. The kit's models
+    # ignore bypass.
+    lines.append(".option method=trap trtol=30 reltol=2e-3\n")
     lines.append(f".tran 5p {stop:.6g} 0 5p\n")
     lines.append(".end\n")
     path = Path(folder) / "lock.sp"
