@@ -352,3 +352,77 @@ Whole loop started in lock
   ring's gain on the ramp, 251 MHz/V, lies above the loop's own frequency against vctrl, about 230.
   At tt the two errors cancel. A pump gain taken over the step's range of errors, and a gain read
   where the loop's vctrl swings, are the next try.
+
+Drawn core
+----------
+
+- **M1.b notches, TM1.b and an open drain (fixed).** The via-stack pads stuck out of 0.3 um bars
+  beside the fingers (M1.b): the bars are now as tall as the pads. The bridge to each capacitor plate
+  was narrower than the PCell's plate (TM1.b): it is now as wide as the plate. xna's drain via stack
+  lay past the end of its drain bar, which LVS showed as an open drain: the bar now runs to the stack.
+- **The extracted cell held 4.0 GHz in band 6 at tt (fixed).** The drawn wiring moved the ring down
+  (3.618 to 4.387 GHz, band 6 at 0.481 V). The padding went from 205 to 195 fF in schematic and
+  layout; band 7 then holds 4.0 GHz at 0.538 V (osc, tt, extracted).
+- **Magic's netlist ran the ring eight times slower (worked round).** It has one device a finger (152
+  against 19); one band sweep took over 13 CPU minutes at tt. ``layout/rtwo_cell_netlist.py`` merges
+  fingers that share all four nets into the drawn device, and signoff's pex check matches it against
+  the schematic. In a hand AC run at 4 GHz eight single fingers gave 14% more varactor capacitance
+  than one ng=8 device and a quarter of its series resistance; which form the drawn gate follows more
+  closely was not settled (``layout/README.md``).
+- **The core bench stopped at 0.4 ps on the extracted cell at ff (worked round).** With vctrl at
+  0.3 V from the start the run stopped with "timestep too small" at vctrl; the cause was not found.
+  vctrl now starts at mid-supply and moves to the case's end while the ring is held.
+- **KLU found no operating point of the held loop on the extracted cell (worked round).** The lock
+  bench failed at its first step: gmin and source stepping failed with KLU, with any of the tried
+  tolerances, node sets and gmin; the default solver finds it (and the cycles bench, whose operating
+  point deck has no KLU, was not hit). The lock bench runs without KLU: a 2 ns run took 14.8 s
+  against 10.8. Its vntol=1e-5 and abstol=1e-10 had already stopped the schematic loop's operating
+  point once the spine hung on the held taps, and are back at their defaults.
+
+Spine
+-----
+
+- **Phase spacing 4.2 to 10.8 degrees over 20 samples at tt (attempt 1, not met).** The tap buffers
+  give 0.9 ps rms and the first spine buffer 1.4 ps on rising edges (1.8 on falling, mostly opposite);
+  the kit draws one length error of 2 nm an instance whatever its width and fingers, so width alone
+  buys little, and four times the area read worse (3.5 ps) as the heavier input slowed the tap
+  buffer's edge. Without mismatch the spine ends read 0.35 degrees.
+- **Phase spacing 2.8 to 6.1 degrees (attempt 2, not met).** Back-to-back inverters between each
+  phase and its complement did not narrow the spread (the latch's own mismatch cancels the gain). A
+  396 ohm rppd ring between the buffers' second stages, with each phase driven from its complement's
+  tap through three stages, took the spread to 2.77 to 6.06 degrees (mean 4.21) at 15.3 mW, with the
+  end edge at 44 to 47 ps. A ring at the outputs slowed the edge to 54 to 64 ps; a 0.2 um first
+  stage was too weak for the second. The rest is a smooth pattern around the ring that averaging
+  between neighbours cannot remove, and the tap buffers alone read 1.56 degrees rms: meeting 3
+  degrees needs the tap buffers changed too.
+
+Logic flow
+----------
+
+- **The router stuck on one Metal3 spacing violation (fixed).** Between the ``fb_clk`` pin and VDD at
+  the die's edge, for over 15 iterations: at the default core margin the power ring's outer vias sit
+  at the pins. Fix: CORE_MARGIN 20 (the same rerun changed the SDC, so the margin alone was not
+  isolated).
+- **Asynchronous inputs untimed (fixed).** ``set_max_delay`` from unclocked ports was not timed:
+  check_setup found 8 inputs with no delay and 3 unconstrained endpoints. They now launch on the
+  reference edge, and the flow bench fails on any check_setup finding.
+- **Synthesis read the clock period as 0 (fixed).** ABC ran with ``-D 0``, because the platform reads
+  a literal ``-period`` and the SDC uses a variable. Fix: ABC_CLOCK_PERIOD_IN_PS 8000.
+- **The bound on q[4:0] was too tight (fixed).** 2 ns missed by 0.45 ns at slow in synthesis, as
+  ``q`` feeds the count arithmetic. It is now one reference period: ``q`` is read only while the
+  divider is frozen.
+
+Matching
+--------
+
+- **The pump's match missed in one of 20 samples (fixed).** 5.52% at tt against 5%: a one-unit
+  replica set at code 16's switch drop, with the trim at 9 to 11, left -1.9% nominal under the
+  replica's single-device mismatch (sigma 2.1%). A four-unit replica at code 8's drop reads 0.02 to
+  2.32% over 20 samples (pump_match, tt).
+- **The sampler needs 42 ps of lead (attempt 1, not met).** A falling tap 0 must lead tap 2's edge by
+  42.1 ps (60 ps at ss, -40 C) before the sampler reads 0, against 31 ps: node ``a`` charges only
+  while the clock is low, through a two-high PMOS stack.
+- **A band override while locked skipped the tap check (fixed).** It stepped the running ring into the
+  new band with no new ``taps_ok`` read, so a step that left dead taps went unflagged. The band is
+  now held from the final band's tap read on; a change opens the loop, reads ``taps_ok`` in the new
+  band, runs the trim, clears and closes, and a dead tap counts as a retry.
