@@ -20,7 +20,7 @@ xcdelay ckb vss cap_cmim w=3.3u l=3.3u                ; 17 fF, clock later by th
 * if a is high, and qs = not b. After the edge a can only fall, once b has already fallen.
 xm1 n1 da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4       ; wide, a charges before the edge
 xm2 a ck n1 vdd sg13_lv_pmos w=6u l=0.13u ng=4         ; wide, a charges before the edge
-xm3 a da vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; slow, so b has fallen first
+xm3 a da vss vss sg13_lv_nmos w=0.6u l=0.26u ng=1     ; slow, so b has fallen first; long for matching
 xm4 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; precharge within the low half cycle
 xm5 b a n2 vss sg13_lv_nmos w=2u l=0.13u ng=2          ; b falls within 20 ps of the edge
 xm6 n2 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2       ; b falls within 20 ps of the edge
