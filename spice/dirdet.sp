@@ -13,7 +13,7 @@ xmb3 nb ph_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; same gate as the data s
 xmb4 ckb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; same gate as the data side
 xmb5 ck ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=2     ; drives the wide stack
 xmb6 ck ckb vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2   ; drives the wide stack
-xcdelay ckb vss cap_cmim w=3.3u l=3.3u                ; 17 fF, clock later by the stack's set-up
+xcdelay ckb vss cap_cmim w=2.8u l=2.8u                ; 12 fF, clock later by the stack's set-up
 
 * SAMPLER
 * Single-clock flip-flop: a = not da while ck is low, b precharged; on the rising edge b falls
