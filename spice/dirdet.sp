@@ -5,22 +5,21 @@ xma1 dab ph_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; rise matched to the sta
 xma2 dab en na vss sg13_lv_nmos w=2u l=0.13u ng=2      ; stack of two, 20 ps fall
 xma3 na ph_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; stack of two, 20 ps fall
 xma4 dab en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; disable, not timed
-xma5 da dab vss vss sg13_lv_nmos w=3u l=0.13u ng=2     ; drives the wide stack
-xma6 da dab vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2   ; drives the wide stack
+xma5 da dab vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; drives the sampler input
+xma6 da dab vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2   ; drives the sampler input
 xmb1 ckb ph_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; same gate as the data side
 xmb2 ckb en nb vss sg13_lv_nmos w=2u l=0.13u ng=2      ; same gate as the data side
 xmb3 nb ph_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; same gate as the data side
 xmb4 ckb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; same gate as the data side
-xmb5 ck ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=2     ; drives the wide stack
-xmb6 ck ckb vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2   ; drives the wide stack
-xcdelay ckb vss cap_cmim w=2.8u l=2.8u                ; 12 fF, clock later by the stack's set-up
+xmb5 ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; drives four clock gates, 20 ps edge
+xmb6 ck ckb vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2   ; drives four clock gates, 20 ps edge
 
 * SAMPLER
 * Single-clock flip-flop: a = not da while ck is low, b precharged; on the rising edge b falls
 * if a is high, and qs = not b. After the edge a can only fall, once b has already fallen.
-xm1 n1 da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4       ; wide, a charges before the edge
-xm2 a ck n1 vdd sg13_lv_pmos w=6u l=0.13u ng=4         ; wide, a charges before the edge
-xm3 a da vss vss sg13_lv_nmos w=0.6u l=0.26u ng=1     ; slow, so b has fallen first; long for matching
+xm1 n1 da vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2       ; stack of two charges a in 30 ps at ss
+xm2 a ck n1 vdd sg13_lv_pmos w=3u l=0.13u ng=2         ; stack of two charges a in 30 ps at ss
+xm3 a da vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1     ; a falls with da, fast enough
 xm4 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; precharge within the low half cycle
 xm5 b a n2 vss sg13_lv_nmos w=2u l=0.13u ng=2          ; b falls within 20 ps of the edge
 xm6 n2 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2       ; b falls within 20 ps of the edge
