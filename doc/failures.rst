@@ -426,3 +426,11 @@ Matching
   new band with no new ``taps_ok`` read, so a step that left dead taps went unflagged. The band is
   now held from the final band's tap read on; a change opens the loop, reads ``taps_ok`` in the new
   band, runs the trim, clears and closes, and a dead tap counts as a retry.
+- **The sampler's lead, attempt 2 (not met, reverted).** A sense amplifier on ``da`` against ``dab``
+  with a set-reset latch read 1 at every lag from -45 to +45 ps at tt: it decided 30 to 40 ps after
+  the clock, while its input still moved, and its outputs were not back at vdd by the next edge. The
+  flip-flop kept with a stack twice as wide, doubled drivers, a slower fall of ``a`` and 12 fF on the
+  clock NAND's output read 24.0 to 30.0 ps over 20 samples (met by 1 ps), but ``detect_taps`` read 1
+  of 2 at ss (``taps_ok`` stayed low 2 ns after ``det_en``, cause not found), and with 17 fF the
+  clock NAND did not swing fully at ss, 125 C and 4.4 GHz (``dirdet_unit`` 3 of 4). ``dirdet`` is
+  back at attempt 1; attempt 2 stays in history (c5632b5).
