@@ -30,18 +30,6 @@ TAPS = 4
 CELLS = ("tap_buf", "kick")
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
-
-
-def driven(name, points):
-    """A control from a 50 ohm source with EDGE edges; points are (ns, level) steps."""
-    wave = [(0.0, points[0][1])]
-    for at, level in points[1:]:
-        wave += [(at, wave[-1][1]), (at + EDGE, level)]
-    return f"v{name} {name}_source 0 {pwl(wave)}\nr{name} {name}_source {name} 50"
-
-
 def cell_includes(netlist):
     """Tap buffers and kick stay schematics; the drawn cell comes from signoff alone."""
     text = netlist.read_text().lower()
@@ -60,7 +48,7 @@ def deck(name, band, vctrl, env, vdd):
              "long": [(0.0, 0)]}
     for bit in range(4):
         waves[f"b{bit}"] = [(0.0, vdd * ((KICK_BAND >> bit) & 1)), (BAND_STEP, vdd * ((band >> bit) & 1))]
-    controls = "\n".join(driven(control, points) for control, points in waves.items())
+    controls = "\n".join(spice_io.driven(control, points, EDGE) for control, points in waves.items())
     loads = "\n".join(f"cload{k} p{k} 0 10f  ; spine buffer or divider input, as the osc bench" for k in range(8))
     data = folder / f"{name}.dat"
     vectors = " ".join(f"v(p{k})" for k in range(TAPS))

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from eisrot import measure, ngspice, spice_io, startup  # noqa: E402
-from kick import cell_includes, driven, transient  # noqa: E402
+from kick import cell_includes, transient  # noqa: E402
 
 # TIMING (ns)
 RELEASE = 0.5         # the ring starts quiet from its operating point, so a short hold serves
@@ -58,14 +58,14 @@ def deck(name, source, env, vdd):
     enable = [(0.0, 0), (release + ENABLE, vdd), (release + ENABLE + ENABLED, 0)]
     if dead:
         enable += [(release + DEAD_ENABLE, vdd), (release + DEAD_ENABLE + ENABLED, 0)]
-    controls = [driven("hold", [(0.0, vdd), (release, 0)]),
-                driven("kick", fired if source == "kick" else [(0.0, 0)]),
-                driven("kick_mirror", fired if source == "kick_mirror" else [(0.0, 0)]),
-                driven("long", [(0.0, 0)]),
-                driven("det_en", enable),
-                driven("held", [(0.0, 0), (release + HELD, vdd)] if dead else [(0.0, 0)])]
+    controls = [spice_io.driven("hold", [(0.0, vdd), (release, 0)]),
+                spice_io.driven("kick", fired if source == "kick" else [(0.0, 0)]),
+                spice_io.driven("kick_mirror", fired if source == "kick_mirror" else [(0.0, 0)]),
+                spice_io.driven("long", [(0.0, 0)]),
+                spice_io.driven("det_en", enable),
+                spice_io.driven("held", [(0.0, 0), (release + HELD, vdd)] if dead else [(0.0, 0)])]
     for bit in range(4):
-        controls.append(driven(f"b{bit}", [(0.0, vdd * ((8 >> bit) & 1))]))  # middle code
+        controls.append(spice_io.driven(f"b{bit}", [(0.0, vdd * ((8 >> bit) & 1))]))  # middle code
     data = folder / f"{name}.dat"
     vectors = "v(p0) v(p1) v(p2) v(p3) v(cw) v(det_en) v(taps_ok)"
     text = f"""* detect {name}

@@ -68,18 +68,6 @@ wrdata {data} {vectors}
 """
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
-
-
-def driven(name, points):
-    """A control from a 50 ohm source with 100 ps edges; points are (ns, level) steps."""
-    wave = [(0.0, points[0][1])]
-    for at, level in points[1:]:
-        wave += [(at, wave[-1][1]), (at + EDGE, level)]
-    return f"v{name} {name}_source 0 {pwl(wave)}\nr{name} {name}_source {name} 50"
-
-
 def travelling_state(vdd, seed, fronts):
     """A wave turning the wrong way on the line: node voltages and inductor currents for uic.
 
@@ -149,7 +137,7 @@ def deck(name, state, band, seed, env, vdd, step_band=None, long=False):
         waves[f"b{bit}"] = [(0.0, vdd * ((band >> bit) & 1))]
         if step is not None:
             waves[f"b{bit}"].append((step, vdd * ((step_band >> bit) & 1)))
-    controls = [driven(control, points) for control, points in waves.items()]
+    controls = [spice_io.driven(control, points, EDGE) for control, points in waves.items()]
     # Without the supply, vctrl and the controls at their levels, uic starts the varactors
     # from 0 V and the time step collapses at ff.
     start = {"vdd": vdd, "vctrl": vdd / 2}

@@ -96,3 +96,16 @@ def deck_figures(text, deck):
         figures[name] = float(value)
     return figures
 
+
+
+def pwl(points):
+    """A pwl source's value from (ns, level) points."""
+    return "pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+def driven(name, points, edge_ns=0.1):
+    """A control from a 50 ohm source; points are (ns, level) steps, each taking edge_ns."""
+    wave = [(0.0, points[0][1])]
+    for at, level in points[1:]:
+        wave += [(at, wave[-1][1]), (at + edge_ns, level)]
+    return f"v{name} {name}_source 0 {pwl(wave)}\nr{name} {name}_source {name} 50"

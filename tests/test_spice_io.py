@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from eisrot import spice_io
 from eisrot.spice_io import read_figures, read_wrdata
 from eisrot import spice_io
 
@@ -99,3 +100,15 @@ def test_deck_figures_known():
 def test_deck_figures_rejects_a_value_not_measured(value):
     with pytest.raises(RuntimeError, match="lag was not measured"):
         spice_io.deck_figures(f"FIGURE lead 1e-6\nFIGURE lag {value}\n", "deck")
+
+
+def test_driven_source_steps_at_its_edges():
+    text = spice_io.driven("hold", [(0, 1.2), (2.0, 0.0)], edge_ns=0.1)
+    source, resistor = text.split("\n")
+    assert source == "vhold hold_source 0 pwl(0n 1.2 2n 1.2 2.1n 0)"
+    assert resistor == "rhold hold_source hold 50"
+
+
+def test_driven_source_edge_is_not_doubled():
+    text = spice_io.driven("kick", [(0, 0.0), (1.0, 1.2), (3.0, 0.0)], edge_ns=0.05)
+    assert "1.05n 1.2 3n 1.2 3.05n 0" in text
