@@ -741,6 +741,10 @@ of error moves it by about 10 dB, still far under -40 dBc.
   kit's mismatch scales with the device count (``m``) and area, so the pump's multiplied units are
   not over-counted.
 - 21 runs, 221 CPU s in all (about 11 s a run), 4.7 minutes.
+- Attempt 2 (cp at 6aa5f44): the replica of the matching loop is four up and four down units at
+  code 8's switch drop, in place of one of each at code 16's. Nominal at tt +0.15%; 20 samples 0.02
+  to 2.32% (up over down -1.64 to +2.32%, sigma 1.13%), met; 155 CPU s. Hand DC sweeps at the
+  trimmed codes over 0.3 to 0.9 V keep the match within +0.12 to +0.48% at tt, ss and ff.
 
 The detector's sampler (``sampler_lead``, at most 31 ps). The sampler reads tap 0 (``ph_a``) on
 tap 2's rising edge (``ph_b``). The ring puts that edge 90 degrees (62.5 ps) after tap 0's rising
