@@ -41,7 +41,8 @@ the 5 to 7 degrees that the delay takes at 4 MHz. We doubled C1 and lowered R, w
      - 4 kohm, eight units of the filter's 500 ohm resistor
    * - Replica switches of the matching loop
      - the switch drop of code 8
-     - the switch drop of code 16
+     - the switch drop of code 16; since the pump's match row (6aa5f44) a replica of four units at the
+       switch drop of code 8, as the logic trims to 9 to 11
    * - Force ladder
      - 300 ohm, 4 mA while forcing
      - 150 ohm, 8 mA while forcing
