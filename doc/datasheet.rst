@@ -35,14 +35,19 @@ bench joins them through ``d_cosim``.
    * - ``p0`` to ``p7``
      - out
      - 4.0 GHz phases through tap buffers. ``p0`` to ``p3`` are taps 0 to 3 on conductor a (0, 45, 90
-       and 135 degrees), ``p4`` to ``p7`` the same taps on conductor b (180 to 315 degrees). They become
-       the spine's ends once the spine is built
+       and 135 degrees), ``p4`` to ``p7`` the same taps on conductor b (180 to 315 degrees). They feed
+       the divider, the detector and the spine
+   * - ``end0`` to ``end7``
+     - out
+     - the eight phases at the spine's far ends, 0.5 mm from the spine buffers, each loaded with 50 fF.
+       The loop netlist holds them inside (``xspine``) and does not bring them out as pins yet
    * - ``rst_n``
      - in
      - asynchronous reset of the logic, active low
    * - ``bias_en``
      - in
-     - enables the pump's bias, which draws under 0.4 uA with it low
+     - enables the pump's bias; with it low the bias draws 16 to 378 nA at the three corners, and
+       2.74 uA at ff, 125 C and 1.14 V (crossings)
    * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
      - in
      - register write, taken on the rising edge of ``ref``
@@ -210,9 +215,11 @@ Special cases:
   cleared or the calibration restarts. An event on the same edge as a clear wins.
 - The trim override acts as soon as it is written, also in lock. The trim is still computed and
   checked, so clearing the override returns to the calibrated code.
-- The band override acts after the start check, and then at once, also in lock. With it set, the
-  search and the final ``taps_ok`` read are skipped. A band override written in lock steps the
-  running ring with no new ``taps_ok`` read (open item ``band_override_locked``).
+- The band override acts after the start check. With it set the search is skipped, and its band is
+  read by the final ``taps_ok`` check like a searched one. A band that changes once that check has
+  begun (an override written in lock, or before lock) opens the loop, steps the ring with ``vctrl``
+  at mid-supply, reads ``taps_ok`` again in the new band, runs the trim, clears and closes the loop;
+  lock is counted again. A dead tap there counts as a retry.
 
 Results
 -------
