@@ -19,7 +19,9 @@ KICK_HIGH = 8.0       # the logic holds kick for one reference cycle
 EDGE = 0.1
 STEP_AFTER = 10.0     # a running ring changes band this long after the kick
 STEP = 5e-12
-TRTOL = 30            # steps stay at the maximum, as the oscillator bench
+# The default truncation: with 30, the reverse-running state on the extracted cell at ff stopped at
+# 1.05 ns (time step too small at hold); with 7 it runs in the same 95 s.
+TRTOL = 7
 
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet")
 LINE_Z_OHM = 11.7     # one conductor: its 2.924 nH over both laps times 4 GHz

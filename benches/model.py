@@ -48,6 +48,7 @@ RAMP_RATE = 0.048         # V/ns, up and down; their mean cancels the varactor b
 RAMP_LEAD = 2.0           # ns of ramp before the window; the rest of the bias lag cancels in the mean
 RAMP_TAIL = 1.0
 RAMP_FLOOR = 0.2          # at ff the varactors stall the time step at 0.14 V
+HELD_MOVE = 0.3           # ns: vctrl moves from mid-supply to the ramp's start while the ring is held
 GAIN_HALF = 0.03          # local gain from a line over +-30 mV
 C2_HALF = 0.05            # C2 over the lock point +-50 mV
 
@@ -271,7 +272,10 @@ def ramp(bench, band, sign):
     # the ramp starts no nearer a rail than RAMP_FLOOR: the varactors stall the step below it
     before = np.clip(first - sign * RAMP_RATE * RAMP_LEAD, RAMP_FLOOR, bench.vdd - RAMP_FLOOR)
     begin = entry - abs(first - before) / RAMP_RATE
-    points = [(0, before), (begin, before), (stop, last + sign * RAMP_RATE * RAMP_TAIL)]
+    # On the extracted cell at ff a run that starts at 0.2 V stopped at 0.4 ps (time step too small
+    # at vctrl); from mid-supply, moved while the ring is held, it runs.
+    points = [(0, bench.vdd / 2), (HELD_MOVE, before), (begin, before),
+              (stop, last + sign * RAMP_RATE * RAMP_TAIL)]
     name = "ramp_up" if sign > 0 else "ramp_down"
     wave = bench.wave("ramp", name, VCTRL_PWL=pwl(points), STOP=f"{stop:.4g}n", **bench.band_bits(band))
     return wave, rotating_edges(bench, wave, name, START, stop)

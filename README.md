@@ -246,6 +246,12 @@ still ran beside hand runs (their figures may read a little high).
 | `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 10 s |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 3.4 min (199 to 204 s) |
 | `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 4 to 4.5 min (227 to 257 s) |
+| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples | `spacing_error_deg`, each phase's deviation, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | tt, 20 samples | CPU_SPINE |
+| `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | CPU_PUMP_MATCH |
+| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | CPU_SAMPLER |
+| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | CPU_COLD_HOT |
+| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | CPU_FLOW |
+| `core` (`signoff/rtwo_cell.toml`) | the ring of sixteen extracted cells on the line, tap buffers and kick as schematics, kicked in band 8, then band 0 at the window's high end and band 15 at its low end; two decks at once | `coverage_margin_mhz` `f_highest_mhz` `f_lowest_mhz` | all | CPU_CORE |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
 figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
