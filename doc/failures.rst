@@ -434,3 +434,13 @@ Matching
   of 2 at ss (``taps_ok`` stayed low 2 ns after ``det_en``, cause not found), and with 17 fF the
   clock NAND did not swing fully at ss, 125 C and 4.4 GHz (``dirdet_unit`` 3 of 4). ``dirdet`` is
   back at attempt 1; attempt 2 stays in history (c5632b5).
+
+Extracted cell at ff
+--------------------
+
+- **Two benches stopped at ff on the extracted cell (fixed, sign-off run of 15c6cdb).** The model
+  bench's ramp from 0.2 V stopped at 0.38 ps, and the kick bench's reverse-running state at 1.05 ns,
+  each with "timestep too small" (at vctrl and at hold). Cause not found: the failure moved with
+  parameters that do not change the circuit, so the runs sat on a numerical edge. The ramps now start
+  at mid-supply and move to their start while the ring is held (as the core bench does), and the kick
+  bench takes ngspice's default truncation (trtol 7), which ran the failing deck in the same 95 s.
