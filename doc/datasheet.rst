@@ -674,28 +674,36 @@ No lock transient contains random noise, so its residual error is never given as
 
 Not simulated:
 
-- the drawn and extracted ``rtwo_cell`` in the loop, the spine, and the routed logic (next section)
 - the whole loop in transistors from a phase error at ss and ff, where the ``settle`` bench
   (behavioural ring and divider fitted at the corner) and the ``cycles`` bench (ten cycles in
   transistors, started in lock) stand in for it
-- a loop calibrated at one temperature extreme and held in lock at the other
-  (``cold_hot_calibration``)
-- mismatch, except the kick's 20 fixed-seed samples at ss and -40 C
-- the crossings of the corners for every block but the kick (``crossings_sweep``)
+- a loop calibrated at one temperature extreme and held in lock at the other: the ``cold_hot`` bench
+  checks, at ss, that the band and ``vctrl`` found at -40 C still reach 4.0 GHz inside the control
+  window at 125 C and the reverse, from the ring alone
+- mismatch, except the spine (20 samples), the pump's match and the detector's sampler (20 samples
+  each) and the kick (20 samples at ss and -40 C, outside CI)
+- the line and the spine wires, which stay RLGC and RC ladders, and every block but ``rtwo_cell``,
+  which are schematics with estimated wire loads
+- the full transistor settling from the low force level (``settle_full_record``, not run on this loop)
 
 Open items that bear on the figures above stand in ``signoff/pending``:
 
+- ``detect_taps``: at ss on the extracted ring the tap check reads a live ring as a dead tap (tap 2's
+  timer stays above its threshold), so a start at ss would end in ``sense_fail``. This is the most
+  serious open item.
+- ``phase_spacing``: 2.7 to 6.0 degrees over 20 samples against 3 (two attempts); the tap buffers'
+  mismatch alone takes most of the budget
+- ``sampler_lead``: the sampler needs 42 to 45 ps of lead against 31 (two attempts); the ring gives
+  62.5 ps
 - ``sequencer_retry``: no seeded state needs the retry, so the row stays unmet with its best figure
-- ``model_agreement``: the model against the transistors on a reference step reads 37.5% at ff
-  against 20% (``cycles`` bench, ``signoff sim`` of 71449e0)
+- ``model_agreement``: the model against the transistors on a reference step reads 21.6% at ss and
+  41.6% at ff against 20%
 - ``closure_window_ff``: the divider's release offset is -546 ps at ff
 - ``divider_margin_ss``: the divider's first stage has little margin on ``p0`` at ss
 - ``pfd_width_gain``: the PFD's net pulse width is not linear in the phase error within 5%
 
 Drawn core, spine and flow
 --------------------------
-
-These parts are being built. Their figures go here from the sign-off run that includes them.
 
 .. list-table::
    :header-rows: 1
@@ -705,18 +713,22 @@ These parts are being built. Their figures go here from the sign-off run that in
      - Figures
      - Result
    * - Drawn ``rtwo_cell``
-     - area, DRC errors, LVS, and the tuning, gain, power and lock figures with the extracted core in the loop
-     - not yet run
+     - 116.84 x 133.0 um (15,540 um2), 395.8 fF of wiring; DRC clean, LVS match, extraction matched
+       (``signoff/rtwo_cell.toml``); the ring of sixteen extracted cells covers 3.9 to 4.1 GHz with
+       164 to 265 MHz to spare (``core``). Every ring bench simulates the extracted cell
+     - extracted layout, sign-off run of 15c6cdb
    * - Spine
-     - phase spacing at the spine's ends over 20 mismatch samples (at most +-3 degrees, stretch +-1),
-       and the power at tt with the spine (at most 60 mW)
-     - not yet run
+     - eight buffers, each driven from its complement's tap through three stages with a 396 ohm ring
+       between the second stages, each driving 0.5 mm of wire (100 ohm, 100 fF) and 50 fF: 15.3 mW at
+       tt, end edge 44 ps; spacing 2.7 to 6.0 degrees over 20 samples (limit 3, not met)
+     - schematic spine on the extracted ring, sign-off run of 15c6cdb
    * - Logic flow
-     - setup and hold slack at ss and ff with a 5% derate, routing violations, and the area and power
-       of the routed logic
-     - not yet run
+     - 2,519 cells, 36,397 um2 at 49%; setup slack 0.569 ns (slow), hold slack 0.114 ns (fast), 5%
+       derate; 0 routing violations; 4.29 mW at typical, 125 MHz
+     - routed logic, the kit's stock OpenROAD flow, sign-off run of 15c6cdb
 
 .. figure:: rtwo_cell_layout.png
 
-   Layout of the drawn ``rtwo_cell`` (``doc/rtwo_cell_layout.png``), not yet run. The plot comes with
-   the drawn core.
+   Layout of the drawn ``rtwo_cell``: conductor a on the TopMetal2 strip along the top edge, b along
+   the bottom, the control and supply straps across the middle. Drawn from ``build/layout/rtwo_cell.gds``
+   by ``layout/plot_rtwo_cell.py``.

@@ -228,30 +228,30 @@ is counted again. A dead tap there holds, kicks again in band 8 and counts as a 
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
 the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or
-the wall time of its single-thread run, in the sign-off run of 2b063bb on a clean clone. That run
-had no other simulation on the machine until its last 15 minutes, when `cycles` at ff and `lock`
-still ran beside hand runs (their figures may read a little high).
+the wall time of its single-thread run, in the sign-off run of 15c6cdb on a clean clone with no other
+simulation on the machine until its last 20 minutes, when `lock` (the last bench) ran beside hand
+runs of a few decks and the `signoff sim` runs of the ff fixes (its figure may read a little high).
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 9 to 11 min (514 to 643 s) |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 11 to 15 min (668 to 856 s) |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 29 min (1710 s), 30 cycles |
-| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 3.5 to 5.5 min (210 to 315 s) |
-| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 16 to 30 min (1149 and 1760 s at tt and ff in the sign-off run, 956 s at ss in a `signoff sim` of 71449e0) |
-| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `jitter_ps` by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 24 to 29 min (1448 to 1738 s) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2.6 to 3.3 min of wall (158 to 196 s) with two decks at once |
-| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.7 min (74 to 99 s) |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 1 min (58 s), once |
-| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 10 s |
-| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 3.4 min (199 to 204 s) |
-| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 4 to 4.5 min (227 to 257 s) |
-| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples | `spacing_error_deg`, each phase's deviation, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | tt, 20 samples | CPU_SPINE |
-| `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | CPU_PUMP_MATCH |
-| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | CPU_SAMPLER |
-| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | CPU_COLD_HOT |
-| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | CPU_FLOW |
-| `core` (`signoff/rtwo_cell.toml`) | the ring of sixteen extracted cells on the line, tap buffers and kick as schematics, kicked in band 8, then band 0 at the window's high end and band 15 at its low end; two decks at once | `coverage_margin_mhz` `f_highest_mhz` `f_lowest_mhz` | all | CPU_CORE |
+| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 6.6 to 8.1 min (398 to 484 s) |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 8.7 to 10 min (525 to 598 s) |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | LOCK_CPU_CELL |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.7 to 3.7 min (161 to 223 s) |
+| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 11 to 23 min (681, 874 and 1404 s at ss, tt and ff) |
+| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 17 to 19 min (1012 and 1120 s at ss and tt; ff in a `signoff sim` run, FF_MODEL_CPU) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | about 2 min of wall (111 to 125 s) with two decks at once |
+| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 0.9 to 1.8 min (53 to 106 s) |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 40 s, once |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 to 10 s |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 2.5 min (148 to 152 s) |
+| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 2.5 to 2.9 min (152 to 172 s) |
+| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples | `spacing_error_deg`, each phase's deviation, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | tt, 20 samples | 36 to 47 s a sample, 20 samples |
+| `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | 6 to 7 s a sample, 20 samples |
+| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 23 to 25 s a sample, 20 samples |
+| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (380 s) |
+| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.5 min (268 s), once, one thread |
+| `core` (`signoff/rtwo_cell.toml`) | the ring of sixteen extracted cells on the line, tap buffers and kick as schematics, kicked in band 8, then band 0 at the window's high end and band 15 at its low end; two decks at once | `coverage_margin_mhz` `f_highest_mhz` `f_lowest_mhz` | all | 44 to 53 s |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
 figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
