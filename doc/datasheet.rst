@@ -228,9 +228,14 @@ The tables and plots in this section are written by ``doc/plots.py`` from the ru
 (``make plots``). Rows are the specification's limits unless marked as the project's own. A model
 figure is the phase-domain model fed by block simulations at that corner in the same bench run.
 
+In the sign-off run of 15c6cdb the model and kick benches stopped at ff with "timestep too small"
+on the extracted ring, so the rows they print read "not measured" below, although tt and ss ran;
+a798993 mends both. Their figures at every corner, with the ff runs of a798993, are in the
+project README's results table. The next sign-off run rewrites this table.
+
 .. results begin
 
-Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The status column is the sign-off's own.
+Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The status column is the sign-off's own.
 
 .. list-table::
    :header-rows: 1
@@ -246,84 +251,84 @@ Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The statu
      - Status
    * - ``tuning_low``
      - at most 3.9 GHz
-     - 3.644
-     - 3.557
-     - 3.727
+     - 3.642
+     - 3.553
+     - 3.728
      - ``osc``
      - schematic
      - met on the schematic
    * - ``tuning_high``
      - at least 4.1 GHz
-     - 4.436
-     - 4.374
-     - 4.483
+     - 4.431
+     - 4.363
+     - 4.486
      - ``osc``
      - schematic
      - met on the schematic
    * - ``band_overlap``
      - at least 1 MHz
-     - 68.64
-     - 53.34
-     - 80.1
+     - 65.87
+     - 50.83
+     - 78.62
      - ``osc``
      - schematic
      - met on the schematic
    * - ``loop_bw``
      - 3 to 5 MHz
-     - 4.229
-     - 3.985
-     - 4.378
+     - not measured
+     - 
+     - 
      - ``model``
-     - model on schematic blocks
-     - met on the schematic
+     - 
+     - not measured
    * - ``phase_margin``
      - at least 55 deg
-     - 59.15
-     - 62.44
-     - 59.37
+     - not measured
+     - 
+     - 
      - ``model``
-     - model on schematic blocks
-     - met on the schematic
+     - 
+     - not measured
    * - ``jitter``
      - at most 1.5 ps
      - 
-     - 0.4995
+     - 0.369
      - 
      - ``model``
      - model on schematic blocks
      - met on the schematic
    * - ``ref_spur``
      - at most -40 dBc
-     - -93.06
-     - -80.76
-     - -89.29
+     - -92.28
+     - -84.41
+     - -89.98
      - ``pump``
      - schematic
      - met on the schematic
    * - ``static_phase_error``
      - at most 20 ps (stretch)
-     - 5.13
-     - 11.09
-     - 3.33
+     - 1.43
+     - 5.23
+     - 0.8
      - ``pump``
      - schematic
      - met on the schematic (stretch)
    * - ``phase_spacing``
      - at most 3 deg
-     - not measured
+     - 
      - 
      - 
      - ``spine``
-     - 
-     - not measured
+     - schematic
+     - missed on the schematic
    * - ``phase_spacing_fine``
      - at most 1 deg (stretch)
-     - not measured
+     - 
      - 
      - 
      - ``spine``
-     - 
-     - not measured (stretch)
+     - schematic
+     - missed on the schematic (stretch)
    * - ``detector``
      - exactly 2
      - 2
@@ -334,47 +339,47 @@ Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``kick_sense``
      - exactly 3
-     - 3
-     - 3
-     - 3
+     - not measured
+     - 
+     - 
      - ``kick``
-     - schematic
-     - met on the schematic
+     - 
+     - not measured
    * - ``kick_time``
      - at most 10 ns
-     - 1.415
-     - 3.019
-     - 0.8286
+     - not measured
+     - 
+     - 
      - ``kick``
-     - schematic
-     - met on the schematic
+     - 
+     - not measured
    * - ``sequencer``
      - exactly 10
-     - 10
-     - 10
-     - 10
+     - not measured
+     - 
+     - 
      - ``model``
-     - model on schematic blocks
-     - met on the schematic
+     - 
+     - not measured
    * - ``sequencer_retry``
      - at least 1
-     - 0
-     - 0
-     - 0
+     - not measured
+     - 
+     - 
      - ``model``
-     - model on schematic blocks
-     - missed on the schematic
+     - 
+     - not measured
    * - ``cold_start``
      - at most 20 us
-     - 7.176
-     - 7.184
-     - 7.184
+     - not measured
+     - 
+     - 
      - ``model``
-     - model on schematic blocks
-     - met on the schematic
+     - 
+     - not measured
    * - ``lock_typical_start``
      - at least 500 ps
-     - 593.3
+     - 581.5
      - 
      - 
      - ``lock``
@@ -382,7 +387,7 @@ Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``lock_typical``
      - at most 50 ps
-     - 32.92
+     - 37.91
      - 
      - 
      - ``lock``
@@ -390,52 +395,52 @@ Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``lock_corners_start``
      - at least 500 ps
-     - 713.5
-     - 644.5
-     - 681.8
+     - 709.1
+     - 630.2
+     - 688.8
      - ``settle``
      - schematic
      - met on the schematic
    * - ``lock_corners_settle``
      - at most 50 ps
-     - 35.32
-     - 40.47
-     - 39.27
+     - 14.37
+     - 39.59
+     - 38.35
      - ``settle``
      - schematic
      - met on the schematic
    * - ``lock_corners_count``
      - exactly 320
-     - not measured
-     - 
-     - 
+     - 320
+     - 320
+     - 320
      - ``cycles``
-     - 
-     - not measured
+     - schematic
+     - met on the schematic
    * - ``lock_corners_sign``
      - at least 1 ps
-     - not measured
-     - 
-     - 
+     - 100.7
+     - 119.1
+     - 89.3
      - ``cycles``
-     - 
-     - not measured
+     - schematic
+     - met on the schematic
    * - ``power``
      - at most 60 mW
-     - not measured
+     - 43.81
      - 
      - 
      - ``cycles``
-     - 
-     - not measured
+     - schematic
+     - met on the schematic
    * - ``model_agreement``
      - at most 20 %
-     - not measured
-     - 
-     - 
+     - 7.05
+     - 21.63
+     - 41.64
      - ``cycles``
-     - 
-     - not measured
+     - schematic
+     - missed on the schematic
    * - ``logic_bench``
      - at most 0
      - 0
@@ -454,36 +459,36 @@ Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The statu
      - met
    * - ``setup_slack``
      - at least 0 ns
-     - not measured
+     - 0.569
      - 
      - 
      - ``flow``
-     - 
-     - not measured
+     - RTL
+     - met
    * - ``hold_slack``
      - at least 0 ns
-     - not measured
+     - 0.114
      - 
      - 
      - ``flow``
-     - 
-     - not measured
+     - RTL
+     - met
    * - ``routing``
      - at most 0
-     - not measured
+     - 0
      - 
      - 
      - ``flow``
-     - 
-     - not measured
+     - RTL
+     - met
    * - ``logic_power``
      - at most 60 mW (stretch)
-     - not measured
+     - 4.293
      - 
      - 
      - ``flow``
-     - 
-     - not measured (stretch)
+     - RTL
+     - met (stretch)
    * - ``divider_speed``
      - at least 4.6 GHz (project)
      - 6.4
@@ -519,13 +524,37 @@ Rows from the sign-off run of 2b063bb (``build/signoff/eisrot/spec``). The statu
    * - ``detect_taps``
      - exactly 2 (project)
      - 2
-     - 2
+     - 1
      - 2
      - ``detect``
      - schematic
+     - missed on the schematic
+   * - ``cold_hot_calibration``
+     - at least 0 mV (project)
+     - 
+     - 162.8
+     - 
+     - ``cold_hot``
+     - schematic
      - met on the schematic
+   * - ``pump_match``
+     - at most 5 % (project)
+     - 
+     - 
+     - 
+     - ``pump_match``
+     - schematic
+     - met on the schematic
+   * - ``sampler_lead``
+     - at most 31 ps (project)
+     - 
+     - 
+     - 
+     - ``sampler_match``
+     - schematic
+     - missed on the schematic
 
-Other figures from the sign-off run of 2b063bb, the ``model`` bench's from the model fed by schematic blocks. A blank is a corner that the row does not cover or that the run did not reach.
+Other figures from the sign-off run of 15c6cdb, the ``model`` bench's from the model fed by extracted rtwo_cell, the rest schematic blocks. A blank is a corner that the row does not cover or that the run did not reach.
 
 .. list-table::
    :header-rows: 1
@@ -540,71 +569,71 @@ Other figures from the sign-off run of 2b063bb, the ``model`` bench's from the m
    * - Band holding 4.0 GHz nearest mid-window
      - 
      - 7
-     - 6
+     - 5
      - 9
      - ``osc``
    * - Kvco in that band, secant over mid-supply +-0.15 V
      - MHz/V
-     - 202.5
-     - 211.3
-     - 185.5
+     - 201
+     - 214.2
+     - 188.8
      - ``osc``
    * - Ring with its tap buffers, power
      - mW
-     - 23.82
-     - 18.92
-     - 28.83
+     - 24.01
+     - 19.02
+     - 28.96
      - ``osc``
    * - Trim code after calibration
      - 
      - 9
      - 10
-     - 10
+     - 
      - ``model``
    * - Jitter 10 kHz to 40 MHz, estimate
      - ps rms
-     - 0.3601
-     - 0.4995
-     - 0.2623
+     - 0.2744
+     - 0.369
+     - 
      - ``model``
    * - of which pump
      - ps rms
-     - 0.3281
-     - 0.4522
-     - 0.2484
+     - 0.2259
+     - 0.3062
+     - 
      - ``model``
    * - of which bias
      - ps rms
-     - 0.1435
-     - 0.205
-     - 0.079
+     - 0.151
+     - 0.1986
+     - 
      - ``model``
    * - of which filter resistor
      - ps rms
-     - 0.0271
-     - 0.0362
-     - 0.0197
+     - 0.027
+     - 0.0352
+     - 
      - ``model``
    * - of which ring
      - ps rms
-     - 0.0264
-     - 0.0407
-     - 0.0222
+     - 0.0266
+     - 0.0413
+     - 
      - ``model``
    * - Ring phase noise at 1 MHz, free-running, estimate
      - dBc/Hz
-     - -124
-     - -120
-     - -124.5
+     - -124.1
+     - -120.2
+     - 
      - ``model``
    * - Analog blocks in lock, spine not included
      - mW
-     - 28.67
-     - 
-     - 34.62
+     - 28.54
+     - 22.67
+     - 34.61
      - ``cycles``
 
-The closed loop beside the crossover, from a signoff sim run of 6cac497 at tt (``build/signoff/eisrot.sim.model/spec``), model on schematic blocks. The closed loop is G/(1 + G) of the lock span's end that sets ``loop_bw``, the varactors' lag counted.
+The closed loop beside the crossover, from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``), model on extracted rtwo_cell, the rest schematic blocks. The closed loop is G/(1 + G) of the lock span's end that sets ``loop_bw``, the varactors' lag counted.
 
 .. list-table::
    :header-rows: 1
@@ -618,40 +647,40 @@ The closed loop beside the crossover, from a signoff sim run of 6cac497 at tt (`
      - Bench
    * - Open-loop crossover, worst over the lock span (loop_bw)
      - MHz
-     - 4.229
-     - 
+     - 4.15
+     - 3.52
      - 
      - ``model``
    * - Phase margin, worst over the lock span
      - deg
-     - 59.15
-     - 
+     - 57.72
+     - 60.36
      - 
      - ``model``
    * - Closed-loop -3 dB bandwidth of the loop that sets the crossover
      - MHz
-     - 7.638
-     - 
+     - 7.549
+     - 6.067
      - 
      - ``model``
    * - Closed-loop peaking of that loop
      - dB
-     - 0.97
-     - 
+     - 1.019
+     - 0.901
      - 
      - ``model``
 
 .. figure:: tuning_corners.png
 
-   Tuning at tt, ss and ff: each band's span over the control window (left) and the band holding 4.0 GHz against vctrl (right). ``osc`` bench, schematic, the sign-off run of 2b063bb (``build/signoff/eisrot/spec/osc``).
+   Tuning at tt, ss and ff: each band's span over the control window (left) and the band holding 4.0 GHz against vctrl (right). ``osc`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 15c6cdb (``build/signoff/eisrot/spec/osc``).
 
 .. figure:: lock.png
 
-   Lock transient of the whole loop in transistors at tt, from band 7 with the reference stepped late. ``lock`` bench, schematic, the sign-off run of 2b063bb (``build/signoff/eisrot/spec/lock/tt``).
+   Lock transient of the whole loop in transistors at tt, from band 7 with the reference stepped late. ``lock`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 15c6cdb (``build/signoff/eisrot/spec/lock/tt``).
 
 .. figure:: phase_noise.png
 
-   Output phase noise by source at tt, an estimate from device noise and simulated sensitivity, reference noiseless. ``model`` bench, model on schematic blocks, a signoff sim run of 6cac497 at tt (``build/signoff/eisrot.sim.model/spec/model/tt``).
+   Output phase noise by source at tt, an estimate from device noise and simulated sensitivity, reference noiseless. ``model`` bench, model on extracted rtwo_cell, the rest schematic blocks, the sign-off run of 15c6cdb (``build/signoff/eisrot/spec/model/tt``).
 
 .. results end
 

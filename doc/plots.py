@@ -56,7 +56,10 @@ def netlist_kind(spec_folder):
     netlists = Path(spec_folder).resolve().parent / "netlists"
     if not netlists.is_dir():
         raise ValueError(f"{netlists}: no netlists folder beside the run's spec folder")
-    extracted = sorted(path.name.split(".")[0] for path in netlists.glob("*.extracted.spice"))
+    # signoff names a schematic CELL.schematic.spice, its own extraction CELL.extracted.spice and a
+    # project's own extracted netlist CELL.spice
+    extracted = sorted(path.name.split(".")[0] for path in netlists.glob("*.spice")
+                       if not path.name.endswith(".schematic.spice"))
     return f"extracted {', '.join(extracted)}, the rest schematic" if extracted else "schematic"
 
 
