@@ -19,92 +19,94 @@ intended sense.
 
 ## Results
 
-Figures from the schematic (transistors with estimated wire loads, no layout), from the sign-off run of
-`.ci/run` on a clean clone of commit 2b063bb ("README blocks, logic and benches for the tap check, the
-bias, the settled gain, the lag and the pump's transfer"), unless the run is named. In that run the
-`cycles` bench failed at ss (no fb edge: the tap check's load on p0 stopped the divider's first stage);
-tap 0 is now read on p4 (71449e0), and the `cycles`, `detect` and `kick` figures at every corner and
-`lock` come from `signoff sim` runs of 71449e0. Model figures are the phase-domain model fed by block
-simulations at that corner in the same bench run. Jitter is an estimate from device noise and
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 15c6cdb ("One driven-source
+routine in eisrot.spice_io for the core, kick and detect benches"), unless the run is named. Every
+bench that holds the ring simulates the extracted `rtwo_cell` (merged fingers, `layout/`); the other
+blocks are schematics. In that run two benches stopped at ff with "timestep too small" (the model
+bench's first ramp, the kick bench's reverse-running state): a798993 mends both, and their ff
+figures below come from `signoff sim` runs of it, one bench at a time. `detect_taps` read 1 of 2 at
+ss and stands in `signoff/pending`. Model figures are the phase-domain model fed by block simulations
+at that corner in the same bench run. Jitter and phase noise are estimates from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
 | Row | Limit | tt | ss | ff | Bench, netlist |
 |---|---|---|---|---|---|
-| `tuning_low` | at most 3.9 GHz | 3.644 | 3.557 | 3.727 | `osc`, schematic |
-| `tuning_high` | at least 4.1 GHz | 4.436 | 4.374 | 4.483 | `osc`, schematic |
-| `band_overlap` | at least 1 MHz | 68.6 | 53.3 | 80.1 | `osc`, schematic |
-| `loop_bw` | 3.0 to 5.0 MHz | 4.23 | 3.98 | 4.38 | `model`, model on blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 59.1 | 62.4 | 59.4 | `model`, model, the varactors' lag counted |
-| `jitter` | at most 1.5 ps rms at ss | (0.36) | 0.50 | (0.26) | `model`, estimate |
-| `ref_spur` | at most -40 dBc | -93.1 | -80.8 | -89.3 | `pump`, schematic |
-| `static_phase_error` (stretch) | at most 20 ps | 5.1 | 11.1 | 3.3 | `pump`, schematic |
-| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
-| `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, schematic, every kick in band 8 |
-| `kick_time` | at most 10 ns | 1.41 | 3.02 | 0.83 | `kick`, schematic |
+| `tuning_low` | at most 3.9 GHz | 3.642 | 3.553 | 3.728 | `osc`, extracted ring |
+| `tuning_high` | at least 4.1 GHz | 4.431 | 4.363 | 4.486 | `osc`, extracted ring |
+| `band_overlap` | at least 1 MHz | 65.9 | 50.8 | 78.6 | `osc`, extracted ring |
+| `core_coverage` | at least 0 MHz | 251.3 | 265.2 | 164.4 | `core` (`signoff/rtwo_cell.toml`), extracted ring |
+| `loop_bw` | 3.0 to 5.0 MHz | 4.15 | 3.52 | 4.30 | `model`, model on the blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 57.7 | 60.4 | 57.9 | `model`, model, the varactors' lag counted |
+| `jitter` | at most 1.5 ps rms at ss | (0.27) | 0.37 | (0.19) | `model`, estimate |
+| `ref_spur` | at most -40 dBc | -92.3 | -84.4 | -90.0 | `pump`, extracted ring |
+| `static_phase_error` (stretch) | at most 20 ps | 1.4 | 5.2 | 0.8 | `pump`, extracted ring |
+| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring |
+| `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, extracted ring, every kick in band 8 |
+| `kick_time` | at most 10 ns | 1.41 | 3.28 | 0.82 | `kick`, extracted ring |
 | `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
 | `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3, three attempts) |
 | `cold_start` | at most 20 us | 7.18 | 7.18 | 7.18 | `model`, logic on the model |
-| `lock_typical_start` | at least 500 ps | 589.6 (fb leading) | | | `lock`, schematic |
-| `lock_typical` | at most 50 ps | 33.8 over cycles 11 to 30, vctrl 0.576 V | | | `lock`, schematic |
-| `lock_corners_start` | at least 500 ps | 713.5 | 644.5 | 681.8 | `settle`, schematic pump side, fitted ring |
-| `lock_corners_settle` | at most 50 ps | 35.3 | 40.5 | 39.3 | `settle`, as above |
-| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, schematic |
-| `lock_corners_sign` | at least 1 ps | 101.2 | 120.4 | 92.3 | `cycles`, schematic |
-| `model_agreement` | at most 20% | 5.7 | 18.4 | 37.5 | `cycles`, model against schematic (pending) |
-| `power` | at most 60 mW at tt, spine included | not built (spine) | | | `cycles` prints the analog blocks alone |
+| `lock_typical_start` | at least 500 ps | 581.5 (fb leading) | | | `lock`, extracted ring |
+| `lock_typical` | at most 50 ps | 37.9 over cycles 21 to 40, vctrl 0.586 V | | | `lock`, extracted ring |
+| `lock_corners_start` | at least 500 ps | 709.1 | 630.2 | 688.8 | `settle`, transistor pump side, ring fitted to the extracted one |
+| `lock_corners_settle` | at most 50 ps | 14.4 | 39.6 | 38.4 | `settle`, as above |
+| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, extracted ring |
+| `lock_corners_sign` | at least 1 ps | 100.7 | 119.1 | 89.3 | `cycles`, extracted ring |
+| `model_agreement` | at most 20% | 7.1 | 21.6 | 41.6 | `cycles`, model against transistors (pending) |
+| `power` | at most 60 mW at tt, spine included | 43.8 | (32.3) | (53.1) | `cycles`, extracted ring: analog blocks 28.5, spine 15.3 at tt |
+| `phase_spacing` | at most 3 degrees, 20 samples | 6.04 (mean 4.19) | | | `spine`, extracted ring, mismatch (pending) |
+| `phase_spacing_fine` (stretch) | at most 1 degree | 6.04 | | | `spine` |
+| `setup_slack` | at least 0 ns | 0.569 (slow; fast 1.880) | | | `flow`, routed logic, 5% derate |
+| `hold_slack` | at least 0 ns | 0.114 (fast; slow 0.359) | | | `flow` |
+| `routing` | 0 violations | 0 | | | `flow` |
+| `logic_power` (stretch) | at most 60 mW | 4.29 | | | `flow`, typical Liberty, 125 MHz |
+| `total_power_mw` (goal) | at most 60 mW | 48.1 | | | `power` + `logic_power` |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL, 66 cases |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
 | `divider_speed` (project) | at least 4.6 GHz | 6.4 | 5.0 | above 8 | `divider`, schematic |
 | `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd`, schematic |
 | `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
 | `dirdet_taps` (project) | 13 of 13 | 13 | 13 | 13 | `dirdet`, schematic |
-| `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, schematic |
-| `phase_spacing`, `setup_slack`, `hold_slack`, `routing` | | not built | | | `spine`, `flow` |
+| `detect_taps` (project) | 2 of 2 | 2 | 1 | 2 | `detect`, extracted ring (pending at ss) |
+| `cold_hot_calibration` (project) | at least 0 mV | | 162.8 | | `cold_hot`, extracted ring, -40 and 125 C |
+| `pump_match` (project) | at most 5%, 20 samples | 2.32 (mean 0.88) | | | `pump_match`, schematic, mismatch |
+| `sampler_lead` (project) | at most 31 ps, 20 samples | 44.98 (mean 42.65) | | | `sampler_match`, schematic, mismatch (pending) |
 
 Other figures, not rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band holding 4.0 GHz nearest mid-window | 7 | 6 | 9 | `osc` |
-| Kvco, secant over mid +-0.15 V in that band, MHz/V | 202 | 211 | 185 | `osc` |
-| Local gain from settled steps against the secant over mid +-0.15 V (DR-2) | within 5.2% | 2.3% | 7.7% | `osc` |
-| Least fine range of a band, MHz | 102.6 | 91.0 | 111.9 | `osc` |
-| Ring power with its tap buffers, mW | 23.8 | 18.9 | 28.8 | `osc` |
-| Varactors' lag after a 30 mV vctrl step: share of the change at 1 and 3 ns; slow share and its time constant | 0.80, 0.89; 0.23, 4.4 ns | 0.85, 0.94; 0.20, 2.4 ns | 0.78, 0.87; 0.25, 3.4 ns | `osc` |
-| Filter R, kohm, and C1, pF | 1.501, 200.0 | 1.674, 220.1 | 1.347, 180.0 | `pump` |
-| Trim code, and Icp there (DC), mA | 16, 2.60 | 17, 2.19 | 16, 3.18 | `pump` |
-| Pump's net charge per ps of phase error at that code: at 0, +30, -30, +100, -100 ps, uA/ps | 0.419, 0.400, 0.392, 0.333, 0.336 | 0.352, 0.351, 0.332, 0.318, 0.289 | 0.508, 0.484, 0.459, 0.379, 0.363 | `pump` |
-| Loop as built on the DC current over the lock span's ends and the gain at 0.8 and 1.2 (C2 +15%): least phase margin, degrees | 58.8 | 58.4 | 57.3 | `pump` |
-| Bias: half current and within 5% after a 10 ns supply ramp, ns; its current with en low, nA | 14.0, 38.3; 31 | 16.4, 43.1; 378 | 11.8, 32.7; 16 | `pump` |
-| Pump unit at code 16: DC current, pulse gain over +-30 ps, and the transfer's slope at its static error, uA | 81.5, 111.2, 113.7 | 66.9, 91.1, 91.6 | 99.7, 134.4, 137.9 | `model` |
-| Ring gain at the lock voltage from held runs, and on the ramp, MHz/V | 203.9, 200.8 | 229.3, 215.2 | 177.8, 184.4 | `model` |
-| Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 to -118 | +218 to +436 | -546 to -327 | `divider` |
-| Settling on the fitted ring: cycles until the last 20 lie within 40 ps (150 at most), and the logic's trim | 40, 10 | 150, 10 | 70, 11 | `settle` |
-| Model after the logic's trim: trim code; crossover, MHz, and margin, degrees, at the lock span's low and high ends | 9; 4.22, 59.2; 4.23, 59.1 | 10; 3.98, 62.5; 4.01, 62.4 | 10; 4.33, 59.5; 4.38, 59.4 | `model` |
-| The same without the lag: least margin, degrees | 60.8 | 63.4 | 60.9 | `model` |
-| Model, gain 0.8 and 1.2 with C2 +15%: crossover, MHz, and margin, degrees | 3.26, 62.4; 4.68, 55.2 | 3.48, 64.3; 5.03, 56.2 | 3.27, 62.1; 4.72, 56.4 | `model` |
-| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB | 7.15, 1.00 | 7.71, 0.77 | 7.02, 1.18 | `model` |
-| Analog blocks in lock, spine not included, mW | 28.7 | 23.0 | 34.6 | `cycles` |
-| Jitter 10 kHz to 40 MHz by source, ps rms (estimate): pump, bias, filter resistor, ring | 0.33, 0.14, 0.03, 0.03 | 0.45, 0.21, 0.04, 0.04 | 0.25, 0.08, 0.02, 0.02 | `model` |
+| Band holding 4.0 GHz nearest mid-window | 7 | 5 | 9 | `osc`, extracted ring |
+| Kvco, secant over mid +-0.15 V in that band, MHz/V | 201.0 | 214.2 | 188.8 | `osc` |
+| Ring power with its tap buffers, mW | 24.0 | 19.0 | 29.0 | `osc` |
+| Trim code, and Icp there (DC), mA | 16, 2.63 | 17, 2.15 | 16, 3.21 | `pump` |
+| Model after the logic's trim: trim code; least margin without the lag, degrees | 9; 59.2 | 10; 61.2 | 10; 59.3 | `model` |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB, beside `bw_mhz` | 7.55, 1.02 | 6.07, 0.90 | 7.76, 1.17 | `model` |
+| Analog blocks in lock without the spine, and the spine, mW | 28.5, 15.3 | 22.7, 9.6 | 34.6, 18.5 | `cycles` |
+| Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 | +436 | -546 | `divider` |
+| Logic: standard cells, area, utilisation | 2,519 cells, 36,397 um2, 49% | | | `flow` |
+| Cold and hot calibration: band, vctrl at -40 and 125 C, drift | | 6; 0.620 V, 0.677 V; 11.8 MHz | | `cold_hot` |
+| `rtwo_cell`: area, wiring | 15,540 um2, 395.8 fF | | | `signoff/rtwo_cell.toml` |
 
-`doc/tuning.png` (osc, tt, schematic, from the sign-off run of 884be5a) and `doc/lock.png` (lock, tt,
-schematic, from the sign-off run of a5668f4) are drawn by `doc/plots.py` from those runs' folders; they
-were not redrawn here.
+The extracted ring against the schematic ring at each corner (osc bench, before and after the drawn
+cell) is in `layout/README.md`: the padding went from 205 to 195 fF to keep band 7 at tt, and every
+tuning figure moved by under 1%, Kvco by under 3%.
 
-In the sign-off run of 2b063bb on 8 cores the spec rows took 50 minutes (2992 s). With the
-model-row fault `cp_unit_halved` in the normal run the faults rerun the model bench at every corner,
-two corners at a time: its third corner started at 77 minutes and takes about 30, so that run was on
-course for about 105 minutes and was stopped there. The fault runs with `--release` again
-(`fault_model_row_in_ci` in `signoff/pending`); under it `loop_bw` read 2.38 MHz at tt and 2.31 at ss
-in that run, caught. Without it we expect `.ci/run` to take about an hour; the whole `.ci/run` was
-not repeated on the final commit.
-The other two faults (`kick_order`, `logic_lock_rising`) were caught. The benches add up to about
-5.0 CPU hours and the normal run's faults to about 0.3; no bench runs over 30 CPU minutes a corner.
+`doc/tuning_corners.png`, `doc/lock.png` and `doc/phase_noise.png` are drawn by `doc/plots.py` from
+the sign-off run of 15c6cdb (`make plots RUN=...`); `doc/rtwo_cell_layout.png` by `layout/plot_rtwo_cell.py` from the GDS.
 
-Every row still open is in `signoff/pending`, with its best figure. The model rows are met at every
-corner but `sequencer_retry`, which no honest seeded state needs (R3-3, three attempts). The
-agreement's fourth attempt (the difference of two runs, R4-4) waits until the layout, spine and flow
-are built.
+`.ci/run` on that clean clone took 86 minutes (5174 s) on 8 cores: the drawn cell's configuration
+(DRC, LVS, extraction, the core bench at three corners, the layout fault) in about a minute, the unit
+tests, then the spec rows of `signoff/eisrot.toml` in 82.5 minutes and the faults in 3. The `lock`
+bench sets that time: without KLU (which found no operating point of the held loop on the extracted
+cell) it took 70 CPU minutes for its 40 cycles and started 13 minutes in. The run ended SIGNOFF FAIL
+on the two ff stops above, `detect_taps` at ss (now pending), and the `kick_order` fault, which could
+catch nothing while `kick_sense` failed at ff without it. `layout_hold_gate_open` (LVS) was caught,
+and `logic_lock_rising` too. `.ci/run` was not repeated on the final commit: the whole run takes about
+90 minutes, more than was left in the session, so the CI of the next landing is the first full run
+of a798993's fixes; the ff model and kick benches were rerun with `signoff sim` on it.
+
+Every row still open is in `signoff/pending`, with its best figure and its attempts.
 
 ## Set-up and use
 
