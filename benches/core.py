@@ -8,6 +8,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from eisrot import measure, ngspice, spice_io  # noqa: E402
+from kick import transient  # noqa: E402
 
 # TIMING (ns)
 VCTRL_MOVE = 0.1      # vctrl leaves mid-supply for the case's end of the window, while held
@@ -49,7 +50,7 @@ def deck(name, band, vctrl, env, vdd):
     for bit in range(4):
         waves[f"b{bit}"] = [(0.0, vdd * ((KICK_BAND >> bit) & 1)), (BAND_STEP, vdd * ((band >> bit) & 1))]
     controls = "\n".join(spice_io.driven(control, points, EDGE) for control, points in waves.items())
-    loads = "\n".join(f"cload{k} p{k} 0 10f  ; spine buffer or divider input, as the osc bench" for k in range(8))
+    loads = "\n".join(f"cload{k} p{k} 0 17.1f  ; spine buffer input, as the osc bench" for k in range(8))
     data = folder / f"{name}.dat"
     vectors = " ".join(f"v(p{k})" for k in range(TAPS))
     text = f"""* core {name}
@@ -64,19 +65,7 @@ vdd vdd 0 {vdd}
 * RING AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
 {loads}
-.option method=trap klu trtol={TRTOL}
-.save {vectors}
-.tran {STEP * 1e12:g}p {STOP:.6g}n 0 {STEP * 1e12:g}p
-.control
-set num_threads=1
-run
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata {data} {vectors}
-.endc
-.end
-"""
+{transient(vectors, data, STOP, step=STEP, trtol=TRTOL)}"""
     path = folder / f"{name}.sp"
     path.write_text(text)
     return path, data

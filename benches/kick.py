@@ -51,13 +51,13 @@ def cell_includes(netlist, cells=CELLS):
                      if f".subckt {cell} " not in text)
 
 
-def transient(vectors, data, stop, initial=False):
+def transient(vectors, data, stop, initial=False, step=STEP, trtol=TRTOL):
     """Fixed-step transient (stop in ns) that writes the vectors to data."""
     start = " uic" if initial else ""
     return f"""\
-.option method=trap klu trtol={TRTOL}
+.option method=trap klu trtol={trtol}
 .save {vectors}
-.tran {STEP * 1e12:g}p {stop:.6g}n 0 {STEP * 1e12:g}p{start}
+.tran {step * 1e12:g}p {stop:.6g}n 0 {step * 1e12:g}p{start}
 .control
 set num_threads=1
 run
