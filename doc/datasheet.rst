@@ -717,9 +717,6 @@ Not simulated:
 
 Open items that bear on the figures above stand in ``signoff/pending``:
 
-- ``detect_taps``: at ss on the extracted ring the tap check reads a live ring as a dead tap (tap 2's
-  timer stays above its threshold), so a start at ss would end in ``sense_fail``. This is the most
-  serious open item.
 - ``phase_spacing``: 2.7 to 6.0 degrees over 20 samples against 3 (two attempts); the tap buffers'
   mismatch alone takes most of the budget
 - ``sampler_lead``: the sampler needs 42 to 45 ps of lead against 31 (two attempts); the ring gives

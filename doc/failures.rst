@@ -444,3 +444,12 @@ Extracted cell at ff
   parameters that do not change the circuit, so the runs sat on a numerical edge. The ramps now start
   at mid-supply and move to their start while the ring is held (as the core bench does), and the kick
   bench takes ngspice's default truncation (trtol 7), which ran the failing deck in the same 95 s.
+- **The tap check read a live ring as dead at ss (fixed).** On the extracted ring with the spine
+  buffer's 17.1 fF on every tap, ``detect_taps`` read 1 of 2 at ss (sign-off run of 15c6cdb):
+  tap 2, which also clocks the sampler, gave its Schmitt trigger's output pulses of only 0.75 V, so
+  the switch that shares idle with the bucket barely opened and idle2 rippled between 0.40 and
+  0.58 V against act's 0.5 V. Doubling the buckets, a slower timer and wider emptying switches did
+  not help. The Schmitt stacks went from 1.2 to 2.4 um (feedback 0.3 to 0.6 um): idle2 then ripples
+  between 0.02 and 0.45 V, and ``detect_taps`` reads 2 of 2 at tt, ss and ff, ``dirdet_unit`` 4 and
+  ``dirdet_taps`` 13 at every corner, ``kick_sense`` 3 at ss (``signoff sim`` of each). The margin to
+  act's threshold at ss stays thin (0.45 against 0.5 V).

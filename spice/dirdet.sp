@@ -43,18 +43,20 @@ xmh10 m en cwb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 * TAP ACTIVITY
 * Each tap drives a Schmitt trigger gated by en (inv = not p, high while en is low). Its thresholds,
 * 0.71 to 0.79 V rising and 0.35 to 0.51 V falling over the corners, keep a tap that stays within
-* 0.12 V of mid-supply from toggling it; the 1.2 um stack toggles fully at 4.4 GHz at ss. A weak
+* 0.12 V of mid-supply from toggling it. The 2.4 um stack: with 1.2 um, tap 2 (which also clocks the
+* sampler) gave inv2 pulses of 0.75 V at ss on the extracted ring, and its idle never fell under act's
+* threshold (detect bench, 15c6cdb). A weak
 * timer charges idle, and each cycle empties it into a bucket: while the tap toggles idle ripples
 * below 0.25 V, and once the tap stops it rises past act's threshold (about 0.5 V) in 0.9 to 2.3 ns
 * stopped high, 2.2 to 5.7 ns stopped low, where idle charges with its bucket. en low sets every
 * idle to vdd, so each window starts with no tap seen, and live taps read 1 within 0.65 to 1.2 ns
 * (three to five cycles) of en rising. Hand runs at 3.5 to 4.4 GHz, tt, ss and ff at -40 and 125 C.
-xt0p1 pu0 p0 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
-xt0p2 inv0 p0 pu0 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt0n2 inv0 p0 pd0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt0n1 pd0 p0 foot0 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
-xt0n3 vdd inv0 pd0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
-xt0p3 vss inv0 pu0 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt0p1 pu0 p0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    ; thresholds with the feedback pair
+xt0p2 inv0 p0 pu0 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt0n2 inv0 p0 pd0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt0n1 pd0 p0 foot0 vss sg13_lv_nmos w=2.4u l=0.13u ng=1  ; thresholds with the feedback pair
+xt0n3 vdd inv0 pd0 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt0p3 vss inv0 pu0 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
 xt0ne foot0 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt0pe inv0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt0n4 tap0 inv0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
@@ -64,12 +66,12 @@ xt0n6 idle0 inv0 bucket0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle wit
 xt0c vdd bucket0 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
 xt0r idle0 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt0s idle0 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
-xt1p1 pu1 p1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
-xt1p2 inv1 p1 pu1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt1n2 inv1 p1 pd1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt1n1 pd1 p1 foot1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
-xt1n3 vdd inv1 pd1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
-xt1p3 vss inv1 pu1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt1p1 pu1 p1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    ; thresholds with the feedback pair
+xt1p2 inv1 p1 pu1 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt1n2 inv1 p1 pd1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt1n1 pd1 p1 foot1 vss sg13_lv_nmos w=2.4u l=0.13u ng=1  ; thresholds with the feedback pair
+xt1n3 vdd inv1 pd1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt1p3 vss inv1 pu1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
 xt1ne foot1 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt1pe inv1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt1n4 tap1 inv1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
@@ -79,12 +81,12 @@ xt1n6 idle1 inv1 bucket1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle wit
 xt1c vdd bucket1 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
 xt1r idle1 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt1s idle1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
-xt2p1 pu2 p2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
-xt2p2 inv2 p2 pu2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt2n2 inv2 p2 pd2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt2n1 pd2 p2 foot2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
-xt2n3 vdd inv2 pd2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
-xt2p3 vss inv2 pu2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt2p1 pu2 p2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    ; thresholds with the feedback pair
+xt2p2 inv2 p2 pu2 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt2n2 inv2 p2 pd2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt2n1 pd2 p2 foot2 vss sg13_lv_nmos w=2.4u l=0.13u ng=1  ; thresholds with the feedback pair
+xt2n3 vdd inv2 pd2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt2p3 vss inv2 pu2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
 xt2ne foot2 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt2pe inv2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt2n4 tap2 inv2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch
@@ -94,12 +96,12 @@ xt2n6 idle2 inv2 bucket2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; shares idle wit
 xt2c vdd bucket2 vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1  ; bucket, gate inverted; near idle's capacitance
 xt2r idle2 vss vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1  ; timer, 1.2 to 3.2 uA, thick oxide for a small drain
 xt2s idle2 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; en low sets idle within 0.1 ns
-xt3p1 pu3 p3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; thresholds with the feedback pair
-xt3p2 inv3 p3 pu3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt3n2 inv3 p3 pd3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1   ; thresholds with the feedback pair
-xt3n1 pd3 p3 foot3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1  ; thresholds with the feedback pair
-xt3n3 vdd inv3 pd3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
-xt3p3 vss inv3 pu3 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt3p1 pu3 p3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    ; thresholds with the feedback pair
+xt3p2 inv3 p3 pu3 vdd sg13_lv_pmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt3n2 inv3 p3 pd3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1   ; thresholds with the feedback pair
+xt3n1 pd3 p3 foot3 vss sg13_lv_nmos w=2.4u l=0.13u ng=1  ; thresholds with the feedback pair
+xt3n3 vdd inv3 pd3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
+xt3p3 vss inv3 pu3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; feedback, a quarter of the stack
 xt3ne foot3 en vss vss sg13_lv_nmos w=2u l=0.13u ng=1      ; enable, wider than the stack
 xt3pe inv3 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1     ; disable, not timed
 xt3n4 tap3 inv3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; drives one switch

@@ -25,7 +25,7 @@ bench that holds the ring simulates the extracted `rtwo_cell` (merged fingers, `
 blocks are schematics. In that run two benches stopped at ff with "timestep too small" (the model
 bench's first ramp, the kick bench's reverse-running state): a798993 mends both, and their ff
 figures below come from `signoff sim` runs of it, one bench at a time. `detect_taps` read 1 of 2 at
-ss and stands in `signoff/pending`. Model figures are the phase-domain model fed by block simulations
+ss; the tap check's wider Schmitt stacks mend it (`dirdet` and `detect` rerun at every corner). Model figures are the phase-domain model fed by block simulations
 at that corner in the same bench run. Jitter and phase noise are estimates from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
@@ -67,10 +67,10 @@ simulated sensitivity, with the reference taken as noiseless.
 | `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd`, schematic |
 | `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
 | `dirdet_taps` (project) | 13 of 13 | 13 | 13 | 13 | `dirdet`, schematic |
-| `detect_taps` (project) | 2 of 2 | 2 | 1 | 2 | `detect`, extracted ring (pending at ss) |
+| `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, `signoff sim` of the 2.4 um tap check (1 at ss in the sign-off run) |
 | `cold_hot_calibration` (project) | at least 0 mV | | 162.8 | | `cold_hot`, extracted ring, -40 and 125 C |
 | `pump_match` (project) | at most 5%, 20 samples | 2.32 (mean 0.88) | | | `pump_match`, schematic, mismatch |
-| `sampler_lead` (project) | at most 31 ps, 20 samples | 44.98 (mean 42.65) | | | `sampler_match`, schematic, mismatch (pending) |
+| `sampler_lead` (project) | at most 31 ps, 20 samples | 44.98 (mean 42.65); 45.23 with the 2.4 um tap check | | | `sampler_match`, schematic, mismatch (pending) |
 
 Other figures, not rows:
 
@@ -100,7 +100,7 @@ the sign-off run of 15c6cdb (`make plots RUN=...`); `doc/rtwo_cell_layout.png` b
 tests, then the spec rows of `signoff/eisrot.toml` in 82.5 minutes and the faults in 3. The `lock`
 bench sets that time: without KLU (which found no operating point of the held loop on the extracted
 cell) it took 70 CPU minutes for its 40 cycles and started 13 minutes in. The run ended SIGNOFF FAIL
-on the two ff stops above, `detect_taps` at ss (now pending), and the `kick_order` fault, which could
+on the two ff stops above, `detect_taps` at ss (mended since), and the `kick_order` fault, which could
 catch nothing while `kick_sense` failed at ff without it. `layout_hold_gate_open` (LVS) was caught,
 and `logic_lock_rising` too. `.ci/run` was not repeated on the final commit: the whole run takes about
 90 minutes, more than was left in the session, so the CI of the next landing is the first full run
@@ -144,7 +144,7 @@ internal net.
 | `spine_buf` | in out vdd vss | two inverters, 3 um input (17.4 fF switched on the tap) and a 12/30 um driver for 0.5 mm of spine (100 ohm, 100 fF in ten sections, scaled by `metal_r` and `metal_c`, 50 fF at its end) |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
-| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
+| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger (2.4 um stacks) gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
 | `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
 | `lpf` | vctrl vc1 vss | R 1.5 kohm as three 500 ohm rppd units, C1 200 pF as 32 cap_cmim plates; vctrl's own capacitance is C2 |
