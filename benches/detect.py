@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from eisrot import measure, ngspice, spice_io, startup  # noqa: E402
-from kick import cell_includes, transient  # noqa: E402
+from kick import TAP_LOADS, cell_includes, transient  # noqa: E402
 
 # TIMING (ns)
 RELEASE = 0.5         # the ring starts quiet from its operating point, so a short hold serves
@@ -85,14 +85,7 @@ vlevel level 0 {vdd / 2}
 * RING, DETECTOR AND LOADS
 xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long kick_mirror held level vdd 0 ring_detect
 xdetect p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
-cload0 p0 0 10f  ; divider input
-cload2 p2 0 17.1f  ; spine buffer input
-cload1 p1 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)
-cload3 p3 0 17.1f  ; spine buffer input
-cload4 p4 0 17.1f  ; spine buffer input
-cload5 p5 0 17.1f  ; spine buffer input
-cload6 p6 0 17.1f  ; spine buffer input
-cload7 p7 0 17.1f  ; spine buffer input
+{TAP_LOADS}
 ccw cw 0 5f      ; logic input
 ctaps taps_ok 0 5f  ; logic input
 {transient(vectors, data, stop)}"""

@@ -44,6 +44,12 @@ SETTINGS = ("EISROT_KICK_BAND", "EISROT_KICK_STATES", "EISROT_KICK_STEP", "EISRO
             "EISROT_KICK_LONG")
 
 
+# Each phase feeds one spine buffer (17.1 fF switched, spine bench at tt, 5f9ffd4); p0 also feeds
+# the divider. The detector is in the deck itself.
+TAP_LOADS = "\n".join(["cload0 p0 0 27.1f  ; spine buffer and divider inputs"]
+                      + [f"cload{k} p{k} 0 17.1f  ; spine buffer input" for k in range(1, 8)])
+
+
 def cell_includes(netlist, cells=CELLS):
     """Leaf cells that signoff did not hand over come from their schematics."""
     text = netlist.read_text().lower()
@@ -165,14 +171,7 @@ xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring
 xdetect p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet
 ccw cw 0 5f      ; logic input
 ctaps taps_ok 0 5f  ; logic input
-cload0 p0 0 10f  ; divider input
-cload2 p2 0 17.1f  ; spine buffer input
-cload1 p1 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)
-cload3 p3 0 17.1f  ; spine buffer input
-cload4 p4 0 17.1f  ; spine buffer input
-cload5 p5 0 17.1f  ; spine buffer input
-cload6 p6 0 17.1f  ; spine buffer input
-cload7 p7 0 17.1f  ; spine buffer input
+{TAP_LOADS}
 {initial}
 {transient(vectors, data, stop, initial=True)}"""
     path = folder / f"{name}.sp"

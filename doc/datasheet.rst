@@ -717,6 +717,9 @@ Not simulated:
 
 Open items that bear on the figures above stand in ``signoff/pending``:
 
+- ``detector``: with p0 loaded as in the loop, the detector reads a ring turning the reverse way as
+  the intended sense at ss, so a reverse start at ss would pass the start check. This is the most
+  serious open item; the mend is the sampler's set-up (``sampler_lead``).
 - ``phase_spacing``: 2.7 to 6.0 degrees over 20 samples against 3 (two attempts); the tap buffers'
   mismatch alone takes most of the budget
 - ``sampler_lead``: the sampler needs 42 to 45 ps of lead against 31 (two attempts); the ring gives

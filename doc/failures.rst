@@ -453,3 +453,9 @@ Extracted cell at ff
   between 0.02 and 0.45 V, and ``detect_taps`` reads 2 of 2 at tt, ss and ff, ``dirdet_unit`` 4 and
   ``dirdet_taps`` 13 at every corner, ``kick_sense`` 3 at ss (``signoff sim`` of each). The margin to
   act's threshold at ss stays thin (0.45 against 0.5 V).
+- **With p0 loaded as in the loop, the detector misreads the reverse sense at ss (not mended).** The
+  kick and detect benches loaded p0 with the divider's 10 fF only, though p0 also feeds a spine
+  buffer; with one load list for both benches (27.1 fF on p0, 17.1 fF elsewhere) ``detector`` reads
+  1 of 2 at ss: the ring turning the reverse way reads as the intended sense. The sampler already
+  needs 39 to 45 ps of the ring's 62.5 ps of lead (``sampler_lead``), and p0's slower edge takes
+  the rest at ss. The mend is the sampler's set-up; listed.

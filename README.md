@@ -40,7 +40,7 @@ simulated sensitivity, with the reference taken as noiseless.
 | `jitter` | at most 1.5 ps rms at ss | (0.27) | 0.37 | (0.19) | `model`, estimate |
 | `ref_spur` | at most -40 dBc | -92.3 | -84.4 | -90.0 | `pump`, extracted ring |
 | `static_phase_error` (stretch) | at most 20 ps | 1.4 | 5.2 | 0.8 | `pump`, extracted ring |
-| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring |
+| `detector` | 2 of 2 | 2 | 2 (1 with p0 loaded as in the loop) | 2 | `detect`, extracted ring; 1 at ss in a `signoff sim` with p0's 27.1 fF (pending) |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, extracted ring, every kick in band 8 |
 | `kick_time` | at most 10 ns | 1.41 | 3.28 | 0.82 | `kick`, extracted ring |
 | `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
