@@ -232,7 +232,10 @@ Each bench prints `name = value` lines, which `signoff` judges against the speci
 the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or
 the wall time of its single-thread run, in the sign-off run of 15c6cdb on a clean clone with no other
 simulation on the machine until its last 20 minutes, when `lock` (the last bench) ran beside hand
-runs of a few decks and the `signoff sim` runs of the ff fixes (its figure may read a little high).
+runs of a few decks and the `signoff sim` runs of the ff fixes (its figure may read a little high). The
+commits after 15c6cdb changed the kick, model, detect and dirdet benches' decks or blocks (kick at
+trtol 7, ramps from mid-supply, the tap check's wider stacks, p0's load); their CPU here is still
+that run's.
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
