@@ -1,25 +1,28 @@
 .subckt dirdet ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss
 * INPUT GATES
-* en low holds the clock low and the data low, so nothing switches; ph_a and ph_b see one NAND input.
-xma1 dab ph_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; rise matched to the stacked fall
-xma2 dab en na vss sg13_lv_nmos w=2u l=0.13u ng=2      ; stack of two, 20 ps fall
-xma3 na ph_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; stack of two, 20 ps fall
+* en low holds the clock low and dab high, so nothing switches; ph_a and ph_b see one NAND input each.
+* The sampler reads dab, so data takes one gate and the clock two: that gate centres the two
+* edges' apertures on ph_b's edge. The hold latch inverts once more.
+xma1 dab ph_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; pin load on p0 as before
+xma2 dab en na vss sg13_lv_nmos w=2u l=0.13u ng=2      ; stack of two, pin load on p0 as before
+xma3 na ph_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; stack of two, pin load on p0 as before
 xma4 dab en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; disable, not timed
-xma5 da dab vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; drives the sampler input
-xma6 da dab vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2   ; drives the sampler input
 xmb1 ckb ph_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2   ; same gate as the data side
 xmb2 ckb en nb vss sg13_lv_nmos w=2u l=0.13u ng=2      ; same gate as the data side
 xmb3 nb ph_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; same gate as the data side
 xmb4 ckb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   ; same gate as the data side
-xmb5 ck ckb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; drives four clock gates, 20 ps edge
-xmb6 ck ckb vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=2   ; drives four clock gates, 20 ps edge
+xmb5 ck ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=2     ; drives the wide stack
+xmb6 ck ckb vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2   ; drives the wide stack
 
 * SAMPLER
-* Single-clock flip-flop: a = not da while ck is low, b precharged; on the rising edge b falls
-* if a is high, and qs = not b. After the edge a can only fall, once b has already fallen.
-xm1 n1 da vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2       ; stack of two charges a in 30 ps at ss
-xm2 a ck n1 vdd sg13_lv_pmos w=3u l=0.13u ng=2         ; stack of two charges a in 30 ps at ss
-xm3 a da vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1     ; a falls with da, fast enough
+* Single-clock flip-flop: a = not dab (= ph_a) while ck is low, b precharged; on the rising edge b
+* falls if a is high, and qs = not b. After the edge a can only fall, once b has already fallen.
+* A falling ph_a lowers a through xm3 against the wide stack, a rising one raises a through the
+* stack: xm3's width sets the falling edge's aperture against the rising one's (0.6 and 0.85 um put
+* it 9 ps later and 9 ps sooner, sampler_match bench at tt).
+xm1 n1 dab vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4      ; wide, a rises before the edge
+xm2 a ck n1 vdd sg13_lv_pmos w=6u l=0.13u ng=4         ; wide, a rises before the edge
+xm3 a dab vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1     ; aligns the two edges' apertures
 xm4 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; precharge within the low half cycle
 xm5 b a n2 vss sg13_lv_nmos w=2u l=0.13u ng=2          ; b falls within 20 ps of the edge
 xm6 n2 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2       ; b falls within 20 ps of the edge
@@ -28,17 +31,17 @@ xm8 qs ck n3 vss sg13_lv_nmos w=0.75u l=0.13u ng=1     ; lowers qs, a shallow di
 xm9 n3 b vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1     ; lowers qs, a shallow dip while b falls
 
 * HOLD LATCH
-* Transparent while en is high; cw = not qs. It holds when en is low and the clock has stopped.
+* Transparent while en is high; cw = not m = ql = qs. It holds when en is low and the clock has stopped.
 xmh1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; static
 xmh2 enb en vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  ; static
-xmh3 m en qs vss sg13_lv_nmos w=0.5u l=0.13u ng=1      ; light load on qs
-xmh4 m enb qs vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     ; light load on qs
-xmh5 cw m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; drives the logic input
-xmh6 cw m vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1    ; drives the logic input
-xmh7 cwb cw vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1   ; keeper, weak
-xmh8 cwb cw vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1   ; keeper, weak
-xmh9 m enb cwb vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
-xmh10 m en cwb vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
+xmh3 ql en qs vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; light load on qs
+xmh4 ql enb qs vdd sg13_lv_pmos w=0.5u l=0.13u ng=1    ; light load on qs
+xmh5 m ql vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; static
+xmh6 m ql vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1    ; static
+xmh7 cw m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; drives the logic input
+xmh8 cw m vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1    ; drives the logic input
+xmh9 ql enb cw vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
+xmh10 ql en cw vdd sg13_lv_pmos w=0.3u l=0.13u ng=1    ; keeper gate, weak
 
 * TAP ACTIVITY
 * Each tap drives a Schmitt trigger gated by en (inv = not p, high while en is low). Its thresholds,
@@ -158,7 +161,6 @@ xo4 taps_ok fault no1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1      ; stack of two, 
 * WIRES
 cw_dab dab vss 0.6f  ; 3 um
 cw_na na vss 0.2f    ; 1 um
-cw_da da vss 0.6f    ; 3 um
 cw_ckb ckb vss 0.6f  ; 3 um
 cw_nb nb vss 0.2f    ; 1 um
 cw_ck ck vss 1.4f    ; 7 um
@@ -169,8 +171,8 @@ cw_n2 n2 vss 0.2f    ; 1 um
 cw_qs qs vss 0.6f    ; 3 um
 cw_n3 n3 vss 0.2f    ; 1 um
 cw_enb enb vss 0.6f  ; 3 um
+cw_ql ql vss 0.4f    ; 2 um
 cw_m m vss 0.4f      ; 2 um
-cw_cwb cwb vss 0.4f  ; 2 um
 cw_pu0 pu0 vss 0.2f          ; 1 um
 cw_pd0 pd0 vss 0.2f          ; 1 um
 cw_foot0 foot0 vss 0.2f      ; 1 um
