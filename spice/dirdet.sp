@@ -18,11 +18,11 @@ xmb6 ck ckb vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2   ; drives the wide stack
 * Single-clock flip-flop: a = not dab (= ph_a) while ck is low, b precharged; on the rising edge b
 * falls if a is high, and qs = not b. After the edge a can only fall, once b has already fallen.
 * A falling ph_a lowers a through xm3 against the wide stack, a rising one raises a through the
-* stack: xm3's width sets the falling edge's aperture against the rising one's (0.6 and 0.85 um put
-* it 9 ps later and 9 ps sooner, sampler_match bench at tt).
+* stack: xm3's width sets the falling edge's aperture against the rising one's (0.6 and 0.7 um put
+* it about 4.5 ps later and sooner, sampler_match bench at tt).
 xm1 n1 dab vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4      ; wide, a rises before the edge
 xm2 a ck n1 vdd sg13_lv_pmos w=6u l=0.13u ng=4         ; wide, a rises before the edge
-xm3 a dab vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1     ; aligns the two edges' apertures
+xm3 a dab vss vss sg13_lv_nmos w=0.65u l=0.13u ng=1    ; aligns the two edges' apertures
 xm4 b ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; precharge within the low half cycle
 xm5 b a n2 vss sg13_lv_nmos w=2u l=0.13u ng=2          ; b falls within 20 ps of the edge
 xm6 n2 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=2       ; b falls within 20 ps of the edge
