@@ -459,3 +459,19 @@ Extracted cell at ff
   1 of 2 at ss: the ring turning the reverse way reads as the intended sense. The sampler already
   needs 39 to 45 ps of the ring's 62.5 ps of lead (``sampler_lead``), and p0's slower edge takes
   the rest at ss. The mend is the sampler's set-up; listed.
+- **The sampler's lead, attempt 3 (met).** In the flip-flop of attempts 1 and 2 the two data edges'
+  apertures lay about 50 ps apart at tt (nominal, ``sampler_match`` deck): a falling tap 0 raised
+  ``a`` through the clocked PMOS stack, which stops once the clock rises, while a rising one lowered
+  ``a`` through one NMOS that carries on after the edge. Attempt 2 (c5632b5) brought the two
+  within 4 ps of each other at tt, but both needed tap 0 to lead by 17 to 21 ps, and at ss and -40 C
+  they lay 33 ps apart (hand runs of that deck, with the 2.4 um tap check). The sampler now reads ``dab``,
+  the data NAND's output, through attempt 2's 6 um stack, so data takes one gate and the clock two;
+  xm3 (0.65 um) places the falling edge's aperture on the rising one's, and the hold latch inverts
+  once more. Both NANDs are as before, so the pins load p0 and p2 as before (hand run at tt: 24.5 fC a
+  rising edge on p2 against 24.6 in attempt 1). ``sampler_least_ps`` reads 9.2 ps nominal and 9.2 to
+  15.2 over 20 samples at tt (``signoff sim`` of 3fdeb3f); in hand runs of the deck over +-72 ps,
+  12.2 at ss, 17.8 at ss and -40 C, 8.7 at ff, 12.3 at ff, 125 C and 1.14 V. ``detector`` reads 2 of 2
+  at tt, ss and ff: at ss the ring turning the reverse way puts tap 2's edge 55 to 58 ps after tap
+  0's fall, against the 12 ps this sampler needs. Over the 20 samples the falling edge's wrong
+  readings reach 11.8 ps before tap 0's fall, and 17.8 ps at ss and -40 C, while the deck's falling
+  sweep starts 15 ps before it (it is still centred 30 ps late, for the old sampler).
