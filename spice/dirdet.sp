@@ -32,6 +32,7 @@ xm9 n3 b vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1     ; lowers qs, a shallow di
 
 * HOLD LATCH
 * Transparent while en is high; cw = not m = ql = qs. It holds when en is low and the clock has stopped.
+* m keeps its name and cw = not m, as the dirdet bench sets both before it starts.
 xmh1 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; static
 xmh2 enb en vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  ; static
 xmh3 ql en qs vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; light load on qs
