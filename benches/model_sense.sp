@@ -31,8 +31,8 @@ rlong long_source long 50
 @RING@
 
 * LOADS
-cload0 p0 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)
-cload1 p1 0 17.1f
+cload0 p0 0 27.1f  ; spine buffer and divider inputs, as the kick bench (kick.TAP_LOADS)
+cload1 p1 0 17.1f  ; spine buffer input, switched charge in the spine bench at tt (5f9ffd4)
 cload2 p2 0 17.1f
 cload3 p3 0 17.1f
 cload4 p4 0 17.1f
