@@ -499,7 +499,8 @@ def loop_body(environment, vdd, v_lock, reference, title):
     lines.append(reference)
     lines.append(driven("bias_en", [(0, 1)], vdd))
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
-                 "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
+                 "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 "
+                 "end0 end1 end2 end3 end4 end5 end6 end7 loop\n")
     # logic inputs: the wire loads are in the loop; q carries the logic's own input
     lines += [f"cq{k} q{k} 0 2f\n" for k in range(5)]
     # vctrl is held at the lock voltage until FORCE_OPEN; vc1 follows it through R

@@ -103,7 +103,8 @@ def deck(band, trim, preset, folder):
 
     # LOOP
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
-                 "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
+                 "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 "
+                 "end0 end1 end2 end3 end4 end5 end6 end7 loop\n")
     # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
     # The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the
     # operating point failed once the spine hung on the held ring's taps. KLU found no operating point

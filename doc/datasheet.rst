@@ -39,8 +39,8 @@ bench joins them through ``d_cosim``.
        the divider, the detector and the spine
    * - ``end0`` to ``end7``
      - out
-     - the eight phases at the spine's far ends, 0.5 mm from the spine buffers, each loaded with 50 fF.
-       The loop netlist holds them inside (``xspine``) and does not bring them out as pins yet
+     - the eight phases at the spine's far ends, 0.5 mm from the spine buffers. The specification's
+       50 fF clock load sits inside the spine at each end; a user's load comes on top of it
    * - ``rst_n``
      - in
      - asynchronous reset of the logic, active low

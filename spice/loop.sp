@@ -2,6 +2,7 @@
 
 .subckt loop ref vdd vss pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr
 + det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7
++ end0 end1 end2 end3 end4 end5 end6 end7
 * BIAS
 xbias bias_en iref vbn vbp vdd vss bias
 
