@@ -1,7 +1,7 @@
 Direction detector's sampler: cw against ph_b's edge near either edge of ph_a
 * Phases come from 50 ohm with 30 ps edges, as in the dirdet bench; cw and taps_ok each carry an
 * estimated 5 fF logic input. Each detector is wired as in the loop (tap 0's activity on p4).
-.param period=250p edge=30p start=0.5n span=45p step=3p warm=3 centre=30p
+.param period=250p edge=30p start=0.5n span=45p step=3p warm=3 centre=0
 
 * SUPPLY AND ENABLE
 vsup vdd 0 {vdd}
@@ -19,8 +19,8 @@ rp4 s4 p4 50
 
 * SWEPT CLOCKS
 * ph_b's lag behind its edge of p0 steps by 3 ps a cycle from +45 to -45 ps and back up, so that
-* a reading that depends on the last one shows. The lag steps while the clock is low. The falling
-* edge's sweep is centred 30 ps late: a falling ph_a needs that much more time before ph_b's edge.
+* a reading that depends on the last one shows. The lag steps while the clock is low. centre moves
+* the falling edge's sweep; since the sampler reads dab (attempt 3) both apertures lie on the edge.
 .func cycle(t) {floor((t - start + 48p)/period) - warm}
 .func lag(m) {m < 0 ? span : (m <= 2*span/step ? span - step*m : min(span, -span + step*(m - 2*span/step - 1)))}
 .func phase(t) {t - start - lag(cycle(t)) - period*floor((t - start - lag(cycle(t)))/period)}
