@@ -474,4 +474,5 @@ Extracted cell at ff
   at tt, ss and ff: at ss the ring turning the reverse way puts tap 2's edge 55 to 58 ps after tap
   0's fall, against the 12 ps this sampler needs. Over the 20 samples the falling edge's wrong
   readings reach 11.8 ps before tap 0's fall, and 17.8 ps at ss and -40 C, while the deck's falling
-  sweep starts 15 ps before it (it is still centred 30 ps late, for the old sampler).
+  sweep, centred 30 ps late for the old sampler, started only 15 ps before it. Both sweeps are now
+  centred on the edge; the 20 samples read the same 9.22 to 15.23 ps (``signoff sim`` of 39a57c7).

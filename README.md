@@ -40,7 +40,7 @@ simulated sensitivity, with the reference taken as noiseless.
 | `jitter` | at most 1.5 ps rms at ss | (0.27) | 0.37 | (0.19) | `model`, estimate |
 | `ref_spur` | at most -40 dBc | -92.3 | -84.4 | -90.0 | `pump`, extracted ring |
 | `static_phase_error` (stretch) | at most 20 ps | 1.4 | 5.2 | 0.8 | `pump`, extracted ring |
-| `detector` | 2 of 2 | 2 | 2 (1 with p0 loaded as in the loop) | 2 | `detect`, extracted ring; 1 at ss in a `signoff sim` with p0's 27.1 fF (pending) |
+| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, p0 loaded as in the loop; `signoff sim` of the sampler's attempt 3 (3fdeb3f) |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, extracted ring, every kick in band 8 |
 | `kick_time` | at most 10 ns | 1.41 | 3.28 | 0.82 | `kick`, extracted ring |
 | `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
@@ -70,7 +70,7 @@ simulated sensitivity, with the reference taken as noiseless.
 | `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, `signoff sim` of the 2.4 um tap check (1 at ss in the sign-off run) |
 | `cold_hot_calibration` (project) | at least 0 mV | | 162.8 | | `cold_hot`, extracted ring, -40 and 125 C |
 | `pump_match` (project) | at most 5%, 20 samples | 2.32 (mean 0.88) | | | `pump_match`, schematic, mismatch |
-| `sampler_lead` (project) | at most 31 ps, 20 samples | 44.98 (mean 42.65); 45.23 with the 2.4 um tap check | | | `sampler_match`, schematic, mismatch (pending) |
+| `sampler_lead` (project) | at most 31 ps, 20 samples | 15.23 (mean 10.98) | | | `sampler_match`, schematic, mismatch, `signoff sim` of 39a57c7 (attempt 3) |
 
 Other figures, not rows:
 
@@ -144,7 +144,7 @@ internal net.
 | `spine_buf` | in out vdd vss | two inverters, 3 um input (17.4 fF switched on the tap) and a 12/30 um driver for 0.5 mm of spine (100 ohm, 100 fF in ten sections, scaled by `metal_r` and `metal_c`, 50 fF at its end) |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
-| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler of ph_a on ph_b, static hold latch gated by en; tap check: per tap a Schmitt trigger (2.4 um stacks) gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
+| `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler on ph_b of the data NAND's output (one gate on the data side, two on the clock side, so both data edges' apertures lie on the clock's edge), static hold latch gated by en; tap check: per tap a Schmitt trigger (2.4 um stacks) gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
 | `cp` | up upb dn dnb t0 t1 t2 t3 t4 f0 f1 iref vctrl vc1 vbn vbp vdd vss | current-steering pump, 16 + code units of 83 uA (2.6 mA at code 16), unity-gain replica buffer on the dump node, up/down matching loop, 150 ohm force ladder onto vctrl and vc1 |
 | `lpf` | vctrl vc1 vss | R 1.5 kohm as three 500 ohm rppd units, C1 200 pF as 32 cap_cmim plates; vctrl's own capacitance is C2 |
