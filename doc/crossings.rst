@@ -536,7 +536,9 @@ are hand runs: ``benches/block_crossings.py BLOCK CROSSING`` runs the first two 
 sim`` and, for the others, copies the same process's cold or hot run folder, rewrites the header's
 corner lines and runs the deck, or the bench's command with signoff's settings, again. ``make
 crossings`` runs them all, one at a time, and ``benches/block_crossings.py --table`` prints the
-figures. Every figure is from the schematic, with the blocks as at b55115b.
+figures. The divider, pfd and pump figures are from the schematic, with the blocks as at b55115b.
+The dirdet, osc, detect and sampler runs were repeated at 39a57c7 (the sampler's attempt 3, the tap
+check's 2.4 um stacks, and for osc and detect the extracted ring cell); their figures below are those.
 
 The benches: ``divider``, ``pfd`` and ``dirdet`` whole; for the pump, the new ``pump_match`` bench
 (up and down at 0.576 V and code 9) with the pump bench's bias deck (start-up after a 10 ns supply
@@ -634,68 +636,69 @@ crossings only, as its deck has no passives and its post script does not run by 
      - not at ff and 125 C
    * - osc, ``f_min_ghz``
      - ``tuning_low``, at most 3.9
-     - 3.567
-     - 3.747
-     - 3.812
-     - 3.486
+     - 3.563
+     - 3.748
+     - 3.799
+     - 3.495
      - yes
    * - osc, ``f_max_ghz``
      - ``tuning_high``, at least 4.1
-     - 4.390
-     - 4.495
-     - 4.588
-     - 4.281
+     - 4.380
+     - 4.496
+     - 4.563
+     - 4.295
      - yes
    * - osc, ``overlap_min_mhz``
      - ``band_overlap``, at least 1
-     - 45.8
-     - 72.3
-     - 63.8
-     - 72.8
+     - 41.5
+     - 70.3
+     - 61.5
+     - 70.2
      - yes
    * - osc, lock band and vctrl for 4.0 GHz, V
      -
-     - 6, 0.589
-     - 9, 0.465
-     - 11, 0.499
-     - 4, 0.658
+     - 6, 0.620
+     - 9, 0.463
+     - 11, 0.589
+     - 4, 0.599
      -
    * - osc, Kvco, MHz/V, and local gain spread, %
      - spread within 10%
-     - 213.9, 4.5
-     - 204.9, 3.0
-     - 190.1, 3.9
-     - 212.0, 6.4
+     - 208.1, 6.9
+     - 206.2, 2.7
+     - 186.3, 2.9
+     - 214.7, 4.8
      - yes
    * - detect, ``senses_read`` and ``taps_read``
      - ``detector``, 2 of 2; ``detect_taps``, 2 of 2
      - 2, 2
      - 2, 2
-     - 2, 1
      - 2, 2
-     - ``detect_taps`` not at ss with bcs
+     - 2, 2
+     - yes
    * - sampler (nominal), ``sampler_least_ps``
      - ``sampler_lead``, at most 31 (at tt)
-     - 60.0
-     - 30.0
+     - 17.8
+     - 12.3
      - not run
      - not run
-     - not at ss and -40 C
+     - yes
    * - CPU, s: divider, pfd, dirdet, pump with bias, osc, detect, sampler
      -
-     - not recorded, 32, 248, 57, 681, 83, 46
-     - 327, 11, 299, 67, 728, 66, 43
-     - 270, 12, 275, 66, 665, 63, not run
-     - 290, 10, 263, 60, 688, 74, not run
+     - not recorded, 32, 136, 57, 438, 69, 23
+     - 327, 11, 153, 67, 409, 70, 23
+     - 270, 12, 137, 66, 389, 69, not run
+     - 290, 10, 152, 60, 447, 83, not run
      -
 
-- Every block works at every crossing, and every row read here is met but three cases. The
+- Every block works at every crossing, and every row read here is met but two cases. The
   divider's release at ff with wcs passives lands -546 ps from the reference edge against the
   +-500 ps that keep the first pump pulses inside the window. The divider has no passives, so this is
   the ff corner's own figure (``closure_window_ff`` lists it). The bias draws 2.74 uA of its own with
-  en low at ff, 125 C and 1.14 V, against the 0.4 uA of its design (0.38 uA at ss and 125 C). And the
-  detect bench at ss with bcs passives reads ``taps_ok`` between the rails with every tap live (below).
-- ``detect_taps`` at ss with bcs passives: the ring runs band 8 at 4.126 GHz, every tap swings rail to
+  en low at ff, 125 C and 1.14 V, against the 0.4 uA of its design (0.38 uA at ss and 125 C). The
+  detect bench at ss with bcs passives read ``taps_ok`` between the rails with every tap live in the
+  first run (below); with the 2.4 um tap check it reads 2 of 2 there.
+- ``detect_taps`` at ss with bcs passives, first run (1.2 um tap check, schematic ring): the ring runs band 8 at 4.126 GHz, every tap swings rail to
   rail, and ``taps_ok`` rises 1.75 ns after ``det_en``, inside the bench's read window (the last 0.2 ns
   of 2 ns), so it reads neither. The tap check is sized for 0.65 to 1.2 ns, and the dirdet bench
   reads 1.08 ns at the same crossing from ideal 50 ohm sources. The logic reads ``taps_ok`` over 4
@@ -711,10 +714,9 @@ crossings only, as its deck has no passives and its post script does not run by 
   fast (lock band 11, gain 190 MHz/V, 12% under the 215 MHz/V that the trim's design value takes); with
   wcs the fast ones run slow (lock band 4). Tuning and overlap hold at all four crossings, with at
   least 88 MHz beyond each end.
-- The detector's sampler at ss and -40 C needs tap 0 to fall 60 ps before tap 2's edge to read 0 (45
-  ps coming from readings of 0), so a ring turning the wrong way at 4.0 GHz (62.5 ps) is read with
-  2.5 to 17.5 ps to spare. The detect bench's mirror run at that crossing (band 8, 3.9 GHz, 64 ps)
-  still reads it. The mismatch rows below hold the sampler against 31 ps.
+- The detector's sampler, attempt 3, needs at most 17.8 ps of tap 0's edge before or after tap 2's
+  at ss and -40 C (12.3 at ff, 125 C, 1.14 V), against the ring's 62.5 ps; the first sampler needed
+  60 ps there. The mismatch rows below hold it against 31 ps.
 
 Mismatch rows
 -------------
@@ -755,7 +757,7 @@ kick's run above).
 
 ``benches/sampler_match.sp`` drives two detectors, wired as in the loop, from 50 ohm sources with
 30 ps edges at 4.0 GHz. One sees ``ph_b`` near tap 0's rising edge, the other near its falling edge
-(that sweep is centred 30 ps late). ``ph_b``'s lag steps 3 ps a cycle from +45 ps to -45 ps and back,
+(for attempt 1 that sweep was centred 30 ps late). ``ph_b``'s lag steps 3 ps a cycle from +45 ps to -45 ps and back,
 so that a reading that depends on the one before shows. ``benches/sampler_post.py`` pairs each
 ``ph_b`` edge with tap 0's nearest edge at the pins, reads ``cw`` 150 ps later (within 10% of a rail,
 or it reads neither), and prints on each side the least lag after tap 0's edge from which every later
@@ -798,6 +800,27 @@ is the worst of the four.
 - The sweep resolves 3 ps, so mismatch below that moves the figures by one step at most; the
   sampler's offset is set by its design, not by matching.
 - 21 runs, 826 CPU s in all (about 39 s a run), 15.8 minutes on a machine shared with other runs.
+
+The figures above are attempt 1's. Attempt 3 (3fdeb3f, ``doc/failures.rst``) reads the data NAND's
+output, one gate ahead of the clock's two, so both data edges' apertures lie on tap 2's edge; both
+sweeps are now centred on the edge (39a57c7). ``signoff sim signoff/eisrot.toml sampler_match
+--corner tt --samples 20 -j 2`` on 39a57c7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, ps
+     - 20 samples at tt
+   * - Rising edge: least lag read as 1
+     - 3.2 to 6.3 (sigma 1.5)
+   * - Rising edge: least lead read as 0
+     - 5.8 to 8.8 (sigma 1.5)
+   * - Falling edge: least lag read as 0
+     - 6.3 to 15.2 (sigma 2.5)
+   * - Falling edge: least lead read as 1
+     - 2.8 to 11.8 (sigma 2.7)
+   * - ``sampler_least_ps``
+     - 9.2 to 15.2 (sigma 2.0), met; 9.2 nominal
 
 Cold and hot calibration
 ------------------------
