@@ -38,8 +38,7 @@ xbuf6 p2 mean6 drive6 vdd vss spine_buf
 xbuf7 p3 mean7 drive7 vdd vss spine_buf
 * AVERAGING RING
 * The ring between the buffers' second stages averages the taps' and first stages' mismatch over
-* neighbouring phases. 396 ohm: 250 ohm gave no better spacing in hand runs and a slower edge, and a
-* ring at the outputs slowed the end's edge to 54 to 64 ps.
+* neighbouring phases. 396 ohm: 250 ohm gave no better spacing in hand runs and a slower edge.
 xmean0 mean0 mean1 vss rppd w=1u l=1.27u b=0
 xmean1 mean1 mean2 vss rppd w=1u l=1.27u b=0
 xmean2 mean2 mean3 vss rppd w=1u l=1.27u b=0
@@ -48,6 +47,17 @@ xmean4 mean4 mean5 vss rppd w=1u l=1.27u b=0
 xmean5 mean5 mean6 vss rppd w=1u l=1.27u b=0
 xmean6 mean6 mean7 vss rppd w=1u l=1.27u b=0
 xmean7 mean7 mean0 vss rppd w=1u l=1.27u b=0
+* OUTPUT RING
+* A second ring between the drivers averages what the first leaves and the drivers' own mismatch.
+* 500 ohm: 200 to 400 ohm spaced a little better but slowed the end's edge to 52 to 62 ps.
+xout0 drive0 drive1 vss rppd w=1u l=1.67u b=0
+xout1 drive1 drive2 vss rppd w=1u l=1.67u b=0
+xout2 drive2 drive3 vss rppd w=1u l=1.67u b=0
+xout3 drive3 drive4 vss rppd w=1u l=1.67u b=0
+xout4 drive4 drive5 vss rppd w=1u l=1.67u b=0
+xout5 drive5 drive6 vss rppd w=1u l=1.67u b=0
+xout6 drive6 drive7 vss rppd w=1u l=1.67u b=0
+xout7 drive7 drive0 vss rppd w=1u l=1.67u b=0
 * WIRES
 xwire0 drive0 end0 vss spine_wire
 xwire1 drive1 end1 vss spine_wire
