@@ -49,7 +49,8 @@ xmean6 mean6 mean7 vss rppd w=1u l=1.27u b=0
 xmean7 mean7 mean0 vss rppd w=1u l=1.27u b=0
 * OUTPUT RING
 * A second ring between the drivers averages what the first leaves and the drivers' own mismatch.
-* 500 ohm: 200 to 400 ohm spaced a little better but slowed the end's edge to 52 to 62 ps.
+* 500 ohm: 200 and 300 ohm spaced a little better in four-sample runs but slowed the end's edge
+* to 51 to 62 ps.
 xout0 drive0 drive1 vss rppd w=1u l=1.67u b=0
 xout1 drive1 drive2 vss rppd w=1u l=1.67u b=0
 xout2 drive2 drive3 vss rppd w=1u l=1.67u b=0
