@@ -28,37 +28,27 @@ cload far vss 50f  ; clock loads at the end
 .subckt spine p0 p1 p2 p3 p4 p5 p6 p7 end0 end1 end2 end3 end4 end5 end6 end7 vdd vss
 * BUFFERS
 * Each phase is driven from its complement's tap (k+4), as its three stages invert.
-xbuf0 p4 mean0 drive0 vdd vss spine_buf
-xbuf1 p5 mean1 drive1 vdd vss spine_buf
-xbuf2 p6 mean2 drive2 vdd vss spine_buf
-xbuf3 p7 mean3 drive3 vdd vss spine_buf
-xbuf4 p0 mean4 drive4 vdd vss spine_buf
-xbuf5 p1 mean5 drive5 vdd vss spine_buf
-xbuf6 p2 mean6 drive6 vdd vss spine_buf
-xbuf7 p3 mean7 drive7 vdd vss spine_buf
+xbuf0 p4 drive0 vdd vss spine_buf
+xbuf1 p5 drive1 vdd vss spine_buf
+xbuf2 p6 drive2 vdd vss spine_buf
+xbuf3 p7 drive3 vdd vss spine_buf
+xbuf4 p0 drive4 vdd vss spine_buf
+xbuf5 p1 drive5 vdd vss spine_buf
+xbuf6 p2 drive6 vdd vss spine_buf
+xbuf7 p3 drive7 vdd vss spine_buf
 * AVERAGING RING
-* The ring between the buffers' second stages averages the taps' and first stages' mismatch over
-* neighbouring phases. 396 ohm: 250 ohm gave no better spacing in hand runs and a slower edge.
-xmean0 mean0 mean1 vss rppd w=1u l=1.27u b=0
-xmean1 mean1 mean2 vss rppd w=1u l=1.27u b=0
-xmean2 mean2 mean3 vss rppd w=1u l=1.27u b=0
-xmean3 mean3 mean4 vss rppd w=1u l=1.27u b=0
-xmean4 mean4 mean5 vss rppd w=1u l=1.27u b=0
-xmean5 mean5 mean6 vss rppd w=1u l=1.27u b=0
-xmean6 mean6 mean7 vss rppd w=1u l=1.27u b=0
-xmean7 mean7 mean0 vss rppd w=1u l=1.27u b=0
-* OUTPUT RING
-* A second ring between the drivers averages what the first leaves and the drivers' own mismatch.
-* 500 ohm: 200 and 300 ohm spaced a little better in four-sample runs but slowed the end's edge
-* to 51 to 62 ps.
-xout0 drive0 drive1 vss rppd w=1u l=1.67u b=0
-xout1 drive1 drive2 vss rppd w=1u l=1.67u b=0
-xout2 drive2 drive3 vss rppd w=1u l=1.67u b=0
-xout3 drive3 drive4 vss rppd w=1u l=1.67u b=0
-xout4 drive4 drive5 vss rppd w=1u l=1.67u b=0
-xout5 drive5 drive6 vss rppd w=1u l=1.67u b=0
-xout6 drive6 drive7 vss rppd w=1u l=1.67u b=0
-xout7 drive7 drive0 vss rppd w=1u l=1.67u b=0
+* The ring between the drivers averages the taps' and buffers' mismatch over neighbouring phases.
+* It pulls each output toward its neighbours, 45 degrees away, and so cuts the swing where edges
+* are slow: at ss a 396 ohm ring between the second stages and 500 ohm here left the ends 0.34 to
+* 1.12 V, 500 ohm alone 0.13 to 1.11 V. 1 kohm keeps them within 5% of each rail at ss.
+xout0 drive0 drive1 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout1 drive1 drive2 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout2 drive2 drive3 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout3 drive3 drive4 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout4 drive4 drive5 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout5 drive5 drive6 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout6 drive6 drive7 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
+xout7 drive7 drive0 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
 * WIRES
 xwire0 drive0 end0 vss spine_wire
 xwire1 drive1 end1 vss spine_wire

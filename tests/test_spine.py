@@ -206,6 +206,85 @@ def test_rise_time_garbled_fails():
         rise_time(t, v, 0.24, 0.96, 0.5e-9, 2.5e-9)
 
 
+# SWING
+
+def square(low, high, f=F, stop=3e-9, step=0.5e-12, rise=20e-12):
+    """Trapezoid between low and high at f, 20 ps edges."""
+    t = np.arange(0, stop, step)
+    phase = np.mod(t * f, 1.0) / f
+    half = 0.5 / f
+    v = np.where(phase < rise, phase / rise,
+                 np.where(phase < half, 1.0,
+                          np.where(phase < half + rise, 1 - (phase - half) / rise, 0.0)))
+    return t, low + (high - low) * v
+
+
+def test_swing_rail_to_rail_reads_100():
+    t, v = square(0.0, 1.2)
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, share", [(0.06, 1.14, 0.9), (0.12, 1.08, 0.8), (0.3, 0.9, 0.5)])
+def test_swing_short_of_the_rails(low, high, share):
+    t, v = square(low, high)
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9) == pytest.approx(share, abs=1e-9)
+    assert spine_post.swing_levels(t, v, 1.2, 0.5e-9, 2.5e-9) == (pytest.approx(low), pytest.approx(high))
+
+
+def test_half_swing_fails_the_row():
+    t, v = square(0.3, 0.9)
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9) * 100 < 90
+
+
+def test_swing_overshoot_is_clipped():
+    # above vdd and below ground: each level counts only to its rail
+    t, v = square(-0.1, 1.3)
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9) == pytest.approx(1.0, abs=1e-9)
+    t, v = square(0.2, 1.3)
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9) == pytest.approx(1.0 / 1.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((0.0, 1.2), (0.2, 1.0)), ((0.2, 1.0), (0.0, 1.2))])
+def test_swing_takes_the_worst_cycles(first, second):
+    # a short stretch before 1.5 ns or after it, in both orders; the window holds both
+    t, full = square(*first)
+    _, short = square(*second)
+    v = np.where(t < 1.5e-9, full, short)
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9) == pytest.approx(0.8 / 1.2, abs=1e-9)
+    # only the full stretch in the window
+    window = (0.25e-9, 1.4e-9) if first == (0.0, 1.2) else (1.6e-9, 2.9e-9)
+    assert spine_post.swing_share(t, v, 1.2, *window) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_swing_low_and_high_apart():
+    # the lowest high of one cycle and the highest low of another
+    t, v = square(0.0, 1.2)
+    v = np.where((t > 1.0e-9) & (t < 1.25e-9), np.minimum(v, 1.08), v)
+    v = np.where((t > 2.0e-9) & (t < 2.27e-9), np.maximum(v, 0.12), v)
+    assert spine_post.swing_levels(t, v, 1.2, 0.5e-9, 2.8e-9) == (pytest.approx(0.12), pytest.approx(1.08))
+    assert spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.8e-9) == pytest.approx(0.8, abs=1e-9)
+
+
+def test_swing_stuck_or_garbled_fails():
+    t, v = square(0.0, 1.2)
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, np.full(t.size, 0.6), 1.2, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, np.full(t.size, 1.2), 1.2, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, v[:-1], 1.2, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, v, 1.2, 2.5e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, v, 0.0, 0.5e-9, 2.5e-9)
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, v, 1.2, 0.5e-9, 0.7e-9)
+    v = v.copy()
+    v[2000] = np.nan
+    with pytest.raises(ValueError):
+        spine_post.swing_share(t, v, 1.2, 0.5e-9, 2.5e-9)
+
+
 # BENCH POST SCRIPT
 
 def spine_run(folder, moved=None, drop=None, sharpness=None):
@@ -243,6 +322,10 @@ def test_post_reads_a_moved_phase(tmp_path, monkeypatch, capsys):
     assert printed["spine_power_mw"] == pytest.approx(1.44, rel=1e-3)
     assert printed["input_ff"] == pytest.approx(10, rel=0.01)
     assert printed["end_rise_ps"] == pytest.approx(edge(4), rel=0.01)
+    # tanh(4) of 0.6 V either side of mid-supply: 99.93% of the supply
+    assert printed["end_swing_min_pct"] == pytest.approx(100 * np.tanh(4), abs=0.01)
+    assert printed["end_low_max_v"] == pytest.approx(0.6 - 0.6 * np.tanh(4), abs=1e-4)
+    assert printed["end_high_min_v"] == pytest.approx(0.6 + 0.6 * np.tanh(4), abs=1e-4)
 
 
 def edge(sharpness):
@@ -292,4 +375,36 @@ def test_post_fails_on_the_wrong_sense(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(RuntimeError):
+        spine_post.main()
+
+
+@pytest.mark.parametrize("short", [0, 5])
+def test_post_half_swing_fails(tmp_path, monkeypatch, capsys, short):
+    # one end at half swing about mid-supply: the swing reads 50%, and its rise time cannot be read
+    spine_run(tmp_path)
+    path = tmp_path / "spine.txt"
+    names = path.read_text().split("\n")[0].split()
+    rows = np.loadtxt(path, skiprows=1)
+    column = names.index(f"v(end{short})")
+    rows[:, column] = 0.6 + 0.5 * (rows[:, column] - 0.6)
+    np.savetxt(path, rows, header=" ".join(names), comments=" ", fmt="%.9e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
+        spine_post.main()
+    printed = figures(capsys.readouterr().out)
+    assert printed["end_swing_min_pct"] == pytest.approx(50 * np.tanh(4), abs=0.01)
+    assert printed["end_swing_min_pct"] < 90
+
+
+def test_post_fails_on_a_stopped_end(tmp_path, monkeypatch):
+    spine_run(tmp_path)
+    path = tmp_path / "spine.txt"
+    names = path.read_text().split("\n")[0].split()
+    rows = np.loadtxt(path, skiprows=1)
+    rows[:, names.index("v(end6)")] = 1.2
+    np.savetxt(path, rows, header=" ".join(names), comments=" ", fmt="%.9e")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(ValueError):
         spine_post.main()
