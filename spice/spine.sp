@@ -40,7 +40,7 @@ xbuf7 p3 drive7 vdd vss spine_buf
 * The ring between the drivers averages the taps' and buffers' mismatch over neighbouring phases.
 * It pulls each output toward its neighbours, 45 degrees away, and so cuts the swing where edges
 * are slow: at ss a 396 ohm ring between the second stages and 500 ohm here left the ends 0.34 to
-* 1.12 V, 500 ohm alone 0.13 to 1.11 V. 1 kohm keeps them within 5% of each rail at ss.
+* 1.12 V, 500 ohm alone 0.13 to 1.11 V (hand runs). 1 kohm leaves 0.06 to 1.10 V at ss.
 xout0 drive0 drive1 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
 xout1 drive1 drive2 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
 xout2 drive2 drive3 vss rppd w=1u l=3.59u b=0   ; about 1 kohm
