@@ -395,6 +395,19 @@ Spine
   stage was too weak for the second. The rest is a smooth pattern around the ring that averaging
   between neighbours cannot remove, and the tap buffers alone read 1.56 degrees rms: meeting 3
   degrees needs the tap buffers changed too.
+- **Phase spacing 2.1 to 5.3 degrees (attempt 3, not met).** A 500 ohm ring between the drivers and a
+  0.15 um driver (18/45 um) took the spread to 2.11 to 5.27 degrees, mean 3.23, 10 of 20 within 3,
+  at 18.4 mW. With mismatch in the tap buffers alone the phases spread 0.86 degrees rms, in the spine
+  alone 0.97; the row needs about 0.7 in all. The kit's 2 nm length error a device sets both, and a
+  tap buffer at 0.2 um and twice the width (0.71 ps) took 2.3 times the input and 27 ps more delay on
+  the falling edge. Longer channels along the whole path, at several times the area, are left.
+- **The spine's ends did not swing at ss (fixed; spacing paid for it).** At ss the ends of attempts 2
+  and 3 swung 0.34 to 1.12 V with sine-like edges, and the spine post script found no edge through
+  20% of the supply; the bench ran only at tt, so no row saw it. The rings pull each node toward
+  neighbours 45 degrees away, and at ss the chain is too slow at 4 GHz to restore the swing. The fix
+  drops the second-stage ring, puts 1 kohm between the drivers and widens the second stage; a new
+  row, ``spine_swing`` (at least 90% of the supply, every corner), reads 91.2% at ss. The spacing is
+  then 2.77 to 9.33 degrees over 20 samples (``signoff sim`` of 439d014).
 
 Logic flow
 ----------
