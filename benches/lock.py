@@ -67,7 +67,8 @@ def pause(close, cycles):
     return close + cycles * PERIOD + REFERENCE_STEP + PERIOD / 2 + PAUSE_MARGIN
 
 
-def deck(band, trim, preset, folder):
+def body(band, trim, preset):
+    """The loop and its sources, shared by the operating point and the transient."""
     header, netlist, _ = ngspice.signoff_environment()
     release = FIRST_EDGE + KICK_EDGE * PERIOD
     close = FIRST_EDGE + CLOSE_EDGE * PERIOD
@@ -104,18 +105,45 @@ def deck(band, trim, preset, folder):
     # LOOP
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
                  "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 loop\n")
-    # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
-    # The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the
-    # operating point failed once the spine hung on the held ring's taps. KLU found no operating point
-    # of the held loop on the extracted cell at all (gmin and source stepping failed), where the
-    # default solver finds it; without KLU a 2 ns run took 14.8 s against 10.8. The kit's models
-    # ignore bypass.
-    lines.append(".option method=trap trtol=30 reltol=2e-3\n")
-    lines.append(f".tran 5p {stop:.6g} 0 5p\n")
-    lines.append(".end\n")
+    return lines, close, stop
+
+
+# SOLVER
+# trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
+# The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the operating
+# point failed once the spine hung on the held ring's taps. KLU finds no operating point of the held
+# loop on the extracted cell (gmin and source stepping fail), where the default solver finds it; so
+# a deck without KLU solves it, and the transient, with KLU, starts from it through .ic. Without KLU
+# the whole run took 4180 CPU s for 40 cycles. The kit's models ignore bypass.
+OPTIONS = "method=trap trtol=30 reltol=2e-3"
+
+
+def operating_point(lines, folder):
+    """Node voltages of the held loop at time zero, solved without KLU."""
+    data = Path(folder) / "lock_operating_point.raw"
+    data.unlink(missing_ok=True)
+    deck = Path(folder) / "lock_operating_point.sp"
+    deck.write_text("".join(lines + [f".option {OPTIONS}\n", ".control\n", "set num_threads=1\n", "op\n",
+                                     "set filetype=ascii\n", f"write {data}\n", ".endc\n", ".end\n"]))
+    ngspice.run(deck, folder)
+    voltages = spice_io.read_operating_point(data)
+    missing = {"vctrl", "xloop.vc1", "p0", "fb"} - set(voltages)
+    if missing:
+        raise RuntimeError(f"operating point without {', '.join(sorted(missing))}")
+    return voltages
+
+
+def deck(lines, voltages, stop, folder):
+    """The transient with KLU from the operating point.
+
+    Without uic: the operating point is solved again with every node held at its initial
+    condition, which keeps the compact models' inner nodes too.
+    """
+    lines = lines + spice_io.initial_conditions(voltages, {"vdd"})
+    lines += [f".option {OPTIONS} klu\n", f".tran 5p {stop:.6g} 0 5p\n", ".end\n"]
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
-    return path, close
+    return path
 
 
 def main():
@@ -128,7 +156,10 @@ def main():
 
     _, _, folder = ngspice.signoff_environment()
     vdd = ngspice.corner_parameter("vdd")
-    path, close = deck(args.band, args.trim, args.preset, folder)
+    lines, close, stop = body(args.band, args.trim, args.preset)
+    voltages = operating_point(lines, folder)
+    point_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    path = deck(lines, voltages, stop, folder)
     data = Path(folder) / "lock.txt"
     progress = Path(folder) / "progress.txt"
     session = ngspice.Session(path, folder)
@@ -160,6 +191,7 @@ def main():
     print(f"lock_cycles = {errors.size}")
     print(f"lock_vctrl_v = {wave['v(vctrl)'][-1]:.4f}")
     print(f"lock_cpu_s = {usage.ru_utime:.0f}")
+    print(f"operating_point_cpu_s = {point_cpu:.0f}")
     print(f"lock_peak_mb = {usage.ru_maxrss / 1024:.0f}")
     return 0
 

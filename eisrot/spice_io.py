@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from eisrot import noise
+
 _NAME = r"[A-Za-z_][A-Za-z0-9_.]*"
 _FIGURE = re.compile(rf"^\s*({_NAME})\s*=\s*(.*?)\s*$")
 # ngspice .meas lines trail the value with fields such as "targ= 1e-9 trig= 2e-9"
@@ -60,6 +62,35 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+# OPERATING POINT
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by node name."""
+    names, values = noise.read_ascii_raw(path)
+    if values.shape[0] != 1:
+        raise ValueError(f"{path}: {values.shape[0]} points, expected one")
+    voltages = {name.lower()[2:-1]: float(value) for name, value in zip(names, values[0])
+                if name.lower().startswith("v(") and name.endswith(")")}
+    if not voltages:
+        raise ValueError(f"{path}: no node voltage in the raw file")
+    if not all(math.isfinite(value) for value in voltages.values()):
+        raise ValueError(f"{path}: NaN or infinite node voltage")
+    return voltages
+
+
+def initial_conditions(voltages, sourced=()):
+    """.ic lines for every node of an operating point but those that sources drive.
+
+    Driven nodes are those named in sourced and those ending in _source (the 50 ohm sources'
+    inner nodes); the compact models' own internal nodes (named with #) take none.
+    """
+    held = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())
+            if name not in sourced and not name.endswith("_source") and "#" not in name]
+    if not held:
+        raise ValueError("no node left for an initial condition")
+    return [".ic " + " ".join(held[start:start + 8]) + "\n" for start in range(0, len(held), 8)]
 
 
 # FIGURES

@@ -1,0 +1,59 @@
+import pytest
+
+from eisrot import spice_io
+
+
+# READ BACK
+
+def test_every_node_voltage(cases):
+    voltages = spice_io.read_operating_point(cases / "operating_point_raw.txt")
+    assert voltages == {"vdd": 1.2, "mid": 0.6, "xa.inner": 0.3, "n.xa.m1#gp": 0.25}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "expected 5 x 2"),
+    (lambda text: text.rsplit("\n", 2)[0], "expected 5 x 1"),
+    (lambda text: text.replace("Values:", "Data:"), "raw file"),
+    (lambda text: text.replace("6.000000000000000e-01", "nan"), "NaN"),
+    (lambda text: text.replace("6.000000000000000e-01", "0.6V"), "not a number"),
+    (lambda text: text.replace("\tvoltage", "\tcurrent").replace("v(", "i("), "no node voltage"),
+    (lambda text: "", "raw file"),
+])
+def test_garbled_raw_fails(cases, tmp_path, edit, message):
+    path = tmp_path / "op.txt"
+    path.write_text(edit((cases / "operating_point_raw.txt").read_text()))
+    with pytest.raises(ValueError, match=message):
+        spice_io.read_operating_point(path)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        spice_io.read_operating_point(tmp_path / "absent.txt")
+
+
+# INITIAL CONDITIONS
+
+def test_driven_and_model_nodes_take_none():
+    voltages = {"vdd": 1.2, "hold": 1.2, "hold_source": 1.2, "xloop.vc1": 0.58, "n.xloop.m1#gp": 0.3,
+                "vctrl": 0.57}
+    text = "".join(spice_io.initial_conditions(voltages, {"vdd"}))
+    assert text == ".ic v(hold)=1.2 v(vctrl)=0.57 v(xloop.vc1)=0.58\n"
+
+
+def test_values_keep_their_node():
+    # unequal values in both orders, so a swap between names shows
+    first = "".join(spice_io.initial_conditions({"a": 0.25, "b": 0.75}))
+    second = "".join(spice_io.initial_conditions({"a": 0.75, "b": 0.25}))
+    assert first == ".ic v(a)=0.25 v(b)=0.75\n"
+    assert second == ".ic v(a)=0.75 v(b)=0.25\n"
+
+
+def test_long_lists_split_by_eight():
+    lines = spice_io.initial_conditions({f"n{index}": index / 10 for index in range(17)})
+    assert [line.count("v(") for line in lines] == [8, 8, 1]
+    assert all(line.startswith(".ic ") and line.endswith("\n") for line in lines)
+
+
+def test_nothing_to_hold_fails():
+    with pytest.raises(ValueError, match="no node"):
+        spice_io.initial_conditions({"vdd": 1.2, "ref_source": 0.0}, {"vdd"})
