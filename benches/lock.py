@@ -67,13 +67,13 @@ def pause(close, cycles):
     return close + cycles * PERIOD + REFERENCE_STEP + PERIOD / 2 + PAUSE_MARGIN
 
 
-def body(band, trim, preset):
+def body(band, trim, preset, cycles):
     """The loop and its sources, shared by the operating point and the transient."""
     header, netlist, _ = ngspice.signoff_environment()
     release = FIRST_EDGE + KICK_EDGE * PERIOD
     close = FIRST_EDGE + CLOSE_EDGE * PERIOD
     clear = close - PERIOD
-    stop = pause(close, MOST_CYCLES) + PERIOD
+    stop = pause(close, cycles) + PERIOD
     f1, f0 = PRESETS[preset]
     lines = [f"whole loop, band {band}, preset {preset}\n",
              f".include {header}\n", f".include {netlist}\n"]
@@ -156,7 +156,7 @@ def main():
 
     _, _, folder = ngspice.signoff_environment()
     vdd = ngspice.corner_parameter("vdd")
-    lines, close, stop = body(args.band, args.trim, args.preset)
+    lines, close, stop = body(args.band, args.trim, args.preset, args.cycles)
     voltages = operating_point(lines, folder)
     point_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     path = deck(lines, voltages, stop, folder)
@@ -173,6 +173,9 @@ def main():
         session.advance(pause(close, cycles))
         session.command(f"wrdata {data} {VECTORS}")
         wave = spice_io.read_wrdata(data)
+        if wave["time"][-1] < pause(close, cycles):
+            raise RuntimeError(f"the transient ended at {wave['time'][-1] * 1e9:.1f} ns, "
+                               f"before the pause at {pause(close, cycles) * 1e9:.1f} ns")
         errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, PERIOD,
                                            close + PERIOD / 2)[1]
         with open(progress, "a") as stream:
