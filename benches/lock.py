@@ -1,7 +1,9 @@
 import argparse
 import os
 import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -140,10 +142,37 @@ def deck(lines, voltages, stop, folder):
     condition, which keeps the compact models' inner nodes too.
     """
     lines = lines + spice_io.initial_conditions(voltages, {"vdd"})
-    lines += [f".option {OPTIONS} klu\n", f".tran 5p {stop:.6g} 0 5p\n", ".end\n"]
+    lines += [f".save {VECTORS}\n", f".option {OPTIONS} klu\n", f".tran 5p {stop:.6g} 0 5p\n", ".end\n"]
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
     return path
+
+
+# RUN
+# The transient runs in one go and the bench reads its raw file as ngspice writes it. With KLU, a
+# stop and resume went wrong: every resume after about 50 ns failed at once with "timestep too
+# small" (trouble with node hold), where the same run without the pause went on.
+POLL = 5                                          # seconds between reads of the raw file
+
+
+def cpu_seconds(process):
+    """User and system CPU of a running process, from /proc."""
+    fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def wave_until(raw, until, process):
+    """The saved vectors up to the given time, once the run has passed it."""
+    while True:
+        running = process.poll() is None
+        columns = spice_io.read_binary_raw(raw, complete=not running)
+        if columns is not None and columns["time"].size and columns["time"][-1] >= until:
+            kept = columns["time"] <= until
+            return {name: values[kept] for name, values in columns.items()}
+        if not running:
+            end = columns["time"][-1] if columns["time"].size else 0.0
+            raise RuntimeError(f"the transient ended at {end * 1e9:.1f} ns, before {until * 1e9:.1f} ns")
+        time.sleep(POLL)
 
 
 def main():
@@ -160,30 +189,40 @@ def main():
     voltages = operating_point(lines, folder)
     point_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     path = deck(lines, voltages, stop, folder)
-    data = Path(folder) / "lock.txt"
+    raw = Path(folder) / "lock.raw"
+    raw.unlink(missing_ok=True)
+    log_path = Path(folder) / "lock.log"
     progress = Path(folder) / "progress.txt"
-    session = ngspice.Session(path, folder)
-    for command in ("set wr_singlescale", "set wr_vecnames", f"save {VECTORS}"):
-        session.command(command)
+    progress.write_text("")
 
     limit = args.cycles
     cycles = 0
-    while cycles < limit:
-        cycles = min(cycles + (1 if cycles >= LAST else CHECK_CYCLES), limit)
-        session.advance(pause(close, cycles))
-        session.command(f"wrdata {data} {VECTORS}")
-        wave = spice_io.read_wrdata(data)
-        if wave["time"][-1] < pause(close, cycles):
-            raise RuntimeError(f"the transient ended at {wave['time'][-1] * 1e9:.1f} ns, "
-                               f"before the pause at {pause(close, cycles) * 1e9:.1f} ns")
-        errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, PERIOD,
-                                           close + PERIOD / 2)[1]
-        with open(progress, "a") as stream:
-            stream.write(f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
-                         f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {session.cpu_seconds():.0f} s\n")
-        if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
-            break
-    session.close()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), str(path)], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        try:
+            while cycles < limit:
+                cycles = min(cycles + (1 if cycles >= LAST else CHECK_CYCLES), limit)
+                wave = wave_until(raw, pause(close, cycles), process)
+                errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2,
+                                                   PERIOD, close + PERIOD / 2)[1]
+                cpu = cpu_seconds(process) if process.poll() is None else float("nan")
+                with open(progress, "a") as stream:
+                    stream.write(f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
+                                 f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {cpu:.0f} s\n")
+                if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
+                    break
+        finally:
+            stopped = process.poll() is None
+            if stopped:
+                process.terminate()
+            process.wait()
+    text = log_path.read_text(errors="replace")
+    found = ngspice.FAILURE.search(text)
+    if found:
+        raise RuntimeError(f"ngspice failed: {found.group(0).strip()} (see {log_path})")
+    if not stopped and process.returncode != 0:
+        raise RuntimeError(f"ngspice exited {process.returncode}, see {log_path}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")

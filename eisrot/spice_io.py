@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -37,6 +38,45 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: NaN or infinite value")
     return _columns(path, names, data)
+
+
+def read_binary_raw(path, complete=True):
+    """Columns of an ngspice binary raw file of real vectors, by vector name.
+
+    A batch run with -r writes its points as it goes: complete=False reads a file still being
+    written, up to its last whole point, and returns None while its header is not all there.
+    """
+    try:
+        text = Path(path).read_bytes()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    marker = text.find(b"Binary:\n")
+    if marker < 0:
+        if complete:
+            raise ValueError(f"{path}: not an ngspice binary raw file")
+        return None
+    lines = text[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith(("\t", " ")))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: not an ngspice binary raw file") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise ValueError(f"{path}: only real vectors are read")
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} vector names, expected {count}")
+    if len(set(names)) != count:
+        raise ValueError(f"{path}: a vector name appears twice")
+    data = text[marker + len(b"Binary:\n"):]
+    whole = len(data) // (8 * count)
+    if complete and (whole != points or len(data) != 8 * count * points):
+        raise ValueError(f"{path}: {len(data)} bytes of data, expected {points} points of {count} vectors")
+    values = np.frombuffer(data[:whole * 8 * count], dtype="<f8").reshape(whole, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
 
 
 def _columns(path, names, data):

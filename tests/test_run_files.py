@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from eisrot import spice_io
@@ -57,3 +58,58 @@ def test_long_lists_split_by_eight():
 def test_nothing_to_hold_fails():
     with pytest.raises(ValueError, match="no node"):
         spice_io.initial_conditions({"vdd": 1.2, "ref_source": 0.0}, {"vdd"})
+
+
+# BINARY RAW FILE
+
+def test_binary_raw_columns(cases):
+    columns = spice_io.read_binary_raw(cases / "raw_binary.raw")
+    assert list(columns) == ["time", "v(out)", "i(v1)"]
+    assert columns["time"].tolist() == [0.0, 1e-9, 2e-9, 3e-9]
+    assert columns["v(out)"].tolist() == [0.0, 0.25, 0.5, 0.75]
+    assert columns["i(v1)"].tolist() == [-1e-3, -0.75e-3, -0.5e-3, -0.25e-3]
+
+
+def test_binary_raw_being_written_stops_at_its_last_whole_point(cases, tmp_path):
+    text = (cases / "raw_binary.raw").read_bytes()
+    path = tmp_path / "run.raw"
+    path.write_bytes(text[:-8 * 3 - 5])  # the third point less its last 5 bytes
+    columns = spice_io.read_binary_raw(path, complete=False)
+    assert columns["v(out)"].tolist() == [0.0, 0.25]
+    with pytest.raises(ValueError, match="expected 4 points"):
+        spice_io.read_binary_raw(path)
+
+
+def test_binary_raw_without_its_whole_header(cases, tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes((cases / "raw_binary.raw").read_bytes().split(b"Binary:")[0])
+    assert spice_io.read_binary_raw(path, complete=False) is None
+    with pytest.raises(ValueError, match="binary raw file"):
+        spice_io.read_binary_raw(path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(b"No. Variables: 3", b"No. Variables: 4"), "3 vector names, expected 4"),
+    (lambda text: text.replace(b"Flags: real", b"Flags: complex"), "only real"),
+    (lambda text: text.replace(b"\ti(v1)\t", b"\tv(out)\t"), "twice"),
+    (lambda text: text.replace(b"Variables:\n", b"Names:\n"), "binary raw file"),
+    (lambda text: text + b"\0" * 8, "expected 4 points"),
+])
+def test_binary_raw_garbled(cases, tmp_path, edit, message):
+    path = tmp_path / "run.raw"
+    path.write_bytes(edit((cases / "raw_binary.raw").read_bytes()))
+    with pytest.raises(ValueError, match=message):
+        spice_io.read_binary_raw(path)
+
+
+def test_binary_raw_not_a_number(cases, tmp_path):
+    text = (cases / "raw_binary.raw").read_bytes()
+    path = tmp_path / "run.raw"
+    path.write_bytes(text[:-8] + np.array([np.nan]).tobytes())
+    with pytest.raises(ValueError, match="NaN"):
+        spice_io.read_binary_raw(path)
+
+
+def test_binary_raw_missing(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        spice_io.read_binary_raw(tmp_path / "absent.raw")
