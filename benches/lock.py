@@ -161,17 +161,21 @@ def cpu_seconds(process):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-def wave_until(raw, until, process):
+def wave_until(raw, until, process, log):
     """The saved vectors up to the given time, once the run has passed it."""
     while True:
         running = process.poll() is None
-        columns = spice_io.read_binary_raw(raw, complete=not running)
+        # the file appears once the transient's operating point is solved
+        columns = spice_io.read_binary_raw(raw, complete=False) if raw.exists() else None
         if columns is not None and columns["time"].size and columns["time"][-1] >= until:
             kept = columns["time"] <= until
             return {name: values[kept] for name, values in columns.items()}
         if not running:
-            end = columns["time"][-1] if columns["time"].size else 0.0
-            raise RuntimeError(f"the transient ended at {end * 1e9:.1f} ns, before {until * 1e9:.1f} ns")
+            end = columns["time"][-1] if columns is not None and columns["time"].size else 0.0
+            found = ngspice.FAILURE.search(Path(log).read_text(errors="replace"))
+            cause = found.group(0).strip() if found else f"exit code {process.returncode}"
+            raise RuntimeError(f"the transient ended at {end * 1e9:.1f} ns, before {until * 1e9:.1f} ns: "
+                               f"{cause} (see {log})")
         time.sleep(POLL)
 
 
@@ -203,7 +207,7 @@ def main():
         try:
             while cycles < limit:
                 cycles = min(cycles + (1 if cycles >= LAST else CHECK_CYCLES), limit)
-                wave = wave_until(raw, pause(close, cycles), process)
+                wave = wave_until(raw, pause(close, cycles), process, log_path)
                 errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2,
                                                    PERIOD, close + PERIOD / 2)[1]
                 cpu = cpu_seconds(process) if process.poll() is None else float("nan")
