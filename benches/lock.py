@@ -31,9 +31,9 @@ REFERENCE_STEP = 0.4e-9
 KICK_EDGE = 0                                     # hold released and kick on this reference edge
 CLOSE_EDGE = 2                                    # the loop closes on this reference edge
 
-# The run pauses every 5 reference cycles, then after every compared cycle once there are LAST, and
-# ends once the last LAST all lie within SETTLED, or after MOST_CYCLES. Each pause comes half a period
-# and a margin after a stepped ref edge, so that edge is compared.
+# The bench reads the run every 5 reference cycles, then after every compared cycle once there are
+# LAST, and stops it once the last LAST all lie within SETTLED, or after MOST_CYCLES (--cycles). Each
+# read ends half a period and a margin after a stepped ref edge, so that edge is compared.
 CHECK_CYCLES = 5
 PAUSE_MARGIN = 0.1e-9
 LAST = 20
