@@ -116,7 +116,7 @@ def body(band, trim, preset, cycles):
 # point failed once the spine hung on the held ring's taps. KLU finds no operating point of the held
 # loop on the extracted cell (gmin and source stepping fail), where the default solver finds it; so
 # a deck without KLU solves it, and the transient, with KLU, starts from it through .ic. Without KLU
-# the whole run took 4180 CPU s for 40 cycles. The kit's models ignore bypass.
+# the whole run took 4180 CPU s for 40 cycles at tt, with it 1795 s. The kit's models ignore bypass.
 OPTIONS = "method=trap trtol=30 reltol=2e-3"
 
 
