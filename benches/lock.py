@@ -230,6 +230,10 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")
+    # the waves as wrdata writes them, for doc/plots.py
+    names = ["time"] + VECTORS.split()
+    np.savetxt(Path(folder) / "lock.txt", np.column_stack([wave[name] for name in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
     # positive errors: fb lags ref
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"start_lag_ps = {errors[0] * 1e12:.1f}")
