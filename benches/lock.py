@@ -1,7 +1,9 @@
 import argparse
 import os
 import resource
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -29,9 +31,9 @@ REFERENCE_STEP = 0.4e-9
 KICK_EDGE = 0                                     # hold released and kick on this reference edge
 CLOSE_EDGE = 2                                    # the loop closes on this reference edge
 
-# The run pauses every 5 reference cycles, then after every compared cycle once there are LAST, and
-# ends once the last LAST all lie within SETTLED, or after MOST_CYCLES. Each pause comes half a period
-# and a margin after a stepped ref edge, so that edge is compared.
+# The bench reads the run every 5 reference cycles, then after every compared cycle once there are
+# LAST, and stops it once the last LAST all lie within SETTLED, or after MOST_CYCLES (--cycles). Each
+# read ends half a period and a margin after a stepped ref edge, so that edge is compared.
 CHECK_CYCLES = 5
 PAUSE_MARGIN = 0.1e-9
 LAST = 20
@@ -67,12 +69,13 @@ def pause(close, cycles):
     return close + cycles * PERIOD + REFERENCE_STEP + PERIOD / 2 + PAUSE_MARGIN
 
 
-def deck(band, trim, preset, folder):
+def body(band, trim, preset, cycles):
+    """The loop and its sources, shared by the operating point and the transient."""
     header, netlist, _ = ngspice.signoff_environment()
     release = FIRST_EDGE + KICK_EDGE * PERIOD
     close = FIRST_EDGE + CLOSE_EDGE * PERIOD
     clear = close - PERIOD
-    stop = pause(close, MOST_CYCLES) + PERIOD
+    stop = pause(close, cycles) + PERIOD
     f1, f0 = PRESETS[preset]
     lines = [f"whole loop, band {band}, preset {preset}\n",
              f".include {header}\n", f".include {netlist}\n"]
@@ -105,18 +108,76 @@ def deck(band, trim, preset, folder):
     lines.append("xloop ref vdd 0 pfd_en t0 t1 t2 t3 t4 f0 f1 b0 b1 b2 b3 hold kick long div_run div_clr "
                  "det_en bias_en vctrl fb win cw taps_ok q0 q1 q2 q3 q4 p0 p1 p2 p3 p4 p5 p6 p7 "
                  "end0 end1 end2 end3 end4 end5 end6 end7 loop\n")
-    # trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
-    # The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the
-    # operating point failed once the spine hung on the held ring's taps. KLU found no operating point
-    # of the held loop on the extracted cell at all (gmin and source stepping failed), where the
-    # default solver finds it; without KLU a 2 ns run took 14.8 s against 10.8. The kit's models
-    # ignore bypass.
-    lines.append(".option method=trap trtol=30 reltol=2e-3\n")
-    lines.append(f".tran 5p {stop:.6g} 0 5p\n")
-    lines.append(".end\n")
+    return lines, close, stop
+
+
+# SOLVER
+# trtol=30 costs about 0.3% of ring frequency, which the loop takes up; this bench judges phase.
+# The looser reltol saves Newton iterations; with vntol=1e-5 and abstol=1e-10 as well, the operating
+# point failed once the spine hung on the held ring's taps. KLU finds no operating point of the held
+# loop on the extracted cell (gmin and source stepping fail), where the default solver finds it; so
+# a deck without KLU solves it, and the transient, with KLU, starts from it through .ic. Without KLU
+# the whole run took 4180 CPU s for 40 cycles at tt, with it 1795 s. The kit's models ignore bypass.
+OPTIONS = "method=trap trtol=30 reltol=2e-3"
+
+
+def operating_point(lines, folder):
+    """Node voltages of the held loop at time zero, solved without KLU."""
+    data = Path(folder) / "lock_operating_point.raw"
+    data.unlink(missing_ok=True)
+    deck = Path(folder) / "lock_operating_point.sp"
+    deck.write_text("".join(lines + [f".option {OPTIONS}\n", ".control\n", "set num_threads=1\n", "op\n",
+                                     "set filetype=ascii\n", f"write {data}\n", ".endc\n", ".end\n"]))
+    ngspice.run(deck, folder)
+    voltages = spice_io.read_operating_point(data)
+    missing = {"vctrl", "xloop.vc1", "p0", "fb"} - set(voltages)
+    if missing:
+        raise RuntimeError(f"operating point without {', '.join(sorted(missing))}")
+    return voltages
+
+
+def deck(lines, voltages, stop, folder):
+    """The transient with KLU from the operating point.
+
+    Without uic: the operating point is solved again with every node held at its initial
+    condition, which keeps the compact models' inner nodes too.
+    """
+    lines = lines + spice_io.initial_conditions(voltages, {"vdd"})
+    lines += [f".save {VECTORS}\n", f".option {OPTIONS} klu\n", f".tran 5p {stop:.6g} 0 5p\n", ".end\n"]
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
-    return path, close
+    return path
+
+
+# RUN
+# The transient runs in one go and the bench reads its raw file as ngspice writes it. With KLU, a
+# stop and resume went wrong: every resume after about 50 ns failed at once with "timestep too
+# small" (trouble with node hold), where the same run without the pause went on.
+POLL = 5                                          # seconds between reads of the raw file
+
+
+def cpu_seconds(process):
+    """User and system CPU of a running process, from /proc."""
+    fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def wave_until(raw, until, process, log):
+    """The saved vectors up to the given time, once the run has passed it."""
+    while True:
+        running = process.poll() is None
+        # the file appears once the transient's operating point is solved
+        columns = spice_io.read_binary_raw(raw, complete=False) if raw.exists() else None
+        if columns is not None and columns["time"].size and columns["time"][-1] >= until:
+            kept = columns["time"] <= until
+            return {name: values[kept] for name, values in columns.items()}
+        if not running:
+            end = columns["time"][-1] if columns is not None and columns["time"].size else 0.0
+            found = ngspice.FAILURE.search(Path(log).read_text(errors="replace"))
+            cause = found.group(0).strip() if found else f"exit code {process.returncode}"
+            raise RuntimeError(f"the transient ended at {end * 1e9:.1f} ns, before {until * 1e9:.1f} ns: "
+                               f"{cause} (see {log})")
+        time.sleep(POLL)
 
 
 def main():
@@ -129,31 +190,51 @@ def main():
 
     _, _, folder = ngspice.signoff_environment()
     vdd = ngspice.corner_parameter("vdd")
-    path, close = deck(args.band, args.trim, args.preset, folder)
-    data = Path(folder) / "lock.txt"
+    lines, close, stop = body(args.band, args.trim, args.preset, args.cycles)
+    voltages = operating_point(lines, folder)
+    point_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    path = deck(lines, voltages, stop, folder)
+    raw = Path(folder) / "lock.raw"
+    raw.unlink(missing_ok=True)
+    log_path = Path(folder) / "lock.log"
     progress = Path(folder) / "progress.txt"
-    session = ngspice.Session(path, folder)
-    for command in ("set wr_singlescale", "set wr_vecnames", f"save {VECTORS}"):
-        session.command(command)
+    progress.write_text("")
 
     limit = args.cycles
     cycles = 0
-    while cycles < limit:
-        cycles = min(cycles + (1 if cycles >= LAST else CHECK_CYCLES), limit)
-        session.advance(pause(close, cycles))
-        session.command(f"wrdata {data} {VECTORS}")
-        wave = spice_io.read_wrdata(data)
-        errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2, PERIOD,
-                                           close + PERIOD / 2)[1]
-        with open(progress, "a") as stream:
-            stream.write(f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
-                         f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {session.cpu_seconds():.0f} s\n")
-        if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
-            break
-    session.close()
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "-r", str(raw), str(path)], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        try:
+            while cycles < limit:
+                cycles = min(cycles + (1 if cycles >= LAST else CHECK_CYCLES), limit)
+                wave = wave_until(raw, pause(close, cycles), process, log_path)
+                errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2,
+                                                   PERIOD, close + PERIOD / 2)[1]
+                cpu = cpu_seconds(process) if process.poll() is None else float("nan")
+                with open(progress, "a") as stream:
+                    stream.write(f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
+                                 f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {cpu:.0f} s\n")
+                if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
+                    break
+        finally:
+            stopped = process.poll() is None
+            if stopped:
+                process.terminate()
+            process.wait()
+    text = log_path.read_text(errors="replace")
+    found = ngspice.FAILURE.search(text)
+    if found:
+        raise RuntimeError(f"ngspice failed: {found.group(0).strip()} (see {log_path})")
+    if not stopped and process.returncode != 0:
+        raise RuntimeError(f"ngspice exited {process.returncode}, see {log_path}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")
+    # the waves as wrdata writes them, for doc/plots.py
+    names = ["time"] + VECTORS.split()
+    np.savetxt(Path(folder) / "lock.txt", np.column_stack([wave[name] for name in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
     # positive errors: fb lags ref
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"start_lag_ps = {errors[0] * 1e12:.1f}")
@@ -161,6 +242,7 @@ def main():
     print(f"lock_cycles = {errors.size}")
     print(f"lock_vctrl_v = {wave['v(vctrl)'][-1]:.4f}")
     print(f"lock_cpu_s = {usage.ru_utime:.0f}")
+    print(f"operating_point_cpu_s = {point_cpu:.0f}")
     print(f"lock_peak_mb = {usage.ru_maxrss / 1024:.0f}")
     return 0
 

@@ -1,7 +1,10 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
+
+from eisrot import noise
 
 _NAME = r"[A-Za-z_][A-Za-z0-9_.]*"
 _FIGURE = re.compile(rf"^\s*({_NAME})\s*=\s*(.*?)\s*$")
@@ -37,6 +40,45 @@ def read_wrdata(path):
     return _columns(path, names, data)
 
 
+def read_binary_raw(path, complete=True):
+    """Columns of an ngspice binary raw file of real vectors, by vector name.
+
+    A batch run with -r writes its points as it goes: complete=False reads a file still being
+    written, up to its last whole point, and returns None while its header is not all there.
+    """
+    try:
+        text = Path(path).read_bytes()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    marker = text.find(b"Binary:\n")
+    if marker < 0:
+        if complete:
+            raise ValueError(f"{path}: not an ngspice binary raw file")
+        return None
+    lines = text[:marker].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith(("\t", " ")))
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: not an ngspice binary raw file") from None
+    if fields.get("Flags", "").strip() != "real":
+        raise ValueError(f"{path}: only real vectors are read")
+    names = [line.split()[1] for line in lines[start:start + count] if len(line.split()) >= 3]
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} vector names, expected {count}")
+    if len(set(names)) != count:
+        raise ValueError(f"{path}: a vector name appears twice")
+    data = text[marker + len(b"Binary:\n"):]
+    whole = len(data) // (8 * count)
+    if complete and (whole != points or len(data) != 8 * count * points):
+        raise ValueError(f"{path}: {len(data)} bytes of data, expected {points} points of {count} vectors")
+    values = np.frombuffer(data[:whole * 8 * count], dtype="<f8").reshape(whole, count)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
 def _columns(path, names, data):
     """Name each column; a complex vector comes as two columns of one name (real, imaginary)."""
     columns = {}
@@ -60,6 +102,35 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+# OPERATING POINT
+
+def read_operating_point(path):
+    """Node voltages of an ASCII raw file of one operating point, by node name."""
+    names, values = noise.read_ascii_raw(path)
+    if values.shape[0] != 1:
+        raise ValueError(f"{path}: {values.shape[0]} points, expected one")
+    voltages = {name.lower()[2:-1]: float(value) for name, value in zip(names, values[0])
+                if name.lower().startswith("v(") and name.endswith(")")}
+    if not voltages:
+        raise ValueError(f"{path}: no node voltage in the raw file")
+    if not all(math.isfinite(value) for value in voltages.values()):
+        raise ValueError(f"{path}: NaN or infinite node voltage")
+    return voltages
+
+
+def initial_conditions(voltages, sourced=()):
+    """.ic lines for every node of an operating point but those that sources drive.
+
+    Driven nodes are those named in sourced and those ending in _source (the 50 ohm sources'
+    inner nodes); the compact models' own internal nodes (named with #) take none.
+    """
+    held = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())
+            if name not in sourced and not name.endswith("_source") and "#" not in name]
+    if not held:
+        raise ValueError("no node left for an initial condition")
+    return [".ic " + " ".join(held[start:start + 8]) + "\n" for start in range(0, len(held), 8)]
 
 
 # FIGURES
