@@ -54,8 +54,9 @@ simulated sensitivity, with the reference taken as noiseless.
 | `lock_corners_sign` | at least 1 ps | 100.7 | 119.1 | 89.3 | `cycles`, extracted ring |
 | `model_agreement` | at most 20% | 7.1 | 21.6 | 41.6 | `cycles`, model against transistors (pending) |
 | `power` | at most 60 mW at tt, spine included | 43.8 | (32.3) | (53.1) | `cycles`, extracted ring: analog blocks 28.5, spine 15.3 at tt |
-| `phase_spacing` | at most 3 degrees, 20 samples | 6.04 (mean 4.19) | | | `spine`, extracted ring, mismatch (pending) |
-| `phase_spacing_fine` (stretch) | at most 1 degree | 6.04 | | | `spine` |
+| `phase_spacing` | at most 3 degrees, 20 samples | 9.33 (mean 5.71); 5.27 at attempt 3, before the swing fix | | | `spine`, extracted ring, mismatch, `signoff sim` of 439d014 (pending, three attempts) |
+| `phase_spacing_fine` (stretch) | at most 1 degree | 9.33 | | | `spine` |
+| `spine_swing` (project) | at least 90% of the supply | 99.96 | 91.2 | 100 | `spine`, extracted ring, nominal, `signoff sim` of 439d014 |
 | `setup_slack` | at least 0 ns | 0.569 (slow; fast 1.880) | | | `flow`, routed logic, 5% derate |
 | `hold_slack` | at least 0 ns | 0.114 (fast; slow 0.359) | | | `flow` |
 | `routing` | 0 violations | 0 | | | `flow` |
@@ -141,7 +142,7 @@ internal net.
 | Block | Ports | Design |
 |---|---|---|
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
-| `spine_buf` | in out vdd vss | two inverters, 3 um input (17.4 fF switched on the tap) and a 12/30 um driver for 0.5 mm of spine (100 ohm, 100 fF in ten sections, scaled by `metal_r` and `metal_c`, 50 fF at its end) |
+| `spine_buf` | in out vdd vss | three inverters from the complement's tap: a 2.75/6.9 um input (16.6 fF switched on the tap at tt; the ring decks load 17.1), a 7.5/22.5 um second stage and a 16.2/40.5 um driver at 0.15 um for 0.5 mm of spine (100 ohm, 100 fF in ten sections, scaled by `metal_r` and `metal_c`, 50 fF at its end); `spine` links the eight drivers by a 1 kohm rppd ring |
 | `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
 | `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler on ph_b of the data NAND's output (one gate on the data side, two on the clock side, so both data edges' apertures lie on the clock's edge), static hold latch gated by en; tap check: per tap a Schmitt trigger (2.4 um stacks) gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
@@ -251,7 +252,7 @@ that run's.
 | `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 to 10 s |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 2.5 min (148 to 152 s) |
 | `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 2.5 to 2.9 min (152 to 172 s) |
-| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples | `spacing_error_deg`, each phase's deviation, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | tt, 20 samples | 36 to 47 s a sample, 20 samples |
+| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 36 to 47 s a sample, 20 samples |
 | `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | 6 to 7 s a sample, 20 samples |
 | `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 23 to 25 s a sample, 20 samples |
 | `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (380 s) |
