@@ -47,7 +47,7 @@ simulated sensitivity, with the reference taken as noiseless.
 | `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3, three attempts) |
 | `cold_start` | at most 20 us | 7.18 | 7.18 | 7.18 | `model`, logic on the model |
 | `lock_typical_start` | at least 500 ps | 581.5 (fb leading) | | | `lock`, extracted ring |
-| `lock_typical` | at most 50 ps | 37.9 over cycles 21 to 40, vctrl 0.586 V | | | `lock`, extracted ring |
+| `lock_typical` | at most 50 ps | 38.1 over cycles 21 to 40 | | | `lock`, extracted ring, `signoff sim` of the KLU transient (4761e5b) |
 | `lock_corners_start` | at least 500 ps | 709.1 | 630.2 | 688.8 | `settle`, transistor pump side, ring fitted to the extracted one |
 | `lock_corners_settle` | at most 50 ps | 14.4 | 39.6 | 38.4 | `settle`, as above |
 | `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, extracted ring |
@@ -242,7 +242,7 @@ that run's.
 |---|---|---|---|---|
 | `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 6.6 to 8.1 min (398 to 484 s) |
 | `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 8.7 to 10 min (525 to 598 s) |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; it pauses after each stepped edge, checks every 5 cycles and every cycle once it holds 20, and ends once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 70 min (4180 s), 40 cycles, without KLU |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file every 5 cycles, then every cycle once it holds 20, and stops the run once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 30 min (1795 s), 40 cycles, in a `signoff sim` run (4180 s without KLU before) |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.7 to 3.7 min (161 to 223 s) |
 | `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 11 to 23 min (681, 874 and 1404 s at ss, tt and ff) |
 | `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 17 to 19 min (1012 and 1120 s at ss and tt; ff in a `signoff sim` run, 1207 s beside the sign-off run's last bench) |
