@@ -10,6 +10,10 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
+# The two loop runs, with and without the step, go side by side, and so do the held and pump decks.
+os.environ.setdefault("EISROT_DECKS", "2")
+
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 from eisrot import measure, model, ngspice, noise, plant, pump_measure, spice_io, step  # noqa: E402
 
@@ -53,15 +57,21 @@ LEVEL_SETTLE = 1.2e-9
 FORCE_LOW, FORCE_HIGH = 0.375, 0.625
 
 # RING GAIN AT THE LOCK
-# A vctrl ramp after the force levels, as the model bench's: the model takes the local gain, not the
-# logic's secant between the force levels.
-RAMP_RATE = 0.048e9         # V/s
-RAMP_BELOW, RAMP_ABOVE = 0.2, 0.1   # V about the start voltage
-RAMP_LEAD = 2e-9            # the varactors' bias lag settles
-GAIN_HALF = 0.06            # V either side of the lock voltage
+# Settled points, vctrl held from the start at the lock voltage -+ 30 mV, in the loop's time step. The
+# model takes this local gain, not the logic's secant between the force levels nor a ramp's (R4-2).
+SETTLED_HALF = 0.03         # V
+HELD_RECORD = 6e-9          # frequency window from CLOSE
 
-# PUMP GAIN
-PULSE_OFFSET = 30e-12       # fb off ref either way: beyond the static error, within the step
+# PUMP TRANSFER
+# As the model bench: fb's offset steps every three cycles over +-150 ps; the last two are read.
+TRANSFER_OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
+TRANSFER_REPEATS = 3
+TRANSFER_FIRST = 6e-9
+TRANSFER_TOLERANCE = 2e-15  # C
+SLOPE_HALF = 10e-12         # the transfer's slope over the static error -+ 10 ps
+
+# TWO RUNS
+AGREE_BEFORE_STEP = 1e-12   # the runs share every edge before the step
 
 GAIN_WINDOW = plant.GAIN_COUNT_CYCLES * PERIOD  # the logic's gain count
 
@@ -194,18 +204,16 @@ def lock_band(codes, frequencies):
 # LOCK VOLTAGE, GAIN, C2 AND THE FIRST FB EDGE
 
 def release_run(environment, vdd, band, v_start):
-    """The lock band started as in the loop: kick, clear, release at CLOSE; the force levels; a ramp."""
+    """The lock band started as in the loop: kick, clear, release at CLOSE; then the force levels."""
     folder = environment[2]
     release = CLOSE + LOGIC_DELAY
     low, high = FORCE_LOW * vdd, FORCE_HIGH * vdd
-    ramp_at = LEVELS_START + 2 * LEVEL_SEGMENT
-    steps = [(0.0, v_start), (LEVELS_START, low), (LEVELS_START + LEVEL_SEGMENT, high),
-             (ramp_at, v_start - RAMP_BELOW)]
-    stop = ramp_at + EDGE + (RAMP_BELOW + RAMP_ABOVE) / RAMP_RATE
+    steps = [(0.0, v_start), (LEVELS_START, low), (LEVELS_START + LEVEL_SEGMENT, high)]
+    stop = LEVELS_START + 2 * LEVEL_SEGMENT
     data = Path(folder) / "cycles_release.txt"
     lines = header(f"cycles: band {band} released as in the loop", environment)
     lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
-    lines.append(levels("vctrl", steps, (stop, v_start + RAMP_ABOVE)))
+    lines.append(levels("vctrl", steps))
     vectors = ["v(p0)", "v(vctrl)", "i(vvctrl)", "v(div_run)"] + divider_nodes("xdivider")
     lines += control(data, vectors, stop)
     _, cpu, wall = run_deck("cycles_release", lines, folder)
@@ -233,7 +241,7 @@ def release_run(environment, vdd, band, v_start):
     # frequency and C2 at the force levels
     points = [(v_start, f_start)]
     capacitances = []
-    for index, (at, level) in enumerate(steps[1:3]):
+    for at, level in steps[1:]:
         end = at + LEVEL_SEGMENT
         window = (rising >= at + LEVEL_SETTLE) & (rising <= end)
         edges = rising[window]
@@ -247,21 +255,51 @@ def release_run(environment, vdd, band, v_start):
         charge = -np.trapezoid(wave["i(vvctrl)"][inside], t[inside])
         change = np.interp(after, t, wave["v(vctrl)"]) - np.interp(before, t, wave["v(vctrl)"])
         capacitances.append(charge / change)
-    ramp = (t >= ramp_at + RAMP_LEAD)
     return {"first_fb": float(first[0]), "trigger": float(trigger), "f_start": float(f_start),
             "latency": float(np.mean(latency)), "release_margin": margin, "points": points,
             "c2": float(np.mean(capacitances)), "c2_each": capacitances,
-            "ramp": (rising[rising >= ramp_at + RAMP_LEAD], t[ramp], wave["v(vctrl)"][ramp]),
             "cpu": cpu, "wall": wall}
 
 
-def ramp_gain(release, v_lock):
-    """The ring's local gain at the lock voltage, from the ramp."""
-    edges, t, vctrl = release["ramp"]
+# RING GAIN AT THE LOCK VOLTAGE
+
+def held_run(environment, vdd, band, vctrl, name):
+    """(frequency over the window, its change from the window's first half to its second) at a held vctrl."""
+    folder = environment[2]
+    release = CLOSE + LOGIC_DELAY
+    stop = CLOSE + HELD_RECORD
+    data = Path(folder) / f"{name}.txt"
+    lines = header(f"cycles: band {band} held at {vctrl:.4f} V", environment)
+    lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
+    lines.append(f"vvctrl vctrl_source 0 {vctrl:.6g}\nrvctrl vctrl_source vctrl 50\n")
+    lines += control(data, ["v(p0)"], stop)
+    run_deck(name, lines, folder)
+    wave = spice_io.read_wrdata(data)
+    rising = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
+    edges = rising[rising >= CLOSE]
+    if edges.size < 16:
+        raise RuntimeError(f"{name}: {edges.size} ring cycles in the held window")
+    half = edges.size // 2
+    first = half / (edges[half] - edges[0])
+    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    return (edges.size - 1) / (edges[-1] - edges[0]), second - first
+
+
+def settled_gain(environment, vdd, band, v_lock):
+    """(gain at the lock voltage, the held voltages, frequencies and drifts, CPU s): two decks at once."""
+    voltages = [v_lock - SETTLED_HALF, v_lock + SETTLED_HALF]
+    cpu = children_cpu()
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda index: held_run(environment, vdd, band, voltages[index], f"cycles_held_{index}"),
+                             range(2)))
+    frequencies = [frequency for frequency, _ in runs]
     try:
-        return measure.ramp_gain(edges, t, vctrl, v_lock - GAIN_HALF, v_lock + GAIN_HALF)
+        gain = measure.settled_gain(voltages, frequencies, v_lock, SETTLED_HALF)
     except ValueError as error:
         raise RuntimeError(f"ring gain at the lock voltage: {error}") from None
+    if not gain > 0:
+        raise RuntimeError(f"ring gain {gain:g} Hz/V at the lock voltage")
+    return gain, voltages, frequencies, [drift for _, drift in runs], children_cpu() - cpu
 
 
 def divider_nodes(instance):
@@ -355,25 +393,41 @@ def pump_run(environment, vdd, trim, v_lock):
             "cpu": cpu, "wall": wall}
 
 
-def pump_gain(environment, vdd, trim, v_lock):
-    """Net charge a cycle per second of phase error at the trim, vctrl held at the lock voltage.
+def pump_transfer(environment, vdd, trim, v_lock):
+    """(fb minus ref in s, net charge a reference cycle in C) at the trim, vctrl held at the lock voltage.
 
-    The model bench's deck: PFD and pump with fb leading, then lagging, ref by PULSE_OFFSET.
+    The model bench's deck: PFD and pump, fb's offset stepped over +-150 ps.
     """
     netlist_header, netlist, folder = environment
+    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, PERIOD)
+    data = Path(folder) / "cycles_pump_transfer.txt"
     values = {"HEADER": netlist_header, "NETLIST": netlist, "VCTRL": f"{v_lock:.6g}",
-              "OFFSET": f"{PULSE_OFFSET * 1e12:g}p",
+              "STOP": f"{ref[-1] + PERIOD / 2 + 0.1e-9:.6g}", "DATA": data,
+              "REF_PWL": pump_measure.edge_pwl(ref, PERIOD / 2, EDGE, vdd),
+              "FB_PWL": pump_measure.edge_pwl(fb, PERIOD / 2, EDGE, vdd),
               **{f"T{bit}": f"{vdd * ((trim >> bit) & 1):.6g}" for bit in range(5)}}
-    text = (ROOT / "benches" / "model_pump_gain.sp").read_text()
+    text = (ROOT / "benches" / "model_pump_transfer.sp").read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     if re.search(r"@\w+@", text):
-        raise RuntimeError("model_pump_gain.sp: a token is left unfilled")
-    text, cpu, wall = run_deck("cycles_pump_gain", [text], folder)
-    figures = spice_io.deck_figures(text, "cycles_pump_gain")
-    if set(figures) != {"lead", "lag"}:
-        raise RuntimeError(f"pump gain run measured {sorted(figures)}, not lead and lag")
-    return pump_measure.pulse_gain(figures["lead"], figures["lag"], PULSE_OFFSET, PERIOD), cpu
+        raise RuntimeError("model_pump_transfer.sp: a token is left unfilled")
+    run_deck("cycles_pump_transfer", [text], folder)
+    wave = spice_io.read_wrdata(data)
+    # a breakpoint can print one time twice
+    keep = np.concatenate(([True], np.diff(wave["time"]) > 0))
+    wave = {key: value[keep] for key, value in wave.items()}
+    # cycles run from one quiet mid-point to the next
+    boundaries = np.concatenate((ref - PERIOD / 2, [ref[-1] + PERIOD / 2]))
+    try:
+        charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
+        charges = pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+        static = pump_measure.transfer_zero(TRANSFER_OFFSETS, charges)
+        slope = pump_measure.transfer_slope(TRANSFER_OFFSETS, charges, static, SLOPE_HALF)
+    except ValueError as error:
+        raise RuntimeError(f"pump transfer: {error}") from None
+    if not slope > 0:
+        raise RuntimeError(f"pump transfer slope {slope:g} A at the static error")
+    return {"errors": TRANSFER_OFFSETS.copy(), "charges": charges, "static": static, "slope": slope}
 
 
 # LOGIC
@@ -475,11 +529,11 @@ def logic_lines(library, vdd, preloaded_high):
 
 # WHOLE LOOP
 
-def reference_edges(first_fb):
-    """Mid-crossings of ref: CLOSE, then on the predicted fb edges, LOCKED cycles, then the step."""
+def reference_edges(first_fb, shift):
+    """Mid-crossings of ref: CLOSE, then on the predicted fb edges, LOCKED cycles, then `shift` on."""
     edges = [CLOSE]
     for k in range(LOCKED + AFTER + 1):
-        edges.append(first_fb + k * PERIOD + (STEP if k >= LOCKED else 0.0))
+        edges.append(first_fb + k * PERIOD + (shift if k >= LOCKED else 0.0))
     return np.array(edges)
 
 
@@ -562,14 +616,14 @@ def initial_conditions(voltages):
     return [".ic " + " ".join(held[start:start + 8]) + "\n" for start in range(0, len(held), 8)]
 
 
-def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges):
+def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges, name):
     folder = environment[2]
     stop = edges[-1] + PERIOD / 2 + 1e-9
-    data = Path(folder) / "cycles_loop.txt"
+    data = Path(folder) / f"{name}.txt"
     high = {"div_clr"} | {f"b{bit}" for bit in range(4) if (band >> bit) & 1} \
         | {f"t{bit}" for bit in range(5) if (trim >> bit) & 1}
     lines = loop_body(environment, vdd, v_lock, reference_source(edges, vdd),
-                      f"cycles: whole loop, band {band}, started in lock")
+                      f"cycles: whole loop, band {band}, started in lock, {name}")
     lines.append(f"vforce_on force_on 0 pwl(0 {vdd:.4g} {FORCE_OPEN:.6g} {vdd:.4g} {FORCE_OPEN + EDGE:.6g} 0)\n")
     lines += initial_conditions(voltages)
     lines += logic_lines(library, vdd, high)
@@ -582,9 +636,10 @@ def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges):
     lines += control(data, vectors, stop)
     # A stop and resume in the deck would give progress, but a "stop when time >" condition fires again
     # at every later point, so the run would end at the first mark.
-    report(folder, f"loop started: {stop * 1e9:.0f} ns of the whole loop, about 10 to 20 s of CPU a ns")
-    _, cpu, wall = run_deck("cycles_loop", lines, folder)
-    return spice_io.read_wrdata(data), cpu, wall
+    report(folder, f"{name} started: {stop * 1e9:.0f} ns of the whole loop, about 10 to 20 s of CPU a ns")
+    run_deck(name, lines, folder)
+    report(folder, f"{name} done")
+    return spice_io.read_wrdata(data)
 
 
 # MAIN
@@ -608,11 +663,17 @@ def main():
     trim, difference = logic_trim(release["points"])
     report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}")
 
-    kvco_local = ramp_gain(release, v_lock)
-    pump = pump_run(environment, vdd, trim, v_lock)
-    pump["gain"], cpu_gain = pump_gain(environment, vdd, trim, v_lock)
+    kvco_local, held_voltages, held_frequencies, drifts, cpu_held = settled_gain(environment, vdd, band, v_lock)
+    report(folder, f"ring gain at the lock {kvco_local / 1e6:.1f} MHz/V from settled points")
+
+    cpu = children_cpu()
+    with ThreadPoolExecutor(2) as pool:
+        pump_job = pool.submit(pump_run, environment, vdd, trim, v_lock)
+        transfer_job = pool.submit(pump_transfer, environment, vdd, trim, v_lock)
+        pump, transfer = pump_job.result(), transfer_job.result()
+    cpu_pump = children_cpu() - cpu
     report(folder, f"pump up {pump['up'] * 1e3:.3f} mA, down {pump['down'] * 1e3:.3f} mA, "
-                   f"pulse gain {pump['gain'] * 1e3:.3f} mA; ring gain at the lock {kvco_local / 1e6:.1f} MHz/V")
+                   f"transfer {transfer['slope'] * 1e3:.3f} mA at {transfer['static'] * 1e12:.1f} ps")
 
     library = build_logic(folder, band, trim)
     report(folder, "logic compiled")
@@ -624,86 +685,115 @@ def main():
     # from the start voltage to the lock voltage over the cycles before it.
     cycles_before = (release["trigger"] - KICK) * release["f_start"]
     first_fb = release["first_fb"] + cycles_before * (1 / TARGET - 1 / release["f_start"])
-    edges = reference_edges(first_fb)
-    wave, cpu_loop, wall_loop = loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges)
-    report(folder, "loop done")
+    edges = {"stepped": reference_edges(first_fb, STEP), "still": reference_edges(first_fb, 0.0)}
+    cpu, started = children_cpu(), time.time()
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {case: pool.submit(loop_run, environment, vdd, band, trim, v_lock, voltages, library, edges[case],
+                                  f"cycles_loop_{case}") for case in edges}
+        waves = {case: job.result() for case, job in jobs.items()}
+    cpu_loop, wall_loop = children_cpu() - cpu, time.time() - started
+    report(folder, "loops done")
 
-    cpu_total = cpu_bands + release["cpu"] + pump["cpu"] + cpu_gain + cpu_point + cpu_loop
-    return analyse(wave, edges, vdd, folder, band, v_lock, (kvco, kvco_local), trim, difference, pump,
-                   release, cpu_loop, cpu_total)
+    cpu_total = cpu_bands + release["cpu"] + cpu_held + cpu_pump + cpu_point + cpu_loop
+    ring = {"secant": kvco, "settled": kvco_local, "voltages": held_voltages, "frequencies": held_frequencies,
+            "drifts": drifts}
+    return analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer,
+                   release, (cpu_loop, wall_loop, cpu_total))
 
 
-def analyse(wave, edges, vdd, folder, band, v_lock, gains, trim, difference, pump, release, cpu_loop,
-            cpu_total):
-    # PHASE ERRORS
+def phase_errors(wave, edges, half):
+    """(reference edges, fb minus ref) at the LOCKED + AFTER + 1 compared edges of one run."""
     t = wave["time"]
-    half = vdd / 2
     ref_edges, errors = measure.loop_phase_errors(t, wave["v(ref)"], wave["v(fb)"], half, PERIOD,
                                                   after=edges[1] - PERIOD / 2)
     compared = LOCKED + AFTER + 1
     if errors.size < compared:
         raise RuntimeError(f"{errors.size} compared reference edges, need {compared}")
-    errors, ref_edges = errors[:compared], ref_edges[:compared]
+    return ref_edges[:compared], errors[:compared]
+
+
+def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer, release, cpu):
+    # PHASE ERRORS
+    half = vdd / 2
+    compared = LOCKED + AFTER + 1
+    ref_edges, errors = phase_errors(waves["stepped"], edges["stepped"], half)
+    _, still = phase_errors(waves["still"], edges["still"], half)
+    try:
+        response = step.run_difference(errors, still, LOCKED, AGREE_BEFORE_STEP)
+    except ValueError as error:
+        raise RuntimeError(f"the two loop runs: {error}") from None
     after_step = errors[LOCKED:]
 
     # OSCILLATOR COUNT AND POWER
+    wave = waves["stepped"]
+    t = wave["time"]
     p0_rising = measure.crossings(t, wave["v(p0)"], half, "rise")
     osc_cycles = step.cycles_between(p0_rising, ref_edges[LOCKED], ref_edges[LOCKED + 10])
     power = step.mean_power(t, wave["i(vdd)"], vdd, ref_edges[0], ref_edges[LOCKED])
     # the spine's probe carries its current from vdd into the spine: the sign of a source's load is opposite
     spine_power = step.mean_power(t, -wave[SPINE_SUPPLY], vdd, ref_edges[0], ref_edges[LOCKED])
 
+    # START
+    # From the close to the first compared edge the pump is idle and vctrl floats at the lock voltage.
+    start_edges = p0_rising[(p0_rising > CLOSE) & (p0_rising < ref_edges[0])]
+    if start_edges.size < 8:
+        raise RuntimeError(f"{start_edges.size} ring cycles between the close and the first compared edge")
+    f_start = (start_edges.size - 1) / (start_edges[-1] - start_edges[0])
+
     # MODEL
     latency = step.chain_latency(divider_chain(wave, "xloop.xdivider", half))
-    up_edges = measure.edge_delay(t, wave["v(ref)"], wave["v(xloop.up)"], half)
-    pfd_delay = float(np.median(up_edges))
-    kvco_secant, kvco_local = gains
-    icp = (pump["up"] + pump["down"]) / 2
+    pfd_delay = float(np.median(measure.edge_delay(t, wave["v(ref)"], wave["v(xloop.up)"], half)))
     delay = model.loop_delay(pfd_delay, float(np.median(latency)), F_REF)
     charge_delay = pfd_delay + float(np.median(latency))
-    # the model: local ring gain, the pump's pulse gain, the sampled step response
-    loop = model.Loop(kvco_hz_per_v=kvco_local, icp_a=pump["gain"], r_ohm=pump["r"], c1_f=pump["c1"],
+    loop = model.Loop(kvco_hz_per_v=ring["settled"], icp_a=transfer["slope"], r_ohm=pump["r"], c1_f=pump["c1"],
                       c2_f=release["c2"], delay_s=delay)
-
-    def response(step_s, count):
-        return loop.sampled_step_errors(step_s, count, charge_delay)
-
-    # the close leaves a small offset of its own: the model takes it as a step at the first edge
-    offset_step = -errors[0]
-    predicted = step.superposed(response, [(0, offset_step), (LOCKED, STEP)], compared)
-    step_error = step.step_error_pct(errors, predicted, STEP)
-    close_response = step.superposed(response, [(0, offset_step)], compared)[LOCKED:]
-    # attempt 2's model for comparison: secant gain, DC current, T_ref/2 counted as delay
-    delayed = model.Loop(kvco_hz_per_v=kvco_secant, icp_a=icp, r_ohm=pump["r"], c1_f=pump["c1"],
-                         c2_f=release["c2"], delay_s=delay)
-    predicted_delayed = step.superposed(delayed.step_errors, [(0, offset_step), (LOCKED, STEP)], compared)
-    step_error_delayed = step.step_error_pct(errors, predicted_delayed, STEP)
-    fits = []
-    for name, sequence in (("", after_step - close_response), ("model_", response(STEP, AFTER + 1))):
-        try:
-            crossover, damping = model.fit_second_order(sequence, STEP, F_REF)
-            fits.append(f"{name}crossover_mhz = {crossover / 1e6:.3f}\n{name}damping = {damping:.3f}")
-        except ValueError as error:
-            fits.append(f"# {name or 'transistor '}second-order fit: {error}")
+    # The model runs both cases from the transistors' start: the close error as a step at the first
+    # edge, and the ring off frequency by what it ran at before the first edge.
+    start_v = (f_start - TARGET) / ring["settled"]
+    offset = transfer["static"] - still[0]
+    cases = {"still": [(0, offset)], "stepped": [(0, offset), (LOCKED, STEP)]}
+    try:
+        modelled = {case: loop.transfer_errors(steps, compared, charge_delay, transfer["errors"],
+                                               transfer["charges"], start_v) for case, steps in cases.items()}
+    except ValueError as error:
+        raise RuntimeError(f"model through the pump's transfer: {error}") from None
+    model_response = modelled["stepped"][LOCKED:] - modelled["still"][LOCKED:]
+    step_error = step.step_error_pct(response, model_response, STEP)
+    # beside it: the linear sampled loop at the transfer's slope, and one run alone against its model
+    linear = loop.sampled_step_errors(STEP, AFTER + 1, charge_delay)
+    step_error_linear = step.step_error_pct(response, linear, STEP)
+    single_error = step.step_error_pct(errors, modelled["stepped"], STEP)
+    still_error = step.step_error_pct(still, modelled["still"], STEP)
 
     np.savetxt(Path(folder) / "phase_error.txt",
-               np.column_stack([np.arange(compared) - LOCKED, errors * 1e12, predicted * 1e12,
-                                predicted_delayed * 1e12]),
-               fmt=["%d", "%.2f", "%.2f", "%.2f"],
-               header="edge from the step, transistors ps, model ps, attempt 2's delay reading ps")
+               np.column_stack([np.arange(compared) - LOCKED, still * 1e12, errors * 1e12,
+                                modelled["still"] * 1e12, modelled["stepped"] * 1e12,
+                                np.concatenate((np.zeros(LOCKED), response)) * 1e12,
+                                np.concatenate((np.zeros(LOCKED), model_response)) * 1e12]),
+               fmt=["%d"] + ["%.2f"] * 6,
+               header="edge from the step; ps: transistors without the step, with it; model without, with; "
+                      "difference of the transistors, of the model")
 
-    print("# whole loop in transistors (schematic), logic in d_cosim (Verilator), preloaded one cycle "
-          "before the close")
-    print(f"# model sampling reading: {model.SAMPLING_READING}")
+    cpu_loop, wall_loop, cpu_total = cpu
+    print("# whole loop in transistors (extracted ring, other blocks schematic), logic in d_cosim (Verilator), "
+          "preloaded one cycle before the close; two runs from one start, with and without the step")
+    print("# model: sampled loop through the pump's transfer measured in this run, both runs' cases from "
+          "the transistors' start; step_error_pct on the difference of the two runs")
+    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held "
+          f"(eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
+          f"{', '.join(f'{v:.4f}' for v in ring['voltages'])} V")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
-    print(f"kvco_mhz_per_v = {kvco_secant / 1e6:.1f}")
-    print(f"kvco_lock_mhz_per_v = {kvco_local / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {ring['secant'] / 1e6:.1f}")
+    print(f"kvco_lock_mhz_per_v = {ring['settled'] / 1e6:.1f}")
+    print(f"held_drift_mhz = {max(ring['drifts'], key=abs) / 1e6:.2f}")
+    print(f"start_offset_mhz = {(f_start - TARGET) / 1e6:.2f}")
     print(f"trim_code = {trim}")
     print(f"gain_count_difference = {difference}")
     print(f"icp_up_ma = {pump['up'] * 1e3:.4f}")
     print(f"icp_down_ma = {pump['down'] * 1e3:.4f}")
-    print(f"pulse_gain_ma = {pump['gain'] * 1e3:.4f}")
+    print(f"transfer_slope_ma = {transfer['slope'] * 1e3:.4f}")
+    print(f"transfer_static_ps = {transfer['static'] * 1e12:.2f}")
     print(f"filter_r_ohm = {pump['r']:.1f}")
     print(f"filter_c1_pf = {pump['c1'] * 1e12:.2f}")
     print(f"vctrl_cap_pf = {release['c2'] * 1e12:.3f}")
@@ -718,13 +808,13 @@ def analyse(wave, edges, vdd, folder, band, v_lock, gains, trim, difference, pum
     print(f"analog_power_mw = {(power - spine_power) * 1e3:.2f}")
     print(f"compared_cycles = {compared - 1}")
     print(f"step_error_pct = {step_error:.2f}")
-    print(f"step_error_delay_reading_pct = {step_error_delayed:.2f}")
-    print("# fitted to the errors from the step on, less the model's response to the close offset")
-    for fit in fits:
-        print(fit)
+    print(f"step_error_linear_pct = {step_error_linear:.2f}")
+    print(f"step_error_one_run_pct = {single_error:.2f}")
+    print(f"still_error_pct = {still_error:.2f}")
     print(f"model_open_loop_crossover_mhz = {loop.crossover_hz() / 1e6:.3f}")
     print(f"model_phase_margin_deg = {loop.phase_margin_deg():.2f}")
     print(f"loop_cpu_s = {cpu_loop:.0f}")
+    print(f"loop_wall_s = {wall_loop:.0f}")
     print(f"cpu_s = {cpu_total:.0f}", flush=True)
     # last, since it fails when the step did not leave fb lagging
     print(f"error_drop_ps = {step.error_drop(after_step, 10) * 1e12:.1f}")

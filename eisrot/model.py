@@ -203,16 +203,38 @@ class Loop:
         error, and the errors returned include it. icp_a is not used here. An error outside the
         table fails.
         """
-        period = self._sampled_arguments(step_s, cycles, charge_delay_s)
+        self._sampled_arguments(step_s, cycles, charge_delay_s)
+        return self.transfer_errors([(0, step_s)], cycles, charge_delay_s, table_errors_s, table_charges_c)
+
+    def transfer_errors(self, steps, cycles, charge_delay_s, table_errors_s, table_charges_c, start_vctrl_v=0.0):
+        """fb minus ref (s) at `cycles` edges through the pump's transfer, with reference steps at given edges.
+
+        `steps` lists (edge index, step in s), signs as step_errors; a step at edge k moves that edge
+        and every later one, and no step leaves the loop at rest. The loop starts at the static error with vctrl and vc1 start_vctrl_v
+        above the voltage of the target frequency, so the ring starts off frequency by Kvco times it.
+        """
+        period = self._sampled_arguments(1.0, cycles, charge_delay_s)
+        for edge, step_s in steps:
+            if edge != int(edge) or not 0 <= edge < cycles:
+                raise ValueError(f"step at edge {edge!r} outside 0 to {cycles - 1}")
+            if not np.isfinite(step_s):
+                raise ValueError(f"step at edge {edge} must be finite, got {step_s!r}")
+        if not np.isfinite(start_vctrl_v):
+            raise ValueError(f"start_vctrl_v must be finite, got {start_vctrl_v!r}")
         table_errors = np.asarray(table_errors_s, dtype=float)
         table_charges = np.asarray(table_charges_c, dtype=float)
         static = pump_measure.transfer_zero(table_errors, table_charges)
+        shifts = np.zeros(int(cycles))
+        for edge, step_s in steps:
+            shifts[int(edge):] += step_s
         a, b = self._state_space()
         before, after = expm(a * charge_delay_s), expm(a * (period - charge_delay_s))
         state = np.zeros(a.shape[0])
+        # vc1 and vctrl with C2, vc1 alone without
+        state[:-1] = start_vctrl_v
         errors = np.zeros(int(cycles))
         for k in range(int(cycles)):
-            errors[k] = static + state[-1] - step_s
+            errors[k] = static + state[-1] - shifts[k]
             if not table_errors[0] <= errors[k] <= table_errors[-1]:
                 raise ValueError(f"cycle {k}: error {errors[k]:.4g} s lies outside the transfer table, "
                                  f"{table_errors[0]:.4g} to {table_errors[-1]:.4g} s")

@@ -108,3 +108,25 @@ def mean_power(t, current, vdd, start, stop):
     charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
     # ngspice gives a source's current from + to - through the source: a load draws a negative one
     return float(-charge / (stop - start) * vdd)
+
+
+# STEP RESPONSE FROM TWO RUNS
+
+def run_difference(stepped, still, edge, tolerance):
+    """Errors of the stepped run less the still run's, from the step's edge on (s).
+
+    Both runs start alike, so before `edge` they must agree within `tolerance`; the start's own
+    transient then drops out of the difference.
+    """
+    stepped = _vector("stepped", stepped)
+    still = _vector("still", still)
+    if stepped.size != still.size:
+        raise ValueError(f"stepped has {stepped.size} errors, still has {still.size}")
+    if edge != int(edge) or not 0 <= edge < stepped.size:
+        raise ValueError(f"step edge {edge!r} outside 0 to {stepped.size - 1}")
+    if not (np.isfinite(tolerance) and tolerance >= 0):
+        raise ValueError(f"tolerance must be finite and not negative, got {tolerance!r}")
+    apart = np.abs(stepped[:edge] - still[:edge])
+    if apart.size and np.max(apart) > tolerance:
+        raise ValueError(f"the runs differ by {np.max(apart):.3g} s before the step, more than {tolerance:.3g} s")
+    return stepped[edge:] - still[edge:]
