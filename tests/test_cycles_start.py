@@ -1,5 +1,7 @@
 import importlib.util
 
+import numpy as np
+
 import pytest
 
 from conftest import ROOT
@@ -56,3 +58,14 @@ def test_trim_fails_with_the_logic():
     points = [(0.6, 4.0e9), (0.45, 4.0e9), (0.75, 4.0e9 - 1e6)]
     with pytest.raises(RuntimeError, match="calibration fails"):
         cycles.logic_trim(points)
+
+
+# REFERENCE
+
+def test_reference_edges_share_the_start():
+    stepped, still = cycles.reference_edges(14e-9, -75e-12), cycles.reference_edges(14e-9, 0.0)
+    assert stepped.size == still.size == cycles.LOCKED + cycles.AFTER + 2
+    assert stepped[0] == still[0] == cycles.CLOSE
+    assert stepped[1:cycles.LOCKED + 1] == pytest.approx(14e-9 + 8e-9 * np.arange(cycles.LOCKED))
+    assert stepped[:cycles.LOCKED + 1] == pytest.approx(still[:cycles.LOCKED + 1], abs=0)
+    assert stepped[cycles.LOCKED + 1:] - still[cycles.LOCKED + 1:] == pytest.approx(-75e-12, abs=1e-18)

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from eisrot.step import (chain_latency, cycles_between, error_drop, mean_power, step_error_pct,
-                         superposed)
+from eisrot.step import (chain_latency, cycles_between, error_drop, mean_power, run_difference,
+                         step_error_pct, superposed)
 
 T_OSC = 250e-12
 T_REF = 8e-9
@@ -168,3 +168,30 @@ def test_mean_power_rejects(start, stop, vdd, message):
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError, match=message):
         mean_power(t, np.full(11, -10e-3), vdd, start, stop)
+
+
+# STEP RESPONSE FROM TWO RUNS
+
+def test_run_difference_drops_the_start():
+    start = np.array([30e-12, 24e-12, 10e-12, -5e-12, -12e-12, -8e-12])
+    step = np.array([0.0, 0.0, 75e-12, 55e-12, 30e-12, 12e-12])
+    found = run_difference(start + step, start, 2, 1e-12)
+    assert found == pytest.approx([75e-12, 55e-12, 30e-12, 12e-12])
+    assert run_difference(start, start + step, 2, 1e-12) == pytest.approx([-75e-12, -55e-12, -30e-12, -12e-12])
+
+
+def test_run_difference_at_the_first_edge():
+    assert run_difference([5e-12, 3e-12], [1e-12, 2e-12], 0, 0.0) == pytest.approx([4e-12, 1e-12])
+
+
+@pytest.mark.parametrize("stepped, still, edge, message", [
+    ([10e-12, 9e-12, 80e-12], [10e-12, 7e-12, 5e-12], 2, "before the step"),
+    ([12e-12, 9e-12, 80e-12], [10e-12, 9e-12, 5e-12], 2, "before the step"),
+    ([10e-12, 9e-12, 80e-12], [10e-12, 9e-12], 2, "still has 2"),
+    ([10e-12, 9e-12, 80e-12], [10e-12, 9e-12, 5e-12], 3, "outside"),
+    ([10e-12, np.nan, 80e-12], [10e-12, 9e-12, 5e-12], 2, "NaN"),
+    ([], [], 0, "empty"),
+])
+def test_run_difference_rejects(stepped, still, edge, message):
+    with pytest.raises(ValueError, match=message):
+        run_difference(stepped, still, edge, 1e-12)
