@@ -1,7 +1,6 @@
 import importlib.util
 
 import numpy as np
-
 import pytest
 
 from conftest import ROOT
