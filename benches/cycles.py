@@ -57,10 +57,13 @@ LEVEL_SETTLE = 1.2e-9
 FORCE_LOW, FORCE_HIGH = 0.375, 0.625
 
 # RING GAIN AT THE LOCK
-# Settled points, vctrl held from the start at the lock voltage -+ 30 mV, in the loop's time step. The
-# model takes this local gain, not the logic's secant between the force levels nor a ramp's (R4-2).
+# Settled points, vctrl held from the start at the lock voltage -+ 30 mV. The model takes this local
+# gain, not the logic's secant between the force levels nor a ramp's (R4-2).
 SETTLED_HALF = 0.03         # V
 HELD_RECORD = 6e-9          # frequency window from CLOSE
+# The osc and model benches' 3 ps step. At the loop's 5 ps the trapezoidal error steepened the held
+# slope by a fifth at tt and by 43% at ff (245 and 270 MHz/V against 206 and 188), and not at ss.
+HELD_STEP = 3e-12
 
 # PUMP TRANSFER
 # As the model bench: fb's offset steps every three cycles over +-150 ps; the last two are read.
@@ -142,9 +145,9 @@ def oscillator_side(vdd, band_points, run_points, clear_points):
     return lines
 
 
-def control(data, vectors, stop):
+def control(data, vectors, stop, largest=MAX_STEP):
     """Transient, then the vectors to a file."""
-    lines = [OPTIONS, f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}\n", ".control\n",
+    lines = [OPTIONS, f".tran {largest:.3g} {stop:.6g} 0 {largest:.3g}\n", ".control\n",
              "set num_threads=1\n", f"save {' '.join(vectors)}\n", "run\n"]
     lines += ["set wr_singlescale\n", "set wr_vecnames\n",
               f"wrdata {data} {' '.join(vectors)}\n", ".endc\n", ".end\n"]
@@ -272,7 +275,7 @@ def held_run(environment, vdd, band, vctrl, name):
     lines = header(f"cycles: band {band} held at {vctrl:.4f} V", environment)
     lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
     lines.append(f"vvctrl vctrl_source 0 {vctrl:.6g}\nrvctrl vctrl_source vctrl 50\n")
-    lines += control(data, ["v(p0)"], stop)
+    lines += control(data, ["v(p0)"], stop, HELD_STEP)
     run_deck(name, lines, folder)
     wave = spice_io.read_wrdata(data)
     rising = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
@@ -779,8 +782,8 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
           "preloaded one cycle before the close; two runs from one start, with and without the step")
     print("# model: sampled loop through the pump's transfer measured in this run, both runs' cases from "
           "the transistors' start; step_error_pct on the difference of the two runs")
-    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held "
-          f"(eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
+    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held, "
+          f"{HELD_STEP * 1e12:g} ps step (eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
           f"{', '.join(f'{v:.4f}' for v in ring['voltages'])} V")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
