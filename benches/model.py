@@ -455,14 +455,17 @@ def pump_transfer(bench, code, vctrl, name):
     each other and the pump's state moves little between them.
     """
     period = 1 / F_REF
-    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, period)
+    # A lead-in group at the first offset, not read: from the idle start, the first group's charge
+    # still moved 2.04 fC in its last cycle at ss (signoff sim of 39a57c7).
+    offsets = np.concatenate((TRANSFER_OFFSETS[:1], TRANSFER_OFFSETS))
+    ref, fb, _ = pump_measure.transfer_edges(offsets, TRANSFER_REPEATS, TRANSFER_FIRST, period)
     wave = bench.wave("pump_transfer", name, VCTRL=f"{vctrl:.6g}", STOP=f"{ref[-1] + period / 2 + 0.1e-9:.6g}",
                       REF_PWL=pump_measure.edge_pwl(ref, period / 2, 100e-12, bench.vdd),
                       FB_PWL=pump_measure.edge_pwl(fb, period / 2, 100e-12, bench.vdd), **bench.trim_bits(code))
     # cycles run from one quiet mid-point to the next
     boundaries = np.concatenate((ref - period / 2, [ref[-1] + period / 2]))
     charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
-    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)[1:]
 
 
 def transfer_gain(errors, charges):

@@ -361,7 +361,10 @@ SLOPES = (("0", 0.0), ("p30", 30e-12), ("m30", -30e-12), ("p100", 100e-12), ("m1
 def transfer_deck(folder, code, vctrl, vdd):
     """PFD, pump and bias at the code, vctrl and vc1 held; fb's offset steps up every few cycles."""
     period = 1 / F_REF
-    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, period)
+    # A lead-in group at the first offset, not read: from the idle start, the first group's charge
+    # still moved 2.04 fC in its last cycle at ss (signoff sim of 39a57c7).
+    offsets = np.concatenate((TRANSFER_OFFSETS[:1], TRANSFER_OFFSETS))
+    ref, fb, _ = pump_measure.transfer_edges(offsets, TRANSFER_REPEATS, TRANSFER_FIRST, period)
     lines = pump_side("pump transfer", code)
     for name, edges in (("ref", ref), ("fb", fb)):
         lines.append(f"v{name} {name}_source 0 pwl({pump_measure.edge_pwl(edges, period / 2, EDGE, vdd)})\n"
@@ -383,7 +386,7 @@ def transfer(folder, code, vctrl, vdd):
     # cycles run from one quiet mid-point to the next
     boundaries = np.concatenate((ref - period / 2, [ref[-1] + period / 2]))
     charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
-    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)[1:]
 
 
 def transfer_figures(errors, charges):
