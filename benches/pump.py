@@ -386,7 +386,9 @@ def transfer(folder, code, vctrl, vdd):
     # cycles run from one quiet mid-point to the next
     boundaries = np.concatenate((ref - period / 2, [ref[-1] + period / 2]))
     charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
-    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)[1:]
+    # the lead-in group is neither read nor judged
+    charges = charges[TRANSFER_REPEATS:]
+    return TRANSFER_OFFSETS.copy(), pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
 
 
 def transfer_figures(errors, charges):
