@@ -489,3 +489,16 @@ Extracted cell at ff
   readings reach 11.8 ps before tap 0's fall, and 17.8 ps at ss and -40 C, while the deck's falling
   sweep, centred 30 ps late for the old sampler, started only 15 ps before it. Both sweeps are now
   centred on the edge; the 20 samples read the same 9.22 to 15.23 ps (``signoff sim`` of 39a57c7).
+- **The model bench stopped at ss on the pump transfer's settling (fixed).** The transfer deck steps
+  fb's offset every three cycles from -150 ps and reads the last two of each; from the idle start
+  the first group's charge still moved 2.04 fC in its last cycle at ss against the 2 fC allowed
+  (``signoff sim`` of 39a57c7, after the ramp and p0 load changes moved the lock voltage). A lead-in
+  group at the first offset, neither read nor judged, now comes first, in the pump bench too; the
+  model bench at ss then reads bw 3.64 MHz and margin 59.9 degrees.
+- **The model's agreement, attempt 4 (met).** The cycles bench now runs the whole loop twice from
+  one start, with and without the step, and compares the difference with the model's difference
+  through the pump's transfer (R4-4, R5-2): 10.62, 6.04 and 2.76% at tt, ss and ff. A first version
+  took the ring's gain from held runs at the loop's 5 ps step, which read 244.6, 228.0 and
+  269.5 MHz/V at tt, ss and ff against 206.2, 228.6 and 188.4 at the osc bench's 3 ps: the
+  trapezoidal error steepens the slope, and at ff the model ran ahead (20.76%). The held runs use
+  3 ps now; the tt figure grew from 3.16 to 10.62% with it, kept as the circuit's gain.

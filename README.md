@@ -52,7 +52,7 @@ simulated sensitivity, with the reference taken as noiseless.
 | `lock_corners_settle` | at most 50 ps | 14.4 | 39.6 | 38.4 | `settle`, as above |
 | `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, extracted ring |
 | `lock_corners_sign` | at least 1 ps | 100.7 | 119.1 | 89.3 | `cycles`, extracted ring |
-| `model_agreement` | at most 20% | 7.1 | 21.6 | 41.6 | `cycles`, model against transistors (pending) |
+| `model_agreement` | at most 20% | 10.62 | 6.04 | 2.76 | `cycles`, model against transistors on the difference of two runs, `signoff sim` of ada2d40 (attempt 4) |
 | `power` | at most 60 mW at tt, spine included | 43.8 | (32.3) | (53.1) | `cycles`, extracted ring: analog blocks 28.5, spine 15.3 at tt |
 | `phase_spacing` | at most 3 degrees, 20 samples | 9.33 (mean 5.71); 5.27 at attempt 3, before the swing fix | | | `spine`, extracted ring, mismatch, `signoff sim` of 439d014 (pending, three attempts) |
 | `phase_spacing_fine` (stretch) | at most 1 degree | 9.33 | | | `spine` |
@@ -244,7 +244,7 @@ that run's.
 | `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 8.7 to 10 min (525 to 598 s) |
 | `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file every 5 cycles, then every cycle once it holds 20, and stops the run once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 30 min (1795 s), 40 cycles, in a `signoff sim` run (4180 s without KLU before) |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.7 to 3.7 min (161 to 223 s) |
-| `cycles` | the lock band, lock voltage, the ring's gain on a ramp at the lock voltage, the pump's pulse gain and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), a 75 ps reference step and ten cycles, and the model's sampled step response on the same step | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, fitted crossover and damping beside the model's | all | 11 to 23 min (681, 874 and 1404 s at ss, tt and ff) |
+| `cycles` | the lock band, lock voltage, the ring's gain from settled points at the lock voltage -+30 mV (vctrl held, 3 ps step), the pump's transfer at the trim and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the linear model's and a single run's | all | 1367, 1581 and 2552 s at ss, tt and ff in `signoff sim` runs on a busy machine |
 | `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 17 to 19 min (1012 and 1120 s at ss and tt; ff in a `signoff sim` run, 1207 s beside the sign-off run's last bench) |
 | `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | about 2 min of wall (111 to 125 s) with two decks at once, at trtol 30; at trtol 7 (a798993) 155 s at ff in a `signoff sim` run |
 | `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 0.9 to 1.8 min (53 to 106 s) |
