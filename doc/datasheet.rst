@@ -717,16 +717,10 @@ Not simulated:
 
 Open items that bear on the figures above stand in ``signoff/pending``:
 
-- ``detector``: with p0 loaded as in the loop, the detector reads a ring turning the reverse way as
-  the intended sense at ss, so a reverse start at ss would pass the start check. This is the most
-  serious open item; the mend is the sampler's set-up (``sampler_lead``).
-- ``phase_spacing``: 2.7 to 6.0 degrees over 20 samples against 3 (two attempts); the tap buffers'
-  mismatch alone takes most of the budget
-- ``sampler_lead``: the sampler needs 42 to 45 ps of lead against 31 (two attempts); the ring gives
-  62.5 ps
+- ``phase_spacing``: 2.77 to 9.33 degrees over 20 samples against 3 (three attempts; the best,
+  5.27, came before the spine's swing at ss was mended); the kit's length mismatch in the tap
+  buffers and spine buffers sets it
 - ``sequencer_retry``: no seeded state needs the retry, so the row stays unmet with its best figure
-- ``model_agreement``: the model against the transistors on a reference step reads 21.6% at ss and
-  41.6% at ff against 20%
 - ``closure_window_ff``: the divider's release offset is -546 ps at ff
 - ``divider_margin_ss``: the divider's first stage has little margin on ``p0`` at ss
 - ``pfd_width_gain``: the PFD's net pulse width is not linear in the phase error within 5%
@@ -747,10 +741,11 @@ Drawn core, spine and flow
        164 to 265 MHz to spare (``core``). Every ring bench simulates the extracted cell
      - extracted layout, sign-off run of 15c6cdb
    * - Spine
-     - eight buffers, each driven from its complement's tap through three stages with a 396 ohm ring
-       between the second stages, each driving 0.5 mm of wire (100 ohm, 100 fF) and 50 fF: 15.3 mW at
-       tt, end edge 44 ps; spacing 2.7 to 6.0 degrees over 20 samples (limit 3, not met)
-     - schematic spine on the extracted ring, sign-off run of 15c6cdb
+     - eight buffers, each driven from its complement's tap through three stages, the drivers linked
+       by a 1 kohm ring, each driving 0.5 mm of wire (100 ohm, 100 fF) and 50 fF: 18.0 mW at tt, end
+       edge 41 ps, swing 91.2% of the supply at ss and 100% at tt and ff; spacing 2.77 to 9.33 degrees
+       over 20 samples (limit 3, not met)
+     - schematic spine on the extracted ring, ``signoff sim`` of 439d014
    * - Logic flow
      - 2,519 cells, 36,397 um2 at 49%; setup slack 0.569 ns (slow), hold slack 0.114 ns (fast), 5%
        derate; 0 routing violations; 4.29 mW at typical, 125 MHz
