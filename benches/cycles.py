@@ -588,7 +588,7 @@ def operating_point(environment, vdd, band, trim, v_lock):
     lines += [".control\n", "set num_threads=1\n", "op\n", "set filetype=ascii\n",
               f"write {data}\n", ".endc\n", ".end\n"]
     _, cpu, wall = run_deck("cycles_operating_point", lines, folder)
-    voltages = read_operating_point(data)
+    voltages = spice_io.read_operating_point(data)
     missing = {"vctrl", "xloop.vc1", "p0", "fb"} - set(voltages)
     if missing:
         raise RuntimeError(f"operating point without {', '.join(sorted(missing))}")
@@ -597,27 +597,8 @@ def operating_point(environment, vdd, band, trim, v_lock):
     return voltages, cpu, wall
 
 
-def read_operating_point(path):
-    """Node voltages of an ASCII raw file of one operating point, by node name."""
-    names, values = noise.read_ascii_raw(path)
-    if values.shape[0] != 1:
-        raise ValueError(f"{path}: {values.shape[0]} points, expected one")
-    voltages = {name.lower()[2:-1]: float(value) for name, value in zip(names, values[0])
-                if name.lower().startswith("v(") and name.endswith(")")}
-    if not voltages:
-        raise ValueError(f"{path}: no node voltage in the raw file")
-    return voltages
-
-
-def initial_conditions(voltages):
-    """.ic lines for every node of the operating point but those the deck's sources drive.
-
-    The compact models' own internal nodes (named with #) take no initial condition.
-    """
-    sourced = {"vdd", "vctrl_force", "force_on"}
-    held = [f"v({name})={value:.6g}" for name, value in sorted(voltages.items())
-            if name not in sourced and not name.endswith("_source") and "#" not in name]
-    return [".ic " + " ".join(held[start:start + 8]) + "\n" for start in range(0, len(held), 8)]
+# driven by the deck's sources: no initial condition
+SOURCED = {"vdd", "vctrl_force", "force_on"}
 
 
 def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges, name):
@@ -629,7 +610,7 @@ def loop_run(environment, vdd, band, trim, v_lock, voltages, library, edges, nam
     lines = loop_body(environment, vdd, v_lock, reference_source(edges, vdd),
                       f"cycles: whole loop, band {band}, started in lock, {name}")
     lines.append(f"vforce_on force_on 0 pwl(0 {vdd:.4g} {FORCE_OPEN:.6g} {vdd:.4g} {FORCE_OPEN + EDGE:.6g} 0)\n")
-    lines += initial_conditions(voltages)
+    lines += spice_io.initial_conditions(voltages, SOURCED)
     lines += logic_lines(library, vdd, high)
     vectors = (["v(ref)", "v(p0)", "v(vctrl)", "v(xloop.vc1)", "i(vdd)", SPINE_SUPPLY, "v(xloop.up)", "v(xloop.dn)",
                 "v(pfd_en)", "v(div_run)", "v(hold)", "v(kick)", "v(b0)", "v(t0)"]

@@ -10,37 +10,13 @@ cycles = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(cycles)
 
 
-# OPERATING POINT
+# INITIAL CONDITIONS
 
-def test_operating_point_reads_every_node(cases):
-    voltages = cycles.read_operating_point(cases / "operating_point_raw.txt")
-    assert voltages == {"vdd": 1.2, "mid": 0.6, "xa.inner": 0.3, "n.xa.m1#gp": 0.25}
-
-
-def test_initial_conditions_skip_sources_and_model_nodes():
-    voltages = {"vdd": 1.2, "hold": 1.2, "hold_source": 1.2, "xloop.vc1": 0.58, "n.xloop.m1#gp": 0.3,
-                "force_on": 1.2, "vctrl": 0.57}
-    text = "".join(cycles.initial_conditions(voltages))
+def test_the_deck_sources_take_no_initial_condition():
+    voltages = {"vdd": 1.2, "hold": 1.2, "hold_source": 1.2, "xloop.vc1": 0.58, "force_on": 1.2,
+                "vctrl_force": 0.57, "vctrl": 0.57}
+    text = "".join(cycles.spice_io.initial_conditions(voltages, cycles.SOURCED))
     assert text == ".ic v(hold)=1.2 v(vctrl)=0.57 v(xloop.vc1)=0.58\n"
-
-
-def test_initial_conditions_split_long_lines():
-    lines = cycles.initial_conditions({f"n{index}": index / 10 for index in range(17)})
-    assert [line.count("v(") for line in lines] == [8, 8, 1]
-    assert all(line.startswith(".ic ") for line in lines)
-
-
-@pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("No. Points: 1", "No. Points: 2"), "expected 5 x 2"),
-    (lambda text: text.rsplit("\n", 2)[0], "expected 5 x 1"),
-    (lambda text: text.replace("Values:", "Data:"), "raw file"),
-    (lambda text: "", "raw file"),
-])
-def test_operating_point_rejects(cases, tmp_path, edit, message):
-    path = tmp_path / "op.txt"
-    path.write_text(edit((cases / "operating_point_raw.txt").read_text()))
-    with pytest.raises(ValueError, match=message):
-        cycles.read_operating_point(path)
 
 
 # TRIM
