@@ -19,7 +19,8 @@ EDGE = 100e-12
 # band 7 runs about 16 MHz fast on the mid level, where the logic leaves vctrl before it closes the
 # loop. The reference step then makes fb lead, so the first pulses pull vctrl down towards the lock
 # point and the frequency and phase errors settle together. From the low level the two oppose, and
-# the error left on C1 decays with R C1 (300 ns): 89 ps after 50 cycles.
+# the error left on C1 decays with R C1 (300 ns): 80 ps after 50 cycles, within 40 ps from cycle 71
+# (make settle-full).
 PRESETS = {"mid": (1, 0), "low": (0, 1), "high": (1, 1)}
 
 # The start error is a reference phase step: from the first edge after the closing one, ref comes
