@@ -701,6 +701,9 @@ noise are therefore estimates:
 
 No lock transient contains random noise, so its residual error is never given as jitter.
 
+The full transistor settling from the low force level (``make settle-full``, tt, extracted ring)
+ran once: 651 ps at the start, within 40 ps from cycle 71, 38.9 ps over cycles 72 to 91.
+
 Not simulated:
 
 - the whole loop in transistors from a phase error at ss and ff, where the ``settle`` bench
@@ -713,7 +716,6 @@ Not simulated:
   each) and the kick (20 samples at ss and -40 C, outside CI)
 - the line and the spine wires, which stay RLGC and RC ladders, and every block but ``rtwo_cell``,
   which are schematics with estimated wire loads
-- the full transistor settling from the low force level (``settle_full_record``, not run on this loop)
 
 Open items that bear on the figures above stand in ``signoff/pending``:
 

@@ -502,3 +502,13 @@ Extracted cell at ff
   269.5 MHz/V at tt, ss and ff against 206.2, 228.6 and 188.4 at the osc bench's 3 ps: the
   trapezoidal error steepens the slope, and at ff the model ran ahead (20.76%). The held runs use
   3 ps now; the tt figure grew from 3.16 to 10.62% with it, kept as the circuit's gain.
+- **The held loop's operating point fails under KLU (fixed).** The lock bench ran without KLU at
+  4180 CPU s for 40 cycles. A deck without KLU now solves the operating point (12 s) and the KLU
+  transient starts from it through ``.ic``: 1795 s, the same start (581.5 ps) and residual (38.06 ps).
+- **A paused run does not resume under KLU (worked round).** Every resume after about 50 ns stopped at
+  once with "timestep too small, trouble with node hold", with ``.ic`` or ``.nodeset`` and with either
+  stop condition; resumes at 10 to 50 ns worked, and the same run without a pause went through 70 ns.
+  The cause was not found. The lock bench now runs the transient in one go and reads its binary raw
+  file as ngspice writes it, stopping the run once it has settled.
+- **settle-full could not run past 40 cycles (fixed).** The lock deck's length was fixed at 40 cycles
+  whatever ``--cycles`` asked; it now follows it, and settle-full writes to its own folder.

@@ -128,7 +128,10 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN 
 that failed is on `signoff/pending`. The Python packages (NumPy, SciPy, Matplotlib, pytest, cocotb)
 come from `requirements.txt`. `.ci/run` checks the tools, installs the packages, runs `make test` (the unit tests,
 then `signoff run` on `signoff/rtwo_cell.toml` and on `signoff/eisrot.toml`) and prints its time. A bench alone runs with `make BENCH` (at tt); `make settle-full` is the recorded full
-settling run from the low force level.
+settling run from the low force level: on 7565fd4 (extracted ring, tt) it started 651 ps off,
+overshot to 352 ps at cycle 13, fell 4.3% a cycle over cycles 20 to 40 and 3.2% over 71 to 90 (a
+time constant of about 240 ns at the end), stayed within 40 ps from cycle 71 and ended at cycle 91
+with 38.9 ps over cycles 72 to 91, vctrl 0.586 V; 3703 CPU s.
 
 ## Blocks
 
