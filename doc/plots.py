@@ -161,6 +161,55 @@ def lock(folder, out):
     plt.close(figure)
 
 
+# MODEL AGREEMENT
+
+def read_step_runs(path):
+    """Columns of the cycles bench's phase_error.txt (ps), by name, from the step's edge on."""
+    names = ["edge", "still", "stepped", "model_still", "model_stepped", "difference", "model_difference"]
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not a number") from None
+    if rows.shape[1] != len(names) or rows.shape[0] < 3:
+        raise ValueError(f"{path}: expected rows of {len(names)} numbers, got {rows.shape}")
+    if not np.all(np.diff(rows[:, 0]) == 1):
+        raise ValueError(f"{path}: the edges do not count up one by one")
+    return dict(zip(names, rows.T))
+
+
+def worst_agreement(spec_folder):
+    """The corner whose step_error_pct is largest in the run, with its value."""
+    found = read_values(spec_folder).get("model_agreement", {})
+    corners = {corner: entry[0] for corner, entry in found.items() if corner in CORNERS}
+    if not corners:
+        raise ValueError(f"{spec_folder}: no model_agreement value")
+    corner = max(corners, key=corners.get)
+    return corner, corners[corner]
+
+
+def agreement(spec_folder, out):
+    corner, value = worst_agreement(spec_folder)
+    folder = Path(spec_folder) / "cycles" / corner
+    runs = read_step_runs(folder / "phase_error.txt")
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=90, sharex=True)
+    for name, style, label in (("still", "-", "transistors, no step"), ("stepped", "-", "transistors, step"),
+                               ("model_still", "--", "model, no step"), ("model_stepped", "--", "model, step")):
+        top.plot(runs["edge"], runs[name], style, marker=".", linewidth=0.9, label=label)
+    top.set_ylabel("phase error, ps")
+    top.legend(fontsize=7)
+    bottom.plot(runs["edge"], runs["difference"], marker=".", label="transistors")
+    bottom.plot(runs["edge"], runs["model_difference"], "--", marker=".", label="model")
+    bottom.set_ylabel("difference, ps")
+    bottom.set_xlabel("reference edge from the 75 ps step")
+    bottom.legend(fontsize=7)
+    top.set_title(f"Step response, two runs from one start, {corner} ({value:.2f}% of the step), "
+                  f"{netlist_kind(spec_folder)}; {shown(folder)}", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+    return corner
+
+
 # PHASE NOISE BY SOURCE
 
 def read_noise(path):
@@ -329,6 +378,11 @@ def results_block(spec_folder, run_name, model_folder, model_name, noise_corner)
         ("lock.png", f"Lock transient of the whole loop in transistors at tt, from band 7 with the reference "
                      f"stepped late. ``lock`` bench, {netlist_kind(spec_folder)}, {run_name} "
                      f"(``{shown(Path(spec_folder) / 'lock' / 'tt')}``)."),
+        ("agreement.png", f"The model against the transistors on a 75 ps reference step at the corner that "
+                          f"agrees worst: the whole loop run twice from one start, with and without the step, "
+                          f"the model on the same two cases, and the two differences that ``model_agreement`` "
+                          f"compares. ``cycles`` bench, {netlist_kind(spec_folder)}, {run_name} "
+                          f"(``{shown(Path(spec_folder) / 'cycles')}``)."),
         ("phase_noise.png", f"Output phase noise by source at {noise_corner}, an estimate from device noise and "
                             f"simulated sensitivity, reference noiseless. ``model`` bench, "
                             f"{netlist_text('model', [netlist_kind(model_folder)])}, {model_name} "
@@ -372,6 +426,7 @@ def main():
         tuning_corners(Path(args.run) / "osc", HERE / "tuning_corners.png")
         lock(Path(args.run) / "lock" / "tt", HERE / "lock.png")
         phase_noise(Path(model_run) / "model" / args.noise_corner, HERE / "phase_noise.png")
+        agreement(args.run, HERE / "agreement.png")
         block = results_block(args.run, run_name, model_run, model_name, args.noise_corner)
         write_block(HERE / "datasheet.rst", block)
 
