@@ -256,8 +256,9 @@ the sign-off run is named.
      - Unit tests on a known parabola. ``model`` at tt, ss, ff (sign-off run of 2b063bb): settled 203.9,
        229.3, 177.8 MHz/V at the lock voltage against the ramp's 200.8, 215.2, 184.4. At ss the
        settled runs read up to 10% above the ``osc`` bench's steps (211 to 215), cause not found.
-       The ``cycles`` and ``pump`` benches still take their gain from ramps (pending
-       ``ring_gain_one_routine``).
+       The ``cycles`` bench takes it from held runs at +-30 mV at the osc bench's 3 ps step
+       (``signoff sim`` of ada2d40: 206.2, 228.5, 188.0 MHz/V); the ``pump`` bench still takes a
+       ramp's (pending ``ring_gain_one_routine``).
    * - R4-3
      - The pump's charge is not linear in the phase error.
      - serious
@@ -272,9 +273,12 @@ the sign-off run is named.
    * - R4-4
      - The agreement row compares a step response with a loop that was not settled.
      - serious
-     - Not done here: the two-run difference is the fourth attempt at ``model_agreement``, which
-       waits until the layout, spine and flow are built.
-     - Pending ``model_agreement`` (attempt 3: 4.6, 18.4, 37.1%).
+     - The ``cycles`` bench runs the whole loop twice from one operating point, with and without the
+       75 ps step, and the model runs both cases through the pump's transfer from the
+       transistors' close error; ``step_error_pct`` compares the two differences (attempt 4).
+     - ``model_agreement`` met: 10.62, 6.04, 2.76% at tt, ss, ff (``signoff sim`` of ada2d40); a single
+       run against its model reads 18.0, 33.0, 7.1%. ``doc/agreement.png`` shows both runs, the model
+       and the differences at the corner that agrees worst.
    * - R4-5
      - Lock on a cycle with a slip; a slip lost under a ``lol`` clear; the trim override skips the
        trim's check; ``win`` through one flip-flop; a restart cuts the bias wait.
@@ -311,8 +315,10 @@ the sign-off run is named.
    * - R5-2
      - A second twenty-cycle whole-loop run breaks the CPU budget.
      - serious
-     - Not built (see R4-4).
-     - Pending ``model_agreement``.
+     - Two runs of ten cycles after the step, run at once (two ngspice), and the model through the
+       pump's transfer on the same two cases (see R4-4).
+     - ``cycles`` CPU 1367, 1581 and 2552 s at ss, tt and ff in ``signoff sim`` runs on a busy machine;
+       the README gives the figures of the quiet sign-off run.
    * - R5-3
      - Making the PFD linear lowers the loop gain by a third unless the trim follows.
      - serious
