@@ -228,14 +228,15 @@ The tables and plots in this section are written by ``doc/plots.py`` from the ru
 (``make plots``). Rows are the specification's limits unless marked as the project's own. A model
 figure is the phase-domain model fed by block simulations at that corner in the same bench run.
 
-In the sign-off run of 15c6cdb the model and kick benches stopped at ff with "timestep too small"
-on the extracted ring, so the rows they print read "not measured" below, although tt and ss ran;
-a798993 mends both. Their figures at every corner, with the ff runs of a798993, are in the
-project README's results table. The next sign-off run rewrites this table.
+The Netlist column is the sign-off's own label, which reads "schematic" for a command bench; every
+bench that runs the ring (osc, pump, lock, model, cycles, kick, detect, spine, cold_hot) simulates
+the extracted ``rtwo_cell`` with the other blocks as schematics, as the captions below say. The run
+is ``.ci/run`` on a clean clone of 1ada248 (49 minutes, SIGNOFF OPEN: ``phase_spacing`` and
+``sequencer_retry`` missed and listed).
 
 .. results begin
 
-Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The status column is the sign-off's own.
+Rows from the sign-off run of 1ada248 (``build/signoff/eisrot/spec``). The status column is the sign-off's own.
 
 .. list-table::
    :header-rows: 1
@@ -275,24 +276,24 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``loop_bw``
      - 3 to 5 MHz
-     - not measured
-     - 
-     - 
+     - 4.298
+     - 3.641
+     - 4.302
      - ``model``
-     - 
-     - not measured
+     - model on schematic blocks
+     - met on the schematic
    * - ``phase_margin``
      - at least 55 deg
-     - not measured
-     - 
-     - 
+     - 57.31
+     - 59.9
+     - 57.89
      - ``model``
-     - 
-     - not measured
+     - model on schematic blocks
+     - met on the schematic
    * - ``jitter``
      - at most 1.5 ps
      - 
-     - 0.369
+     - 0.3722
      - 
      - ``model``
      - model on schematic blocks
@@ -339,47 +340,47 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``kick_sense``
      - exactly 3
-     - not measured
-     - 
-     - 
+     - 3
+     - 3
+     - 3
      - ``kick``
-     - 
-     - not measured
+     - schematic
+     - met on the schematic
    * - ``kick_time``
      - at most 10 ns
-     - not measured
-     - 
-     - 
+     - 1.42
+     - 3.028
+     - 0.831
      - ``kick``
-     - 
-     - not measured
+     - schematic
+     - met on the schematic
    * - ``sequencer``
      - exactly 10
-     - not measured
-     - 
-     - 
+     - 10
+     - 10
+     - 10
      - ``model``
-     - 
-     - not measured
+     - model on schematic blocks
+     - met on the schematic
    * - ``sequencer_retry``
      - at least 1
-     - not measured
-     - 
-     - 
+     - 0
+     - 0
+     - 0
      - ``model``
-     - 
-     - not measured
+     - model on schematic blocks
+     - missed on the schematic
    * - ``cold_start``
      - at most 20 us
-     - not measured
-     - 
-     - 
+     - 7.184
+     - 7.192
+     - 7.184
      - ``model``
-     - 
-     - not measured
+     - model on schematic blocks
+     - met on the schematic
    * - ``lock_typical_start``
      - at least 500 ps
-     - 581.5
+     - 581.4
      - 
      - 
      - ``lock``
@@ -387,7 +388,7 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``lock_typical``
      - at most 50 ps
-     - 37.91
+     - 37.88
      - 
      - 
      - ``lock``
@@ -419,15 +420,15 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``lock_corners_sign``
      - at least 1 ps
-     - 100.7
-     - 119.1
-     - 89.3
+     - 100.9
+     - 119.5
+     - 89.2
      - ``cycles``
      - schematic
      - met on the schematic
    * - ``power``
      - at most 60 mW
-     - 43.81
+     - 46.46
      - 
      - 
      - ``cycles``
@@ -435,12 +436,12 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
      - met on the schematic
    * - ``model_agreement``
      - at most 20 %
-     - 7.05
-     - 21.63
-     - 41.64
+     - 10.44
+     - 6.04
+     - 2.84
      - ``cycles``
      - schematic
-     - missed on the schematic
+     - met on the schematic
    * - ``logic_bench``
      - at most 0
      - 0
@@ -524,17 +525,25 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
    * - ``detect_taps``
      - exactly 2 (project)
      - 2
-     - 1
+     - 2
      - 2
      - ``detect``
      - schematic
-     - missed on the schematic
+     - met on the schematic
    * - ``cold_hot_calibration``
      - at least 0 mV (project)
      - 
      - 162.8
      - 
      - ``cold_hot``
+     - schematic
+     - met on the schematic
+   * - ``spine_swing``
+     - at least 90 % (project)
+     - 99.96
+     - 91.21
+     - 100
+     - ``spine``
      - schematic
      - met on the schematic
    * - ``pump_match``
@@ -552,9 +561,9 @@ Rows from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``). The statu
      - 
      - ``sampler_match``
      - schematic
-     - missed on the schematic
+     - met on the schematic
 
-Other figures from the sign-off run of 15c6cdb, the ``model`` bench's from the model fed by extracted rtwo_cell, the rest schematic blocks. A blank is a corner that the row does not cover or that the run did not reach.
+Other figures from the sign-off run of 1ada248, the ``model`` bench's from the model fed by extracted rtwo_cell, the rest schematic blocks. A blank is a corner that the row does not cover or that the run did not reach.
 
 .. list-table::
    :header-rows: 1
@@ -586,54 +595,54 @@ Other figures from the sign-off run of 15c6cdb, the ``model`` bench's from the m
      - ``osc``
    * - Trim code after calibration
      - 
-     - 9
      - 10
-     - 
+     - 11
+     - 10
      - ``model``
    * - Jitter 10 kHz to 40 MHz, estimate
      - ps rms
-     - 0.2744
-     - 0.369
-     - 
+     - 0.2808
+     - 0.3722
+     - 0.1901
      - ``model``
    * - of which pump
      - ps rms
-     - 0.2259
-     - 0.3062
-     - 
+     - 0.2277
+     - 0.3058
+     - 0.1636
      - ``model``
    * - of which bias
      - ps rms
-     - 0.151
-     - 0.1986
-     - 
+     - 0.1599
+     - 0.2054
+     - 0.0921
      - ``model``
    * - of which filter resistor
      - ps rms
-     - 0.027
-     - 0.0352
-     - 
+     - 0.0266
+     - 0.0347
+     - 0.0201
      - ``model``
    * - of which ring
      - ps rms
-     - 0.0266
-     - 0.0413
-     - 
+     - 0.0265
+     - 0.0408
+     - 0.0213
      - ``model``
    * - Ring phase noise at 1 MHz, free-running, estimate
      - dBc/Hz
-     - -124.1
+     - -124
      - -120.2
-     - 
+     - -125.6
      - ``model``
    * - Analog blocks in lock, spine not included
      - mW
-     - 28.54
-     - 22.67
-     - 34.61
+     - 28.63
+     - 22.73
+     - 34.73
      - ``cycles``
 
-The closed loop beside the crossover, from the sign-off run of 15c6cdb (``build/signoff/eisrot/spec``), model on extracted rtwo_cell, the rest schematic blocks. The closed loop is G/(1 + G) of the lock span's end that sets ``loop_bw``, the varactors' lag counted.
+The closed loop beside the crossover, from the sign-off run of 1ada248 (``build/signoff/eisrot/spec``), model on extracted rtwo_cell, the rest schematic blocks. The closed loop is G/(1 + G) of the lock span's end that sets ``loop_bw``, the varactors' lag counted.
 
 .. list-table::
    :header-rows: 1
@@ -647,40 +656,44 @@ The closed loop beside the crossover, from the sign-off run of 15c6cdb (``build/
      - Bench
    * - Open-loop crossover, worst over the lock span (loop_bw)
      - MHz
-     - 4.15
-     - 3.52
-     - 
+     - 4.298
+     - 3.641
+     - 4.302
      - ``model``
    * - Phase margin, worst over the lock span
      - deg
-     - 57.72
-     - 60.36
-     - 
+     - 57.31
+     - 59.9
+     - 57.89
      - ``model``
    * - Closed-loop -3 dB bandwidth of the loop that sets the crossover
      - MHz
-     - 7.549
-     - 6.067
-     - 
+     - 7.864
+     - 6.335
+     - 7.763
      - ``model``
    * - Closed-loop peaking of that loop
      - dB
-     - 1.019
-     - 0.901
-     - 
+     - 1.002
+     - 0.88
+     - 1.172
      - ``model``
 
 .. figure:: tuning_corners.png
 
-   Tuning at tt, ss and ff: each band's span over the control window (left) and the band holding 4.0 GHz against vctrl (right). ``osc`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 15c6cdb (``build/signoff/eisrot/spec/osc``).
+   Tuning at tt, ss and ff: each band's span over the control window (left) and the band holding 4.0 GHz against vctrl (right). ``osc`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 1ada248 (``build/signoff/eisrot/spec/osc``).
 
 .. figure:: lock.png
 
-   Lock transient of the whole loop in transistors at tt, from band 7 with the reference stepped late. ``lock`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 15c6cdb (``build/signoff/eisrot/spec/lock/tt``).
+   Lock transient of the whole loop in transistors at tt, from band 7 with the reference stepped late. ``lock`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 1ada248 (``build/signoff/eisrot/spec/lock/tt``).
+
+.. figure:: agreement.png
+
+   The model against the transistors on a 75 ps reference step at the corner that agrees worst: the whole loop run twice from one start, with and without the step, the model on the same two cases, and the two differences that ``model_agreement`` compares. ``cycles`` bench, extracted rtwo_cell, the rest schematic, the sign-off run of 1ada248 (``build/signoff/eisrot/spec/cycles``).
 
 .. figure:: phase_noise.png
 
-   Output phase noise by source at tt, an estimate from device noise and simulated sensitivity, reference noiseless. ``model`` bench, model on extracted rtwo_cell, the rest schematic blocks, the sign-off run of 15c6cdb (``build/signoff/eisrot/spec/model/tt``).
+   Output phase noise by source at tt, an estimate from device noise and simulated sensitivity, reference noiseless. ``model`` bench, model on extracted rtwo_cell, the rest schematic blocks, the sign-off run of 1ada248 (``build/signoff/eisrot/spec/model/tt``).
 
 .. results end
 
@@ -741,7 +754,7 @@ Drawn core, spine and flow
      - 116.84 x 133.0 um (15,540 um2), 395.8 fF of wiring; DRC clean, LVS match, extraction matched
        (``signoff/rtwo_cell.toml``); the ring of sixteen extracted cells covers 3.9 to 4.1 GHz with
        164 to 265 MHz to spare (``core``). Every ring bench simulates the extracted cell
-     - extracted layout, sign-off run of 15c6cdb
+     - extracted layout, sign-off run of 1ada248
    * - Spine
      - eight buffers, each driven from its complement's tap through three stages, the drivers linked
        by a 1 kohm ring, each driving 0.5 mm of wire (100 ohm, 100 fF) and 50 fF: 18.0 mW at tt, end
@@ -751,7 +764,7 @@ Drawn core, spine and flow
    * - Logic flow
      - 2,519 cells, 36,397 um2 at 49%; setup slack 0.569 ns (slow), hold slack 0.114 ns (fast), 5%
        derate; 0 routing violations; 4.29 mW at typical, 125 MHz
-     - routed logic, the kit's stock OpenROAD flow, sign-off run of 15c6cdb
+     - routed logic, the kit's stock OpenROAD flow, sign-off run of 1ada248
 
 .. figure:: rtwo_cell_layout.png
 
