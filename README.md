@@ -19,13 +19,10 @@ intended sense.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 15c6cdb ("One driven-source
-routine in eisrot.spice_io for the core, kick and detect benches"), unless the run is named. Every
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 1ada248 ("README, datasheet,
+failure notes: the settle-full record and the lock bench with KLU"), unless the run is named. Every
 bench that holds the ring simulates the extracted `rtwo_cell` (merged fingers, `layout/`); the other
-blocks are schematics. In that run two benches stopped at ff with "timestep too small" (the model
-bench's first ramp, the kick bench's reverse-running state): a798993 mends both, and their ff
-figures below come from `signoff sim` runs of it, one bench at a time. `detect_taps` read 1 of 2 at
-ss; the tap check's wider Schmitt stacks mend it (`dirdet` and `detect` rerun at every corner). Model figures are the phase-domain model fed by block simulations
+blocks are schematics. Model figures are the phase-domain model fed by block simulations
 at that corner in the same bench run. Jitter and phase noise are estimates from device noise and
 simulated sensitivity, with the reference taken as noiseless.
 
@@ -35,43 +32,43 @@ simulated sensitivity, with the reference taken as noiseless.
 | `tuning_high` | at least 4.1 GHz | 4.431 | 4.363 | 4.486 | `osc`, extracted ring |
 | `band_overlap` | at least 1 MHz | 65.9 | 50.8 | 78.6 | `osc`, extracted ring |
 | `core_coverage` | at least 0 MHz | 251.3 | 265.2 | 164.4 | `core` (`signoff/rtwo_cell.toml`), extracted ring |
-| `loop_bw` | 3.0 to 5.0 MHz | 4.15 | 3.52 | 4.30 | `model`, model on the blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 57.7 | 60.4 | 57.9 | `model`, model, the varactors' lag counted |
-| `jitter` | at most 1.5 ps rms at ss | (0.27) | 0.37 | (0.19) | `model`, estimate |
+| `loop_bw` | 3.0 to 5.0 MHz | 4.30 | 3.64 | 4.30 | `model`, model on the blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 57.3 | 59.9 | 57.9 | `model`, model, the varactors' lag counted |
+| `jitter` | at most 1.5 ps rms at ss | (0.28) | 0.37 | (0.19) | `model`, estimate |
 | `ref_spur` | at most -40 dBc | -92.3 | -84.4 | -90.0 | `pump`, extracted ring |
 | `static_phase_error` (stretch) | at most 20 ps | 1.4 | 5.2 | 0.8 | `pump`, extracted ring |
-| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, p0 loaded as in the loop; `signoff sim` of the sampler's attempt 3 (3fdeb3f) |
+| `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, p0 loaded as in the loop |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, extracted ring, every kick in band 8 |
-| `kick_time` | at most 10 ns | 1.41 | 3.28 | 0.82 | `kick`, extracted ring |
+| `kick_time` | at most 10 ns | 1.42 | 3.03 | 0.83 | `kick`, extracted ring |
 | `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
 | `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3, three attempts) |
-| `cold_start` | at most 20 us | 7.18 | 7.18 | 7.18 | `model`, logic on the model |
-| `lock_typical_start` | at least 500 ps | 581.5 (fb leading) | | | `lock`, extracted ring |
-| `lock_typical` | at most 50 ps | 38.1 over cycles 21 to 40 | | | `lock`, extracted ring, `signoff sim` of the KLU transient (4761e5b) |
+| `cold_start` | at most 20 us | 7.18 | 7.19 | 7.18 | `model`, logic on the model |
+| `lock_typical_start` | at least 500 ps | 581.4 (fb leading) | | | `lock`, extracted ring |
+| `lock_typical` | at most 50 ps | 37.9 over cycles 21 to 40 | | | `lock`, extracted ring, KLU transient |
 | `lock_corners_start` | at least 500 ps | 709.1 | 630.2 | 688.8 | `settle`, transistor pump side, ring fitted to the extracted one |
 | `lock_corners_settle` | at most 50 ps | 14.4 | 39.6 | 38.4 | `settle`, as above |
 | `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, extracted ring |
-| `lock_corners_sign` | at least 1 ps | 100.7 | 119.1 | 89.3 | `cycles`, extracted ring |
-| `model_agreement` | at most 20% | 10.62 | 6.04 | 2.76 | `cycles`, model against transistors on the difference of two runs, `signoff sim` of ada2d40 (attempt 4) |
-| `power` | at most 60 mW at tt, spine included | 43.8 | (32.3) | (53.1) | `cycles`, extracted ring: analog blocks 28.5, spine 15.3 at tt |
-| `phase_spacing` | at most 3 degrees, 20 samples | 9.33 (mean 5.71); 5.27 at attempt 3, before the swing fix | | | `spine`, extracted ring, mismatch, `signoff sim` of 439d014 (pending, three attempts) |
+| `lock_corners_sign` | at least 1 ps | 100.9 | 119.5 | 89.2 | `cycles`, extracted ring |
+| `model_agreement` | at most 20% | 10.44 | 6.04 | 2.84 | `cycles`, model against transistors on the difference of two runs (attempt 4) |
+| `power` | at most 60 mW at tt, spine included | 46.5 | (35.6) | (56.0) | `cycles`, extracted ring: analog blocks 28.6, spine 17.8 at tt |
+| `phase_spacing` | at most 3 degrees, 20 samples | 9.33; 5.27 at attempt 3, before the swing fix | | | `spine`, extracted ring, mismatch (pending, three attempts) |
 | `phase_spacing_fine` (stretch) | at most 1 degree | 9.33 | | | `spine` |
-| `spine_swing` (project) | at least 90% of the supply | 99.96 | 91.2 | 100 | `spine`, extracted ring, nominal, `signoff sim` of 439d014 |
+| `spine_swing` (project) | at least 90% of the supply | 99.96 | 91.2 | 100 | `spine`, extracted ring, nominal |
 | `setup_slack` | at least 0 ns | 0.569 (slow; fast 1.880) | | | `flow`, routed logic, 5% derate |
 | `hold_slack` | at least 0 ns | 0.114 (fast; slow 0.359) | | | `flow` |
 | `routing` | 0 violations | 0 | | | `flow` |
 | `logic_power` (stretch) | at most 60 mW | 4.29 | | | `flow`, typical Liberty, 125 MHz |
-| `total_power_mw` (goal) | at most 60 mW | 48.1 | | | `power` + `logic_power` |
+| `total_power_mw` (goal) | at most 60 mW | 50.8 | | | `power` + `logic_power` |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL, 66 cases |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
 | `divider_speed` (project) | at least 4.6 GHz | 6.4 | 5.0 | above 8 | `divider`, schematic |
 | `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd`, schematic |
 | `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
 | `dirdet_taps` (project) | 13 of 13 | 13 | 13 | 13 | `dirdet`, schematic |
-| `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, `signoff sim` of the 2.4 um tap check (1 at ss in the sign-off run) |
+| `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring |
 | `cold_hot_calibration` (project) | at least 0 mV | | 162.8 | | `cold_hot`, extracted ring, -40 and 125 C |
-| `pump_match` (project) | at most 5%, 20 samples | 2.32 (mean 0.88) | | | `pump_match`, schematic, mismatch |
-| `sampler_lead` (project) | at most 31 ps, 20 samples | 15.23 (mean 10.98) | | | `sampler_match`, schematic, mismatch, `signoff sim` of 39a57c7 (attempt 3) |
+| `pump_match` (project) | at most 5%, 20 samples | 2.32 | | | `pump_match`, schematic, mismatch |
+| `sampler_lead` (project) | at most 31 ps, 20 samples | 15.23 (9.22 to 15.23) | | | `sampler_match`, schematic, mismatch (attempt 3) |
 
 Other figures, not rows:
 
@@ -81,9 +78,9 @@ Other figures, not rows:
 | Kvco, secant over mid +-0.15 V in that band, MHz/V | 201.0 | 214.2 | 188.8 | `osc` |
 | Ring power with its tap buffers, mW | 24.0 | 19.0 | 29.0 | `osc` |
 | Trim code, and Icp there (DC), mA | 16, 2.63 | 17, 2.15 | 16, 3.21 | `pump` |
-| Model after the logic's trim: trim code; least margin without the lag, degrees | 9; 59.2 | 10; 61.2 | 10; 59.3 | `model` |
-| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB, beside `bw_mhz` | 7.55, 1.02 | 6.07, 0.90 | 7.76, 1.17 | `model` |
-| Analog blocks in lock without the spine, and the spine, mW | 28.5, 15.3 | 22.7, 9.6 | 34.6, 18.5 | `cycles` |
+| Model after the logic's trim: trim code; least margin without the lag, degrees | 10; 58.8 | 11; 60.7 | 10; 59.3 | `model` |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB, beside `bw_mhz` | 7.86, 1.00 | 6.34, 0.88 | 7.76, 1.17 | `model` |
+| Analog blocks in lock without the spine, and the spine, mW | 28.6, 17.8 | 22.7, 12.9 | 34.7, 21.3 | `cycles` |
 | Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 | +436 | -546 | `divider` |
 | Logic: standard cells, area, utilisation | 2,519 cells, 36,397 um2, 49% | | | `flow` |
 | Cold and hot calibration: band, vctrl at -40 and 125 C, drift | | 6; 0.620 V, 0.677 V; 11.8 MHz | | `cold_hot` |
@@ -93,19 +90,19 @@ The extracted ring against the schematic ring at each corner (osc bench, before 
 cell) is in `layout/README.md`: the padding went from 205 to 195 fF to keep band 7 at tt, and every
 tuning figure moved by under 1%, Kvco by under 3%.
 
-`doc/tuning_corners.png`, `doc/lock.png` and `doc/phase_noise.png` are drawn by `doc/plots.py` from
-the sign-off run of 15c6cdb (`make plots RUN=...`); `doc/rtwo_cell_layout.png` by `layout/plot_rtwo_cell.py` from the GDS.
+`doc/tuning_corners.png`, `doc/lock.png`, `doc/phase_noise.png` and `doc/agreement.png` are drawn by
+`doc/plots.py` from the sign-off run of 1ada248 (`make plots RUN=...`); `doc/rtwo_cell_layout.png` by `layout/plot_rtwo_cell.py` from the GDS.
 
-`.ci/run` on that clean clone took 86 minutes (5174 s) on 8 cores: the drawn cell's configuration
-(DRC, LVS, extraction, the core bench at three corners, the layout fault) in about a minute, the unit
-tests, then the spec rows of `signoff/eisrot.toml` in 82.5 minutes and the faults in 3. The `lock`
-bench sets that time: without KLU (which found no operating point of the held loop on the extracted
-cell) it took 70 CPU minutes for its 40 cycles and started 13 minutes in. The run ended SIGNOFF FAIL
-on the two ff stops above, `detect_taps` at ss (mended since), and the `kick_order` fault, which could
-catch nothing while `kick_sense` failed at ff without it. `layout_hold_gate_open` (LVS) was caught,
-and `logic_lock_rising` too. `.ci/run` was not repeated on the final commit: the whole run takes about
-90 minutes, more than was left in the session, so the CI of the next landing is the first full run
-of a798993's fixes; the ff model and kick benches were rerun with `signoff sim` on it.
+`.ci/run` on that clean clone took 49 minutes (2940 s) on 8 cores with no other simulation on the
+machine: the drawn cell's configuration (DRC, LVS, extraction, the core bench at three corners, the
+layout fault) in about a minute, the unit tests, then the spec rows of `signoff/eisrot.toml` in 44
+minutes and its faults in 4. The three `cycles` corners (two whole-loop decks each) and `lock`, which
+start about 20 minutes in, set its length. It ended SIGNOFF PASS for `rtwo_cell` and SIGNOFF OPEN for
+`eisrot`: `phase_spacing` and `sequencer_retry` missed, both listed with three attempts; the faults
+`layout_hold_gate_open`, `kick_order` and `logic_lock_rising` were caught.
+
+`signoff run --release` (the release bars: nothing may be open, and the release-only fault
+`cp_unit_halved` runs) on the same clone: SIGNOFF PASS for `rtwo_cell`; for `eisrot` see below.
 
 Every row still open is in `signoff/pending`, with its best figure and its attempts.
 
@@ -233,34 +230,31 @@ is counted again. A dead tap there holds, kicks again in band 8 and counts as a 
 ## Benches
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
-the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or
-the wall time of its single-thread run, in the sign-off run of 15c6cdb on a clean clone with no other
-simulation on the machine until its last 20 minutes, when `lock` (the last bench) ran beside hand
-runs of a few decks and the `signoff sim` runs of the ff fixes (its figure may read a little high). The
-commits after 15c6cdb changed the kick, model, detect and dirdet benches' decks or blocks (kick at
-trtol 7, ramps from mid-supply, the tap check's wider stacks, p0's load); their CPU here is still
-that run's.
+the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or,
+where it prints none, the wall time of its run folder, in the sign-off run of 1ada248 on a clean clone
+with no other simulation on the machine (the sign-off itself ran up to eleven ngspice at once on the 8
+cores while the three `cycles` corners ran two decks each, so those figures may read a little high).
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 6.6 to 8.1 min (398 to 484 s) |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 8.7 to 10 min (525 to 598 s) |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file every 5 cycles, then every cycle once it holds 20, and stops the run once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 30 min (1795 s), 40 cycles, in a `signoff sim` run (4180 s without KLU before) |
-| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.7 to 3.7 min (161 to 223 s) |
-| `cycles` | the lock band, lock voltage, the ring's gain from settled points at the lock voltage -+30 mV (vctrl held, 3 ps step), the pump's transfer at the trim and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the linear model's and a single run's | all | 1367, 1581 and 2552 s at ss, tt and ff in `signoff sim` runs on a busy machine |
-| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 17 to 19 min (1012 and 1120 s at ss and tt; ff in a `signoff sim` run, 1207 s beside the sign-off run's last bench) |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | about 2 min of wall (111 to 125 s) with two decks at once, at trtol 30; at trtol 7 (a798993) 155 s at ff in a `signoff sim` run |
-| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 0.9 to 1.8 min (53 to 106 s) |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 40 s, once |
-| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 to 10 s |
-| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 2.5 min (148 to 152 s) |
-| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 2.5 to 2.9 min (152 to 172 s) |
-| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 36 to 47 s a sample, 20 samples |
-| `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | 6 to 7 s a sample, 20 samples |
-| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 23 to 25 s a sample, 20 samples |
-| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (380 s) |
-| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.5 min (268 s), once, one thread |
-| `core` (`signoff/rtwo_cell.toml`) | the ring of sixteen extracted cells on the line, tap buffers and kick as schematics, kicked in band 8, then band 0 at the window's high end and band 15 at its low end; two decks at once | `coverage_margin_mhz` `f_highest_mhz` `f_lowest_mhz` | all | 44 to 53 s |
+| `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 6.3 to 7.6 min (380, 411 and 458 s at ss, tt and ff) |
+| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 8.6 to 9.6 min (513 to 577 s) |
+| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file every 5 cycles, then every cycle once it holds 20, and stops the run once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 28 min (1686 s, 13 of them the operating point), 40 cycles |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.5 to 3.4 min (149 to 205 s) |
+| `cycles` | the lock band, lock voltage, the ring's gain from settled points at the lock voltage -+30 mV (vctrl held, 3 ps step), the pump's transfer at the trim and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the linear model's and a single run's | all | 23 to 42 min (1382, 1634 and 2546 s at ss, tt and ff, of which the two loop decks 1002, 1246 and 2075) |
+| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 16.5 to 20 min (992, 1100 and 1185 s at ss, tt and ff) |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2 to 2.8 min of wall (120 to 168 s) with two decks at once |
+| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.6 min of wall (71 to 93 s) |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 37 s of wall, once |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 s |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | about 2.4 min (145 s) in `signoff sim` runs of 3fdeb3f; not timed in the sign-off run |
+| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 2.9 to 3.3 min of wall (174 to 196 s) |
+| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 38 s a sample (wall), 20 samples at tt; 51 to 71 s nominal at each corner |
+| `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | 12 s a sample (wall), 20 samples |
+| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 33 s a sample (wall), 20 samples |
+| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (375 s) |
+| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.4 min (264 s), once, one thread |
+| `core` (`signoff/rtwo_cell.toml`) | the ring of sixteen extracted cells on the line, tap buffers and kick as schematics, kicked in band 8, then band 0 at the window's high end and band 15 at its low end; two decks at once | `coverage_margin_mhz` `f_highest_mhz` `f_lowest_mhz` | all | 44 to 53 s, in the sign-off run of 15c6cdb; not timed in this one |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
 figures came from. Its one listed miss, `closure_window_ff`, is run and printed and stands in
