@@ -102,7 +102,10 @@ start about 20 minutes in, set its length. It ended SIGNOFF PASS for `rtwo_cell`
 `layout_hold_gate_open`, `kick_order` and `logic_lock_rising` were caught.
 
 `signoff run --release` (the release bars: nothing may be open, and the release-only fault
-`cp_unit_halved` runs) on the same clone: SIGNOFF PASS for `rtwo_cell`; for `eisrot` see below.
+`cp_unit_halved` runs) on the same clone, started right after that run (83 minutes): SIGNOFF PASS for `rtwo_cell`;
+SIGNOFF FAIL for `eisrot`, its last line: the spec check fails 34 of 36 rows (`phase_spacing` and
+`sequencer_retry`, which the pending list does not excuse under `--release`), goals pass, and all three
+faults are caught, `cp_unit_halved` too (the faults took 2171 s there, against 240 s without it).
 
 Every row still open is in `signoff/pending`, with its best figure and its attempts.
 
