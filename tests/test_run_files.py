@@ -61,17 +61,30 @@ def test_nothing_to_hold_fails():
 
 
 # BINARY RAW FILE
+# An rc step written by the test itself, so that no raw file is kept in the tree.
 
-def test_binary_raw_columns(cases):
-    columns = spice_io.read_binary_raw(cases / "raw_binary.raw")
+RAW_HEADER = ("Title: an rc step, written by hand\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: 3\nNo. Points: 4       \nVariables:\n\t0\ttime\ttime\n"
+              "\t1\tv(out)\tvoltage\n\t2\ti(v1)\tcurrent\nBinary:\n")
+RAW_POINTS = [(0.0, 0.0, -1e-3), (1e-9, 0.25, -0.75e-3), (2e-9, 0.5, -0.5e-3), (3e-9, 0.75, -0.25e-3)]
+
+
+@pytest.fixture
+def raw_binary(tmp_path):
+    path = tmp_path / "raw_binary.raw"
+    path.write_bytes(RAW_HEADER.encode() + np.array(RAW_POINTS, dtype="<f8").tobytes())
+    return path
+
+def test_binary_raw_columns(raw_binary):
+    columns = spice_io.read_binary_raw(raw_binary)
     assert list(columns) == ["time", "v(out)", "i(v1)"]
     assert columns["time"].tolist() == [0.0, 1e-9, 2e-9, 3e-9]
     assert columns["v(out)"].tolist() == [0.0, 0.25, 0.5, 0.75]
     assert columns["i(v1)"].tolist() == [-1e-3, -0.75e-3, -0.5e-3, -0.25e-3]
 
 
-def test_binary_raw_being_written_stops_at_its_last_whole_point(cases, tmp_path):
-    text = (cases / "raw_binary.raw").read_bytes()
+def test_binary_raw_being_written_stops_at_its_last_whole_point(raw_binary, tmp_path):
+    text = raw_binary.read_bytes()
     path = tmp_path / "run.raw"
     path.write_bytes(text[:-8 * 3 - 5])  # the third point less its last 5 bytes
     columns = spice_io.read_binary_raw(path, complete=False)
@@ -80,9 +93,9 @@ def test_binary_raw_being_written_stops_at_its_last_whole_point(cases, tmp_path)
         spice_io.read_binary_raw(path)
 
 
-def test_binary_raw_without_its_whole_header(cases, tmp_path):
+def test_binary_raw_without_its_whole_header(raw_binary, tmp_path):
     path = tmp_path / "run.raw"
-    path.write_bytes((cases / "raw_binary.raw").read_bytes().split(b"Binary:")[0])
+    path.write_bytes(raw_binary.read_bytes().split(b"Binary:")[0])
     assert spice_io.read_binary_raw(path, complete=False) is None
     with pytest.raises(ValueError, match="binary raw file"):
         spice_io.read_binary_raw(path)
@@ -95,15 +108,15 @@ def test_binary_raw_without_its_whole_header(cases, tmp_path):
     (lambda text: text.replace(b"Variables:\n", b"Names:\n"), "binary raw file"),
     (lambda text: text + b"\0" * 8, "expected 4 points"),
 ])
-def test_binary_raw_garbled(cases, tmp_path, edit, message):
+def test_binary_raw_garbled(raw_binary, tmp_path, edit, message):
     path = tmp_path / "run.raw"
-    path.write_bytes(edit((cases / "raw_binary.raw").read_bytes()))
+    path.write_bytes(edit(raw_binary.read_bytes()))
     with pytest.raises(ValueError, match=message):
         spice_io.read_binary_raw(path)
 
 
-def test_binary_raw_not_a_number(cases, tmp_path):
-    text = (cases / "raw_binary.raw").read_bytes()
+def test_binary_raw_not_a_number(raw_binary, tmp_path):
+    text = raw_binary.read_bytes()
     path = tmp_path / "run.raw"
     path.write_bytes(text[:-8] + np.array([np.nan]).tobytes())
     with pytest.raises(ValueError, match="NaN"):
