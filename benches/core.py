@@ -1,3 +1,4 @@
+import re
 import resource
 import sys
 import time
@@ -6,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
 
 from eisrot import measure, ngspice, spice_io  # noqa: E402
 from kick import transient  # noqa: E402
@@ -29,6 +32,8 @@ SWING = 0.8           # a live tap swings over this share of the supply
 LAG = (30.0, 60.0)    # p1 follows p0 by about 45 degrees in the intended sense
 TAPS = 4
 CELLS = ("tap_buf", "kick")
+RING_CELLS = 16
+SUPPLY = [f"i(v.xring.xcell{cell}.vsupply)" for cell in range(RING_CELLS)]
 
 
 def cell_includes(netlist):
@@ -38,6 +43,29 @@ def cell_includes(netlist):
         raise RuntimeError(f"{netlist}: no rtwo_cell subcircuit")
     return "\n".join(f".include {ROOT / 'spice' / (cell + '.sp')}" for cell in CELLS
                      if f".subckt {cell} " not in text)
+
+
+def sensed(netlist, folder):
+    """The drawn cell renamed and wrapped with a 0 V source in its vdd, so that each cell's supply
+    current is read apart from the tap buffers and the kick (R6-8)."""
+    text = netlist.read_text()
+    found = re.search(r"^\.subckt\s+rtwo_cell\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise RuntimeError(f"{netlist}: no rtwo_cell subcircuit")
+    ports = found.group(1).split()
+    if "vdd" not in ports:
+        raise RuntimeError(f"{netlist}: rtwo_cell has no vdd port")
+    text = text[:found.start()] + ".subckt rtwo_cell_drawn " + " ".join(ports) + text[found.end():]
+    text = re.sub(r"^\.ends\s+rtwo_cell\s*$", ".ends rtwo_cell_drawn", text, flags=re.IGNORECASE | re.MULTILINE)
+    inner = " ".join("supply" if port == "vdd" else port for port in ports)
+    path = folder / "rtwo_cell_sensed.spice"
+    path.write_text(f"""{text}
+.subckt rtwo_cell {' '.join(ports)}
+vsupply vdd supply 0
+xdrawn {inner} rtwo_cell_drawn
+.ends rtwo_cell
+""")
+    return path
 
 
 def deck(name, band, vctrl, env, vdd):
@@ -52,10 +80,10 @@ def deck(name, band, vctrl, env, vdd):
     controls = "\n".join(spice_io.driven(control, points, EDGE) for control, points in waves.items())
     loads = "\n".join(f"cload{k} p{k} 0 17.1f  ; spine buffer input, as the osc bench" for k in range(8))
     data = folder / f"{name}.dat"
-    vectors = " ".join(f"v(p{k})" for k in range(TAPS))
+    vectors = " ".join([f"v(p{k})" for k in range(TAPS)] + SUPPLY)
     text = f"""* core {name}
 .include {header}
-.include {netlist}
+.include {sensed(netlist, folder)}
 {cell_includes(netlist)}
 .include {ROOT / 'spice' / 'line.sp'}
 .include {ROOT / 'spice' / 'ring.sp'}
@@ -101,6 +129,31 @@ def read_case(data, vdd, start, stop):
     return frequency, lag, min(swings)
 
 
+def read_supply(data, start, stop):
+    """Each cell's mean supply current (A) over start to stop (s)."""
+    wave = spice_io.read_wrdata(data)
+    missing = [name for name in ["time"] + SUPPLY if name not in wave]
+    if missing:
+        raise RuntimeError(f"{data}: no {missing[0]}" + (f" and {len(missing) - 1} more" if len(missing) > 1 else ""))
+    t = wave["time"]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise RuntimeError(f"{data}: fewer than three points from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    t = t[inside]
+    currents = np.array([np.trapezoid(wave[name][inside], t) / (t[-1] - t[0]) for name in SUPPLY])
+    if np.any(currents <= 0):
+        cell = int(np.argmin(currents))
+        raise RuntimeError(f"{data}: cell {cell} draws {currents[cell] * 1e3:.3f} mA from vdd, not a running cell")
+    return currents
+
+
+def supply_figures(highest, lowest):
+    """Each case's mean supply current a cell, and the largest of any one cell (A). Each inverter's
+    supply wires carry about half of a cell's."""
+    return {"cell_supply_highest_ma": float(np.mean(highest)), "cell_supply_lowest_ma": float(np.mean(lowest)),
+            "cell_supply_max_ma": float(max(np.max(highest), np.max(lowest)))}
+
+
 def write_cycles(path, data, vdd):
     """Each p0 cycle's frequency from the band step on, for the settling."""
     wave = spice_io.read_wrdata(data)
@@ -121,13 +174,15 @@ def simulate(name, band, vctrl, env, vdd):
     frequency, lag, swing = read_case(data, vdd, start, stop)
     # the window's last half against the whole: a settling check
     late, _, _ = read_case(data, vdd, (start + stop) / 2, stop)
+    supply = read_supply(data, start, stop)
     write_cycles(folder / f"{name}_cycles.txt", data, vdd)
     cpu = [line.strip() for line in log.splitlines() if "Total analysis time" in line]
     with open(folder / "progress.txt", "a") as handle:
         handle.write(f"{name}: band {band}, vctrl {vctrl:.3f} V, {frequency / 1e6:.1f} MHz "
-                     f"({late / 1e6:.1f} over the last half), p1 lag {lag:.1f} degrees, least swing {swing:.3f} V; "
-                     f"{time.time() - started:.0f} s wall; {'; '.join(cpu)}\n")
-    return frequency, late
+                     f"({late / 1e6:.1f} over the last half), p1 lag {lag:.1f} degrees, least swing {swing:.3f} V, "
+                     f"supply {supply.mean() * 1e3:.3f} mA a cell ({supply.min() * 1e3:.3f} to "
+                     f"{supply.max() * 1e3:.3f}); {time.time() - started:.0f} s wall; {'; '.join(cpu)}\n")
+    return frequency, late, supply
 
 
 def main():
@@ -147,6 +202,8 @@ def main():
     print(f"settling_highest_mhz = {(results['highest'][1] - highest) / 1e6:.4g}")
     print(f"settling_lowest_mhz = {(results['lowest'][1] - lowest) / 1e6:.4g}")
     print(f"coverage_margin_mhz = {margin / 1e6:.6g}")
+    for name, value in supply_figures(results["highest"][2], results["lowest"][2]).items():
+        print(f"{name} = {value * 1e3:.4g}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

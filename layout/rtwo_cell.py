@@ -29,16 +29,29 @@ def pcell(kind, **parameters):
 
 
 # STRAPS
-# Metal3 across the whole cell; both halves reach them, the upper one on Metal2, the lower on Metal4.
-STRAP_ORDER = [("vdd", 2.0), ("vctrl", 0.6), ("b3", 0.6), ("b2", 0.6), ("b1", 0.6), ("b0", 0.6),
-               ("hold", 0.6), ("t1", 0.6), ("t0", 0.6), ("vss", 2.0)]
+# Metal3 across the whole cell, symmetric about its middle: vdd, vss, the signals, vss, vdd. Each half
+# reaches its own supplies over Metal2 with the same wires (R6-7). The signals are shared; the upper
+# half reaches them on Metal2, the lower on Metal4, so the two halves' signal wires never meet.
+SUPPLIES = [("vdd", 2.0), ("vss", 2.0)]
+SIGNALS = [("vctrl", 0.6), ("b3", 0.6), ("b2", 0.6), ("b1", 0.6), ("b0", 0.6), ("hold", 0.6), ("t1", 0.6),
+           ("t0", 0.6)]
 STRAP_GAP = 0.6
+STRAP_ORDER = SUPPLIES + SIGNALS + SUPPLIES[::-1]
 BAND = sum(width for _, width in STRAP_ORDER) + STRAP_GAP * (len(STRAP_ORDER) - 1)
-STRAPS = {}
+STRAPS = {}                     # a supply's upper strap; the lower one is its mirror
 edge = BAND / 2
-for net, width in STRAP_ORDER:
+for net, width in SUPPLIES + SIGNALS:
     STRAPS[net] = (edge - width, edge)
     edge -= width + STRAP_GAP
+
+# PAIR SUPPLY
+# Each inverter's source and drain wires carry half the cell's supply current on average; the kit's
+# LEF allows 1 mA/um on Metal1, 2 mA/um on Metal2 and 0.4 mA a via.
+BAR = 1.5                       # Metal1 source and drain bars of the pair, 0.62 before R6-8
+STRIPE = 0.30                   # Metal1 over each finger's source and drain: the kit's 0.16 widened to
+                                # what the 0.51 um finger pitch leaves room for
+SOURCE_COLUMNS = 3              # via stack of the pair's supply jog, 1.11 um wide
+LINKS = {"vdd": 12.0, "vss": 13.3}   # in the band's gap by the padding column; the other half's at width - x
 
 # HEIGHTS
 DEVICES = BAND / 2 + 2.0          # device region, above the band
@@ -61,26 +74,31 @@ class Half:
         top.insert(db.DCellInstArray(cell.cell_index(), self.t * db.DTrans(db.DVector(x, y))))
         return cell
 
-    def stack(self, x, y, bottom, upper):
-        self.place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=2, vn_rows=2), x, y)
+    def stack(self, x, y, bottom, upper, columns=2):
+        self.place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=2), x, y)
 
-    def jog(self, x, y, net):
-        """From Metal1 at (x, y) straight down to the net's strap."""
-        self.stack(x, y, "Metal1", self.jog_layer)
+    def jog(self, x, y, net, columns=2):
+        """From Metal1 at (x, y) straight down to the net's strap; a supply's is this half's own."""
         low, high = STRAPS[net]
-        end = self.sign * (low + high) / 2
-        self.box(self.jog_layer, x - 0.15, min(y, end), x + 0.15, max(y, end))
-        if self.jog_layer == "Metal2":
-            self.stack(x, end, "Metal2", "Metal3")
+        supply = net in dict(SUPPLIES)
+        metal = "Metal2" if supply else self.jog_layer
+        end = (low + high) / 2 if supply else self.sign * (low + high) / 2
+        # as wide as the via stack's pad, 0.3 um for two columns
+        width = 0.3 if columns == 2 else 0.48 * columns - 0.33
+        self.stack(x, y, "Metal1", metal, columns)
+        self.box(metal, x - width / 2, min(y, end), x + width / 2, max(y, end))
+        if metal == "Metal2":
+            self.stack(x, end, "Metal2", "Metal3", columns)
         else:
-            self.stack(x, end, "Metal3", "Metal4")
+            self.stack(x, end, "Metal3", "Metal4", columns)
 
     def tap(self, x, y, kind="ptap1"):
         self.place(pcell(kind, w="1u", l="1u"), x, y)
 
-    def mos(self, kind, x, y, w, l, ng, **extra):
+    def mos(self, kind, x, y, w, l, ng, source_bar=0.62, drain_bar=0.62, stripe=0.16, **extra):
         """A kit transistor at (x, y) with its sources on a bar below, drains on a bar above and
-        its gates on a poly bar with one contact at the right."""
+        its gates on a poly bar with one contact at the right; stripe widens the kit's Metal1 over
+        each source and drain."""
         cell = self.place(pcell(kind, w=w, l=l, ng=ng, **extra), x, y)
         finger = round(float(w[:-1]) / int(ng), 4)
         metal = cell.begin_shapes_rec(layout.layer(8, 0))
@@ -93,14 +111,15 @@ class Half:
         stripes = sorted(stripes)
         poly = cell.dbbox_per_layer(layout.layer(5, 0))
         right = stripes[-1][1] + 0.07
+        widen = (stripe - 0.16) / 2
         for index, (left, stripe_right) in enumerate(stripes):
             if index % 2 == 0:
-                self.box("Metal1", x + left, y - 1.0, x + stripe_right, y)
+                self.box("Metal1", x + left - widen, y - 0.38 - source_bar, x + stripe_right + widen, y + finger)
             else:
-                self.box("Metal1", x + left, y + finger, x + stripe_right, y + finger + 1.36)
-        # bars as tall as a via stack's pad, so that no pad leaves a notch beside a finger
-        source = (x + stripes[0][0], y - 1.0, x + stripes[-1][1], y - 0.38)
-        drain = (x + stripes[1][0], y + finger + 0.74, x + stripes[-2][1], y + finger + 1.36)
+                self.box("Metal1", x + left - widen, y, x + stripe_right + widen, y + finger + 0.74 + drain_bar)
+        # bars at least as tall as a via stack's pad, so that no pad leaves a notch beside a finger
+        source = (x + stripes[0][0] - widen, y - 0.38 - source_bar, x + stripes[-1][1] + widen, y - 0.38)
+        drain = (x + stripes[1][0] - widen, y + finger + 0.74, x + stripes[-2][1] + widen, y + finger + 0.74 + drain_bar)
         self.box("Metal1", *source)
         self.box("Metal1", *drain)
         self.box("GatPoly", x + poly.left, y + finger + 0.18, x + right + 0.53, y + finger + 0.54)
@@ -108,7 +127,8 @@ class Half:
         gate = (x + right + 0.25, y + finger + 0.21, x + right + 1.25, y + finger + 0.51)
         self.box("Metal1", *gate)
         return {"left": x, "right": x + right, "finger": finger, "source": source, "drain": drain, "gate": gate,
-                "gate_y": y + finger + 0.36, "source_y": y - 0.69, "drain_y": y + finger + 1.05,
+                "gate_y": y + finger + 0.36, "source_y": y - 0.38 - source_bar / 2,
+                "drain_y": y + finger + 0.74 + drain_bar / 2,
                 "stripes": [(x + a, x + b) for a, b in stripes]}
 
     def resistor(self, x, y, length):
@@ -204,19 +224,20 @@ def pair_column(half, centre, hold):
     own, other = centre - 2.0, centre + 2.0
     y = DEVICES + 2.0
     # NMOS
-    nmos = half.mos("nmos", centre - 2.19, y, "12u", "0.13u", "8")
+    nmos = half.mos("nmos", centre - 2.19, y, "12u", "0.13u", "8", source_bar=BAR, drain_bar=BAR, stripe=STRIPE)
     half.tap(nmos["left"] - 2.0, y - 1.2)
-    half.box("Metal1", nmos["left"] - 1.92, nmos["source"][1], nmos["source"][2] + 2.0, nmos["source"][3])
-    half.jog(nmos["source"][2] + 1.5, nmos["source_y"], "vss")
+    half.box("Metal1", nmos["left"] - 1.92, nmos["source"][1], nmos["source"][2] + 2.1, nmos["source"][3])
+    half.jog(nmos["source"][2] + 1.5, nmos["source_y"], "vss", SOURCE_COLUMNS)
     pair_wiring(half, nmos, own, other)
     # PMOS
-    y = nmos["drain"][3] + 2.8
-    pmos = half.mos("pmos", centre - 4.25, y, "30u", "0.13u", "16")
+    # its source bar clears the TopMetal1 stack on the nmos's gate route
+    y = nmos["drain"][3] + 2.18 + BAR
+    pmos = half.mos("pmos", centre - 4.25, y, "30u", "0.13u", "16", source_bar=BAR, drain_bar=BAR, stripe=STRIPE)
     half.tap(pmos["left"] - 1.8, y + 0.2, "ntap1")
     half.box("NWell", pmos["left"] - 2.3, y - 0.31, pmos["left"], y + pmos["finger"] + 0.31)
     half.box("Metal1", pmos["left"] - 1.72, pmos["source"][1], pmos["left"] - 0.88, y + 0.5)
-    half.box("Metal1", pmos["left"] - 1.72, pmos["source"][1], pmos["source"][2] + 2.2, pmos["source"][3])
-    half.jog(pmos["source"][2] + 1.9, pmos["source_y"], "vdd")
+    half.box("Metal1", pmos["left"] - 1.72, pmos["source"][1], pmos["source"][2] + 2.5, pmos["source"][3])
+    half.jog(pmos["source"][2] + 1.9, pmos["source_y"], "vdd", SOURCE_COLUMNS)
     pair_wiring(half, pmos, own, other)
     top_y = pmos["drain"][3] + 2.2
     if hold:
@@ -287,6 +308,15 @@ def draw():
         # the bias taps t0 and t1 are the cell's own and stop short of its neighbours
         inset = 1.0 if net in ("t0", "t1") else 0.0
         top.shapes(layer("Metal3")).insert(db.DBox(inset, low, width - inset, high))
+        if net in dict(SUPPLIES):
+            top.shapes(layer("Metal3")).insert(db.DBox(0, -high, width, -low))
+    # each supply's two straps joined on Metal2 across the band, once in each half's frame
+    for net, x in LINKS.items():
+        centre = sum(STRAPS[net]) / 2
+        for half in (Half(width, False), Half(width, True)):
+            half.box("Metal2", x - 0.35, -centre, x + 0.35, centre)
+            half.stack(x, centre, "Metal2", "Metal3")
+            half.stack(x, -centre, "Metal2", "Metal3")
 
     # port labels
     labels = [("a", "TopMetal2", width / 2, RAIL + 1.5), ("b", "TopMetal2", width / 2, -RAIL - 1.5)]

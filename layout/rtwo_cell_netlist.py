@@ -7,6 +7,8 @@ TARGET = "build/layout/rtwo_cell.spice"
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Magic gives one device a finger; the ring simulates about eight times slower that way,
 # so fingers that share all four nets become one device with ng fingers, as drawn.
+# Magic lumps a net's diffusion onto one finger (a varactor's 18 um2 of junction read as 84), so the
+# merged device drops ad, as, pd and ps and the kit's model computes them from w and ng (R6-6).
 
 
 def joined_lines(text):
@@ -38,28 +40,22 @@ def merged(text):
             continue
         drain, gate, source, body, model = fields[1:6]
         values = dict(field.split("=", 1) for field in fields[6:])
-        if set(values) - {"ad", "pd", "as", "ps", "w", "l", "pre_layout", "rfmode"}:
-            raise ValueError(f"unexpected parameters in: {line}")
         if "ng" in values or "m" in values:
             raise ValueError(f"already merged: {line}")
-        swapped = drain > source
-        if swapped:
+        if set(values) - {"ad", "pd", "as", "ps", "w", "l", "pre_layout", "rfmode"}:
+            raise ValueError(f"unexpected parameters in: {line}")
+        if drain > source:
             drain, source = source, drain
         key = (drain, gate, source, body, model, values["l"], values.get("rfmode", "0"), values.get("pre_layout", "0"))
-        one = devices.setdefault(key, {"name": fields[0], "w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0})
+        one = devices.setdefault(key, {"name": fields[0], "w": 0.0, "ng": 0})
         one["w"] += number(values["w"])
         one["ng"] += 1
-        # a finger's drain side follows the merged device's order
-        for near, far in (("ad", "as"), ("pd", "ps")):
-            one[near] += number(values[far if swapped else near])
-            one[far] += number(values[near if swapped else far])
     out = []
     for line in kept:
         if line.startswith(".ends"):
             for (drain, gate, source, body, model, length, rfmode, pre_layout), one in devices.items():
                 device = (f"{one['name']} {drain} {gate} {source} {body} {model} w={one['w'] * 1e6:.6g}u l={length} "
-                          f"ng={one['ng']} ad={one['ad'] * 1e12:.6g}p as={one['as'] * 1e12:.6g}p "
-                          f"pd={one['pd'] * 1e6:.6g}u ps={one['ps'] * 1e6:.6g}u pre_layout={pre_layout}")
+                          f"ng={one['ng']} pre_layout={pre_layout}")
                 out.append(device + (f" rfmode={rfmode}" if rfmode != "0" else ""))
         out.append(line)
     if not devices or not any(line.startswith(".ends") for line in kept):

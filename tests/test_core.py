@@ -156,3 +156,87 @@ def test_deck_needs_the_drawn_cell(tmp_path):
     netlist.write_text(".subckt tap_buf in out vdd vss\n.ends tap_buf\n")
     with pytest.raises(RuntimeError, match="no rtwo_cell"):
         core.deck("band0_highest", 0, 0.9, (tmp_path / "header.spice", netlist, tmp_path), VDD)
+
+
+# SUPPLY CURRENT
+
+RISING = [1.0e-3 + 0.01e-3 * k for k in range(16)]
+
+
+@pytest.mark.parametrize("name, means", [
+    ("layout_supply_rising.txt", RISING),
+    ("layout_supply_falling.txt", RISING[::-1]),
+])
+def test_read_supply_known(cases, name, means):
+    # whole cycles of the 4 GHz ripple in the window
+    currents = core.read_supply(cases / name, *WINDOW)
+    assert currents == pytest.approx(means, abs=1e-8)
+    assert int(np.argmax(currents)) == int(np.argmax(means))
+
+
+def test_read_supply_rejects_dead_cell(cases):
+    with pytest.raises(RuntimeError, match="cell 5 draws -0.020 mA"):
+        core.read_supply(cases / "layout_supply_dead.txt", *WINDOW)
+
+
+def test_read_supply_rejects_missing_cell(cases):
+    with pytest.raises(RuntimeError, match=r"no i\(v\.xring\.xcell7\.vsupply\)"):
+        core.read_supply(cases / "layout_supply_no_cell7.txt", *WINDOW)
+
+
+def test_read_supply_rejects_tap_file(ring):
+    with pytest.raises(RuntimeError, match=r"no i\(v\.xring\.xcell0\.vsupply\) and 15 more"):
+        core.read_supply(ring("ring_fast.txt"), *WINDOW)
+
+
+def test_read_supply_rejects_garbled(cases):
+    with pytest.raises(ValueError, match="non-numeric"):
+        core.read_supply(cases / "layout_supply_garbled.txt", *WINDOW)
+
+
+def test_read_supply_rejects_missing_file(cases):
+    with pytest.raises(ValueError, match="cannot read"):
+        core.read_supply(cases / "layout_supply_absent.txt", *WINDOW)
+
+
+def test_read_supply_rejects_empty_window(cases):
+    with pytest.raises(RuntimeError, match="fewer than three points"):
+        core.read_supply(cases / "layout_supply_rising.txt", 4e-9, 5e-9)
+
+
+@pytest.mark.parametrize("highest, lowest, largest", [
+    ([1.1e-3, 1.3e-3], [1.4e-3, 1.2e-3], 1.4e-3),   # largest cell in the low case
+    ([1.4e-3, 1.2e-3], [1.1e-3, 1.3e-3], 1.4e-3),   # largest cell in the high case
+])
+def test_supply_figures_pick_largest_cell(highest, lowest, largest):
+    figures = core.supply_figures(np.array(highest), np.array(lowest))
+    assert figures["cell_supply_max_ma"] == pytest.approx(largest)
+    assert figures["cell_supply_highest_ma"] == pytest.approx(np.mean(highest))
+    assert figures["cell_supply_lowest_ma"] == pytest.approx(np.mean(lowest))
+
+
+# SUPPLY SENSING
+
+def test_sensed_wraps_the_drawn_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt rtwo_cell a b vctrl b0 b1 b2 b3 hold vdd vss\nX1 b a vdd vdd sg13_lv_pmos w=30u l=0.13u ng=16\n.ends\n")
+    text = core.sensed(netlist, tmp_path).read_text()
+    assert ".subckt rtwo_cell_drawn a b vctrl b0 b1 b2 b3 hold vdd vss\n" in text
+    assert ".subckt rtwo_cell a b vctrl b0 b1 b2 b3 hold vdd vss\nvsupply vdd supply 0\n" in text
+    assert "xdrawn a b vctrl b0 b1 b2 b3 hold supply vss rtwo_cell_drawn\n" in text
+    assert text.count(".subckt") == 2 and text.rstrip().endswith(".ends rtwo_cell")
+
+
+def test_sensed_keeps_port_order(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".SUBCKT rtwo_cell vss vdd hold b3 b2 b1 b0 vctrl b a\n.ENDS rtwo_cell\n")
+    text = core.sensed(netlist, tmp_path).read_text()
+    assert "xdrawn vss supply hold b3 b2 b1 b0 vctrl b a rtwo_cell_drawn" in text
+    assert ".ends rtwo_cell_drawn" in text
+
+
+def test_sensed_needs_vdd(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rtwo_cell a b vctrl b0 b1 b2 b3 hold vcc vss\n.ends\n")
+    with pytest.raises(RuntimeError, match="no vdd port"):
+        core.sensed(netlist, tmp_path)
