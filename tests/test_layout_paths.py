@@ -12,8 +12,8 @@ SPEC = importlib.util.spec_from_file_location("source_paths", ROOT / "layout" / 
 paths = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(paths)
 
-# Half of cell_supply_max_ma at ff, the running ring's highest (1.426 mA, core bench, signoff sim
-# signoff/rtwo_cell.toml core --corner ff on the extracted cell, bars at 1.3 um before the last widening).
+# Half of cell_supply_max_ma at ff, the running ring's highest (1.427 mA, core bench of signoff run
+# signoff/rtwo_cell.toml on 25ae392, extracted cell).
 INVERTER_MA = 0.713
 # Current per width at most two thirds of the kit's limit. The nmos's inner source stripes bind (0.56
 # mA/um on Metal1); the bars and jogs hold twice.

@@ -3,42 +3,101 @@
 `make layout` draws `build/layout/rtwo_cell.gds` (`rtwo_cell.py`, the kit's PCells from SG13_dev),
 extracts it with `signoff extract` and writes `build/layout/rtwo_cell.spice` (`rtwo_cell_netlist.py`),
 the netlist that every bench simulates. `make layout-gds` draws the GDS alone. `plot_rtwo_cell.py`
-draws `doc/rtwo_cell_layout.png` from the GDS.
+draws `doc/rtwo_cell_layout.png` from the GDS. `source_paths.py` reads the GDS and gives each
+inverter's source path: its resistance layer by layer and its current per width
+(`python3 layout/source_paths.py [GDS] [mA]`).
 
-- 116.84 x 133.0 um (15,540 um2). Conductor a lands on a TopMetal2 strip along the top edge, b on the
+## Design
+
+- 116.84 x 138.2 um (16,147 um2). Conductor a lands on a TopMetal2 strip along the top edge, b on the
   bottom one; the lower half is the upper turned 180 degrees, so both conductors see the same devices
-  and wires (395.8 fF of wiring in all; a and b 35 and 36 fF to vss, 12 fF between them).
-- vctrl, b0 to b3, hold, vdd and vss are Metal3 straps across the cell at its middle. The upper half
-  reaches them on Metal2, the lower on Metal4, so the two halves' vertical wires never meet.
+  and wires (438.8 fF of wiring in all; a and b 36.5 and 37.3 fF to vss, 13.3 fF between them).
+- The straps are Metal3 across the cell at its middle, symmetric about it: vdd, vss, vctrl, b3 to b0,
+  hold, t1, t0, vss, vdd. Each half reaches its own vdd and vss over Metal2, so the two inverters'
+  supply wires are the same wires turned (R6-7). The two vdd straps, and the two vss straps, are
+  joined by Metal2 links across the band at x = 12.0 and 13.3 um and at their turned places.
+- The signals are shared: the upper half reaches them on Metal2, the lower on Metal4, so the two
+  halves' signal wires never meet. The hold switch and the bias divider are in the upper half only.
 - The pair sits at the centre, with a and b running down it on TopMetal1. Each bank switch and each
-  varactor sits under its capacitor. The hold switch and the bias divider are in the upper half only.
+  varactor sits under its capacitor.
+- The pair's source and drain bars are 1.5 um of Metal1 (0.62 before), the Metal1 over each finger
+  0.30 um (the kit's 0.16, widened to what the 0.51 um finger pitch leaves), and each supply jog
+  1.11 um of Metal2 on three by two vias (0.3 um on two by two before) (R6-8).
 - Magic gives one device per finger (152 against 19), and the ring bench ran over eight times slower
-  on it (one band sweep alone took more than 13 CPU minutes at tt). `rtwo_cell_netlist.py` merges
-  fingers that share all four nets into one device with ng fingers, and keeps every capacitor and
-  rfmode=1 on the varactors. signoff's pex check matches it against the schematic.
+  on it. `rtwo_cell_netlist.py` merges fingers that share all four nets into one device with ng
+  fingers, and keeps every capacitor and rfmode=1 on the varactors. It drops ad, as, pd and ps:
+  Magic puts a net's whole diffusion on one finger (xva0 read 84 um2 and 639 um of junction against
+  18 um2 and 103 um drawn), and the kit's model computes them from w and ng when `as` is 0 (R6-6).
+  signoff's pex check matches the merged netlist against the schematic.
 - Merging is not neutral for the RF model. In a hand AC run at 4 GHz (tt, xva0's size, gate at
   0.56 V, vctrl 0.3, 0.6 and 0.9 V; deck not kept) eight single fingers gave 14% more capacitance than
   one ng=8 device (64.3, 56.3, 54.5 fF against 56.4, 49.5, 47.7) and a quarter of its series
   resistance (22, 13, 14 against 81, 84, 87 ohm). The merged netlist keeps the schematic's ng=8
-  device, so the figures below compare wiring alone; which form the drawn gate (one poly bar, one
-  contact) follows more closely was not settled.
-- The padding went from 205 to 195 fF (11.4 um) in both views: with the first layout, the extracted
-  cell held 4.0 GHz nearest mid-window in band 6 at tt, not band 7.
+  device; which form the drawn gate (one poly bar, one contact) follows more closely was not settled.
 
-Figures below come from `signoff sim signoff/eisrot.toml osc` on the extracted cell (195 fF padding),
-one run a corner; in brackets, the schematic's figures from the project README (205 fF padding,
-estimated wire loads).
+## Supply paths
 
-| Figure | tt | ss | ff |
+`source_paths.py` finds the pair's devices in the GDS, follows each one's source net from its
+contacts to the first supply strap, and solves each metal piece on a 0.02 um grid, every contact
+feeding its share of the current (two fingers for an inner source, one for an outer). Sheet and via
+values are the kit's typical ones (ITF: Metal1 0.110, Metal2 to Metal4 0.088 ohm a square; 17 ohm a
+contact, 9 ohm a via); the limits are the kit's LEF (1 mA/um on Metal1, 2 mA/um on Metal2 to Metal4,
+0.4 mA a via). `tests/test_layout_paths.py` holds the halves within 2% and each metal at two thirds of
+its limit at 0.713 mA, half of the largest cell current below.
+
+| Source path, ohm | Previous drawing (763185c), upper / lower | This drawing, upper / lower |
+|---|---|---|
+| nmos to vss | 10.38 / 11.53 | 4.61 / 4.61 |
+| pmos to vdd | 8.37 / 16.22 | 4.62 / 4.62 |
+| Strap reached, um from the middle: nmos; pmos | -6.1, -6.1; +6.1, +6.1 | +6.1, -6.1; +8.7, -8.7 |
+
+| Worst current per width at 0.713 mA | Previous drawing | This drawing |
+|---|---|---|
+| Metal1, mA/um (limit 1) | 1.15, on the source bar | 0.56, on the nmos's inner source stripes; bar 0.48 |
+| Metal2 or Metal4 jog, mA/um (limit 2) | 2.23 | 0.65 |
+| Via, mA a cut (limit 0.4) | 0.18 | 0.12 |
+
+The core bench prints the supply current of each cell of the running ring (a 0 V source in each
+cell's vdd); `signoff/rtwo_cell.toml` holds its largest at 1.7 mA (`cell_supply`), the current at
+which the wiring is at two thirds of its limits.
+
+| Core bench (`signoff run signoff/rtwo_cell.toml` on 25ae392) | tt | ss | ff |
 |---|---|---|---|
-| Band 15 low to band 0 high, GHz | 3.642 to 4.431 (3.644 to 4.436) | 3.553 to 4.363 (3.557 to 4.374) | 3.728 to 4.486 (3.727 to 4.483) |
-| Band holding 4.0 GHz nearest mid-window; vctrl there | 7 (7); 0.538 V | 6 (6); 0.677 V | 9 (9); 0.607 V |
-| Kvco, MHz/V | 201.2 (202) | 206.6 (211) | 188.9 (185) |
-| Least band overlap, MHz | 65.8 (68.6) | 50.7 (53.3) | 78.6 (80.1) |
-| Least fine range, MHz | 100.4 (102.6) | 88.4 (91.0) | 111.1 (111.9) |
-| Ring power with its tap buffers, mW | 23.7 (23.8) | 18.9 (18.9) | 28.6 (28.8) |
-| Lag share at 1 and 3 ns; slow share and time constant | 0.84, 0.91; 0.20, 3.9 ns (0.80, 0.89; 0.23, 4.4 ns) | 0.88, 0.95; 0.17, 2.3 ns (0.85, 0.94; 0.20, 2.4 ns) | 0.80, 0.91; 0.22, 3.9 ns (0.78, 0.87; 0.25, 3.4 ns) |
-| CPU of the bench, s | 775 (514 to 643) | 742 | 703 |
+| Band 0 at the window's top, band 15 at its bottom, MHz | 4404.8, 3632.8 | 4338.5, 3542.3 | 4458.3, 3718.5 |
+| `coverage_margin_mhz` (previous drawing, README) | 267.2 (251.3) | 238.5 (265.2) | 181.5 (164.4) |
+| Supply a cell, mA: band 0, band 15; largest cell | 0.991, 1.250; 1.259 | 0.861, 1.002; 1.006 | 1.120, 1.418; 1.427 |
 
-The CPU figures come from a machine shared with other helpers' simulations. Before the padding change
-the extracted cell at tt read 3.618 to 4.387 GHz, band 6 at 0.481 V and Kvco 203.9 MHz/V (763 s).
+## Against the schematic
+
+Figures from `signoff sim signoff/eisrot.toml osc --corner tt` on 25ae392 (extracted cell of this
+drawing, 195 fF padding); the previous drawing's from the same bench (this README before R6-6 to
+R6-8); in brackets, the schematic's figures from the project README (205 fF padding, estimated wire
+loads). ss and ff were not run on this drawing.
+
+| Figure at tt | This drawing | Previous drawing | Schematic |
+|---|---|---|---|
+| Band 15 low to band 0 high, GHz | 3.627 to 4.403 | 3.642 to 4.431 | 3.644 to 4.436 |
+| Band holding 4.0 GHz nearest mid-window; vctrl there | 7; 0.638 V | 7; 0.538 V | 7 |
+| Kvco, MHz/V | 198.5 | 201.2 | 202 |
+| Least band overlap, MHz | 65.5 | 65.8 | 68.6 |
+| Least fine range, MHz | 99.5 | 100.4 | 102.6 |
+| Ring power with its tap buffers, mW | 24.1 | 23.7 | 23.8 |
+| Lag share at 1 and 3 ns; slow share and time constant | 0.86, 0.94; 0.21, 2.3 ns | 0.84, 0.91; 0.20, 3.9 ns | 0.80, 0.89; 0.23, 4.4 ns |
+| CPU of the bench, s | 406 | 775 | 514 to 643 |
+
+Band 7 still holds 4.0 GHz nearest mid-window (38 mV above mid-supply, against 62 mV below before),
+so the padding stays at 195 fF (11.4 um). The wider drain bars and the longer conductor wires across
+the taller band add about 5.6 fF to each conductor, and the bands moved down by 0.4 to 0.6%.
+
+C2 from `signoff sim signoff/eisrot.toml model --corner tt` (extracted cell, model bench, 1079 s; the
+previous drawing on 763185c, 1105 s):
+
+| Figure at tt | This drawing | Previous drawing |
+|---|---|---|
+| `vctrl_cap_pf` (C2) at the lock voltage | 5.654 | 7.435 |
+| Lock voltage, V; Kvco there, MHz/V | 0.637; 199.4 | 0.536; 205.7 |
+| `bw_mhz`; `pm_deg` | 4.34; 61.2 | 4.30; 57.3 |
+
+C2 fell by 1.78 pF: the junctions the merge no longer sums, and the lock point 0.1 V higher, where
+the varactors give less (C2 falls about 8 pF/V across the lock span in `doc/loop_design.rst`); the
+two parts were not run apart.
