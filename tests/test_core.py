@@ -1,4 +1,5 @@
 import importlib.util
+import sys
 
 import numpy as np
 import pytest
@@ -6,6 +7,9 @@ import pytest
 from conftest import ROOT
 from eisrot.measure import coverage_margin
 
+# the bench imports its neighbour kick.py, as it does when run from benches/
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
 SPEC = importlib.util.spec_from_file_location("core_bench", ROOT / "benches" / "core.py")
 core = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(core)

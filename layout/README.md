@@ -61,11 +61,12 @@ The core bench prints the supply current of each cell of the running ring (a 0 V
 cell's vdd); `signoff/rtwo_cell.toml` holds its largest at 1.7 mA (`cell_supply`), the current at
 which the wiring is at two thirds of its limits.
 
-| Core bench (`signoff run signoff/rtwo_cell.toml` on 25ae392) | tt | ss | ff |
+| Core bench (`signoff run -j 1 signoff/rtwo_cell.toml` on 63c6106, the same on 25ae392) | tt | ss | ff |
 |---|---|---|---|
 | Band 0 at the window's top, band 15 at its bottom, MHz | 4404.8, 3632.8 | 4338.5, 3542.3 | 4458.3, 3718.5 |
 | `coverage_margin_mhz` (previous drawing, README) | 267.2 (251.3) | 238.5 (265.2) | 181.5 (164.4) |
 | Supply a cell, mA: band 0, band 15; largest cell | 0.991, 1.250; 1.259 | 0.861, 1.002; 1.006 | 1.120, 1.418; 1.427 |
+| CPU of the bench, s | 54.2 | 44.5 | 56.4 |
 
 ## Against the schematic
 
