@@ -72,8 +72,8 @@ which the wiring is at two thirds of its limits.
 
 Figures from `signoff sim signoff/eisrot.toml osc --corner tt` on 25ae392 (extracted cell of this
 drawing, 195 fF padding); the previous drawing's from the same bench (this README before R6-6 to
-R6-8); in brackets, the schematic's figures from the project README (205 fF padding, estimated wire
-loads). ss and ff were not run on this drawing.
+R6-8); the schematic's figures from the project README (205 fF padding, estimated wire loads). ss
+and ff follow below.
 
 | Figure at tt | This drawing | Previous drawing | Schematic |
 |---|---|---|---|
@@ -85,6 +85,22 @@ loads). ss and ff were not run on this drawing.
 | Ring power with its tap buffers, mW | 24.1 | 23.7 | 23.8 |
 | Lag share at 1 and 3 ns; slow share and time constant | 0.86, 0.94; 0.21, 2.3 ns | 0.84, 0.91; 0.20, 3.9 ns | 0.80, 0.89; 0.23, 4.4 ns |
 | CPU of the bench, s | 406 | 775 | 514 to 643 |
+
+The same bench at ss and ff on a7a01e3 (the same cell as 25ae392), in brackets the previous drawing's
+figures from this README before R6-6 to R6-8:
+
+| Figure | ss | ff |
+|---|---|---|
+| Band 15 low to band 0 high, GHz | 3.539 to 4.336 (3.553 to 4.363) | 3.711 to 4.457 (3.728 to 4.486) |
+| Band holding 4.0 GHz nearest mid-window; vctrl there | 5; 0.539 V (6; 0.677 V) | 9; 0.715 V (9; 0.607 V) |
+| Kvco, MHz/V | 211.2 (206.6) | 186.1 (188.9) |
+| Least band overlap, MHz | 47.1 (50.7) | 77.6 (78.6) |
+| Least fine range, MHz | 86.9 (88.4) | 109.7 (111.1) |
+| Ring power with its tap buffers, mW | 19.1 (18.9) | 29.0 (28.6) |
+| Lag share at 1 and 3 ns; slow share and time constant | 0.84, 0.93; 0.18, 3.4 ns (0.88, 0.95; 0.17, 2.3 ns) | 0.84, 0.94; 0.26, 1.6 ns (0.80, 0.91; 0.22, 3.9 ns) |
+| CPU of the bench, s | 421 (742) | 501 (703) |
+
+The CPU figures come from a machine shared with other helpers' simulations.
 
 Band 7 still holds 4.0 GHz nearest mid-window (38 mV above mid-supply, against 62 mV below before),
 so the padding stays at 195 fF (11.4 um). The wider drain bars and the longer conductor wires across
@@ -99,6 +115,17 @@ previous drawing on 763185c, 1105 s):
 | Lock voltage, V; Kvco there, MHz/V | 0.637; 199.4 | 0.536; 205.7 |
 | `bw_mhz`; `pm_deg` | 4.34; 61.2 | 4.30; 57.3 |
 
-C2 fell by 1.78 pF: the junctions the merge no longer sums, and the lock point 0.1 V higher, where
-the varactors give less (C2 falls about 8 pF/V across the lock span in `doc/loop_design.rst`); the
-two parts were not run apart.
+C2 fell by 1.78 pF. To split it we ran the previous run's two ramp decks (`ramp_up.sp`,
+`ramp_down.sp` from its run folder) again by hand with one change, the previous drawing's extraction
+merged by this `rtwo_cell_netlist.py` in `cells.spice` (`HOME=.../spice ngspice -b ramp_up.sp`, one
+thread each, decks not kept), and read all three runs with `model.ramp_capacitance` over rising p0
+edges after 2.5 ns, up and down averaged:
+
+| C2, pF, at tt | at 0.536 V | at 0.637 V |
+|---|---|---|
+| Previous drawing, junctions summed (763185c) | 7.435 (the bench's figure) | 6.674 |
+| Previous drawing, junctions from the kit | 6.338 | 5.649 |
+| This drawing | 6.350 | 5.654 (the bench's figure) |
+
+So the summed junctions gave 1.03 to 1.10 pF (R6-6's estimate, about 1 pF), the new drawing's wiring
++0.01 pF, and the lock point's move from 0.536 to 0.637 V the other 0.69 pF.
