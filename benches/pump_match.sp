@@ -2,7 +2,7 @@ pump up and down currents at the lock voltage
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/pump_core.sp
-.param code=9 level=0.576
+.param code=16 level=0.6
 
 * PUMP
 vdd vdd 0 {vdd}

@@ -32,6 +32,15 @@ def logic_trim(difference):
     return units - 16, units
 
 
+def gain_count_difference(f_low_hz, f_high_hz, f_ref_hz):
+    """The logic's count difference: ring cycles over GAIN_COUNT_CYCLES reference cycles at the high
+    force level less those at the low one, rounded to a whole count."""
+    for name, value in (("f_low_hz", f_low_hz), ("f_high_hz", f_high_hz), ("f_ref_hz", f_ref_hz)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive finite number, got {value!r}")
+    return int(round((f_high_hz - f_low_hz) * GAIN_COUNT_CYCLES / f_ref_hz))
+
+
 # TABLE
 
 def check_table(table):

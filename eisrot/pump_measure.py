@@ -86,32 +86,34 @@ def ramp_capacitance(t, current, voltage, begin, end):
     return float(charge / step)
 
 
-def secant_gain(vctrl, frequency, low, high):
-    """(f(high) - f(low)) / (high - low) on the piecewise-linear curve through the points (Hz/V)."""
-    vctrl, frequency = _vector("vctrl", vctrl), _vector("frequency", frequency)
-    if vctrl.size != frequency.size or vctrl.size < 2:
-        raise ValueError("need at least two (vctrl, frequency) points of equal count")
-    _finite(low=low, high=high)
-    if not low < high:
-        raise ValueError(f"low {low!r} must lie below high {high!r}")
-    order = np.argsort(vctrl)
-    vctrl, frequency = vctrl[order], frequency[order]
-    if np.any(np.diff(vctrl) == 0):
+# LOCK VOLTAGE
+
+def lock_voltage(levels, frequencies, target):
+    """(vctrl in V, gain in Hz/V) where the parabola through three (vctrl, frequency) points meets the
+    target frequency. The frequency must rise with vctrl over the points and the target must lie within them.
+    """
+    levels, frequencies = _vector("levels", levels), _vector("frequencies", frequencies)
+    if levels.size != 3 or frequencies.size != 3:
+        raise ValueError("need exactly three (vctrl, frequency) points")
+    _positive(target=target)
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if np.any(np.diff(levels) == 0):
         raise ValueError("two points share one vctrl")
-    if low < vctrl[0] or high > vctrl[-1]:
-        raise ValueError(f"{low:g} to {high:g} V lies outside the points, {vctrl[0]:g} to {vctrl[-1]:g} V")
-    ends = np.interp([low, high], vctrl, frequency)
-    return float((ends[1] - ends[0]) / (high - low))
-
-
-# TRIM
-
-def trim_code(gain, gain_design, design_units=32):
-    """Code that holds (16 + code) times the measured gain at design_units times the design gain,
-    rounded and clamped to 0 to 31. Both gains in one unit (Hz/V, or Hz of a count's step)."""
-    _positive(gain=gain, gain_design=gain_design, design_units=design_units)
-    code = int(np.floor(design_units * gain_design / gain - TRIM_BASE + 0.5))
-    return min(max(code, TRIM_CODES[0]), TRIM_CODES[1])
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the frequency does not rise with vctrl over the points")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"{target:g} Hz lies outside the points, {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    curve = np.polyfit(levels, frequencies, 2)
+    slopes = np.polyval(np.polyder(curve), levels[[0, -1]])
+    if np.any(slopes <= 0):
+        raise ValueError("the parabola through the points turns over between them")
+    roots = np.roots(curve - np.array([0.0, 0.0, target]))
+    inside = [root.real for root in roots
+              if abs(root.imag) < 1e-12 and levels[0] - 1e-9 <= root.real <= levels[-1] + 1e-9]
+    if len(inside) != 1:
+        raise ValueError(f"{len(inside)} solutions for {target:g} Hz between the points")
+    return float(inside[0]), float(np.polyval(np.polyder(curve), inside[0]))
 
 
 # TRANSFER

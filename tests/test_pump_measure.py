@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from eisrot.pump_measure import (cycle_charges, edge_pwl, pulse_gain, ramp_capacitance, secant_gain,
+from eisrot.pump_measure import (cycle_charges, edge_pwl, lock_voltage, pulse_gain, ramp_capacitance,
                                  settled_charges, static_offset, transfer_edges, transfer_slope, transfer_zero,
-                                 trim_code, worst_mismatch_pct)
+                                 worst_mismatch_pct)
 
 
 # MISMATCH
@@ -78,48 +78,55 @@ def test_ramp_capacitance_rejects_bad_window():
         ramp_capacitance(t, np.ones(10), t, 5e-9, 15e-9)
 
 
-# SECANT GAIN
+# LOCK VOLTAGE
 
-def test_secant_gain_interpolates_unsorted_points():
-    # f = 4 GHz + 200 MHz/V (v - 0.6) below 0.6 V, 250 MHz/V above
-    v = np.array([0.75, 0.4, 0.6, 0.8])
-    f = np.where(v < 0.6, 4e9 + 200e6 * (v - 0.6), 4e9 + 250e6 * (v - 0.6))
-    assert secant_gain(v, f, 0.45, 0.75) == pytest.approx((4e9 + 37.5e6 - (4e9 - 30e6)) / 0.3)
-    assert secant_gain(v, f, 0.45, 0.55) == pytest.approx(200e6)
+def parabola(v):
+    return 4e9 + 200e6 * (v - 0.6) + 150e6 * (v - 0.6) ** 2
 
 
-def test_secant_gain_rejects_outside_and_swapped():
-    v, f = [0.4, 0.8], [3.9e9, 4.1e9]
+def test_lock_voltage_on_a_parabola_in_any_order():
+    levels = [0.45, 0.6, 0.75]
+    frequencies = [parabola(v) for v in levels]
+    # 150 x^2 + 200 x = +-10 (MHz, x = v - 0.6): x = (-200 + sqrt(40000 +- 6000)) / 300; gain 200 + 300 x
+    v, gain = lock_voltage(levels, frequencies, 4.01e9)
+    assert v == pytest.approx(0.648254, abs=1e-6)
+    assert gain == pytest.approx(214.476e6, rel=1e-5)
+    assert lock_voltage(levels[::-1], frequencies[::-1], 4.01e9) == pytest.approx((v, gain), rel=1e-9)
+    v, gain = lock_voltage([0.6, 0.75, 0.45], [frequencies[1], frequencies[2], frequencies[0]], 3.99e9)
+    assert v == pytest.approx(0.547970, abs=1e-6)
+    assert gain == pytest.approx(184.391e6, rel=1e-5)
+    assert lock_voltage(levels, frequencies, 4e9) == pytest.approx((0.6, 200e6), rel=1e-9)
+
+
+def test_lock_voltage_on_a_line_and_at_the_ends():
+    levels = [0.45, 0.6, 0.75]
+    frequencies = [4e9 + 220e6 * (v - 0.5) for v in levels]
+    assert lock_voltage(levels, frequencies, 4e9) == pytest.approx((0.5, 220e6), rel=1e-6)
+    assert lock_voltage(levels, frequencies, frequencies[0])[0] == pytest.approx(0.45, abs=1e-9)
+    assert lock_voltage(levels, frequencies, frequencies[-1])[0] == pytest.approx(0.75, abs=1e-9)
+
+
+def test_lock_voltage_rejects_outside_falling_and_turning():
+    levels = [0.45, 0.6, 0.75]
+    frequencies = [parabola(v) for v in levels]
     with pytest.raises(ValueError):
-        secant_gain(v, f, 0.3, 0.7)
+        lock_voltage(levels, frequencies, 4.2e9)
     with pytest.raises(ValueError):
-        secant_gain(v, f, 0.7, 0.5)
+        lock_voltage(levels, frequencies[::-1], 4e9)  # frequency falls with vctrl
     with pytest.raises(ValueError):
-        secant_gain([0.4], [3.9e9], 0.4, 0.4)
+        # rises at every point but turns over between the last two
+        lock_voltage(levels, [3.9e9, 4.05e9, 4.06e9], 4.055e9)
 
 
-# TRIM
-
-def test_trim_code_holds_the_product():
-    assert trim_code(210e6, 210e6) == 16
-    # gain 20% high: 32/1.2 = 26.7 units, code 11
-    assert trim_code(252e6, 210e6) == 11
-    # gain 20% low: 40 units, code 24
-    assert trim_code(168e6, 210e6) == 24
-
-
-def test_trim_code_clamps():
-    assert trim_code(50e6, 210e6) == 31
-    assert trim_code(2e9, 210e6) == 0
-
-
-def test_trim_code_rejects_bad_gain():
+def test_lock_voltage_rejects_bad_input():
     with pytest.raises(ValueError):
-        trim_code(0.0, 210e6)
+        lock_voltage([0.45, 0.75], [3.97e9, 4.03e9], 4e9)
     with pytest.raises(ValueError):
-        trim_code(-210e6, 210e6)
+        lock_voltage([0.45, 0.6, 0.6], [3.97e9, 4e9, 4.03e9], 4e9)
     with pytest.raises(ValueError):
-        trim_code(float("nan"), 210e6)
+        lock_voltage([0.45, 0.6, 0.75], [3.97e9, np.nan, 4.03e9], 4e9)
+    with pytest.raises(ValueError):
+        lock_voltage([0.45, 0.6, 0.75], [3.97e9, 4e9, 4.03e9], -4e9)
 
 
 # PULSE GAIN
