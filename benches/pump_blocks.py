@@ -198,12 +198,12 @@ F_REF = 125e6
 RING_CELLS = ("rtwo_cell", "tap_buf", "kick")
 FIRST_BAND = {"tt": 7, "ss": 6, "ff": 9}  # last found; the search moves on from there
 HOLD_END = 0.5        # hold falls and kick rises on one edge
-START = 3.0           # the kicked ring rotates by then
+# The kicked ring rotates by 2 ns at tt and 2.5 ns at ss, but at ss its frequency still rose by
+# 15 MHz from 3 to 5 ns (held at 0.375 of the supply, signoff sim of the pump bench at ss on 63f6d62,
+# extracted cell). Every window starts after START.
+START = 4.5
 SEGMENT = 1.5         # one band code in the search
 SETTLE = 0.5          # after a band switch, before the frequency window
-# The held ring at ss rises by 15 MHz from 3 to 5 ns after its start (signoff sim of the pump bench
-# at ss, extracted cell), so its window starts later than the band search's.
-HELD_START = 4.5
 HELD_WINDOW = 2.5     # 9 cycles at ss
 HELD_DRIFT = 1e6      # Hz between the window's halves, about one count of the logic's
 RING_STEP = 3e-12     # fixed step, as the oscillator bench: the trapezoidal frequency error must not wander
@@ -297,9 +297,9 @@ def lock_band(folder, vdd, corner):
 
 def held_frequency(folder, vdd, band, level, name):
     """(frequency, its change from the window's first half to its second) with vctrl held at level."""
-    stop = HELD_START + HELD_WINDOW
+    stop = START + HELD_WINDOW
     wave = wave_of(*ring_deck(folder, name, [(0, level)], [(0, band)], stop), folder)
-    begin, end = HELD_START * 1e-9, stop * 1e-9
+    begin, end = START * 1e-9, stop * 1e-9
     sense_check(name, wave, vdd, begin, end)
     edges = window_edges(wave, vdd, begin, end)
     if edges.size < 8:
