@@ -198,9 +198,9 @@ F_REF = 125e6
 RING_CELLS = ("rtwo_cell", "tap_buf", "kick")
 FIRST_BAND = {"tt": 7, "ss": 6, "ff": 9}  # last found; the search moves on from there
 HOLD_END = 0.5        # hold falls and kick rises on one edge
-# The kicked ring rotates by 2 ns at tt and 2.5 ns at ss, but at ss its frequency still rose by
-# 15 MHz from 3 to 5 ns (held at 0.375 of the supply, signoff sim of the pump bench at ss on 63f6d62,
-# extracted cell). Every window starts after START.
+# At ss the held ring's frequency still rose by 15 MHz from 3 to 5 ns after the kick (held at 0.375
+# of the supply, signoff sim of the pump bench at ss on 63f6d62, extracted cell), and by 0.3 MHz
+# across a held window from 4.5 ns. Every window starts after START.
 START = 4.5
 SEGMENT = 1.5         # one band code in the search
 SETTLE = 0.5          # after a band switch, before the frequency window
