@@ -3,7 +3,7 @@ CONFIG := signoff/eisrot.toml
 # A bench run by hand may run two decks at once; the sign-off gives each bench one core.
 SIM := EISROT_DECKS=2 signoff sim $(CONFIG)
 
-.PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump model settle kick detect cycles logic \
+.PHONY: deps test unit signoff pending lock osc divider pfd dirdet pump model loop settle kick detect cycles logic \
 	settle-full core clean
 
 deps:
@@ -32,7 +32,7 @@ pending:
 lock: deps
 	$(SIM) lock --corner tt
 
-osc divider pfd dirdet pump model settle kick detect cycles:
+osc divider pfd dirdet pump model loop settle kick detect cycles:
 	$(SIM) $@ --corner tt
 
 # The logic bench has no corner.
@@ -78,7 +78,7 @@ layout: layout-gds
 layout-gds:
 	$(KLAYOUT_RUN) layout/rtwo_cell.py
 # Every bench and the sign-off simulate the extracted cell, so its GDS comes first.
-test signoff lock settle-full osc divider pfd dirdet pump model settle kick detect cycles core crossings cold-hot: layout
+test signoff lock settle-full osc divider pfd dirdet pump model loop settle kick detect cycles core crossings cold-hot: layout
 
 # The ring of sixteen drawn cells at typical.
 core:

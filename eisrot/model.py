@@ -243,6 +243,37 @@ class Loop:
         return errors
 
 
+# LOCK SPAN
+
+BANDWIDTH_LIMITS = (3e6, 5e6)  # the specification's loop bandwidth
+
+
+def span_loops(kvco_ends, gain_ends, c2_ends, r_ohm, c1_f, delay_s, ratio=32, f_ref_hz=125e6, **lagging):
+    """A Loop at each end of the lock span, each with its own ring gain, pump gain and C2."""
+    if not len(kvco_ends) == len(gain_ends) == len(c2_ends) == 2:
+        raise ValueError(f"two ends each: {len(kvco_ends)} ring gains, {len(gain_ends)} pump gains, "
+                         f"{len(c2_ends)} C2")
+    return [Loop(kvco, gain, r_ohm, c1_f, c2, delay_s, ratio, f_ref_hz, **lagging)
+            for kvco, gain, c2 in zip(kvco_ends, gain_ends, c2_ends)]
+
+
+def span_figures(loops, limits=BANDWIDTH_LIMITS):
+    """bw_hz: the crossover nearest a bandwidth limit; pm_deg: the least margin; and each end's.
+
+    The two may come from different ends; worst is the index of the end that sets bw_hz.
+    """
+    if len(loops) < 1:
+        raise ValueError("no loops")
+    low, high = limits
+    if not 0 < low < high:
+        raise ValueError(f"bandwidth limits must satisfy 0 < low < high, got {limits!r}")
+    crossovers = [each.crossover_hz() for each in loops]
+    margins = [each.phase_margin_deg() for each in loops]
+    worst = min(range(len(loops)), key=lambda index: min(crossovers[index] - low, high - crossovers[index]))
+    return {"bw_hz": crossovers[worst], "pm_deg": min(margins), "worst": worst,
+            "crossovers": crossovers, "margins": margins}
+
+
 # SECOND-ORDER FIT
 
 def second_order_errors(times_s, crossover_hz, damping):

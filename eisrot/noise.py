@@ -132,11 +132,14 @@ def ring_timing_psd(f_hz, phases, sensitivity, bias_phases, noise_f_hz, noise_ps
                     white_hz=None):
     """One-sided PSD (s^2/Hz) of the ring's edge timing from cyclostationary current noise.
 
-    noise_psd[j] is the current noise (A^2/Hz) into the kicked node over noise_f_hz with the ring held
-    at bias_phases[j]. Its value at white_hz (the table's top by default) is the white part and the
-    rest is flicker. White noise adds as the cycle mean of h^2 S, flicker as the square of the cycle
-    mean of h sqrt(S), over instances equal and independent nodes:
-        S_t(f) = instances (<h^2 S_white> + <h sqrt(S_flicker(f))>^2) / (2 pi f)^2
+    noise_psd[d, j] is device d's current noise (A^2/Hz) into the kicked node over noise_f_hz with
+    the ring held at bias_phases[j], all zeros where the device is silent. Its value at white_hz (the table's top by default) is the white
+    part and the rest is flicker. White noise adds as the cycle mean of h^2 S. A device's flicker is
+    one slow source that the cycle modulates, so it adds as the square of the cycle mean of
+    h sqrt(S_flicker); the devices are independent, so those squares add, over instances equal and
+    independent nodes:
+        S_t(f) = instances sum_d (<h^2 S_d,white> + <h sqrt(S_d,flicker(f))>^2) / (2 pi f)^2
+    One amplitude summed over the devices would let an NMOS and a PMOS cancel where h changes sign.
     """
     f = measure._vector("f", f_hz)
     phases = measure._vector("phases", phases)
@@ -147,21 +150,28 @@ def ring_timing_psd(f_hz, phases, sensitivity, bias_phases, noise_f_hz, noise_ps
     if np.any((phases < 0) | (phases >= 1)) or np.any((bias_phases < 0) | (bias_phases >= 1)):
         raise ValueError("phases must lie in [0, 1) cycles")
     noise_psd = np.asarray(noise_psd, dtype=float)
-    if noise_psd.ndim != 2 or noise_psd.shape[0] != bias_phases.size:
-        raise ValueError(f"noise_psd must have one row for each of {bias_phases.size} bias phases")
+    if noise_psd.ndim != 3 or noise_psd.shape[0] < 1 or noise_psd.shape[1] != bias_phases.size:
+        raise ValueError(f"noise_psd must hold one table a device, each with one row for each of "
+                         f"{bias_phases.size} bias phases; got shape {noise_psd.shape}")
     if not instances >= 1:
         raise ValueError(f"instances must be at least 1, got {instances!r}")
     white_hz = noise_f_hz[-1] if white_hz is None else white_hz
     order = np.argsort(phases)
     # h at each bias point, interpolated around the cycle
     h = np.interp(bias_phases, phases[order], sensitivity[order], period=1.0)
-    rows = np.array([log_interpolate(noise_f_hz, row, np.append(f, white_hz), f"bias point {j}")
-                     for j, row in enumerate(noise_psd)])
-    white = rows[:, -1]
-    flicker = np.clip(rows[:, :-1] - white[:, None], 0, None)
     weights = _cycle_weights(bias_phases)
-    white_term = np.sum(weights * h**2 * white)
-    flicker_term = np.sum(weights[:, None] * h[:, None] * np.sqrt(flicker), axis=0) ** 2
+    white_term = 0.0
+    flicker_term = np.zeros(f.size)
+    at = np.append(f, white_hz)
+    for device, table in enumerate(noise_psd):
+        # a device silent at a bias point (ngspice gives exact zeros) adds nothing there
+        rows = np.array([np.zeros(at.size) if np.all(row == 0)
+                         else log_interpolate(noise_f_hz, row, at, f"device {device}, bias point {j}")
+                         for j, row in enumerate(table)])
+        white = rows[:, -1]
+        flicker = np.clip(rows[:, :-1] - white[:, None], 0, None)
+        white_term += np.sum(weights * h**2 * white)
+        flicker_term += np.sum(weights[:, None] * h[:, None] * np.sqrt(flicker), axis=0) ** 2
     return instances * (white_term + flicker_term) / (2 * np.pi * f) ** 2
 
 

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from eisrot import loop
-from eisrot.model import Loop, fit_second_order, loop_delay, rotation, second_order_errors
+from eisrot.model import (Loop, fit_second_order, loop_delay, rotation, second_order_errors, span_figures,
+                          span_loops)
 
 # first plan's loop: Kvco, Icp, R, C1, C2
 FIRST = (140e6, 1.2e-3, 5e3, 32e-12, 2e-12)
@@ -109,6 +110,66 @@ def test_lag_margin_scales_with_fraction():
 def test_lag_rejects(field, value):
     with pytest.raises(ValueError, match="lag"):
         Loop(*FIRST, delay_s=0.0, **{field: value})
+
+
+# LOCK SPAN
+# Ends of the first plan's loop: at 1.0 mA and C2 2 pF it crosses at 3.35 MHz with 57.4 degrees, at
+# 1.45 mA 4.68 MHz with 55.8, at 1.55 mA 4.97 MHz with 55.1, and at 1.2 mA with C2 6 pF 3.27 MHz
+# with 41.0.
+
+def test_span_loops_take_each_end_own_c2():
+    ends = span_loops([140e6, 150e6], [1.0e-3, 1.2e-3], [2e-12, 6e-12], 5e3, 32e-12, HALF_PERIOD)
+    assert ends[0] == Loop(140e6, 1.0e-3, 5e3, 32e-12, 2e-12, HALF_PERIOD)
+    assert ends[1] == Loop(150e6, 1.2e-3, 5e3, 32e-12, 6e-12, HALF_PERIOD)
+    lagged = span_loops([140e6] * 2, [1e-3] * 2, [2e-12] * 2, 5e3, 32e-12, HALF_PERIOD, lag_fraction=0.2,
+                        lag_tau_s=5e-9, lag_fast_tau_s=0.4e-9)
+    assert lagged[1] == Loop(140e6, 1e-3, 5e3, 32e-12, 2e-12, HALF_PERIOD, lag_fraction=0.2, lag_tau_s=5e-9,
+                             lag_fast_tau_s=0.4e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_span_figures_pick_the_end_nearest_a_limit(order):
+    # 3.35 MHz lies 0.35 from 3; 4.68 MHz 0.32 from 5, so the high end sets bw; its margin is the least
+    gains = np.array([1.0e-3, 1.45e-3])[list(order)]
+    figures = span_figures(span_loops([140e6] * 2, gains, [2e-12] * 2, 5e3, 32e-12, HALF_PERIOD))
+    high = order.index(1)
+    assert figures["worst"] == high
+    assert figures["bw_hz"] == pytest.approx(4.681e6, rel=1e-3, abs=0)
+    assert figures["pm_deg"] == pytest.approx(55.79, abs=0.01)
+    assert figures["crossovers"][1 - high] == pytest.approx(3.353e6, rel=1e-3, abs=0)
+    assert figures["margins"][1 - high] == pytest.approx(57.43, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_span_figures_margin_from_the_other_end(order):
+    # 3.27 MHz with C2 6 pF against 4.97 MHz at 1.55 mA: the high end sets bw, the large C2 the margin
+    gains = np.array([1.2e-3, 1.55e-3])[list(order)]
+    c2 = np.array([6e-12, 2e-12])[list(order)]
+    figures = span_figures(span_loops([140e6] * 2, gains, c2, 5e3, 32e-12, HALF_PERIOD))
+    assert figures["worst"] == order.index(1)
+    assert figures["bw_hz"] == pytest.approx(4.970e6, rel=1e-3, abs=0)
+    assert figures["pm_deg"] == pytest.approx(40.96, abs=0.01)
+
+
+def test_span_figures_below_the_band():
+    # 2.83 MHz lies outside 3 to 5 MHz; it is the worst and is reported as it is
+    figures = span_figures(span_loops([140e6] * 2, [1.0e-3, 1.2e-3], [6e-12, 2e-12], 5e3, 32e-12, HALF_PERIOD))
+    assert figures["worst"] == 0
+    assert figures["bw_hz"] == pytest.approx(2.834e6, rel=1e-3, abs=0)
+
+
+def test_span_rejects():
+    with pytest.raises(ValueError, match="two ends"):
+        span_loops([140e6], [1e-3, 1e-3], [2e-12, 2e-12], 5e3, 32e-12, HALF_PERIOD)
+    with pytest.raises(ValueError, match="two ends"):
+        span_loops([140e6] * 2, [1e-3] * 2, [2e-12] * 3, 5e3, 32e-12, HALF_PERIOD)
+    with pytest.raises(ValueError, match="c2_f"):
+        span_loops([140e6] * 2, [1e-3] * 2, [2e-12, np.nan], 5e3, 32e-12, HALF_PERIOD)
+    ends = span_loops([140e6] * 2, [1e-3] * 2, [2e-12] * 2, 5e3, 32e-12, HALF_PERIOD)
+    with pytest.raises(ValueError, match="limits"):
+        span_figures(ends, (5e6, 3e6))
+    with pytest.raises(ValueError, match="no loops"):
+        span_figures([])
 
 
 # STEP RESPONSE
