@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -15,46 +14,24 @@ os.environ.setdefault("EISROT_DECKS", "2")
 
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
-from eisrot import measure, model, ngspice, noise, plant, pump_measure, spice_io, step  # noqa: E402
-
-# REFERENCE AND LOOP
-PERIOD = 8e-9
-F_REF = 125e6
-RATIO = 32
-TARGET = RATIO * F_REF
-EDGE = 100e-12
+from eisrot import measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
+from eisrot.calibration import (CLOSE, EDGE, F_REF, KICK, LOGIC_DELAY, OPTIONS, PERIOD, TARGET,  # noqa: E402
+                                band_sweep, children_cpu, control, divider_chain, divider_nodes, driven,
+                                header, levels, lock_band, lock_voltage, logic_trim, oscillator_side,
+                                release_run, run_deck)
 
 # TIMING
 # The ring is held and kicked at KICK; the logic, preloaded in the cycle before it closes the loop,
 # raises div_run and pfd_en on the reference edge at CLOSE. The loop starts from its operating point.
-KICK = 2.0e-9
 FORCE_OPEN = 5.0e-9
-CLOSE = 6.0e-9
-LOGIC_DELAY = 200e-12       # d_cosim clock to output
 LOCKED = 2                  # compared cycles in lock before the step
 # Reference edges 75 ps earlier, so fb lags. The loop makes up the step and its overshoot within the
 # ten counted cycles; under half a ring cycle of it (125 ps) leaves the count whole.
 STEP = -75e-12
 AFTER = int(os.environ.get("EISROT_CYCLES", "10"))  # cycles compared after the step, 10 to 20
 
-# STEP CONTROL
-# The same in every deck here: the trapezoidal error slows the ring by about 20 MHz at this step,
-# so the lock voltage must be found at the step the loop runs with.
-# ngspice drops trtol to 1 in a deck with XSPICE devices unless xtrtol says otherwise; that would run
-# the loop at other steps than the ring decks that set the lock voltage, and about three times slower.
-OPTIONS = ".option method=trap klu trtol=30 xtrtol=30\n"
-MAX_STEP = 5e-12
-
 # CALIBRATION
-BANDS = range(4, 12)        # swept at mid-supply; the lock band lies inside at every corner
-BAND_START = 3e-9           # the kicked ring rotates steadily by then
-BAND_SEGMENT = 1.5e-9
-BAND_SETTLE = 0.5e-9
 DESIGN_GAIN = 200e6         # Hz/V, first guess of the lock voltage only
-LEVELS_START = 16e-9        # after the first fb edge, vctrl steps to the force levels
-LEVEL_SEGMENT = 3e-9
-LEVEL_SETTLE = 1.2e-9
-FORCE_LOW, FORCE_HIGH = 0.375, 0.625
 
 # RING GAIN AT THE LOCK
 # Settled points, vctrl held from the start at the lock voltage -+ 30 mV. The model takes this local
@@ -76,192 +53,12 @@ SLOPE_HALF = 10e-12         # the transfer's slope over the static error -+ 10 p
 # TWO RUNS
 AGREE_BEFORE_STEP = 1e-12   # the runs share every edge before the step
 
-GAIN_WINDOW = plant.GAIN_COUNT_CYCLES * PERIOD  # the logic's gain count
-
-CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet", "pfd", "cp", "lpf", "div_in", "div2", "bias")
 SPINE_SUPPLY = "i(v.xloop.vspine_supply)"  # the loop's probe on the spine's supply
-PARENTS = ("line", "ring", "divider", "loop")
-
-
-# DECK PIECES
-
-def header(title, environment):
-    netlist_header, netlist, _ = environment
-    lines = [f"{title}\n", f".include {netlist_header}\n", f".include {netlist}\n"]
-    text = netlist.read_text().lower()
-    for cell in CELLS:
-        if f".subckt {cell} " not in text:
-            lines.append(f".include {ROOT / 'spice' / (cell + '.sp')}\n")
-    for parent in PARENTS:
-        lines.append(f".include {ROOT / 'spice' / (parent + '.sp')}\n")
-    return lines
-
-
-def driven(name, points, vdd):
-    """A control line from a 50 ohm source: (time, level 0 or 1) pairs, 100 ps edges."""
-    if len(points) == 1:
-        # a one-point pwl upsets the operating point of the held ring
-        return f"v{name} {name}_source 0 {points[0][1] * vdd:.4g}\nr{name} {name}_source {name} 50\n"
-    wave = [f"0 {points[0][1] * vdd:.4g}"]
-    level = points[0][1]
-    for at, new in points[1:]:
-        wave.append(f"{at:.6g} {level * vdd:.4g} {at + EDGE:.6g} {new * vdd:.4g}")
-        level = new
-    return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
-
-
-def levels(name, points, end=None):
-    """A voltage from a 50 ohm source: (time, volts) steps with 100 ps edges, then a ramp to `end`."""
-    wave = [f"0 {points[0][1]:.6g}"]
-    for (_, before), (at, after) in zip(points[:-1], points[1:]):
-        wave.append(f"{at:.6g} {before:.6g} {at + EDGE:.6g} {after:.6g}")
-    if end is not None:
-        wave.append(f"{end[0]:.6g} {end[1]:.6g}")
-    return f"v{name} {name}_source 0 pwl({' '.join(wave)})\nr{name} {name}_source {name} 50\n"
-
-
-def oscillator_side(vdd, band_points, run_points, clear_points):
-    """Ring, divider and detector with the loop's loads, held, then kicked at KICK.
-
-    The divider must be cleared and frozen at the operating point: a running divider on the held
-    ring's mid-supply tap leaves the operating point without a solution under KLU.
-    """
-    lines = ["vdd vdd 0 {vdd}\n"]
-    for bit in range(4):
-        lines.append(driven(f"b{bit}", [(at, (code >> bit) & 1) for at, code in band_points], vdd))
-    lines.append(driven("hold", [(0, 1), (KICK, 0)], vdd))
-    lines.append(driven("kick", [(0, 0), (KICK, 1)], vdd))
-    lines.append(driven("long", [(0, 0)], vdd))
-    lines.append(driven("div_run", run_points, vdd))
-    lines.append(driven("div_clr", clear_points, vdd))
-    lines.append(driven("det_en", [(0, 0)], vdd))
-    lines.append("xring p0 p1 p2 p3 p4 p5 p6 p7 vctrl b0 b1 b2 b3 hold kick long vdd 0 ring\n")
-    lines.append("xdivider p0 div_run div_clr fb q0 q1 q2 q3 q4 vdd 0 divider\n")
-    # tap 0 read on p4, as in the loop
-    lines.append("xdirdet p0 p2 p4 p1 p2 p3 det_en cw taps_ok vdd 0 dirdet\ncw_taps_ok taps_ok 0 20f\n")
-    # the loop's own loads on the phases, fb and cw
-    lines += [f"cs{k} p{k} 0 20f\n" for k in range(8)]
-    lines.append("cw_fb fb 0 20f\ncw_cw cw 0 20f\n")
-    return lines
-
-
-def control(data, vectors, stop, largest=MAX_STEP):
-    """Transient, then the vectors to a file."""
-    lines = [OPTIONS, f".tran {largest:.3g} {stop:.6g} 0 {largest:.3g}\n", ".control\n",
-             "set num_threads=1\n", f"save {' '.join(vectors)}\n", "run\n"]
-    lines += ["set wr_singlescale\n", "set wr_vecnames\n",
-              f"wrdata {data} {' '.join(vectors)}\n", ".endc\n", ".end\n"]
-    return lines
-
-
-def run_deck(name, lines, folder):
-    """(log, CPU seconds, wall seconds) of one batch run."""
-    path = Path(folder) / f"{name}.sp"
-    path.write_text("".join(lines))
-    started, cpu = time.time(), children_cpu()
-    text = ngspice.run(path, folder)
-    return text, children_cpu() - cpu, time.time() - started
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def report(folder, line):
     with open(Path(folder) / "progress.txt", "a") as stream:
         stream.write(f"{time.strftime('%H:%M:%S')} {line}\n")
-
-
-# LOCK BAND
-
-def band_sweep(environment, vdd):
-    """Frequency of each band of BANDS at mid-supply."""
-    folder = environment[2]
-    codes = list(BANDS)
-    switches = [(0.0, codes[0])] + [(BAND_START + k * BAND_SEGMENT, code) for k, code in enumerate(codes)][1:]
-    stop = BAND_START + len(codes) * BAND_SEGMENT
-    data = Path(folder) / "cycles_bands.txt"
-    lines = header("cycles: bands at mid-supply", environment)
-    lines += oscillator_side(vdd, switches, [(0, 0), (KICK, 1)], [(0, 1), (KICK, 0)])
-    lines.append(f"vvctrl vctrl_source 0 {vdd / 2:.6g}\nrvctrl vctrl_source vctrl 50\n")
-    lines += control(data, ["v(p0)", "v(p1)"], stop)
-    _, cpu, wall = run_deck("cycles_bands", lines, folder)
-    wave = spice_io.read_wrdata(data)
-    frequencies = []
-    for k in range(len(codes)):
-        end = BAND_START + (k + 1) * BAND_SEGMENT
-        inside = (wave["time"] >= end - BAND_SEGMENT + BAND_SETTLE) & (wave["time"] <= end)
-        frequencies.append(measure.frequency(wave["time"][inside], wave["v(p0)"][inside], vdd / 2))
-    return np.array(codes), np.array(frequencies), cpu, wall
-
-
-def lock_band(codes, frequencies):
-    """The band nearest 4.0 GHz at mid-supply, as the logic's search picks it."""
-    nearest = int(np.argmin(np.abs(frequencies - TARGET)))
-    if nearest in (0, len(codes) - 1):
-        raise RuntimeError(f"band {codes[nearest]} at the end of the sweep is nearest {TARGET / 1e9:g} GHz")
-    return int(codes[nearest])
-
-
-# LOCK VOLTAGE, GAIN, C2 AND THE FIRST FB EDGE
-
-def release_run(environment, vdd, band, v_start):
-    """The lock band started as in the loop: kick, clear, release at CLOSE; then the force levels."""
-    folder = environment[2]
-    release = CLOSE + LOGIC_DELAY
-    low, high = FORCE_LOW * vdd, FORCE_HIGH * vdd
-    steps = [(0.0, v_start), (LEVELS_START, low), (LEVELS_START + LEVEL_SEGMENT, high)]
-    stop = LEVELS_START + 2 * LEVEL_SEGMENT
-    data = Path(folder) / "cycles_release.txt"
-    lines = header(f"cycles: band {band} released as in the loop", environment)
-    lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
-    lines.append(levels("vctrl", steps))
-    vectors = ["v(p0)", "v(vctrl)", "i(vvctrl)", "v(div_run)"] + divider_nodes("xdivider")
-    lines += control(data, vectors, stop)
-    _, cpu, wall = run_deck("cycles_release", lines, folder)
-    wave = spice_io.read_wrdata(data)
-    t = wave["time"]
-    half = vdd / 2
-
-    # first fb edge and the p0 edge that set it off
-    chain = divider_chain(wave, "xdivider", half)
-    fb_edges = chain[-1]
-    first = fb_edges[(fb_edges > release) & (fb_edges < LEVELS_START)]
-    if first.size == 0:
-        raise RuntimeError("no fb edge after the release before the level steps")
-    latency = step.chain_latency(chain)
-    trigger = first[0] - float(step.chain_latency(chain[:-1] + [first[:1]])[0])
-    rising = measure.crossings(t, wave["v(p0)"], half, "rise")
-    start_window = (rising > CLOSE) & (rising < first[0])
-    start_edges = rising[start_window]
-    if start_edges.size < 8:
-        raise RuntimeError(f"{start_edges.size} ring cycles between the close and the first fb edge")
-    f_start = (start_edges.size - 1) / (start_edges[-1] - start_edges[0])
-    falling = chain[0]
-    margin = float(np.min(np.abs(falling - measure.crossings(t, wave["v(div_run)"], half, "rise")[0])))
-
-    # frequency and C2 at the force levels
-    points = [(v_start, f_start)]
-    capacitances = []
-    for at, level in steps[1:]:
-        end = at + LEVEL_SEGMENT
-        window = (rising >= at + LEVEL_SETTLE) & (rising <= end)
-        edges = rising[window]
-        if edges.size < 4:
-            raise RuntimeError(f"{edges.size} ring cycles at vctrl {level:.3f} V")
-        points.append((level, (edges.size - 1) / (edges[-1] - edges[0])))
-        # charge through the source over whole ring cycles around the step
-        before = rising[rising < at][-1]
-        after = edges[-1]
-        inside = (t >= before) & (t <= after)
-        charge = -np.trapezoid(wave["i(vvctrl)"][inside], t[inside])
-        change = np.interp(after, t, wave["v(vctrl)"]) - np.interp(before, t, wave["v(vctrl)"])
-        capacitances.append(charge / change)
-    return {"first_fb": float(first[0]), "trigger": float(trigger), "f_start": float(f_start),
-            "latency": float(np.mean(latency)), "release_margin": margin, "points": points,
-            "c2": float(np.mean(capacitances)), "c2_each": capacitances,
-            "cpu": cpu, "wall": wall}
 
 
 # RING GAIN AT THE LOCK VOLTAGE
@@ -303,54 +100,6 @@ def settled_gain(environment, vdd, band, v_lock):
     if not gain > 0:
         raise RuntimeError(f"ring gain {gain:g} Hz/V at the lock voltage")
     return gain, voltages, frequencies, [drift for _, drift in runs], children_cpu() - cpu
-
-
-def divider_nodes(instance):
-    """The clock of each div2 stage, read from the divider's netlist, then fb."""
-    clocks = []
-    for line in (ROOT / "spice" / "divider.sp").read_text().splitlines():
-        words = line.split(";")[0].split()
-        if words and words[0].lower().startswith("x") and words[-1].lower() == "div2":
-            clocks.append(f"v({instance}.{words[1].lower()})")
-    if len(clocks) != 5:
-        raise RuntimeError(f"{len(clocks)} div2 stages in the divider's netlist, expected 5")
-    return clocks + ["v(fb)"]
-
-
-def divider_chain(wave, instance, half):
-    """Edges that ripple through the divider: p0 falls, each stage's clock rises, then fb."""
-    t = wave["time"]
-    chain = [measure.crossings(t, wave["v(p0)"], half, "fall")]
-    for node in divider_nodes(instance):
-        chain.append(measure.crossings(t, wave[node], half, "rise"))
-    return chain
-
-
-def lock_voltage(points, vdd):
-    """vctrl at 4.0 GHz and the ring's gain, the secant between the force levels.
-
-    The start point is the one measured over many cycles; the level windows follow a step of vctrl
-    and read a little of the varactor bias network's settling, so they set the slope only.
-    """
-    (v_start, f_start), (v_low, f_low), (v_high, f_high) = points
-    gain = (f_high - f_low) / (v_high - v_low)
-    if not gain > 0:
-        raise RuntimeError(f"ring gain {gain:g} Hz/V between the force levels")
-    v_lock = v_start + (TARGET - f_start) / gain
-    if not 0.3 <= v_lock <= vdd - 0.3:
-        raise RuntimeError(f"lock voltage {v_lock:.3f} V outside the control window")
-    return float(v_lock), float(gain)
-
-
-def logic_trim(points):
-    """The trim code the logic computes from its count difference between the force levels."""
-    (_, f_low), (_, f_high) = points[1], points[2]
-    difference = int(round((f_high - f_low) * GAIN_WINDOW))
-    try:
-        trim, _ = plant.logic_trim(difference)
-    except ValueError as error:
-        raise RuntimeError(f"the logic's calibration fails: {error}") from None
-    return trim, difference
 
 
 # PUMP AND FILTER

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eisrot import measure, ngspice, spice_io
+from eisrot import calibration, measure, ngspice, spice_io
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 8e-9
@@ -121,6 +121,14 @@ def body(band, trim, preset, cycles):
 # the whole run took 4180 CPU s for 40 cycles at tt, with it 1795 s. The kit's models ignore bypass.
 OPTIONS = "method=trap trtol=30 reltol=2e-3"
 
+# Held runs of the ring at band 7, vctrl 0.556 and 0.616 V, with these options and KLU (the cycles
+# bench's held deck, extracted ring, tt, on 763185c) read 205.84, 206.21, 206.61 and 206.77 MHz/V at
+# 5, 4, 3 and 1.5 ps: 4 ps is 0.27% off the converged gain. The band sweep and the release run that
+# set the band and the trim run at the same step, since the step also moves the ring's frequency
+# (20 MHz slower at 5 ps than at 1.5 ps, 12.6 MHz at 4 ps).
+TIME_STEP = 4e-12
+CALIBRATION_OPTIONS = f".option {OPTIONS} klu\n"
+
 
 def operating_point(lines, folder):
     """Node voltages of the held loop at time zero, solved without KLU."""
@@ -144,7 +152,8 @@ def deck(lines, voltages, stop, folder):
     condition, which keeps the compact models' inner nodes too.
     """
     lines = lines + spice_io.initial_conditions(voltages, {"vdd"})
-    lines += [f".save {VECTORS}\n", f".option {OPTIONS} klu\n", f".tran 5p {stop:.6g} 0 5p\n", ".end\n"]
+    lines += [f".save {VECTORS}\n", f".option {OPTIONS} klu\n",
+              f".tran {TIME_STEP:.3g} {stop:.6g} 0 {TIME_STEP:.3g}\n", ".end\n"]
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
     return path
@@ -181,25 +190,57 @@ def wave_until(raw, until, process, log):
         time.sleep(POLL)
 
 
+def report(progress, line):
+    with open(progress, "a") as stream:
+        stream.write(f"{time.strftime('%H:%M:%S')} {line}\n")
+
+
+def calibrate(environment, vdd, progress):
+    """Band and trim as the logic sets them, from ring decks at the loop's step."""
+    codes, frequencies, cpu_bands, _ = calibration.band_sweep(environment, vdd, largest=TIME_STEP,
+                                                              options=CALIBRATION_OPTIONS, prefix="lock")
+    band = calibration.lock_band(codes, frequencies)
+    report(progress, f"band {band}")
+    # released from mid-supply, where the logic leaves vctrl before it closes the loop
+    release = calibration.release_run(environment, vdd, band, vdd / 2, TIME_STEP, CALIBRATION_OPTIONS, "lock")
+    trim, difference = calibration.logic_trim(release["points"])
+    report(progress, f"trim {trim} from a count difference of {difference}")
+
+    print("# band sweep at mid-supply, GHz: "
+          + ", ".join(f"{code} {f / 1e9:.4f}" for code, f in zip(codes, frequencies)))
+    (_, f_start), (v_low, f_low), (v_high, f_high) = release["points"]
+    print(f"# release run in band {band}: {f_start / 1e9:.4f} GHz from mid-supply, "
+          f"{f_low / 1e9:.4f} GHz at {v_low:.4f} V, {f_high / 1e9:.4f} GHz at {v_high:.4f} V")
+    print(f"time_step_ps = {TIME_STEP * 1e12:g}")
+    print(f"lock_band = {band}")
+    print(f"band_offset_mhz = {(frequencies[list(codes).index(band)] - calibration.TARGET) / 1e6:.1f}")
+    print(f"gain_count_difference = {difference}")
+    print(f"trim_code = {trim}", flush=True)
+    return band, trim, cpu_bands + release["cpu"]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=7)
-    parser.add_argument("--trim", type=int, default=16)
     parser.add_argument("--preset", choices=sorted(PRESETS), default=os.environ.get("EISROT_PRESET", "mid"))
     parser.add_argument("--cycles", type=int, default=int(os.environ.get("EISROT_CYCLES", str(MOST_CYCLES))))
     args = parser.parse_args()
 
-    _, _, folder = ngspice.signoff_environment()
+    environment = ngspice.signoff_environment()
+    folder = environment[2]
     vdd = ngspice.corner_parameter("vdd")
-    lines, close, stop = body(args.band, args.trim, args.preset, args.cycles)
+    progress = Path(folder) / "progress.txt"
+    progress.write_text("")
+    band, trim, calibration_cpu = calibrate(environment, vdd, progress)
+
+    lines, close, stop = body(band, trim, args.preset, args.cycles)
+    cpu_before = calibration.children_cpu()
     voltages = operating_point(lines, folder)
-    point_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    point_cpu = calibration.children_cpu() - cpu_before
+    report(progress, f"operating point: {len(voltages)} nodes, {point_cpu:.0f} s")
     path = deck(lines, voltages, stop, folder)
     raw = Path(folder) / "lock.raw"
     raw.unlink(missing_ok=True)
     log_path = Path(folder) / "lock.log"
-    progress = Path(folder) / "progress.txt"
-    progress.write_text("")
 
     limit = args.cycles
     cycles = 0
@@ -213,9 +254,8 @@ def main():
                 errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2,
                                                    PERIOD, close + PERIOD / 2)[1]
                 cpu = cpu_seconds(process) if process.poll() is None else float("nan")
-                with open(progress, "a") as stream:
-                    stream.write(f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
-                                 f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {cpu:.0f} s\n")
+                report(progress, f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
+                                 f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {cpu:.0f} s")
                 if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
                     break
         finally:
@@ -230,6 +270,7 @@ def main():
     if not stopped and process.returncode != 0:
         raise RuntimeError(f"ngspice exited {process.returncode}, see {log_path}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lock_cpu = calibration.children_cpu() - cpu_before - point_cpu
 
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")
     # the waves as wrdata writes them, for doc/plots.py
@@ -242,8 +283,10 @@ def main():
     print(f"residual_ps = {measure.residual(errors, LAST) * 1e12:.2f}")
     print(f"lock_cycles = {errors.size}")
     print(f"lock_vctrl_v = {wave['v(vctrl)'][-1]:.4f}")
-    print(f"lock_cpu_s = {usage.ru_utime:.0f}")
+    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
     print(f"operating_point_cpu_s = {point_cpu:.0f}")
+    print(f"lock_cpu_s = {lock_cpu:.0f}")
+    print(f"cpu_s = {calibration_cpu + point_cpu + lock_cpu:.0f}")
     print(f"lock_peak_mb = {usage.ru_maxrss / 1024:.0f}")
     return 0
 
