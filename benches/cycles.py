@@ -15,9 +15,9 @@ os.environ.setdefault("EISROT_DECKS", "2")
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 from eisrot import measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
-from eisrot.calibration import (CLOSE, EDGE, F_REF, KICK, LOGIC_DELAY, OPTIONS, PERIOD, TARGET,  # noqa: E402
-                                band_sweep, children_cpu, control, divider_chain, divider_nodes, driven,
-                                header, levels, lock_band, lock_voltage, logic_trim, oscillator_side,
+from eisrot.calibration import (CLOSE, EDGE, F_REF, HELD_STEP, KICK, LOGIC_DELAY, OPTIONS, PERIOD,  # noqa: E402
+                                TARGET, band_sweep, children_cpu, control, divider_chain, divider_nodes,
+                                driven, header, held_run, levels, lock_band, lock_voltage, logic_trim,
                                 release_run, run_deck)
 
 # TIMING
@@ -37,10 +37,6 @@ DESIGN_GAIN = 200e6         # Hz/V, first guess of the lock voltage only
 # Settled points, vctrl held from the start at the lock voltage -+ 30 mV. The model takes this local
 # gain, not the logic's secant between the force levels nor a ramp's (R4-2).
 SETTLED_HALF = 0.03         # V
-HELD_RECORD = 6e-9          # frequency window from CLOSE
-# The osc and model benches' 3 ps step. At the loop's 5 ps the trapezoidal error steepened the held
-# slope by a fifth at tt and by 43% at ff (245 and 270 MHz/V against 206 and 188), and not at ss.
-HELD_STEP = 3e-12
 
 # PUMP TRANSFER
 # As the model bench: fb's offset steps every three cycles over +-150 ps; the last two are read.
@@ -62,28 +58,6 @@ def report(folder, line):
 
 
 # RING GAIN AT THE LOCK VOLTAGE
-
-def held_run(environment, vdd, band, vctrl, name):
-    """(frequency over the window, its change from the window's first half to its second) at a held vctrl."""
-    folder = environment[2]
-    release = CLOSE + LOGIC_DELAY
-    stop = CLOSE + HELD_RECORD
-    data = Path(folder) / f"{name}.txt"
-    lines = header(f"cycles: band {band} held at {vctrl:.4f} V", environment)
-    lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
-    lines.append(f"vvctrl vctrl_source 0 {vctrl:.6g}\nrvctrl vctrl_source vctrl 50\n")
-    lines += control(data, ["v(p0)"], stop, HELD_STEP)
-    run_deck(name, lines, folder)
-    wave = spice_io.read_wrdata(data)
-    rising = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
-    edges = rising[rising >= CLOSE]
-    if edges.size < 16:
-        raise RuntimeError(f"{name}: {edges.size} ring cycles in the held window")
-    half = edges.size // 2
-    first = half / (edges[half] - edges[0])
-    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
-    return (edges.size - 1) / (edges[-1] - edges[0]), second - first
-
 
 def settled_gain(environment, vdd, band, v_lock):
     """(gain at the lock voltage, the held voltages, frequencies and drifts, CPU s): two decks at once."""

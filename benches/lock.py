@@ -123,7 +123,7 @@ OPTIONS = "method=trap trtol=30 reltol=2e-3"
 
 # Held runs of the ring at band 7, vctrl 0.556 and 0.616 V, with these options and KLU (the cycles
 # bench's held deck, extracted ring, tt, on 763185c) read 205.84, 206.21, 206.61 and 206.77 MHz/V at
-# 5, 4, 3 and 1.5 ps: 4 ps is 0.27% off the converged gain. The band sweep and the release run that
+# 5, 4, 3 and 1.5 ps: 4 ps is 0.27% off the converged gain. The band sweep and the held runs that
 # set the band and the trim run at the same step, since the step also moves the ring's frequency
 # (20 MHz slower at 5 ps than at 1.5 ps, 12.6 MHz at 4 ps).
 TIME_STEP = 4e-12
@@ -197,26 +197,27 @@ def report(progress, line):
 
 def calibrate(environment, vdd, progress):
     """Band and trim as the logic sets them, from ring decks at the loop's step."""
-    codes, frequencies, cpu_bands, _ = calibration.band_sweep(environment, vdd, largest=TIME_STEP,
-                                                              options=CALIBRATION_OPTIONS, prefix="lock")
+    codes, frequencies, cpu, _ = calibration.band_sweep(environment, vdd, largest=TIME_STEP,
+                                                        options=CALIBRATION_OPTIONS, prefix="lock")
     band = calibration.lock_band(codes, frequencies)
     report(progress, f"band {band}")
-    # released from mid-supply, where the logic leaves vctrl before it closes the loop
-    release = calibration.release_run(environment, vdd, band, vdd / 2, TIME_STEP, CALIBRATION_OPTIONS, "lock")
-    trim, difference = calibration.logic_trim(release["points"])
+    started = calibration.children_cpu()
+    (f_low, f_high), drifts = calibration.force_levels(environment, vdd, band, TIME_STEP, CALIBRATION_OPTIONS,
+                                                       "lock")
+    cpu += calibration.children_cpu() - started
+    trim, difference = calibration.level_trim(f_low, f_high)
     report(progress, f"trim {trim} from a count difference of {difference}")
 
     print("# band sweep at mid-supply, GHz: "
           + ", ".join(f"{code} {f / 1e9:.4f}" for code, f in zip(codes, frequencies)))
-    (_, f_start), (v_low, f_low), (v_high, f_high) = release["points"]
-    print(f"# release run in band {band}: {f_start / 1e9:.4f} GHz from mid-supply, "
-          f"{f_low / 1e9:.4f} GHz at {v_low:.4f} V, {f_high / 1e9:.4f} GHz at {v_high:.4f} V")
+    print(f"# band {band} held at the force levels: {f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz, "
+          f"drifts {drifts[0] / 1e6:.2f} and {drifts[1] / 1e6:.2f} MHz")
     print(f"time_step_ps = {TIME_STEP * 1e12:g}")
     print(f"lock_band = {band}")
     print(f"band_offset_mhz = {(frequencies[list(codes).index(band)] - calibration.TARGET) / 1e6:.1f}")
     print(f"gain_count_difference = {difference}")
     print(f"trim_code = {trim}", flush=True)
-    return band, trim, cpu_bands + release["cpu"]
+    return band, trim, cpu
 
 
 def main():

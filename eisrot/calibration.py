@@ -1,5 +1,6 @@
 import resource
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +41,12 @@ LEVELS_START = 16e-9        # after the first fb edge, vctrl steps to the force 
 LEVEL_SEGMENT = 3e-9
 LEVEL_SETTLE = 1.2e-9
 FORCE_LOW, FORCE_HIGH = 0.375, 0.625
+
+# RING HELD
+HELD_RECORD = 6e-9          # frequency window from CLOSE
+# The osc and model benches' 3 ps step. At the loop's 5 ps the trapezoidal error steepened the held
+# slope by a fifth at tt and by 43% at ff (245 and 270 MHz/V against 206 and 188), and not at ss.
+HELD_STEP = 3e-12
 GAIN_WINDOW = plant.GAIN_COUNT_CYCLES * PERIOD  # the logic's gain count
 
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet", "pfd", "cp", "lpf", "div_in", "div2", "bias")
@@ -222,6 +229,30 @@ def release_run(environment, vdd, band, v_start, largest=MAX_STEP, options=OPTIO
             "cpu": cpu, "wall": wall}
 
 
+# RING HELD
+
+def held_run(environment, vdd, band, vctrl, name, largest=HELD_STEP, options=OPTIONS):
+    """(frequency over the window, its change from the window's first half to its second) at a held vctrl."""
+    folder = environment[2]
+    release = CLOSE + LOGIC_DELAY
+    stop = CLOSE + HELD_RECORD
+    data = Path(folder) / f"{name}.txt"
+    lines = header(f"{name}: band {band} held at {vctrl:.4f} V", environment)
+    lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
+    lines.append(f"vvctrl vctrl_source 0 {vctrl:.6g}\nrvctrl vctrl_source vctrl 50\n")
+    lines += control(data, ["v(p0)"], stop, largest, options)
+    run_deck(name, lines, folder)
+    wave = spice_io.read_wrdata(data)
+    rising = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
+    edges = rising[rising >= CLOSE]
+    if edges.size < 16:
+        raise RuntimeError(f"{name}: {edges.size} ring cycles in the held window")
+    half = edges.size // 2
+    first = half / (edges[half] - edges[0])
+    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    return (edges.size - 1) / (edges[-1] - edges[0]), second - first
+
+
 # DIVIDER
 
 def divider_nodes(instance):
@@ -266,9 +297,28 @@ def lock_voltage(points, vdd):
 def logic_trim(points):
     """The trim code the logic computes from its count difference between the force levels."""
     (_, f_low), (_, f_high) = points[1], points[2]
+    return level_trim(f_low, f_high)
+
+
+def level_trim(f_low, f_high):
+    """(trim code, count difference) from the ring's frequencies at the low and high force levels."""
     difference = int(round((f_high - f_low) * GAIN_WINDOW))
     try:
         trim, _ = plant.logic_trim(difference)
     except ValueError as error:
         raise RuntimeError(f"the logic's calibration fails: {error}") from None
     return trim, difference
+
+
+def force_levels(environment, vdd, band, largest=HELD_STEP, options=OPTIONS, prefix="cycles"):
+    """(frequencies, drifts) of the ring held at the low and high force levels from the start.
+
+    The logic counts 128 cycles after a wait of 16 at each level, so it reads the ring settled. A
+    window that follows a step of vctrl by a few ns misses the slow part of the varactors' lag and
+    reads the difference about a tenth short.
+    """
+    voltages = (FORCE_LOW * vdd, FORCE_HIGH * vdd)
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda index: held_run(environment, vdd, band, voltages[index],
+                                                    f"{prefix}_force_{index}", largest, options), range(2)))
+    return [frequency for frequency, _ in runs], [drift for _, drift in runs]
