@@ -15,19 +15,20 @@ PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 
-# Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply. At typical,
-# band 7 runs about 16 MHz fast on the mid level, where the logic leaves vctrl before it closes the
-# loop. The reference step then makes fb lead, so the first pulses pull vctrl down towards the lock
-# point and the frequency and phase errors settle together. From the low level the two oppose, and
-# the error left on C1 decays with R C1 (300 ns): 80 ps after 50 cycles, within 40 ps from cycle 71
-# (make settle-full).
+# Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply. The logic
+# leaves vctrl on the mid level before it closes the loop, and the residual follows how far that lies
+# from the lock voltage: the loop moves C1 the rest of the way through R (R C1 = 300 ns), with fb off
+# by about T dV/(Icp R) meanwhile. At typical and 3 ps, band 7 runs 14 MHz fast on the mid level and
+# the reference step makes fb lead, so the frequency and phase errors settle together (39.9 ps over
+# cycles 20 to 39, signoff sim on 9af6893). From the low level the two oppose (make settle-full:
+# within 40 ps from cycle 71).
 PRESETS = {"mid": (1, 0), "low": (0, 1), "high": (1, 1)}
 
 # The start error is a reference phase step: from the first edge after the closing one, ref comes
 # this much later, so fb leads by the step less the divider's release offset (-190 ps at typical).
 # 0.4 ns keeps the start error above 500 ps over the release offsets of the divider bench (-336 to
-# -118 ps at typical). From 0.5 ns the overshoot reached 44 ps, past SETTLED, and the run took 39 cycles;
-# from 0.4 ns it peaks at 34 ps and the run takes 30.
+# -118 ps at typical). At trim 16 and 5 ps, from 0.5 ns the overshoot reached 44 ps, past SETTLED, and
+# the run took 39 cycles; from 0.4 ns it peaked at 34 ps and the run took 30.
 REFERENCE_STEP = 0.4e-9
 KICK_EDGE = 0                                     # hold released and kick on this reference edge
 CLOSE_EDGE = 2                                    # the loop closes on this reference edge
@@ -125,7 +126,7 @@ OPTIONS = "method=trap trtol=30 reltol=2e-3"
 # bench's held deck, extracted ring, tt, on 763185c) read 205.84, 206.21, 206.61 and 206.77 MHz/V at
 # 5, 4, 3 and 1.5 ps, and the ring 20.1, 12.6 and 6.4 MHz slower at 5, 4 and 3 ps than at 1.5 ps.
 # The gain is within 0.5% from 5 ps, but the residual also follows the start's frequency offset
-# (band 7 at mid-supply against 4.0 GHz), which the step moves, so we take 3 ps, the slowest step
+# (band 7 at mid-supply against 4.0 GHz), which the step moves, so we take 3 ps, the shortest step
 # we can afford. The band sweep and the held runs that set the band and the trim run at the same step.
 TIME_STEP = 3e-12
 CALIBRATION_OPTIONS = f".option {OPTIONS} klu\n"
