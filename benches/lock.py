@@ -125,9 +125,11 @@ OPTIONS = "method=trap trtol=30 reltol=2e-3"
 # Held runs of the ring at band 7, vctrl 0.556 and 0.616 V, with these options and KLU (the cycles
 # bench's held deck, extracted ring, tt, on 763185c) read 205.84, 206.21, 206.61 and 206.77 MHz/V at
 # 5, 4, 3 and 1.5 ps, and the ring 20.1, 12.6 and 6.4 MHz slower at 5, 4 and 3 ps than at 1.5 ps.
-# The gain is within 0.5% from 5 ps, but the residual also follows the start's frequency offset
-# (band 7 at mid-supply against 4.0 GHz), which the step moves, so we take 3 ps, the shortest step
-# we can afford. The band sweep and the held runs that set the band and the trim run at the same step.
+# The gain is within 0.5% from 5 ps, but the frequency is not, and the band and the start's offset
+# follow it. This bench at 1.5 ps (lock.py of 9af6893 with TIME_STEP 1.5 ps, tt) picked band 8, 19.5
+# MHz slow on the mid level against band 7 at 21.9 MHz fast, and read 299.7 ps in 4321 CPU s. 3 ps
+# is the shortest step that CI can carry. The band sweep and the held runs that set the band and the
+# trim run at the same step.
 TIME_STEP = 3e-12
 CALIBRATION_OPTIONS = f".option {OPTIONS} klu\n"
 
