@@ -8,26 +8,27 @@ from pathlib import Path
 
 import numpy as np
 
-from eisrot import measure, ngspice, spice_io
+from eisrot import calibration, measure, ngspice, spice_io
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 EDGE = 100e-12
 
-# Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply. At typical,
-# band 7 runs about 16 MHz fast on the mid level, where the logic leaves vctrl before it closes the
-# loop. The reference step then makes fb lead, so the first pulses pull vctrl down towards the lock
-# point and the frequency and phase errors settle together. From the low level the two oppose, and
-# the error left on C1 decays with R C1 (300 ns): 80 ps after 50 cycles, within 40 ps from cycle 71
-# (make settle-full).
+# Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply. The logic
+# leaves vctrl on the mid level before it closes the loop, and the residual follows how far that lies
+# from the lock voltage: the loop moves C1 the rest of the way through R (R C1 = 300 ns), with fb off
+# by about T dV/(Icp R) meanwhile. At typical and 3 ps, band 7 runs 14 MHz fast on the mid level and
+# the reference step makes fb lead, so the frequency and phase errors settle together (39.9 ps over
+# cycles 20 to 39, signoff sim on 9af6893). From the low level the two oppose (make settle-full:
+# within 40 ps from cycle 71).
 PRESETS = {"mid": (1, 0), "low": (0, 1), "high": (1, 1)}
 
 # The start error is a reference phase step: from the first edge after the closing one, ref comes
 # this much later, so fb leads by the step less the divider's release offset (-190 ps at typical).
 # 0.4 ns keeps the start error above 500 ps over the release offsets of the divider bench (-336 to
-# -118 ps at typical). From 0.5 ns the overshoot reached 44 ps, past SETTLED, and the run took 39 cycles;
-# from 0.4 ns it peaks at 34 ps and the run takes 30.
+# -118 ps at typical). At trim 16 and 5 ps, from 0.5 ns the overshoot reached 44 ps, past SETTLED, and
+# the run took 39 cycles; from 0.4 ns it peaked at 34 ps and the run took 30.
 REFERENCE_STEP = 0.4e-9
 KICK_EDGE = 0                                     # hold released and kick on this reference edge
 CLOSE_EDGE = 2                                    # the loop closes on this reference edge
@@ -121,6 +122,17 @@ def body(band, trim, preset, cycles):
 # the whole run took 4180 CPU s for 40 cycles at tt, with it 1795 s. The kit's models ignore bypass.
 OPTIONS = "method=trap trtol=30 reltol=2e-3"
 
+# Held runs of the ring at band 7, vctrl 0.556 and 0.616 V, with these options and KLU (the cycles
+# bench's held deck, extracted ring, tt, on 763185c) read 205.84, 206.21, 206.61 and 206.77 MHz/V at
+# 5, 4, 3 and 1.5 ps, and the ring 20.1, 12.6 and 6.4 MHz slower at 5, 4 and 3 ps than at 1.5 ps.
+# The gain is within 0.5% from 5 ps, but the frequency is not, and the band and the start's offset
+# follow it. This bench at 1.5 ps (lock.py of 9af6893 with TIME_STEP 1.5 ps, tt) picked band 8, 19.5
+# MHz slow on the mid level against band 7 at 21.9 MHz fast, and read 299.7 ps in 4321 CPU s. 3 ps
+# is the shortest step that CI can carry. The band sweep and the held runs that set the band and the
+# trim run at the same step.
+TIME_STEP = 3e-12
+CALIBRATION_OPTIONS = f".option {OPTIONS} klu\n"
+
 
 def operating_point(lines, folder):
     """Node voltages of the held loop at time zero, solved without KLU."""
@@ -144,7 +156,8 @@ def deck(lines, voltages, stop, folder):
     condition, which keeps the compact models' inner nodes too.
     """
     lines = lines + spice_io.initial_conditions(voltages, {"vdd"})
-    lines += [f".save {VECTORS}\n", f".option {OPTIONS} klu\n", f".tran 5p {stop:.6g} 0 5p\n", ".end\n"]
+    lines += [f".save {VECTORS}\n", f".option {OPTIONS} klu\n",
+              f".tran {TIME_STEP:.3g} {stop:.6g} 0 {TIME_STEP:.3g}\n", ".end\n"]
     path = Path(folder) / "lock.sp"
     path.write_text("".join(lines))
     return path
@@ -181,25 +194,58 @@ def wave_until(raw, until, process, log):
         time.sleep(POLL)
 
 
+def report(progress, line):
+    with open(progress, "a") as stream:
+        stream.write(f"{time.strftime('%H:%M:%S')} {line}\n")
+
+
+def calibrate(environment, vdd, progress):
+    """Band and trim as the logic sets them, from ring decks at the loop's step."""
+    codes, frequencies, cpu, _ = calibration.band_sweep(environment, vdd, largest=TIME_STEP,
+                                                        options=CALIBRATION_OPTIONS, prefix="lock")
+    band = calibration.lock_band(codes, frequencies)
+    report(progress, f"band {band}")
+    started = calibration.children_cpu()
+    (f_low, f_high), drifts = calibration.force_levels(environment, vdd, band, TIME_STEP, CALIBRATION_OPTIONS,
+                                                       "lock")
+    cpu += calibration.children_cpu() - started
+    trim, difference = calibration.level_trim(f_low, f_high)
+    report(progress, f"trim {trim} from a count difference of {difference}")
+
+    print("# band sweep at mid-supply, GHz: "
+          + ", ".join(f"{code} {f / 1e9:.4f}" for code, f in zip(codes, frequencies)))
+    print(f"# band {band} held at the force levels: {f_low / 1e9:.5f} and {f_high / 1e9:.5f} GHz, "
+          f"drifts {drifts[0] / 1e6:.2f} and {drifts[1] / 1e6:.2f} MHz")
+    print(f"time_step_ps = {TIME_STEP * 1e12:g}")
+    print(f"lock_band = {band}")
+    print(f"band_offset_mhz = {(frequencies[list(codes).index(band)] - calibration.TARGET) / 1e6:.1f}")
+    print(f"gain_count_difference = {difference}")
+    print(f"trim_code = {trim}", flush=True)
+    return band, trim, cpu
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, default=7)
-    parser.add_argument("--trim", type=int, default=16)
     parser.add_argument("--preset", choices=sorted(PRESETS), default=os.environ.get("EISROT_PRESET", "mid"))
     parser.add_argument("--cycles", type=int, default=int(os.environ.get("EISROT_CYCLES", str(MOST_CYCLES))))
     args = parser.parse_args()
 
-    _, _, folder = ngspice.signoff_environment()
+    environment = ngspice.signoff_environment()
+    folder = environment[2]
     vdd = ngspice.corner_parameter("vdd")
-    lines, close, stop = body(args.band, args.trim, args.preset, args.cycles)
+    progress = Path(folder) / "progress.txt"
+    progress.write_text("")
+    band, trim, calibration_cpu = calibrate(environment, vdd, progress)
+
+    lines, close, stop = body(band, trim, args.preset, args.cycles)
+    cpu_before = calibration.children_cpu()
     voltages = operating_point(lines, folder)
-    point_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    point_cpu = calibration.children_cpu() - cpu_before
+    report(progress, f"operating point: {len(voltages)} nodes, {point_cpu:.0f} s")
     path = deck(lines, voltages, stop, folder)
     raw = Path(folder) / "lock.raw"
     raw.unlink(missing_ok=True)
     log_path = Path(folder) / "lock.log"
-    progress = Path(folder) / "progress.txt"
-    progress.write_text("")
 
     limit = args.cycles
     cycles = 0
@@ -213,9 +259,8 @@ def main():
                 errors = measure.loop_phase_errors(wave["time"], wave["v(ref)"], wave["v(fb)"], vdd / 2,
                                                    PERIOD, close + PERIOD / 2)[1]
                 cpu = cpu_seconds(process) if process.poll() is None else float("nan")
-                with open(progress, "a") as stream:
-                    stream.write(f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
-                                 f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {cpu:.0f} s\n")
+                report(progress, f"{cycles} cycles, last error {errors[-1] * 1e12:.1f} ps, "
+                                 f"vctrl {wave['v(vctrl)'][-1]:.4f} V, cpu {cpu:.0f} s")
                 if errors.size >= LAST and measure.residual(errors, LAST) < SETTLED:
                     break
         finally:
@@ -230,6 +275,7 @@ def main():
     if not stopped and process.returncode != 0:
         raise RuntimeError(f"ngspice exited {process.returncode}, see {log_path}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lock_cpu = calibration.children_cpu() - cpu_before - point_cpu
 
     np.savetxt(Path(folder) / "phase_error.txt", errors * 1e12, fmt="%.2f", header="phase error, ps")
     # the waves as wrdata writes them, for doc/plots.py
@@ -242,8 +288,10 @@ def main():
     print(f"residual_ps = {measure.residual(errors, LAST) * 1e12:.2f}")
     print(f"lock_cycles = {errors.size}")
     print(f"lock_vctrl_v = {wave['v(vctrl)'][-1]:.4f}")
-    print(f"lock_cpu_s = {usage.ru_utime:.0f}")
+    print(f"calibration_cpu_s = {calibration_cpu:.0f}")
     print(f"operating_point_cpu_s = {point_cpu:.0f}")
+    print(f"lock_cpu_s = {lock_cpu:.0f}")
+    print(f"cpu_s = {calibration_cpu + point_cpu + lock_cpu:.0f}")
     print(f"lock_peak_mb = {usage.ru_maxrss / 1024:.0f}")
     return 0
 
