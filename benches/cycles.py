@@ -38,12 +38,16 @@ STEP = -75e-12
 AFTER = int(os.environ.get("EISROT_CYCLES", "10"))  # cycles compared after the step, 10 to 20
 
 # STEP CONTROL
-# The same in every deck here: the trapezoidal error slows the ring by about 20 MHz at this step,
-# so the lock voltage must be found at the step the loop runs with.
+# The same in every ring deck here: the trapezoidal error slows the ring (6.4 MHz at 3 ps, 12.5 at
+# 4 ps against 1.5 ps at tt), so the lock voltage must be found at the step the loop runs with.
+# The longest step whose held gain lies within 0.5% of the 1.5 ps one at every corner (R6-2; osc
+# deck, band 5, 7, 9 held at the lock voltage -+30 mV over 8 to 20 ns, extracted ring, by hand on
+# 763185c): 4 ps reads -0.64% at ss; 3 ps -0.36, 0.00 and -0.11% at ss, tt and ff. At 5 ps the ff
+# gain read 332 MHz/V against 196.
 # ngspice drops trtol to 1 in a deck with XSPICE devices unless xtrtol says otherwise; that would run
 # the loop at other steps than the ring decks that set the lock voltage, and about three times slower.
 OPTIONS = ".option method=trap klu trtol=30 xtrtol=30\n"
-MAX_STEP = 5e-12
+MAX_STEP = 3e-12
 
 # CALIBRATION
 BANDS = range(4, 12)        # swept at mid-supply; the lock band lies inside at every corner
@@ -61,9 +65,16 @@ FORCE_LOW, FORCE_HIGH = 0.375, 0.625
 # gain, not the logic's secant between the force levels nor a ramp's (R4-2).
 SETTLED_HALF = 0.03         # V
 HELD_RECORD = 6e-9          # frequency window from CLOSE
-# The osc and model benches' 3 ps step. At the loop's 5 ps the trapezoidal error steepened the held
-# slope by a fifth at tt and by 43% at ff (245 and 270 MHz/V against 206 and 188), and not at ss.
-HELD_STEP = 3e-12
+HELD_SOURCE = 5.0           # ohm, as the lag's step
+
+# VARACTORS' LAG
+# The lower held run goes on as the reference of a 30 mV step from its level to the lock voltage,
+# 4 ns after the kick as in the model bench; through 5 ohm vctrl steps within about 30 ps, not
+# through 50 ohm and C2 (0.3 ns, as long as the fast part).
+LAG_AT = CLOSE
+LAG_RECORD = 16e-9          # the slow part takes about 20 ns at tt
+LAG_FIT_FROM = 0.5e-9       # the step's edge kicks the phase over the first two cycles
+LAG_SHARES = (1e-9, 3e-9)
 
 # PUMP TRANSFER
 # As the model bench: fb's offset steps every three cycles over +-150 ps; the last two are read.
@@ -145,9 +156,9 @@ def oscillator_side(vdd, band_points, run_points, clear_points):
     return lines
 
 
-def control(data, vectors, stop, largest=MAX_STEP):
+def control(data, vectors, stop):
     """Transient, then the vectors to a file."""
-    lines = [OPTIONS, f".tran {largest:.3g} {stop:.6g} 0 {largest:.3g}\n", ".control\n",
+    lines = [OPTIONS, f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}\n", ".control\n",
              "set num_threads=1\n", f"save {' '.join(vectors)}\n", "run\n"]
     lines += ["set wr_singlescale\n", "set wr_vecnames\n",
               f"wrdata {data} {' '.join(vectors)}\n", ".endc\n", ".end\n"]
@@ -264,22 +275,32 @@ def release_run(environment, vdd, band, v_start):
             "cpu": cpu, "wall": wall}
 
 
-# RING GAIN AT THE LOCK VOLTAGE
+# RING GAIN AND LAG AT THE LOCK VOLTAGE
 
-def held_run(environment, vdd, band, vctrl, name):
-    """(frequency over the window, its change from the window's first half to its second) at a held vctrl."""
+def held_run(environment, vdd, band, levels, stop, name):
+    """Rising p0 edges from CLOSE, vctrl held at levels[0] and, from LAG_AT, at levels[-1]."""
     folder = environment[2]
     release = CLOSE + LOGIC_DELAY
-    stop = CLOSE + HELD_RECORD
     data = Path(folder) / f"{name}.txt"
-    lines = header(f"cycles: band {band} held at {vctrl:.4f} V", environment)
+    wave = [f"0 {levels[0]:.6g}"]
+    if levels[-1] != levels[0]:
+        wave.append(f"{LAG_AT:.6g} {levels[0]:.6g} {LAG_AT + EDGE:.6g} {levels[-1]:.6g}")
+    lines = header(f"cycles: band {band}, vctrl {' then '.join(f'{v:.4f}' for v in levels)} V", environment)
     lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
-    lines.append(f"vvctrl vctrl_source 0 {vctrl:.6g}\nrvctrl vctrl_source vctrl 50\n")
-    lines += control(data, ["v(p0)"], stop, HELD_STEP)
+    lines.append(f"vvctrl vctrl_source 0 pwl({' '.join(wave)})\nrvctrl vctrl_source vctrl {HELD_SOURCE:g}\n")
+    lines += control(data, ["v(p0)"], stop)
     run_deck(name, lines, folder)
     wave = spice_io.read_wrdata(data)
     rising = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
     edges = rising[rising >= CLOSE]
+    if edges.size < 16:
+        raise RuntimeError(f"{name}: {edges.size} ring cycles after the close")
+    return edges
+
+
+def held_frequency(edges, name):
+    """(frequency over the held window, its change from the window's first half to its second)."""
+    edges = edges[edges <= CLOSE + HELD_RECORD]
     if edges.size < 16:
         raise RuntimeError(f"{name}: {edges.size} ring cycles in the held window")
     half = edges.size // 2
@@ -288,21 +309,21 @@ def held_run(environment, vdd, band, vctrl, name):
     return (edges.size - 1) / (edges[-1] - edges[0]), second - first
 
 
-def settled_gain(environment, vdd, band, v_lock):
-    """(gain at the lock voltage, the held voltages, frequencies and drifts, CPU s): two decks at once."""
+def ring_at_lock(runs, v_lock):
+    """The gain at the lock voltage from the held runs, and the lag from the step against the lower one."""
     voltages = [v_lock - SETTLED_HALF, v_lock + SETTLED_HALF]
-    cpu = children_cpu()
-    with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda index: held_run(environment, vdd, band, voltages[index], f"cycles_held_{index}"),
-                             range(2)))
-    frequencies = [frequency for frequency, _ in runs]
+    held = [held_frequency(runs[name], name) for name in ("cycles_held_low", "cycles_held_high")]
+    frequencies = [frequency for frequency, _ in held]
     try:
         gain = measure.settled_gain(voltages, frequencies, v_lock, SETTLED_HALF)
+        lag = measure.varactor_lag(runs["cycles_lag_step"], runs["cycles_held_low"], LAG_AT + EDGE / 2,
+                                   LAG_FIT_FROM, LAG_SHARES)
     except ValueError as error:
-        raise RuntimeError(f"ring gain at the lock voltage: {error}") from None
+        raise RuntimeError(f"ring at the lock voltage: {error}") from None
     if not gain > 0:
         raise RuntimeError(f"ring gain {gain:g} Hz/V at the lock voltage")
-    return gain, voltages, frequencies, [drift for _, drift in runs], children_cpu() - cpu
+    return {"settled": gain, "voltages": voltages, "frequencies": frequencies,
+            "drifts": [drift for _, drift in held], "lag": lag}
 
 
 def divider_nodes(instance):
@@ -641,30 +662,46 @@ def main():
     band = lock_band(codes, band_frequencies)
     f_mid = float(band_frequencies[list(codes).index(band)])
     v_start = min(max(vdd / 2 + (TARGET - f_mid) / DESIGN_GAIN, 0.3), vdd - 0.3)
-    report(folder, f"band {band}, {f_mid / 1e9:.4f} GHz at mid-supply")
+    report(folder, f"band {band}, {f_mid / 1e9:.4f} GHz at mid-supply, {cpu_bands:.0f} CPU s")
 
     release = release_run(environment, vdd, band, v_start)
     v_lock, kvco = lock_voltage(release["points"], vdd)
     trim, difference = logic_trim(release["points"])
-    report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}")
+    report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}, "
+                   f"{release['cpu']:.0f} CPU s")
 
-    kvco_local, held_voltages, held_frequencies, drifts, cpu_held = settled_gain(environment, vdd, band, v_lock)
-    report(folder, f"ring gain at the lock {kvco_local / 1e6:.1f} MHz/V from settled points")
-
+    # the two long runs first, then the short ones on whichever slot frees
+    low, high = v_lock - SETTLED_HALF, v_lock + SETTLED_HALF
+    long_stop, short_stop = LAG_AT + LAG_RECORD, CLOSE + HELD_RECORD
     cpu = children_cpu()
     with ThreadPoolExecutor(2) as pool:
+        held_jobs = {"cycles_held_low": pool.submit(held_run, environment, vdd, band, [low], long_stop,
+                                                    "cycles_held_low"),
+                     "cycles_lag_step": pool.submit(held_run, environment, vdd, band, [low, v_lock], long_stop,
+                                                    "cycles_lag_step"),
+                     "cycles_held_high": pool.submit(held_run, environment, vdd, band, [high], short_stop,
+                                                     "cycles_held_high")}
         pump_job = pool.submit(pump_run, environment, vdd, trim, v_lock)
         transfer_job = pool.submit(pump_transfer, environment, vdd, trim, v_lock)
+        runs = {name: job.result() for name, job in held_jobs.items()}
         pump, transfer = pump_job.result(), transfer_job.result()
-    cpu_pump = children_cpu() - cpu
+    cpu_ring_pump = children_cpu() - cpu
+    ring = ring_at_lock(runs, v_lock)
+    lag = ring["lag"]
+    write_lag(folder, lag)
+    report(folder, f"ring gain at the lock {ring['settled'] / 1e6:.1f} MHz/V from settled points; lag: slow part "
+                   f"{lag['fraction']:.3f}, {lag['slow'] * 1e9:.2f} ns, fast {lag['fast'] * 1e9:.3f} ns")
     report(folder, f"pump up {pump['up'] * 1e3:.3f} mA, down {pump['down'] * 1e3:.3f} mA, "
-                   f"transfer {transfer['slope'] * 1e3:.3f} mA at {transfer['static'] * 1e12:.1f} ps")
+                   f"transfer {transfer['slope'] * 1e3:.3f} mA at {transfer['static'] * 1e12:.1f} ps; "
+                   f"ring and pump decks {cpu_ring_pump:.0f} CPU s")
 
+    cpu = children_cpu()
     library = build_logic(folder, band, trim)
-    report(folder, "logic compiled")
+    cpu_logic = children_cpu() - cpu
+    report(folder, f"logic compiled, {cpu_logic:.0f} CPU s")
 
     voltages, cpu_point, _ = operating_point(environment, vdd, band, trim, v_lock)
-    report(folder, f"operating point: {len(voltages)} nodes")
+    report(folder, f"operating point: {len(voltages)} nodes, {cpu_point:.0f} CPU s")
 
     # The first fb edge comes where the release run put it, moved by the ring's frequency change
     # from the start voltage to the lock voltage over the cycles before it.
@@ -677,13 +714,19 @@ def main():
                                   f"cycles_loop_{case}") for case in edges}
         waves = {case: job.result() for case, job in jobs.items()}
     cpu_loop, wall_loop = children_cpu() - cpu, time.time() - started
-    report(folder, "loops done")
-
-    cpu_total = cpu_bands + release["cpu"] + cpu_held + cpu_pump + cpu_point + cpu_loop
-    ring = {"secant": kvco, "settled": kvco_local, "voltages": held_voltages, "frequencies": held_frequencies,
-            "drifts": drifts}
+    report(folder, f"loops done, {cpu_loop:.0f} CPU s")
+    cpu_parts = {"bands": cpu_bands, "release": release["cpu"], "ring_pump": cpu_ring_pump, "logic": cpu_logic,
+                 "point": cpu_point, "loop": cpu_loop}
+    ring["secant"] = kvco
     return analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer,
-                   release, (cpu_loop, wall_loop, cpu_total))
+                   release, cpu_parts, wall_loop)
+
+
+def write_lag(folder, lag):
+    with open(Path(folder) / "lag_response.txt", "w") as table:
+        table.write("t_ns change_mhz fit_mhz\n")
+        for row in zip(lag["times"], lag["change"], lag["fit"]):
+            table.write(f"{row[0] * 1e9:.4f} {row[1] / 1e6:.4f} {row[2] / 1e6:.4f}\n")
 
 
 def phase_errors(wave, edges, half):
@@ -697,7 +740,8 @@ def phase_errors(wave, edges, half):
     return ref_edges[:compared], errors[:compared]
 
 
-def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer, release, cpu):
+def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer, release, cpu,
+            wall_loop):
     # PHASE ERRORS
     half = vdd / 2
     compared = LOCKED + AFTER + 1
@@ -730,8 +774,11 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
     pfd_delay = float(np.median(measure.edge_delay(t, wave["v(ref)"], wave["v(xloop.up)"], half)))
     delay = model.loop_delay(pfd_delay, float(np.median(latency)), F_REF)
     charge_delay = pfd_delay + float(np.median(latency))
-    loop = model.Loop(kvco_hz_per_v=ring["settled"], icp_a=transfer["slope"], r_ohm=pump["r"], c1_f=pump["c1"],
-                      c2_f=release["c2"], delay_s=delay)
+    lag = ring["lag"]
+    plant = dict(kvco_hz_per_v=ring["settled"], icp_a=transfer["slope"], r_ohm=pump["r"], c1_f=pump["c1"],
+                 c2_f=release["c2"], delay_s=delay)
+    loop = step.LaggedLoop(**plant, lag_fraction=lag["fraction"], lag_tau_s=lag["slow"], lag_fast_tau_s=lag["fast"])
+    unlagged = model.Loop(**plant)
     # The model runs both cases from the transistors' start: the close error as a step at the first
     # edge, and the ring off frequency by what it ran at before the first edge.
     start_v = (f_start - TARGET) / ring["settled"]
@@ -740,10 +787,13 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
     try:
         modelled = {case: loop.transfer_errors(steps, compared, charge_delay, transfer["errors"],
                                                transfer["charges"], start_v) for case, steps in cases.items()}
+        plain = {case: unlagged.transfer_errors(steps, compared, charge_delay, transfer["errors"],
+                                                transfer["charges"], start_v) for case, steps in cases.items()}
     except ValueError as error:
         raise RuntimeError(f"model through the pump's transfer: {error}") from None
     model_response = modelled["stepped"][LOCKED:] - modelled["still"][LOCKED:]
     step_error = step.step_error_pct(response, model_response, STEP)
+    step_error_no_lag = step.step_error_pct(response, plain["stepped"][LOCKED:] - plain["still"][LOCKED:], STEP)
     # beside it: the linear sampled loop at the transfer's slope, and one run alone against its model
     linear = loop.sampled_step_errors(STEP, AFTER + 1, charge_delay)
     step_error_linear = step.step_error_pct(response, linear, STEP)
@@ -759,19 +809,27 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
                header="edge from the step; ps: transistors without the step, with it; model without, with; "
                       "difference of the transistors, of the model")
 
-    cpu_loop, wall_loop, cpu_total = cpu
     print("# whole loop in transistors (extracted ring, other blocks schematic), logic in d_cosim (Verilator), "
           "preloaded one cycle before the close; two runs from one start, with and without the step")
-    print("# model: sampled loop through the pump's transfer measured in this run, both runs' cases from "
-          "the transistors' start; step_error_pct on the difference of the two runs")
-    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held, "
-          f"{HELD_STEP * 1e12:g} ps step (eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
+    print("# model: sampled loop through the pump's transfer measured in this run, the varactors' lag measured "
+          "in this run, both runs' cases from the transistors' start; step_error_pct on the difference of the two runs")
+    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held "
+          f"(eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
           f"{', '.join(f'{v:.4f}' for v in ring['voltages'])} V")
+    print(f"# lag: {SETTLED_HALF * 1e3:.0f} mV step of vctrl to the lock voltage against the lower held run "
+          "(eisrot.measure.varactor_lag)")
+    print(f"time_step_ps = {MAX_STEP * 1e12:g}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {ring['secant'] / 1e6:.1f}")
     print(f"kvco_lock_mhz_per_v = {ring['settled'] / 1e6:.1f}")
     print(f"held_drift_mhz = {max(ring['drifts'], key=abs) / 1e6:.2f}")
+    print(f"lag_step_mhz = {lag['final'] / 1e6:.4f}")
+    print(f"lag_share_1ns = {lag['shares'][0]:.4f}")
+    print(f"lag_share_3ns = {lag['shares'][1]:.4f}")
+    print(f"a_slow = {lag['fraction']:.4f}")
+    print(f"tau_slow_ns = {lag['slow'] * 1e9:.4f}")
+    print(f"tau_fast_ns = {lag['fast'] * 1e9:.4f}")
     print(f"start_offset_mhz = {(f_start - TARGET) / 1e6:.2f}")
     print(f"trim_code = {trim}")
     print(f"gain_count_difference = {difference}")
@@ -793,14 +851,19 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
     print(f"analog_power_mw = {(power - spine_power) * 1e3:.2f}")
     print(f"compared_cycles = {compared - 1}")
     print(f"step_error_pct = {step_error:.2f}")
+    print(f"step_error_no_lag_pct = {step_error_no_lag:.2f}")
     print(f"step_error_linear_pct = {step_error_linear:.2f}")
     print(f"step_error_one_run_pct = {single_error:.2f}")
     print(f"still_error_pct = {still_error:.2f}")
     print(f"model_open_loop_crossover_mhz = {loop.crossover_hz() / 1e6:.3f}")
     print(f"model_phase_margin_deg = {loop.phase_margin_deg():.2f}")
-    print(f"loop_cpu_s = {cpu_loop:.0f}")
+    print(f"model_phase_margin_no_lag_deg = {unlagged.phase_margin_deg():.2f}")
+    for part in ("bands", "release", "ring_pump", "logic", "point"):
+        print(f"cpu_{part}_s = {cpu[part]:.0f}")
+    print(f"loop_cpu_s = {cpu['loop']:.0f}")
     print(f"loop_wall_s = {wall_loop:.0f}")
-    print(f"cpu_s = {cpu_total:.0f}", flush=True)
+    # as before the lag runs: every deck, the logic's compilation left out
+    print(f"cpu_s = {sum(cpu.values()) - cpu['logic']:.0f}", flush=True)
     # last, since it fails when the step did not leave fb lagging
     print(f"error_drop_ps = {step.error_drop(after_step, 10) * 1e12:.1f}")
     return 0

@@ -344,6 +344,25 @@ def cycle_change(step_edges, reference_edges, step_at):
     return middle[inside] - step_at, frequency[inside] - reference
 
 
+def varactor_lag(step_edges, reference_edges, step_at, fit_from, share_times):
+    """The ring's frequency lag behind a vctrl step, from two runs that share their start.
+
+    cycle_change of the stepped run against the held one, step_lag fitted to the cycles from
+    fit_from after the step (the step's edge kicks the phase over the first cycles), and the share
+    of the final change reached at each of share_times. Returns a dict: final (Hz), fraction (the
+    slow part), fast and slow (time constants in s), shares, and times, change and fit (Hz) of
+    every cycle.
+    """
+    if not (np.isfinite(fit_from) and fit_from >= 0):
+        raise ValueError(f"fit_from must be finite and not negative, got {fit_from!r}")
+    times, change = cycle_change(step_edges, reference_edges, step_at)
+    fitted = times >= fit_from
+    final, fraction, fast, slow = step_lag(times[fitted], change[fitted])
+    shares = [step_share(times, change, final, at) for at in share_times]
+    return {"final": final, "fraction": fraction, "fast": fast, "slow": slow, "shares": shares,
+            "times": times, "change": change, "fit": two_pole_step(times, final, fraction, fast, slow)}
+
+
 # DRAWN CORE
 
 def coverage_margin(highest, lowest, low_edge=3.9e9, high_edge=4.1e9):

@@ -1,5 +1,6 @@
 import numpy as np
 
+from eisrot import model
 from eisrot.measure import _increasing, _pair, _vector
 
 
@@ -130,3 +131,37 @@ def run_difference(stepped, still, edge, tolerance):
     if apart.size and np.max(apart) > tolerance:
         raise ValueError(f"the runs differ by {np.max(apart):.3g} s before the step, more than {tolerance:.3g} s")
     return stepped[edge:] - still[edge:]
+
+
+# MODEL WITH THE VARACTORS' LAG
+
+class LaggedLoop(model.Loop):
+    """model.Loop whose step responses carry the ring's lag behind vctrl as well (R5-1, R6-4).
+
+    The ring follows v_ring = (1 - a) v_fast + a v_slow, each a first-order lag of vctrl:
+    tau_fast dv_fast/dt = vctrl - v_fast, tau_slow dv_slow/dt = vctrl - v_slow, with a the slow
+    fraction; a zero time constant makes that part follow vctrl at once. The state is (vc1, vctrl,
+    the lagged voltages, fb shift), voltages first, as the parent's step responses expect.
+    """
+
+    def _state_space(self):
+        if self.lag_fraction == 0 and self.lag_fast_tau_s == 0:
+            return super()._state_space()
+        if self.c2_f <= 0:
+            raise ValueError("the lag needs C2 above zero: vctrl jumps with each charge otherwise")
+        r, c1, c2 = self.r_ohm, self.c1_f, self.c2_f
+        slew = -self.kvco_hz_per_v / (self.ratio * self.f_ref_hz)
+        parts = [(1 - self.lag_fraction, self.lag_fast_tau_s), (self.lag_fraction, self.lag_tau_s)]
+        lagged = [(weight, tau) for weight, tau in parts if tau > 0]
+        direct = sum(weight for weight, tau in parts if tau == 0)
+        size = 3 + len(lagged)
+        a = np.zeros((size, size))
+        a[0, :2] = [-1 / (r * c1), 1 / (r * c1)]
+        a[1, :2] = [1 / (r * c2), -1 / (r * c2)]
+        a[-1, 1] = slew * direct
+        for index, (weight, tau) in enumerate(lagged, start=2):
+            a[index, 1], a[index, index] = 1 / tau, -1 / tau
+            a[-1, index] = slew * weight
+        b = np.zeros(size)
+        b[1] = 1 / c2
+        return a, b

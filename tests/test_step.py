@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from eisrot.step import (chain_latency, cycles_between, error_drop, mean_power, run_difference,
+from scipy.linalg import expm
+
+from eisrot.model import Loop
+from eisrot.step import (LaggedLoop, chain_latency, cycles_between, error_drop, mean_power, run_difference,
                          step_error_pct, superposed)
 
 T_OSC = 250e-12
@@ -195,3 +198,59 @@ def test_run_difference_at_the_first_edge():
 def test_run_difference_rejects(stepped, still, edge, message):
     with pytest.raises(ValueError, match=message):
         run_difference(stepped, still, edge, 1e-12)
+
+
+# MODEL WITH THE LAG
+
+# Kvco, Icp, R, C1, C2, delay
+PLANT = (200e6, 2.6e-3, 1.5e3, 200e-12, 6e-12, 0.0)
+TABLE = np.linspace(-500e-12, 500e-12, 101)
+
+
+@pytest.mark.parametrize("fraction, fast, slow", [(0.2, 0.3e-9, 5e-9), (0.7, 2e-9, 0.4e-9)])
+def test_lagged_ring_follows_a_held_vctrl(fraction, fast, slow):
+    """vctrl held at v from t = 0 with both lagged voltages at 0: fb moves by the integral of v_ring."""
+    loop = LaggedLoop(*PLANT, lag_fraction=fraction, lag_tau_s=slow, lag_fast_tau_s=fast)
+    a, _ = loop._state_space()
+    v, t = 0.01, 3e-9
+    state = expm(a * t) @ np.array([v, v, 0.0, 0.0, 0.0])
+    ring = (1 - fraction) * (t - fast * (1 - np.exp(-t / fast))) + fraction * (t - slow * (1 - np.exp(-t / slow)))
+    assert state[-1] == pytest.approx(-200e6 / (32 * 125e6) * v * ring, rel=1e-9)
+    assert state[2:4] == pytest.approx([v * (1 - np.exp(-t / fast)), v * (1 - np.exp(-t / slow))], rel=1e-9)
+
+
+def test_lagged_loop_without_a_lag_is_the_plain_loop():
+    plain = Loop(*PLANT).transfer_errors([(0, 20e-12), (2, -75e-12)], 12, 1e-9, TABLE, 3e-3 * TABLE, 0.01)
+    lagged = LaggedLoop(*PLANT).transfer_errors([(0, 20e-12), (2, -75e-12)], 12, 1e-9, TABLE, 3e-3 * TABLE, 0.01)
+    assert lagged == pytest.approx(plain, abs=1e-18)
+    # a lag of no length is none
+    direct = LaggedLoop(*PLANT, lag_fraction=0.3).transfer_errors([(2, -75e-12)], 12, 1e-9, TABLE, 3e-3 * TABLE)
+    assert direct == pytest.approx(Loop(*PLANT).transfer_errors([(2, -75e-12)], 12, 1e-9, TABLE, 3e-3 * TABLE),
+                                   abs=1e-18)
+
+
+@pytest.mark.parametrize("step", [-75e-12, 40e-12])
+def test_lag_slows_the_first_correction(step):
+    plain = Loop(*PLANT).sampled_step_errors(step, 4, 1e-9)
+    lagged = LaggedLoop(*PLANT, lag_fraction=0.5, lag_tau_s=20e-9, lag_fast_tau_s=1e-9).sampled_step_errors(
+        step, 4, 1e-9)
+    assert lagged[0] == plain[0] == pytest.approx(-step)
+    # the first charge moves fb by less, in the same direction
+    assert 0 < (lagged[1] - lagged[0]) / (plain[1] - plain[0]) < 0.75
+
+
+def test_lagged_start_off_frequency_is_settled():
+    """Every voltage starts at start_v: the ring runs off frequency at once, as without the lag."""
+    lagged = LaggedLoop(*PLANT, lag_fraction=0.4, lag_tau_s=5e-9, lag_fast_tau_s=0.3e-9)
+    found = lagged.transfer_errors([], 2, 1e-9, TABLE, 3e-3 * TABLE, start_vctrl_v=0.01)
+    assert found[1] == pytest.approx(-200e6 * 0.01 / (32 * 125e6) * 8e-9, rel=1e-9)
+
+
+def test_lagged_loop_rejects():
+    with pytest.raises(ValueError, match="C2"):
+        LaggedLoop(200e6, 2.6e-3, 1.5e3, 200e-12, 0.0, 0.0, lag_fraction=0.2, lag_tau_s=5e-9,
+                   lag_fast_tau_s=0.3e-9).sampled_step_errors(-75e-12, 4, 1e-9)
+    with pytest.raises(ValueError, match="lag_fraction"):
+        LaggedLoop(*PLANT, lag_fraction=1.5, lag_tau_s=5e-9)
+    with pytest.raises(ValueError):
+        LaggedLoop(*PLANT, lag_fraction=0.2, lag_tau_s=np.nan)
