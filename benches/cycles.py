@@ -75,11 +75,16 @@ LAG_AT = CLOSE
 LAG_RECORD = 16e-9          # the slow part takes about 20 ns at tt
 LAG_FIT_FROM = 0.5e-9       # the step's edge kicks the phase over the first two cycles
 LAG_SHARES = (1e-9, 3e-9)
+# The divider's first stage loads p0 on alternate cycles: single cycles read the lag with about
+# 0.24 MHz rms of misfit on a 6 MHz step at ff, pairs of cycles 0.08 (signoff sim on f3f5231).
+LAG_STRIDE = 2
 
 # PUMP TRANSFER
-# As the model bench: fb's offset steps every three cycles over +-150 ps; the last two are read.
+# As the model bench's offsets, after a lead-in group at the first offset that is not read. Two
+# cycles an offset, both read: the first cycle after a step of the offset lay within 0.2 to 0.6 fC
+# of the third at ff, beside the 2 fC allowed (signoff sim on f3f5231).
 TRANSFER_OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
-TRANSFER_REPEATS = 3
+TRANSFER_REPEATS = 2
 TRANSFER_FIRST = 6e-9
 TRANSFER_TOLERANCE = 2e-15  # C
 SLOPE_HALF = 10e-12         # the transfer's slope over the static error -+ 10 ps
@@ -317,7 +322,7 @@ def ring_at_lock(runs, v_lock):
     try:
         gain = measure.settled_gain(voltages, frequencies, v_lock, SETTLED_HALF)
         lag = measure.varactor_lag(runs["cycles_lag_step"], runs["cycles_held_low"], LAG_AT + EDGE / 2,
-                                   LAG_FIT_FROM, LAG_SHARES)
+                                   LAG_FIT_FROM, LAG_SHARES, LAG_STRIDE)
     except ValueError as error:
         raise RuntimeError(f"ring at the lock voltage: {error}") from None
     if not gain > 0:
@@ -423,7 +428,8 @@ def pump_transfer(environment, vdd, trim, v_lock):
     The model bench's deck: PFD and pump, fb's offset stepped over +-150 ps.
     """
     netlist_header, netlist, folder = environment
-    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, PERIOD)
+    offsets = np.concatenate((TRANSFER_OFFSETS[:1], TRANSFER_OFFSETS))
+    ref, fb, _ = pump_measure.transfer_edges(offsets, TRANSFER_REPEATS, TRANSFER_FIRST, PERIOD)
     data = Path(folder) / "cycles_pump_transfer.txt"
     values = {"HEADER": netlist_header, "NETLIST": netlist, "VCTRL": f"{v_lock:.6g}",
               "STOP": f"{ref[-1] + PERIOD / 2 + 0.1e-9:.6g}", "DATA": data,
@@ -444,7 +450,7 @@ def pump_transfer(environment, vdd, trim, v_lock):
     boundaries = np.concatenate((ref - PERIOD / 2, [ref[-1] + PERIOD / 2]))
     try:
         charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
-        charges = pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+        charges = pump_measure.settled_charges(charges[TRANSFER_REPEATS:], TRANSFER_REPEATS, TRANSFER_TOLERANCE)
         static = pump_measure.transfer_zero(TRANSFER_OFFSETS, charges)
         slope = pump_measure.transfer_slope(TRANSFER_OFFSETS, charges, static, SLOPE_HALF)
     except ValueError as error:

@@ -344,18 +344,25 @@ def cycle_change(step_edges, reference_edges, step_at):
     return middle[inside] - step_at, frequency[inside] - reference
 
 
-def varactor_lag(step_edges, reference_edges, step_at, fit_from, share_times):
+def varactor_lag(step_edges, reference_edges, step_at, fit_from, share_times, stride=1):
     """The ring's frequency lag behind a vctrl step, from two runs that share their start.
 
-    cycle_change of the stepped run against the held one, step_lag fitted to the cycles from
-    fit_from after the step (the step's edge kicks the phase over the first cycles), and the share
-    of the final change reached at each of share_times. Returns a dict: final (Hz), fraction (the
-    slow part), fast and slow (time constants in s), shares, and times, change and fit (Hz) of
-    every cycle.
+    cycle_change of the stepped run against the held one, over `stride` ring cycles at a time (2
+    takes out a load that alternates from cycle to cycle, such as a divider's first stage), then
+    step_lag fitted to the periods from fit_from after the step (the step's edge kicks the phase
+    over the first cycles), and the share of the final change reached at each of share_times.
+    Returns a dict: final (Hz), fraction (the slow part), fast and slow (time constants in s),
+    shares, and times, change and fit (Hz) of every period.
     """
     if not (np.isfinite(fit_from) and fit_from >= 0):
         raise ValueError(f"fit_from must be finite and not negative, got {fit_from!r}")
+    if isinstance(stride, bool) or stride != int(stride) or stride < 1:
+        raise ValueError(f"stride must be a whole number of cycles, got {stride!r}")
+    stride = int(stride)
+    step_edges = _increasing("step_edges", step_edges)[::stride]
+    reference_edges = _increasing("reference_edges", reference_edges)[::stride]
     times, change = cycle_change(step_edges, reference_edges, step_at)
+    change = change * stride
     fitted = times >= fit_from
     final, fraction, fast, slow = step_lag(times[fitted], change[fitted])
     shares = [step_share(times, change, final, at) for at in share_times]

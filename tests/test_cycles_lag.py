@@ -7,12 +7,14 @@ STEP_AT = 6.05e-9
 STOP = 22e-9
 
 
-def lagging_edges(step_hz, fraction, fast, slow, f0=4.0e9, at=STEP_AT, stop=STOP):
-    """Rising edges of a ring at f0 whose frequency follows a two-pole step of step_hz from `at`."""
+def lagging_edges(step_hz, fraction, fast, slow, f0=4.0e9, at=STEP_AT, stop=STOP, alternate=0.0):
+    """Rising edges of a ring at f0 whose frequency follows a two-pole step of step_hz from `at`;
+    `alternate` (s) lengthens every even cycle and shortens every odd one by as much."""
     t = np.linspace(0, stop, 880001)
     frequency = f0 + measure.two_pole_step(t - at, step_hz, fraction, fast, slow)
     cycles = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(t))))
-    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+    count = np.arange(1, int(cycles[-1]))
+    return np.interp(count, cycles, t) + np.where(count % 2 == 0, alternate, 0.0)
 
 
 HELD = lagging_edges(0.0, 0.5, 1e-9, 2e-9)
@@ -67,3 +69,23 @@ def test_varactor_lag_rejects():
         measure.varactor_lag(garbled, HELD, STEP_AT, 0.5e-9, ())
     with pytest.raises(ValueError, match="outside the record"):
         measure.varactor_lag(stepped, HELD, STEP_AT, 0.5e-9, (30e-9,))
+
+
+def test_varactor_lag_by_pairs_of_cycles():
+    # alternate edges 0.1 and 0.05 ps late: the runs differ by about +-3 MHz a cycle, half the step;
+    # pairs of cycles take it out
+    stepped = lagging_edges(6e6, 0.15, 0.3e-9, 5e-9, alternate=0.1e-12)
+    held = lagging_edges(0.0, 0.5, 1e-9, 2e-9, alternate=0.05e-12)
+    with pytest.raises(ValueError, match="no two-pole"):
+        measure.varactor_lag(stepped, held, STEP_AT, 0.5e-9, ())
+    lag = measure.varactor_lag(stepped, held, STEP_AT, 0.5e-9, (1e-9, 3e-9), stride=2)
+    assert lag["final"] == pytest.approx(6e6, rel=0.01)
+    assert lag["fraction"] == pytest.approx(0.15, abs=0.02)
+    assert lag["slow"] == pytest.approx(5e-9, rel=0.05)
+    assert np.all(np.diff(lag["times"]) > 0.45e-9)
+
+
+@pytest.mark.parametrize("stride", [0, 1.5, -2, True])
+def test_varactor_lag_rejects_a_stride(stride):
+    with pytest.raises(ValueError, match="stride"):
+        measure.varactor_lag(lagging_edges(6e6, 0.15, 0.3e-9, 5e-9), HELD, STEP_AT, 0.5e-9, (), stride=stride)
