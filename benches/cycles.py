@@ -14,11 +14,10 @@ os.environ.setdefault("EISROT_DECKS", "2")
 
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
-from eisrot import measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
-from eisrot.calibration import (CLOSE, EDGE, F_REF, HELD_STEP, KICK, LOGIC_DELAY, OPTIONS, PERIOD,  # noqa: E402
-                                TARGET, band_sweep, children_cpu, control, divider_chain, divider_nodes,
-                                driven, header, held_run, levels, lock_band, lock_voltage, logic_trim,
-                                release_run, run_deck)
+from eisrot import calibration, measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
+from eisrot.calibration import (CLOSE, EDGE, F_REF, KICK, LOGIC_DELAY, OPTIONS, PERIOD,  # noqa: E402
+                                TARGET, children_cpu, divider_chain, divider_nodes, driven, header, lock_band,
+                                lock_voltage, oscillator_side, run_deck)
 
 # TIMING
 # The ring is held and kicked at KICK; the logic, preloaded in the cycle before it closes the loop,
@@ -30,18 +29,48 @@ LOCKED = 2                  # compared cycles in lock before the step
 STEP = -75e-12
 AFTER = int(os.environ.get("EISROT_CYCLES", "10"))  # cycles compared after the step, 10 to 20
 
+# STEP CONTROL
+# The same in every ring deck here: the trapezoidal error slows the ring (6.4 MHz at 3 ps, 12.5 at
+# 4 ps against 1.5 ps at tt), so the lock voltage must be found at the step the loop runs with.
+# The longest step whose held gain lies within 0.5% of the 1.5 ps one at every corner (R6-2; osc
+# deck, band 5, 7, 9 held at the lock voltage -+30 mV over 8 to 20 ns, extracted ring, by hand on
+# 763185c): 4 ps reads -0.64% at ss; 3 ps -0.36, 0.00 and -0.11% at ss, tt and ff. At 5 ps the ff
+# gain read 332 MHz/V against 196.
+# The decks take eisrot.calibration's options (trap, KLU, trtol=30 with xtrtol).
+MAX_STEP = 3e-12
+
 # CALIBRATION
+# Bands, the release run and the force levels are eisrot.calibration's, as in the lock bench. The
+# trim comes from the ring held at each force level from the start, as the logic counts it after
+# its wait: the release run's windows 1.2 ns after each vctrl step read 54 counts (trim 13) at tt
+# against the settled 63 (trim 9), missing the varactors' slow part (R6-1).
 DESIGN_GAIN = 200e6         # Hz/V, first guess of the lock voltage only
 
 # RING GAIN AT THE LOCK
 # Settled points, vctrl held from the start at the lock voltage -+ 30 mV. The model takes this local
 # gain, not the logic's secant between the force levels nor a ramp's (R4-2).
 SETTLED_HALF = 0.03         # V
+HELD_RECORD = 6e-9          # frequency window from CLOSE
+HELD_SOURCE = 5.0           # ohm, as the lag's step
+
+# VARACTORS' LAG
+# The lower held run goes on as the reference of a 30 mV step from its level to the lock voltage,
+# 4 ns after the kick as in the model bench; through 5 ohm vctrl steps within about 30 ps, not
+# through 50 ohm and C2 (0.3 ns, as long as the fast part).
+LAG_AT = CLOSE
+LAG_RECORD = 16e-9          # the slow part takes about 20 ns at tt
+LAG_FIT_FROM = 0.5e-9       # the step's edge kicks the phase over the first two cycles
+LAG_SHARES = (1e-9, 3e-9)
+# The divider's first stage loads p0 on alternate cycles: single cycles read the lag with about
+# 0.24 MHz rms of misfit on a 6 MHz step at ff, pairs of cycles 0.08 (signoff sim on f3f5231).
+LAG_STRIDE = 2
 
 # PUMP TRANSFER
-# As the model bench: fb's offset steps every three cycles over +-150 ps; the last two are read.
+# As the model bench's offsets, after a lead-in group at the first offset that is not read. Two
+# cycles an offset, both read: the first cycle after a step of the offset lay within 0.2 to 0.6 fC
+# of the third at ff, beside the 2 fC allowed (signoff sim on f3f5231).
 TRANSFER_OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
-TRANSFER_REPEATS = 3
+TRANSFER_REPEATS = 2
 TRANSFER_FIRST = 6e-9
 TRANSFER_TOLERANCE = 2e-15  # C
 SLOPE_HALF = 10e-12         # the transfer's slope over the static error -+ 10 ps
@@ -52,28 +81,66 @@ AGREE_BEFORE_STEP = 1e-12   # the runs share every edge before the step
 SPINE_SUPPLY = "i(v.xloop.vspine_supply)"  # the loop's probe on the spine's supply
 
 
+# DECK PIECES
+
 def report(folder, line):
     with open(Path(folder) / "progress.txt", "a") as stream:
         stream.write(f"{time.strftime('%H:%M:%S')} {line}\n")
 
 
-# RING GAIN AT THE LOCK VOLTAGE
+def control(data, vectors, stop):
+    return calibration.control(data, vectors, stop, MAX_STEP)
 
-def settled_gain(environment, vdd, band, v_lock):
-    """(gain at the lock voltage, the held voltages, frequencies and drifts, CPU s): two decks at once."""
+
+# RING GAIN AND LAG AT THE LOCK VOLTAGE
+
+def held_run(environment, vdd, band, levels, stop, name):
+    """Rising p0 edges from CLOSE, vctrl held at levels[0] and, from LAG_AT, at levels[-1]."""
+    folder = environment[2]
+    release = CLOSE + LOGIC_DELAY
+    data = Path(folder) / f"{name}.txt"
+    wave = [f"0 {levels[0]:.6g}"]
+    if levels[-1] != levels[0]:
+        wave.append(f"{LAG_AT:.6g} {levels[0]:.6g} {LAG_AT + EDGE:.6g} {levels[-1]:.6g}")
+    lines = header(f"cycles: band {band}, vctrl {' then '.join(f'{v:.4f}' for v in levels)} V", environment)
+    lines += oscillator_side(vdd, [(0.0, band)], [(0, 0), (release, 1)], [(0, 1), (release, 0)])
+    lines.append(f"vvctrl vctrl_source 0 pwl({' '.join(wave)})\nrvctrl vctrl_source vctrl {HELD_SOURCE:g}\n")
+    lines += control(data, ["v(p0)"], stop)
+    run_deck(name, lines, folder)
+    wave = spice_io.read_wrdata(data)
+    rising = measure.crossings(wave["time"], wave["v(p0)"], vdd / 2, "rise")
+    edges = rising[rising >= CLOSE]
+    if edges.size < 16:
+        raise RuntimeError(f"{name}: {edges.size} ring cycles after the close")
+    return edges
+
+
+def held_frequency(edges, name):
+    """(frequency over the held window, its change from the window's first half to its second)."""
+    edges = edges[edges <= CLOSE + HELD_RECORD]
+    if edges.size < 16:
+        raise RuntimeError(f"{name}: {edges.size} ring cycles in the held window")
+    half = edges.size // 2
+    first = half / (edges[half] - edges[0])
+    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    return (edges.size - 1) / (edges[-1] - edges[0]), second - first
+
+
+def ring_at_lock(runs, v_lock):
+    """The gain at the lock voltage from the held runs, and the lag from the step against the lower one."""
     voltages = [v_lock - SETTLED_HALF, v_lock + SETTLED_HALF]
-    cpu = children_cpu()
-    with ThreadPoolExecutor(2) as pool:
-        runs = list(pool.map(lambda index: held_run(environment, vdd, band, voltages[index], f"cycles_held_{index}"),
-                             range(2)))
-    frequencies = [frequency for frequency, _ in runs]
+    held = [held_frequency(runs[name], name) for name in ("cycles_held_low", "cycles_held_high")]
+    frequencies = [frequency for frequency, _ in held]
     try:
         gain = measure.settled_gain(voltages, frequencies, v_lock, SETTLED_HALF)
+        lag = measure.varactor_lag(runs["cycles_lag_step"], runs["cycles_held_low"], LAG_AT + EDGE / 2,
+                                   LAG_FIT_FROM, LAG_SHARES, LAG_STRIDE)
     except ValueError as error:
-        raise RuntimeError(f"ring gain at the lock voltage: {error}") from None
+        raise RuntimeError(f"ring at the lock voltage: {error}") from None
     if not gain > 0:
         raise RuntimeError(f"ring gain {gain:g} Hz/V at the lock voltage")
-    return gain, voltages, frequencies, [drift for _, drift in runs], children_cpu() - cpu
+    return {"settled": gain, "voltages": voltages, "frequencies": frequencies,
+            "drifts": [drift for _, drift in held], "lag": lag}
 
 
 # PUMP AND FILTER
@@ -125,7 +192,8 @@ def pump_transfer(environment, vdd, trim, v_lock):
     The model bench's deck: PFD and pump, fb's offset stepped over +-150 ps.
     """
     netlist_header, netlist, folder = environment
-    ref, fb, _ = pump_measure.transfer_edges(TRANSFER_OFFSETS, TRANSFER_REPEATS, TRANSFER_FIRST, PERIOD)
+    offsets = np.concatenate((TRANSFER_OFFSETS[:1], TRANSFER_OFFSETS))
+    ref, fb, _ = pump_measure.transfer_edges(offsets, TRANSFER_REPEATS, TRANSFER_FIRST, PERIOD)
     data = Path(folder) / "cycles_pump_transfer.txt"
     values = {"HEADER": netlist_header, "NETLIST": netlist, "VCTRL": f"{v_lock:.6g}",
               "STOP": f"{ref[-1] + PERIOD / 2 + 0.1e-9:.6g}", "DATA": data,
@@ -146,7 +214,7 @@ def pump_transfer(environment, vdd, trim, v_lock):
     boundaries = np.concatenate((ref - PERIOD / 2, [ref[-1] + PERIOD / 2]))
     try:
         charges = pump_measure.cycle_charges(wave["time"], wave["i(vvctrl)"] + wave["i(vvc1)"], boundaries)
-        charges = pump_measure.settled_charges(charges, TRANSFER_REPEATS, TRANSFER_TOLERANCE)
+        charges = pump_measure.settled_charges(charges[TRANSFER_REPEATS:], TRANSFER_REPEATS, TRANSFER_TOLERANCE)
         static = pump_measure.transfer_zero(TRANSFER_OFFSETS, charges)
         slope = pump_measure.transfer_slope(TRANSFER_OFFSETS, charges, static, SLOPE_HALF)
     except ValueError as error:
@@ -360,34 +428,53 @@ def main():
     if not 10 <= AFTER <= 20:
         raise RuntimeError(f"EISROT_CYCLES {AFTER} outside 10 to 20")
 
-    codes, band_frequencies, cpu_bands, wall_bands = band_sweep(environment, vdd)
+    codes, band_frequencies, cpu_bands, wall_bands = calibration.band_sweep(environment, vdd, largest=MAX_STEP)
     band = lock_band(codes, band_frequencies)
     f_mid = float(band_frequencies[list(codes).index(band)])
     v_start = min(max(vdd / 2 + (TARGET - f_mid) / DESIGN_GAIN, 0.3), vdd - 0.3)
-    report(folder, f"band {band}, {f_mid / 1e9:.4f} GHz at mid-supply")
+    report(folder, f"band {band}, {f_mid / 1e9:.4f} GHz at mid-supply, {cpu_bands:.0f} CPU s")
 
-    release = release_run(environment, vdd, band, v_start)
+    release = calibration.release_run(environment, vdd, band, v_start, largest=MAX_STEP)
     v_lock, kvco = lock_voltage(release["points"], vdd)
-    trim, difference = logic_trim(release["points"])
-    report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}")
+    cpu = children_cpu()
+    (f_low, f_high), _ = calibration.force_levels(environment, vdd, band, MAX_STEP)
+    release["cpu"] += children_cpu() - cpu
+    trim, difference = calibration.level_trim(f_low, f_high)
+    report(folder, f"lock voltage {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, trim {trim}, "
+                   f"{release['cpu']:.0f} CPU s")
 
-    kvco_local, held_voltages, held_frequencies, drifts, cpu_held = settled_gain(environment, vdd, band, v_lock)
-    report(folder, f"ring gain at the lock {kvco_local / 1e6:.1f} MHz/V from settled points")
-
+    # the two long runs first, then the short ones on whichever slot frees
+    low, high = v_lock - SETTLED_HALF, v_lock + SETTLED_HALF
+    long_stop, short_stop = LAG_AT + LAG_RECORD, CLOSE + HELD_RECORD
     cpu = children_cpu()
     with ThreadPoolExecutor(2) as pool:
+        held_jobs = {"cycles_held_low": pool.submit(held_run, environment, vdd, band, [low], long_stop,
+                                                    "cycles_held_low"),
+                     "cycles_lag_step": pool.submit(held_run, environment, vdd, band, [low, v_lock], long_stop,
+                                                    "cycles_lag_step"),
+                     "cycles_held_high": pool.submit(held_run, environment, vdd, band, [high], short_stop,
+                                                     "cycles_held_high")}
         pump_job = pool.submit(pump_run, environment, vdd, trim, v_lock)
         transfer_job = pool.submit(pump_transfer, environment, vdd, trim, v_lock)
+        runs = {name: job.result() for name, job in held_jobs.items()}
         pump, transfer = pump_job.result(), transfer_job.result()
-    cpu_pump = children_cpu() - cpu
+    cpu_ring_pump = children_cpu() - cpu
+    ring = ring_at_lock(runs, v_lock)
+    lag = ring["lag"]
+    write_lag(folder, lag)
+    report(folder, f"ring gain at the lock {ring['settled'] / 1e6:.1f} MHz/V from settled points; lag: slow part "
+                   f"{lag['fraction']:.3f}, {lag['slow'] * 1e9:.2f} ns, fast {lag['fast'] * 1e9:.3f} ns")
     report(folder, f"pump up {pump['up'] * 1e3:.3f} mA, down {pump['down'] * 1e3:.3f} mA, "
-                   f"transfer {transfer['slope'] * 1e3:.3f} mA at {transfer['static'] * 1e12:.1f} ps")
+                   f"transfer {transfer['slope'] * 1e3:.3f} mA at {transfer['static'] * 1e12:.1f} ps; "
+                   f"ring and pump decks {cpu_ring_pump:.0f} CPU s")
 
+    cpu = children_cpu()
     library = build_logic(folder, band, trim)
-    report(folder, "logic compiled")
+    cpu_logic = children_cpu() - cpu
+    report(folder, f"logic compiled, {cpu_logic:.0f} CPU s")
 
     voltages, cpu_point, _ = operating_point(environment, vdd, band, trim, v_lock)
-    report(folder, f"operating point: {len(voltages)} nodes")
+    report(folder, f"operating point: {len(voltages)} nodes, {cpu_point:.0f} CPU s")
 
     # The first fb edge comes where the release run put it, moved by the ring's frequency change
     # from the start voltage to the lock voltage over the cycles before it.
@@ -400,13 +487,19 @@ def main():
                                   f"cycles_loop_{case}") for case in edges}
         waves = {case: job.result() for case, job in jobs.items()}
     cpu_loop, wall_loop = children_cpu() - cpu, time.time() - started
-    report(folder, "loops done")
-
-    cpu_total = cpu_bands + release["cpu"] + cpu_held + cpu_pump + cpu_point + cpu_loop
-    ring = {"secant": kvco, "settled": kvco_local, "voltages": held_voltages, "frequencies": held_frequencies,
-            "drifts": drifts}
+    report(folder, f"loops done, {cpu_loop:.0f} CPU s")
+    cpu_parts = {"bands": cpu_bands, "release": release["cpu"], "ring_pump": cpu_ring_pump, "logic": cpu_logic,
+                 "point": cpu_point, "loop": cpu_loop}
+    ring["secant"] = kvco
     return analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer,
-                   release, (cpu_loop, wall_loop, cpu_total))
+                   release, cpu_parts, wall_loop)
+
+
+def write_lag(folder, lag):
+    with open(Path(folder) / "lag_response.txt", "w") as table:
+        table.write("t_ns change_mhz fit_mhz\n")
+        for row in zip(lag["times"], lag["change"], lag["fit"]):
+            table.write(f"{row[0] * 1e9:.4f} {row[1] / 1e6:.4f} {row[2] / 1e6:.4f}\n")
 
 
 def phase_errors(wave, edges, half):
@@ -420,7 +513,8 @@ def phase_errors(wave, edges, half):
     return ref_edges[:compared], errors[:compared]
 
 
-def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer, release, cpu):
+def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pump, transfer, release, cpu,
+            wall_loop):
     # PHASE ERRORS
     half = vdd / 2
     compared = LOCKED + AFTER + 1
@@ -453,8 +547,11 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
     pfd_delay = float(np.median(measure.edge_delay(t, wave["v(ref)"], wave["v(xloop.up)"], half)))
     delay = model.loop_delay(pfd_delay, float(np.median(latency)), F_REF)
     charge_delay = pfd_delay + float(np.median(latency))
-    loop = model.Loop(kvco_hz_per_v=ring["settled"], icp_a=transfer["slope"], r_ohm=pump["r"], c1_f=pump["c1"],
-                      c2_f=release["c2"], delay_s=delay)
+    lag = ring["lag"]
+    plant = dict(kvco_hz_per_v=ring["settled"], icp_a=transfer["slope"], r_ohm=pump["r"], c1_f=pump["c1"],
+                 c2_f=release["c2"], delay_s=delay)
+    loop = step.LaggedLoop(**plant, lag_fraction=lag["fraction"], lag_tau_s=lag["slow"], lag_fast_tau_s=lag["fast"])
+    unlagged = model.Loop(**plant)
     # The model runs both cases from the transistors' start: the close error as a step at the first
     # edge, and the ring off frequency by what it ran at before the first edge.
     start_v = (f_start - TARGET) / ring["settled"]
@@ -463,10 +560,13 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
     try:
         modelled = {case: loop.transfer_errors(steps, compared, charge_delay, transfer["errors"],
                                                transfer["charges"], start_v) for case, steps in cases.items()}
+        plain = {case: unlagged.transfer_errors(steps, compared, charge_delay, transfer["errors"],
+                                                transfer["charges"], start_v) for case, steps in cases.items()}
     except ValueError as error:
         raise RuntimeError(f"model through the pump's transfer: {error}") from None
     model_response = modelled["stepped"][LOCKED:] - modelled["still"][LOCKED:]
     step_error = step.step_error_pct(response, model_response, STEP)
+    step_error_no_lag = step.step_error_pct(response, plain["stepped"][LOCKED:] - plain["still"][LOCKED:], STEP)
     # beside it: the linear sampled loop at the transfer's slope, and one run alone against its model
     linear = loop.sampled_step_errors(STEP, AFTER + 1, charge_delay)
     step_error_linear = step.step_error_pct(response, linear, STEP)
@@ -482,19 +582,27 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
                header="edge from the step; ps: transistors without the step, with it; model without, with; "
                       "difference of the transistors, of the model")
 
-    cpu_loop, wall_loop, cpu_total = cpu
     print("# whole loop in transistors (extracted ring, other blocks schematic), logic in d_cosim (Verilator), "
           "preloaded one cycle before the close; two runs from one start, with and without the step")
-    print("# model: sampled loop through the pump's transfer measured in this run, both runs' cases from "
-          "the transistors' start; step_error_pct on the difference of the two runs")
-    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held, "
-          f"{HELD_STEP * 1e12:g} ps step (eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
+    print("# model: sampled loop through the pump's transfer measured in this run, the varactors' lag measured "
+          "in this run, both runs' cases from the transistors' start; step_error_pct on the difference of the two runs")
+    print(f"# ring gain: settled points at the lock voltage -+ {SETTLED_HALF * 1e3:.0f} mV, vctrl held "
+          f"(eisrot.measure.settled_gain), {', '.join(f'{f / 1e9:.5f}' for f in ring['frequencies'])} GHz at "
           f"{', '.join(f'{v:.4f}' for v in ring['voltages'])} V")
+    print(f"# lag: {SETTLED_HALF * 1e3:.0f} mV step of vctrl to the lock voltage against the lower held run "
+          "(eisrot.measure.varactor_lag)")
+    print(f"time_step_ps = {MAX_STEP * 1e12:g}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {v_lock:.4f}")
     print(f"kvco_mhz_per_v = {ring['secant'] / 1e6:.1f}")
     print(f"kvco_lock_mhz_per_v = {ring['settled'] / 1e6:.1f}")
     print(f"held_drift_mhz = {max(ring['drifts'], key=abs) / 1e6:.2f}")
+    print(f"lag_step_mhz = {lag['final'] / 1e6:.4f}")
+    print(f"lag_share_1ns = {lag['shares'][0]:.4f}")
+    print(f"lag_share_3ns = {lag['shares'][1]:.4f}")
+    print(f"a_slow = {lag['fraction']:.4f}")
+    print(f"tau_slow_ns = {lag['slow'] * 1e9:.4f}")
+    print(f"tau_fast_ns = {lag['fast'] * 1e9:.4f}")
     print(f"start_offset_mhz = {(f_start - TARGET) / 1e6:.2f}")
     print(f"trim_code = {trim}")
     print(f"gain_count_difference = {difference}")
@@ -516,14 +624,19 @@ def analyse(waves, edges, vdd, folder, band, v_lock, ring, trim, difference, pum
     print(f"analog_power_mw = {(power - spine_power) * 1e3:.2f}")
     print(f"compared_cycles = {compared - 1}")
     print(f"step_error_pct = {step_error:.2f}")
+    print(f"step_error_no_lag_pct = {step_error_no_lag:.2f}")
     print(f"step_error_linear_pct = {step_error_linear:.2f}")
     print(f"step_error_one_run_pct = {single_error:.2f}")
     print(f"still_error_pct = {still_error:.2f}")
     print(f"model_open_loop_crossover_mhz = {loop.crossover_hz() / 1e6:.3f}")
     print(f"model_phase_margin_deg = {loop.phase_margin_deg():.2f}")
-    print(f"loop_cpu_s = {cpu_loop:.0f}")
+    print(f"model_phase_margin_no_lag_deg = {unlagged.phase_margin_deg():.2f}")
+    for part in ("bands", "release", "ring_pump", "logic", "point"):
+        print(f"cpu_{part}_s = {cpu[part]:.0f}")
+    print(f"loop_cpu_s = {cpu['loop']:.0f}")
     print(f"loop_wall_s = {wall_loop:.0f}")
-    print(f"cpu_s = {cpu_total:.0f}", flush=True)
+    # as before the lag runs: every deck, the logic's compilation left out
+    print(f"cpu_s = {sum(cpu.values()) - cpu['logic']:.0f}", flush=True)
     # last, since it fails when the step did not leave fb lagging
     print(f"error_drop_ps = {step.error_drop(after_step, 10) * 1e12:.1f}")
     return 0

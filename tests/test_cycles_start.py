@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
+from eisrot import calibration
 
 SPEC = importlib.util.spec_from_file_location("cycles_bench", ROOT / "benches" / "cycles.py")
 cycles = importlib.util.module_from_spec(SPEC)
@@ -23,16 +24,14 @@ def test_the_deck_sources_take_no_initial_condition():
 
 def test_trim_from_the_logic_arithmetic():
     # 66 counts between the force levels: 24 units, trim 8; 54 counts: 29.3 units, trim 13
-    points = [(0.6, 4.0e9), (0.45, 4.0e9), (0.75, 4.0e9 + 66 / (128 * 8e-9))]
-    assert cycles.logic_trim(points) == (8, 66)
-    points = [(0.6, 4.0e9), (0.45, 4.0e9 + 10e6), (0.75, 4.0e9 + 10e6 + 54 / (128 * 8e-9))]
-    assert cycles.logic_trim(points) == (13, 54)
+    # the cycles bench's trim, from the ring held at the two force levels
+    assert calibration.level_trim(4.0e9, 4.0e9 + 66 / (128 * 8e-9)) == (8, 66)
+    assert calibration.level_trim(4.01e9, 4.01e9 + 54 / (128 * 8e-9)) == (13, 54)
 
 
 def test_trim_fails_with_the_logic():
-    points = [(0.6, 4.0e9), (0.45, 4.0e9), (0.75, 4.0e9 - 1e6)]
     with pytest.raises(RuntimeError, match="calibration fails"):
-        cycles.logic_trim(points)
+        calibration.level_trim(4.0e9, 4.0e9 - 1e6)
 
 
 # REFERENCE
