@@ -6,11 +6,11 @@ xm2 a clk n1 vdd sg13_lv_pmos w=2u l=0.13u ng=2      ; stack of two charges a wi
 xm3 a x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     ; a falls while clk is high, not timed
 
 * PRECHARGED STAGE
-xm4 b clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     ; precharge, a quarter cycle to spare
-xm5 b a n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1      ; discharges b fast after the clock edge
-xm6 n2 clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  ; discharges b fast after the clock edge
+xm4 b clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2     ; 1 um reached 0.8 V from 0 in the first 100 ps low clock at ss
+xm5 b a n2 vss sg13_lv_nmos w=2u l=0.13u ng=2        ; b low early in a short high clock, x rises behind it
+xm6 n2 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2    ; b low early in a short high clock, x rises behind it
 * Clear holds b low, which keeps x high and q low, with the clock running or stopped in either state.
-xm7 b clr vss vss sg13_lv_nmos w=1u l=0.13u ng=1     ; 2.5x the precharge device
+xm7 b clr vss vss sg13_lv_nmos w=2u l=0.13u ng=2     ; 2.5x the precharge device
 
 * OUTPUT STAGE
 xm8 x b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2       ; raises x and its buffer
