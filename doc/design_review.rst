@@ -333,3 +333,104 @@ the sign-off run is named.
      - Logic-bench cases ``restart_kick_band`` and ``override_15_kick_band`` (kicks in band 8, then
        reads in band 15); the running ring stepped from band 8 into band 15 at ss and -40 C keeps
        every tap at full swing (``doc/crossings.rst``).
+
+Review after the drawn core
+---------------------------
+
+A review of the landed sign-off (ba9b733) found the faults below (R6). Figures are from ``signoff
+sim`` runs on the branches merged at 59f0c01, on the extracted cell before the strap band's change
+unless the sign-off run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6-1
+     - ``lock`` ran at trim 16 while the logic trims to code 10 at tt; the model gave 49.8 to 54.5 ps
+       there against 50.
+     - serious
+     - The lock bench finds the band (nearest 4.0 GHz at mid-supply) and the trim from its own ring
+       at its own step, the trim from the ring held at each force level from the start, as the
+       logic counts after its wait (``eisrot.calibration``); ``cycles`` uses the same routines.
+       The release run's short windows had read 54 counts (trim 13) against the settled 63 (trim 9).
+     - ``lock`` prints ``lock_band``, ``gain_count_difference``, ``trim_code``: band 7, 63 counts,
+       trim 9, 39.88 ps over cycles 20 to 39 at 3 ps (9af6893). At 1.5 ps the band becomes 8 and
+       the residual 299.7 ps: pending ``lock_start_offset``. The sign-off run's figure is in the
+       README.
+   * - R6-2
+     - Every whole-loop deck ran at 5 ps, where the ring's held gain at ff read 1.58 times its
+       converged value.
+     - serious
+     - ``lock`` and every ``cycles`` deck run at 3 ps, the longest step within 0.5% of the 1.5 ps
+       gain at every corner (held gain 238.30, 213.66, 196.12 MHz/V at 3 ps against 239.15,
+       213.66, 196.33 at 1.5 ps at ss, tt, ff; 4 ps reads -0.64% at ss); both print
+       ``time_step_ps``.
+     - ``cycles`` at 3 ps (7b0f8d2): 320 cycles, ``error_drop_ps`` 123.5, 97.5, 90.1,
+       ``step_error_pct`` 5.82, 2.38, 1.98 at ss, tt, ff.
+   * - R6-3
+     - ``pump`` held 2112 units x MHz/V against the logic's 1584; spur, offset and match decks did
+       not run at the trim and lock voltage; ``pump_match`` took code 9 and 0.576 V from constants.
+     - moderate
+     - One routine (``pump_blocks.calibration``) gives the logic's trim and the lock voltage from the
+       ring of the run; ``pump_match`` runs it on each sample's own ring. The lock span's loop
+       figures left the pump bench for ``loop``.
+     - ``pump`` (ce214ca): trim 9, 10, 9; spur -89.9, -81.9, -87.6 dBc; static error 6.53, 7.22,
+       4.23 ps; ``pump_match`` 0.02 to 2.24% over 20 samples, trim 9 in each.
+   * - R6-4
+     - C2 taken at the lock point only; the model compared in ``cycles`` had no varactor lag.
+     - moderate
+     - Each span end's loop takes its own C2 from the ramps; ``cycles`` measures the lag in its
+       own held decks and its model carries it (``step.LaggedLoop``).
+     - ``model`` at tt: ``pm_deg`` 57.31 to 56.08 degrees (9b412e0, old cell); ``cycles``
+       prints the lag and ``step_error_no_lag_pct`` beside ``step_error_pct``.
+   * - R6-5
+     - Flicker summed as one amplitude over devices, so NMOS and PMOS cancelled.
+     - moderate
+     - Each device's (mean of h times its amplitude) squared is summed.
+     - ``tests/test_noise.py``: a two-device case of known answer in both orders; ``model`` at tt:
+       the ring at the output 8.6 dB higher at 10 kHz, jitter 0.281 ps unchanged.
+   * - R6-6
+     - The finger merge summed Magic's junctions onto one varactor (about 1 pF on vctrl).
+     - serious
+     - The merge drops ad, as, pd and ps; the kit computes them.
+     - ``tests/test_layout_netlist.py`` (a drain-equals-source finger group); C2 at tt 7.435 to
+       5.654 pF (model bench, 25ae392); ``rtwo_cell`` SIGNOFF PASS.
+   * - R6-7
+     - The pair's halves reached the supplies through different wiring (pmos source 15.5 against
+       7.4 ohm).
+     - serious
+     - Strap band vdd, vss, signals, vss, vdd on Metal2 in each half.
+     - ``tests/test_layout_paths.py`` reads the GDS: 4.61 and 4.62 ohm in both halves; a drawn case
+       with unequal halves fails.
+   * - R6-8
+     - Supply jogs at 1.8 to 2.1 mA/um against 2; Metal1 source bars at 1 mA/um.
+     - moderate
+     - 1.5 um bars, 0.30 um finger Metal1, 1.11 um jogs (0.56 and 0.65 of the limits at ff).
+     - ``core`` prints each cell's supply current (1.259, 1.006, 1.427 mA at tt, ss, ff); project row
+       ``cell_supply`` at most 1.7 mA.
+   * - R6-9
+     - The model-row fault ran only with ``--release``; CI took 119 minutes on a slower machine.
+     - serious
+     - A ``loop`` bench (``eisrot.blocks``, the model bench's routines) gives ``bw_mhz`` and
+       ``pm_deg``; project rows ``loop_bench_bw`` and ``loop_bench_pm``; ``cp_unit_halved`` fails
+       ``spec:loop_bench_bw`` in every run. The model bench runs its two decks at once.
+     - Under the fault the loop bench reads 2.42, 2.16, 2.45 MHz at tt, ss, ff (9b412e0 patched).
+       CI time and CPU: README.
+   * - R6-10
+     - The divider failed at ss with 5 um more gate on p0, and its bench drove it from 50 ohm.
+     - moderate
+     - The divider bench drives it through tap buffer 0 with p0's loop loads and the ring's tap wave;
+       the tap buffer's second stage is 4.2/12.6 um; div_in reads p0 through an input buffer.
+     - ``divider`` (27db8ab): p0 5.65 to 93.75% at ss, 7.69 to 91.28% with the 4.8 um stack;
+       ``div_fmax_ghz`` 4.0 at ss; after the div_in and div2 repair (e8d1089) 4.6, 5.0, 7.2 GHz at
+       ss, tt, ff, p0 4.51 to 94.79% at ss.
+   * - R6-11
+     - ``phase_spacing`` stopped at the plan's budgets.
+     - serious
+     - Not taken this session (the spine's issue comes after this one).
+     - Pending ``phase_spacing``.

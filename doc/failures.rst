@@ -512,3 +512,80 @@ Extracted cell at ff
   file as ngspice writes it, stopping the run once it has settled.
 - **settle-full could not run past 40 cycles (fixed).** The lock deck's length was fixed at 40 cycles
   whatever ``--cycles`` asked; it now follows it, and settle-full writes to its own folder.
+
+Review after the drawn core
+---------------------------
+
+Runs are ``signoff sim`` runs on the helper branches named, on the extracted cell before the strap
+band's change unless said otherwise.
+
+- **Summed junctions on the varactors (R6-6, fixed).** Magic puts a net's whole diffusion on one
+  finger (xva0: 75 um2 and 587 um), and the merge summed the fingers, so C2 read 1.03 to 1.10 pF
+  high. The merge now drops ad, as, pd and ps and the kit computes them. C2 at tt in the model bench:
+  7.435 pF before, 5.654 pF on the new cell (the rest of the drop is the lock point, which moved from
+  0.536 to 0.637 V).
+- **Unequal supply paths in the pair (R6-7, fixed).** One strap per supply on the band's edges: each
+  inverter reached one supply nearby and the other across the band (pmos source 8.37 against
+  16.22 ohm, by our GDS reader). The band is now vdd, vss, signals, vss, vdd on Metal2; both halves
+  read 4.61 ohm (nmos) and 4.62 ohm (pmos), and ``tests/test_layout_paths.py`` holds them equal.
+- **Current density in the pair's wiring (R6-8, fixed).** At ff (0.713 mA an inverter) the 0.3 um jogs
+  carried 2.23 mA/um against 2, and the 0.62 um source bars 1.15 mA/um against 1; the drain bars and
+  the 0.16 um finger Metal1 were at the limit too. Bars are 1.5 um, finger Metal1 0.30 um, jogs
+  1.11 um; the core bench prints the cell's current (1.427 mA at most, at ff) and the project row
+  ``cell_supply`` holds it to 1.7 mA.
+- **The merge's "already merged" check could not fire.** ``ng`` was refused as an unknown parameter
+  first; the new netlist test found it.
+- **The pump bench trimmed with its own gain product (R6-3, fixed).** It held 2112 units x MHz/V where
+  the logic holds 1584, so it trimmed to code 16 where the logic reads 9 or 10; its spur and offset
+  decks ran at code 16 and mid-supply, and ``pump_match`` at code 9 and 0.576 V from constants. One
+  routine (``pump_blocks.calibration``) now finds the logic's trim and the lock voltage from the ring
+  of the same run, and every deck runs there: trim 9, 10, 9 at tt, ss, ff.
+- **The held ring at ss was still speeding up at 3 ns (fixed).** With a 2.5 ns window the frequency
+  moved 6.2 and 4.2 MHz between the window's halves. Ring windows now start 4.5 ns after the kick,
+  and a drift over 1 MHz fails the run.
+- **A short count window reads the trim four codes high (R6-1, fixed in lock and cycles).** The
+  cycles bench counted the force levels 1.2 to 3 ns after each vctrl step and read 54 counts (trim
+  13) at tt, where the logic, waiting 16 cycles before its 128-cycle count, sees the settled ring:
+  63 counts, trim 9. The window missed the varactors' slow part. ``eisrot.calibration.force_levels``
+  holds the ring at each level from the start.
+- **The lock at the logic's trim and a converged gain (R6-1, R6-2).** At trim 9 and 3 ps the lock
+  bench read 39.88 ps over cycles 20 to 39 (band 7, 15.5 MHz fast at mid-supply). The same bench
+  at 1.5 ps picks band 8 (19.5 MHz slow at mid-supply; band 7 is then 21.9 MHz fast) and reads
+  299.7 ps: the loop closes with vc1 at mid-supply, and while C1 travels to the lock voltage through
+  R, fb is off by about T dV/(Icp R), some 190 ps for 0.1 V. A frequency offset that opposes the
+  reference step makes the residual. In the loop model no R, C1 or trim design value inside
+  loop_bw and phase_margin brings the slow-band start under 50 ps (best 145 ps). Open: close the
+  loop with C1 preset near the lock voltage (pending ``lock_start_offset``).
+- **C2 at the lock point only (R6-4, fixed).** Each end of the lock span now takes its own C2 from
+  the ramps: 8.16 and 6.52 pF at tt against 7.43 at the lock point (old cell); ``pm_deg`` at tt went
+  from 57.31 to 56.08 degrees.
+- **Flicker cancelled between devices (R6-5, fixed).** One amplitude summed over a cell's devices let
+  NMOS and PMOS cancel where h changes sign. Each device's (mean of h times its amplitude) squared is
+  now summed; the ring at the output rose 8.6 dB at 10 kHz; the jitter stays 0.281 ps at tt (pump
+  dominated).
+- **A noise test passed on pytest's absolute tolerance (fixed).** ``approx`` allows 1e-12 absolute by
+  default, below every PSD compared; the flicker table read a tenth of the value asserted.
+  ``tests/test_noise.py`` sets ``abs=0``.
+- **The model-row fault ran only under --release (R6-9, fixed).** The ``loop`` bench runs the model
+  bench's lock point, trim, transfer, settled gain, lag, C2, filter and delay through the same
+  routines (``eisrot.blocks``) in 11 to 13 CPU minutes a corner; the pump-unit fault reads
+  2.42, 2.16 and 2.45 MHz there at tt, ss and ff.
+- **The divider through the tap buffer at ss (R6-10).** Driven as in the ring, p0 swung 10.6 to 89.3%
+  at ss, and with the tap check's 1.2 um stack 13.5 to 86.3%, where the first stage miscounts (the
+  failure of 2b063bb reproduced). A 4.2/12.6 um second stage in the tap buffer gives 5.65 to 93.75%,
+  and 7.69 to 91.28% with the stack. The same bench then read ``div_fmax_ghz`` 4.0 GHz at ss against
+  the 50 ohm drive's 5.0.
+- **divider_speed at ss through the tap buffer, attempt 1: 4.0 GHz (fixed at attempt 2).** The run
+  flip-flop's 0.5/0.75 um ``mb`` and 1/1.5 um ``mbb`` raised ``runl`` late, so the first count pulse
+  was short; div2's 1 um precharge left ``b`` at 0.8 V, so q1 showed a 144 ps runt; from 4.4 GHz the
+  NAND on p0 (0.96 V high) left its output low at 0.22 to 0.30 V. Attempt 2 (e8d1089): an input
+  buffer gives the NAND and the run flip-flop a full-swing clock, the flip-flop is faster, and div2's
+  precharge and discharge are 2 um: 4.6, 5.0 and 7.2 GHz at ss, tt and ff, no margin at ss (4.8
+  fails in the input gate). At 4.2 GHz at ss the release still cuts a 49 ps pulse that stage 0
+  ignores with its internal node at 0.8 V for 200 ps; a run synchronizer would remove it (not built).
+- **The loop decks ran the ring at 1.6 times its gain at ff (R6-2, fixed).** At 5 ps the trapezoidal
+  error gave a held gain of 332 MHz/V at ff against 196 at 1.5 ps; at ss 4 ps was 0.64% off. Every
+  cycles deck runs at 3 ps (0.36% at ss), and the lock voltage is found at that step. The cycles
+  model now carries the varactors' lag, read over pairs of ring cycles because the divider loads p0
+  on alternate cycles: ``model_agreement`` 5.82, 2.38 and 1.98% at ss, tt and ff against 6.47, 4.13
+  and 3.67% without the lag (7b0f8d2).

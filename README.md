@@ -146,7 +146,7 @@ internal net.
 |---|---|---|
 | `rtwo_cell` | a b vctrl b0 b1 b2 b3 hold vdd vss | antiparallel inverter pair, 4-bit cap_cmim bank slice with NMOS switches, three varactor groups (sg13_lv_nmos, rfmode=1) coupled through cap_cmim and biased at staggered voltages through rppd, hold switch from a to b |
 | `spine_buf` | in out vdd vss | three inverters from the complement's tap: a 2.75/6.9 um input (16.6 fF switched on the tap at tt; the ring decks load 17.1), a 7.5/22.5 um second stage and a 16.2/40.5 um driver at 0.15 um for 0.5 mm of spine (100 ohm, 100 fF in ten sections, scaled by `metal_r` and `metal_c`, 50 fF at its end); `spine` links the eight drivers by a 1 kohm rppd ring |
-| `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF) |
+| `tap_buf` | in out vdd vss | two inverters, 1.5 um input on the tap (5.6 fF), a 4.2/12.6 um second stage that holds p0 within 10% of its rails at ss with its loads in the loop |
 | `kick` | kick long tap_a tap_b vdd vss | one-shot of 0.5 ns (2.5 ns with long) from an rppd and cap_cmim delay into a NAND; two 80 um NMOS pull-downs on two neighbouring taps, the second one's gate at the end of 1 mm of wire, so that it fires about 40 ps after the first |
 | `dirdet` | ph_a ph_b p0 p1 p2 p3 en cw taps_ok vdd vss | TSPC sampler on ph_b of the data NAND's output (one gate on the data side, two on the clock side, so both data edges' apertures lie on the clock's edge), static hold latch gated by en; tap check: per tap a Schmitt trigger (2.4 um stacks) gated by en, a weak timer that rises once the tap stops, and a seen/fault latch pair, so taps_ok is 1 only while every one of its four tap inputs toggles at full swing; en low clears it. The loop reads taps 1 to 3 on p1 to p3 and tap 0 on p4, its complement, since more load on p0 stops the divider at ss |
 | `pfd` | ref fb en up upb dn dnb win vdd vss | two hand-sized state latches (six devices each) with a reset inverter; win is set by a flip-flop clocked at the end of every pulse from the OR of up and dn delayed about 0.5 ns, and held a full cycle (58 transistors) |
@@ -241,19 +241,20 @@ cores while the three `cycles` corners ran two decks each, so those figures may 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
 | `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 6.3 to 7.6 min (380, 411 and 458 s at ss, tt and ff) |
-| `pump` | five plain decks (currents, offset, force settling, bias start-up and disable, passives), the charge per cycle against phase error over +-150 ps at the trim and lock voltage, and the ring for C2 and Kvco across the lock span; the spur runs; the loop as built after trim | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, the transfer's slopes at 0, +-30 and +-100 ps, C2, Kvco, `trim_code`, crossover and margin at the lock span's and the gain spread's ends | all | 8.6 to 9.6 min (513 to 577 s) |
-| `lock` | whole loop in transistors at tt: band 7, vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file every 5 cycles, then every cycle once it holds 20, and stops the run once the last 20 lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps` | tt | 28 min (1686 s, 13 of them the operating point), 40 cycles |
+| `pump` | the logic's trim and the lock voltage from the ring of the same run (band search at mid-supply, the ring held at the force levels and mid-supply, `pump_blocks.calibration`); five plain decks (currents, offset at the trim and lock voltage, force settling, bias start-up and disable, passives), two short ramps for C2 at the lock voltage, the spur runs there | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, C2, Kvco at the lock voltage, `trim_code`, `count_difference`, `lock_vctrl_v` | all | @CPU_pump@ |
+| `lock` | whole loop in transistors at tt, every deck at 3 ps: the band nearest 4.0 GHz at mid-supply and the logic's trim from the ring held at the force levels, found in the same run (`eisrot.calibration`); vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file and stops the run once the last 20 cycles lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps`, `time_step_ps`, `lock_band`, `band_offset_mhz`, `gain_count_difference`, `trim_code` | tt | @CPU_lock@ |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.5 to 3.4 min (149 to 205 s) |
-| `cycles` | the lock band, lock voltage, the ring's gain from settled points at the lock voltage -+30 mV (vctrl held, 3 ps step), the pump's transfer at the trim and the filter measured in this run, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the linear model's and a single run's | all | 23 to 42 min (1382, 1634 and 2546 s at ss, tt and ff, of which the two loop decks 1002, 1246 and 2075) |
-| `model` | every block measured at the corner (bands, C2 across the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 16.5 to 20 min (992, 1100 and 1185 s at ss, tt and ff) |
+| `cycles` | every deck at 3 ps: the lock band, the lock voltage from a release run, the logic's trim from the ring held at the force levels (`eisrot.calibration`), the ring's gain from settled points at the lock voltage -+30 mV and the varactors' lag from a 30 mV step, the pump's transfer at the trim, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model, with the lag, runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the model without the lag, the linear model's and a single run's; `time_step_ps`, the lag | all | @CPU_cycles@ |
+| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model; two decks at once | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | @CPU_model@ |
+| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays; two decks at once. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | @CPU_loop@ |
 | `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2 to 2.8 min of wall (120 to 168 s) with two decks at once |
 | `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.6 min of wall (71 to 93 s) |
 | `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 37 s of wall, once |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 s |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | about 2.4 min (145 s) in `signoff sim` runs of 3fdeb3f; not timed in the sign-off run |
-| `divider` | div_in and five div2, input swept to failure, and the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps` | all | 2.9 to 3.3 min of wall (174 to 196 s) |
+| `divider` | div_in and five div2 driven through tap buffer 0 from the ring's tap wave at the corner, with p0's loop loads (div_in, the detector's NAND, spine buffer 4, 50 um of route), input swept to failure; the same with the tap check's 4.8 um of gate added to p0; the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps`, p0's levels and swing (`p0_swing_pct`, `p0_margin_*`) | all | @CPU_divider@ |
 | `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 38 s a sample (wall), 20 samples at tt; 51 to 71 s nominal at each corner |
-| `pump_match` | pump at the lock voltage and the logic's trim, up then down held on; 20 fixed-seed mismatch samples | `match_pct`, up and down currents | tt, 20 samples | 12 s a sample (wall), 20 samples |
+| `pump_match` | each sample finds the logic's trim and the lock voltage on its own ring (`pump_blocks.calibration`), then holds the pump there, up then down; 20 fixed-seed mismatch samples | `match_pct`, up and down currents, trim, lock voltage | tt, 20 samples | @CPU_pump_match@ |
 | `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 33 s a sample (wall), 20 samples |
 | `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (375 s) |
 | `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.4 min (264 s), once, one thread |
