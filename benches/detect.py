@@ -18,7 +18,11 @@ ENABLED = 2.0         # beyond the 3.1 ns that band 8 needs at ss (kick bench)
 READ = 1.0            # cw is read this long after det_en falls, from the hold latch
 TAPS_READ = 0.2       # taps_ok is read over the last 0.2 ns of each window
 HELD = 5.5            # from the kick, as det_en falls: tap 2's buffer input is held, mirror run only
-DEAD_ENABLE = 6.1     # from the kick: a second window after cw is read
+# With the tap buffer's 4.2/12.6 um second stage, the held buffer's output falls through a whole
+# swing 1 to 1.8 ns after the hold at tt; a window opened 0.6 ns after the hold took that edge for
+# a live tap (taps_ok high over its last 1.1 ns, sign-off run of 57c0659). The window opens once
+# the held output has settled.
+DEAD_ENABLE = 8.0     # from the kick: a second window after cw is read
 SETTLED = 1.0         # tap 2's swing is taken over the last 1 ns of the second window
 CELLS = ("rtwo_cell", "tap_buf", "kick", "dirdet")
 

@@ -30,7 +30,10 @@ LINE_SKIN_OHM = 100.0     # the line's rskin, scaled by metal_r
 
 # SEEDED STATES (ns)
 HOLD_CYCLE = 8.0          # the sequencer holds the ring one reference cycle before each kick
-AFTER_KICK = 3.5
+# The sense is read 4 to 6 ns after each kick. The kick rotates the ring in 3.56 ns at ss (kick
+# bench, sign-off run of 57c0659), and a read ending 3.5 ns after it found four seeded states not
+# yet turning at ss. The logic itself reads 4 reference cycles after the kick.
+AFTER_KICK = 6.0
 KICK_HIGH = 3.0
 RUN_BEFORE_HOLD = 3.5
 RANDOM_SEEDS = (1, 2, 3, 4, 5, 6, 7)

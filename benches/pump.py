@@ -102,7 +102,7 @@ def spur_deck(folder, c2, delay, number, code, v_lock):
 
 
 def spur_run(folder, c2, delay, number, vdd, code, v_lock):
-    """(ripple A1 in V, drift of vctrl in V per cycle, ref-to-up delay in s) at one fb offset."""
+    """(ripple A1 in V, drift of vctrl in V per cycle, ref-to-up delay in s, A1 of the window's halves)."""
     wave = wave_of(*spur_deck(folder, c2, delay, number, code, v_lock), folder)
     t, vctrl = wave["time"], wave["v(vctrl)"]
     period = 1 / F_REF
@@ -110,10 +110,7 @@ def spur_run(folder, c2, delay, number, vdd, code, v_lock):
     ripple = spur.fundamental(window_t, window_v, F_REF)
     ends = (t[-1] - SPUR_WINDOW / 2 * period, t[-1])
     halves = [spur.last_cycles(t, vctrl, F_REF, SPUR_WINDOW // 2, end) for end in ends]
-    first, second = (spur.fundamental(*half, F_REF) for half in halves)
-    if abs(first - second) > PERIODIC * ripple:
-        raise RuntimeError(f"spur run {number}: ripple {first * 1e3:.4f} then {second * 1e3:.4f} mV, "
-                           "not periodic")
+    halves = tuple(spur.fundamental(*half, F_REF) for half in halves)
     # cycle means of vctrl over the window, fitted by a line
     means = []
     for k in range(SPUR_WINDOW):
@@ -122,39 +119,55 @@ def spur_run(folder, c2, delay, number, vdd, code, v_lock):
         means.append(np.sum((cycle_v[1:] + cycle_v[:-1]) / 2 * np.diff(cycle_t)) / (cycle_t[-1] - cycle_t[0]))
     drift = np.polyfit(np.arange(SPUR_WINDOW), means, 1)[0]
     delays = measure.edge_delay(t, wave["v(ref)"], wave["v(xside.up)"], vdd / 2)
-    return ripple, drift, float(np.mean(delays[-SPUR_WINDOW:]))
+    return ripple, drift, float(np.mean(delays[-SPUR_WINDOW:])), halves
+
+
+def next_offset(runs, held):
+    """The next fb offset from (offset, drift) runs, with the drift rising at `held` V a cycle a s.
+
+    Once the zero is bracketed the secant of the nearest pair across it is taken, or their middle
+    when the secant falls outside them or on a run already made; before that, the secant of the
+    two best runs, or the held slope when that secant strays more than a factor of 3 from it.
+    """
+    best = min(runs, key=lambda run: abs(run[1]))
+    across = [run for run in runs if run[1] * best[1] < 0]
+    if across:
+        other = min(across, key=lambda run: abs(run[0] - best[0]))
+        (delay_a, drift_a), (delay_b, drift_b) = sorted((other, best))
+        guess = delay_a - drift_a * (delay_b - delay_a) / (drift_b - drift_a)
+        inside = min(delay_a, delay_b) < guess < max(delay_a, delay_b)
+        if not inside or any(abs(guess - run[0]) < 1e-15 for run in runs):
+            guess = (delay_a + delay_b) / 2
+        return guess
+    rate = held
+    if len(runs) > 1:
+        other = min((run for run in runs if run is not best), key=lambda run: abs(run[0] - best[0]))
+        secant = (best[1] - other[1]) / (best[0] - other[0])
+        if 1 / 3 < secant / held < 3:
+            rate = secant
+    return best[0] - best[1] / rate
 
 
 def spur_figures(folder, c1, c2, start, slope, vdd, code, v_lock):
     """(fb offset, its error, runs, ripple A1, ref-to-up delay) with the pump's mean current at zero.
 
-    The drift is read as an offset error through the held pump's slope and the filter's C1. The next
-    offset steps from the best run along a secant, or along that slope when the secant strays more
-    than a factor of 3 from it.
+    The drift is read as an offset error through the held pump's slope and the filter's C1. Only
+    the run that meets the tolerance gives the ripple, so only its ripple must be periodic.
     """
     held = slope / (F_REF * (c1 + c2))
     runs = []
     delay = start
     for number in range(SPUR_RUNS):
         progress(folder, f"spur run {number} at {delay * 1e12:.3f} ps")
-        ripple, drift, pfd_delay = spur_run(folder, c2, delay, number, vdd, code, v_lock)
+        ripple, drift, pfd_delay, (first, second) = spur_run(folder, c2, delay, number, vdd, code, v_lock)
         runs.append((delay, drift))
         error = drift / held
         if abs(error) <= SPUR_TOLERANCE:
+            if abs(first - second) > PERIODIC * ripple:
+                raise RuntimeError(f"spur run {number}: ripple {first * 1e3:.4f} then {second * 1e3:.4f} mV, "
+                                   "not periodic")
             return delay, error, len(runs), ripple, pfd_delay
-        rate = held
-        best = min(runs, key=lambda run: abs(run[1]))
-        if len(runs) > 1:
-            # The drift bends near its zero, so the secant takes the best run and, once the zero is
-            # bracketed, the nearest run on the other side.
-            across = [run for run in runs if run[1] * best[1] < 0]
-            other = min(across, key=lambda run: abs(run[0] - best[0])) if across else \
-                min((run for run in runs if run is not best), key=lambda run: abs(run[0] - best[0]))
-            (delay_a, drift_a), (delay_b, drift_b) = other, best
-            secant = (drift_b - drift_a) / (delay_b - delay_a)
-            if 1 / 3 < secant / held < 3:
-                rate = secant
-        delay = best[0] - best[1] / rate
+        delay = next_offset(runs, held)
     raise RuntimeError(f"spur: fb offset still {error * 1e12:.3f} ps from zero mean current "
                        f"after {SPUR_RUNS} runs")
 
