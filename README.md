@@ -19,8 +19,8 @@ intended sense.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 1ada248 ("README, datasheet,
-failure notes: the settle-full record and the lock bench with KLU"), unless the run is named. Every
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 57c0659 ("Design review R6,
+failure notes and pending after the R6 repairs; README bench rows"), unless the run is named. Every
 bench that holds the ring simulates the extracted `rtwo_cell` (merged fingers, `layout/`); the other
 blocks are schematics. Model figures are the phase-domain model fed by block simulations
 at that corner in the same bench run. Jitter and phase noise are estimates from device noise and
@@ -28,84 +28,96 @@ simulated sensitivity, with the reference taken as noiseless.
 
 | Row | Limit | tt | ss | ff | Bench, netlist |
 |---|---|---|---|---|---|
-| `tuning_low` | at most 3.9 GHz | 3.642 | 3.553 | 3.728 | `osc`, extracted ring |
-| `tuning_high` | at least 4.1 GHz | 4.431 | 4.363 | 4.486 | `osc`, extracted ring |
-| `band_overlap` | at least 1 MHz | 65.9 | 50.8 | 78.6 | `osc`, extracted ring |
-| `core_coverage` | at least 0 MHz | 251.3 | 265.2 | 164.4 | `core` (`signoff/rtwo_cell.toml`), extracted ring |
-| `loop_bw` | 3.0 to 5.0 MHz | 4.30 | 3.64 | 4.30 | `model`, model on the blocks simulated in the run |
-| `phase_margin` | at least 55 degrees | 57.3 | 59.9 | 57.9 | `model`, model, the varactors' lag counted |
-| `jitter` | at most 1.5 ps rms at ss | (0.28) | 0.37 | (0.19) | `model`, estimate |
-| `ref_spur` | at most -40 dBc | -92.3 | -84.4 | -90.0 | `pump`, extracted ring |
-| `static_phase_error` (stretch) | at most 20 ps | 1.4 | 5.2 | 0.8 | `pump`, extracted ring |
+| `tuning_low` | at most 3.9 GHz | 3.627 | 3.540 | 3.711 | `osc`, extracted ring |
+| `tuning_high` | at least 4.1 GHz | 4.403 | 4.336 | 4.457 | `osc`, extracted ring |
+| `band_overlap` | at least 1 MHz | 65.5 | 45.7 | 77.6 | `osc`, extracted ring |
+| `core_coverage` | at least 0 MHz | 266.9 | 238.5 | 181.3 | `core` (`signoff/rtwo_cell.toml`), extracted ring |
+| `cell_supply` (project) | at most 1.7 mA | 1.259 | 1.006 | 1.428 | `core`, each cell's mean supply current |
+| `loop_bw` | 3.0 to 5.0 MHz | 4.29 | 4.42 | 4.41 | `model`, model on the blocks simulated in the run |
+| `phase_margin` | at least 55 degrees | 59.5 | 58.0 | 59.5 | `model`, model, the varactors' lag counted, C2 at each span end |
+| `loop_bench_bw` (project) | 3.0 to 5.0 MHz | 4.29 | 4.42 | 4.41 | `loop`, the model bench's loop alone |
+| `loop_bench_pm` (project) | at least 55 degrees | 59.5 | 58.0 | 59.5 | `loop` |
+| `jitter` | at most 1.5 ps rms at ss | (0.25) | 0.38 | (0.18) | `model`, estimate |
+| `ref_spur` | at most -40 dBc | -81.0 | -87.4 * | -80.4 * | `pump`, extracted ring, at the logic's trim and the lock voltage |
+| `static_phase_error` (stretch) | at most 20 ps | 5.6 | 9.9 * | 2.2 * | `pump`, extracted ring |
 | `detector` | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring, p0 loaded as in the loop |
 | `kick_sense` | 3 of 3 | 3 | 3 | 3 | `kick`, extracted ring, every kick in band 8 |
-| `kick_time` | at most 10 ns | 1.42 | 3.03 | 0.83 | `kick`, extracted ring |
-| `sequencer` | 10 of 10 | 10 | 10 | 10 | `model`, logic on the model, starts from transistor runs |
-| `sequencer_retry` | at least 1 | 0 | 0 | 0 | `model` (pending, R3-3, three attempts) |
-| `cold_start` | at most 20 us | 7.18 | 7.19 | 7.18 | `model`, logic on the model |
-| `lock_typical_start` | at least 500 ps | 581.4 (fb leading) | | | `lock`, extracted ring |
-| `lock_typical` | at most 50 ps | 37.9 over cycles 21 to 40 | | | `lock`, extracted ring, KLU transient |
-| `lock_corners_start` | at least 500 ps | 709.1 | 630.2 | 688.8 | `settle`, transistor pump side, ring fitted to the extracted one |
-| `lock_corners_settle` | at most 50 ps | 14.4 | 39.6 | 38.4 | `settle`, as above |
-| `lock_corners_count` | 320 | 320 | 320 | 320 | `cycles`, extracted ring |
-| `lock_corners_sign` | at least 1 ps | 100.9 | 119.5 | 89.2 | `cycles`, extracted ring |
-| `model_agreement` | at most 20% | 10.44 | 6.04 | 2.84 | `cycles`, model against transistors on the difference of two runs (attempt 4) |
-| `power` | at most 60 mW at tt, spine included | 46.5 | (35.6) | (56.0) | `cycles`, extracted ring: analog blocks 28.6, spine 17.8 at tt |
-| `phase_spacing` | at most 3 degrees, 20 samples | 9.33; 5.27 at attempt 3, before the swing fix | | | `spine`, extracted ring, mismatch (pending, three attempts) |
-| `phase_spacing_fine` (stretch) | at most 1 degree | 9.33 | | | `spine` |
-| `spine_swing` (project) | at least 90% of the supply | 99.96 | 91.2 | 100 | `spine`, extracted ring, nominal |
+| `kick_time` | at most 10 ns | 1.43 | 3.56 | 0.84 | `kick`, extracted ring |
+| `sequencer` | 10 of 10 | 10 | 10 * | 10 | `model`, logic on the model, starts from transistor runs |
+| `sequencer_retry` | at least 1 | 0 | 0 * | 0 | `model` (pending, R3-3, three attempts, `out_of_reach`) |
+| `cold_start` | at most 20 us | 7.18 | 7.18 | 7.19 | `model`, logic on the model |
+| `lock_typical_start` | at least 500 ps | 716.5 (fb leading) | | | `lock`, extracted ring, band 7, trim 10, 3 ps |
+| `lock_typical` | at most 50 ps | 119.1 over cycles 21 to 40 | | | `lock`, extracted ring, KLU transient (pending) |
+| `lock_corners_start` | at least 500 ps | 671.1 | 689.4 | 648.5 | `settle`, transistor pump side, ring fitted to the extracted one |
+| `lock_corners_settle` | at most 50 ps | 37.7 | 39.5 | 38.7 | `settle`, as above |
+| `lock_corners_count` | 320 | 320 | 321 | no figure | `cycles`, extracted ring, 3 ps (pending: 321 at ss, the ff run stopped) |
+| `lock_corners_sign` | at least 1 ps | 98.8 | 135.7 | no figure | `cycles`, extracted ring (pending: the ff run stopped) |
+| `model_agreement` | at most 20% | 3.78 | 3.50 | no figure | `cycles`, model with the lag against transistors on the difference of two runs (pending at ff) |
+| `power` | at most 60 mW at tt, spine included | 47.6 | (34.1) | (no figure) | `cycles`, extracted ring: analog blocks 29.7, spine 17.9 at tt |
+| `phase_spacing` | at most 3 degrees, 20 samples | 9.42 (3.12 to 9.42) | | | `spine`, extracted ring, mismatch (pending, three attempts) |
+| `phase_spacing_fine` (stretch) | at most 1 degree | 9.42 | | | `spine` |
+| `spine_swing` (project) | at least 90% of the supply | 99.56 | 66.84 | 100 | `spine`, extracted ring, nominal (pending at ss) |
 | `setup_slack` | at least 0 ns | 0.569 (slow; fast 1.880) | | | `flow`, routed logic, 5% derate |
 | `hold_slack` | at least 0 ns | 0.114 (fast; slow 0.359) | | | `flow` |
 | `routing` | 0 violations | 0 | | | `flow` |
 | `logic_power` (stretch) | at most 60 mW | 4.29 | | | `flow`, typical Liberty, 125 MHz |
-| `total_power_mw` (goal) | at most 60 mW | 50.8 | | | `power` + `logic_power` |
+| `total_power_mw` (goal) | at most 60 mW | 51.9 | | | `power` + `logic_power` |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL, 66 cases |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
-| `divider_speed` (project) | at least 4.6 GHz | 6.4 | 5.0 | above 8 | `divider`, schematic |
+| `divider_speed` (project) | at least 4.6 GHz | 5.0 | 4.6 | 7.2 | `divider`, schematic, through tap buffer 0 with p0's loads |
 | `pfd_win` (project) | 5 of 5 | 5 | 5 | 5 | `pfd`, schematic |
 | `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
 | `dirdet_taps` (project) | 13 of 13 | 13 | 13 | 13 | `dirdet`, schematic |
-| `detect_taps` (project) | 2 of 2 | 2 | 2 | 2 | `detect`, extracted ring |
-| `cold_hot_calibration` (project) | at least 0 mV | | 162.8 | | `cold_hot`, extracted ring, -40 and 125 C |
-| `pump_match` (project) | at most 5%, 20 samples | 2.32 | | | `pump_match`, schematic, mismatch |
-| `sampler_lead` (project) | at most 31 ps, 20 samples | 15.23 (9.22 to 15.23) | | | `sampler_match`, schematic, mismatch (attempt 3) |
+| `detect_taps` (project) | 2 of 2 | 2 * | 2 * | 2 * | `detect`, extracted ring |
+| `cold_hot_calibration` (project) | at least 0 mV | | 183.0 | | `cold_hot`, extracted ring, -40 and 125 C |
+| `pump_match` (project) | at most 5%, 20 samples | 2.16 (0.01 to 2.16) | | | `pump_match`, schematic, each sample on its own ring's trim and lock voltage |
+| `sampler_lead` (project) | at most 31 ps, 20 samples | 15.23 (9.22 to 15.23) | | | `sampler_match`, schematic, mismatch |
+
+Figures marked * come from `signoff sim` runs of 173be46 after the sign-off run, which had found
+three faults in benches changed this session: the pump's spur search stalled at ss and ff (no
+figure), the model bench read the seeded starts at ss 3.5 ns after each kick, before a ring that
+now takes 3.56 ns to turn (sequencer 6 of 10), and the detect bench's dead-tap window opened while
+the held tap buffer's output was still falling (tt read 1 of 2). 173be46 mends the three benches
+(no circuit change); the runs of 173be46 read the figures marked.
 
 Other figures, not rows:
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band holding 4.0 GHz nearest mid-window | 7 | 5 | 9 | `osc`, extracted ring |
-| Kvco, secant over mid +-0.15 V in that band, MHz/V | 201.0 | 214.2 | 188.8 | `osc` |
-| Ring power with its tap buffers, mW | 24.0 | 19.0 | 29.0 | `osc` |
-| Trim code, and Icp there (DC), mA | 16, 2.63 | 17, 2.15 | 16, 3.21 | `pump` |
-| Model after the logic's trim: trim code; least margin without the lag, degrees | 10; 58.8 | 11; 60.7 | 10; 59.3 | `model` |
-| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB, beside `bw_mhz` | 7.86, 1.00 | 6.34, 0.88 | 7.76, 1.17 | `model` |
-| Analog blocks in lock without the spine, and the spine, mW | 28.6, 17.8 | 22.7, 12.9 | 34.7, 21.3 | `cycles` |
-| Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -336 | +436 | -546 | `divider` |
+| Kvco, secant over mid +-0.15 V in that band, MHz/V | 198.7 | 211.4 | 186.4 | `osc` |
+| Ring power with its tap buffers, mW | 24.9 | 19.4 | 30.0 | `osc` |
+| Logic's trim from the held force levels, count difference; lock voltage, V | 9, 63; 0.630 | 9, 63; 0.539 | 9, 63; 0.688 | `pump` (`lock` and `cycles` read 10 at tt) |
+| Model after the logic's trim on the ramps' curve: trim code; least margin without the lag, degrees | 10; 60.4 | 10; 59.4 | 11; 60.4 | `model` |
+| Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB, beside `bw_mhz` | 7.72, 0.95 | 8.06, 0.76 | 7.83, 1.11 | `model` |
+| Analog blocks in lock without the spine, and the spine, mW | 29.7, 17.9 | 23.2, 10.9 | no figure | `cycles` |
+| Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -291 | +248 | -517 | `divider` |
 | Logic: standard cells, area, utilisation | 2,519 cells, 36,397 um2, 49% | | | `flow` |
-| Cold and hot calibration: band, vctrl at -40 and 125 C, drift | | 6; 0.620 V, 0.677 V; 11.8 MHz | | `cold_hot` |
-| `rtwo_cell`: area, wiring | 15,540 um2, 395.8 fF | | | `signoff/rtwo_cell.toml` |
+| Cold and hot calibration: window margin, mV | | 183.0 | | `cold_hot` |
+| `rtwo_cell`: area, wiring | 16,147 um2, 438.8 fF | | | `signoff/rtwo_cell.toml` |
 
 The extracted ring against the schematic ring at each corner (osc bench, before and after the drawn
-cell) is in `layout/README.md`: the padding went from 205 to 195 fF to keep band 7 at tt, and every
-tuning figure moved by under 1%, Kvco by under 3%.
+cell) is in `layout/README.md`: the padding (195 fF) keeps band 7 nearest mid-window at tt with the
+symmetric strap band as before it.
 
 `doc/tuning_corners.png`, `doc/lock.png`, `doc/phase_noise.png` and `doc/agreement.png` are drawn by
 `doc/plots.py` from the sign-off run of 1ada248 (`make plots RUN=...`); `doc/rtwo_cell_layout.png` by `layout/plot_rtwo_cell.py` from the GDS.
 
-`.ci/run` on that clean clone took 49 minutes (2940 s) on 8 cores with no other simulation on the
-machine: the drawn cell's configuration (DRC, LVS, extraction, the core bench at three corners, the
-layout fault) in about a minute, the unit tests, then the spec rows of `signoff/eisrot.toml` in 44
-minutes and its faults in 4. The three `cycles` corners (two whole-loop decks each) and `lock`, which
-start about 20 minutes in, set its length. It ended SIGNOFF PASS for `rtwo_cell` and SIGNOFF OPEN for
-`eisrot`: `phase_spacing` and `sequencer_retry` missed, both listed with three attempts; the faults
-`layout_hold_gate_open`, `kick_order` and `logic_lock_rising` were caught.
+`.ci/run` on a clean clone of 57c0659 (HOME empty, CI=true) took @CI_MIN@ minutes on 8 cores, against
+the 50 planned (pending `ci_time`): the unit tests, the drawn cell's configuration (SIGNOFF PASS
+`rtwo_cell`, with its layout fault caught), the spec rows of `signoff/eisrot.toml` in 82 minutes and
+its faults after them. The lock bench's row stands after 35 runs in the locked row order, so `lock`
+started 18 minutes in and ran 66 minutes (3 ps, 40 cycles); the `cycles` corners took 41 to 46
+minutes of wall each. The run ended @CI_VERDICT@. Its spec check failed ten rows, each in
+`signoff/pending`: `ref_spur` (the pump's spur search stalled at ss and ff), `sequencer` (6 at ss),
+`detect_taps` (1 at tt), all three mended in 173be46 by bench changes and met in its `signoff sim`
+runs (the figures marked * above); `lock_typical` (119.1 ps), `lock_corners_count` (321 at ss),
+`lock_corners_sign` and `model_agreement` (the ff run stopped on its time step), `spine_swing`
+(66.8% at ss), `phase_spacing`, and `sequencer_retry`. The faults `layout_hold_gate_open`,
+`kick_order`, `logic_lock_rising` and `cp_unit_halved` (on the `loop` bench) ran: @FAULTS@.
 
-`signoff run --release` (the release bars: nothing may be open, and the release-only fault
-`cp_unit_halved` runs) on the same clone, started right after that run (83 minutes): SIGNOFF PASS for `rtwo_cell`;
-SIGNOFF FAIL for `eisrot`, its last line: the spec check fails 34 of 36 rows (`phase_spacing` and
-`sequencer_retry`, which the pending list does not excuse under `--release`), goals pass, and all three
-faults are caught, `cp_unit_halved` too (the faults took 2171 s there, against 240 s without it).
+The release run (`signoff run --release`) was not made this session; the last one, on 1ada248,
+ended SIGNOFF FAIL for `eisrot` on `phase_spacing` and `sequencer_retry`.
 
 Every row still open is in `signoff/pending`, with its best figure and its attempts.
 
@@ -165,15 +177,21 @@ bench models of the settle bench; they are not IP blocks. `spine` holds the eigh
 their wires; `loop` carries it, fed through its own 0 V source so that the `cycles` bench reads its
 power apart, and the ring decks load each phase with the spine buffer's input instead.
 
-The drawn `rtwo_cell` (`layout/rtwo_cell.py`, the kit's PCells, `make layout`) is 116.84 x 133.0 um
-(15,540 um2). Conductor a lands on a TopMetal2 strip along the top edge and b along the bottom; the
+The drawn `rtwo_cell` (`layout/rtwo_cell.py`, the kit's PCells, `make layout`) is 116.84 x 138.2 um
+(16,147 um2). Conductor a lands on a TopMetal2 strip along the top edge and b along the bottom; the
 lower half is the upper turned 180 degrees, so both conductors see the same devices and wires (a and
-b 35 and 36 fF to vss, 12 fF between them, 395.8 fF of wiring in all). vctrl, the band bits, hold
-and the supplies are Metal3 straps across the cell. Magic's netlist has one device a finger, which
-ran the ring eight times slower; `layout/rtwo_cell_netlist.py` merges the fingers back into the drawn
-devices, and the pex check matches that netlist against the schematic. `layout/README.md` gives the
-extracted cell against the schematic at each corner; the padding went from 205 to 195 fF so that
-band 7 again holds 4.0 GHz nearest mid-window at tt.
+b 36.5 and 37.3 fF to vss, 13.3 fF between them, 438.8 fF of wiring in all). The strap band across
+the middle runs vdd, vss, signals, vss, vdd, so each inverter of the pair reaches its own supplies on
+Metal2 over the same length (source paths 4.61 and 4.62 ohm in both halves, by
+`layout/source_paths.py` on the GDS; `tests/test_layout_paths.py` holds them equal). The pair's
+source and drain bars are 1.5 um, the Metal1 over each finger 0.30 um and the supply jogs 1.11 um,
+which keeps the wiring within two thirds of the kit's current limits at 1.7 mA a cell; the `core`
+bench prints each cell's supply current and the project row `cell_supply` holds it there. Magic's
+netlist has one device a finger, which ran the ring eight times slower; `layout/rtwo_cell_netlist.py`
+merges the fingers back into the drawn devices and leaves the junction areas and perimeters to the
+kit (summing Magic's per-finger junctions had put about 1 pF too much on vctrl, R6-6), and the pex
+check matches that netlist against the schematic. `layout/README.md` gives the extracted cell
+against the schematic.
 
 ![rtwo_cell](doc/rtwo_cell_layout.png)
 
@@ -234,27 +252,30 @@ is counted again. A dead tap there holds, kicks again in band 8 and counts as a 
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
 the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or,
-where it prints none, the wall time of its run folder, in the sign-off run of 1ada248 on a clean clone
-with no other simulation on the machine (the sign-off itself ran up to eleven ngspice at once on the 8
-cores while the three `cycles` corners ran two decks each, so those figures may read a little high).
+where it prints none, the wall time of its run folder. The rows changed this session (`pump`,
+`lock`, `cycles`, `model`, `loop`, `divider`, `pump_match`) give the sign-off run of 57c0659 on a
+clean clone; that run was not alone on the machine: the sign-off itself ran up to eleven ngspice on
+the 8 cores, and from 16:27 to 16:50 of its 87 minutes six more `signoff sim` runs (detect, model at
+ss, pump at ss and ff) ran beside it, so these figures read high and are not the quiet figures the
+plan asks for. The other rows keep the quiet sign-off run of 1ada248.
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
 | `osc` | ring in transistors: every band at both window ends, the local gain from settled 20 mV steps in the band holding 4.0 GHz, and a 30 mV vctrl step there for the varactors' lag | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range, the lag's share at 1 and 3 ns and its slow part | all | 6.3 to 7.6 min (380, 411 and 458 s at ss, tt and ff) |
-| `pump` | the logic's trim and the lock voltage from the ring of the same run (band search at mid-supply, the ring held at the force levels and mid-supply, `pump_blocks.calibration`); five plain decks (currents, offset at the trim and lock voltage, force settling, bias start-up and disable, passives), two short ramps for C2 at the lock voltage, the spur runs there | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, C2, Kvco at the lock voltage, `trim_code`, `count_difference`, `lock_vctrl_v` | all | @CPU_pump@ |
-| `lock` | whole loop in transistors at tt, every deck at 3 ps: the band nearest 4.0 GHz at mid-supply and the logic's trim from the ring held at the force levels, found in the same run (`eisrot.calibration`); vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file and stops the run once the last 20 cycles lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps`, `time_step_ps`, `lock_band`, `band_offset_mhz`, `gain_count_difference`, `trim_code` | tt | @CPU_lock@ |
+| `pump` | the logic's trim and the lock voltage from the ring of the same run (band search at mid-supply, the ring held at the force levels and mid-supply, `pump_blocks.calibration`); five plain decks (currents, offset at the trim and lock voltage, force settling, bias start-up and disable, passives), two short ramps for C2 at the lock voltage, the spur runs there | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, C2, Kvco at the lock voltage, `trim_code`, `count_difference`, `lock_vctrl_v` | all | 341 s at tt; ss and ff stopped in the sign-off run, 390 and 430 s in the runs of 173be46 |
+| `lock` | whole loop in transistors at tt, every deck at 3 ps: the band nearest 4.0 GHz at mid-supply and the logic's trim from the ring held at the force levels, found in the same run (`eisrot.calibration`); vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file and stops the run once the last 20 cycles lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps`, `time_step_ps`, `lock_band`, `band_offset_mhz`, `gain_count_difference`, `trim_code` | tt | 50 min (2998 s: calibration 215, operating point 16, lock 2767), 40 cycles |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.5 to 3.4 min (149 to 205 s) |
-| `cycles` | every deck at 3 ps: the lock band, the lock voltage from a release run, the logic's trim from the ring held at the force levels (`eisrot.calibration`), the ring's gain from settled points at the lock voltage -+30 mV and the varactors' lag from a 30 mV step, the pump's transfer at the trim, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model, with the lag, runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the model without the lag, the linear model's and a single run's; `time_step_ps`, the lag | all | @CPU_cycles@ |
-| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model; two decks at once | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | @CPU_model@ |
-| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays; two decks at once. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | @CPU_loop@ |
+| `cycles` | every deck at 3 ps: the lock band, the lock voltage from a release run, the logic's trim from the ring held at the force levels (`eisrot.calibration`), the ring's gain from settled points at the lock voltage -+30 mV and the varactors' lag from a 30 mV step, the pump's transfer at the trim, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model, with the lag, runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the model without the lag, the linear model's and a single run's; `time_step_ps`, the lag | all | 2952 and 2913 s at tt and ss; ff stopped after 46 min of wall |
+| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model; two decks at once | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20.5 to 24.6 min (1231, 1474 and 1339 s at tt, ss and ff), two decks at once |
+| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays; two decks at once. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | 15 to 16.4 min (939, 900 and 986 s at tt, ss and ff), two decks at once |
 | `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2 to 2.8 min of wall (120 to 168 s) with two decks at once |
 | `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.6 min of wall (71 to 93 s) |
 | `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 37 s of wall, once |
 | `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 s |
 | `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | about 2.4 min (145 s) in `signoff sim` runs of 3fdeb3f; not timed in the sign-off run |
-| `divider` | div_in and five div2 driven through tap buffer 0 from the ring's tap wave at the corner, with p0's loop loads (div_in, the detector's NAND, spine buffer 4, 50 um of route), input swept to failure; the same with the tap check's 4.8 um of gate added to p0; the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps`, p0's levels and swing (`p0_swing_pct`, `p0_margin_*`) | all | @CPU_divider@ |
+| `divider` | div_in and five div2 driven through tap buffer 0 from the ring's tap wave at the corner, with p0's loop loads (div_in, the detector's NAND, spine buffer 4, 50 um of route), input swept to failure; the same with the tap check's 4.8 um of gate added to p0; the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps`, p0's levels and swing (`p0_swing_pct`, `p0_margin_*`) | all | 5.9 to 8.3 min (399, 356 and 495 s at tt, ss and ff) |
 | `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 38 s a sample (wall), 20 samples at tt; 51 to 71 s nominal at each corner |
-| `pump_match` | each sample finds the logic's trim and the lock voltage on its own ring (`pump_blocks.calibration`), then holds the pump there, up then down; 20 fixed-seed mismatch samples | `match_pct`, up and down currents, trim, lock voltage | tt, 20 samples | @CPU_pump_match@ |
+| `pump_match` | each sample finds the logic's trim and the lock voltage on its own ring (`pump_blocks.calibration`), then holds the pump there, up then down; 20 fixed-seed mismatch samples | `match_pct`, up and down currents, trim, lock voltage | tt, 20 samples | 97 to 121 s a sample, 20 samples |
 | `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 33 s a sample (wall), 20 samples |
 | `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (375 s) |
 | `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.4 min (264 s), once, one thread |
