@@ -589,3 +589,22 @@ band's change unless said otherwise.
   model now carries the varactors' lag, read over pairs of ring cycles because the divider loads p0
   on alternate cycles: ``model_agreement`` 5.82, 2.38 and 1.98% at ss, tt and ff against 6.47, 4.13
   and 3.67% without the lag (7b0f8d2).
+- **Three benches failed in the sign-off run of 57c0659 after the merges (mended in 173be46).** The
+  pump's spur search stepped along a secant that landed on a run already made, so at ff it stalled
+  0.327 ps from the zero, and at ss it judged the ripple's periodicity on a run far from the zero
+  (13.8 then 14.9 uV); it now bisects once the zero is bracketed and judges only the accepted run
+  (-87.4 and -80.4 dBc at ss and ff). The model bench read the seeded starts 1.5 to 3.5 ns after
+  each kick, but the ring now turns in 3.56 ns at ss (kick bench), so four states read "none" four
+  times; it reads 4 to 6 ns after the kick (10 of 10 at ss). The detect bench's dead-tap window
+  opened 0.6 ns after tap 2's buffer input was held, while the larger second stage's output still
+  fell through a whole swing, which the tap check took for a live tap (1 of 2 at tt); the window
+  now opens 2.5 ns after the hold (2 of 2 at every corner).
+- **The lock at the logic's trim on the new cell (lock_typical, attempt 1: 119.1 ps).** Band 7 at
+  3 ps now runs 6.0 MHz slow at mid-supply, so the start's frequency offset opposes the reference
+  step: from 716.5 ps the error overshot to about 120 ps by cycle 20 and fell to 62.9 ps at cycle
+  40 (sign-off run of 57c0659). This is the 1.5 ps case of the entry above, met on the real cell.
+- **The whole loop at ff stopped on its time step.** In the sign-off run of 57c0659 the cycles run
+  without the step failed at 33.9 ns ("Timestep too small", node bias_en); the stepped run went
+  through. Not run down this session.
+- **The spine's ends at ss lost their swing.** 66.8% at ss in the sign-off run of 57c0659 against
+  91.2% before; the spine is unchanged, the drawn cell and the tap buffer changed. Not run down.
