@@ -103,18 +103,20 @@ symmetric strap band as before it.
 `doc/tuning_corners.png`, `doc/lock.png`, `doc/phase_noise.png` and `doc/agreement.png` are drawn by
 `doc/plots.py` from the sign-off run of 1ada248 (`make plots RUN=...`); `doc/rtwo_cell_layout.png` by `layout/plot_rtwo_cell.py` from the GDS.
 
-`.ci/run` on a clean clone of 57c0659 (HOME empty, CI=true) took @CI_MIN@ minutes on 8 cores, against
+`.ci/run` on a clean clone of 57c0659 (HOME empty, CI=true) took 98 minutes (5897 s) on 8 cores, against
 the 50 planned (pending `ci_time`): the unit tests, the drawn cell's configuration (SIGNOFF PASS
 `rtwo_cell`, with its layout fault caught), the spec rows of `signoff/eisrot.toml` in 82 minutes and
 its faults after them. The lock bench's row stands after 35 runs in the locked row order, so `lock`
 started 18 minutes in and ran 66 minutes (3 ps, 40 cycles); the `cycles` corners took 41 to 46
-minutes of wall each. The run ended @CI_VERDICT@. Its spec check failed ten rows, each in
-`signoff/pending`: `ref_spur` (the pump's spur search stalled at ss and ff), `sequencer` (6 at ss),
+minutes of wall each. The run ended SIGNOFF PASS for `rtwo_cell` and SIGNOFF FAIL for `eisrot` (exit 2), since its
+pending list was written before the run. Its spec check failed ten rows: `ref_spur` (the pump's spur search stalled at ss and ff), `sequencer` (6 at ss),
 `detect_taps` (1 at tt), all three mended in 173be46 by bench changes and met in its `signoff sim`
-runs (the figures marked * above); `lock_typical` (119.1 ps), `lock_corners_count` (321 at ss),
+runs (the figures marked * above); and, listed in `signoff/pending` since, `lock_typical` (119.1 ps), `lock_corners_count` (321 at ss),
 `lock_corners_sign` and `model_agreement` (the ff run stopped on its time step), `spine_swing`
 (66.8% at ss), `phase_spacing`, and `sequencer_retry`. The faults `layout_hold_gate_open`,
-`kick_order`, `logic_lock_rising` and `cp_unit_halved` (on the `loop` bench) ran: @FAULTS@.
+`kick_order`, `logic_lock_rising` and `cp_unit_halved` (on the `loop`
+bench) ran and were caught (the eisrot faults in 923 s). The whole `.ci/run` was not repeated on
+the final main.
 
 The release run (`signoff run --release`) was not made this session; the last one, on 1ada248,
 ended SIGNOFF FAIL for `eisrot` on `phase_spacing` and `sequencer_retry`.
