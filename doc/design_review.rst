@@ -360,8 +360,9 @@ unless the sign-off run is named.
        The release run's short windows had read 54 counts (trim 13) against the settled 63 (trim 9).
      - ``lock`` prints ``lock_band``, ``gain_count_difference``, ``trim_code``: band 7, 63 counts,
        trim 9, 39.88 ps over cycles 20 to 39 at 3 ps (9af6893). At 1.5 ps the band becomes 8 and
-       the residual 299.7 ps: pending ``lock_start_offset``. The sign-off run's figure is in the
-       README.
+       the residual 299.7 ps: pending ``lock_start_offset``. Sign-off run of 57c0659 on the new cell:
+       band 7 (6.0 MHz slow at mid-supply), 62 counts, trim 10, 119.08 ps (pending
+       ``lock_typical``, attempt 1).
    * - R6-2
      - Every whole-loop deck ran at 5 ps, where the ring's held gain at ff read 1.58 times its
        converged value.
