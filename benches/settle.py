@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from eisrot import fit, measure, ngspice, plant, spice_io
+from pump_blocks import sense_check
 
 ROOT = Path(os.getcwd())
 EDGE = 100e-12
@@ -98,16 +99,6 @@ def ring_wave(folder, path, data):
     keep = np.concatenate(([True], np.diff(wave["time"]) > 0))  # a breakpoint can print a time twice
     return {name: values[keep] for name, values in wave.items()}
 
-
-def sense_check(name, wave, vdd, start, stop):
-    """p1 must follow p0 by about 45 degrees: the intended sense and mode."""
-    try:
-        lag = measure.tap_lag_deg(wave["time"], wave["v(p0)"], wave["v(p1)"], vdd / 2, start, stop)
-    except ValueError:
-        lag = None
-    if lag is None or not 30 < lag < 60:
-        found = f"{lag:.0f} degrees" if lag is not None else "no p1 edge"
-        raise RuntimeError(f"{name}: p1 follows p0 by {found}, not about 45 (sense or mode wrong)")
 
 def band_frequencies(folder, vdd, codes, number):
     """Frequency of each code at mid-supply, one segment each after the start, as the osc bench."""
