@@ -18,10 +18,12 @@ EDGE = 100e-12
 # Force codes f1 f0 of the pump: 01, 10 and 11 hold 0.375, 0.5 and 0.625 of the supply. The logic
 # leaves vctrl on the mid level before it closes the loop, and the residual follows how far that lies
 # from the lock voltage: the loop moves C1 the rest of the way through R (R C1 = 300 ns), with fb off
-# by about T dV/(Icp R) meanwhile. At typical and 3 ps, band 7 runs 14 MHz fast on the mid level and
-# the reference step makes fb lead, so the frequency and phase errors settle together (39.9 ps over
-# cycles 20 to 39, signoff sim on 9af6893). From the low level the two oppose (make settle-full:
-# within 40 ps from cycle 71).
+# by about T dV/(Icp R) meanwhile. On the cell before its strap band at typical and 3 ps, band 7 ran
+# 14 MHz fast on the mid level, the reference step made fb lead, and the frequency and phase errors
+# settled together (39.9 ps over cycles 20 to 39, signoff sim on 9af6893). On the present cell band 7
+# runs 6.0 MHz slow there, the two oppose, and the run read 119.08 ps (sign-off run of 57c0659;
+# pending lock_typical). From the low level they oppose too (make settle-full: within 40 ps from
+# cycle 71, on the older cell).
 PRESETS = {"mid": (1, 0), "low": (0, 1), "high": (1, 1)}
 
 # The start error is a reference phase step: from the first edge after the closing one, ref comes
