@@ -168,7 +168,7 @@ internal net.
 | `lpf` | vctrl vc1 vss | R 1.5 kohm as three 500 ohm rppd units, C1 200 pF as 32 cap_cmim plates; vctrl's own capacitance is C2 |
 | `div_in` | in run out vdd vss | NAND gate with run retimed on the input's falling edge |
 | `div2` | clk clr q qb vdd vss | TSPC divide-by-2 with clear |
-| `bias` | en iref vbn vbp vdd vss | constant-gm core of four units with a full-swing start-up kick, a preset of the output device that releases at four core units, and a foot switch on the amplifier's load mirror, so it starts within 45 ns and draws under 0.4 uA with en low; iref is 5/18 of the supply across eight of the filter's 500 ohm rppd units |
+| `bias` | en iref vbn vbp vdd vss | constant-gm core of four units with a full-swing start-up kick, a preset of the output device that releases at four core units, and a foot switch on the amplifier's load mirror, so it starts within 45 ns of the supply ramp and, with en low, draws under 0.4 uA at the three sign-off corners (2.74 uA at ff, 125 C and 1.14 V); iref is 5/18 of the supply across eight of the filter's 500 ohm rppd units |
 
 The parent netlists are `line` (32 RLGC sections with the Moebius crossover, R scaled by `metal_r`
 and C by `metal_c`), `ring` (line, 16 cells at every second section, a tap buffer on each conductor of
