@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,7 +13,7 @@ os.environ.setdefault("EISROT_DECKS", "2")
 
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
-from eisrot import calibration, measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
+from eisrot import calibration, cosim, measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
 from eisrot.calibration import (CLOSE, EDGE, F_REF, KICK, LOGIC_DELAY, OPTIONS, PERIOD,  # noqa: E402
                                 TARGET, children_cpu, divider_chain, divider_nodes, driven, header, lock_band,
                                 lock_voltage, oscillator_side, run_deck)
@@ -227,78 +226,33 @@ def pump_transfer(environment, vdd, trim, v_lock):
 # LOGIC
 
 def build_logic(folder, band, trim):
-    """The RTL under a preload wrapper, compiled for d_cosim by vlnggen."""
-    build = Path(folder) / "logic"
-    build.mkdir(exist_ok=True)
-    # The wrapper loads the state of the cycle before the loop closes: CLEAR has passed, the counter
-    # clears the divider, and div_run and pfd_en rise on the next reference edge. The force is already
-    # released, so vctrl and vc1 keep the lock voltage that the operating point gives them.
-    wrapper = f"""// Control logic preloaded one cycle before it closes the loop.
-`timescale 1ps / 1ps
-module cycles_logic (
-    input  logic [{len(LOGIC_INPUTS) - 1}:0] in,
-    output logic [{len(LOGIC_OUTPUTS) - 1}:0] out
-);
-  eisrot_cosim cosim (.in(in), .out(out));
-
-  initial begin
-    cosim.control.registers.band_override_enable = 1'b1;
-    cosim.control.registers.band_override = 4'd{band};
-    cosim.control.registers.trim_override_enable = 1'b1;
-    cosim.control.registers.trim_override = 5'd{trim};
-    cosim.control.sequencer.band = 4'd{band};
-    cosim.control.sequencer.trim = 5'd{trim};
-    cosim.control.sequencer.ring_hold = 1'b0;
-    cosim.control.sequencer.force_level = 2'b00;
-    cosim.control.sequencer.state = cosim.control.sequencer.CLOSED;
-    cosim.control.sequencer.counter.phase = cosim.control.sequencer.counter.LOOP_CLEAR;
-    cosim.control.sequencer.counter.div_clr = 1'b1;
-  end
-endmodule
-"""
-    (build / "cycles_logic.sv").write_text(wrapper)
-    sources = [str(build / "cycles_logic.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    for stale in (build / ".so", build / "inputs.h"):
-        if stale.exists():
-            stale.unlink()
-    command = ["ngspice", "vlnggen", "--", "--top-module", "cycles_logic", "-Wno-fatal"] + sources
-    with open(build / "vlnggen.log", "w") as log:
-        result = subprocess.run(command, cwd=build, stdout=log, stderr=subprocess.STDOUT)
-    library = build / ".so"  # vlnggen names the library after a .v source, and these are .sv
-    if result.returncode != 0 or not library.exists():
-        raise RuntimeError(f"vlnggen failed (exit {result.returncode}), see {build / 'vlnggen.log'}")
-    target = build / "cycles_logic.so"
-    library.replace(target)
-    return target
+    """The RTL preloaded one cycle before it closes the loop, compiled for d_cosim."""
+    # CLEAR has passed, the counter clears the divider, and div_run and pfd_en rise on the next
+    # reference edge. The force is already released, so vctrl and vc1 keep the lock voltage that the
+    # operating point gives them.
+    preload = ["cosim.control.registers.band_override_enable = 1'b1;",
+               f"cosim.control.registers.band_override = 4'd{band};",
+               "cosim.control.registers.trim_override_enable = 1'b1;",
+               f"cosim.control.registers.trim_override = 5'd{trim};",
+               f"cosim.control.sequencer.band = 4'd{band};",
+               f"cosim.control.sequencer.trim = 5'd{trim};",
+               "cosim.control.sequencer.ring_hold = 1'b0;",
+               "cosim.control.sequencer.force_level = 2'b00;",
+               "cosim.control.sequencer.state = cosim.control.sequencer.CLOSED;",
+               "cosim.control.sequencer.counter.phase = cosim.control.sequencer.counter.LOOP_CLEAR;",
+               "cosim.control.sequencer.counter.div_clr = 1'b1;"]
+    return cosim.build(folder, "cycles_logic", "Control logic preloaded one cycle before it closes the loop.",
+                       preload)
 
 
-# ports of eisrot_cosim, bit 0 first
-LOGIC_INPUTS = (["ref", "rst_n", "fb"] + [f"q{k}" for k in range(5)] + ["cw", "win"]
-                + [f"reg_addr{k}" for k in range(4)] + [f"reg_wdata{k}" for k in range(8)]
-                + ["reg_we", "taps_ok"])
-LOGIC_OUTPUTS = (["ring_hold", "kick", "long", "det_en"] + [f"b{k}" for k in range(4)]
-                 + [f"t{k}" for k in range(5)] + ["f0", "f1", "pfd_en", "div_run", "div_clr", "lock", "lol",
-                                                   "cal_fail", "sense_fail"] + [f"reg_rdata{k}" for k in range(8)])
 DRIVEN = {"kick", "long", "det_en", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "f0", "f1", "pfd_en",
           "div_run", "div_clr"}
 
 
 def logic_lines(library, vdd, preloaded_high):
-    """d_cosim with bridges; the analog side of every driven line is a 50 ohm source, 100 ps edges."""
+    """The logic in d_cosim driving every control line of the loop."""
     analog = {"ref": "ref", "fb": "fb", "cw": "cw", "taps_ok": "taps_ok", "win": "win", "rst_n": "logic_high"}
     analog.update({f"q{k}": f"q{k}" for k in range(5)})
-    inputs = [analog.get(name, "logic_low") for name in LOGIC_INPUTS]
-    digital_in = [f"in_{name}" for name in LOGIC_INPUTS]
-    digital_out = [f"out_{name}" for name in LOGIC_OUTPUTS]
-    lines = ["* LOGIC\n",
-             "vlogic_high logic_high 0 {vdd}\nvlogic_low logic_low 0 0\n",
-             f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p\n",
-             f".model from_logic dac_bridge out_low=0 out_high={vdd:.4g} t_rise={EDGE:.3g} t_fall={EDGE:.3g}\n",
-             f".model logic d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.3g}\n",
-             ".model either d_or rise_delay=1p fall_delay=1p\n",
-             f"alogic_in [{' '.join(inputs)}] [{' '.join(digital_in)}] to_logic\n",
-             # d_cosim takes each vector's top bit first
-             f"alogic [{' '.join(reversed(digital_in))}] [{' '.join(reversed(digital_out))}] logic\n"]
     # The ring was held and kicked before the preloaded state; those start pulses join the logic's own
     # ring_hold and kick lines, crossing mid-supply at KICK as the lines do in the release run.
     # d_cosim gives its first outputs one delay into the run, so every line that the preloaded state
@@ -309,16 +263,9 @@ def logic_lines(library, vdd, preloaded_high):
               "kick": f"pwl(0 0 {early:.6g} 0 {late:.6g} {vdd:.4g} {CLOSE:.6g} {vdd:.4g} {CLOSE + EDGE:.6g} 0)"}
     for name in preloaded_high:
         pulses[name] = f"pwl(0 {vdd:.4g} {settled:.6g} {vdd:.4g} {settled + EDGE:.6g} 0)"
-    sources = {name: f"out_{name}" for name in DRIVEN}
-    sources.update({"hold": "out_ring_hold"})
-    for name, wave in sorted(pulses.items()):
-        lines.append(f"vstart_{name} start_{name} 0 {wave}\n")
-        lines.append(f"astart_{name} [start_{name}] [start_{name}_d] to_logic\n")
-        lines.append(f"a{name}_or [{sources[name]} start_{name}_d] {name}_d either\n")
-        sources[name] = f"{name}_d"
-    for name, node in sorted(sources.items()):
-        lines.append(f"a{name}_out [{node}] [{name}_source] from_logic\nr{name} {name}_source {name} 50\n")
-    return lines
+    sources = {name: name for name in DRIVEN}
+    sources["hold"] = "ring_hold"
+    return cosim.lines(library, vdd, analog, sources, pulses)
 
 
 # WHOLE LOOP
