@@ -63,6 +63,12 @@ crossings:
 mismatch:
 	$(SIM) pump_match sampler_match --corner tt --samples 20 -j 2
 
+# The logic's retry at the hot crossings, as its rows run it; three runs of about 15 CPU minutes.
+.PHONY: retry
+retry:
+	$(SIM) retry --corner tt --at temp=125 --out build/retry/tt
+	$(SIM) retry --corner ff --at temp=125 --at vdd=1.14,1.26 -j 2 --out build/retry/ff
+
 cold-hot:
 	$(SIM) cold_hot --corner ss
 
@@ -78,7 +84,7 @@ layout: layout-gds
 layout-gds:
 	$(KLAYOUT_RUN) layout/rtwo_cell.py
 # Every bench and the sign-off simulate the extracted cell, so its GDS comes first.
-test signoff lock settle-full osc divider pfd dirdet pump model loop settle kick detect cycles core crossings cold-hot: layout
+test signoff lock settle-full osc divider pfd dirdet pump model loop settle kick detect cycles core crossings cold-hot retry: layout
 
 # The ring of sixteen drawn cells at typical.
 core:

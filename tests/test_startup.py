@@ -165,6 +165,34 @@ def test_logic_level():
         startup.logic_level([1.2, np.nan], VDD)
 
 
+def test_levels_at_rising_and_falling():
+    # high from 10 to 30 ns, 100 ps edges
+    t = np.array([0.0, 10e-9, 10.1e-9, 30e-9, 30.1e-9, 40e-9])
+    v = np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+    assert startup.levels_at(t, v, [5e-9, 20e-9, 35e-9], VDD) == [0, 1, 0]
+    # the same wave inverted reads the other way at the same times
+    assert startup.levels_at(t, VDD - v, [5e-9, 20e-9, 35e-9], VDD) == [1, 0, 1]
+    # mid-edge is no reading
+    assert startup.levels_at(t, v, [10.05e-9], VDD) == [None]
+    # a reading half a period early or late falls on the other level
+    assert startup.levels_at(t, v, [9.9e-9, 30.2e-9], VDD) == [0, 0]
+
+
+def test_levels_at_garbled():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, VDD, VDD])
+    with pytest.raises(ValueError):
+        startup.levels_at(t, v, [3e-9], VDD)          # after the wave
+    with pytest.raises(ValueError):
+        startup.levels_at(t, v, [], VDD)
+    with pytest.raises(ValueError):
+        startup.levels_at(t, np.array([0.0, np.nan, VDD]), [1e-9], VDD)
+    with pytest.raises(ValueError):
+        startup.levels_at(t[::-1], v, [1e-9], VDD)    # time not increasing
+    with pytest.raises(ValueError):
+        startup.levels_at(t, v[:2], [1e-9], VDD)
+
+
 def test_worst_rotation_either_order():
     assert startup.worst_rotation([1e-9, 3e-9]) == 3e-9
     assert startup.worst_rotation([3e-9, 1e-9]) == 3e-9
