@@ -863,3 +863,72 @@ the schematic, with the blocks as at b55115b.
   drawn line may add drift.
 - One run, 615 CPU s, 11 minutes (two band sweeps and four ramps of about 16 ns, one deck at a
   time).
+
+Retry at the hot crossings
+--------------------------
+
+A retry's long kick runs with the control logic itself (``benches/retry.py``, ``make retry``). The
+RTL in ``d_cosim`` starts in HOLD, as it stands after a failed read, and on one reference edge
+releases the ring with ``kick`` and ``long``; its own timing sets ``det_en``, and its
+synchronizers hand READ the levels of ``cw`` and ``taps_ok`` at the edges 4 to 7 cycles after the
+kick. The ring (extracted ``rtwo_cell``, the line at the corner's ``metal_r`` and ``metal_c``), the
+detector, the divider (``div_clr`` high, ``div_run`` low) and the spine are connected as in the loop,
+in band 8 with ``vctrl`` at mid-supply. The bench counts the samples that read high and whether the
+logic leaves the ring running for the band search. It runs in CI as the project rows
+``retry_taps``, ``retry_sense`` and ``retry_search`` at tt, 125 C, 1.2 V and at ff, 125 C, 1.26 V and
+1.14 V, where the tap timers are fastest.
+
+``signoff sim signoff/eisrot.toml retry`` on 3a4db21, schematic with the extracted cell, six runs at
+once on 8 cores (CPU per run 1235 to 1371 s under that load):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - RTL
+     - ``det_en`` after the kick, ns
+     - ``taps_ok`` rises, falls after the kick, ns
+     - READ's samples high, ``taps_ok`` and ``cw``
+     - Band search started
+   * - tt, 125 C, 1.2 V
+     - ``det_en`` with the kick
+     - 0.0
+     - 0.97, 1.84
+     - 0, 4
+     - no (held again)
+   * - ff, 125 C, 1.26 V
+     - ``det_en`` with the kick
+     - 0.0
+     - 0.76, 1.43
+     - 0, 4
+     - no (held again)
+   * - ff, 125 C, 1.14 V
+     - ``det_en`` with the kick
+     - 0.0
+     - 0.87, 1.68
+     - 0, 4
+     - no (held again)
+   * - tt, 125 C, 1.2 V
+     - ``det_en`` one cycle later
+     - 8.0
+     - 8.87, 72.19
+     - 4, 4
+     - yes
+   * - ff, 125 C, 1.26 V
+     - ``det_en`` one cycle later
+     - 8.0
+     - 8.71, 72.15
+     - 4, 4
+     - yes
+   * - ff, 125 C, 1.14 V
+     - ``det_en`` one cycle later
+     - 8.0
+     - 8.82, 72.17
+     - 4, 4
+     - yes
+
+The first three rows are the RTL before the mend, run from a copy with the bench added. The ring
+turned the intended sense in all six runs (lags of ``p1`` to ``p3`` after ``p0``, 10 to 30 ns after
+the kick). With ``det_en`` one cycle later, ``taps_ok`` falls only with ``det_en``, on
+READ's deciding edge 72 ns after the kick. The sign-off corners (tt 25 C, ss 125 C, ff -40 C) were not
+run with this bench.

@@ -188,8 +188,10 @@ the reference (8 ns a cycle).
 - The ring is set to band 8, held for one cycle and released with a kick on the same edge. Every kick
   fires in band 8, whatever the band override holds, because a kick in the extreme bands can leave
   dead taps at ss and -40 C.
-- Four cycles later the logic reads ``cw`` and ``taps_ok`` through two flip-flops each, over 4 cycles.
-  The intended sense with every tap toggling at full swing passes.
+- The detector (``det_en``) is turned on one cycle after the kick, once the kick has ended, so the
+  kick's pull on taps 0 and 1 is not judged as a dead tap. The logic reads ``cw`` and ``taps_ok``
+  through two flip-flops each, at the reference edges 4 to 7 cycles after the kick. The intended sense
+  with every tap toggling at full swing passes.
 - The band search is binary over ``band`` with ``vctrl`` forced to mid-supply. Each step clears the
   divider, runs it for 32 cycles and counts ring cycles from the fb counter and ``q[4:0]``. A count
   of 1024 is 4.0 GHz, and one count is 3.9 MHz. A last count of the neighbouring band picks the

@@ -245,6 +245,19 @@ Control logic
   restart cut the bias wait short. Each is fixed, with a logic-bench case that failed on the old RTL.
 - **Restarts and overrides kicked outside band 8, and dead taps went unseen (fixed).** Every kick now
   fires in band 8, overrides wait for the start check, and ``taps_ok`` low counts as a failed start.
+- **Every retry read a dead tap at 125 C with typical and fast transistors (fixed).** ``det_en`` rose
+  on the kick's own edge, so the tap timers ran while the long kick (2.5 ns) held taps 0 and 1. The
+  timers saw every tap alive, then timed out on the held taps and latched the fault until ``det_en``
+  fell: ``taps_ok`` rose 0.97 ns and fell 1.84 ns after the kick at tt, 125 C and 1.2 V (0.76 and
+  1.43 ns at ff, 125 C, 1.26 V; 0.87 and 1.68 ns at 1.14 V), read 0 at all four of READ's samples,
+  and the logic held the ring again, so any start that needed a retry would end in ``sense_fail``.
+  The ring turned the intended sense in every run. The short kick, the logic bench (its plant had
+  no tap timers) and the detect bench (``det_en`` 3 ns after a short kick) could not show it. The
+  sequencer now raises ``det_en`` on the edge after the kick: ``taps_ok`` rises 8.7 to 8.9 ns after
+  the kick, READ reads 4 of 4 and the band search starts at all three conditions (``retry`` bench,
+  rows ``retry_*``). The plant now reads a long kick under the detector as a dead tap at every
+  corner, so the logic bench fails on the old RTL (29 failed checks), and the planted fault
+  ``detector_on_kick`` puts the old timing back.
 
 Settling on the fitted ring
 ---------------------------

@@ -190,6 +190,10 @@ class Plant:
     A ring with dead taps runs at its band's frequency and its detector reads the intended sense,
     the worst case: only taps_ok tells it apart. A running ring stepped into one of the table's
     dead_bands (none unless listed) keeps dead taps until it is held.
+
+    A long kick that fires with the detector already on reads as a dead tap until the detector is
+    turned off: its pull holds taps 0 and 1 past the tap timers' dead time, as the transistors do at
+    125 C. The rule holds at every corner, the worst case.
     """
 
     def __init__(self, table, start=0, divider_state=0, clear_state=5, saturation_v=0.15,
@@ -236,6 +240,7 @@ class Plant:
         self.kick_bands = []  # band at each kick edge
         self.cw = 0
         self.taps_ok = 0
+        self.tap_fault = False  # latched by a long kick under the detector
         self.detector = PhaseDetector()
         self.pump = 0
         self.pump_changes = deque()
@@ -297,10 +302,14 @@ class Plant:
             self.kick_bands.append(c.band)
         if self.mode in ("cw", "ccw") and c.band in self.dead_bands:
             self.mode = "dead"
+        if not c.det_en:
+            self.tap_fault = False
+        elif c.kick and not before.kick and c.kick_long:
+            self.tap_fault = True
         # the detector holds its last reading while disabled
         if c.det_en:
             self.cw = 1 if self.mode in ("cw", "mode3", "dead") else 0
-            self.taps_ok = 1 if self.mode in ("cw", "ccw", "mode3") else 0
+            self.taps_ok = 1 if self.mode in ("cw", "ccw", "mode3") and not self.tap_fault else 0
 
         # divider
         if c.div_clr:

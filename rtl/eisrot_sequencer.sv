@@ -208,14 +208,16 @@ module eisrot_sequencer (
           ring_hold <= 1'b0;
           kick      <= 1'b1;
           kick_long <= (kicks != 3'd0);
-          det_en    <= 1'b1;
           kicks     <= kicks + 3'd1;
           state     <= KICK;
         end
 
+        // The detector starts once the kick has ended. The long kick pulls taps 0 and 1 for longer
+        // than the tap timers' dead time at 125 C, which would latch a fault after the taps were seen.
         KICK: begin
-          timer <= 5'd3;
-          state <= WAIT;
+          det_en <= 1'b1;
+          timer  <= 5'd3;
+          state  <= WAIT;
         end
 
         WAIT: begin

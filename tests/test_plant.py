@@ -367,6 +367,28 @@ def test_detector_holds_taps_ok_while_disabled():
     assert plant.cycle(running(ring_hold=1, det_en=1)).taps_ok == 0
 
 
+def test_long_kick_under_the_detector_reads_as_a_dead_tap():
+    plant = Plant(flat_table(starts=[["cw"]]))
+    plant.cycle(running(ring_hold=1))
+    plant.cycle(running(kick=1, kick_long=1, det_en=1))
+    assert plant.cycle(running(det_en=1)).taps_ok == 0
+    assert plant.cycle(running(det_en=1)).cw == 1
+    # the fault clears with the detector, and a window opened after the kick reads the live taps
+    plant.cycle(running())
+    assert plant.cycle(running(det_en=1)).taps_ok == 1
+
+
+def test_long_kick_before_the_detector_reads_live_taps():
+    plant = Plant(flat_table(starts=[["cw"]]))
+    plant.cycle(running(ring_hold=1))
+    plant.cycle(running(kick=1, kick_long=1))
+    assert plant.cycle(running(det_en=1)).taps_ok == 1
+    # the short kick under the detector reads live taps too
+    plant.cycle(running(ring_hold=1))
+    plant.cycle(running(kick=1, det_en=1))
+    assert plant.cycle(running(det_en=1)).taps_ok == 1
+
+
 @pytest.mark.parametrize("bands", [[16], [-1], ["7"], [True], 7, [7.0]])
 def test_garbled_dead_bands_raise(bands):
     table = flat_table()

@@ -204,8 +204,8 @@ active-low reset. Its ports are those of the loop's netlist. The force select is
 escaped identifier), because `force` is a Verilog keyword. Cold start runs as follows.
 
 - Bias settles for 16 cycles; a restart during the wait waits it out. The ring is set to the middle
-  band 8, held for one cycle, released with a kick, and `cw` and `taps_ok` are read over 4 cycles
-  after 4 more. A wrong sense or a dead tap holds and kicks again with the long kick, in band 8, up
+  band 8, held for one cycle and released with a kick. The detector is turned on one cycle later,
+  once the kick has ended, and `cw` and `taps_ok` are read over 4 cycles after 4 more. A wrong sense or a dead tap holds and kicks again with the long kick, in band 8, up
   to three times, then sets `sense_fail`. Every kick, on a cold start, a restart or a retry, fires in
   band 8; a band override takes effect only after this start check.
 - Band search is binary over `band` with vctrl forced to mid-supply, then one count of the
