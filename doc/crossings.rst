@@ -878,8 +878,9 @@ logic leaves the ring running for the band search. It runs in CI as the project 
 ``retry_taps``, ``retry_sense`` and ``retry_search`` at tt, 125 C, 1.2 V and at ff, 125 C, 1.26 V and
 1.14 V, where the tap timers are fastest.
 
-``signoff sim signoff/eisrot.toml retry`` on 3a4db21, schematic with the extracted cell, six runs at
-once on 8 cores (CPU per run 1235 to 1371 s under that load):
+``signoff sim signoff/eisrot.toml retry``, schematic with the extracted cell, the RTL of 3a4db21
+(``det_en`` with the kick) and of 1e27495 (one cycle later), six runs at once on 8 cores (CPU per
+run 1235 to 1371 s under that load):
 
 .. list-table::
    :header-rows: 1
@@ -927,7 +928,7 @@ once on 8 cores (CPU per run 1235 to 1371 s under that load):
      - 4, 4
      - yes
 
-The first three rows are the RTL before the mend, run from a copy with the bench added. The ring
+The ring
 turned the intended sense in all six runs (lags of ``p1`` to ``p3`` after ``p0``, 10 to 30 ns after
 the kick). With ``det_en`` one cycle later, ``taps_ok`` falls only with ``det_en``, on
 READ's deciding edge 72 ns after the kick. The sign-off corners (tt 25 C, ss 125 C, ff -40 C) were not
