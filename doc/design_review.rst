@@ -435,3 +435,8 @@ unless the sign-off run is named.
      - serious
      - Not taken this session (the spine's issue comes after this one).
      - Pending ``phase_spacing``.
+   * - R6-12
+     - Retries at 125 C (tt, ff) read a dead tap: ``det_en`` ran during the long kick.
+     - serious
+     - ``det_en`` rises one cycle after the kick.
+     - ``retry`` bench, rows ``retry_*``; fault ``detector_on_kick``.
