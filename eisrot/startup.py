@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from eisrot.measure import crossings
+from eisrot.measure import _pair, crossings
 
 # Taps 0 to 3 sit a quarter lap apart on one conductor, so a mode of m fronts a period puts tap k
 # at m * 45 * k degrees after tap 0. The crossover allows odd m only, and four taps alias m modulo 8.
@@ -180,23 +180,13 @@ def logic_level(values, vdd, margin=0.1):
 
 def levels_at(t, v, times, vdd, margin=0.1):
     """logic_level of v at each time, interpolated: 1, 0, or None between the margins."""
-    t, v = _pair_checked(t, v)
+    t, v = _pair(t, v)
     times = np.asarray(times, dtype=float)
     if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
         raise ValueError("times: expected a non-empty 1-D array of finite times")
     if times.min() < t[0] or times.max() > t[-1]:
         raise ValueError(f"times {times.min():g} to {times.max():g} outside the wave, {t[0]:g} to {t[-1]:g}")
     return [logic_level(np.array([value]), vdd, margin) for value in np.interp(times, t, v)]
-
-
-def _pair_checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise ValueError("t: expected a finite, strictly increasing 1-D array of at least two points")
-    if v.shape != t.shape or not np.all(np.isfinite(v)):
-        raise ValueError(f"v: shape {v.shape} against t's {t.shape}, or NaN")
-    return t, v
 
 
 def worst_rotation(times):
