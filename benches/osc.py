@@ -27,12 +27,6 @@ CODES = range(16)
 WINDOW_MARGIN = 0.3   # control window is 0.3 V to vdd - 0.3 V
 HALF_SPAN = 0.15      # gain spread over mid-supply +- 0.15 V
 GAIN_STEP = 0.02      # local gain in 20 mV steps
-LAG_STEP = 0.03       # vctrl step about the 4 GHz point, for the varactors' lag (R5-1)
-LAG_AT = 4.0          # ns, a cycle after START
-LAG_RECORD = 16.0     # ns after the step: the slow part takes about 20 ns to finish at tt
-LAG_SOURCE = 5.0      # ohm: vctrl steps within about 30 ps, not through 50 ohm and C2 (0.3 ns)
-LAG_SHARES = (1.0, 3.0)  # ns
-LAG_FIT_FROM = 0.5    # ns: the step's edge kicks the phase over the first two cycles (+5.9 then +0.9 MHz at ss)
 CELLS = ("rtwo_cell", "tap_buf", "kick")
 
 
@@ -59,7 +53,7 @@ def steps(levels, times):
     return points
 
 
-def deck(name, header, netlist, vdd, vctrl_points, code_levels, code_times, stop, folder, source_ohm=50):
+def deck(name, header, netlist, vdd, vctrl_points, code_levels, code_times, stop, folder):
     bits = []
     for bit in range(4):
         levels = [vdd * ((code >> bit) & 1) for code in code_levels]
@@ -76,7 +70,7 @@ def deck(name, header, netlist, vdd, vctrl_points, code_levels, code_times, stop
 * SUPPLY AND CONTROL
 vdd vdd 0 {vdd}
 vctrl vctrl_source 0 {pwl(vctrl_points)}
-rctrl vctrl_source vctrl {source_ohm:g}
+rctrl vctrl_source vctrl 50
 {chr(10).join(bits)}
 vhold hold_source 0 {pwl([(0, vdd), (HOLD_END, vdd), (HOLD_END + EDGE, 0)])}
 rhold hold_source hold 50
@@ -160,40 +154,6 @@ def ramp(name, code, v_from, v_to, env, vdd):
     return v_at[order], frequency[order], (t, wave["i(vdd)"], wave["v(vctrl)"])
 
 
-def lag_run(name, code, levels, env, vdd):
-    """Rising p0 edges after START, vctrl held at levels[0] and from LAG_AT at levels[1]."""
-    header, netlist, folder = env
-    stop = LAG_AT + LAG_RECORD
-    path, data = deck(name, header, netlist, vdd, steps(list(levels), [0.0, LAG_AT]), [code], [0.0], stop,
-                      folder, LAG_SOURCE)
-    ngspice.run(path, folder)
-    wave = spice_io.read_wrdata(data)
-    t, p0 = wave["time"], wave["v(p0)"]
-    sense_check(name, t, p0, wave["v(p1)"], vdd, START * 1e-9, stop * 1e-9)
-    edges = measure.crossings(t, p0, vdd / 2)
-    return edges[edges >= START * 1e-9]
-
-
-def varactor_lag(code, vctrl, env, vdd):
-    """(final change in Hz, shares at LAG_SHARES, slow fraction, fast and slow time constants in s)."""
-    low, high = vctrl - LAG_STEP / 2, vctrl + LAG_STEP / 2
-    with ThreadPoolExecutor(2) as pool:
-        stepped = pool.submit(lag_run, "lag_step", code, (low, high), env, vdd)
-        held = pool.submit(lag_run, "lag_held", code, (low, low), env, vdd)
-        stepped, held = stepped.result(), held.result()
-    # the source edge's middle
-    times, change = measure.cycle_change(stepped, held, (LAG_AT + EDGE / 2) * 1e-9)
-    fitted = times >= LAG_FIT_FROM * 1e-9
-    final, fraction, fast, slow = measure.step_lag(times[fitted], change[fitted])
-    shares = [measure.step_share(times, change, final, at * 1e-9) for at in LAG_SHARES]
-    with open(env[2] / "lag_response.txt", "w") as table:
-        table.write("t_ns change_mhz fit_mhz\n")
-        fitted = measure.two_pole_step(times, final, fraction, fast, slow)
-        for row in zip(times, change, fitted):
-            table.write(f"{row[0] * 1e9:.4f} {row[1] / 1e6:.4f} {row[2] / 1e6:.4f}\n")
-    return final, shares, fraction, fast, slow
-
-
 def power_near(waves, vctrl, vdd):
     """Supply power averaged where vctrl lies within one gain step of a voltage."""
     currents = []
@@ -259,7 +219,6 @@ def main():
         raise RuntimeError(f"lock band {lock_band} spans {f_grid[0] / 1e9:.4f} to {f_grid[-1] / 1e9:.4f} GHz in the ramp")
     v_target = float(np.interp(TARGET, f_grid, grid))
     fine = [measure.fine_range([f_low[k], f_high[k]]) for k in CODES]
-    lag_final, lag_shares, lag_fraction, lag_fast, lag_slow = varactor_lag(lock_band, v_target, env, vdd)
 
     folder = env[2]
     with open(folder / "osc_table.txt", "w") as table:
@@ -281,12 +240,6 @@ def main():
         "fine_min_mhz": min(fine) / 1e6,
         "vctrl_4ghz_v": v_target,
         "ring_power_mw": power_near([wave1, wave2], mid, vdd) * 1e3,
-        "lag_step_mhz": lag_final / 1e6,
-        "lag_share_1ns": lag_shares[0],
-        "lag_share_3ns": lag_shares[1],
-        "a_slow": lag_fraction,
-        "tau_slow_ns": lag_slow * 1e9,
-        "tau_fast_ns": lag_fast * 1e9,
     }
     for k in CODES:
         figures[f"band{k}_fine_mhz"] = fine[k] / 1e6

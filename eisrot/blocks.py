@@ -25,7 +25,9 @@ BASE_UNITS = 16           # Icp = (16 + trim) units
 PLAN_CODE = 16            # trim code of the unit measurement
 PULSE_OFFSET = 30e-12     # the old pulse gain's offset, printed beside the transfer's slope
 # PUMP TRANSFER
-TRANSFER_OFFSETS = np.array([-150, -110, -90, -60, -40, -30, -20, -10, 0, 10, 20, 30, 40, 60, 90, 110, 150]) * 1e-12
+# The loop reads the slope over the static error -+ SLOPE_HALF and the pulse gain over 0 -+ PULSE_OFFSET.
+# Static errors stay within 15 ps at every corner, with the pump unit halved as well.
+TRANSFER_OFFSETS = np.array([-40, -30, -20, -10, 0, 10, 20, 30, 40]) * 1e-12
 TRANSFER_REPEATS = 3      # cycles at each offset; the last two are read
 TRANSFER_FIRST = 6e-9     # first ref edge, 3 ns after the PFD's enable
 TRANSFER_TOLERANCE = 2e-15  # C; the time step alone scatters one cycle's charge by about 1 fC
@@ -410,7 +412,7 @@ def pump_figures(bench, code, vctrl, name, priority=0):
 def pump_transfer(bench, code, vctrl, name):
     """(fb minus ref in s, net charge a reference cycle in C) at the code, vctrl held at vctrl.
 
-    fb's offset steps once every few cycles from -150 to +150 ps, so neighbouring offsets follow
+    fb's offset steps once every few cycles from -40 to +40 ps, so neighbouring offsets follow
     each other and the pump's state moves little between them.
     """
     period = 1 / F_REF
