@@ -440,3 +440,27 @@ unless the sign-off run is named.
      - serious
      - ``det_en`` rises one cycle after the kick.
      - ``retry`` bench, rows ``retry_*``; fault ``detector_on_kick``.
+
+Review after the honest-loop landing
+------------------------------------
+
+Of this review we have taken one case so far, for CI time; the others stand with the issues that
+carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7-10
+     - CI cannot reach its aim as structured.
+     - serious
+     - Taken: the pump transfer decks of ``model`` and ``loop`` over -+40 ps (246 of 438 ns), and
+       ``osc`` without its lag run, which fed no row. Not taken: merged benches, one process a
+       core, and the unstepped ``cycles`` run, which waits for the presets of R7-1 and R7-2.
+     - ``loop`` at ss and ``osc`` at tt read as before; CI time in the README and pending
+       ``ci_time``.

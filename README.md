@@ -110,14 +110,21 @@ the 50 planned (pending `ci_time`), and ended SIGNOFF PASS for `rtwo_cell` and S
 cycles) from 18 minutes in; the faults `layout_hold_gate_open`, `kick_order`, `logic_lock_rising` and
 `cp_unit_halved` were caught.
 
-`.ci/run` on a clean clone of e734671 (HOME empty, CI=true, nothing else on the machine) ran on a
-slower machine of the same kind: 864 unit tests passed and `rtwo_cell` ended SIGNOFF PASS, but the
-`eisrot` spec rows took 9613 s. Its lock bench reached 15 of 40 cycles in 3004 CPU s (all 40 took
-2998 s in the run of 57c0659) and stopped at its 100-minute limit, `cycles` at its 90 and `cold_hot`
-at its 20, so `lock_typical_start`, `power` and `cold_hot_calibration` gave no value and the run
-fails. Every other row met there is met as in the table above, and the retry rows read 4, 4 and 1
-at all three of their conditions (1120 to 1237 CPU s a run). Its faults were still running when
-this was written.
+`.ci/run` on a clean clone of 11169d0 (HOME empty, CI=true, nothing else on the machine) took 145
+minutes (8728 s) on 8 cores of the slower machine that ran e734671 (over 170 minutes there), about
+twice as slow per CPU second as the one of 57c0659. The pump transfer decks of `model` and `loop`
+now run 246 ns (over -+40 ps) and `osc` has no lag run, which cut the CPU of `model` by 27 to 30%,
+`loop` by 36 to 38% and `osc` by 42 to 49% against that run. 864 unit tests passed, `rtwo_cell`
+ended SIGNOFF PASS, and the `eisrot` spec rows took 7190 s: every row met before is met again
+(`loop_bw`, `phase_margin`, `jitter` and the tuning rows with the figures of the run of e734671; the
+others not compared figure by figure), but for `lock_typical_start`, which gave no value because the
+lock bench reached 27 of its 40 cycles (4006 CPU s of ngspice) by its 100-minute limit. The run ends
+SIGNOFF FAIL for that row alone beside the pending ones. `cycles` ended at tt and ss within 78
+minutes; at ff its unstepped run stopped on "timestep too small" at `bias_en`, as pending. The four
+faults were caught in 1402 s (`cp_unit_halved` 2.46, 2.40, 2.41 MHz; `kick_order` 0 starts;
+`logic_lock_rising` 196 and `detector_on_kick` 29 failures). On a machine this slow the lock bench
+alone is over its limit, so CI cannot pass here before the lock runs from presets (pending
+`ci_time`).
 
 The release run (`signoff run --release`) was not made this session; the last one, on 1ada248,
 ended SIGNOFF FAIL for `eisrot` on `phase_spacing` and `sequencer_retry`.
@@ -264,13 +271,13 @@ plan asks for. The other rows keep the quiet sign-off run of 1ada248.
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, and the local gain from settled 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range | all | 6.3 to 7.6 min (380, 411 and 458 s at ss, tt and ff) |
+| `osc` | ring in transistors: every band at both window ends, and the local gain from settled 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range | all | 673, 694 and 888 s at ss, tt and ff (clean-clone run of 11169d0, under the sign-off's load) |
 | `pump` | the logic's trim and the lock voltage from the ring of the same run (band search at mid-supply, the ring held at the force levels and mid-supply, `pump_blocks.calibration`); five plain decks (currents, offset at the trim and lock voltage, force settling, bias start-up and disable, passives), two short ramps for C2 at the lock voltage, the spur runs there | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, C2, Kvco at the lock voltage, `trim_code`, `count_difference`, `lock_vctrl_v` | all | 341 s at tt; ss and ff stopped in the sign-off run, 390 and 430 s in the runs of 173be46 |
 | `lock` | whole loop in transistors at tt, every deck at 3 ps: the band nearest 4.0 GHz at mid-supply and the logic's trim from the ring held at the force levels, found in the same run (`eisrot.calibration`); vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file and stops the run once the last 20 cycles lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps`, `time_step_ps`, `lock_band`, `band_offset_mhz`, `gain_count_difference`, `trim_code` | tt | 50 min (2998 s: calibration 215, operating point 16, lock 2767), 40 cycles |
 | `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.5 to 3.4 min (149 to 205 s) |
 | `cycles` | every deck at 3 ps: the lock band, the lock voltage from a release run, the logic's trim from the ring held at the force levels (`eisrot.calibration`), the ring's gain from settled points at the lock voltage -+30 mV and the varactors' lag from a 30 mV step, the pump's transfer at the trim, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model, with the lag, runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the model without the lag, the linear model's and a single run's; `time_step_ps`, the lag | all | 2952 and 2913 s at tt and ss; ff stopped after 46 min of wall |
-| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error over -+40 ps at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model; two decks at once | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 20.5 to 24.6 min (1231, 1474 and 1339 s at tt, ss and ff), two decks at once |
-| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays; two decks at once. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | 15 to 16.4 min (939, 900 and 986 s at tt, ss and ff), two decks at once |
+| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error over -+40 ps at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model; two decks at once | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 2787, 2565 and 3179 s at tt, ss and ff (clean-clone run of 11169d0, under load), two decks at once |
+| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays; two decks at once. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | 1295, 1208 and 1408 s at tt, ss and ff (clean-clone run of 11169d0, under load); 1174 s at ss alone on that machine; two decks at once |
 | `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2 to 2.8 min of wall (120 to 168 s) with two decks at once |
 | `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.6 min of wall (71 to 93 s) |
 | `retry` | the logic in d_cosim, preloaded in HOLD before a retry, releases the held ring with its long kick in band 8 (vctrl at mid-supply); ring, detector, divider and spine as in the loop; `cw` and `taps_ok` read at READ's synchronizer edges | `taps_reads` `sense_reads` `search_started`, `taps_ok`'s edges after the kick | tt at 125 C; ff at 125 C, 1.14 and 1.26 V | 1120 to 1237 s (clean-clone run of e734671, loaded by the sign-off's own runs) |
