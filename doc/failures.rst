@@ -621,3 +621,16 @@ band's change unless said otherwise.
   through. Not run down this session.
 - **The spine's ends at ss lost their swing.** 66.8% at ss in the sign-off run of 57c0659 against
   91.2% before; the spine is unchanged, the drawn cell and the tap buffer changed. Not run down.
+
+CI time
+-------
+
+- **The landing's CI ran past 120 minutes (open).** The submission of the retry rows was refused
+  at 7200 s. On the clean clone of e734671 the spec rows alone took 9613 s: this machine runs the
+  lock bench at 148 CPU s a reference cycle against 69 on the machine of 57c0659, and the lock,
+  ``cycles`` and ``cold_hot`` benches stopped at their limits. The cause is the sign-off's
+  structure (R7-10). Pump transfer decks ran 438 ns where the loop reads only the slope near the
+  static error, ``osc`` ran a lag that fed no row, and the whole-loop lock runs its full 40 cycles
+  because it never settles from mid-supply. The first two are cut (11169d0: 145 minutes on the
+  same machine). The lock bench still stops at 27 of 40 cycles there, and waits for the preset
+  start (R7-1, R7-2).
