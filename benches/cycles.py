@@ -8,8 +8,6 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-# The two loop runs, with and without the step, go side by side, and so do the held and pump decks.
-os.environ.setdefault("EISROT_DECKS", "2")
 
 from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 

@@ -12,8 +12,7 @@ BREAKPOINT = re.compile(r"^\s*(\d+)\s+stop\b", re.MULTILINE)
 
 
 # Batch runs at once in one bench. The sign-off gives each bench one core, so a bench that ran two
-# decks side by side would slow the long benches beside it; the kick bench, short and rerun by its
-# fault, raises it in its command, and a run by hand may too.
+# decks side by side would slow the long benches beside it; a run by hand may raise it (make sim).
 DECKS = threading.BoundedSemaphore(int(os.environ.get("EISROT_DECKS", "1")))
 
 
