@@ -459,8 +459,7 @@ carry them.
    * - R7-10
      - CI cannot reach its aim as structured.
      - serious
-     - Taken: the pump transfer decks of ``model`` and ``loop`` over -+40 ps (246 of 438 ns), and
-       ``osc`` without its lag run, which fed no row. Not taken: merged benches, one process a
-       core, and the unstepped ``cycles`` run, which waits for the presets of R7-1 and R7-2.
-     - ``loop`` at ss and ``osc`` at tt read as before; CI time in the README and pending
-       ``ci_time``.
+     - Taken: the pump transfer decks of ``model`` and ``loop`` over -+40 ps (246 of 438 ns),
+       ``osc`` without its lag run, which fed no row, and one ngspice a bench. Not taken: merged
+       benches, and the unstepped ``cycles`` run, which waits for the presets of R7-1 and R7-2.
+     - Clean-clone run of 97d1879: 89 minutes; CI time in the README and pending ``ci_time``.

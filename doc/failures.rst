@@ -634,3 +634,8 @@ CI time
   because it never settles from mid-supply. The first two are cut (11169d0: 145 minutes on the
   same machine). The lock bench still stops at 27 of 40 cycles there, and waits for the preset
   start (R7-1, R7-2).
+- **Two decks a bench starved the lock bench (fixed).** Signoff counts each command bench as one
+  core, but ``model``, ``loop``, ``kick`` and ``cycles`` ran two ngspice each, so the sign-off ran
+  14 on 8 cores and the lock bench, the longest run, got 64% of a core. Every bench now runs one
+  deck at a time. On the clean clone of 97d1879 the lock bench ran at a full core (3505 CPU s in 59
+  minutes) and CI took 89 minutes.

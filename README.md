@@ -57,11 +57,11 @@ simulated sensitivity, with the reference taken as noiseless.
 | `phase_spacing` | at most 3 degrees, 20 samples | 9.42 (3.12 to 9.42) | | | `spine`, extracted ring, mismatch (pending, three attempts) |
 | `phase_spacing_fine` (stretch) | at most 1 degree | 9.42 | | | `spine` |
 | `spine_swing` (project) | at least 90% of the supply | 99.56 | 66.84 | 100 | `spine`, extracted ring, nominal (pending at ss) |
-| `setup_slack` | at least 0 ns | 0.569 (slow; fast 1.880) | | | `flow`, routed logic, 5% derate |
-| `hold_slack` | at least 0 ns | 0.114 (fast; slow 0.359) | | | `flow` |
+| `setup_slack` | at least 0 ns | 0.532 (slow; fast 1.884) | | | `flow`, routed logic, 5% derate; clean-clone run of 97d1879 |
+| `hold_slack` | at least 0 ns | 0.117 (fast; slow 0.356) | | | `flow`; run of 97d1879 |
 | `routing` | 0 violations | 0 | | | `flow` |
-| `logic_power` (stretch) | at most 60 mW | 4.29 | | | `flow`, typical Liberty, 125 MHz |
-| `total_power_mw` (goal) | at most 60 mW | 51.9 | | | `power` + `logic_power` |
+| `logic_power` (stretch) | at most 60 mW | 4.61 | | | `flow`, typical Liberty, 125 MHz; run of 97d1879 |
+| `total_power_mw` (goal) | at most 60 mW | 52.2 | | | `power` + `logic_power`; run of 97d1879 |
 | `logic_bench` | 0 failures | 0 (one listed miss) | | | `logic`, RTL, 66 cases |
 | `logic_reset` | 0 unknown outputs | 0 | | | `logic`, RTL on Icarus |
 | `divider_speed` (project) | at least 4.6 GHz | 5.0 | 4.6 | 7.2 | `divider`, schematic, through tap buffer 0 with p0's loads |
@@ -69,7 +69,7 @@ simulated sensitivity, with the reference taken as noiseless.
 | `dirdet_unit` (project) | 4 of 4 | 4 | 4 | 4 | `dirdet`, schematic |
 | `dirdet_taps` (project) | 13 of 13 | 13 | 13 | 13 | `dirdet`, schematic |
 | `detect_taps` (project) | 2 of 2 | 2 * | 2 * | 2 * | `detect`, extracted ring |
-| `retry_taps`, `retry_sense`, `retry_search` (project) | 4 of 4, 4 of 4, 1 | 4, 4, 1 at 125 C | | 4, 4, 1 at 125 C, 1.14 and 1.26 V | `retry`, extracted ring, logic in d_cosim; clean-clone run of e734671 |
+| `retry_taps`, `retry_sense`, `retry_search` (project) | 4 of 4, 4 of 4, 1 | 4, 4, 1 at 125 C | | 4, 4, 1 at 125 C, 1.14 and 1.26 V | `retry`, extracted ring, logic in d_cosim; clean-clone run of 97d1879 |
 | `cold_hot_calibration` (project) | at least 0 mV | | 183.0 | | `cold_hot`, extracted ring, -40 and 125 C |
 | `pump_match` (project) | at most 5%, 20 samples | 2.16 (0.01 to 2.16) | | | `pump_match`, schematic, each sample on its own ring's trim and lock voltage |
 | `sampler_lead` (project) | at most 31 ps, 20 samples | 15.23 (9.22 to 15.23) | | | `sampler_match`, schematic, mismatch |
@@ -93,7 +93,7 @@ Other figures, not rows:
 | Model: closed-loop -3 dB bandwidth, MHz, and peaking, dB, beside `bw_mhz` | 7.72, 0.95 | 8.06, 0.76 | 7.83, 1.11 | `model` |
 | Analog blocks in lock without the spine, and the spine, mW | 29.7, 17.9 | 23.2, 10.9 | no figure | `cycles` |
 | Release from a clear to the first fb edge, less one reference period, ps (R3-5) | -291 | +248 | -517 | `divider` |
-| Logic: standard cells, area, utilisation | 2,519 cells, 36,397 um2, 49% | | | `flow` |
+| Logic: standard cells, area, utilisation | 2,546 cells, 37,638 um2, 50% | | | `flow`, run of 97d1879 |
 | Cold and hot calibration: window margin, mV | | 183.0 | | `cold_hot` |
 | `rtwo_cell`: area, wiring | 16,147 um2, 438.8 fF | | | `signoff/rtwo_cell.toml` |
 
@@ -104,27 +104,20 @@ symmetric strap band as before it.
 `doc/tuning_corners.png`, `doc/lock.png`, `doc/phase_noise.png` and `doc/agreement.png` are drawn by
 `doc/plots.py` from the sign-off run of 1ada248 (`make plots RUN=...`); `doc/rtwo_cell_layout.png` by `layout/plot_rtwo_cell.py` from the GDS.
 
-`.ci/run` on a clean clone of 57c0659 (HOME empty, CI=true) took 98 minutes (5897 s) on 8 cores, against
-the 50 planned (pending `ci_time`), and ended SIGNOFF PASS for `rtwo_cell` and SIGNOFF FAIL for
-`eisrot` on rows listed in `signoff/pending` since. The lock bench ran 66 minutes of wall (3 ps, 40
-cycles) from 18 minutes in; the faults `layout_hold_gate_open`, `kick_order`, `logic_lock_rising` and
-`cp_unit_halved` were caught.
+`.ci/run` on a clean clone of 97d1879 (HOME empty, CI=true, nothing else on the machine) took 89
+minutes (5322 s) on 8 cores and exited 0, against the 60 we aim at and the specification's 30
+(pending `ci_time`). 864 unit tests passed and `rtwo_cell` ended SIGNOFF PASS. The `eisrot` spec
+rows took 3894 s and ended SIGNOFF OPEN: every row that failed is in `signoff/pending`, and every
+other row is met. The four faults were caught in 1361 s (`cp_unit_halved` 2.46, 2.40 and 2.41 MHz;
+`kick_order` 0 starts; `logic_lock_rising` 196 and `detector_on_kick` 29 failures).
 
-`.ci/run` on a clean clone of 11169d0 (HOME empty, CI=true, nothing else on the machine) took 145
-minutes (8728 s) on 8 cores of the slower machine that ran e734671 (over 170 minutes there), about
-twice as slow per CPU second as the one of 57c0659. The pump transfer decks of `model` and `loop`
-now run 246 ns (over -+40 ps) and `osc` has no lag run, which cut the CPU of `model` by 27 to 30%,
-`loop` by 36 to 38% and `osc` by 42 to 49% against that run. 864 unit tests passed, `rtwo_cell`
-ended SIGNOFF PASS, and the `eisrot` spec rows took 7190 s: every row met before is met again
-(`loop_bw`, `phase_margin`, `jitter` and the tuning rows with the figures of the run of e734671; the
-others not compared figure by figure), but for `lock_typical_start`, which gave no value because the
-lock bench reached 27 of its 40 cycles (4006 CPU s of ngspice) by its 100-minute limit. The run ends
-SIGNOFF FAIL for that row alone beside the pending ones. `cycles` ended at tt and ss within 78
-minutes; at ff its unstepped run stopped on "timestep too small" at `bias_en`, as pending. The four
-faults were caught in 1402 s (`cp_unit_halved` 2.46, 2.40, 2.41 MHz; `kick_order` 0 starts;
-`logic_lock_rising` 196 and `detector_on_kick` 29 failures). On a machine this slow the lock bench
-alone is over its limit, so CI cannot pass here before the lock runs from presets (pending
-`ci_time`).
+Every bench runs one ngspice at a time, so the sign-off keeps one process on each core. With two
+decks in `model`, `loop`, `kick` and `cycles`, the same sign-off ran 14 ngspice on the 8 cores, and
+the lock bench got 64% of a core (cycles 5 to 10 took 591 s of wall for 383 s of CPU). Here the lock
+bench, the longest run, ran 3505 CPU s in 3515 s and ended 59 minutes in (40 cycles), and `cycles` at
+tt and ss ended within 52 minutes. Signoff reruns a fault's corners two at a time, so the third
+`loop` run of the pump-unit fault starts as the first two end, and the faults take 23 of the 89
+minutes.
 
 The release run (`signoff run --release`) was not made this session; the last one, on 1ada248,
 ended SIGNOFF FAIL for `eisrot` on `phase_spacing` and `sequencer_retry`.
@@ -262,34 +255,30 @@ is counted again. A dead tap there holds, kicks again in band 8 and counts as a 
 
 Each bench prints `name = value` lines, which `signoff` judges against the specification's limits and
 the project's own rows. CPU is one ngspice thread: each figure is the CPU that the bench printed, or,
-where it prints none, the wall time of its run folder. The rows changed this session (`pump`,
-`lock`, `cycles`, `model`, `loop`, `divider`, `pump_match`) give the sign-off run of 57c0659 on a
-clean clone; that run was not alone on the machine: the sign-off itself ran up to eleven ngspice on
-the 8 cores, and from 16:27 to 16:50 of its 87 minutes six more `signoff sim` runs (detect, model at
-ss, pump at ss and ff) ran beside it, so these figures read high and are not the quiet figures the
-plan asks for. The other rows keep the quiet sign-off run of 1ada248.
+where it prints none, the wall time of its run folder, from the clean-clone run of 97d1879, alone on
+the machine with one ngspice a bench.
 
 | Bench | What it runs | Figures | Corners | CPU a corner |
 |---|---|---|---|---|
-| `osc` | ring in transistors: every band at both window ends, and the local gain from settled 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range | all | 673, 694 and 888 s at ss, tt and ff (clean-clone run of 11169d0, under the sign-off's load) |
-| `pump` | the logic's trim and the lock voltage from the ring of the same run (band search at mid-supply, the ring held at the force levels and mid-supply, `pump_blocks.calibration`); five plain decks (currents, offset at the trim and lock voltage, force settling, bias start-up and disable, passives), two short ramps for C2 at the lock voltage, the spur runs there | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, C2, Kvco at the lock voltage, `trim_code`, `count_difference`, `lock_vctrl_v` | all | 341 s at tt; ss and ff stopped in the sign-off run, 390 and 430 s in the runs of 173be46 |
-| `lock` | whole loop in transistors at tt, every deck at 3 ps: the band nearest 4.0 GHz at mid-supply and the logic's trim from the ring held at the force levels, found in the same run (`eisrot.calibration`); vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file and stops the run once the last 20 cycles lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps`, `time_step_ps`, `lock_band`, `band_offset_mhz`, `gain_count_difference`, `trim_code` | tt | 50 min (2998 s: calibration 215, operating point 16, lock 2767), 40 cycles |
-| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 2.5 to 3.4 min (149 to 205 s) |
-| `cycles` | every deck at 3 ps: the lock band, the lock voltage from a release run, the logic's trim from the ring held at the force levels (`eisrot.calibration`), the ring's gain from settled points at the lock voltage -+30 mV and the varactors' lag from a 30 mV step, the pump's transfer at the trim, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice at once from that start, with and without a 75 ps reference step, ten cycles after it; the model, with the lag, runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the model without the lag, the linear model's and a single run's; `time_step_ps`, the lag | all | 2952 and 2913 s at tt and ss; ff stopped after 46 min of wall |
-| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error over -+40 ps at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model; two decks at once | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 2787, 2565 and 3179 s at tt, ss and ff (clean-clone run of 11169d0, under load), two decks at once |
-| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays; two decks at once. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | 1295, 1208 and 1408 s at tt, ss and ff (clean-clone run of 11169d0, under load); 1174 s at ss alone on that machine; two decks at once |
-| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply; two decks at once. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 2 to 2.8 min of wall (120 to 168 s) with two decks at once |
-| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.6 min of wall (71 to 93 s) |
-| `retry` | the logic in d_cosim, preloaded in HOLD before a retry, releases the held ring with its long kick in band 8 (vctrl at mid-supply); ring, detector, divider and spine as in the loop; `cw` and `taps_ok` read at READ's synchronizer edges | `taps_reads` `sense_reads` `search_started`, `taps_ok`'s edges after the kick | tt at 125 C; ff at 125 C, 1.14 and 1.26 V | 1120 to 1237 s (clean-clone run of e734671, loaded by the sign-off's own runs) |
-| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 37 s of wall, once |
-| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 7 s |
-| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | about 2.4 min (145 s) in `signoff sim` runs of 3fdeb3f; not timed in the sign-off run |
-| `divider` | div_in and five div2 driven through tap buffer 0 from the ring's tap wave at the corner, with p0's loop loads (div_in, the detector's NAND, spine buffer 4, 50 um of route), input swept to failure; the same with the tap check's 4.8 um of gate added to p0; the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps`, p0's levels and swing (`p0_swing_pct`, `p0_margin_*`) | all | 5.9 to 8.3 min (399, 356 and 495 s at tt, ss and ff) |
-| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 38 s a sample (wall), 20 samples at tt; 51 to 71 s nominal at each corner |
-| `pump_match` | each sample finds the logic's trim and the lock voltage on its own ring (`pump_blocks.calibration`), then holds the pump there, up then down; 20 fixed-seed mismatch samples | `match_pct`, up and down currents, trim, lock voltage | tt, 20 samples | 97 to 121 s a sample, 20 samples |
-| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 33 s a sample (wall), 20 samples |
-| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 6.3 min (375 s) |
-| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.4 min (264 s), once, one thread |
+| `osc` | ring in transistors: every band at both window ends, and the local gain from settled 20 mV steps in the band holding 4.0 GHz | `f_min_ghz` `f_max_ghz` `overlap_min_mhz` `lock_band` `kvco_mhz_per_v` `gain_spread_pct` `fine_min_mhz`, each band's fine range | all | 380, 331 and 430 s at tt, ss and ff |
+| `pump` | the logic's trim and the lock voltage from the ring of the same run (band search at mid-supply, the ring held at the force levels and mid-supply, `pump_blocks.calibration`); five plain decks (currents, offset at the trim and lock voltage, force settling, bias start-up and disable, passives), two short ramps for C2 at the lock voltage, the spur runs there | currents, mismatch, force error, `static_error_ps`, `spur_dbc`, the bias's start-up and disabled current, C2, Kvco at the lock voltage, `trim_code`, `count_difference`, `lock_vctrl_v` | all | 416, 437 and 509 s |
+| `lock` | whole loop in transistors at tt, every deck at 3 ps: the band nearest 4.0 GHz at mid-supply and the logic's trim from the ring held at the force levels, found in the same run (`eisrot.calibration`); vctrl and vc1 forced to mid-supply, the ring held, then kicked on the first reference edge, the divider cleared and released with `pfd_en` two edges later, the reference stepped 0.4 ns late; the operating point is solved without KLU and the transient, with KLU, starts from it; the bench reads the run's raw file and stops the run once the last 20 cycles lie within 40 ps (40 cycles at most) | `start_error_ps` `residual_ps`, `time_step_ps`, `lock_band`, `band_offset_mhz`, `gain_count_difference`, `trim_code` | tt | 58 min (3505 s: calibration 280, operating point 16, lock 3209), 40 cycles |
+| `settle` | PFD, pump, filter and bias in transistors around the behavioural ring and divider, fitted in the same run to the ring's frequency against vctrl and its C2; released from mid-supply as the logic does, with the reference stepped 0.7 ns late | `start_error_ps` `residual_ps`, fitted Kvco and C2, trim | all | 263, 218 and 273 s |
+| `cycles` | every deck at 3 ps: the lock band, the lock voltage from a release run, the logic's trim from the ring held at the force levels (`eisrot.calibration`), the ring's gain from settled points at the lock voltage -+30 mV and the varactors' lag from a 30 mV step, the pump's transfer at the trim, then the whole loop in transistors started in lock from its own operating point with the logic in `d_cosim` (Verilator), run twice from that start, with and without a 75 ps reference step, ten cycles after it; the model, with the lag, runs both cases through the pump's transfer, and the row compares the two differences (R4-4, R5-2) | `osc_cycles` `error_drop_ps` `power_mw` (with the spine) `spine_power_mw` `analog_power_mw` `step_error_pct`, beside it the model without the lag, the linear model's and a single run's; `time_step_ps`, the lag | all | 3077 and 3074 s at tt and ss (the two loop runs 2160 and 2185); ff stopped after 47 min of wall |
+| `model` | every block measured at the corner (bands, C2 at each end of the lock span, the ring's settled gain from held runs at the lock voltage and the span's ends, the varactors' lag, the pump's DC current and its charge against phase error over -+40 ps at the logic's trim, PFD and divider delays, `.noise` and the ring's impulse sensitivity), ten seeded starts of the ring from operating points with the line held, then the logic on Icarus around the plant and the phase-domain model | `bw_mhz` `pm_deg` (with the lag, on the transfer's slope at the static error, each span end with its own C2), `pm_no_lag_deg`, `closed_bw_mhz` `closed_peaking_db`, `jitter_ps` by source (flicker summed per device) and the output noise by source, `sense_correct` `sense_retries` `cold_lock_us` | all | 1375, 1213 and 1554 s |
+| `loop` | the model bench's loop alone, on the same routines (`eisrot.blocks`): lock band and voltage, the logic's trim from the ramps' curve, the pump's transfer, the settled gain, the lag and C2 at both ends of the lock span, filter and delays. The pump-unit fault runs on it | `bw_mhz` `pm_deg` (rows `loop_bench_bw`, `loop_bench_pm`) and what they rest on | all | 631, 614 and 704 s |
+| `kick` | ring, kick and detector: three seeded states (one running the wrong way before the hold; at ff a reversed three-front state), hold one reference cycle, release with the kick in band 8 as the logic does; a start counts when every tap swings over 80% of the supply. Settings of the environment select the runs outside CI (`doc/crossings.rst`) | `correct_starts` `rotate_ns`, each tap's swing and lag | all | 3.1 to 5.3 min of wall (188 to 316 s) |
+| `detect` | the ring kicked each way, the detector reading it, then tap 2's buffer input switched to mid-supply and a second window | `senses_read` `taps_read` | all | 1.2 to 1.9 min of wall (72 to 114 s) |
+| `retry` | the logic in d_cosim, preloaded in HOLD before a retry, releases the held ring with its long kick in band 8 (vctrl at mid-supply); ring, detector, divider and spine as in the loop; `cw` and `taps_ok` read at READ's synchronizer edges | `taps_reads` `sense_reads` `search_started`, `taps_ok`'s edges after the kick | tt at 125 C; ff at 125 C, 1.14 and 1.26 V | 469, 520 and 474 s at tt, ff 1.26 V and ff 1.14 V |
+| `logic` | `eisrot_ctrl` on Icarus with cocotb, 66 cases around the plant on each corner's tables, and the reset test | `failures` `unknown_outputs` and each case's figures | none | 48 s of wall, once |
+| `pfd` | PFD with estimated pump loads, offsets 0, +-50, +-100, +-200 ps, +-1 ns, and the late input's lone pulse against two simultaneous ones | pulse and reset widths, `win_correct`, the width gain, the late pulse's shortfall | all | 8 to 9 s |
+| `dirdet` | direction detector alone, both senses at 4.0 and 4.4 GHz, and 13 tap cases (live, each tap dead, held or stopped in the window, cleared by en) | `senses_unit` `taps_unit` | all | 2.8 to 3.2 min of wall (166 to 189 s) |
+| `divider` | div_in and five div2 driven through tap buffer 0 from the ring's tap wave at the corner, with p0's loop loads (div_in, the detector's NAND, spine buffer 4, 50 um of route), input swept to failure; the same with the tap check's 4.8 um of gate added to p0; the release from a clear over eight ring phases | `div_fmax_ghz` `release_offset_ps`, p0's levels and swing (`p0_swing_pct`, `p0_margin_*`) | all | 418, 367 and 510 s |
+| `spine` | ring, tap buffers and spine in transistors, band 7 at mid-supply, started by the kick; 20 fixed-seed mismatch samples at tt | `spacing_error_deg`, each phase's deviation, `end_swing_min_pct`, `end_rise_ps`, `spine_power_mw`, the buffer's input charge | all nominal; tt, 20 samples | 40 to 70 s a sample (wall), 20 samples at tt; 42 to 62 s nominal at each corner |
+| `pump_match` | each sample finds the logic's trim and the lock voltage on its own ring (`pump_blocks.calibration`), then holds the pump there, up then down; 20 fixed-seed mismatch samples | `match_pct`, up and down currents, trim, lock voltage | tt, 20 samples | 90 to 109 s a sample, 20 samples |
+| `sampler_match` | the detector's sampler on ph_b's edge swept over +-45 ps of lead, both senses; 20 fixed-seed mismatch samples | `sampler_least_ps`, the lead each sense needs | tt, 20 samples | 23 to 31 s a sample (wall), 20 samples |
+| `cold_hot` | the ring at -40 C and 125 C: the band and vctrl for 4.0 GHz at each end, and the same band at the other end | `window_margin_mv`, drift | ss | 453 s |
+| `flow` | the kit's stock OpenROAD flow on `eisrot_ctrl` (`flow/`), slow and fast Liberty with a 5% derate, then power at typical with the reference at 125 MHz | `setup_slack_ns` `hold_slack_ns` `route_violations` `power_mw`, cell count and area | none | 4.7 min (281 s), once, one thread |
 | `core` (`signoff/rtwo_cell.toml`) | the ring of sixteen extracted cells on the line, tap buffers and kick as schematics, kicked in band 8, then band 0 at the window's high end and band 15 at its low end; two decks at once | `coverage_margin_mhz` `f_highest_mhz` `f_lowest_mhz` | all | 44 to 53 s, in the sign-off run of 15c6cdb; not timed in this one |
 
 The logic bench reads its plant tables from `tests/cases/plant_*.json`, each naming the runs its
