@@ -2,14 +2,13 @@ import os
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
-
-from concurrent.futures import ThreadPoolExecutor  # noqa: E402
 
 from eisrot import calibration, cosim, measure, model, ngspice, noise, pump_measure, spice_io, step  # noqa: E402
 from eisrot.calibration import (CLOSE, EDGE, F_REF, KICK, LOGIC_DELAY, OPTIONS, PERIOD,  # noqa: E402
