@@ -110,6 +110,10 @@ minutes (5322 s) on 8 cores and exited 0, against the 60 we aim at and the speci
 rows took 3894 s and ended SIGNOFF OPEN: every row that failed is in `signoff/pending`, and every
 other row is met. The four faults were caught in 1361 s (`cp_unit_halved` 2.46, 2.40 and 2.41 MHz;
 `kick_order` 0 starts; `logic_lock_rising` 196 and `detector_on_kick` 29 failures).
+A second clean-clone run, of c0a9a1f (an import moved in `cycles`, no run changed), took 81
+minutes (4874 s), exit 0, with the same rows failing: spec rows 3508 s, faults 1300 s, the lock
+bench 3105 CPU s. The figures below keep the run of 97d1879; the two runs differ by about 10% in
+speed on the same machine.
 
 Every bench runs one ngspice at a time, so the sign-off keeps one process on each core. With two
 decks in `model`, `loop`, `kick` and `cycles`, the same sign-off ran 14 ngspice on the 8 cores, and
